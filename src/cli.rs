@@ -1,0 +1,128 @@
+// Command line
+
+use crate::layout::{self, geom::GRID};
+use crate::{netlist, spec, views};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage:
+  skold build [--spec FILE] [--out DIR]   netlists, GDS and LEF of every cell into DIR (default build)
+  skold check [--spec FILE]               read and check a spec, write nothing
+  skold help
+
+Without --spec, the default spec compiled into skold is used.";
+
+struct Options {
+    spec: Option<PathBuf>,
+    out: PathBuf,
+}
+
+fn options(args: &[String]) -> Result<Options, String> {
+    let mut options = Options {
+        spec: None,
+        out: PathBuf::from("build"),
+    };
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let mut value = || rest.next().cloned().ok_or(format!("{arg} needs a value"));
+        match arg.as_str() {
+            "--spec" => options.spec = Some(PathBuf::from(value()?)),
+            "--out" => options.out = PathBuf::from(value()?),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    Ok(options)
+}
+
+fn load(path: &Option<PathBuf>) -> Result<(spec::Spec, String), String> {
+    match path {
+        Some(path) => {
+            let origin = path.display().to_string();
+            let text = fs::read_to_string(path).map_err(|e| format!("cannot read spec {origin}: {e}"))?;
+            Ok((spec::parse(&text, &origin)?, origin))
+        }
+        None => Ok((
+            spec::parse(spec::DEFAULT, "specs/cdc.toml")?,
+            "specs/cdc.toml".to_string(),
+        )),
+    }
+}
+
+/// Generated files of every cell, by path, made in memory before any is written.
+fn generate(spec: &spec::Spec, origin: &str, out: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let mut files = Vec::new();
+    for plan in layout::plans(spec) {
+        let netlist = netlist::spice(&plan.circuit(), spec.process, origin);
+        files.push((
+            out.join("netlists").join(format!("{}.spice", plan.name)),
+            netlist.into_bytes(),
+        ));
+
+        let cell = layout::place::draw(&plan, spec.process)?;
+        let off = cell.off_grid(GRID);
+        if let Some((layer, rect)) = off.first() {
+            return Err(format!(
+                "{}: {layer:?} box {rect:?} is off the {GRID} nm grid",
+                plan.name
+            ));
+        }
+        let mut gds = Vec::new();
+        views::gds::library(&cell)
+            .write(&mut gds)
+            .map_err(|e| format!("cannot write the GDS of {}: {e:?}", plan.name))?;
+        files.push((out.join("gds").join(format!("{}.gds", plan.name)), gds));
+
+        let lef = views::lef::abstract_of(&cell, &plan.well_net, &plan.ring_net)?;
+        files.push((
+            out.join("lef").join(format!("{}.lef", plan.name)),
+            lef.into_bytes(),
+        ));
+    }
+    Ok(files)
+}
+
+fn build(args: &[String]) -> Result<(), String> {
+    let options = options(args)?;
+    let (spec, origin) = load(&options.spec)?;
+    let files = generate(&spec, &origin, &options.out)?;
+    for (path, bytes) in files {
+        if let Some(folder) = path.parent() {
+            fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
+        }
+        fs::write(&path, bytes).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        println!("skold: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn check(args: &[String]) -> Result<(), String> {
+    let options = options(args)?;
+    let (spec, origin) = load(&options.spec)?;
+    println!(
+        "skold: {origin} is good: process {}, corners {}",
+        spec.process,
+        spec.corners.join(", ")
+    );
+    Ok(())
+}
+
+/// Run one command and return the exit code.
+pub fn run(args: &[String]) -> i32 {
+    let result = match args.first().map(String::as_str) {
+        Some("build") => build(&args[1..]),
+        Some("check") => check(&args[1..]),
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        Some(other) => Err(format!("unknown command {other}\n{USAGE}")),
+        None => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(()) => 0,
+        Err(message) => {
+            eprintln!("skold: error: {message}");
+            2
+        }
+    }
+}

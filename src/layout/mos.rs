@@ -1,0 +1,168 @@
+// Thick-oxide MOS chains
+
+use super::geom::{Cell, Rect};
+use crate::pdk::{Layer, Rules};
+
+/// Gate contact distance above the active edge. Cnt.e allows 140 nm, but the
+/// gate pad's Metal1 then comes within M1.b of the source and drain strips.
+pub const GATE_CONTACT_GAP: i64 = 200;
+
+/// Width of the Metal1 strips on source, drain and gate, wide enough for a Via1 with endcaps.
+pub const STRIP: i64 = 290;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TerminalKind {
+    Diffusion,
+    Gate,
+}
+
+/// Metal1 end of a source, drain or gate, ready to be carried to a routing track.
+#[derive(Clone, Debug)]
+pub struct Terminal {
+    pub net: String,
+    pub kind: TerminalKind,
+    pub metal: Rect,
+}
+
+/// Gates in series on one active strip, with contacted diffusions between them.
+/// The active area runs from y = 0 to y = width and gate contacts sit above it.
+#[derive(Clone, Debug)]
+pub struct Chain {
+    pub cell: Cell,
+    pub terminals: Vec<Terminal>,
+    pub active: Rect,
+}
+
+/// Draw a chain: `diffusions` has one more net than `gates`.
+pub fn chain(rules: &Rules, width: i64, length: i64, diffusions: &[String], gates: &[String]) -> Chain {
+    assert_eq!(
+        diffusions.len(),
+        gates.len() + 1,
+        "a chain has one more diffusion than gates"
+    );
+    let mut cell = Cell::new("chain");
+    let mut terminals = Vec::new();
+    let contact = rules.cnt_a;
+    let edge = rules.cnt_c + contact / 2;
+    let to_gate = contact / 2 + rules.cnt_f;
+
+    // place contact columns and gates from the left
+    let mut x = edge;
+    for (index, net) in diffusions.iter().enumerate() {
+        let metal = diffusion_column(&mut cell, rules, x, width);
+        terminals.push(Terminal {
+            net: net.clone(),
+            kind: TerminalKind::Diffusion,
+            metal,
+        });
+        if let Some(gate_net) = gates.get(index) {
+            let gate_x0 = x + to_gate;
+            let metal = gate(&mut cell, rules, gate_x0, length, width);
+            terminals.push(Terminal {
+                net: gate_net.clone(),
+                kind: TerminalKind::Gate,
+                metal,
+            });
+            x = gate_x0 + length + to_gate;
+        }
+    }
+
+    let active = Rect::new(0, 0, x + edge, width);
+    cell.add(Layer::Activ, active);
+    Chain {
+        cell,
+        terminals,
+        active,
+    }
+}
+
+/// Contacts along one diffusion and the Metal1 strip over them.
+fn diffusion_column(cell: &mut Cell, rules: &Rules, x: i64, width: i64) -> Rect {
+    let contact = rules.cnt_a;
+    let pitch = contact + rules.cnt_b;
+    let room = width - 2 * rules.cnt_c - contact;
+    let count = (room / pitch).max(0) + 1;
+    let span = (count - 1) * pitch + contact;
+    let first = ((width - span) / 2 / rules.grid) * rules.grid;
+    for index in 0..count {
+        let y = first + index * pitch;
+        cell.add(
+            Layer::Cont,
+            Rect::new(x - contact / 2, y, x + contact / 2, y + contact),
+        );
+    }
+    let metal = Rect::new(
+        x - STRIP / 2,
+        first - rules.m1_c1,
+        x + STRIP / 2,
+        first + span + rules.m1_c1,
+    );
+    cell.add(Layer::Metal1, metal);
+    metal
+}
+
+/// Gate finger with its poly end cap below and a contacted pad above the active area.
+fn gate(cell: &mut Cell, rules: &Rules, x0: i64, length: i64, width: i64) -> Rect {
+    let contact = rules.cnt_a;
+    let contact_y = width + GATE_CONTACT_GAP;
+    let pad_top = contact_y + contact + rules.cnt_d;
+    cell.add(Layer::GatPoly, Rect::new(x0, -rules.gat_c, x0 + length, pad_top));
+
+    let offset = ((length - contact) / 2 / rules.grid) * rules.grid;
+    let contact_x = x0 + offset;
+    cell.add(
+        Layer::Cont,
+        Rect::new(contact_x, contact_y, contact_x + contact, contact_y + contact),
+    );
+    let center = contact_x + contact / 2;
+    let metal = Rect::new(
+        center - STRIP / 2,
+        contact_y - rules.m1_c1,
+        center + STRIP / 2,
+        contact_y + contact + rules.m1_c1,
+    );
+    cell.add(Layer::Metal1, metal);
+    metal
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nets(names: &[&str]) -> Vec<String> {
+        names.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn single_gate_matches_hand_layout() {
+        let rules = Rules::sg13g2();
+        let chain = chain(&rules, 1000, 450, &nets(&["D", "S"]), &nets(&["G"]));
+
+        // 70 + 160 + 110 on each side of a 450 nm gate
+        assert_eq!(chain.active, Rect::new(0, 0, 1130, 1000));
+        let gate_area: i64 = chain
+            .cell
+            .shapes
+            .iter()
+            .filter(|(l, _)| *l == Layer::GatPoly)
+            .map(|(_, r)| r.area())
+            .sum();
+        assert_eq!(gate_area, 450 * (180 + 1000 + 200 + 160 + 70));
+        assert_eq!(chain.terminals.len(), 3);
+    }
+
+    #[test]
+    fn two_gates_share_a_diffusion() {
+        let rules = Rules::sg13g2();
+        let chain = chain(&rules, 600, 450, &nets(&["A", "T", "B"]), &nets(&["G", "G"]));
+        assert_eq!(chain.active.width(), 340 + 450 + 380 + 450 + 340);
+        let contacts = chain
+            .cell
+            .shapes
+            .iter()
+            .filter(|(l, _)| *l == Layer::Cont)
+            .count();
+        // one contact fits a 600 nm diffusion
+        assert_eq!(contacts, 3 + 2);
+    }
+}

@@ -1,0 +1,485 @@
+// Two-row placement and channel routing
+
+use super::geom::{Cell, Rect};
+use super::mos::{chain, Terminal, TerminalKind, STRIP};
+use super::ring::{substrate_ring, well_tie, RING_WIDTH};
+use crate::netlist::{Circuit, Mos};
+use crate::pdk::{Layer, MosKind, Process, Rules};
+use crate::spec::Size;
+use std::collections::{BTreeMap, BTreeSet};
+
+/// Routing pitch of Metal2 tracks and Metal3 trunks.
+pub const PITCH: i64 = 420;
+const TRACK: i64 = 200;
+const VIA: i64 = 190;
+const VIA_PAD: i64 = 380;
+const CHAIN_GAP: i64 = 420;
+const CHANNEL_CLEAR: i64 = 300;
+const TRUNK_CLEAR: i64 = 400;
+
+/// Devices in series that share their diffusions, drawn on one active strip.
+#[derive(Clone, Debug)]
+pub struct Stack {
+    pub devices: Vec<Mos>,
+}
+
+/// A cell of NMOS stacks in a bottom row and PMOS stacks in an n-well above,
+/// inside a substrate ring.
+#[derive(Clone, Debug)]
+pub struct Plan {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub nmos: Vec<Stack>,
+    pub pmos: Vec<Stack>,
+    pub ring_net: String,
+    pub well_net: String,
+}
+
+impl Plan {
+    pub fn circuit(&self) -> Circuit {
+        Circuit {
+            name: self.name.clone(),
+            ports: self.ports.clone(),
+            devices: self
+                .nmos
+                .iter()
+                .chain(self.pmos.iter())
+                .flat_map(|s| s.devices.iter().cloned())
+                .collect(),
+        }
+    }
+}
+
+pub fn mos(name: &str, kind: MosKind, size: &Size, nets: [&str; 4]) -> Mos {
+    Mos {
+        name: name.into(),
+        kind,
+        w: size.w,
+        l: size.l,
+        fingers: size.fingers,
+        drain: nets[0].into(),
+        gate: nets[1].into(),
+        source: nets[2].into(),
+        bulk: nets[3].into(),
+    }
+}
+
+/// Half-size dummy: same length and fingers, half the finger width, drain and source on one net.
+pub fn dummy(name: &str, kind: MosKind, size: &Size, net: &str, gate: &str, bulk: &str) -> Mos {
+    let half = size.half();
+    mos(name, kind, &half, [net, gate, net, bulk])
+}
+
+/// Diffusion and gate nets of a stack, fingers unfolded.
+fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String> {
+    let first = stack.devices.first().ok_or("empty stack")?;
+    let (width, length) = (first.finger_w(), first.l);
+    let mut diffusions = vec![first.drain.clone()];
+    let mut gates = Vec::new();
+    for mos in &stack.devices {
+        if mos.finger_w() != width || mos.l != length {
+            return Err(format!("{} differs in size from the rest of its stack", mos.name));
+        }
+        if diffusions.last() != Some(&mos.drain) {
+            return Err(format!(
+                "{} does not share a diffusion with the device before it",
+                mos.name
+            ));
+        }
+        for finger in 0..mos.fingers {
+            gates.push(mos.gate.clone());
+            let next = if finger % 2 == 0 { &mos.source } else { &mos.drain };
+            diffusions.push(next.clone());
+        }
+    }
+    Ok((width, length, diffusions, gates))
+}
+
+/// One row of chains, drawn with its gates up, active bottoms on y = 0.
+struct Row {
+    cell: Cell,
+    terminals: Vec<Terminal>,
+    actives: Vec<Rect>,
+}
+
+fn draw_row(rules: &Rules, stacks: &[Stack]) -> Result<Row, String> {
+    let mut row = Row {
+        cell: Cell::new("row"),
+        terminals: Vec::new(),
+        actives: Vec::new(),
+    };
+    let mut x = 0;
+    for stack in stacks {
+        let (width, length, diffusions, gates) = unfold(stack)?;
+        let drawn = chain(rules, width, length, &diffusions, &gates);
+        row.cell.place(&drawn.cell, x, 0);
+        row.terminals.extend(drawn.terminals.iter().map(|t| Terminal {
+            net: t.net.clone(),
+            kind: t.kind,
+            metal: t.metal.shift(x, 0),
+        }));
+        row.actives.push(drawn.active.shift(x, 0));
+        x += drawn.active.width() + CHAIN_GAP;
+    }
+    Ok(row)
+}
+
+/// A horizontal Metal2 track of one net.
+#[derive(Clone, Debug)]
+struct Track {
+    net: String,
+    y: i64,
+    x0: i64,
+    x1: i64,
+}
+
+/// Route a row's two channels: diffusions to tracks below, gates to tracks above.
+fn route_row(row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
+    let gate_top = row
+        .terminals
+        .iter()
+        .filter(|t| t.kind == TerminalKind::Gate)
+        .map(|t| t.metal.y1)
+        .max()
+        .unwrap_or(0);
+    let mut tracks = Vec::new();
+    for kind in [TerminalKind::Diffusion, TerminalKind::Gate] {
+        let mut order: Vec<String> = Vec::new();
+        let mut count: BTreeMap<String, usize> = BTreeMap::new();
+        for terminal in row.terminals.iter().filter(|t| t.kind == kind) {
+            if !order.contains(&terminal.net) {
+                order.push(terminal.net.clone());
+            }
+            *count.entry(terminal.net.clone()).or_default() += 1;
+        }
+        order.retain(|net| count[net] > 1 || keep.contains(net));
+
+        for (index, net) in order.iter().enumerate() {
+            let offset = CHANNEL_CLEAR + TRACK / 2 + index as i64 * PITCH;
+            let y = match kind {
+                TerminalKind::Diffusion => -offset,
+                TerminalKind::Gate => gate_top + offset,
+            };
+            let mut xs = Vec::new();
+            for terminal in row.terminals.iter().filter(|t| t.kind == kind && &t.net == net) {
+                let (x, _) = terminal.metal.center();
+                let reach = match kind {
+                    TerminalKind::Diffusion => Rect::new(
+                        terminal.metal.x0,
+                        y - STRIP / 2,
+                        terminal.metal.x1,
+                        terminal.metal.y1,
+                    ),
+                    TerminalKind::Gate => Rect::new(
+                        terminal.metal.x0,
+                        terminal.metal.y0,
+                        terminal.metal.x1,
+                        y + STRIP / 2,
+                    ),
+                };
+                row.cell.add(Layer::Metal1, reach);
+                row.cell.add(Layer::Via1, Rect::centered(x, y, VIA, VIA));
+                xs.push(x);
+            }
+            tracks.push(Track {
+                net: net.clone(),
+                y,
+                x0: xs.iter().min().unwrap() - STRIP / 2,
+                x1: xs.iter().max().unwrap() + STRIP / 2,
+            });
+        }
+    }
+    tracks
+}
+
+fn nets_of(stacks: &[Stack], kind: TerminalKind) -> BTreeSet<String> {
+    stacks
+        .iter()
+        .flat_map(|s| s.devices.iter())
+        .flat_map(|m| match kind {
+            TerminalKind::Diffusion => vec![m.drain.clone(), m.source.clone()],
+            TerminalKind::Gate => vec![m.gate.clone()],
+        })
+        .collect()
+}
+
+fn mirror(row: &mut Row, tracks: &mut [Track]) {
+    for (_, rect) in row.cell.shapes.iter_mut() {
+        *rect = rect.mirror_y();
+    }
+    for terminal in row.terminals.iter_mut() {
+        terminal.metal = terminal.metal.mirror_y();
+    }
+    for active in row.actives.iter_mut() {
+        *active = active.mirror_y();
+    }
+    for track in tracks.iter_mut() {
+        track.y = -track.y;
+    }
+}
+
+fn shift(row: &mut Row, tracks: &mut [Track], dy: i64) {
+    for (_, rect) in row.cell.shapes.iter_mut() {
+        *rect = rect.shift(0, dy);
+    }
+    for active in row.actives.iter_mut() {
+        *active = active.shift(0, dy);
+    }
+    for track in tracks.iter_mut() {
+        track.y += dy;
+    }
+}
+
+fn extent(cell: &Cell, layers: &[Layer]) -> Rect {
+    cell.bbox_of(layers).unwrap_or(Rect::new(0, 0, 0, 0))
+}
+
+/// Via stack from Metal1 up to Metal3 at one point.
+fn via_stack(cell: &mut Cell, x: i64, y: i64) {
+    cell.add(Layer::Via1, Rect::centered(x, y, VIA, VIA));
+    cell.add(Layer::Metal2, Rect::centered(x, y, VIA_PAD, VIA_PAD));
+    cell.add(Layer::Via2, Rect::centered(x, y, VIA, VIA));
+}
+
+/// Draw a plan: rows, channels, trunks on Metal3, well tie, substrate ring and port labels.
+pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
+    let rules = process.rules();
+    let half = TRACK / 2;
+
+    // nets that must reach a track even with a single terminal
+    let mut places: BTreeMap<String, usize> = BTreeMap::new();
+    for stacks in [&plan.nmos, &plan.pmos] {
+        for kind in [TerminalKind::Diffusion, TerminalKind::Gate] {
+            for net in nets_of(stacks, kind) {
+                *places.entry(net).or_default() += 1;
+            }
+        }
+    }
+    *places.entry(plan.ring_net.clone()).or_default() += 1;
+    if !plan.pmos.is_empty() {
+        *places.entry(plan.well_net.clone()).or_default() += 1;
+    }
+    let keep: BTreeSet<String> = places
+        .iter()
+        .filter(|(net, count)| **count > 1 || plan.ports.contains(net))
+        .map(|(net, _)| net.clone())
+        .collect();
+
+    // draw the NMOS row, gates up
+    let mut cell = Cell::new(&plan.name);
+    let mut nrow = draw_row(&rules, &plan.nmos)?;
+    let mut tracks = route_row(&mut nrow, &keep);
+    cell.place(&nrow.cell, 0, 0);
+    let mut actives = nrow.actives.clone();
+    let routing = [Layer::Metal1, Layer::Metal2, Layer::GatPoly];
+
+    // draw the PMOS row mirrored, gates down, above the NMOS gate channel
+    let mut pmos_actives = Vec::new();
+    if !plan.pmos.is_empty() {
+        let mut prow = draw_row(&rules, &plan.pmos)?;
+        let mut ptracks = route_row(&mut prow, &keep);
+        mirror(&mut prow, &mut ptracks);
+        let mut below = extent(&cell, &routing);
+        for track in &tracks {
+            below = below.union(&Rect::new(track.x0, track.y - half, track.x1, track.y + half));
+        }
+        let mut above = extent(&prow.cell, &routing);
+        for track in &ptracks {
+            above = above.union(&Rect::new(track.x0, track.y - half, track.x1, track.y + half));
+        }
+        let nmos_top = actives.iter().map(|a| a.y1).max().unwrap_or(0);
+        let pmos_bottom = prow.actives.iter().map(|a| a.y0).min().unwrap_or(0);
+        let dy = (below.y1 + rules.m1_b.max(rules.mn_b) + 40 - above.y0)
+            .max(nmos_top + rules.nw_d1 + rules.nw_c1 - pmos_bottom);
+        shift(&mut prow, &mut ptracks, dy);
+        cell.place(&prow.cell, 0, 0);
+        pmos_actives = prow.actives.clone();
+        actives.extend(prow.actives.iter().copied());
+        tracks.extend(ptracks);
+    }
+
+    // assign a Metal3 trunk column to every net with more than one place
+    let mut content = extent(&cell, &routing);
+    for track in &tracks {
+        content = content.union(&Rect::new(track.x0, track.y - half, track.x1, track.y + half));
+    }
+    let mut columns: BTreeMap<String, i64> = BTreeMap::new();
+    let mut next = content.x1 + TRUNK_CLEAR;
+    for (net, count) in &places {
+        let has_track = tracks.iter().any(|t| &t.net == net);
+        if *count > 1 && has_track {
+            columns.insert(net.clone(), next);
+            next += PITCH;
+        }
+    }
+
+    // tie the n-well above the PMOS row
+    let mut well_y = None;
+    let mut well_strip = None;
+    if !pmos_actives.is_empty() {
+        let pmos_top = pmos_actives.iter().map(|a| a.y1).max().unwrap();
+        let routed = extent(&cell, &routing).union(&content);
+        let y0 = (routed.y1 + CHANNEL_CLEAR).max(pmos_top + rules.psd_i1 + rules.psd_c1 + rules.m1_b);
+        let x0 = pmos_actives.iter().map(|a| a.x0).min().unwrap();
+        let mut x1 = pmos_actives.iter().map(|a| a.x1).max().unwrap();
+        if let Some(x) = columns.get(&plan.well_net) {
+            x1 = x1.max(x + VIA_PAD / 2);
+        }
+        let tie = well_tie(&rules, Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+        cell.place(&tie, 0, 0);
+        actives.push(Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+        well_y = Some(y0 + RING_WIDTH / 2);
+        well_strip = Some(Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+
+        let mut implant = pmos_actives[0];
+        for active in &pmos_actives {
+            cell.add(Layer::PSD, active.grow(rules.psd_i1, rules.psd_i1));
+            implant = implant.union(active);
+        }
+        implant = implant.union(&Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+        cell.add(
+            Layer::NWell,
+            implant.grow(rules.nw_c1.max(rules.nw_e1), rules.nw_c1.max(rules.nw_e1)),
+        );
+    }
+
+    // lay the tracks, with each net's track carried to its trunk
+    let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for track in &tracks {
+        let mut x1 = track.x1;
+        if let Some(&x) = columns.get(&track.net) {
+            x1 = x1.max(x + STRIP / 2);
+            cell.add(Layer::Via2, Rect::centered(x, track.y, VIA, VIA));
+            let span = spans.entry(track.net.clone()).or_insert((track.y, track.y));
+            *span = (span.0.min(track.y), span.1.max(track.y));
+        }
+        let min_length = rules.mn_d_nm2 / TRACK + 5;
+        if x1 - track.x0 < min_length {
+            x1 = track.x0 + min_length;
+        }
+        cell.add(
+            Layer::Metal2,
+            Rect::new(track.x0, track.y - half, x1, track.y + half),
+        );
+    }
+    if let (Some(y), Some(&x)) = (well_y, columns.get(&plan.well_net)) {
+        via_stack(&mut cell, x, y);
+        let span = spans.entry(plan.well_net.clone()).or_insert((y, y));
+        *span = (span.0.min(y), span.1.max(y));
+    }
+
+    // cover every active area with thick gate oxide
+    let oxide = actives
+        .iter()
+        .copied()
+        .reduce(|a, b| a.union(&b))
+        .ok_or("a cell needs at least one device")?
+        .grow(rules.tgo_c.max(rules.tgo_a), rules.tgo_c.max(rules.tgo_a));
+    cell.add(Layer::ThickGateOx, oxide);
+
+    // close the substrate ring around everything drawn so far
+    let mut inner = oxide.grow(rules.tgo_b, rules.tgo_b);
+    if let Some(well) = cell.bbox_of(&[Layer::NWell]) {
+        inner = inner.union(&well.grow(rules.nw_f, rules.nw_f));
+    }
+    if let Some(metal) = cell.bbox_of(&[Layer::Metal1]) {
+        inner = inner.union(&metal.grow(220, 220));
+    }
+    for (net, x) in &columns {
+        if let Some(&(y0, y1)) = spans.get(net) {
+            inner = inner
+                .union(&Rect::new(x - VIA_PAD / 2, y0, x + VIA_PAD / 2, y1).grow(rules.mn_b, rules.mn_b));
+        }
+    }
+    let outer = inner.grow(RING_WIDTH, RING_WIDTH);
+    cell.place(&substrate_ring(&rules, outer), 0, 0);
+    let ring_y = outer.y0 + RING_WIDTH / 2;
+    if let Some(&x) = columns.get(&plan.ring_net) {
+        via_stack(&mut cell, x, ring_y);
+        let span = spans.entry(plan.ring_net.clone()).or_insert((ring_y, ring_y));
+        span.0 = span.0.min(ring_y);
+    }
+
+    // draw the trunks
+    let mut trunks: BTreeMap<String, Rect> = BTreeMap::new();
+    for (net, &x) in &columns {
+        let (y0, y1) = spans[net];
+        let mut trunk = Rect::new(x - half, y0 - STRIP / 2, x + half, y1 + STRIP / 2);
+        let min_length = rules.mn_d_nm2 / TRACK + 5;
+        if trunk.height() < min_length {
+            trunk.y1 = trunk.y0 + min_length;
+        }
+        cell.add(Layer::Metal3, trunk);
+        trunks.insert(net.clone(), trunk);
+    }
+
+    // label each port on the metal that carries it
+    for port in &plan.ports {
+        let shape = if let Some(trunk) = trunks.get(port) {
+            (Layer::Metal3, *trunk)
+        } else if let Some(track) = tracks.iter().find(|t| &t.net == port) {
+            let drawn = cell
+                .shapes
+                .iter()
+                .find(|(l, r)| *l == Layer::Metal2 && r.y0 == track.y - half && r.x0 == track.x0)
+                .map(|(_, r)| *r)
+                .unwrap();
+            (Layer::Metal2, drawn)
+        } else if port == &plan.ring_net {
+            (
+                Layer::Metal1,
+                Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH),
+            )
+        } else if let (true, Some(strip)) = (port == &plan.well_net, well_strip) {
+            (Layer::Metal1, strip)
+        } else {
+            return Err(format!("port {port} of {} reaches no metal", plan.name));
+        };
+        cell.label(port, shape.0, shape.1);
+    }
+
+    // move the origin to the ring's lower left corner
+    let (dx, dy) = (-outer.x0, -outer.y0);
+    for (_, rect) in cell.shapes.iter_mut() {
+        *rect = rect.shift(dx, dy);
+    }
+    for label in cell.labels.iter_mut() {
+        label.rect = label.rect.shift(dx, dy);
+    }
+    Ok(cell)
+}
+
+/// Kit device limits met by every device of a plan, dummies included.
+pub fn check_sizes(plan: &Plan, process: Process) -> Result<(), String> {
+    for mos in plan
+        .nmos
+        .iter()
+        .chain(plan.pmos.iter())
+        .flat_map(|s| s.devices.iter())
+    {
+        let limits = process.device(mos.kind);
+        let kind = if mos.kind == MosKind::N { "nmos" } else { "pmos" };
+        let finger = mos.finger_w();
+        if finger < limits.min_w || finger > limits.max_w {
+            return Err(format!(
+                "{}.{}: finger width {} um is outside the kit's {} to {} um for {kind}",
+                plan.name,
+                mos.name,
+                finger as f64 / 1000.0,
+                limits.min_w as f64 / 1000.0,
+                limits.max_w as f64 / 1000.0
+            ));
+        }
+        if mos.l < limits.min_l || mos.l > limits.max_l {
+            return Err(format!(
+                "{}.{}: length {} um is outside the kit's {} to {} um for {kind}",
+                plan.name,
+                mos.name,
+                mos.l as f64 / 1000.0,
+                limits.min_l as f64 / 1000.0,
+                limits.max_l as f64 / 1000.0
+            ));
+        }
+    }
+    Ok(())
+}

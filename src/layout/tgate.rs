@@ -1,0 +1,26 @@
+// Transmission gate
+
+use super::place::{dummy, mos, Plan, Stack};
+use crate::netlist::Mos;
+use crate::pdk::MosKind;
+use crate::spec::Size;
+
+/// Switch between A and B, on while EN is high. Dummies on B in antiphase cancel
+/// half of the channel charge that the switch leaves there at turn-off.
+pub fn plan(nmos: &Size, pmos: &Size) -> Plan {
+    let n = |m: Mos| Stack { devices: vec![m] };
+    Plan {
+        name: "tgate".into(),
+        ports: ["A", "B", "EN", "ENB", "VDD", "VSS"].map(String::from).to_vec(),
+        nmos: vec![
+            n(mos("MN", MosKind::N, nmos, ["A", "EN", "B", "VSS"])),
+            n(dummy("MND", MosKind::N, nmos, "B", "ENB", "VSS")),
+        ],
+        pmos: vec![
+            n(mos("MP", MosKind::P, pmos, ["A", "ENB", "B", "VDD"])),
+            n(dummy("MPD", MosKind::P, pmos, "B", "EN", "VDD")),
+        ],
+        ring_net: "VSS".into(),
+        well_net: "VDD".into(),
+    }
+}

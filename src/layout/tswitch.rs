@@ -1,0 +1,33 @@
+// T-switch for the middle electrode
+
+use super::place::{dummy, mos, Plan, Stack};
+use crate::pdk::MosKind;
+use crate::spec::Size;
+
+/// DMID to VCMR through MN1 and MN2 in series while A is high. With A low, MP3
+/// holds the T node at VDD, so MN1 sees a negative gate-source voltage and its
+/// leakage into DMID stays far below that of a single switch.
+pub fn plan(series: &Size, pullup: &Size) -> Plan {
+    Plan {
+        name: "tswitch".into(),
+        ports: ["DMID", "VCMR", "A", "AB", "VDD", "VSS"]
+            .map(String::from)
+            .to_vec(),
+        nmos: vec![
+            Stack {
+                devices: vec![
+                    mos("MN1", MosKind::N, series, ["DMID", "A", "T", "VSS"]),
+                    mos("MN2", MosKind::N, series, ["T", "A", "VCMR", "VSS"]),
+                ],
+            },
+            Stack {
+                devices: vec![dummy("MND", MosKind::N, series, "DMID", "AB", "VSS")],
+            },
+        ],
+        pmos: vec![Stack {
+            devices: vec![mos("MP3", MosKind::P, pullup, ["T", "A", "VDD", "VDD"])],
+        }],
+        ring_net: "VSS".into(),
+        well_net: "VDD".into(),
+    }
+}

@@ -1,0 +1,263 @@
+// SG13G2 process data
+
+use std::fmt;
+
+/// Drawn layers, with the layer and datatype of the kit's layer table.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    NSD,
+    PSD,
+    NWell,
+    ThickGateOx,
+    Metal1,
+    Via1,
+    Metal2,
+    Via2,
+    Metal3,
+    Metal1Pin,
+    Metal2Pin,
+    Metal3Pin,
+    Metal1Text,
+    Metal2Text,
+    Metal3Text,
+    PrBoundary,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 19] = [
+        Layer::Activ,
+        Layer::GatPoly,
+        Layer::Cont,
+        Layer::NSD,
+        Layer::PSD,
+        Layer::NWell,
+        Layer::ThickGateOx,
+        Layer::Metal1,
+        Layer::Via1,
+        Layer::Metal2,
+        Layer::Via2,
+        Layer::Metal3,
+        Layer::Metal1Pin,
+        Layer::Metal2Pin,
+        Layer::Metal3Pin,
+        Layer::Metal1Text,
+        Layer::Metal2Text,
+        Layer::Metal3Text,
+        Layer::PrBoundary,
+    ];
+
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Activ => (1, 0),
+            Layer::GatPoly => (5, 0),
+            Layer::Cont => (6, 0),
+            Layer::NSD => (7, 0),
+            Layer::Metal1 => (8, 0),
+            Layer::Metal1Pin => (8, 2),
+            Layer::Metal1Text => (8, 25),
+            Layer::Metal2 => (10, 0),
+            Layer::Metal2Pin => (10, 2),
+            Layer::Metal2Text => (10, 25),
+            Layer::PSD => (14, 0),
+            Layer::Via1 => (19, 0),
+            Layer::Via2 => (29, 0),
+            Layer::Metal3 => (30, 0),
+            Layer::Metal3Pin => (30, 2),
+            Layer::Metal3Text => (30, 25),
+            Layer::NWell => (31, 0),
+            Layer::ThickGateOx => (44, 0),
+            Layer::PrBoundary => (189, 4),
+        }
+    }
+
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
+        Layer::ALL.iter().copied().find(|l| l.gds() == (layer, datatype))
+    }
+
+    /// LEF routing layer name, for the metals only.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("Metal1"),
+            Layer::Metal2 => Some("Metal2"),
+            Layer::Metal3 => Some("Metal3"),
+            _ => None,
+        }
+    }
+
+    pub fn pin(self) -> Option<(Layer, Layer)> {
+        match self {
+            Layer::Metal1 => Some((Layer::Metal1Pin, Layer::Metal1Text)),
+            Layer::Metal2 => Some((Layer::Metal2Pin, Layer::Metal2Text)),
+            Layer::Metal3 => Some((Layer::Metal3Pin, Layer::Metal3Text)),
+            _ => None,
+        }
+    }
+}
+
+/// Drawn rules in nm, named as in the SG13G2 layout rules.
+#[derive(Clone, Debug)]
+pub struct Rules {
+    pub grid: i64,
+    pub act_a: i64,
+    pub act_b: i64,
+    pub act_c: i64,
+    pub gat_a3: i64,
+    pub gat_a4: i64,
+    pub gat_b: i64,
+    pub gat_c: i64,
+    pub cnt_a: i64,
+    pub cnt_b: i64,
+    pub cnt_c: i64,
+    pub cnt_d: i64,
+    pub cnt_e: i64,
+    pub cnt_f: i64,
+    pub m1_a: i64,
+    pub m1_b: i64,
+    pub m1_c1: i64,
+    pub m1_d_nm2: i64,
+    pub v1_a: i64,
+    pub v1_b: i64,
+    pub v1_c1: i64,
+    pub mn_a: i64,
+    pub mn_b: i64,
+    pub mn_c: i64,
+    pub mn_c1: i64,
+    pub mn_d_nm2: i64,
+    pub tgo_a: i64,
+    pub tgo_b: i64,
+    pub tgo_c: i64,
+    pub nw_c1: i64,
+    pub nw_d1: i64,
+    pub nw_e1: i64,
+    pub nw_f: i64,
+    pub psd_c1: i64,
+    pub psd_i1: i64,
+}
+
+impl Rules {
+    pub fn sg13g2() -> Rules {
+        Rules {
+            grid: 5,
+            act_a: 150,
+            act_b: 210,
+            act_c: 230,
+            gat_a3: 450,
+            gat_a4: 400,
+            gat_b: 180,
+            gat_c: 180,
+            cnt_a: 160,
+            cnt_b: 180,
+            cnt_c: 70,
+            cnt_d: 70,
+            cnt_e: 140,
+            cnt_f: 110,
+            m1_a: 160,
+            m1_b: 180,
+            m1_c1: 50,
+            m1_d_nm2: 90_000,
+            v1_a: 190,
+            v1_b: 220,
+            v1_c1: 50,
+            mn_a: 200,
+            mn_b: 210,
+            mn_c: 5,
+            mn_c1: 50,
+            mn_d_nm2: 144_000,
+            tgo_a: 270,
+            tgo_b: 270,
+            tgo_c: 340,
+            nw_c1: 620,
+            nw_d1: 620,
+            nw_e1: 620,
+            nw_f: 240,
+            psd_c1: 30,
+            psd_i1: 400,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+/// Size limits of one kit device, in nm.
+#[derive(Clone, Copy, Debug)]
+pub struct DeviceLimits {
+    pub model: &'static str,
+    pub min_w: i64,
+    pub max_w: i64,
+    pub min_l: i64,
+    pub max_l: i64,
+}
+
+/// A process that skold can size and draw for.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Process {
+    Sg13g2Hv,
+}
+
+impl Process {
+    pub const NAMES: [&'static str; 1] = ["sg13g2_hv"];
+
+    pub fn from_name(name: &str) -> Option<Process> {
+        match name {
+            "sg13g2_hv" => Some(Process::Sg13g2Hv),
+            _ => None,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Process::Sg13g2Hv => "sg13g2_hv",
+        }
+    }
+
+    pub fn kit(self) -> &'static str {
+        match self {
+            Process::Sg13g2Hv => "ihp-sg13g2",
+        }
+    }
+
+    pub fn vdd(self) -> f64 {
+        match self {
+            Process::Sg13g2Hv => 3.3,
+        }
+    }
+
+    pub fn rules(self) -> Rules {
+        match self {
+            Process::Sg13g2Hv => Rules::sg13g2(),
+        }
+    }
+
+    /// Device limits as the kit's PCells state them (nmosHV, pmosHV), with W per finger.
+    pub fn device(self, kind: MosKind) -> DeviceLimits {
+        match (self, kind) {
+            (Process::Sg13g2Hv, MosKind::N) => DeviceLimits {
+                model: "sg13_hv_nmos",
+                min_w: 300,
+                max_w: 10_000,
+                min_l: 450,
+                max_l: 10_000,
+            },
+            (Process::Sg13g2Hv, MosKind::P) => DeviceLimits {
+                model: "sg13_hv_pmos",
+                min_w: 300,
+                max_w: 10_000,
+                min_l: 400,
+                max_l: 10_000,
+            },
+        }
+    }
+}
+
+impl fmt::Display for Process {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}

@@ -1,0 +1,179 @@
+// Typed specification
+
+use crate::layout::geom::GRID;
+use crate::pdk::Process;
+use serde::Deserialize;
+
+/// The default spec, compiled in.
+pub const DEFAULT: &str = include_str!("../specs/cdc.toml");
+
+/// The locked limits, compiled in for their corner names.
+pub const LIMITS: &str = include_str!("../signoff/cdc.limits.toml");
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawSpec {
+    process: String,
+    corners: Vec<String>,
+    tgate: RawTgate,
+    tswitch: RawTswitch,
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawSize {
+    w_um: f64,
+    l_um: f64,
+    #[serde(default = "one")]
+    fingers: u32,
+}
+
+fn one() -> u32 {
+    1
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawTgate {
+    nmos: RawSize,
+    pmos: RawSize,
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawTswitch {
+    series: RawSize,
+    pullup: RawSize,
+}
+
+/// Transistor size in nm, W over all fingers.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Size {
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+}
+
+impl Size {
+    /// The half-size dummy of this device, its finger width floored to the grid.
+    pub fn half(&self) -> Size {
+        let finger = self.w / self.fingers as i64 / 2 / GRID * GRID;
+        Size {
+            w: finger * self.fingers as i64,
+            l: self.l,
+            fingers: self.fingers,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Tgate {
+    pub nmos: Size,
+    pub pmos: Size,
+}
+
+#[derive(Clone, Debug)]
+pub struct Tswitch {
+    pub series: Size,
+    pub pullup: Size,
+}
+
+/// A checked spec.
+#[derive(Clone, Debug)]
+pub struct Spec {
+    pub process: Process,
+    pub corners: Vec<String>,
+    pub tgate: Tgate,
+    pub tswitch: Tswitch,
+}
+
+/// Corner names of the locked limits.
+pub fn locked_corners() -> Vec<String> {
+    #[derive(Deserialize)]
+    struct Corner {
+        name: String,
+    }
+    #[derive(Deserialize)]
+    struct Limits {
+        corner: Vec<Corner>,
+    }
+    let limits: Limits = toml::from_str(LIMITS).expect("the locked limits parse");
+    limits.corner.into_iter().map(|c| c.name).collect()
+}
+
+fn length(name: &str, um: f64) -> Result<i64, String> {
+    if !um.is_finite() || um <= 0.0 {
+        return Err(format!("{name} = {um}: must be positive"));
+    }
+    let nm = (um * 1000.0).round();
+    if (um * 1000.0 - nm).abs() > 1e-6 || nm as i64 % GRID != 0 {
+        return Err(format!("{name} = {um}: not on the {GRID} nm grid"));
+    }
+    Ok(nm as i64)
+}
+
+fn size(name: &str, raw: &RawSize) -> Result<Size, String> {
+    let w = length(&format!("{name}.w_um"), raw.w_um)?;
+    let l = length(&format!("{name}.l_um"), raw.l_um)?;
+    if raw.fingers == 0 {
+        return Err(format!("{name}.fingers = 0: must be at least 1"));
+    }
+    if w % (raw.fingers as i64 * GRID) != 0 {
+        return Err(format!(
+            "{name}.w_um = {}: does not split into {} fingers on the {GRID} nm grid",
+            raw.w_um, raw.fingers
+        ));
+    }
+    Ok(Size {
+        w,
+        l,
+        fingers: raw.fingers,
+    })
+}
+
+/// Parse and check a spec. `origin` names it in messages.
+pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
+    let raw: RawSpec = toml::from_str(text).map_err(|e| format!("{origin}: {}", e.to_string().trim_end()))?;
+    let fail = |message: String| format!("{origin}: {message}");
+
+    let process = Process::from_name(&raw.process).ok_or_else(|| {
+        fail(format!(
+            "process = \"{}\": unknown process (known: {})",
+            raw.process,
+            Process::NAMES.join(", ")
+        ))
+    })?;
+
+    let locked = locked_corners();
+    if raw.corners.is_empty() {
+        return Err(fail("corners is empty".into()));
+    }
+    for (index, corner) in raw.corners.iter().enumerate() {
+        if !locked.contains(corner) {
+            return Err(fail(format!(
+                "corner \"{corner}\" is not in the locked limits (locked: {})",
+                locked.join(", ")
+            )));
+        }
+        if raw.corners[..index].contains(corner) {
+            return Err(fail(format!("corner \"{corner}\" is listed twice")));
+        }
+    }
+
+    let spec = Spec {
+        process,
+        corners: raw.corners,
+        tgate: Tgate {
+            nmos: size("tgate.nmos", &raw.tgate.nmos).map_err(fail)?,
+            pmos: size("tgate.pmos", &raw.tgate.pmos).map_err(fail)?,
+        },
+        tswitch: Tswitch {
+            series: size("tswitch.series", &raw.tswitch.series).map_err(fail)?,
+            pullup: size("tswitch.pullup", &raw.tswitch.pullup).map_err(fail)?,
+        },
+    };
+    for plan in crate::layout::plans(&spec) {
+        crate::layout::place::check_sizes(&plan, spec.process).map_err(fail)?;
+    }
+    Ok(spec)
+}

@@ -1,0 +1,4 @@
+// Written views
+
+pub mod gds;
+pub mod lef;
