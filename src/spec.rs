@@ -133,7 +133,11 @@ fn size(name: &str, raw: &RawSize) -> Result<Size, String> {
 
 /// Parse and check a spec. `origin` names it in messages.
 pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
-    let raw: RawSpec = toml::from_str(text).map_err(|e| format!("{origin}: {}", e.to_string().trim_end()))?;
+    let raw: RawSpec = toml::from_str(text).map_err(|e| {
+        let line = e.span().map(|span| text[..span.start].lines().count().max(1));
+        let at = line.map(|n| format!(" line {n}")).unwrap_or_default();
+        format!("{origin}{at}: {}", e.message().replace('\n', " "))
+    })?;
     let fail = |message: String| format!("{origin}: {message}");
 
     let process = Process::from_name(&raw.process).ok_or_else(|| {

@@ -34,7 +34,6 @@ SWEEPS = {
     "ss_85_3v0": [round(1.30 + 0.025 * k, 3) for k in range(21)],
 }
 VARIANTS = [(0.6, 1.2), (0.6, 2.4), (1.2, 1.2)]
-VARIANT_LEVELS = [1.748, 1.8]
 
 
 def run(deck, name, condition, widths=None, **params):
@@ -170,12 +169,14 @@ def main():
     print(f"{'condition':12} {'VCMR V':>7} {'step':>5} {'Ron kohm':>9} {'tau ns':>7} "
           f"{'tail ns':>8} {'t(1uV) us':>10} {'error uV':>10} {'static uV':>10}")
     settle_times = {}
+    final_errors = {}
     for (c, level, sign), job in sorted(jobs.items()):
         folder, r = job.result()
         settle, tail = settling(folder)
         settle_times[(c, level, sign)] = settle
         ron = interpolate_log(sweeps[c][0], sweeps[c][1], level)
         reached = r.get("final_time", 0) >= PHASE_A * (1 - 1e-6)
+        final_errors[(c, level, sign)] = r["error_final"] if reached else float("inf")
         error = r["error_final"] * 1e6 if reached else float("nan")
         print(f"{c:12} {level:7.3f} {'+' if sign > 0 else '-':>5} {ron / 1e3:9.3g} "
               f"{ron * C_DMID * 1e9:7.1f} {tail * 1e9:8.1f} {settle * 1e6:10.2f} "
@@ -185,13 +186,13 @@ def main():
     print("\nhighest VCMR that settles the + step to 1 uV, with VT of MN2 and the overdrive there")
     for c, sweep in SWEEPS.items():
         vdd = CONDITIONS[c][2]
-        for budget in (PHASE_A, PHASE_A / 2):
-            edge = float("nan")
-            for low, high in zip(sweep, sweep[1:]):
-                t_low, t_high = settle_times[(c, low, 1)], settle_times[(c, high, 1)]
-                if t_low <= budget < t_high:
-                    edge = low if math.isinf(t_high) else low + (budget - t_low) / (t_high - t_low) * (high - low)
-                    break
+        errors = [abs(final_errors[(c, level, 1)]) for level in sweep]
+        times = [settle_times[(c, level, 1)] for level in sweep]
+        edges = {
+            PHASE_A: crossing(sweep, errors, TARGET),
+            PHASE_A / 2: crossing(sweep, [t if t > 0 else 1e-12 for t in times], PHASE_A / 2),
+        }
+        for budget, edge in edges.items():
             vth = interpolate_log(sweeps[c][0], sweeps[c][2], edge)
             print(f"  {c:12} within {budget * 1e6:4.2f} us: VCMR {edge:.3f} V, "
                   f"VT {vth:.3f} V, overdrive {vdd - edge - vth:.3f} V")
@@ -200,7 +201,7 @@ def main():
     print("\nwider MN1 and MN2 at ss_m40_3v0, + step", flush=True)
     jobs = {}
     for widths in VARIANTS:
-        for level in VARIANT_LEVELS:
+        for level in (round(stack["ss_m40_3v0"]["vcmr_long"], 4), 1.8):
             name = f"tswitch_reset-ss_m40_3v0-{level:.4f}-up-mn1_{widths[0]}-mn2_{widths[1]}"
             jobs[(widths, level)] = pool.submit(
                 run, "tswitch_reset.sp", name, "ss_m40_3v0", widths=widths, vcmr=level, step=STEP
@@ -221,14 +222,15 @@ def main():
             jobs[(c, s)] = pool.submit(run, "tswitch_leak.sp", f"tswitch_leak-{c}-{s}", c, vcmr=level)
     print("\noff-state leakage at ff, 85 C in pA (single devices W = 1 um, VGS = 0)")
     print(f"{'condition':12} {'stack':>6} {'drop V':>7} {'DMID':>8} {'n 0.45':>7} {'n 1.0':>7} "
-          f"{'p 0.40':>7} {'p 1.0':>7} {'n 0.45 @1.65':>13} {'n 1.0 @1.65':>12}")
+          f"{'p 0.40':>7} {'p 1.0':>7} {'fixed 1.65 V: n 0.45':>21} {'n 1.0':>7} {'p 0.40':>7} {'p 1.0':>7}")
     for (c, s), job in jobs.items():
         r = job.result()[1]
         drop = CONDITIONS[c][2] - stack[c][f"vcmr_{s}"]
         print(f"{c:12} {s:>6} {drop:7.3f} {r['dmid_leak'] * 1e12:8.4f} "
               f"{r['nmos_short_ids'] * 1e12:7.2f} {r['nmos_long_ids'] * 1e12:7.2f} "
               f"{r['pmos_short_ids'] * 1e12:7.2f} {r['pmos_long_ids'] * 1e12:7.2f} "
-              f"{r['nmos_short_fixed_ids'] * 1e12:13.2f} {r['nmos_long_fixed_ids'] * 1e12:12.2f}")
+              f"{r['nmos_short_fixed_ids'] * 1e12:21.2f} {r['nmos_long_fixed_ids'] * 1e12:7.2f} "
+              f"{r['pmos_short_fixed_ids'] * 1e12:7.2f} {r['pmos_long_fixed_ids'] * 1e12:7.2f}")
     pool.shutdown()
     return 0
 

@@ -33,7 +33,7 @@ save all @n.xns.nsg13_hv_nmos[ids] @n.xnl.nsg13_hv_nmos[ids] @n.xps.nsg13_hv_pmo
 save @n.xnsf.nsg13_hv_nmos[ids] @n.xnlf.nsg13_hv_nmos[ids] @n.xpsf.nsg13_hv_pmos[ids] @n.xplf.nsg13_hv_pmos[ids]
 op
 
-* currents leaving each held node
+* read the leakage currents
 let dmid_leak = -i(vm)
 echo "result dmid_leak $&dmid_leak"
 echo "result t_node $&v(x1.t)"
@@ -45,10 +45,6 @@ let nmos_short_fixed_ids = @n.xnsf.nsg13_hv_nmos[ids]
 let nmos_long_fixed_ids = @n.xnlf.nsg13_hv_nmos[ids]
 let pmos_short_fixed_ids = @n.xpsf.nsg13_hv_pmos[ids]
 let pmos_long_fixed_ids = @n.xplf.nsg13_hv_pmos[ids]
-let drop_total = -i(vdrop)
-let fixed_total = -i(vfix)
-echo "result drop_total $&drop_total"
-echo "result fixed_total $&fixed_total"
 echo "result nmos_short_ids $&nmos_short_ids"
 echo "result nmos_long_ids $&nmos_long_ids"
 echo "result pmos_short_ids $&pmos_short_ids"

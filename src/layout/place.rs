@@ -438,8 +438,9 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         cell.label(port, shape.0, shape.1);
     }
 
-    // move the origin to the ring's lower left corner
-    let (dx, dy) = (-outer.x0, -outer.y0);
+    // move the origin to the lower left corner
+    let corner = cell.bbox().unwrap();
+    let (dx, dy) = (-corner.x0, -corner.y0);
     for (_, rect) in cell.shapes.iter_mut() {
         *rect = rect.shift(dx, dy);
     }

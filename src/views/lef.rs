@@ -65,7 +65,10 @@ pub fn abstract_of(cell: &Cell, power: &str, ground: &str) -> Result<String, Str
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(block);
-    library
+    let text = library
         .to_string()
-        .map_err(|e| format!("cannot write the LEF of {}: {e:?}", cell.name))
+        .map_err(|e| format!("cannot write the LEF of {}: {e:?}", cell.name))?;
+
+    // drop the semicolon that lef21 0.2 writes after the macro name, which LEF readers refuse
+    Ok(text.replacen(&format!("MACRO {} ; ", cell.name), &format!("MACRO {}", cell.name), 1))
 }
