@@ -2,7 +2,7 @@ Design review
 =============
 
 This table keeps every failing case that a review of the skold architecture has found in the
-`cdc` front end, with its severity, the fix or the reason for none, and the test or run that
+``cdc`` front end, with its severity, the fix or the reason for none, and the test or run that
 covers it. You can use it to see which cases are closed and which still stand in
 signoff/pending.
 
@@ -29,30 +29,30 @@ Design review of the plan, revision 1
      - High, because the offset row is missed many times over.
      - The reset level VCMR is separate from ota1's reference VCMX, and DMID floats in phase B,
        so the integrated charge depends only on the electrode step.
-     - Planned, build step 7: `offset` and `offset_corners` on the `cdc` schematic, and an int1
+     - Planned, build step 7: ``offset`` and ``offset_corners`` on the ``cdc`` schematic, and an int1
        bench that moves VCMR by 100 mV at the end of phase A and must show a change of x̂ below
        10⁻⁵.
    * - 2
-     - The `dr` bench needed bit-identical closed loops, so `dr_db` could never be printed. A
+     - The ``dr`` bench needed bit-identical closed loops, so ``dr_db`` could never be printed. A
        10⁻³ offset in u2 flipped bit 4, and ota1 at 60.8 dB instead of 60.0 dB flipped bit 44,
        after which v1 differed by 86 % of its swing.
      - High, because row 1 could never be judged.
      - The behavioural integrators are driven open loop with the bits of the transistor run,
        and the v1 and v2 steps must agree cycle by cycle within 2 %, at x = ±0.4 as well as at
-       the idle pattern. The second review shows that this check alone is too loose (case 1
-       below).
-     - Planned, build step 7: `tl_model_err` printed by `dr` at tt, and a planted 5 % step
-       error that `dr` must refuse.
+       the idle pattern. Case 1 of the second review below shows that this check alone is too
+       loose.
+     - Planned, build step 7: ``tl_model_err`` printed by ``dr`` at tt, and a planted 5 % step
+       error that ``dr`` must refuse.
    * - 3
      - CI did not fit in 60 minutes on 2 cores. The benches alone came to 55.6 core-minutes,
-       and at 0.4 to 1.2 s per extracted `cdc` cycle, 50 offset runs of 64 cycles took
+       and at 0.4 to 1.2 s per extracted ``cdc`` cycle, 50 offset runs of 64 cycles took
        61 core-minutes and three 1024-cycle runs 59.
      - Medium, because it blocks CI but not the design.
      - The offset record is 16 or more cycles, the transistor comparison runs at tt only in CI
-       and at every corner in `make long`, `sndr` is behavioural only, and faults have
-       12 minutes. Record lengths are fixed once the cost of a `cdc` cycle is measured.
+       and at every corner in ``make long``, ``sndr`` is behavioural only, and faults have
+       12 minutes. Record lengths are fixed once the cost of a ``cdc`` cycle is measured.
      - Started in build step 1: runs/ci-time.md, with each step timed on a 2-core machine.
-       The first measured cost of a `cdc` cycle follows in build step 7.
+       The first measured cost of a ``cdc`` cycle follows in build step 7.
    * - 4
      - The kT/C model left out the parasitic on DMID and treated both CDS samples alike. At
        ΣC = 0.5 pF with 2 pF on DMID the reset noise is about 2.5 times (4 dB) the model's term,
@@ -60,7 +60,7 @@ Design review of the plan, revision 1
      - Medium, because 4 dB eats most of the 6 dB between the DR target and the DR limit.
      - Reset noise is kT·(ΣC + C_p,mid + C_cds), each CDS sample has its own β and load, and
        the least ΣC is reported with C_p,mid included.
-     - Planned, build step 5: `.noise` of the phase-A and phase-B networks of int1 within
+     - Planned, build step 5: ``.noise`` of the phase-A and phase-B networks of int1 within
        1 dB of skold's terms, beside the static sampling case.
    * - 5
      - Switch lengths were set at the least leaky 85 °C corner. At minimum L, VGS = 0 and a
@@ -69,10 +69,10 @@ Design review of the plan, revision 1
        share.
      - Medium, because the leakage share is overrun by 75 % while the offset row still has
        some margin.
-     - Leakage tables at ff, 85 °C and 3.0 V set every switch length, and `make crossings`
+     - Leakage tables at ff, 85 °C and 3.0 V set every switch length, and ``make crossings``
        runs each block's shortest bench at the crossings of the specification's ranges. Case 2
-       below adds 3.6 V to the sizing point.
-     - Planned, build step 5: the leakage test. Planned, build step 9: `make crossings`, with
+       of the second review below adds 3.6 V to the sizing point.
+     - Planned, build step 5: the leakage test. Planned, build step 9: ``make crossings``, with
        its results in doc/.
    * - 6
      - The turn-off charge of the tswitch alone broke the offset rows. A 1 µm by 0.45 µm
@@ -81,9 +81,9 @@ Design review of the plan, revision 1
      - High, because one switch exceeds the whole row.
      - The offset budget has a charge-injection share, DMID carries a half-size dummy in
        antiphase, and tswitch widths may go below the tables' range down to the kit's 0.3 µm.
-     - Planned, build step 7: `offset_corners` on the schematic, before the layout.
+     - Planned, build step 7: ``offset_corners`` on the schematic, before the layout.
    * - 7
-     - The `ota_input_min_l` fault cannot fail `spec:ota_gain` in a current-mirror OTA. A
+     - The ``ota_input_min_l`` fault cannot fail ``spec:ota_gain`` in a current-mirror OTA. A
        stand-in OTA with I_L (α = 0.5, 0.8 and 0.9) moved from 2 µm to 0.45 µm input pairs at
        equal W/L changed its gain by +1.2, +0.6 and −0.1 dB (54.6, 62.4 and 68.1 dB long),
        because the input pair drains into low-impedance diode nodes.
@@ -96,8 +96,8 @@ Design review of the plan, revision 1
        crossing run or a probe that finds a miss could not list it without failing the lock
        check.
      - Low, because a miss would fail CI rather than go unseen.
-     - The locked list has `skold:miss:*` and `skold:crossing:*` rows for such misses.
-     - `signoff lock`, which runs in CI from build step 1.
+     - The locked list has ``skold:miss:*`` and ``skold:crossing:*`` rows for such misses.
+     - ``signoff lock``, which runs in CI from build step 1.
 
 Second review of the plan (issue 7)
 -----------------------------------
@@ -111,24 +111,24 @@ Second review of the plan (issue 7)
      - Severity
      - Fix or reason for none
      - Test or run
-   * - 7.1
-     - `dr` and `inl` rest on the behavioural loop, and the only transistor-level check
-       (`tl_model_err` within 2 %, at tt only) passes errors that miss both rows. A slewing
+   * - Case 1
+     - ``dr`` and ``inl`` rest on the behavioural loop, and the only transistor-level check
+       (``tl_model_err`` within 2 %, at tt only) passes errors that miss both rows. A slewing
        error s − 0.015·s³ on the charge step gives about 0.14 %FS of INL, and a bit-pattern
-       error of 0.001·a1 rms gives about 75 dB of DR while `dr` could print 90 dB. A numpy loop
+       error of 0.001·a1 rms gives about 75 dB of DR while ``dr`` could print 90 dB. A numpy loop
        (studies/issue7_case1_inl.py, s taken as x − y) gives 0.138 %FS from 17 inputs of 2¹⁶
        cycles and 0.143 %FS from the charge balance. A white step error of 0.001 rms at
        −60 dBFS gives 74.7 dB against 98.9 dB without it. Both agree with the review. A
        pattern-dependent rather than white error was not tried.
      - High, because both rows could pass in signoff while the circuit misses them.
-     - Not built yet. The `dr` and `inl` benches must fit the charge error of the transistor
+     - Not built yet. The ``dr`` and ``inl`` benches must fit the charge error of the transistor
        run against x, v1 and the recent bits at every corner, use the fit in their loops and
        count the residual as noise. Each bench carries a planted-error test, and the cubic
-       error above must fail `inl`. The runs at ss_hot and ff_cold add to the bench budget, so
-       their length follows from the measured cost of a `cdc` cycle.
-     - Planned, build step 7: `dr` and `inl` with the fitted charge error and their
+       error above must fail ``inl``. The runs at ss_hot and ff_cold add to the bench budget, so
+       their length follows from the measured cost of a ``cdc`` cycle.
+     - Planned, build step 7: ``dr`` and ``inl`` with the fitted charge error and their
        planted-error tests.
-   * - 7.2
+   * - Case 2
      - The crossings leave out ss, −40 °C, 3.0 V, where a diode-stack VCMR is highest and the
        gate drive of the tswitch lowest, and ff, 85 °C, 3.6 V, where off-state drops are
        largest. With the provisional tswitch and a two-diode stand-in on 0.25 µA, VCMR at ss,
@@ -141,13 +141,13 @@ Second review of the plan (issue 7)
        Details are in studies/issue7-case2.md.
      - High at ss, −40 °C, because DMID may not reset at a corner inside the specification's
        ranges. Medium at ff, 85 °C, 3.6 V, because it erodes the leakage share.
-     - Not built yet, and no limit changes. The `vcm` cell must keep VCMR ≤ VDD_min −
+     - Not built yet, and no limit changes. The ``vcm`` cell must keep VCMR ≤ VDD_min −
        VT,n(ss, VSB = VCMR) − V_ov at 3.0 V, with V_ov = 0.38 V at −40 °C and 0.64 V at
        85 °C for the provisional tswitch (VCMR ≤ 1.61 V and ≤ 1.43 V). That leaves half of
        phase A as margin. If a stack cannot meet it, MN2 can be widened (2.4 µm settles
        1.748 V in 2.09 µs) without adding injection into DMID. Switch lengths are sized from
        leakage at the worse of 3.0 V and 3.6 V.
      - Run now: studies/issue7_case2.py. Planned, build step 6: studies/tswitch_reset.sp on
-       the `vcm` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, 1 µV within 1.75 µs.
+       the ``vcm`` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, 1 µV within 1.75 µs.
        Planned, build step 5: the leakage test at 3.0 V and 3.6 V. Planned, build step 9:
-       both crossings in `make crossings`.
+       both crossings in ``make crossings``.

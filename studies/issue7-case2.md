@@ -13,9 +13,9 @@ You can repeat every number below with
     python3 studies/issue7_case2.py
 
 from the top of the repository. It runs ngspice-45 with the kit's HV models (cornerMOShv.lib,
-sections mos_tt, mos_ss and mos_ff), one thread per run and two runs at a time, and takes about
-30 s for 175 runs. Each run has its own folder under build/runs/issue7/, and the printed tables
-are kept in build/runs/issue7/summary.txt. Both are outside version control.
+sections mos_tt, mos_ss and mos_ff), one thread per run and two runs at a time, and takes about 30
+s for 175 runs. Each run has its own folder under build/runs/issue7/, and the printed tables are
+kept in build/runs/issue7/summary.txt. Both are outside version control.
 
 | File | Content |
 |---|---|
@@ -71,9 +71,9 @@ begins. The small-signal limit is therefore optimistic: R_on stays below 48.9 k�
 
 ## Limit on VCMR
 
-VCMR was swept from 1.30 V in 25 mV steps at both ss conditions. The table gives the highest
-VCMR at which the + step settles to 1 µV, with the threshold of MN2 at that source voltage
-(body effect included) and the overdrive VDD − VCMR − VT that remains.
+VCMR was swept from 1.30 V in 25 mV steps at both ss conditions. The table gives the highest VCMR
+at which the + step settles to 1 µV, with the threshold of MN2 at that source voltage (body effect
+included) and the overdrive VDD − VCMR − VT that remains.
 
 | Condition | Settled within | Highest VCMR | VT of MN2 | Overdrive |
 |---|---|---|---|---|
@@ -83,9 +83,9 @@ VCMR at which the + step settles to 1 µV, with the threshold of MN2 at that sou
 | ss, 85 °C, 3.0 V | 1.75 µs | 1.433 V | 0.932 V | 0.64 V |
 
 At a VCMR of 1.8 V and ss, −40 °C the threshold of MN2 is 1.035 V, lower than the 1.2 V estimated
-in the second review of the plan (issue 7). The switch does turn on there (R_on = 39 kΩ), but the + step still
-leaves 39 mV after 3.5 µs. At 85 °C the lower mobility needs more overdrive, and the + step fails
-above 1.665 V, which neither stack reaches at that temperature.
+in the second review of the plan (issue 7). The switch does turn on there (R_on = 39 kΩ), but the
++ step still leaves 39 mV after 3.5 µs. At 85 °C the lower mobility needs more overdrive, and the
++ step fails above 1.665 V, which neither stack reaches at that temperature.
 
 ## Wider switches at ss, −40 °C, 3.0 V
 
@@ -115,9 +115,8 @@ At 3.6 V the drop of every switch whose open side follows VDD grows by 0.60 V, b
 holds VCMR. That raises the leakage of a minimum-length sg13_hv_nmos by 29 % and of a
 minimum-length sg13_hv_pmos by 11 %, and of 1 µm devices by 1 to 8 %. The tswitch itself stays
 near 5 fA out of DMID at both supplies, because the T-node at VDD takes the drop and MN1 sees a
-negative gate-source voltage. At a fixed 1.65 V drop the same decks give 13.2, 1.83, 21.3 and
-2.68 pA, within 8 % of the figures of finding 5 in
-Design review of the plan, revision 1.
+negative gate-source voltage. At a fixed 1.65 V drop the same decks give 13.2, 1.83, 21.3 and 2.68
+pA, within 8 % of the figures of finding 5 in Design review of the plan, revision 1.
 
 ## Verdict
 
@@ -127,24 +126,24 @@ estimate it misses by a factor of about 40 000. With short devices (1.601 V) the
 1.67 µs, just inside half of phase A. The result depends on the stack's sizing and on a bias
 current that is not designed yet, so the reset is marginal rather than safe.
 
-The `vcm` cell must keep VCMR ≤ VDD_min − VT,n(ss, VSB = VCMR) − V_ov at 3.0 V, with
-V_ov = 0.38 V at −40 °C and 0.64 V at 85 °C for the provisional tswitch. This leaves half of
-phase A as margin and means VCMR ≤ 1.61 V at −40 °C and ≤ 1.43 V at 85 °C. The check itself is
-tswitch_reset.sp on the real `vcm` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, with
-1 µV reached within 1.75 µs. If the stack cannot meet it, a wider MN2 is the cheaper change on
-the tswitch side, because it does not add to the injection into DMID.
+The `vcm` cell must keep VCMR ≤ VDD_min − VT,n(ss, VSB = VCMR) − V_ov at 3.0 V, with V_ov = 0.38 V
+at −40 °C and 0.64 V at 85 °C for the provisional tswitch. This leaves half of phase A as margin
+and means VCMR ≤ 1.61 V at −40 °C and ≤ 1.43 V at 85 °C. The check itself is tswitch_reset.sp on
+the real `vcm` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, with 1 µV reached within
+1.75 µs. If the stack cannot meet it, a wider MN2 is the cheaper change on the tswitch side,
+because it does not add to the injection into DMID.
 
-At ff, 85 °C, 3.6 V the reset is fastest and the tswitch leaks only a few fA, so the crossing
-does not harm DMID. For the other switches the extra 0.60 V of drop raises minimum-length leakage
-by up to 29 %, so their lengths must be sized at the worse of 3.0 V and 3.6 V.
+At ff, 85 °C, 3.6 V the reset is fastest and the tswitch leaks only a few fA, so the crossing does
+not harm DMID. For the other switches the extra 0.60 V of drop raises minimum-length leakage by up
+to 29 %, so their lengths must be sized at the worse of 3.0 V and 3.6 V.
 
 ## What was not run
 
 - A real `vcm` cell, its bias current over the rppd corners, and its bypass capacitor.
 - The A edge, the non-overlap time, clock feedthrough and the kick as a charge from the electrode
-  (the step here is an initial condition of DMID).
+(the step here is an initial condition of DMID).
 - The charge injection of the wider switches.
 - Layout parasitics, mismatch, ss at 3.6 V and ff at −40 °C.
-- The low side of the kick. With VCMR near 1.2 V the − step takes DMID to about −0.45 V, where
-  its junctions begin to conduct. The runs at ff, 85 °C settled normally, but substrate
-  injection into neighbouring nodes was not studied.
+- The low side of the kick. With VCMR near 1.2 V the − step takes DMID to about −0.45 V, where its
+junctions begin to conduct. The runs at ff, 85 °C settled normally, but substrate injection into
+neighbouring nodes was not studied.

@@ -1,0 +1,88 @@
+# skold
+
+skold sizes and draws a switched-capacitor capacitance-to-digital front end on IHP SG13G2 with
+the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). You give it a typed spec, and it
+writes a SPICE netlist, a GDS and a LEF of every cell. The proving block is `cdc`, a
+charge-balanced second-order discrete-time delta-sigma modulator for a differential capacitive
+MEMS sensor with a common middle electrode. Its specification is locked in
+signoff/cdc.limits.toml.
+
+## Commands
+
+On a fresh machine these two commands do all the set-up that they need:
+
+| Command | What it does |
+|---|---|
+| `make` | builds skold and writes every view of the default spec (specs/cdc.toml) into build/ |
+| `make test` | runs the cargo tests, `make`, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
+
+`make test` fails when signoff fails. Only a last line of `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints.
+
+Other targets:
+
+| Target | Use |
+|---|---|
+| `make gds` | the views again, for the layout faults |
+| `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
+| `make clean` | removes build/ and target/ |
+
+## Tools it needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS with Magic and Netgen, extraction, the specification table, the lock and the planted faults. It is not part of this repository. |
+| Rust and cargo | skold itself, with the crates gds21 (GDS), lef21 (LEF), serde, toml and chrono |
+| ngspice, Magic, Netgen, KLayout | called by signoff |
+| IHP SG13G2 PDK | under $PDK_ROOT (default /opt/pdk) |
+
+.ci/run installs what is missing from Debian's packages, keeps CARGO_HOME in build/cargo, runs
+with an empty HOME and calls `make test`.
+
+## The spec
+
+A spec is a TOML file with these keys. An unknown key, a size that is not positive, not on the
+5 nm grid or outside the kit's limits, a corner that the locked limits do not have, or an
+unknown process gives one error line and a non-zero exit, and nothing is written.
+
+| Key | Meaning |
+|---|---|
+| `process` | `sg13g2_hv`, the 3.3 V devices of IHP SG13G2 |
+| `corners` | corner names from signoff/cdc.limits.toml |
+| `tgate.nmos`, `tgate.pmos` | sizes of the transmission gate's switches |
+| `tswitch.series` | size of MN1 and MN2, the series switches of the T-switch |
+| `tswitch.pullup` | size of MP3, which holds the T node at VDD |
+
+A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
+Half-size dummies take half the finger width, so a switch with a dummy needs at least twice the
+kit's least width of 0.30 um. The kit's least lengths are 0.45 um (sg13_hv_nmos) and 0.40 um
+(sg13_hv_pmos).
+
+You can also run the binary directly:
+
+    target/release/skold build --spec specs/cdc.toml --out build
+    target/release/skold check --spec my.toml
+
+## Cells
+
+Each cell sits in its own substrate ring tied to VSS. PMOS devices share one n-well, tied to VDD.
+Every port is labelled on metal in the top cell.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase |
+| `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the half-size dummy on DMID, driven by AB |
+
+The sizes in specs/cdc.toml are provisional until the switch sizing of build step 5.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| src/ | skold: `spec`, `pdk`, `netlist`, `layout` (`geom`, `mos`, `ring`, `place`, one module a cell), `views` (`gds`, `lef`), `cli` |
+| specs/cdc.toml | the default spec, also compiled into skold |
+| netlists/ | generated schematic netlists, committed and compared with the built ones by signoff |
+| signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
+| tests/ | cargo tests and tests/cases/ (specs that the tests feed to skold) |
+| doc/ | the project's design review |
+| runs/ | CI time record |
