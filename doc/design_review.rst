@@ -1,10 +1,9 @@
 Design review
 =============
 
-This table keeps every failing case that a review of the skold architecture has found in the
-``cdc`` front end, with its severity, the fix or the reason for none, and the test or run that
-covers it. You can use it to see which cases are closed and which still stand in
-signoff/pending.
+The design review records every failing case found in the skold architecture for the ``cdc``
+front end, with its severity, its fix or the reason for none, and the test or run that covers
+it, so that you can see which cases are closed and which still stand in signoff/pending.
 
 A test marked "planned, build step N" is not built yet and arrives in that step of the build
 order (the skold architecture, section 8).
@@ -124,8 +123,9 @@ Second review of the plan (issue 7)
      - Not built yet. The ``dr`` and ``inl`` benches must fit the charge error of the transistor
        run against x, v1 and the recent bits at every corner, use the fit in their loops and
        count the residual as noise. Each bench carries a planted-error test, and the cubic
-       error above must fail ``inl``. The runs at ss_hot and ff_cold add to the bench budget, so
-       their length follows from the measured cost of a ``cdc`` cycle.
+       error above must fail ``inl``. The runs at ss_hot and ff_cold add to the bench budget,
+       so their length follows from the measured cost of a ``cdc`` cycle. Until then the case
+       is listed as ``skold:miss:dr_inl_charge_error_fit``.
      - Planned, build step 7: ``dr`` and ``inl`` with the fitted charge error and their
        planted-error tests.
    * - Case 2
@@ -145,9 +145,11 @@ Second review of the plan (issue 7)
        VT,n(ss, VSB = VCMR) − V_ov at 3.0 V, with V_ov = 0.38 V at −40 °C and 0.64 V at
        85 °C for the provisional tswitch (VCMR ≤ 1.61 V and ≤ 1.43 V). That leaves half of
        phase A as margin. If a stack cannot meet it, MN2 can be widened (2.4 µm settles
-       1.748 V in 2.09 µs) without adding injection into DMID. Switch lengths are sized from
-       leakage at the worse of 3.0 V and 3.6 V.
-     - Run now: studies/issue7_case2.py. Planned, build step 6: studies/tswitch_reset.sp on
-       the ``vcm`` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, 1 µV within 1.75 µs.
-       Planned, build step 5: the leakage test at 3.0 V and 3.6 V. Planned, build step 9:
-       both crossings in ``make crossings``.
+       1.748 V in 2.09 µs), which should add little injection into DMID because its channel
+       charge goes to the T-node and VCMR. Switch lengths must be sized from leakage at the
+       worse of 3.0 V and 3.6 V. Until then the case is listed as
+       ``skold:crossing:tswitch_ss_cold_3v0`` and ``skold:crossing:leakage_ff_hot_3v6``.
+     - Study outside CI: studies/issue7_case2.py. Planned, build step 6:
+       studies/tswitch_reset.sp on the ``vcm`` output at ss, 3.0 V, −40 °C and 85 °C, both
+       step signs, 1 µV within 1.75 µs. Planned, build step 5: the leakage test at 3.0 V and
+       3.6 V. Planned, build step 9: both crossings in ``make crossings``.

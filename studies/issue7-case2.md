@@ -13,9 +13,9 @@ You can repeat every number below with
     python3 studies/issue7_case2.py
 
 from the top of the repository. It runs ngspice-45 with the kit's HV models (cornerMOShv.lib,
-sections mos_tt, mos_ss and mos_ff), one thread per run and two runs at a time, and takes about 30
-s for 175 runs. Each run has its own folder under build/runs/issue7/, and the printed tables are
-kept in build/runs/issue7/summary.txt. Both are outside version control.
+sections mos_tt, mos_ss and mos_ff), one thread per run and two runs at a time, and takes about
+30 s for 175 runs. Each run has its own folder under build/runs/issue7/, and the printed tables
+are kept in build/runs/issue7/summary.txt. Both are outside version control.
 
 | File | Content |
 |---|---|
@@ -66,7 +66,7 @@ R_on, the same every cycle, and it is present before the step.
 The + step (DMID above VCMR) is the slow one, because it is slew-limited. MN2 conducts with its
 source at VCMR and its gate overdrive VDD − VCMR − VT, and MN1 follows it. With the long stack at
 ss and −40 °C, DMID falls at about 0.9 V/µs (about 4.4 µA) for 1.9 µs before the exponential tail
-begins. The small-signal limit is therefore optimistic: R_on stays below 48.9 kΩ up to a VCMR of
+begins. The small-signal limit is therefore optimistic. R_on stays below 48.9 kΩ up to a VCMR of
 1.83 V at ss and −40 °C, but the step already misses 1 µV at 1.75 V.
 
 ## Limit on VCMR
@@ -115,8 +115,8 @@ At 3.6 V the drop of every switch whose open side follows VDD grows by 0.60 V, b
 holds VCMR. That raises the leakage of a minimum-length sg13_hv_nmos by 29 % and of a
 minimum-length sg13_hv_pmos by 11 %, and of 1 µm devices by 1 to 8 %. The tswitch itself stays
 near 5 fA out of DMID at both supplies, because the T-node at VDD takes the drop and MN1 sees a
-negative gate-source voltage. At a fixed 1.65 V drop the same decks give 13.2, 1.83, 21.3 and 2.68
-pA, within 8 % of the figures of finding 5 in Design review of the plan, revision 1.
+negative gate-source voltage. At a fixed 1.65 V drop the same decks give 13.2, 1.83, 21.3 and
+2.68 pA, within 8 % of the figures of finding 5 in Design review of the plan, revision 1.
 
 ## Verdict
 
@@ -131,7 +131,7 @@ at −40 °C and 0.64 V at 85 °C for the provisional tswitch. This leaves half 
 and means VCMR ≤ 1.61 V at −40 °C and ≤ 1.43 V at 85 °C. The check itself is tswitch_reset.sp on
 the real `vcm` output at ss, 3.0 V, −40 °C and 85 °C, both step signs, with 1 µV reached within
 1.75 µs. If the stack cannot meet it, a wider MN2 is the cheaper change on the tswitch side,
-because it does not add to the injection into DMID.
+because its channel charge does not reach DMID to first order.
 
 At ff, 85 °C, 3.6 V the reset is fastest and the tswitch leaks only a few fA, so the crossing does
 not harm DMID. For the other switches the extra 0.60 V of drop raises minimum-length leakage by up
@@ -141,9 +141,9 @@ to 29 %, so their lengths must be sized at the worse of 3.0 V and 3.6 V.
 
 - A real `vcm` cell, its bias current over the rppd corners, and its bypass capacitor.
 - The A edge, the non-overlap time, clock feedthrough and the kick as a charge from the electrode
-(the step here is an initial condition of DMID).
+  (the step here is an initial condition of DMID).
 - The charge injection of the wider switches.
 - Layout parasitics, mismatch, ss at 3.6 V and ff at −40 °C.
 - The low side of the kick. With VCMR near 1.2 V the − step takes DMID to about −0.45 V, where its
-junctions begin to conduct. The runs at ff, 85 °C settled normally, but substrate injection into
-neighbouring nodes was not studied.
+  junctions begin to conduct. The runs at ff, 85 °C settled normally, but substrate injection into
+  neighbouring nodes was not studied.

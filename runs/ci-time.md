@@ -1,0 +1,12 @@
+# CI time
+
+Each figure is wall time of `bash .ci/run` on a fresh clone, with an empty HOME, pinned to two
+cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
+
+| Date | Commit | Set-up (cargo fetch and release build) | make test | Of which signoff drc | Whole run |
+|---|---|---|---|---|---|
+| 2026-12-21 | tgate and tswitch through sign-off | 54 s | 13 s | 9 s | 67 s |
+
+The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
+`skold build` and `signoff run signoff/cdc.toml` over two cells (lock, rebuilt, lef, drc, lvs,
+pex and the specification table, whose benches are not built yet).
