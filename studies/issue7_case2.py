@@ -12,7 +12,9 @@ from pathlib import Path
 
 STUDIES = Path(__file__).resolve().parent
 RUNS = STUDIES.parent / "build" / "runs" / "issue7"
-SPICEINIT = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+NETLIST = STUDIES.parent / "netlists" / "tswitch.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 WORKERS = 2
 
 CONDITIONS = {
@@ -41,22 +43,22 @@ def run(deck, name, condition, widths=None, **params):
     process, temp, vdd = CONDITIONS[condition]
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
-    for source in (STUDIES / deck, STUDIES / "tswitch_provisional.spice", SPICEINIT):
+    for source in (STUDIES / deck, NETLIST, SPICEINIT):
         shutil.copy(source, folder / source.name)
 
     # Widen MN1 and MN2 in the run folder's copy only
     if widths:
-        netlist = (folder / "tswitch_provisional.spice").read_text()
+        netlist = (folder / "tswitch.spice").read_text()
         netlist = netlist.replace("XMN1 DMID A T VSS sg13_hv_nmos w=0.6u",
                                   f"XMN1 DMID A T VSS sg13_hv_nmos w={widths[0]}u")
         netlist = netlist.replace("XMN2 T A VCMR VSS sg13_hv_nmos w=0.6u",
                                   f"XMN2 T A VCMR VSS sg13_hv_nmos w={widths[1]}u")
-        (folder / "tswitch_provisional.spice").write_text(netlist)
+        (folder / "tswitch.spice").write_text(netlist)
     values = " ".join(f"{key}={value:.6g}" for key, value in {"vdd": vdd, **params}.items())
     (folder / "corner.inc").write_text(
         f".lib cornerMOShv.lib mos_{process}\n.temp {temp}\n.param {values}\n"
     )
-    env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
     done = subprocess.run(
         ["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True
     )

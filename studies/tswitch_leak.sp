@@ -2,7 +2,7 @@ off-state leakage into DMID in phase B
 
 * corner.inc holds the .lib section, .temp, vdd and vcmr of the run
 .include corner.inc
-.include tswitch_provisional.spice
+.include tswitch.spice
 
 VDD vdd 0 {vdd}
 VA a 0 0

@@ -2,7 +2,7 @@ tswitch reset of DMID in phase A
 
 * corner.inc holds the .lib section, .temp, vdd, vcmr and the initial step of the run
 .include corner.inc
-.include tswitch_provisional.spice
+.include tswitch.spice
 
 * Ground is placed at VCMR and the rails are moved by -vcmr, so that the
 * tolerances act on the settling error and resolve well below 1 uV.

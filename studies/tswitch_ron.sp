@@ -2,7 +2,7 @@ tswitch on-resistance against VCMR
 
 * corner.inc holds the .lib section, .temp and vdd of the run
 .include corner.inc
-.include tswitch_provisional.spice
+.include tswitch.spice
 .csparam vdd_run={vdd}
 
 VDD vdd 0 {vdd}

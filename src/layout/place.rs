@@ -10,10 +10,10 @@ use std::collections::{BTreeMap, BTreeSet};
 
 /// Routing pitch of Metal2 tracks and Metal3 trunks.
 pub const PITCH: i64 = 420;
-const TRACK: i64 = 200;
-const VIA: i64 = 190;
+pub const TRACK: i64 = 200;
+pub const VIA: i64 = 190;
 const VIA_PAD: i64 = 380;
-const CHAIN_GAP: i64 = 420;
+pub const CHAIN_GAP: i64 = 420;
 const CHANNEL_CLEAR: i64 = 300;
 const TRUNK_CLEAR: i64 = 400;
 
@@ -483,4 +483,23 @@ pub fn check_sizes(plan: &Plan, process: Process) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::mos::GATE_CONTACT_GAP;
+
+    #[test]
+    fn routing_constants_meet_the_drawn_rules() {
+        let rules = Rules::sg13g2();
+        assert_eq!(VIA, rules.v1_a);
+        assert!(STRIP >= rules.v1_a + 2 * rules.v1_c1);
+        assert!(TRACK >= rules.mn_a && TRACK >= VIA + 2 * rules.mn_c);
+        assert!(PITCH - TRACK >= rules.mn_b && PITCH - VIA >= rules.v1_b);
+        assert!(VIA_PAD * VIA_PAD >= rules.mn_d_nm2);
+        assert!(GATE_CONTACT_GAP >= rules.cnt_e);
+        assert!(CHAIN_GAP >= rules.act_b);
+        assert!((STRIP - VIA) / 2 >= rules.mn_c1);
+    }
 }

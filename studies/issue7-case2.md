@@ -4,7 +4,8 @@ In phase A the tswitch ties DMID to VCMR, and it must bring DMID back from the r
 electrode's kick to within 1 µV of VCMR in 3.5 µs. VCMR comes from a MOS-diode stack, so it is
 highest at ss and −40 °C, where the gate drive VDD − VCMR of the switch is also lowest at 3.0 V.
 The largest off-state drops occur at ff, 85 °C and 3.6 V. Neither crossing is among the locked
-corners. This study runs the provisional tswitch against a stand-in VCMR at both.
+corners. This study runs the provisional tswitch of netlists/tswitch.spice (MN1 and MN2 0.6/0.45 µm, MP3
+0.3/0.4 µm, dummy 0.3/0.45 µm) against a stand-in VCMR at both.
 
 ## Set-up
 
@@ -19,7 +20,6 @@ are kept in build/runs/issue7/summary.txt. Both are outside version control.
 
 | File | Content |
 |---|---|
-| tswitch_provisional.spice | the tswitch as the crate will generate it (MN1 and MN2 0.6/0.45 µm, MP3 0.3/0.4 µm, dummy 0.3/0.45 µm) |
 | vcm_stack.sp | two diode-connected sg13_hv_nmos in series with their bulk at VSS, fed from VDD by an ideal 0.25 µA source, in two sizes (short W/L = 1/1 µm, long W/L = 2/5 µm) |
 | tswitch_ron.sp | on-resistance DMID to VCMR with A at VDD, from two copies held at +1 mV and −1 mV, VCMR swept from 0.4 V in 10 mV steps |
 | tswitch_reset.sp | DMID on 5 pF released from VCMR ± 1.65 V with A at VDD for 3.5 µs (1 ns steps), ideal VCMR |
