@@ -4,8 +4,11 @@ CARGO ?= cargo
 SIGNOFF ?= signoff
 SPEC ?= specs/cdc.toml
 SKOLD := target/release/skold
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool views gds netlists unit signoff test clean
+.PHONY: all tool views gds netlists unit pytest signoff test clean
 
 all: views
 
@@ -25,13 +28,21 @@ netlists: views
 unit:
 	$(CARGO) test --release --locked
 
+# KLayout's Python module comes from PYTHON_EXE, pytest from PyPI
+$(PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir pytest==9.2.0
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q checks
+
 # signoff's verdict decides; the open items are printed either way
 signoff: views
 	@status=0; $(SIGNOFF) run signoff/cdc.toml || status=$$?; \
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: unit views signoff
+test: unit pytest views signoff
 
 clean:
 	rm -rf build target

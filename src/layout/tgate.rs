@@ -5,8 +5,8 @@ use crate::netlist::Mos;
 use crate::pdk::MosKind;
 use crate::spec::Size;
 
-/// Switch between A and B, on while EN is high. Dummies on B in antiphase cancel
-/// half of the channel charge that the switch leaves there at turn-off.
+/// Switch between A and B, on while EN is high. The half-size dummies on B turn on
+/// as the switch turns off and take up the share of its channel charge that goes to B.
 pub fn plan(nmos: &Size, pmos: &Size) -> Plan {
     let n = |m: Mos| Stack { devices: vec![m] };
     Plan {
