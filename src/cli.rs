@@ -8,6 +8,8 @@ use std::path::{Path, PathBuf};
 const USAGE: &str = "usage:
   skold build [--spec FILE] [--out DIR]   netlists, GDS and LEF of every cell into DIR (default build)
   skold check [--spec FILE]               read and check a spec, write nothing
+  skold device KIND --w UM --l UM [--fingers N] --out FILE.gds
+                                          one bare device as skold draws it (nmos, pmos or cmim)
   skold help
 
 Without --spec, the default spec compiled into skold is used.";
@@ -106,11 +108,67 @@ fn check(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn number(name: &str, text: Option<&String>) -> Result<f64, String> {
+    let text = text.ok_or(format!("{name} needs a value"))?;
+    text.parse().map_err(|_| format!("{name} {text}: not a number"))
+}
+
+fn device(args: &[String]) -> Result<(), String> {
+    let kind = args.first().ok_or(format!("device needs a kind\n{USAGE}"))?;
+    let (mut w, mut l, mut fingers, mut out) = (None, None, 1u32, None);
+    let mut rest = args[1..].iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--w" => w = Some(number("--w", rest.next())?),
+            "--l" => l = Some(number("--l", rest.next())?),
+            "--fingers" => fingers = number("--fingers", rest.next())? as u32,
+            "--out" => out = rest.next().map(PathBuf::from),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let process = crate::pdk::Process::Sg13g2Hv;
+    let rules = process.rules();
+    let w = spec::length("--w", w.ok_or("--w is needed")?)?;
+    let l = spec::length("--l", l.ok_or("--l is needed")?)?;
+    let out = out.ok_or("--out is needed")?;
+    let cell = match kind.as_str() {
+        "nmos" | "pmos" => {
+            let mos = if kind == "nmos" {
+                crate::pdk::MosKind::N
+            } else {
+                crate::pdk::MosKind::P
+            };
+            let limits = process.device(mos);
+            if fingers == 0 || w % (fingers as i64 * GRID) != 0 {
+                return Err(format!(
+                    "--w does not split into {fingers} fingers on the {GRID} nm grid"
+                ));
+            }
+            let finger = w / fingers as i64;
+            if finger < limits.min_w || finger > limits.max_w || l < limits.min_l || l > limits.max_l {
+                return Err(format!("{kind} of {w} nm by {l} nm is outside the kit's limits"));
+            }
+            layout::mos::device(&rules, mos, finger, l, fingers)
+        }
+        "cmim" => {
+            if w < rules.mim_a.max(rules.tm1_a) || l < rules.mim_a.max(rules.tm1_a) {
+                return Err(format!("cmim of {w} nm by {l} nm is below MIM.a or TM1.a"));
+            }
+            layout::mim::capacitor(&rules, w, l)
+        }
+        other => return Err(format!("unknown device kind {other} (nmos, pmos or cmim)")),
+    };
+    views::gds::write(&cell, &out)?;
+    println!("skold: wrote {}", out.display());
+    Ok(())
+}
+
 /// Run one command and return the exit code.
 pub fn run(args: &[String]) -> i32 {
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("check") => check(&args[1..]),
+        Some("device") => device(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             Ok(())

@@ -101,7 +101,7 @@ pub fn locked_corners() -> Vec<String> {
     limits.corner.into_iter().map(|c| c.name).collect()
 }
 
-fn length(name: &str, um: f64) -> Result<i64, String> {
+pub fn length(name: &str, um: f64) -> Result<i64, String> {
     if !um.is_finite() || um <= 0.0 {
         return Err(format!("{name} = {um}: must be positive"));
     }

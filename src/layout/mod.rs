@@ -1,6 +1,7 @@
 // Layout generators
 
 pub mod geom;
+pub mod mim;
 pub mod mos;
 pub mod place;
 pub mod ring;

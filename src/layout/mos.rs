@@ -1,7 +1,7 @@
 // Thick-oxide MOS chains
 
 use super::geom::{Cell, Rect};
-use crate::pdk::{Layer, Rules};
+use crate::pdk::{Layer, MosKind, Rules};
 
 /// Gate contact distance above the active edge. Cnt.e allows 140 nm, but the
 /// gate pad's Metal1 then comes within M1.b of the source and drain strips.
@@ -123,6 +123,41 @@ fn gate(cell: &mut Cell, rules: &Rules, x0: i64, length: i64, width: i64) -> Rec
     );
     cell.add(Layer::Metal1, metal);
     metal
+}
+
+/// Thick gate oxide over a set of active areas, wide enough for the gates' ends too.
+pub fn oxide(rules: &Rules, actives: Rect) -> Rect {
+    let margin = rules.tgo_c.max(rules.tgo_a);
+    actives.grow(margin, margin)
+}
+
+/// p+ implant over a PMOS active area, with room around its gates.
+pub fn pmos_implant(rules: &Rules, active: Rect) -> Rect {
+    active.grow(rules.psd_i1, rules.psd_i1)
+}
+
+/// n-well around PMOS active areas and their well tie.
+pub fn well(rules: &Rules, actives: Rect) -> Rect {
+    let margin = rules.nw_c1.max(rules.nw_e1);
+    actives.grow(margin, margin)
+}
+
+/// One device on its own, as skold draws it inside a cell: fingers alternate
+/// drain and source, with oxide, implant and well but no tie or ring.
+pub fn device(rules: &Rules, kind: MosKind, finger_width: i64, length: i64, fingers: u32) -> Cell {
+    let diffusions: Vec<String> = (0..=fingers)
+        .map(|i| if i % 2 == 0 { "D" } else { "S" }.to_string())
+        .collect();
+    let gates = vec!["G".to_string(); fingers as usize];
+    let drawn = chain(rules, finger_width, length, &diffusions, &gates);
+    let mut cell = drawn.cell;
+    cell.name = "device".into();
+    cell.add(Layer::ThickGateOx, oxide(rules, drawn.active));
+    if kind == MosKind::P {
+        cell.add(Layer::PSD, pmos_implant(rules, drawn.active));
+        cell.add(Layer::NWell, well(rules, drawn.active));
+    }
+    cell
 }
 
 #[cfg(test)]

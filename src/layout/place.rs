@@ -1,7 +1,7 @@
 // Two-row placement and channel routing
 
 use super::geom::{Cell, Rect};
-use super::mos::{chain, Terminal, TerminalKind, STRIP};
+use super::mos::{chain, oxide, pmos_implant, well, Terminal, TerminalKind, STRIP};
 use super::ring::{substrate_ring, well_tie, RING_WIDTH};
 use crate::netlist::{Circuit, Mos};
 use crate::pdk::{Layer, MosKind, Process, Rules};
@@ -331,16 +331,12 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         well_y = Some(y0 + RING_WIDTH / 2);
         well_strip = Some(Rect::new(x0, y0, x1, y0 + RING_WIDTH));
 
-        let mut implant = pmos_actives[0];
+        let mut covered = Rect::new(x0, y0, x1, y0 + RING_WIDTH);
         for active in &pmos_actives {
-            cell.add(Layer::PSD, active.grow(rules.psd_i1, rules.psd_i1));
-            implant = implant.union(active);
+            cell.add(Layer::PSD, pmos_implant(&rules, *active));
+            covered = covered.union(active);
         }
-        implant = implant.union(&Rect::new(x0, y0, x1, y0 + RING_WIDTH));
-        cell.add(
-            Layer::NWell,
-            implant.grow(rules.nw_c1.max(rules.nw_e1), rules.nw_c1.max(rules.nw_e1)),
-        );
+        cell.add(Layer::NWell, well(&rules, covered));
     }
 
     // lay the tracks, with each net's track carried to its trunk
@@ -369,12 +365,12 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
     }
 
     // cover every active area with thick gate oxide
-    let oxide = actives
+    let all = actives
         .iter()
         .copied()
         .reduce(|a, b| a.union(&b))
-        .ok_or("a cell needs at least one device")?
-        .grow(rules.tgo_c.max(rules.tgo_a), rules.tgo_c.max(rules.tgo_a));
+        .ok_or("a cell needs at least one device")?;
+    let oxide = oxide(&rules, all);
     cell.add(Layer::ThickGateOx, oxide);
 
     // close the substrate ring around everything drawn so far

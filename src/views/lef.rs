@@ -70,5 +70,9 @@ pub fn abstract_of(cell: &Cell, power: &str, ground: &str) -> Result<String, Str
         .map_err(|e| format!("cannot write the LEF of {}: {e:?}", cell.name))?;
 
     // drop the semicolon that lef21 0.2 writes after the macro name, which LEF readers refuse
-    Ok(text.replacen(&format!("MACRO {} ; ", cell.name), &format!("MACRO {}", cell.name), 1))
+    Ok(text.replacen(
+        &format!("MACRO {} ; ", cell.name),
+        &format!("MACRO {}", cell.name),
+        1,
+    ))
 }
