@@ -53,32 +53,28 @@ fn load(path: &Option<PathBuf>) -> Result<(spec::Spec, String), String> {
 /// Generated files of every cell, by path, made in memory before any is written.
 fn generate(spec: &spec::Spec, origin: &str, out: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
-    for plan in layout::plans(spec) {
-        let netlist = netlist::spice(&plan.circuit(), spec.process, origin);
+    for drawn in layout::cells(spec)? {
+        let name = drawn.circuit.name.clone();
+        let netlist = netlist::spice(&drawn.circuit, spec.process, origin);
         files.push((
-            out.join("netlists").join(format!("{}.spice", plan.name)),
+            out.join("netlists").join(format!("{name}.spice")),
             netlist.into_bytes(),
         ));
 
-        let cell = layout::place::draw(&plan, spec.process)?;
-        let off = cell.off_grid(GRID);
+        let off = drawn.cell.off_grid(GRID);
         if let Some((layer, rect)) = off.first() {
             return Err(format!(
-                "{}: {layer:?} box {rect:?} is off the {GRID} nm grid",
-                plan.name
+                "{name}: {layer:?} box {rect:?} is off the {GRID} nm grid"
             ));
         }
         let mut gds = Vec::new();
-        views::gds::library(&cell)
+        views::gds::library(&drawn.cell)
             .write(&mut gds)
-            .map_err(|e| format!("cannot write the GDS of {}: {e:?}", plan.name))?;
-        files.push((out.join("gds").join(format!("{}.gds", plan.name)), gds));
+            .map_err(|e| format!("cannot write the GDS of {name}: {e:?}"))?;
+        files.push((out.join("gds").join(format!("{name}.gds")), gds));
 
-        let lef = views::lef::abstract_of(&cell, &plan.well_net, &plan.ring_net)?;
-        files.push((
-            out.join("lef").join(format!("{}.lef", plan.name)),
-            lef.into_bytes(),
-        ));
+        let lef = views::lef::abstract_of(&drawn.cell, drawn.power.as_deref(), drawn.ground.as_deref())?;
+        files.push((out.join("lef").join(format!("{name}.lef")), lef.into_bytes()));
     }
     Ok(files)
 }

@@ -23,12 +23,35 @@ impl Mos {
     }
 }
 
+/// An rppd poly resistor segment, sizes in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub name: String,
+    pub w: i64,
+    pub l: i64,
+    pub plus: String,
+    pub minus: String,
+    pub bulk: String,
+}
+
+/// A cap_cmim capacitor, sizes in nm. `top` is the TopMetal1 plate.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitor {
+    pub name: String,
+    pub w: i64,
+    pub l: i64,
+    pub top: String,
+    pub bottom: String,
+}
+
 /// A subcircuit of kit devices only.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, Default)]
 pub struct Circuit {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Mos>,
+    pub resistors: Vec<Resistor>,
+    pub capacitors: Vec<Capacitor>,
 }
 
 /// Length in nm as a SPICE value in µm, such as 0.45u.
@@ -64,6 +87,31 @@ pub fn spice(circuit: &Circuit, process: Process, source: &str) -> String {
         )
         .unwrap();
     }
+    for r in &circuit.resistors {
+        writeln!(
+            out,
+            "X{} {} {} {} rppd w={} l={} b=0",
+            r.name,
+            r.plus,
+            r.minus,
+            r.bulk,
+            microns(r.w),
+            microns(r.l)
+        )
+        .unwrap();
+    }
+    for c in &circuit.capacitors {
+        writeln!(
+            out,
+            "X{} {} {} cap_cmim w={} l={}",
+            c.name,
+            c.top,
+            c.bottom,
+            microns(c.w),
+            microns(c.l)
+        )
+        .unwrap();
+    }
     writeln!(out, ".ends {}", circuit.name).unwrap();
     out
 }
@@ -96,6 +144,7 @@ mod tests {
                 source: "S".into(),
                 bulk: "B".into(),
             }],
+            ..Default::default()
         };
         let text = spice(&circuit, Process::Sg13g2Hv, "test");
         assert!(text.contains("XMN D G S B sg13_hv_nmos w=0.6u l=0.45u ng=1\n"));

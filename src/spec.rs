@@ -17,6 +17,29 @@ struct RawSpec {
     corners: Vec<String>,
     tgate: RawTgate,
     tswitch: RawTswitch,
+    mimarray: RawMimarray,
+    rbias: RawRbias,
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawMimarray {
+    unit: RawPlate,
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawPlate {
+    w_um: f64,
+    l_um: f64,
+}
+
+#[derive(Deserialize, Debug)]
+#[serde(deny_unknown_fields)]
+struct RawRbias {
+    w_um: f64,
+    l_um: f64,
+    segments: u32,
 }
 
 #[derive(Deserialize, Debug)]
@@ -78,6 +101,21 @@ pub struct Tswitch {
     pub pullup: Size,
 }
 
+/// Unit capacitor of the MIM array, in nm.
+#[derive(Clone, Debug)]
+pub struct Mimarray {
+    pub w: i64,
+    pub l: i64,
+}
+
+/// Folded bias resistor: `segments` rppd pieces of w by l in nm.
+#[derive(Clone, Debug)]
+pub struct Rbias {
+    pub w: i64,
+    pub l: i64,
+    pub segments: usize,
+}
+
 /// A checked spec.
 #[derive(Clone, Debug)]
 pub struct Spec {
@@ -85,6 +123,8 @@ pub struct Spec {
     pub corners: Vec<String>,
     pub tgate: Tgate,
     pub tswitch: Tswitch,
+    pub mimarray: Mimarray,
+    pub rbias: Rbias,
 }
 
 /// Corner names of the locked limits.
@@ -175,7 +215,40 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
             series: size("tswitch.series", &raw.tswitch.series).map_err(fail)?,
             pullup: size("tswitch.pullup", &raw.tswitch.pullup).map_err(fail)?,
         },
+        mimarray: Mimarray {
+            w: length("mimarray.unit.w_um", raw.mimarray.unit.w_um).map_err(fail)?,
+            l: length("mimarray.unit.l_um", raw.mimarray.unit.l_um).map_err(fail)?,
+        },
+        rbias: Rbias {
+            w: length("rbias.w_um", raw.rbias.w_um).map_err(fail)?,
+            l: length("rbias.l_um", raw.rbias.l_um).map_err(fail)?,
+            segments: raw.rbias.segments as usize,
+        },
     };
+
+    // passive limits of the kit's layout rules
+    let rules = spec.process.rules();
+    let plate = rules.mim_a.max(rules.tm1_a);
+    if spec.mimarray.w < plate || spec.mimarray.l < plate {
+        return Err(fail(format!(
+            "mimarray.unit of {} by {} um is below the least plate of {} um (MIM.a, TM1.a)",
+            spec.mimarray.w as f64 / 1000.0,
+            spec.mimarray.l as f64 / 1000.0,
+            plate as f64 / 1000.0
+        )));
+    }
+    if spec.rbias.w < rules.rppd_a || spec.rbias.l < rules.rppd_e {
+        return Err(fail(format!(
+            "rbias of {} by {} um is below Rppd.a ({} um wide) or Rppd.e ({} um long)",
+            spec.rbias.w as f64 / 1000.0,
+            spec.rbias.l as f64 / 1000.0,
+            rules.rppd_a as f64 / 1000.0,
+            rules.rppd_e as f64 / 1000.0
+        )));
+    }
+    if spec.rbias.segments == 0 {
+        return Err(fail("rbias.segments = 0: must be at least 1".into()));
+    }
     for plan in crate::layout::plans(&spec) {
         crate::layout::place::check_sizes(&plan, spec.process).map_err(fail)?;
     }

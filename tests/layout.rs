@@ -7,15 +7,9 @@ use skold::views;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-fn cells() -> Vec<(layout::place::Plan, skold::layout::geom::Cell)> {
+fn cells() -> Vec<layout::Drawn> {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
-    layout::plans(&spec)
-        .into_iter()
-        .map(|plan| {
-            let cell = layout::place::draw(&plan, spec.process).unwrap();
-            (plan, cell)
-        })
-        .collect()
+    layout::cells(&spec).unwrap()
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -26,13 +20,19 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn every_shape_is_on_the_grid() {
-    for (_, cell) in cells() {
+    for drawn in cells() {
+        let cell = drawn.cell;
         println!("grid of {}", cell.name);
-        assert!(cell.off_grid(GRID).is_empty(), "{}: {:?}", cell.name, cell.off_grid(GRID));
+        assert!(
+            cell.off_grid(GRID).is_empty(),
+            "{}: {:?}",
+            cell.name,
+            cell.off_grid(GRID)
+        );
     }
 
     // one box 5 nm off in each direction is caught
-    let (_, mut cell) = cells().remove(0);
+    let mut cell = cells().remove(0).cell;
     cell.add(Layer::Metal1, Rect::new(0, 0, 402, 400));
     cell.add(Layer::Metal1, Rect::new(3, 0, 400, 400));
     assert_eq!(cell.off_grid(GRID).len(), 2);
@@ -40,12 +40,15 @@ fn every_shape_is_on_the_grid() {
 
 #[test]
 fn gds_read_back_has_the_drawn_areas() {
-    for (_, cell) in cells() {
+    for drawn in cells() {
+        let cell = drawn.cell;
         println!("reading back {}", cell.name);
         let mut expected = cell.layer_areas();
         let mut pins: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
         for label in &cell.labels {
-            pins.entry(label.layer.pin().unwrap().0).or_default().push(label.rect);
+            pins.entry(label.layer.pin().unwrap().0)
+                .or_default()
+                .push(label.rect);
         }
         for (layer, rects) in pins {
             expected.insert(layer, skold::layout::geom::union_area(&rects));
@@ -55,7 +58,7 @@ fn gds_read_back_has_the_drawn_areas() {
         views::gds::write(&cell, &path).unwrap();
         let read = views::gds::layer_areas(&path).unwrap();
         assert_eq!(read, expected);
-        assert!(read[&Layer::ThickGateOx] > 0 && read[&Layer::Activ] > 0);
+        assert!(read.values().all(|area| *area > 0));
     }
 }
 
@@ -69,7 +72,7 @@ fn missing_or_garbled_gds_fails() {
 
 #[test]
 fn same_spec_gives_the_same_gds_bytes() {
-    let (_, cell) = cells().remove(1);
+    let cell = cells().remove(1).cell;
     let mut first = Vec::new();
     let mut second = Vec::new();
     views::gds::library(&cell).write(&mut first).unwrap();
@@ -79,14 +82,15 @@ fn same_spec_gives_the_same_gds_bytes() {
 
 #[test]
 fn lef_has_a_pin_for_every_port() {
-    for (plan, cell) in cells() {
+    for drawn in cells() {
+        let cell = drawn.cell;
         println!("LEF of {}", cell.name);
-        let text = views::lef::abstract_of(&cell, &plan.well_net, &plan.ring_net).unwrap();
+        let text = views::lef::abstract_of(&cell, drawn.power.as_deref(), drawn.ground.as_deref()).unwrap();
         let path = scratch(&format!("{}.lef", cell.name));
         std::fs::write(&path, &text).unwrap();
         let library = lef21::LefLibrary::open(&path).unwrap();
         let pins: Vec<String> = library.macros[0].pins.iter().map(|p| p.name.clone()).collect();
-        assert_eq!(pins, plan.ports);
+        assert_eq!(pins, drawn.circuit.ports);
         let bbox = cell.bbox().unwrap();
         assert_eq!((bbox.x0, bbox.y0), (0, 0), "the origin is the lower left corner");
     }

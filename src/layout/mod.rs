@@ -2,13 +2,18 @@
 
 pub mod geom;
 pub mod mim;
+pub mod mimarray;
 pub mod mos;
 pub mod place;
+pub mod rbias;
 pub mod ring;
+pub mod rppd;
 pub mod tgate;
 pub mod tswitch;
 
+use crate::netlist::Circuit;
 use crate::spec::Spec;
+use geom::Cell;
 use place::Plan;
 
 /// Every cell of the spec, in build order.
@@ -17,4 +22,41 @@ pub fn plans(spec: &Spec) -> Vec<Plan> {
         tgate::plan(&spec.tgate.nmos, &spec.tgate.pmos),
         tswitch::plan(&spec.tswitch.series, &spec.tswitch.pullup),
     ]
+}
+
+/// A generated cell: its schematic, its layout and the nets of its supply pins.
+pub struct Drawn {
+    pub circuit: Circuit,
+    pub cell: Cell,
+    pub power: Option<String>,
+    pub ground: Option<String>,
+}
+
+/// Schematic and layout of every cell of the spec.
+pub fn cells(spec: &Spec) -> Result<Vec<Drawn>, String> {
+    let rules = spec.process.rules();
+    let mut drawn = Vec::new();
+    for plan in plans(spec) {
+        drawn.push(Drawn {
+            circuit: plan.circuit(),
+            cell: place::draw(&plan, spec.process)?,
+            power: Some(plan.well_net.clone()),
+            ground: Some(plan.ring_net.clone()),
+        });
+    }
+    let (circuit, cell) = mimarray::draw(&rules, spec.mimarray.w, spec.mimarray.l);
+    drawn.push(Drawn {
+        circuit,
+        cell,
+        power: None,
+        ground: None,
+    });
+    let (circuit, cell) = rbias::draw(&rules, spec.rbias.w, spec.rbias.l, spec.rbias.segments);
+    drawn.push(Drawn {
+        circuit,
+        cell,
+        power: None,
+        ground: Some("VSS".into()),
+    });
+    Ok(drawn)
 }

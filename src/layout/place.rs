@@ -46,6 +46,7 @@ impl Plan {
                 .chain(self.pmos.iter())
                 .flat_map(|s| s.devices.iter().cloned())
                 .collect(),
+            ..Default::default()
         }
     }
 }

@@ -24,7 +24,7 @@ fn rect(layer: Layer, r: &Rect) -> LefLayerGeometries {
 
 /// Block abstract of a cell: its size, a pin on each port label and one
 /// obstruction over the whole cell on every metal that it draws.
-pub fn abstract_of(cell: &Cell, power: &str, ground: &str) -> Result<String, String> {
+pub fn abstract_of(cell: &Cell, power: Option<&str>, ground: Option<&str>) -> Result<String, String> {
     let bbox = cell.bbox().ok_or(format!("{} is empty", cell.name))?;
     let mut block = LefMacro::new(&cell.name);
     block.class = Some(LefMacroClass::Block { tp: None });
@@ -37,9 +37,9 @@ pub fn abstract_of(cell: &Cell, power: &str, ground: &str) -> Result<String, Str
     block.size = Some((microns(bbox.x1), microns(bbox.y1)));
 
     for label in &cell.labels {
-        let use_ = if label.net == power {
+        let use_ = if Some(label.net.as_str()) == power {
             LefPinUse::Power
-        } else if label.net == ground {
+        } else if Some(label.net.as_str()) == ground {
             LefPinUse::Ground
         } else {
             LefPinUse::Signal
@@ -56,7 +56,14 @@ pub fn abstract_of(cell: &Cell, power: &str, ground: &str) -> Result<String, Str
         });
     }
 
-    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+    for layer in [
+        Layer::Metal1,
+        Layer::Metal2,
+        Layer::Metal3,
+        Layer::Metal4,
+        Layer::Metal5,
+        Layer::TopMetal1,
+    ] {
         if cell.shapes.iter().any(|(l, _)| *l == layer) {
             block.obs.push(rect(layer, &bbox));
         }

@@ -52,6 +52,8 @@ unknown process gives one error line and a non-zero exit, and nothing is written
 | `tgate.nmos`, `tgate.pmos` | sizes of the transmission gate's switches |
 | `tswitch.series` | size of MN1 and MN2, the series switches of the T-switch |
 | `tswitch.pullup` | size of MP3, which holds the T node at VDD |
+| `mimarray.unit` | `{ w_um, l_um }` of one MIM unit, at least 1.64 um a side (MIM.a, TM1.a) |
+| `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
 
 A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
 Half-size dummies take half the finger width, so a switch with a dummy needs at least twice the
@@ -62,16 +64,19 @@ You can also run the binary directly:
 
     target/release/skold build --spec specs/cdc.toml --out build
     target/release/skold check --spec my.toml
+    target/release/skold device nmos --w 2 --l 0.45 --fingers 2 --out nmos.gds
 
 ## Cells
 
-Each cell sits in its own substrate ring tied to VSS. PMOS devices share one n-well, tied to VDD.
-Every port is labelled on metal in the top cell.
+Each transistor cell and the resistor sit in their own substrate ring tied to VSS. PMOS devices
+share one n-well, tied to VDD. Every port is labelled on metal in the top cell.
 
 | Cell | Ports | Devices |
 |---|---|---|
 | `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase |
 | `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the half-size dummy on DMID, driven by AB |
+| `mimarray` | TOP, BA, BB, DUM | two matched cap_cmim pairs placed A B over B A under one TopMetal1 plate (TOP), with bottom plates BA and BB, inside a ring of twelve dummy units whose bottom plates form DUM |
+| `rbias` | PLUS, MINUS, VSS | rppd segments in series, folded side by side and joined in Metal1, in a substrate ring |
 
 The sizes in specs/cdc.toml are provisional until the switch sizing of build step 5.
 
@@ -79,7 +84,7 @@ The sizes in specs/cdc.toml are provisional until the switch sizing of build ste
 
 | Path | Content |
 |---|---|
-| src/ | skold: `spec`, `pdk`, `netlist`, `layout` (`geom`, `mos`, `ring`, `place`, one module a cell), `views` (`gds`, `lef`), `cli` |
+| src/ | skold: `spec`, `pdk`, `netlist`, `layout` (`geom`, `mos`, `mim`, `rppd`, `ring`, `place`, one module a cell), `views` (`gds`, `lef`), `cli` |
 | specs/cdc.toml | the default spec, also compiled into skold |
 | netlists/ | generated schematic netlists, committed and compared with the built ones by signoff |
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
