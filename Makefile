@@ -5,10 +5,12 @@ SIGNOFF ?= signoff
 SPEC ?= specs/cdc.toml
 SKOLD := target/release/skold
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool views gds netlists unit pytest signoff test clean
+.PHONY: all tool views gds netlists unit pytest guard-ring peer signoff test clean
 
 all: views
 
@@ -33,8 +35,16 @@ $(PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir pytest==9.2.0
 
-pytest: $(PYTHON)
+pytest: $(PYTHON) views
 	$(PYTHON) -m pytest -q checks
+
+# substrate ring of the tswitch, on the GDS just built
+guard-ring: views $(PYTHON)
+	$(PYTHON) checks/guard_ring.py build/gds/tswitch.gds
+
+# skold's devices against the kit's PCells, written to doc/peer-pcells.md
+peer: tool
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=doc/peer-pcells.md
 
 # signoff's verdict decides; the open items are printed either way
 signoff: views
@@ -42,7 +52,7 @@ signoff: views
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: unit pytest views signoff
+test: unit pytest views guard-ring signoff
 
 clean:
 	rm -rf build target

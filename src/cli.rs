@@ -127,7 +127,7 @@ fn device(args: &[String]) -> Result<(), String> {
     let w = spec::length("--w", w.ok_or("--w is needed")?)?;
     let l = spec::length("--l", l.ok_or("--l is needed")?)?;
     let out = out.ok_or("--out is needed")?;
-    let cell = match kind.as_str() {
+    let mut cell = match kind.as_str() {
         "nmos" | "pmos" => {
             let mos = if kind == "nmos" {
                 crate::pdk::MosKind::N
@@ -154,6 +154,7 @@ fn device(args: &[String]) -> Result<(), String> {
         }
         other => return Err(format!("unknown device kind {other} (nmos, pmos or cmim)")),
     };
+    cell.name = "device".into();
     views::gds::write(&cell, &out)?;
     println!("skold: wrote {}", out.display());
     Ok(())

@@ -91,14 +91,19 @@ fn diffusion_column(cell: &mut Cell, rules: &Rules, x: i64, width: i64) -> Rect 
             Rect::new(x - contact / 2, y, x + contact / 2, y + contact),
         );
     }
-    let metal = Rect::new(
-        x - STRIP / 2,
-        first - rules.m1_c1,
-        x + STRIP / 2,
-        first + span + rules.m1_c1,
-    );
+
+    // stretch short strips downwards, away from the gate pads, to M1.d
+    let top = first + span + rules.m1_c1;
+    let height = (span + 2 * rules.m1_c1).max(least_height(rules));
+    let metal = Rect::new(x - STRIP / 2, top - height, x + STRIP / 2, top);
     cell.add(Layer::Metal1, metal);
     metal
+}
+
+/// Height of a strip that alone meets M1.d, on the grid.
+fn least_height(rules: &Rules) -> i64 {
+    let least = (rules.m1_d_nm2 + STRIP - 1) / STRIP;
+    (least + rules.grid - 1) / rules.grid * rules.grid
 }
 
 /// Gate finger with its poly end cap below and a contacted pad above the active area.
@@ -114,12 +119,14 @@ fn gate(cell: &mut Cell, rules: &Rules, x0: i64, length: i64, width: i64) -> Rec
         Layer::Cont,
         Rect::new(contact_x, contact_y, contact_x + contact, contact_y + contact),
     );
+    // stretch the pad upwards to M1.d, in case the gate is never routed
     let center = contact_x + contact / 2;
+    let height = (contact + 2 * rules.m1_c1).max(least_height(rules));
     let metal = Rect::new(
         center - STRIP / 2,
         contact_y - rules.m1_c1,
         center + STRIP / 2,
-        contact_y + contact + rules.m1_c1,
+        contact_y - rules.m1_c1 + height,
     );
     cell.add(Layer::Metal1, metal);
     metal
@@ -184,6 +191,27 @@ mod tests {
             .sum();
         assert_eq!(gate_area, 450 * (180 + 1000 + 200 + 160 + 70));
         assert_eq!(chain.terminals.len(), 3);
+    }
+
+    #[test]
+    fn gate_pad_alone_meets_m1_d() {
+        let rules = Rules::sg13g2();
+        let chain = chain(&rules, 300, 450, &nets(&["D", "S"]), &nets(&["G"]));
+        let pad = chain
+            .terminals
+            .iter()
+            .find(|t| t.kind == TerminalKind::Gate)
+            .unwrap()
+            .metal;
+        assert!(pad.area() >= rules.m1_d_nm2, "{} nm2", pad.area());
+        assert_eq!(pad.height(), 315);
+        for strip in chain
+            .terminals
+            .iter()
+            .filter(|t| t.kind == TerminalKind::Diffusion)
+        {
+            assert!(strip.metal.area() >= rules.m1_d_nm2);
+        }
     }
 
     #[test]
