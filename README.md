@@ -14,7 +14,7 @@ On a fresh machine these two commands do all the set-up that they need:
 | Command | What it does |
 |---|---|
 | `make` | builds skold and writes every view of the default spec (specs/cdc.toml) into build/ |
-| `make test` | runs the cargo tests, `make`, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
+| `make test` | runs the cargo tests and pytest, `make`, the guard-ring check, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
 
 `make test` fails when signoff fails. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints.
@@ -24,6 +24,8 @@ Other targets:
 | Target | Use |
 |---|---|
 | `make gds` | the views again, for the layout faults |
+| `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
+| `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in doc/peer-pcells.md |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
 | `make clean` | removes build/ and target/ |
 
@@ -33,6 +35,7 @@ Other targets:
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS with Magic and Netgen, extraction, the specification table, the lock and the planted faults. It is not part of this repository. |
 | Rust and cargo | skold itself, with the crates gds21 (GDS), lef21 (LEF), serde, toml and chrono |
+| Python with KLayout's module | the layout checks in checks/, from $PYTHON_EXE, in a virtual environment in build/venv with pytest |
 | ngspice, Magic, Netgen, KLayout | called by signoff |
 | IHP SG13G2 PDK | under $PDK_ROOT (default /opt/pdk) |
 
@@ -88,6 +91,8 @@ The sizes in specs/cdc.toml are provisional until the switch sizing of build ste
 | specs/cdc.toml | the default spec, also compiled into skold |
 | netlists/ | generated schematic netlists, committed and compared with the built ones by signoff |
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
-| tests/ | cargo tests and tests/cases/ (specs that the tests feed to skold) |
-| doc/ | the project's design review |
+| checks/ | the project's own layout checks in KLayout Python, with their pytest cases |
+| tests/ | cargo tests, tests/cases/ (specs that the tests feed to skold) and tests/faults/ (planted test bugs that signoff applies to a copy) |
+| doc/ | the project's design review and the peer comparison |
+| studies/ | decks and scripts of studies outside CI, each with its report |
 | runs/ | CI time record |
