@@ -52,7 +52,7 @@ signoff: views
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: unit pytest views guard-ring signoff
+test: unit pytest views guard-ring peer signoff
 
 clean:
 	rm -rf build target

@@ -153,3 +153,39 @@ Second review of the plan (issue 7)
        studies/tswitch_reset.sp on the ``vcm`` output at ss, 3.0 V, −40 °C and 85 °C, both
        step signs, 1 µV within 1.75 µs. Planned, build step 5: the leakage test at 3.0 V and
        3.6 V. Planned, build step 9: both crossings in ``make crossings``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - The lef21 0.2 writer puts a semicolon after the macro name (``MACRO tgate ;``), which LEF
+       readers refuse, lef21's own reader among them.
+     - Medium, because every LEF view would be unreadable by a placer.
+     - skold's LEF writer drops that semicolon from lef21's text.
+     - ``lef_has_a_pin_for_every_port`` reads each LEF back with lef21. signoff's ``lef`` check
+       runs on every cell.
+   * - B2
+     - A bare device from ``skold device`` had Metal1 islands of 0.0754 µm² (the source and drain
+       strips at W = 0.3 µm, and every gate pad) against M1.d of 0.09 µm². Inside a cell the
+       routing hides this, but a gate or a diffusion that is never routed would break M1.d.
+     - Low, because no cell drawn so far leaves a terminal unrouted.
+     - Strips and gate pads are stretched to M1.d, away from each other.
+     - The unit test ``gate_pad_alone_meets_m1_d`` and the M1.d measurement of ``make peer``.
+   * - B3
+     - skold's MOS and cmim devices differ from the kit's PCells in GatPoly, Cont, Metal1,
+       ThickGateOx and pSD (MOS) and in TopMetal1 (cmim at 1.64 µm). Only cmim at 5 × 5 µm is
+       equal on every layer.
+     - Low, because each difference is a drawing choice or follows from a rule that skold meets
+       and the PCell breaks (M1.d, TM1.a), and the cells are clean in DRC and LVS.
+     - None to the drawing. Each differing layer stands as a ``skold:miss:peer_*`` row with its
+       figures.
+     - ``make peer`` in ``make test``, with its report in the peer comparison document.
