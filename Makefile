@@ -10,9 +10,9 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool views gds netlists unit pytest guard-ring peer signoff test clean
+.PHONY: all tool views gds tables netlists unit pytest guard-ring peer check-op signoff test clean
 
-all: views
+all: views tables
 
 tool:
 	$(CARGO) build --release --locked
@@ -22,6 +22,17 @@ views: tool
 	$(SKOLD) build --spec $(SPEC) --out build
 
 gds: views
+
+# gm/ID and leakage tables of the locked corners, about a minute on two cores
+TABLES := build/tables/tt/sg13_hv_nmos.csv
+tables: $(TABLES)
+
+$(TABLES): src/sim.rs $(wildcard src/tables/*.rs) signoff/cdc.limits.toml | tool
+	$(SKOLD) tables --out build/tables
+
+# table predictions against ngspice .op, written to doc/gmid-tables.md
+check-op: tables
+	$(SKOLD) check-op --points tests/cases/op_points.toml --tables build/tables --report doc/gmid-tables.md
 
 # refresh the committed netlists after a change of the spec or the generators
 netlists: views
@@ -52,7 +63,7 @@ signoff: views
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: unit pytest views guard-ring peer signoff
+test: unit pytest views tables check-op guard-ring peer signoff
 
 clean:
 	rm -rf build target

@@ -8,6 +8,10 @@ use std::path::{Path, PathBuf};
 const USAGE: &str = "usage:
   skold build [--spec FILE] [--out DIR]   netlists, GDS and LEF of every cell into DIR (default build)
   skold check [--spec FILE]               read and check a spec, write nothing
+  skold tables [--out DIR] [--jobs N]    gm/ID and leakage tables of the locked corners into DIR (default build/tables)
+  skold check-op [--points FILE] [--tables DIR] [--report FILE] [--pending FILE] [--jobs N]
+                                          table predictions against ngspice .op at the locked corners;
+                                          a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
   skold device KIND --w UM --l UM [--fingers N] --out FILE.gds
                                           one bare device as skold draws it (nmos, pmos or cmim)
   skold help
@@ -160,12 +164,95 @@ fn device(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn tables(args: &[String]) -> Result<(), String> {
+    let (mut out, mut jobs) = (PathBuf::from("build/tables"), None);
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = rest.next().map(PathBuf::from).ok_or("--out needs a value")?,
+            "--jobs" => jobs = Some(number("--jobs", rest.next())? as usize),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let corners = spec::corners();
+    println!(
+        "tables: {} corners, {} workers, runs in {}",
+        corners.len(),
+        runner.workers,
+        runner.root.display()
+    );
+    for path in crate::tables::build(&runner, &corners, &out)? {
+        println!("skold: wrote {path}");
+    }
+    Ok(())
+}
+
+fn check_op(args: &[String]) -> Result<(), String> {
+    let mut points = PathBuf::from("tests/cases/op_points.toml");
+    let mut tables = PathBuf::from("build/tables");
+    let mut report = PathBuf::from("doc/gmid-tables.md");
+    let mut pending = PathBuf::from("signoff/pending");
+    let mut jobs = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let mut value = || {
+            rest.next()
+                .map(PathBuf::from)
+                .ok_or(format!("{arg} needs a value"))
+        };
+        match arg.as_str() {
+            "--points" => points = value()?,
+            "--tables" => tables = value()?,
+            "--report" => report = value()?,
+            "--pending" => pending = value()?,
+            "--jobs" => jobs = Some(number("--jobs", rest.next())? as usize),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let listed = crate::tables::op::read_points(&points)?;
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let corners = spec::corners();
+    let (errors, gates) = crate::tables::op::run(&runner, &corners, &tables, &listed)?;
+    let text = crate::tables::report::write(&listed, &errors, &gates, &tables, &points)?;
+    fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
+    println!("skold: wrote {}", report.display());
+
+    let worst = crate::tables::op::worst(&errors);
+    for error in &worst {
+        println!(
+            "check-op: {} {} worst {:.1} % at point {}",
+            error.corner,
+            error.parameter,
+            100.0 * error.relative(),
+            error.point
+        );
+    }
+    let listed =
+        fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+    let verdict = crate::tables::op::judge(&errors, &listed);
+    for line in &verdict.lines {
+        println!("check-op: {line}");
+    }
+    if !verdict.failures.is_empty() {
+        return Err(verdict.failures.join("; "));
+    }
+    println!(
+        "check-op: {} figures, every miss listed in {}",
+        errors.len(),
+        pending.display()
+    );
+    Ok(())
+}
+
 /// Run one command and return the exit code.
 pub fn run(args: &[String]) -> i32 {
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("check") => check(&args[1..]),
         Some("device") => device(&args[1..]),
+        Some("tables") => tables(&args[1..]),
+        Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             Ok(())

@@ -4,5 +4,7 @@ pub mod cli;
 pub mod layout;
 pub mod netlist;
 pub mod pdk;
+pub mod sim;
 pub mod spec;
+pub mod tables;
 pub mod views;

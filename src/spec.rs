@@ -127,18 +127,28 @@ pub struct Spec {
     pub rbias: Rbias,
 }
 
-/// Corner names of the locked limits.
-pub fn locked_corners() -> Vec<String> {
-    #[derive(Deserialize)]
-    struct Corner {
-        name: String,
-    }
+/// A corner of the locked limits.
+#[derive(Deserialize, Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// The corners of the locked limits, in their order.
+pub fn corners() -> Vec<Corner> {
     #[derive(Deserialize)]
     struct Limits {
         corner: Vec<Corner>,
     }
     let limits: Limits = toml::from_str(LIMITS).expect("the locked limits parse");
-    limits.corner.into_iter().map(|c| c.name).collect()
+    limits.corner
+}
+
+/// Corner names of the locked limits.
+pub fn locked_corners() -> Vec<String> {
+    corners().into_iter().map(|c| c.name).collect()
 }
 
 pub fn length(name: &str, um: f64) -> Result<i64, String> {

@@ -1,0 +1,257 @@
+// gm/ID table lookup
+
+use super::HEADER;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Small-signal values per µm of width at one bias.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Point {
+    pub vgs: f64,
+    pub id_per_um: f64,
+    pub gm_id: f64,
+    pub gds_id: f64,
+    pub cgg_per_um: f64,
+    pub cgs_per_um: f64,
+    pub cgd_per_um: f64,
+    pub vt: f64,
+    pub ft: f64,
+    pub cgg_fixed: f64,
+    pub cgs_fixed: f64,
+    pub cgd_fixed: f64,
+}
+
+impl Point {
+    fn fields(&self) -> [f64; 12] {
+        [
+            self.vgs,
+            self.id_per_um,
+            self.gm_id,
+            self.gds_id,
+            self.cgg_per_um,
+            self.cgs_per_um,
+            self.cgd_per_um,
+            self.vt,
+            self.ft,
+            self.cgg_fixed,
+            self.cgs_fixed,
+            self.cgd_fixed,
+        ]
+    }
+
+    fn from_fields(f: [f64; 12]) -> Point {
+        Point {
+            vgs: f[0],
+            id_per_um: f[1],
+            gm_id: f[2],
+            gds_id: f[3],
+            cgg_per_um: f[4],
+            cgs_per_um: f[5],
+            cgd_per_um: f[6],
+            vt: f[7],
+            ft: f[8],
+            cgg_fixed: f[9],
+            cgs_fixed: f[10],
+            cgd_fixed: f[11],
+        }
+    }
+
+    /// Weighted mean of points. Current, gds/ID, capacitance per µm and fT scale
+    /// roughly as powers of length and drain voltage, so they are blended in logarithm
+    /// wherever every value is positive.
+    fn blend(points: &[(f64, Point)], logarithmic: bool) -> Point {
+        const POWER_LAW: [bool; 12] = [
+            false, true, false, true, true, true, true, false, true, false, false, false,
+        ];
+        let mut out = [0.0; 12];
+        for (field, value) in out.iter_mut().enumerate() {
+            let values: Vec<(f64, f64)> = points.iter().map(|(w, p)| (*w, p.fields()[field])).collect();
+            *value = if logarithmic && POWER_LAW[field] && values.iter().all(|(_, v)| *v > 0.0) {
+                values.iter().map(|(w, v)| w * v.ln()).sum::<f64>().exp()
+            } else {
+                values.iter().map(|(w, v)| w * v).sum()
+            };
+        }
+        Point::from_fields(out)
+    }
+}
+
+/// One VGS sweep at fixed finger width, length, VSB and VDS.
+#[derive(Clone, Debug, Default)]
+struct Curve {
+    points: Vec<Point>,
+}
+
+impl Curve {
+    /// The bias where gm/ID equals the target, found by walking down from the highest VGS.
+    /// The walk stops at the weak-inversion peak, so leakage at VGS near 0 is never taken.
+    fn at_gm_id(&self, target: f64) -> Result<Point, String> {
+        let points = &self.points;
+        if points.len() < 2 {
+            return Err("a sweep of fewer than two points".into());
+        }
+        let least = points[points.len() - 1].gm_id;
+        if target < least {
+            return Err(format!(
+                "gm/ID {target} is below the sweep's least of {least:.2} at the highest VGS"
+            ));
+        }
+        for k in (0..points.len() - 1).rev() {
+            let (low, high) = (points[k + 1], points[k]);
+            if high.gm_id >= target {
+                let t = if high.gm_id == low.gm_id {
+                    0.0
+                } else {
+                    (high.gm_id - target) / (high.gm_id - low.gm_id)
+                };
+                return Ok(Point::blend(&[(1.0 - t, high), (t, low)], false));
+            }
+            if high.gm_id < low.gm_id {
+                return Err(format!(
+                    "gm/ID {target} is above the sweep's peak of {:.2}",
+                    low.gm_id
+                ));
+            }
+        }
+        Err(format!(
+            "gm/ID {target} is above the sweep's peak of {:.2}",
+            points[0].gm_id
+        ))
+    }
+}
+
+/// A gm/ID table of one device at one corner.
+#[derive(Clone, Debug)]
+pub struct Table {
+    widths: Vec<f64>,
+    lengths: Vec<f64>,
+    vsb: Vec<f64>,
+    vds: Vec<f64>,
+    curves: BTreeMap<[i64; 4], Curve>,
+}
+
+/// Grid key of a value, in thousandths.
+fn key(value: f64) -> i64 {
+    (value * 1000.0).round() as i64
+}
+
+/// The two grid points around x and their weights. A value outside the grid is an error.
+fn bracket(grid: &[f64], x: f64, what: &str, logarithmic: bool) -> Result<[(usize, f64); 2], String> {
+    let (first, last) = (grid[0], grid[grid.len() - 1]);
+    if !(x >= first - 1e-9 && x <= last + 1e-9) {
+        return Err(format!("{what} {x} is outside the table's {first} to {last}"));
+    }
+    if grid.len() == 1 {
+        return Ok([(0, 1.0), (0, 0.0)]);
+    }
+    let upper = grid.iter().position(|g| *g >= x - 1e-9).unwrap().max(1);
+    let (a, b) = (grid[upper - 1], grid[upper]);
+    let t = if logarithmic {
+        (x / a).ln() / (b / a).ln()
+    } else {
+        (x - a) / (b - a)
+    };
+    let t = t.clamp(0.0, 1.0);
+    Ok([(upper - 1, 1.0 - t), (upper, t)])
+}
+
+impl Table {
+    pub fn load(path: &Path) -> Result<Table, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("cannot read table {}: {e}", path.display()))?;
+        Table::parse(&text, &path.display().to_string())
+    }
+
+    /// Read a table as written by `skold tables`.
+    pub fn parse(text: &str, origin: &str) -> Result<Table, String> {
+        let mut lines = text.lines();
+        if lines.next() != Some(HEADER) {
+            return Err(format!("{origin}: the first line is not the table header"));
+        }
+        let mut curves: BTreeMap<[i64; 4], Curve> = BTreeMap::new();
+        let mut axes: [Vec<f64>; 4] = Default::default();
+        for (number, line) in lines.enumerate() {
+            let values: Vec<f64> = line
+                .split(',')
+                .map(|v| v.trim().parse::<f64>())
+                .collect::<Result<_, _>>()
+                .map_err(|_| format!("{origin} line {}: cannot parse '{line}'", number + 2))?;
+            if values.len() != 16 || values.iter().any(|v| !v.is_finite()) {
+                return Err(format!("{origin} line {}: expected 16 numbers", number + 2));
+            }
+            let coordinates = [values[0], values[1], values[2], values[3]];
+            for (axis, value) in axes.iter_mut().zip(coordinates) {
+                if !axis.iter().any(|a| key(*a) == key(value)) {
+                    axis.push(value);
+                }
+            }
+            let point = Point {
+                vgs: values[4],
+                id_per_um: values[5],
+                gm_id: values[6],
+                gds_id: values[7],
+                cgg_per_um: values[8],
+                cgs_per_um: values[9],
+                cgd_per_um: values[10],
+                vt: values[11],
+                ft: values[12],
+                cgg_fixed: values[13],
+                cgs_fixed: values[14],
+                cgd_fixed: values[15],
+            };
+            curves.entry(coordinates.map(key)).or_default().points.push(point);
+        }
+        for axis in axes.iter_mut() {
+            axis.sort_by(f64::total_cmp);
+        }
+        let [widths, lengths, vsb, vds] = axes;
+        if widths.is_empty() {
+            return Err(format!("{origin}: the table holds no rows"));
+        }
+        let table = Table {
+            widths,
+            lengths,
+            vsb,
+            vds,
+            curves,
+        };
+        let expected = table.widths.len() * table.lengths.len() * table.vsb.len() * table.vds.len();
+        if table.curves.len() != expected {
+            return Err(format!(
+                "{origin}: {} sweeps where the grid needs {expected}",
+                table.curves.len()
+            ));
+        }
+        Ok(table)
+    }
+
+    /// Interpolate at a gm/ID over finger width, length, VSB and VDS. Nothing is extrapolated.
+    pub fn at(&self, gm_id: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
+        let axes = [
+            bracket(&self.widths, finger_um, "finger width (um)", false)?,
+            bracket(&self.lengths, l_um, "length (um)", true)?,
+            bracket(&self.vsb, vsb, "VSB (V)", false)?,
+            bracket(&self.vds, vds, "VDS (V)", false)?,
+        ];
+        let grids = [&self.widths, &self.lengths, &self.vsb, &self.vds];
+        let mut blend = Vec::with_capacity(16);
+        for corner in 0..16 {
+            let mut weight = 1.0;
+            let mut coordinates = [0i64; 4];
+            for axis in 0..4 {
+                let (index, w) = axes[axis][(corner >> axis) & 1];
+                weight *= w;
+                coordinates[axis] = key(grids[axis][index]);
+            }
+            if weight == 0.0 {
+                continue;
+            }
+            let curve = self
+                .curves
+                .get(&coordinates)
+                .ok_or("a sweep of the grid is missing")?;
+            blend.push((weight, curve.at_gm_id(gm_id)?));
+        }
+        Ok(Point::blend(&blend, true))
+    }
+}

@@ -1,0 +1,310 @@
+// gm/ID tables
+
+use crate::netlist::microns;
+use crate::pdk::{MosKind, Process};
+use crate::sim::{read_data, Job, Runner};
+use crate::spec::Corner;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::fs;
+use std::path::Path;
+
+pub mod lookup;
+pub mod op;
+pub mod report;
+
+/// Channel lengths of the tables in nm. The first is the kit's least length.
+pub fn lengths(kind: MosKind) -> [i64; 9] {
+    let first = Process::Sg13g2Hv.device(kind).min_l;
+    [first, 600, 800, 1000, 1500, 2000, 3000, 5000, 8000]
+}
+
+pub const FINGER_WIDTHS: [i64; 3] = [1000, 2000, 5000];
+/// Drain voltages, dense below 1 V where the devices leave the triode region.
+pub const VDS: [f64; 13] = [0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 0.9, 1.3, 1.7, 2.1, 2.5, 2.9, 3.3];
+pub const VSB: [f64; 4] = [0.0, 0.6, 1.2, 1.8];
+pub const VGS_STEP: f64 = 0.01;
+pub const VGS_POINTS: usize = 331;
+
+/// Drops of the leakage table, 0.1 V to 3.6 V, so that 3.6 V supplies are covered.
+pub const DROP_STEP: f64 = 0.1;
+pub const DROP_POINTS: usize = 36;
+
+const PARAMETERS: [&str; 9] = ["ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth"];
+
+/// Capacitances are per µm of finger plus a fixed part per device, because the model's
+/// overlap capacitance of an ng-finger device is a + b·ng, not ng times one finger's.
+pub const HEADER: &str =
+    "w_finger_um,l_um,vsb,vds,vgs,id_per_um,gm_id,gds_id,cgg_per_um,cgs_per_um,cgd_per_um,vt,ft,cgg_fixed,cgs_fixed,cgd_fixed";
+
+fn device_name(kind: MosKind) -> &'static str {
+    Process::Sg13g2Hv.device(kind).model
+}
+
+fn probe(instance: &str, kind: MosKind, parameter: &str) -> String {
+    format!("@n.x{instance}.n{}[{parameter}]", device_name(kind))
+}
+
+/// Model section of the kit for a corner's process letter pair.
+fn section(corner: &Corner) -> String {
+    format!("mos_{}", corner.process)
+}
+
+/// One sweep deck: every length and body bias of one finger width as its own
+/// instance, once with one finger and once with two, VGS swept at each VDS.
+pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
+    let sign = if kind == MosKind::N { 1.0 } else { -1.0 };
+    let mut deck = String::new();
+    let name = device_name(kind);
+    writeln!(
+        deck,
+        "* gm/ID sweep of {name}, finger {}, corner {}",
+        microns(finger),
+        corner.name
+    )
+    .unwrap();
+    writeln!(deck, ".lib cornerMOShv.lib {}", section(corner)).unwrap();
+    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    writeln!(deck, "VG g 0 0\nVD d 0 0").unwrap();
+    for (b, vsb) in VSB.iter().enumerate() {
+        writeln!(deck, "VB{b} b{b} 0 {}", -sign * vsb).unwrap();
+    }
+    let mut probes = vec!["v(g)".to_string(), "v(d)".to_string()];
+    for (index, length) in lengths(kind).iter().enumerate() {
+        for b in 0..VSB.len() {
+            for fingers in [1, 2] {
+                let instance = format!("m{index}_{b}_{fingers}");
+                writeln!(
+                    deck,
+                    "X{instance} d g 0 b{b} {name} w={} l={} ng={fingers}",
+                    microns(finger * fingers),
+                    microns(*length)
+                )
+                .unwrap();
+                probes.extend(PARAMETERS.iter().map(|p| probe(&instance, kind, p)));
+            }
+        }
+    }
+    let vgs_end = VGS_STEP * (VGS_POINTS - 1) as f64;
+    let drains: Vec<String> = VDS.iter().map(|v| format!("{}", sign * v)).collect();
+    writeln!(
+        deck,
+        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
+    )
+    .unwrap();
+    writeln!(deck, "save {}", probes.join(" ")).unwrap();
+    writeln!(deck, "let k = 0\nforeach vds {}", drains.join(" ")).unwrap();
+    writeln!(deck, "alter VD dc = $vds").unwrap();
+    writeln!(deck, "dc VG 0 {} {}", sign * vgs_end, sign * VGS_STEP).unwrap();
+    writeln!(deck, "wrdata sweep_{{$&k}}.txt {}", probes.join(" ")).unwrap();
+    writeln!(deck, "let k = k + 1\nend").unwrap();
+    writeln!(deck, ".endc\n.end").unwrap();
+    Job {
+        name: format!("tables/{}/{name}_w{finger}", corner.name),
+        deck,
+        outputs: (0..VDS.len()).map(|k| format!("sweep_{k}.txt")).collect(),
+    }
+}
+
+/// Turn one sweep's output into table lines.
+pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<String>, String> {
+    let width_um = finger as f64 / 1000.0;
+    let mut rows = Vec::new();
+    for (k, vds) in VDS.iter().enumerate() {
+        let data = read_data(&folder.join(format!("sweep_{k}.txt")))?;
+        if data.rows.len() != VGS_POINTS {
+            return Err(format!(
+                "{}: {} rows at VDS {vds} where the sweep gives {VGS_POINTS}",
+                folder.display(),
+                data.rows.len()
+            ));
+        }
+        let vg = data.column("v(g)")?;
+        let vd = data.column("v(d)")?;
+        if vd.iter().any(|v| (v.abs() - vds).abs() > 1e-6) {
+            return Err(format!("{}: sweep_{k}.txt is not at VDS {vds}", folder.display()));
+        }
+        for (index, length) in lengths(kind).iter().enumerate() {
+            for (b, vsb) in VSB.iter().enumerate() {
+                let one = |p: &str| data.column(&probe(&format!("m{index}_{b}_1"), kind, p));
+                let two = |p: &str| data.column(&probe(&format!("m{index}_{b}_2"), kind, p));
+                let (ids, gm, gds, vth) = (one("ids")?, one("gm")?, one("gds")?, one("vth")?);
+                let total =
+                    |column: &dyn Fn(&str) -> Result<Vec<f64>, String>| -> Result<[Vec<f64>; 3], String> {
+                        let (cgg, cgs, cgd) = (column("cgg")?, column("cgs")?, column("cgd")?);
+                        let (cgsol, cgdol) = (column("cgsol")?, column("cgdol")?);
+                        let n = cgg.len();
+                        Ok([
+                            (0..n).map(|r| cgg[r] + cgsol[r] + cgdol[r]).collect(),
+                            (0..n).map(|r| cgs[r] + cgsol[r]).collect(),
+                            (0..n).map(|r| cgd[r] + cgdol[r]).collect(),
+                        ])
+                    };
+                let (single, double) = (total(&one)?, total(&two)?);
+                for row in 0..VGS_POINTS {
+                    let id = ids[row].abs();
+
+                    // C(ng) = fixed + slope * ng from the one- and two-finger devices
+                    let slope = |c: usize| double[c][row] - single[c][row];
+                    let fixed = |c: usize| 2.0 * single[c][row] - double[c][row];
+                    rows.push(format!(
+                        "{},{},{},{},{:.3},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}",
+                        width_um,
+                        *length as f64 / 1000.0,
+                        vsb,
+                        vds,
+                        vg[row].abs(),
+                        id / width_um,
+                        gm[row].abs() / id,
+                        gds[row].abs() / id,
+                        slope(0) / width_um,
+                        slope(1) / width_um,
+                        slope(2) / width_um,
+                        vth[row].abs(),
+                        gm[row].abs() / (2.0 * std::f64::consts::PI * single[0][row]),
+                        fixed(0),
+                        fixed(1),
+                        fixed(2),
+                    ));
+                }
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// The corner of the leakage table: fast devices at 85 °C.
+pub fn leakage_corner() -> Corner {
+    Corner {
+        name: "ff_85".into(),
+        process: "ff".into(),
+        vdd: 3.6,
+        temp: 85.0,
+    }
+}
+
+/// Off-state leakage: gate, source and body at 0 V, the drain swept over the drops.
+pub fn leakage_job(kind: MosKind) -> Job {
+    let corner = leakage_corner();
+    let sign = if kind == MosKind::N { 1.0 } else { -1.0 };
+    let name = device_name(kind);
+    let mut deck = String::new();
+    writeln!(
+        deck,
+        "* off-state leakage of {name}, 1 um wide, {} at {} C",
+        corner.process, corner.temp
+    )
+    .unwrap();
+    writeln!(deck, ".lib cornerMOShv.lib {}", section(&corner)).unwrap();
+    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    writeln!(deck, "VD d 0 0").unwrap();
+    let mut probes = vec!["v(d)".to_string()];
+    for (index, length) in lengths(kind).iter().enumerate() {
+        let instance = format!("m{index}");
+        writeln!(
+            deck,
+            "X{instance} d 0 0 0 {name} w=1u l={} ng=1",
+            microns(*length)
+        )
+        .unwrap();
+        probes.push(probe(&instance, kind, "ids"));
+        probes.push(probe(&instance, kind, "ide"));
+    }
+    writeln!(
+        deck,
+        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
+    )
+    .unwrap();
+    writeln!(deck, "save {}", probes.join(" ")).unwrap();
+    let end = DROP_STEP * DROP_POINTS as f64;
+    writeln!(
+        deck,
+        "dc VD {} {} {}",
+        sign * DROP_STEP,
+        sign * end,
+        sign * DROP_STEP
+    )
+    .unwrap();
+    writeln!(deck, "wrdata leakage.txt {}", probes.join(" ")).unwrap();
+    writeln!(deck, ".endc\n.end").unwrap();
+    Job {
+        name: format!("tables/leakage/{name}"),
+        deck,
+        outputs: vec!["leakage.txt".into()],
+    }
+}
+
+pub fn leakage_rows(folder: &Path, kind: MosKind) -> Result<Vec<String>, String> {
+    let data = read_data(&folder.join("leakage.txt"))?;
+    if data.rows.len() != DROP_POINTS {
+        return Err(format!(
+            "{}: {} rows where the sweep gives {DROP_POINTS}",
+            folder.display(),
+            data.rows.len()
+        ));
+    }
+    let vd = data.column("v(d)")?;
+    let mut rows = Vec::new();
+    for (index, length) in lengths(kind).iter().enumerate() {
+        let instance = format!("m{index}");
+        let ids = data.column(&probe(&instance, kind, "ids"))?;
+        let ide = data.column(&probe(&instance, kind, "ide"))?;
+        for row in 0..DROP_POINTS {
+            rows.push(format!(
+                "{},{:.2},{:.6e},{:.6e}",
+                *length as f64 / 1000.0,
+                vd[row].abs(),
+                ids[row].abs(),
+                ide[row].abs()
+            ));
+        }
+    }
+    Ok(rows)
+}
+
+/// Sweep every corner and both devices, and write build/tables/CORNER/DEVICE.csv
+/// and build/tables/leakage/DEVICE.csv.
+pub fn build(runner: &Runner, corners: &[Corner], out: &Path) -> Result<Vec<String>, String> {
+    let kinds = [MosKind::N, MosKind::P];
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    for corner in corners {
+        for kind in kinds {
+            for finger in FINGER_WIDTHS {
+                jobs.push(sweep_job(corner, kind, finger));
+                keys.push((Some(corner.name.clone()), kind, finger));
+            }
+        }
+    }
+    for kind in kinds {
+        jobs.push(leakage_job(kind));
+        keys.push((None, kind, 0));
+    }
+    let folders = runner.run_all(jobs, "tables")?;
+
+    // gather the rows of each file before writing any
+    let mut files: BTreeMap<(String, &'static str), Vec<String>> = BTreeMap::new();
+    for ((corner, kind, finger), folder) in keys.into_iter().zip(folders) {
+        let (folder_name, header, rows) = match corner {
+            Some(name) => (name, HEADER, sweep_rows(&folder, kind, finger)?),
+            None => (
+                "leakage".to_string(),
+                "l_um,drop,ids_per_um,idrain_per_um",
+                leakage_rows(&folder, kind)?,
+            ),
+        };
+        let entry = files
+            .entry((folder_name, device_name(kind)))
+            .or_insert_with(|| vec![header.to_string()]);
+        entry.extend(rows);
+    }
+    let mut written = Vec::new();
+    for ((folder, device), lines) in files {
+        let path = out.join(&folder).join(format!("{device}.csv"));
+        fs::create_dir_all(path.parent().unwrap()).map_err(|e| format!("cannot make {}: {e}", folder))?;
+        fs::write(&path, lines.join("\n") + "\n")
+            .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        written.push(path.display().to_string());
+    }
+    Ok(written)
+}

@@ -1,0 +1,153 @@
+// Agreement report
+
+use super::op::{worst, Error, OpPoint, LIMIT};
+use std::fmt::Write;
+use std::path::Path;
+
+/// The report of `skold check-op`, as Markdown.
+pub fn write(
+    points: &[OpPoint],
+    errors: &[Error],
+    gates: &[(String, usize, f64, f64)],
+    tables: &Path,
+    listed: &Path,
+) -> Result<String, String> {
+    let mut out = String::new();
+    let w = &mut out;
+    writeln!(w, "# gm/ID tables and their agreement with ngspice\n").unwrap();
+    writeln!(
+        w,
+        "This page is written by `make check-op` (`skold check-op`), which reads the tables that `make` \
+         builds in {} and the bias points of {}. Edit those, not this page.\n",
+        tables.display(),
+        listed.display()
+    )
+    .unwrap();
+    writeln!(
+        w,
+        "skold sweeps sg13_hv_nmos and sg13_hv_pmos once at each locked corner and sizes from the \
+         sweeps. For each bias point below it finds the width and VGS that give the point's gm/ID and \
+         current, predicts gm, gds and Cgg from the table, and runs an ngspice .op of that device at \
+         that bias. Cgg is the model's cgg plus its source and drain overlap capacitances. A figure \
+         passes when the prediction is within {:.0} % of ngspice.\n",
+        100.0 * LIMIT
+    )
+    .unwrap();
+
+    // table files
+    writeln!(w, "## Tables\n\n| File | Rows | Size |\n|---|---:|---:|").unwrap();
+    let mut files: Vec<_> = walk(tables)?;
+    files.sort();
+    for path in files {
+        let text =
+            std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+        let rows = text.lines().count().saturating_sub(1);
+        writeln!(
+            w,
+            "| {} | {rows} | {:.1} MB |",
+            path.display(),
+            text.len() as f64 / 1e6
+        )
+        .unwrap();
+    }
+
+    // worst error of each figure
+    writeln!(
+        w,
+        "\n## Worst error at each corner\n\n| Corner | Figure | Worst error | Point | Predicted | ngspice |"
+    )
+    .unwrap();
+    writeln!(w, "|---|---|---:|---:|---:|---:|").unwrap();
+    for e in worst(errors) {
+        writeln!(
+            w,
+            "| {} | {} | {:.2} % | {} | {:.4e} | {:.4e} |",
+            e.corner,
+            e.parameter,
+            100.0 * e.relative(),
+            e.point,
+            e.predicted,
+            e.measured
+        )
+        .unwrap();
+    }
+
+    // the points
+    writeln!(w, "\n## Bias points\n\n| Point | Device | gm/ID (1/V) | ID (uA) | L (um) | VDS (V) | VSB (V) | Finger (um) | Worst error |").unwrap();
+    writeln!(w, "|---:|---|---:|---:|---:|---:|---:|---:|---:|").unwrap();
+    for (index, p) in points.iter().enumerate() {
+        let largest = errors
+            .iter()
+            .filter(|e| e.point == index + 1)
+            .map(|e| e.relative())
+            .fold(0.0, f64::max);
+        writeln!(
+            w,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {:.2} % |",
+            index + 1,
+            p.device,
+            p.gm_id,
+            p.id_ua,
+            p.l_um,
+            p.vds,
+            p.vsb,
+            p.finger_um,
+            100.0 * largest
+        )
+        .unwrap();
+    }
+
+    // misses
+    let misses: Vec<&Error> = errors.iter().filter(|e| !e.passes()).collect();
+    writeln!(w, "\n## Misses\n").unwrap();
+    if misses.is_empty() {
+        writeln!(w, "Every figure is within {:.0} %.", 100.0 * LIMIT).unwrap();
+    } else {
+        writeln!(w, "| Corner | Point | Figure | Error |\n|---|---:|---|---:|").unwrap();
+        for e in misses {
+            writeln!(
+                w,
+                "| {} | {} | {} | {:.2} % |",
+                e.corner,
+                e.point,
+                e.parameter,
+                100.0 * e.relative()
+            )
+            .unwrap();
+        }
+    }
+
+    // gate capacitance from a second analysis
+    let spread = gates
+        .iter()
+        .map(|(corner, point, op, ac)| (corner, point, op / ac))
+        .fold(None::<(f64, f64)>, |range, (_, _, ratio)| match range {
+            Some((low, high)) => Some((low.min(ratio), high.max(ratio))),
+            None => Some((ratio, ratio)),
+        });
+    if let Some((low, high)) = spread {
+        writeln!(
+            w,
+            "\n## Gate capacitance from an AC run\n\nThe same deck drives every gate with 1 V of AC at 1 MHz, and the \
+             gate current gives the whole gate capacitance. The ratio of the .op Cgg to it lies between \
+             {low:.3} and {high:.3} over every point and corner. The .op figure leaves out the gate-to-body \
+             overlap, which the AC run includes."
+        )
+        .unwrap();
+    }
+    Ok(out)
+}
+
+fn walk(folder: &Path) -> Result<Vec<std::path::PathBuf>, String> {
+    let mut found = Vec::new();
+    let entries = std::fs::read_dir(folder).map_err(|e| format!("cannot read {}: {e}", folder.display()))?;
+    for entry in entries {
+        let path = entry.map_err(|e| e.to_string())?.path();
+        if path.is_dir() {
+            found.extend(walk(&path)?);
+        } else if path.extension().is_some_and(|x| x == "csv") {
+            found.push(path);
+        }
+    }
+    Ok(found)
+}
