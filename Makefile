@@ -63,7 +63,7 @@ signoff: views
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: unit pytest views tables check-op guard-ring peer signoff
+test: views tables unit pytest check-op guard-ring peer signoff
 
 clean:
 	rm -rf build target
