@@ -12,6 +12,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import peer_compare as peer  # noqa: E402
 
 SKOLD = globals().get("skold", "target/release/skold")
+
+
+def say(text):
+    # KLayout's console is ASCII under a C locale, so µ and ² are spelt out
+    print(text.replace("µ", "u").replace("²", "2"))
+
+
 OUT = globals().get("out", "doc/peer-pcells.md")
 
 TECHNOLOGY = "sg13g2"
@@ -491,8 +498,8 @@ def main():
     errors = setup_errors()
     if errors:
         for error in errors:
-            print(f"peer: error: {error}")
-        print("peer: nothing compared")
+            say(f"peer: error: {error}")
+        say("peer: nothing compared")
         return 1
 
     # draw and compare every size
@@ -503,35 +510,35 @@ def main():
             try:
                 result = compare_size(*size, folder)
             except (RuntimeError, ValueError, OSError) as error:
-                print(f"peer: {label}: not compared: {error}")
+                say(f"peer: {label}: not compared: {error}")
                 results.append((size, {"error": str(error)}))
                 continue
             layers = len(layers_of(size[0]))
             equal = layers - len(result["differences"])
-            print(f"peer: {label}: {equal} of {layers} layers equal")
+            say(f"peer: {label}: {equal} of {layers} layers equal")
             results.append((size, result))
 
     # write the document
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     with open(OUT, "w", encoding="utf-8") as handle:
         handle.write(document(results))
-    print(f"peer: wrote {OUT}")
+    say(f"peer: wrote {OUT}")
 
     # list the misses
     for (kind, layer), (size, (skold, pcell)) in misses(results):
-        print(
+        say(
             f"peer: miss {MODELS[kind]} {layer} worst at {size_label(*size)}: "
             f"skold {square_microns(skold)} µm², {PCELLS[kind]} {square_microns(pcell)} µm²"
         )
 
     for size, result in results:
         if result.get("off_grid"):
-            print(f"peer: miss {MODELS[size[0]]} {size_label(*size)}: {result['off_grid']} vertices off the 5 nm grid")
+            say(f"peer: miss {MODELS[size[0]]} {size_label(*size)}: {result['off_grid']} vertices off the 5 nm grid")
 
     failed = sum(1 for _, result in results if "error" in result)
     if failed:
-        print(f"peer: error: {failed} of {len(results)} devices not compared")
-    print(summary_line(results))
+        say(f"peer: error: {failed} of {len(results)} devices not compared")
+    say(summary_line(results))
     return 1 if failed else 0
 
 
