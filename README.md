@@ -13,8 +13,8 @@ On a fresh machine these two commands do all the set-up that they need:
 
 | Command | What it does |
 |---|---|
-| `make` | builds skold and writes every view of the default spec (specs/cdc.toml) into build/ |
-| `make test` | runs the cargo tests and pytest, `make`, the guard-ring check, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
+| `make` | builds skold, writes every view of the default spec (specs/cdc.toml) into build/ and sweeps the gm/ID tables into build/tables/ |
+| `make test` | runs `make`, the cargo tests and pytest, the table agreement check, the guard-ring check and the peer comparison, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
 
 `make test` fails when signoff fails. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints.
@@ -24,6 +24,8 @@ Other targets:
 | Target | Use |
 |---|---|
 | `make gds` | the views again, for the layout faults |
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every locked corner, and their off-state leakage at ff and 85 °C, into build/tables/ (about 90 s on two cores, 410 MB) |
+| `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in doc/gmid-tables.md |
 | `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
 | `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in doc/peer-pcells.md |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
@@ -68,6 +70,33 @@ You can also run the binary directly:
     target/release/skold build --spec specs/cdc.toml --out build
     target/release/skold check --spec my.toml
     target/release/skold device nmos --w 2 --l 0.45 --fingers 2 --out nmos.gds
+    target/release/skold tables --jobs 2
+    target/release/skold check-op
+
+skold runs every ngspice deck in a folder of its own under build/runs/, one thread a run, with
+as many runs at once as there are cores unless you give `--jobs`. A run fails, naming its deck
+and log, on an ngspice error, a missing output or a line it cannot read.
+
+## gm/ID tables
+
+Each corner has build/tables/CORNER/DEVICE.csv with one row a bias point:
+
+| Column | Unit | Meaning |
+|---|---|---|
+| w_finger_um, l_um | um | finger width (1, 2 or 5) and length (least, 0.6, 0.8, 1, 1.5, 2, 3, 5, 8) |
+| vsb, vds, vgs | V | magnitudes; VGS in 10 mV steps from 0 to 3.3 V |
+| id_per_um | A/um | drain current per um of width |
+| gm_id, gds_id | 1/V | gm and gds over the drain current |
+| cgg_per_um, cgs_per_um, cgd_per_um | F/um | capacitance per um of finger, the model's intrinsic value plus its overlap |
+| vt | V | threshold |
+| ft | Hz | gm over 2π Cgg of one finger |
+| cgg_fixed, cgs_fixed, cgd_fixed | F | part of the overlap that a device has once, whatever its finger count |
+
+The model's overlap capacitance of an ng-finger device is a + b·ng rather than ng times that of
+one finger, so the sweep holds a one-finger and a two-finger device at each point, and a device
+of ng fingers has Cgg = cgg_per_um·W + cgg_fixed. build/tables/leakage/DEVICE.csv holds the
+off-state drain current per um at ff and 85 °C, gate, source and body at 0 V, for drops of
+0.1 V to 3.6 V. A lookup interpolates at a given gm/ID and never extrapolates.
 
 ## Cells
 

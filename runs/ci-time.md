@@ -7,9 +7,13 @@ cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
 |---|---|---|---|---|---|
 | 2026-12-21 | tgate and tswitch through sign-off | 54 s | 13 s | 9 s | 67 s |
 | 2026-12-21 | mimarray, rbias, guard-ring check and its fault | 65 s | 40 s | 10 s | 105 s |
+| 2026-12-21 | gm/ID tables and the .op agreement check | 62 s | 149 s | 14 s | 211 s |
 
 The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
 the virtual environment and pytest, `skold build`, the guard-ring check and `signoff run
 signoff/cdc.toml` (lock, rebuilt, lef, drc, lvs, pex, the specification table, whose benches are
 not built yet, and the planted faults). The second row's signoff run took 11 s for its one fault.
 `make peer` joined `make test` after that run and adds about 4 s.
+
+The gm/ID sweeps of the third row (`skold tables --jobs 2` under `taskset -c 0,1`) took 90 s of
+wall time and 156 s of processor time for 20 decks, and wrote 413 MB of tables.
