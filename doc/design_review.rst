@@ -189,3 +189,27 @@ Found while building
      - None to the drawing. Each differing layer stands as a ``skold:miss:peer_*`` row with its
        figures.
      - ``make peer`` in ``make test``, with its report in the peer comparison document.
+   * - B4
+     - Tables swept with one-finger devices predicted the Cgg of an 11-finger sg13_hv_nmos 18 %
+       high at ss_hot, because the model's source and drain overlap capacitance of an ng-finger
+       device is a + b·ng (0.13 fF + 0.28 fF·ng for 1.05 µm fingers at L = 0.45 µm).
+     - Medium, because the OTA's poles are placed from Cgg.
+     - Each sweep holds a one-finger and a two-finger device, and the table keeps the per-finger
+       slope and the fixed part apart.
+     - ``make check-op``: the worst Cgg error is 5.1 % over 24 points and three corners.
+   * - B5
+     - With VDS at 0.1, 0.9, 1.7, 2.5 and 3.3 V only, gds at VDS = 0.5 V came out 45 times too
+       high, because the blend spanned the end of the triode region.
+     - High, because the gain sizing rests on gds.
+     - VDS has 13 values, dense below 1 V, and current, gds/ID and the capacitances are blended
+       in logarithm, in log L along the length axis.
+     - ``make check-op``, point 10 (VDS = 0.5 V): within 10 % at every corner.
+   * - B6
+     - Three points still miss 10 %: two in weak inversion just below the gm/ID peak at
+       L = 4 µm (gm up to 15.9 % and gds up to 21.3 % off) and one gds at ff_cold (13.4 %).
+       Near the peak, neighbouring sweeps reach the same gm/ID at very different VGS.
+     - Medium, because sizing in deep weak inversion is uncommon but not excluded.
+     - None yet. The points stay in the list and stand as ``skold:miss:gmid_op_point2``,
+       ``point12`` and ``point14``. ``skold check-op`` fails on an unlisted miss and on a listed
+       point that no longer misses.
+     - ``make check-op`` in ``make test``.
