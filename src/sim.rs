@@ -42,7 +42,13 @@ impl Runner {
 
     /// Run one job and return its folder.
     pub fn run(&self, job: &Job) -> Result<PathBuf, String> {
-        if !job.deck.contains("set num_threads=1") {
+        let threads: Vec<&str> = job
+            .deck
+            .lines()
+            .map(str::trim)
+            .filter(|line| line.contains("num_threads"))
+            .collect();
+        if threads.is_empty() || threads.iter().any(|line| *line != "set num_threads=1") {
             return Err(format!("{}: the deck does not set num_threads=1", job.name));
         }
         let folder = self.root.join(&job.name);
@@ -77,11 +83,11 @@ impl Runner {
                 log.display()
             )
         };
-        if !output.status.success() {
-            return Err(failed(&format!("ngspice exited with {}", output.status)));
-        }
         if let Some(line) = text.lines().find(|line| is_error(line)) {
             return Err(failed(&format!("ngspice reported '{}'", line.trim())));
+        }
+        if !output.status.success() {
+            return Err(failed(&format!("ngspice exited with {}", output.status)));
         }
         for name in &job.outputs {
             if !folder.join(name).is_file() {

@@ -340,5 +340,21 @@ pub fn judge(errors: &[Error], pending: &str) -> Verdict {
             _ => {}
         }
     }
+
+    // a listed point that is no longer in the run is a stale row too
+    for key in listed
+        .iter()
+        .filter(|k| k.starts_with("skold:miss:gmid_op_point"))
+    {
+        let number = key
+            .trim_start_matches("skold:miss:gmid_op_point")
+            .parse::<usize>()
+            .ok();
+        if !number.is_some_and(|n| errors.iter().any(|e| e.point == n)) {
+            verdict
+                .failures
+                .push(format!("{key} names no point of this run: remove the row"));
+        }
+    }
     verdict
 }

@@ -1,0 +1,624 @@
+// gm/ID tables and the .op check
+
+use skold::sim::{is_error, read_data, Job, Runner};
+use skold::tables::lookup::{Point, Table};
+use skold::tables::op::{judge, worst, Error, LIMIT};
+use skold::tables::HEADER;
+use std::fs;
+use std::io::{BufRead, BufReader};
+use std::path::PathBuf;
+
+// Per sweep the rows run up in VGS with gm/ID 20, 24, 16 and 8, so the peak is at
+// the second row. Finger width 2 scales the current by 1.21 and adds 0.04 V to VT,
+// L 0.5 um multiplies current and gds/ID by 4 and fT by 16 against L 2 um, which has
+// 0.1 V more VGS and VT and four times the capacitance, and VDS 2 V scales the current
+// by 1.44 and lowers VT by 0.02 V.
+const SMALL: &str = "\
+1,0.5,0,1,0.2,4e-08,20,0.04,1e-15,5e-16,2e-16,0.5,1.6e+09,1e-16,5e-17,5e-17
+1,0.5,0,1,0.4,4e-07,24,0.08,1e-15,5e-16,2e-16,0.5,1.6e+10,1e-16,5e-17,5e-17
+1,0.5,0,1,0.6,1.2e-06,16,0.16,1e-15,5e-16,2e-16,0.5,3.2e+10,1e-16,5e-17,5e-17
+1,0.5,0,1,0.8,4e-06,8,0.32,1e-15,5e-16,2e-16,0.5,6.4e+10,1e-16,5e-17,5e-17
+1,0.5,0,2,0.2,5.76e-08,20,0.04,1e-15,5e-16,2e-16,0.48,1.6e+09,1e-16,5e-17,5e-17
+1,0.5,0,2,0.4,5.76e-07,24,0.08,1e-15,5e-16,2e-16,0.48,1.6e+10,1e-16,5e-17,5e-17
+1,0.5,0,2,0.6,1.728e-06,16,0.16,1e-15,5e-16,2e-16,0.48,3.2e+10,1e-16,5e-17,5e-17
+1,0.5,0,2,0.8,5.76e-06,8,0.32,1e-15,5e-16,2e-16,0.48,6.4e+10,1e-16,5e-17,5e-17
+1,2,0,1,0.3,1e-08,20,0.01,4e-15,2e-15,2e-16,0.6,1e+08,1e-16,5e-17,5e-17
+1,2,0,1,0.5,1e-07,24,0.02,4e-15,2e-15,2e-16,0.6,1e+09,1e-16,5e-17,5e-17
+1,2,0,1,0.7,3e-07,16,0.04,4e-15,2e-15,2e-16,0.6,2e+09,1e-16,5e-17,5e-17
+1,2,0,1,0.9,1e-06,8,0.08,4e-15,2e-15,2e-16,0.6,4e+09,1e-16,5e-17,5e-17
+1,2,0,2,0.3,1.44e-08,20,0.01,4e-15,2e-15,2e-16,0.58,1e+08,1e-16,5e-17,5e-17
+1,2,0,2,0.5,1.44e-07,24,0.02,4e-15,2e-15,2e-16,0.58,1e+09,1e-16,5e-17,5e-17
+1,2,0,2,0.7,4.32e-07,16,0.04,4e-15,2e-15,2e-16,0.58,2e+09,1e-16,5e-17,5e-17
+1,2,0,2,0.9,1.44e-06,8,0.08,4e-15,2e-15,2e-16,0.58,4e+09,1e-16,5e-17,5e-17
+2,0.5,0,1,0.2,4.84e-08,20,0.04,1e-15,5e-16,2e-16,0.54,1.6e+09,3e-16,5e-17,5e-17
+2,0.5,0,1,0.4,4.84e-07,24,0.08,1e-15,5e-16,2e-16,0.54,1.6e+10,3e-16,5e-17,5e-17
+2,0.5,0,1,0.6,1.452e-06,16,0.16,1e-15,5e-16,2e-16,0.54,3.2e+10,3e-16,5e-17,5e-17
+2,0.5,0,1,0.8,4.84e-06,8,0.32,1e-15,5e-16,2e-16,0.54,6.4e+10,3e-16,5e-17,5e-17
+2,0.5,0,2,0.2,6.9696e-08,20,0.04,1e-15,5e-16,2e-16,0.52,1.6e+09,3e-16,5e-17,5e-17
+2,0.5,0,2,0.4,6.9696e-07,24,0.08,1e-15,5e-16,2e-16,0.52,1.6e+10,3e-16,5e-17,5e-17
+2,0.5,0,2,0.6,2.09088e-06,16,0.16,1e-15,5e-16,2e-16,0.52,3.2e+10,3e-16,5e-17,5e-17
+2,0.5,0,2,0.8,6.9696e-06,8,0.32,1e-15,5e-16,2e-16,0.52,6.4e+10,3e-16,5e-17,5e-17
+2,2,0,1,0.3,1.21e-08,20,0.01,4e-15,2e-15,2e-16,0.64,1e+08,3e-16,5e-17,5e-17
+2,2,0,1,0.5,1.21e-07,24,0.02,4e-15,2e-15,2e-16,0.64,1e+09,3e-16,5e-17,5e-17
+2,2,0,1,0.7,3.63e-07,16,0.04,4e-15,2e-15,2e-16,0.64,2e+09,3e-16,5e-17,5e-17
+2,2,0,1,0.9,1.21e-06,8,0.08,4e-15,2e-15,2e-16,0.64,4e+09,3e-16,5e-17,5e-17
+2,2,0,2,0.3,1.7424e-08,20,0.01,4e-15,2e-15,2e-16,0.62,1e+08,3e-16,5e-17,5e-17
+2,2,0,2,0.5,1.7424e-07,24,0.02,4e-15,2e-15,2e-16,0.62,1e+09,3e-16,5e-17,5e-17
+2,2,0,2,0.7,5.2272e-07,16,0.04,4e-15,2e-15,2e-16,0.62,2e+09,3e-16,5e-17,5e-17
+2,2,0,2,0.9,1.7424e-06,8,0.08,4e-15,2e-15,2e-16,0.62,4e+09,3e-16,5e-17,5e-17
+";
+
+fn small_text() -> String {
+    format!("{HEADER}\n{SMALL}")
+}
+
+fn small() -> Table {
+    Table::parse(&small_text(), "small").unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tables");
+    fs::create_dir_all(&folder).unwrap();
+    folder.join(name)
+}
+
+fn close(name: &str, got: f64, expected: f64) {
+    assert!(
+        (got / expected - 1.0).abs() < 1e-9,
+        "{name} is {got:e}, expected {expected:e}"
+    );
+}
+
+fn same(got: &Point, expected: &Point) {
+    close("vgs", got.vgs, expected.vgs);
+    close("id_per_um", got.id_per_um, expected.id_per_um);
+    close("gm_id", got.gm_id, expected.gm_id);
+    close("gds_id", got.gds_id, expected.gds_id);
+    close("cgg_per_um", got.cgg_per_um, expected.cgg_per_um);
+    close("cgs_per_um", got.cgs_per_um, expected.cgs_per_um);
+    close("cgd_per_um", got.cgd_per_um, expected.cgd_per_um);
+    close("vt", got.vt, expected.vt);
+    close("ft", got.ft, expected.ft);
+    close("cgg_fixed", got.cgg_fixed, expected.cgg_fixed);
+    close("cgs_fixed", got.cgs_fixed, expected.cgs_fixed);
+    close("cgd_fixed", got.cgd_fixed, expected.cgd_fixed);
+}
+
+fn fails(result: Result<impl std::fmt::Debug, String>, expected: &str) {
+    match result {
+        Ok(value) => panic!("expected a failure with '{expected}', got {value:?}"),
+        Err(message) => assert!(
+            message.contains(expected),
+            "'{message}' does not say '{expected}'"
+        ),
+    }
+}
+
+#[test]
+fn lookup_on_the_grid_returns_the_grid_rows() {
+    println!("lookup on the grid of the small table");
+    let table = small();
+
+    // last sweep, peak row
+    let point = table.at(24.0, 2.0, 2.0, 0.0, 2.0).unwrap();
+    same(
+        &point,
+        &Point {
+            vgs: 0.5,
+            id_per_um: 1.7424e-7,
+            gm_id: 24.0,
+            gds_id: 0.02,
+            cgg_per_um: 4e-15,
+            cgs_per_um: 2e-15,
+            cgd_per_um: 2e-16,
+            vt: 0.62,
+            ft: 1e9,
+            cgg_fixed: 3e-16,
+            cgs_fixed: 5e-17,
+            cgd_fixed: 5e-17,
+        },
+    );
+
+    // first sweep, highest VGS
+    let point = table.at(8.0, 1.0, 0.5, 0.0, 1.0).unwrap();
+    close("vgs", point.vgs, 0.8);
+    close("id_per_um", point.id_per_um, 4e-6);
+    close("gds_id", point.gds_id, 0.32);
+    close("ft", point.ft, 6.4e10);
+
+    // Target 22 also lies between the 0.2 V and 0.4 V rows, but the walk from the top
+    // must stop at 0.45 V, a quarter of the way from the 0.4 V row to the 0.6 V row.
+    let point = table.at(22.0, 1.0, 0.5, 0.0, 1.0).unwrap();
+    close("vgs", point.vgs, 0.45);
+    close("id_per_um", point.id_per_um, 0.75 * 4e-7 + 0.25 * 1.2e-6);
+    close("gds_id", point.gds_id, 0.75 * 0.08 + 0.25 * 0.16);
+}
+
+#[test]
+fn lookup_between_grid_lines_blends_by_hand() {
+    println!("lookup between the grid lines of the small table");
+
+    // Query gm/ID 20 at finger 1.5 um, L 1 um, VSB 0 and VDS 1.5 V. Every sweep meets
+    // gm/ID 20 halfway between its 0.4 V and 0.6 V rows. Width and VDS sit halfway on
+    // their linear axes, and L 1 um sits halfway in log L, ln(1/0.5)/ln(2/0.5) = 0.5,
+    // where a linear blend would give 1/3.
+    //   vgs  = 0.5 + 0.1/2 = 0.55 V
+    //   vt   = 0.5 + 0.04/2 + 0.1/2 - 0.02/2 = 0.56 V
+    //   id   = (1e-7 + 3e-7)/2 * sqrt(1.21) * sqrt(4) * sqrt(1.44) = 2e-7 * 1.1 * 2 * 1.2 = 5.28e-7 A/um
+    //   gds/ID = (0.02 + 0.04)/2 * sqrt(4) = 0.06 1/V
+    //   cgg  = sqrt(1e-15 * 4e-15) = 2e-15 F/um, cgs = sqrt(5e-16 * 2e-15) = 1e-15 F/um
+    //   fT   = (1e9 + 2e9)/2 * sqrt(16) = 6e9 Hz
+    //   cgg_fixed = (1e-16 + 3e-16)/2 = 2e-16 F, blended linearly
+    // A linear blend of the current would give 2e-7 * 1.105 * 2.5 * 1.22 = 6.74e-7 instead.
+    let point = small().at(20.0, 1.5, 1.0, 0.0, 1.5).unwrap();
+    println!(
+        "blend: vgs {:.4} V, id {:.4e} A/um, vt {:.4} V",
+        point.vgs, point.id_per_um, point.vt
+    );
+    same(
+        &point,
+        &Point {
+            vgs: 0.55,
+            id_per_um: 5.28e-7,
+            gm_id: 20.0,
+            gds_id: 0.06,
+            cgg_per_um: 2e-15,
+            cgs_per_um: 1e-15,
+            cgd_per_um: 2e-16,
+            vt: 0.56,
+            ft: 6e9,
+            cgg_fixed: 2e-16,
+            cgs_fixed: 5e-17,
+            cgd_fixed: 5e-17,
+        },
+    );
+}
+
+#[test]
+fn lookup_outside_the_grid_fails() {
+    println!("lookup just outside every axis of the small table");
+    let table = small();
+
+    // check each axis on both sides
+    fails(table.at(20.0, 0.999, 1.0, 0.0, 1.5), "finger width");
+    fails(table.at(20.0, 2.001, 1.0, 0.0, 1.5), "finger width");
+    fails(table.at(20.0, 1.5, 0.499, 0.0, 1.5), "length");
+    fails(table.at(20.0, 1.5, 2.001, 0.0, 1.5), "length");
+    fails(table.at(20.0, 1.5, 1.0, -0.001, 1.5), "VSB");
+    fails(table.at(20.0, 1.5, 1.0, 0.001, 1.5), "VSB");
+    fails(table.at(20.0, 1.5, 1.0, 0.0, 0.999), "VDS");
+    fails(table.at(20.0, 1.5, 1.0, 0.0, 2.001), "VDS");
+
+    // check gm/ID above the peak and below the least
+    fails(table.at(24.001, 1.5, 1.0, 0.0, 1.5), "above the sweep's peak");
+    fails(table.at(7.999, 1.5, 1.0, 0.0, 1.5), "below the sweep's least");
+    table.at(24.0, 1.5, 1.0, 0.0, 1.5).unwrap();
+    table.at(8.0, 1.5, 1.0, 0.0, 1.5).unwrap();
+}
+
+#[test]
+fn lookup_never_reaches_past_the_peak() {
+    println!("lookup with leakage rows above the peak");
+
+    // Put a row of gm/ID 30 at 0.2 V below the first row of every sweep, as drain
+    // leakage can near VGS 0. A walk that went on past the peak of 24 and the dip of 20
+    // would find 26 there.
+    let mut text = String::new();
+    for line in small_text().lines() {
+        let mut fields: Vec<String> = line.split(',').map(String::from).collect();
+        if fields[6] == "20" {
+            let vgs: f64 = fields[4].parse().unwrap();
+            fields[4] = format!("{:.1}", vgs - 0.2);
+            fields[6] = "30".into();
+            text += &fields.join(",");
+            text += "\n";
+        }
+        text += line;
+        text += "\n";
+    }
+    let table = Table::parse(&text, "leaky").unwrap();
+    fails(table.at(26.0, 1.5, 1.0, 0.0, 1.5), "above the sweep's peak of 24");
+    fails(table.at(26.0, 1.0, 0.5, 0.0, 1.0), "above the sweep's peak of 24");
+    close("vgs", table.at(22.0, 1.0, 0.5, 0.0, 1.0).unwrap().vgs, 0.45);
+}
+
+fn error(corner: &str, point: usize, parameter: &'static str, off: f64) -> Error {
+    let measured = 2.5e-4;
+    Error {
+        corner: corner.into(),
+        point,
+        parameter,
+        predicted: measured * (1.0 + off),
+        measured,
+    }
+}
+
+#[test]
+fn agreement_limit_is_ten_percent_both_ways() {
+    println!("agreement limit of {} %", 100.0 * LIMIT);
+    assert_eq!(LIMIT, 0.10);
+    for off in [0.099, -0.099] {
+        let error = error("tt", 1, "gm", off);
+        assert!((error.relative() - 0.099).abs() < 1e-9, "{}", error.relative());
+        assert!(error.passes(), "{:+.1} % off fails", 100.0 * off);
+    }
+    for off in [0.101, -0.101] {
+        assert!(
+            !error("tt", 1, "gm", off).passes(),
+            "{:+.1} % off passes",
+            100.0 * off
+        );
+    }
+}
+
+#[test]
+fn worst_keeps_the_largest_error_of_each_parameter_and_corner() {
+    println!("worst errors in both input orders");
+    let errors = vec![
+        error("tt", 1, "gm", 0.05),
+        error("tt", 1, "gds", 0.12),
+        error("tt", 2, "gm", -0.08),
+        error("tt", 2, "gds", 0.03),
+        error("ss_hot", 1, "gm", 0.02),
+        error("ss_hot", 1, "gds", -0.01),
+        error("ss_hot", 2, "gm", 0.01),
+        error("ss_hot", 2, "gds", -0.15),
+    ];
+    let expected = [
+        ("tt", "gm", 2),
+        ("tt", "gds", 1),
+        ("ss_hot", "gm", 1),
+        ("ss_hot", "gds", 2),
+    ];
+
+    // run forward and reversed
+    let mut reversed = errors.clone();
+    reversed.reverse();
+    for list in [errors, reversed] {
+        let picked = worst(&list);
+        assert_eq!(picked.len(), expected.len(), "{picked:?}");
+        for (corner, parameter, point) in expected {
+            let found = picked
+                .iter()
+                .find(|e| e.corner == corner && e.parameter == parameter)
+                .unwrap_or_else(|| panic!("no worst {parameter} at {corner}"));
+            assert_eq!(found.point, point, "worst {parameter} at {corner}");
+        }
+    }
+}
+
+#[test]
+fn judge_needs_every_miss_listed_and_every_listed_point_missing() {
+    println!("judge against small pending texts");
+    let errors = vec![
+        error("tt", 1, "gm", 0.02),
+        error("tt", 1, "gds", -0.04),
+        error("tt", 2, "gm", 0.15),
+        error("tt", 2, "gds", 0.03),
+        error("ff_cold", 1, "gm", 0.01),
+        error("ff_cold", 2, "gm", 0.02),
+    ];
+
+    // check an unlisted miss
+    let verdict = judge(&errors, "");
+    assert_eq!(verdict.failures.len(), 1, "{:?}", verdict.failures);
+    assert!(
+        verdict.failures[0].contains("skold:miss:gmid_op_point2"),
+        "{:?}",
+        verdict.failures
+    );
+
+    // check a listed miss
+    let pending = "# check-op\nskold:miss:gmid_op_point2   nmos gm 15 % off at tt\n";
+    let verdict = judge(&errors, pending);
+    assert!(verdict.failures.is_empty(), "{:?}", verdict.failures);
+    assert!(
+        verdict.lines.iter().any(|line| line.contains("(listed)")),
+        "{:?}",
+        verdict.lines
+    );
+
+    // check a listed point that passes at every corner
+    let pending = "skold:miss:gmid_op_point1   nmos\nskold:miss:gmid_op_point2   nmos\n";
+    let verdict = judge(&errors, pending);
+    assert_eq!(verdict.failures.len(), 1, "{:?}", verdict.failures);
+    assert!(
+        verdict.failures[0].contains("no longer misses"),
+        "{:?}",
+        verdict.failures
+    );
+    assert!(
+        verdict.failures[0].contains("gmid_op_point1"),
+        "{:?}",
+        verdict.failures
+    );
+
+    // check that a commented row and a longer point number do not list point 2,
+    // and that a row naming a point outside the run is stale
+    let pending = "# skold:miss:gmid_op_point2\nskold:miss:gmid_op_point21   pmos\n";
+    let verdict = judge(&errors, pending);
+    assert_eq!(verdict.failures.len(), 2, "{:?}", verdict.failures);
+    assert!(
+        verdict.failures[0].contains("is not listed"),
+        "{:?}",
+        verdict.failures
+    );
+    assert!(
+        verdict.failures[1].contains("gmid_op_point21 names no point of this run"),
+        "{:?}",
+        verdict.failures
+    );
+}
+
+#[test]
+fn garbled_ngspice_output_fails() {
+    println!("wrdata files that must not be read");
+    let header = " v-sweep         v(g)            v(d)\n";
+    let good = " 0.000000000e+00  0.000000000e+00  1.700000000e+00\n 1.000000000e-02  1.000000000e-02  1.700000000e+00\n";
+
+    // read a good file first, so the failures below are the garbling
+    let path = scratch("good.txt");
+    fs::write(&path, format!("{header}{good}")).unwrap();
+    let data = read_data(&path).unwrap();
+    assert_eq!(data.names, ["v-sweep", "v(g)", "v(d)"]);
+    assert_eq!(data.column("v(g)").unwrap(), [0.0, 0.01]);
+
+    let cases = [
+        (
+            "word.txt",
+            format!("{header}{good} 2.0e-02  volts  1.7e+00\n"),
+            "line 4",
+        ),
+        (
+            "short.txt",
+            format!("{header}{good} 2.0e-02  2.0e-02\n"),
+            "line 4",
+        ),
+        ("long.txt", format!("{header} 0.0  0.0  1.7  0.0\n"), "line 2"),
+        (
+            "nan.txt",
+            format!("{header}{good} 2.0e-02  nan  1.7e+00\n"),
+            "line 4",
+        ),
+        ("inf.txt", format!("{header} 0.0  inf  1.7\n"), "line 2"),
+        ("blank.txt", format!("{header}\n{good}"), "line 2"),
+        ("header.txt", header.to_string(), "holds no data"),
+        ("empty.txt", String::new(), "is empty"),
+    ];
+    for (name, text, expected) in cases {
+        println!("wrdata case {name}");
+        let path = scratch(name);
+        fs::write(&path, text).unwrap();
+        fails(read_data(&path), expected);
+    }
+    fails(read_data(&scratch("never_written.txt")), "cannot read");
+}
+
+#[test]
+fn bad_tables_fail() {
+    println!("tables that must not load");
+    fails(Table::load(&scratch("never_written.csv")), "cannot read table");
+
+    // check the header
+    let text = small_text().replacen("gm_id", "gmid", 1);
+    fails(Table::parse(&text, "case"), "not the table header");
+    fails(Table::parse(SMALL, "case"), "not the table header");
+    fails(Table::parse(HEADER, "case"), "holds no rows");
+
+    // drop the last sweep
+    let text = small_text();
+    let kept: Vec<&str> = text
+        .lines()
+        .filter(|line| !line.starts_with("2,2,0,2,"))
+        .collect();
+    assert_eq!(kept.len(), 1 + 28);
+    fails(
+        Table::parse(&kept.join("\n"), "case"),
+        "7 sweeps where the grid needs 8",
+    );
+
+    // drop one column and write nan
+    let text = small_text().replacen("1.2e-06,16,0.16,", "1.2e-06,0.16,", 1);
+    fails(Table::parse(&text, "case"), "case line 4: expected 16 numbers");
+    let text = small_text().replacen("1.2e-06,16,0.16,", "nan,16,0.16,", 1);
+    fails(Table::parse(&text, "case"), "case line 4");
+    let text = small_text().replacen("1.2e-06,16,0.16,", "1.2e-06,sixteen,0.16,", 1);
+    fails(Table::parse(&text, "case"), "case line 4: cannot parse");
+}
+
+#[test]
+fn ngspice_error_lines() {
+    println!("ngspice log lines");
+
+    // lines from ngspice runs with the kit's .spiceinit
+    let errors = [
+        "Error: unknown subckt: x1 d d 0 0 nokit_nmos w=1u l=1u",
+        "Error: no such vector nothere",
+        "ERROR, library file cornerMOShv.lib, section definition mos_nokit not found",
+        "ERROR: fatal error in ngspice, exit(1)",
+        "doAnalyses: OP:  Timestep too small; cause unrecorded.",
+        "op simulation(s) aborted",
+        "Error: Transient op failed, timestep too small",
+    ];
+    let clean = [
+        "Note: No compatibility mode selected!",
+        "Circuit: * gm/id sweep of sg13_hv_nmos, finger 1u, corner tt",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "Using SPARSE 1.3 as Direct Linear Solver",
+        " Reference value :  9.00000e-02 Reference value :  1.96000e+00",
+        "No. of Data Rows : 331",
+        "Warning: singular matrix:  check node v1#branch",
+        "Note: Simulation executed from .control section ",
+    ];
+    for line in errors {
+        assert!(is_error(line), "missed '{line}'");
+    }
+    for line in clean {
+        assert!(!is_error(line), "flagged '{line}'");
+    }
+}
+
+fn table_path() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/tables/tt/sg13_hv_nmos.csv")
+}
+
+/// Rows of one sweep as (vgs, id_per_um, gm_id, vt), read until the sweep ends.
+fn real_sweep(finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Vec<(f64, f64, f64, f64)> {
+    let path = table_path();
+    let file = fs::File::open(&path)
+        .unwrap_or_else(|e| panic!("cannot open {}: {e}; run `make tables` first", path.display()));
+    let mut lines = BufReader::new(file).lines();
+    let header = lines.next().expect("the table is empty").unwrap();
+    assert_eq!(header, HEADER, "{}: wrong header", path.display());
+
+    let wanted = [finger_um, l_um, vsb, vds];
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let line = line.unwrap();
+        let values: Vec<f64> = line
+            .split(',')
+            .map(|v| v.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .unwrap_or_else(|_| panic!("{} line {}: cannot parse '{line}'", path.display(), number + 2));
+        assert_eq!(values.len(), 16, "{} line {}", path.display(), number + 2);
+        let matches = wanted.iter().zip(&values).all(|(a, b)| (a - b).abs() < 1e-9);
+        if matches {
+            rows.push((values[4], values[5], values[6], values[11]));
+        } else if !rows.is_empty() {
+            break;
+        }
+    }
+    assert!(!rows.is_empty(), "{}: no sweep at {wanted:?}", path.display());
+    rows
+}
+
+#[test]
+fn weak_inversion_gm_id_matches_the_subthreshold_slope() {
+    println!("weak inversion of sg13_hv_nmos at tt");
+    let tt = skold::spec::corners()
+        .into_iter()
+        .find(|c| c.name == "tt")
+        .expect("no tt corner in the locked limits");
+    let thermal = 1.380649e-23 * (tt.temp + 273.15) / 1.602176634e-19;
+
+    // take VGS 0.30 V and 0.34 V, well below VT, and gm/ID at 0.32 V
+    let rows = real_sweep(1.0, 1.0, 0.0, 1.7);
+    let row = |vgs: f64| {
+        *rows
+            .iter()
+            .find(|r| (r.0 - vgs).abs() < 1e-6)
+            .unwrap_or_else(|| panic!("no row at VGS {vgs}"))
+    };
+    let (low, middle, high) = (row(0.30), row(0.32), row(0.34));
+    assert!(
+        high.0 < high.3 - 0.2,
+        "VGS {} is not weak inversion with VT {}",
+        high.0,
+        high.3
+    );
+
+    // n = (1/UT) dVGS/dln(ID)
+    let n = (high.0 - low.0) / (thermal * (high.1 / low.1).ln());
+    let expected = 1.0 / (n * thermal);
+    println!(
+        "UT {:.3} mV, n {n:.3}, 1/(n UT) {expected:.2} 1/V, table gm/ID {:.2} 1/V, VT {:.3} V",
+        1e3 * thermal,
+        middle.2,
+        middle.3
+    );
+    assert!(n > 1.0 && n < 2.0, "slope factor {n}");
+    assert!(
+        (middle.2 / expected - 1.0).abs() <= 0.20,
+        "table gm/ID {} against {expected}",
+        middle.2
+    );
+}
+
+fn runner() -> Runner {
+    Runner::new(&scratch("runs"), Some(1))
+}
+
+fn job(name: &str, deck: &str, outputs: &[&str]) -> Job {
+    Job {
+        name: name.into(),
+        deck: deck.into(),
+        outputs: outputs.iter().map(|o| o.to_string()).collect(),
+    }
+}
+
+const GOOD_DECK: &str = "\
+* one sg13_hv_nmos at the operating point
+.lib cornerMOShv.lib mos_tt
+VG g 0 1.2
+VD d 0 1.7
+X1 d g 0 0 sg13_hv_nmos w=1u l=1u ng=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save @n.x1.nsg13_hv_nmos[ids]
+op
+wrdata op.txt @n.x1.nsg13_hv_nmos[ids]
+.endc
+.end
+";
+
+#[test]
+fn runner_refuses_bad_decks() {
+    println!("ngspice runner on good and bad decks");
+    let runner = runner();
+
+    // run a good deck, so the failures below are the decks
+    let folder = runner.run(&job("good", GOOD_DECK, &["op.txt"])).unwrap();
+    let data = read_data(&folder.join("op.txt")).unwrap();
+    let ids = data.column("@n.x1.nsg13_hv_nmos[ids]").unwrap();
+    println!("good deck: ids {:.3e} A", ids[0]);
+    assert!(ids[0].abs() > 1e-6, "ids {}", ids[0]);
+
+    // check a deck without one thread
+    let deck = GOOD_DECK.replace("set num_threads=1\n", "");
+    fails(runner.run(&job("threads", &deck, &["op.txt"])), "num_threads=1");
+
+    // check an unknown model, which ngspice exits on
+    let deck = GOOD_DECK.replace("sg13_hv_nmos w=", "nokit_nmos w=");
+    let message = runner.run(&job("model", &deck, &["op.txt"])).unwrap_err();
+    println!("unknown model: {message}");
+    let folder = scratch("runs").join("model");
+    for name in ["deck.sp", "run.log"] {
+        let path = folder.join(name).display().to_string();
+        assert!(message.contains(&path), "'{message}' does not name {path}");
+    }
+    let log = fs::read_to_string(folder.join("run.log")).unwrap();
+    assert!(log.contains("unknown subckt"), "{log}");
+
+    // check a missing vector, which ngspice reports but exits 0 on
+    let deck = GOOD_DECK.replace("wrdata op.txt @n", "wrdata op.txt v(nothere) @n");
+    fails(runner.run(&job("vector", &deck, &["op.txt"])), "no such vector");
+
+    // check a non-zero exit with a clean log, by running false in place of ngspice
+    let mut silent = runner.clone();
+    silent.ngspice = "false".into();
+    fails(silent.run(&job("exit", GOOD_DECK, &[])), "ngspice exited with");
+
+    // check an output the deck never writes
+    fails(
+        runner.run(&job("output", GOOD_DECK, &["op.txt", "ac.txt"])),
+        "no ac.txt was written",
+    );
+}
+
+#[test]
+fn runner_refuses_more_threads() {
+    println!("ngspice runner on decks with more than one thread");
+
+    // Point ngspice nowhere, so that a deck which slips through is never run on 16 threads.
+    let mut runner = runner();
+    runner.ngspice = scratch("no_ngspice").display().to_string();
+    for setting in ["set num_threads=16", "* set num_threads=1"] {
+        let deck = GOOD_DECK.replace("set num_threads=1", setting);
+        fails(
+            runner.run(&job("more_threads", &deck, &["op.txt"])),
+            "num_threads=1",
+        );
+    }
+}
