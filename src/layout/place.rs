@@ -21,6 +21,19 @@ const TRUNK_CLEAR: i64 = 400;
 #[derive(Clone, Debug)]
 pub struct Stack {
     pub devices: Vec<Mos>,
+    /// Device index of each finger from left to right, or empty for each device's
+    /// fingers in turn. Interleaving lays matched devices out in common centroid.
+    pub order: Vec<usize>,
+}
+
+impl Stack {
+    pub fn series(devices: Vec<Mos>) -> Stack {
+        Stack { devices, order: Vec::new() }
+    }
+
+    pub fn interleaved(devices: Vec<Mos>, order: Vec<usize>) -> Stack {
+        Stack { devices, order }
+    }
 }
 
 /// A cell of NMOS stacks in a bottom row and PMOS stacks in an n-well above,
@@ -75,24 +88,48 @@ pub fn dummy(name: &str, kind: MosKind, size: &Size, net: &str, gate: &str, bulk
 fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String> {
     let first = stack.devices.first().ok_or("empty stack")?;
     let (width, length) = (first.finger_w(), first.l);
-    let mut diffusions = vec![first.drain.clone()];
-    let mut gates = Vec::new();
     for mos in &stack.devices {
         if mos.finger_w() != width || mos.l != length {
             return Err(format!("{} differs in size from the rest of its stack", mos.name));
         }
-        if diffusions.last() != Some(&mos.drain) {
-            return Err(format!(
-                "{} does not share a diffusion with the device before it",
-                mos.name
-            ));
-        }
-        for finger in 0..mos.fingers {
-            gates.push(mos.gate.clone());
-            let next = if finger % 2 == 0 { &mos.source } else { &mos.drain };
-            diffusions.push(next.clone());
+    }
+    let order: Vec<usize> = if stack.order.is_empty() {
+        (0..stack.devices.len())
+            .flat_map(|i| std::iter::repeat(i).take(stack.devices[i].fingers as usize))
+            .collect()
+    } else {
+        stack.order.clone()
+    };
+    for (index, mos) in stack.devices.iter().enumerate() {
+        let count = order.iter().filter(|i| **i == index).count();
+        if count != mos.fingers as usize {
+            return Err(format!("{} has {} fingers but the order places {count}", mos.name, mos.fingers));
         }
     }
+
+    // walk the fingers, each leaving by the terminal it did not enter by
+    let walk = |start: &String| -> Option<(Vec<String>, Vec<String>)> {
+        let mut diffusions = vec![start.clone()];
+        let mut gates = Vec::new();
+        for &index in &order {
+            let mos = &stack.devices[index];
+            let last = diffusions.last().unwrap();
+            let next = if *last == mos.drain {
+                mos.source.clone()
+            } else if *last == mos.source {
+                mos.drain.clone()
+            } else {
+                return None;
+            };
+            gates.push(mos.gate.clone());
+            diffusions.push(next);
+        }
+        Some((diffusions, gates))
+    };
+    let opening = &stack.devices[order[0]];
+    let (diffusions, gates) = walk(&opening.drain)
+        .or_else(|| walk(&opening.source))
+        .ok_or(format!("the fingers of the stack with {} do not share diffusions", opening.name))?;
     Ok((width, length, diffusions, gates))
 }
 
