@@ -10,18 +10,12 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool views gds tables netlists unit pytest guard-ring peer check-op signoff test clean
+.PHONY: all tool size views gds tables netlists unit pytest guard-ring peer check-op signoff test clean
 
 all: views tables
 
 tool:
 	$(CARGO) build --release --locked
-
-# netlists, GDS and LEF of every cell into build/
-views: tool
-	$(SKOLD) build --spec $(SPEC) --out build
-
-gds: views
 
 # gm/ID and leakage tables of the locked corners, about a minute on two cores
 TABLES := build/tables/tt/sg13_hv_nmos.csv
@@ -29,6 +23,19 @@ tables: $(TABLES)
 
 $(TABLES): src/sim.rs $(wildcard src/tables/*.rs) signoff/cdc.limits.toml | tool
 	$(SKOLD) tables --out build/tables
+
+# OTA sizes from the tables, with the reason for each
+SIZING := build/sizing.json
+size: $(SIZING)
+
+$(SIZING): $(SPEC) $(TABLES) $(wildcard src/size/*.rs) | tool
+	$(SKOLD) size --spec $(SPEC) --tables build/tables --out $(SIZING)
+
+# netlists, GDS and LEF of every cell into build/
+views: tool $(SIZING)
+	$(SKOLD) build --spec $(SPEC) --out build --sizing $(SIZING)
+
+gds: views
 
 # table predictions against ngspice .op, written to doc/gmid-tables.md
 check-op: tables

@@ -6,9 +6,13 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage:
-  skold build [--spec FILE] [--out DIR]   netlists, GDS and LEF of every cell into DIR (default build)
+  skold build [--spec FILE] [--out DIR] [--sizing FILE]
+                                          netlists, GDS and LEF of every cell into DIR (default build),
+                                          the OTAs from FILE (default build/sizing.json)
   skold check [--spec FILE]               read and check a spec, write nothing
   skold tables [--out DIR] [--jobs N]    gm/ID and leakage tables of the locked corners into DIR (default build/tables)
+  skold size [--spec FILE] [--tables DIR] [--out FILE]
+                                          size the OTAs from the tables into FILE (default build/sizing.json)
   skold check-op [--points FILE] [--tables DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           table predictions against ngspice .op at the locked corners;
                                           a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
@@ -21,12 +25,14 @@ Without --spec, the default spec compiled into skold is used.";
 struct Options {
     spec: Option<PathBuf>,
     out: PathBuf,
+    sizing: PathBuf,
 }
 
 fn options(args: &[String]) -> Result<Options, String> {
     let mut options = Options {
         spec: None,
         out: PathBuf::from("build"),
+        sizing: PathBuf::from("build/sizing.json"),
     };
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
@@ -34,6 +40,7 @@ fn options(args: &[String]) -> Result<Options, String> {
         match arg.as_str() {
             "--spec" => options.spec = Some(PathBuf::from(value()?)),
             "--out" => options.out = PathBuf::from(value()?),
+            "--sizing" => options.sizing = PathBuf::from(value()?),
             other => return Err(format!("unknown argument {other}\n{USAGE}")),
         }
     }
@@ -55,9 +62,14 @@ fn load(path: &Option<PathBuf>) -> Result<(spec::Spec, String), String> {
 }
 
 /// Generated files of every cell, by path, made in memory before any is written.
-fn generate(spec: &spec::Spec, origin: &str, out: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+fn generate(
+    spec: &spec::Spec,
+    origin: &str,
+    sizings: &[crate::size::ota::Sizing],
+    out: &Path,
+) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
-    for drawn in layout::cells(spec)? {
+    for drawn in layout::cells(spec, sizings)? {
         let name = drawn.circuit.name.clone();
         let netlist = netlist::spice(&drawn.circuit, spec.process, origin);
         files.push((
@@ -83,10 +95,18 @@ fn generate(spec: &spec::Spec, origin: &str, out: &Path) -> Result<Vec<(PathBuf,
     Ok(files)
 }
 
+/// The OTA sizes that `skold size` wrote.
+pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String> {
+    let text = fs::read_to_string(path)
+        .map_err(|e| format!("cannot read {}: {e} (run skold size first)", path.display()))?;
+    serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
 fn build(args: &[String]) -> Result<(), String> {
     let options = options(args)?;
     let (spec, origin) = load(&options.spec)?;
-    let files = generate(&spec, &origin, &options.out)?;
+    let sizings = read_sizing(&options.sizing)?;
+    let files = generate(&spec, &origin, &sizings, &options.out)?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
@@ -245,6 +265,51 @@ fn check_op(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn size(args: &[String]) -> Result<(), String> {
+    let (mut spec_path, mut tables, mut out) = (
+        None,
+        PathBuf::from("build/tables"),
+        PathBuf::from("build/sizing.json"),
+    );
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let mut value = || {
+            rest.next()
+                .map(PathBuf::from)
+                .ok_or(format!("{arg} needs a value"))
+        };
+        match arg.as_str() {
+            "--spec" => spec_path = Some(value()?),
+            "--tables" => tables = value()?,
+            "--out" => out = value()?,
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let (spec, _) = load(&spec_path)?;
+    let loaded = crate::size::load_tables(&tables)?;
+    let sizings = crate::size::size(&spec, &loaded)?;
+    for sizing in &sizings {
+        let gains: Vec<String> = sizing
+            .predicted_gain_db
+            .iter()
+            .map(|(c, g)| format!("{c} {g:.1} dB"))
+            .collect();
+        println!(
+            "size: {} gain {}, supply {:.1} uA",
+            sizing.cell,
+            gains.join(", "),
+            sizing.supply_ua
+        );
+    }
+    let text = serde_json::to_string_pretty(&sizings).map_err(|e| e.to_string())?;
+    if let Some(folder) = out.parent() {
+        fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
+    }
+    fs::write(&out, text + "\n").map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    println!("skold: wrote {}", out.display());
+    Ok(())
+}
+
 /// Run one command and return the exit code.
 pub fn run(args: &[String]) -> i32 {
     let result = match args.first().map(String::as_str) {
@@ -252,6 +317,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("check") => check(&args[1..]),
         Some("device") => device(&args[1..]),
         Some("tables") => tables(&args[1..]),
+        Some("size") => size(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");

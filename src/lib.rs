@@ -5,6 +5,7 @@ pub mod layout;
 pub mod netlist;
 pub mod pdk;
 pub mod sim;
+pub mod size;
 pub mod spec;
 pub mod tables;
 pub mod views;

@@ -19,6 +19,34 @@ struct RawSpec {
     tswitch: RawTswitch,
     mimarray: RawMimarray,
     rbias: RawRbias,
+    ota1: Ota,
+    ota2: Ota,
+}
+
+/// One device role of an OTA: the gm/ID and length the sizing aims at.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Role {
+    pub gm_id: f64,
+    pub l_um: f64,
+}
+
+/// Targets and choices of a current-mirror OTA with I_L sources at its mirror inputs.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Ota {
+    pub tail_ua: f64,
+    pub alpha: f64,
+    pub mirror_ratio: u32,
+    pub ibn_ua: f64,
+    pub ibp_ua: f64,
+    pub vcm: f64,
+    pub min_gain_db: f64,
+    pub input: Role,
+    pub mirror: Role,
+    pub source: Role,
+    pub sink: Role,
+    pub tail: Role,
 }
 
 #[derive(Deserialize, Debug)]
@@ -125,6 +153,8 @@ pub struct Spec {
     pub tswitch: Tswitch,
     pub mimarray: Mimarray,
     pub rbias: Rbias,
+    pub ota1: Ota,
+    pub ota2: Ota,
 }
 
 /// A corner of the locked limits.
@@ -234,7 +264,45 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
             l: length("rbias.l_um", raw.rbias.l_um).map_err(fail)?,
             segments: raw.rbias.segments as usize,
         },
+        ota1: raw.ota1,
+        ota2: raw.ota2,
     };
+
+    // OTA targets in range
+    for (name, ota) in [("ota1", &spec.ota1), ("ota2", &spec.ota2)] {
+        let positive = [
+            ("tail_ua", ota.tail_ua),
+            ("ibn_ua", ota.ibn_ua),
+            ("ibp_ua", ota.ibp_ua),
+            ("vcm", ota.vcm),
+        ];
+        for (key, value) in positive {
+            if !(value > 0.0) {
+                return Err(fail(format!("{name}.{key} = {value}: must be positive")));
+            }
+        }
+        if !(0.0..1.0).contains(&ota.alpha) {
+            return Err(fail(format!(
+                "{name}.alpha = {}: must be at least 0 and below 1",
+                ota.alpha
+            )));
+        }
+        if ota.mirror_ratio == 0 {
+            return Err(fail(format!("{name}.mirror_ratio = 0: must be at least 1")));
+        }
+        let roles = [
+            ("input", &ota.input),
+            ("mirror", &ota.mirror),
+            ("source", &ota.source),
+            ("sink", &ota.sink),
+            ("tail", &ota.tail),
+        ];
+        for (role, values) in roles {
+            if !(values.gm_id > 0.0) || !(values.l_um > 0.0) {
+                return Err(fail(format!("{name}.{role}: gm_id and l_um must be positive")));
+            }
+        }
+    }
 
     // passive limits of the kit's layout rules
     let rules = spec.process.rules();

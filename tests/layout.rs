@@ -7,9 +7,13 @@ use skold::views;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
+/// Every cell, the OTAs from the sizing that make writes before the tests run.
 fn cells() -> Vec<layout::Drawn> {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
-    layout::cells(&spec).unwrap()
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/sizing.json");
+    let sizings = skold::cli::read_sizing(&path).expect("build/sizing.json is missing: run make size first");
+    assert_eq!(sizings.len(), 2, "ota1 and ota2 are sized");
+    layout::cells(&spec, &sizings).unwrap()
 }
 
 fn scratch(name: &str) -> PathBuf {

@@ -4,6 +4,7 @@ pub mod geom;
 pub mod mim;
 pub mod mimarray;
 pub mod mos;
+pub mod ota;
 pub mod place;
 pub mod rbias;
 pub mod ring;
@@ -32,11 +33,15 @@ pub struct Drawn {
     pub ground: Option<String>,
 }
 
-/// Schematic and layout of every cell of the spec.
-pub fn cells(spec: &Spec) -> Result<Vec<Drawn>, String> {
+/// Schematic and layout of every cell of the spec, the OTAs as sized.
+pub fn cells(spec: &Spec, sizings: &[crate::size::ota::Sizing]) -> Result<Vec<Drawn>, String> {
     let rules = spec.process.rules();
     let mut drawn = Vec::new();
-    for plan in plans(spec) {
+    let mut all = plans(spec);
+    for sizing in sizings {
+        all.push(ota::plan(sizing)?);
+    }
+    for plan in all {
         drawn.push(Drawn {
             circuit: plan.circuit(),
             cell: place::draw(&plan, spec.process)?,

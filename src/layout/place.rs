@@ -28,7 +28,10 @@ pub struct Stack {
 
 impl Stack {
     pub fn series(devices: Vec<Mos>) -> Stack {
-        Stack { devices, order: Vec::new() }
+        Stack {
+            devices,
+            order: Vec::new(),
+        }
     }
 
     pub fn interleaved(devices: Vec<Mos>, order: Vec<usize>) -> Stack {
@@ -85,7 +88,7 @@ pub fn dummy(name: &str, kind: MosKind, size: &Size, net: &str, gate: &str, bulk
 }
 
 /// Diffusion and gate nets of a stack, fingers unfolded.
-fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String> {
+pub fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String> {
     let first = stack.devices.first().ok_or("empty stack")?;
     let (width, length) = (first.finger_w(), first.l);
     for mos in &stack.devices {
@@ -103,7 +106,10 @@ fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String>
     for (index, mos) in stack.devices.iter().enumerate() {
         let count = order.iter().filter(|i| **i == index).count();
         if count != mos.fingers as usize {
-            return Err(format!("{} has {} fingers but the order places {count}", mos.name, mos.fingers));
+            return Err(format!(
+                "{} has {} fingers but the order places {count}",
+                mos.name, mos.fingers
+            ));
         }
     }
 
@@ -129,7 +135,10 @@ fn unfold(stack: &Stack) -> Result<(i64, i64, Vec<String>, Vec<String>), String>
     let opening = &stack.devices[order[0]];
     let (diffusions, gates) = walk(&opening.drain)
         .or_else(|| walk(&opening.source))
-        .ok_or(format!("the fingers of the stack with {} do not share diffusions", opening.name))?;
+        .ok_or(format!(
+            "the fingers of the stack with {} do not share diffusions",
+            opening.name
+        ))?;
     Ok((width, length, diffusions, gates))
 }
 

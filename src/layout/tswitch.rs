@@ -15,12 +15,17 @@ pub fn plan(series: &Size, pullup: &Size) -> Plan {
             .to_vec(),
         nmos: vec![
             Stack::series(vec![
-                    mos("MN1", MosKind::N, series, ["DMID", "A", "T", "VSS"]),
-                    mos("MN2", MosKind::N, series, ["T", "A", "VCMR", "VSS"]),
-                ]),
+                mos("MN1", MosKind::N, series, ["DMID", "A", "T", "VSS"]),
+                mos("MN2", MosKind::N, series, ["T", "A", "VCMR", "VSS"]),
+            ]),
             Stack::series(vec![dummy("MND", MosKind::N, series, "DMID", "AB", "VSS")]),
         ],
-        pmos: vec![Stack::series(vec![mos("MP3", MosKind::P, pullup, ["T", "A", "VDD", "VDD"])])],
+        pmos: vec![Stack::series(vec![mos(
+            "MP3",
+            MosKind::P,
+            pullup,
+            ["T", "A", "VDD", "VDD"],
+        )])],
         ring_net: "VSS".into(),
         well_net: "VDD".into(),
     }

@@ -225,6 +225,45 @@ impl Table {
         Ok(table)
     }
 
+    /// The bias at which the device carries `id_per_um`, found by bisection over gm/ID.
+    pub fn at_current(
+        &self,
+        id_per_um: f64,
+        finger_um: f64,
+        l_um: f64,
+        vsb: f64,
+        vds: f64,
+    ) -> Result<Point, String> {
+        let density = |gm_id: f64| self.at(gm_id, finger_um, l_um, vsb, vds).map(|p| p.id_per_um);
+
+        // scan gm/ID for a valid span that holds the target density
+        let steps: Vec<f64> = (2..=80).map(|k| k as f64 * 0.5).collect();
+        let mut bracket = None;
+        let mut previous: Option<(f64, f64)> = None;
+        for &gm_id in &steps {
+            let Ok(current) = density(gm_id) else { continue };
+            if let Some((low_gm, low_current)) = previous {
+                if (low_current - id_per_um) * (current - id_per_um) <= 0.0 {
+                    bracket = Some((low_gm, gm_id));
+                    break;
+                }
+            }
+            previous = Some((gm_id, current));
+        }
+        let (mut low, mut high) =
+            bracket.ok_or(format!("no bias carries {id_per_um:.3e} A/um at L {l_um} um"))?;
+        for _ in 0..50 {
+            let middle = 0.5 * (low + high);
+            let (at_low, at_middle) = (density(low)?, density(middle)?);
+            if (at_low - id_per_um) * (at_middle - id_per_um) <= 0.0 {
+                high = middle;
+            } else {
+                low = middle;
+            }
+        }
+        self.at(0.5 * (low + high), finger_um, l_um, vsb, vds)
+    }
+
     /// Interpolate at a gm/ID over finger width, length, VSB and VDS. Nothing is extrapolated.
     pub fn at(&self, gm_id: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
         let axes = [

@@ -1,0 +1,338 @@
+// Current-mirror OTA sizing
+
+use crate::pdk::MosKind;
+use crate::spec::{Ota, Role};
+use crate::tables::lookup::Table;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// Tables of both devices at one corner.
+pub struct CornerTables {
+    pub name: String,
+    pub vdd: f64,
+    pub nmos: Table,
+    pub pmos: Table,
+}
+
+/// One sized device with the reason for each choice.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Device {
+    pub name: String,
+    pub kind: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+    pub current_ua: f64,
+    pub gm_id: f64,
+    pub reason: String,
+}
+
+/// Small-signal values of one device at a corner.
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct Small {
+    pub gm: f64,
+    pub gds: f64,
+    pub cgg: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Sizing {
+    pub cell: String,
+    pub devices: Vec<Device>,
+    pub supply_ua: f64,
+    pub predicted_gain_db: BTreeMap<String, f64>,
+    pub predicted: BTreeMap<String, BTreeMap<String, Small>>,
+    pub reasons: Vec<String>,
+}
+
+/// Widest finger of the tables, and the narrowest.
+const WIDEST: f64 = 5.0;
+const NARROWEST: f64 = 1.0;
+
+/// Bias estimates of each role, for the table lookups: (VDS, VSB).
+fn bias(ota: &Ota, vdd: f64, role: &str) -> (f64, f64) {
+    let tail_node = (ota.vcm - 0.9).max(0.2);
+    match role {
+        "input" => (vdd - 1.1 - tail_node, tail_node),
+        "diode" | "source" => (1.1, 0.0),
+        "output" => (vdd - ota.vcm, 0.0),
+        "sink" => (ota.vcm, 0.0),
+        "tail" => (tail_node, 0.0),
+        _ => (1.0, 0.0),
+    }
+}
+
+fn table<'a>(corner: &'a CornerTables, kind: MosKind) -> &'a Table {
+    if kind == MosKind::N {
+        &corner.nmos
+    } else {
+        &corner.pmos
+    }
+}
+
+/// Width of a role from its current and gm/ID at tt, and its finger count.
+fn width(
+    tt: &CornerTables,
+    ota: &Ota,
+    kind: MosKind,
+    role: &str,
+    spec: &Role,
+    current: f64,
+    even: bool,
+) -> Result<(f64, u32), String> {
+    let (vds, vsb) = bias(ota, tt.vdd, role);
+    let mut finger = 2.0;
+    for _ in 0..4 {
+        let point = table(tt, kind).at(spec.gm_id, finger, spec.l_um, vsb, vds)?;
+        let total = current / point.id_per_um;
+        let mut fingers = (total / WIDEST).ceil().max(1.0) as u32;
+        if even && fingers % 2 == 1 {
+            fingers += 1;
+        }
+        let next = total / fingers as f64;
+        if next < NARROWEST {
+            return Err(format!(
+                "{role}: {:.2} um is narrower than one finger of the tables; raise its current or lower its gm/ID",
+                total
+            ));
+        }
+        if (next - finger).abs() < 1e-3 {
+            return Ok((total, fingers));
+        }
+        finger = next;
+    }
+    let point = table(tt, kind).at(spec.gm_id, finger, spec.l_um, vsb, vds)?;
+    let total = current / point.id_per_um;
+    let mut fingers = (total / WIDEST).ceil().max(1.0) as u32;
+    if even && fingers % 2 == 1 {
+        fingers += 1;
+    }
+    Ok((total, fingers))
+}
+
+/// Round a width to fingers on the 10 nm grid, so that half-width dummies stay on the grid.
+fn drawn(total_um: f64, fingers: u32) -> f64 {
+    let finger = (total_um / fingers as f64 * 100.0).round() / 100.0;
+    finger * fingers as f64
+}
+
+/// Size the OTA from the tables and predict its gain at every corner.
+pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, String> {
+    let tt = corners.iter().find(|c| c.name == "tt").ok_or("no tt tables")?;
+    let fail = |e: String| format!("{cell}: {e}");
+    let i1 = ota.tail_ua * 1e-6 / 2.0;
+    let diode_current = (1.0 - ota.alpha) * i1;
+    let load_current = ota.alpha * i1;
+    let branch = ota.mirror_ratio as f64 * diode_current;
+
+    // bias units set the mirror ratios of the tail and of the I_L sources
+    let tail_ratio = ota.tail_ua / ota.ibn_ua;
+    let source_ratio = load_current * 1e6 / ota.ibp_ua;
+    for (name, ratio) in [
+        ("tail_ua / ibn_ua", tail_ratio),
+        ("alpha * tail_ua / 2 / ibp_ua", source_ratio),
+    ] {
+        if (ratio - ratio.round()).abs() > 1e-6 || ratio < 1.0 {
+            return Err(fail(format!(
+                "{name} = {ratio:.3} must be a whole number of bias units"
+            )));
+        }
+    }
+
+    let mut devices = Vec::new();
+    let mut add =
+        |name: &str, kind: MosKind, role: &Role, current: f64, w: f64, fingers: u32, reason: &str| {
+            devices.push(Device {
+                name: name.into(),
+                kind: if kind == MosKind::N { "nmos" } else { "pmos" }.into(),
+                w_um: drawn(w, fingers),
+                l_um: role.l_um,
+                fingers,
+                current_ua: current * 1e6,
+                gm_id: role.gm_id,
+                reason: reason.into(),
+            });
+        };
+
+    // input pair, matched in common centroid
+    let (w, n) = width(tt, ota, MosKind::N, "input", &ota.input, i1, true).map_err(fail)?;
+    for name in ["M1", "M2"] {
+        add(
+            name,
+            MosKind::N,
+            &ota.input,
+            i1,
+            w,
+            n,
+            "input pair: gm/ID and L from the spec, W from the tt table at half the tail current",
+        );
+    }
+
+    // diodes, and output devices at the mirror ratio
+    let (w, n) = width(tt, ota, MosKind::P, "diode", &ota.mirror, diode_current, true).map_err(fail)?;
+    let unit = drawn(w, n) / n as f64;
+    for name in ["M3", "M4"] {
+        add(
+            name,
+            MosKind::P,
+            &ota.mirror,
+            diode_current,
+            unit * n as f64,
+            n,
+            "mirror diode: carries (1 - alpha) of the input current",
+        );
+    }
+    let b = ota.mirror_ratio;
+    for name in ["M5", "M6"] {
+        add(
+            name,
+            MosKind::P,
+            &ota.mirror,
+            branch,
+            unit * (n * b) as f64,
+            n * b,
+            "mirror output: the diode's finger repeated mirror_ratio times",
+        );
+    }
+
+    // I_L sources from the PMOS bias unit
+    let (w, n) = width(
+        tt,
+        ota,
+        MosKind::P,
+        "source",
+        &ota.source,
+        ota.ibp_ua * 1e-6,
+        false,
+    )
+    .map_err(fail)?;
+    let unit = drawn(w, n) / n as f64;
+    let k = source_ratio.round() as u32;
+    add(
+        "MBP",
+        MosKind::P,
+        &ota.source,
+        ota.ibp_ua * 1e-6,
+        unit * n as f64,
+        n,
+        "I_L bias diode: one unit at ibp_ua",
+    );
+    for name in ["ML3", "ML4"] {
+        add(
+            name,
+            MosKind::P,
+            &ota.source,
+            load_current,
+            unit * (n * k) as f64,
+            n * k,
+            "I_L source: alpha of the input current, long for a high output resistance",
+        );
+    }
+
+    // NMOS mirror to the output
+    let (w, n) = width(tt, ota, MosKind::N, "sink", &ota.sink, branch, true).map_err(fail)?;
+    for name in ["M7", "M8"] {
+        add(
+            name,
+            MosKind::N,
+            &ota.sink,
+            branch,
+            w,
+            n,
+            "output sink mirror: long for a high output resistance",
+        );
+    }
+
+    // tail from the NMOS bias unit
+    let (w, n) = width(tt, ota, MosKind::N, "tail", &ota.tail, ota.ibn_ua * 1e-6, false).map_err(fail)?;
+    let unit = drawn(w, n) / n as f64;
+    let k = tail_ratio.round() as u32;
+    add(
+        "MBN",
+        MosKind::N,
+        &ota.tail,
+        ota.ibn_ua * 1e-6,
+        unit * n as f64,
+        n,
+        "tail bias diode: one unit at ibn_ua",
+    );
+    add(
+        "M0",
+        MosKind::N,
+        &ota.tail,
+        ota.tail_ua * 1e-6,
+        unit * (n * k) as f64,
+        n * k,
+        "tail: tail_ua / ibn_ua bias units",
+    );
+
+    // predict each device at every corner at its drawn width and current
+    let mut predicted = BTreeMap::new();
+    let mut gains = BTreeMap::new();
+    for corner in corners {
+        let mut small = BTreeMap::new();
+        for device in &devices {
+            let kind = if device.kind == "nmos" {
+                MosKind::N
+            } else {
+                MosKind::P
+            };
+            let role = match device.name.as_str() {
+                "M1" | "M2" => "input",
+                "M3" | "M4" => "diode",
+                "M5" | "M6" => "output",
+                "ML3" | "ML4" | "MBP" => "source",
+                "M7" | "M8" => "sink",
+                _ => "tail",
+            };
+            let (vds, vsb) = bias(ota, corner.vdd, role);
+            let current = device.current_ua * 1e-6;
+            let finger = device.w_um / device.fingers as f64;
+            let point = table(corner, kind)
+                .at_current(
+                    current / device.w_um,
+                    finger.clamp(NARROWEST, WIDEST),
+                    device.l_um,
+                    vsb,
+                    vds,
+                )
+                .map_err(|e| fail(format!("{} at {}: {e}", device.name, corner.name)))?;
+            small.insert(
+                device.name.clone(),
+                Small {
+                    gm: point.gm_id * current,
+                    gds: point.gds_id * current,
+                    cgg: point.cgg_per_um * device.w_um + point.cgg_fixed,
+                },
+            );
+        }
+        let s = |name: &str| small[name].clone();
+        let first = s("M1").gm / (s("M3").gm + s("M1").gds + s("M3").gds + s("ML3").gds);
+        let gain = first * s("M6").gm / (s("M6").gds + s("M8").gds);
+        gains.insert(corner.name.clone(), 20.0 * gain.log10());
+        predicted.insert(corner.name.clone(), small);
+    }
+
+    let worst = gains.values().copied().fold(f64::INFINITY, f64::min);
+    if worst < ota.min_gain_db {
+        return Err(fail(format!(
+            "the predicted gain is {worst:.1} dB at its worst corner, below the {:.1} dB asked for; \
+             raise alpha or the output lengths",
+            ota.min_gain_db
+        )));
+    }
+
+    let supply_ua = ota.tail_ua + 2.0 * branch * 1e6 + ota.ibn_ua + ota.ibp_ua;
+    Ok(Sizing {
+        cell: cell.into(),
+        devices,
+        supply_ua,
+        predicted_gain_db: gains,
+        predicted,
+        reasons: vec![
+            format!("alpha = {} puts {:.0} % of the input current in the I_L sources, so the diodes carry less and the first stage gains gm1/gm3", ota.alpha, 100.0 * ota.alpha),
+            format!("mirror_ratio = {} sets the output current to {:.2} uA a branch", b, branch * 1e6),
+            format!("the worst predicted gain, {worst:.1} dB, meets min_gain_db = {}", ota.min_gain_db),
+        ],
+    })
+}
