@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size views gds tables netlists unit pytest guard-ring peer check-op signoff test clean
+.PHONY: all tool size views gds tables netlists unit pytest guard-ring peer check-op check-ota signoff test clean
 
 all: views tables
 
@@ -41,6 +41,10 @@ gds: views
 check-op: tables
 	$(SKOLD) check-op --points tests/cases/op_points.toml --tables build/tables --report doc/gmid-tables.md
 
+# sizing predictions of every OTA device against ngspice .op, written to doc/ota-op.md
+check-ota: views
+	$(SKOLD) check-ota --spec $(SPEC) --sizing $(SIZING) --netlists netlists --report doc/ota-op.md
+
 # refresh the committed netlists after a change of the spec or the generators
 netlists: views
 	cp build/netlists/*.spice netlists/
@@ -70,7 +74,7 @@ signoff: views
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: views tables unit pytest check-op guard-ring peer signoff
+test: views tables unit pytest check-op check-ota guard-ring peer signoff
 
 clean:
 	rm -rf build target

@@ -13,6 +13,8 @@ const USAGE: &str = "usage:
   skold tables [--out DIR] [--jobs N]    gm/ID and leakage tables of the locked corners into DIR (default build/tables)
   skold size [--spec FILE] [--tables DIR] [--out FILE]
                                           size the OTAs from the tables into FILE (default build/sizing.json)
+  skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE]
+                                          the sized OTAs' device predictions against ngspice .op
   skold check-op [--points FILE] [--tables DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           table predictions against ngspice .op at the locked corners;
                                           a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
@@ -310,6 +312,81 @@ fn size(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn check_ota(args: &[String]) -> Result<(), String> {
+    let mut spec_path = None;
+    let mut sizing = PathBuf::from("build/sizing.json");
+    let mut netlists = PathBuf::from("netlists");
+    let mut report = PathBuf::from("doc/ota-op.md");
+    let mut pending = PathBuf::from("signoff/pending");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let mut value = || {
+            rest.next()
+                .map(PathBuf::from)
+                .ok_or(format!("{arg} needs a value"))
+        };
+        match arg.as_str() {
+            "--spec" => spec_path = Some(value()?),
+            "--sizing" => sizing = value()?,
+            "--netlists" => netlists = value()?,
+            "--report" => report = value()?,
+            "--pending" => pending = value()?,
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let (spec, _) = load(&spec_path)?;
+    let sizings = read_sizing(&sizing)?;
+    let specs: Vec<&spec::Ota> = sizings
+        .iter()
+        .map(|s| match s.cell.as_str() {
+            "ota1" => Ok(&spec.ota1),
+            "ota2" => Ok(&spec.ota2),
+            other => Err(format!("{}: unknown cell {other}", sizing.display())),
+        })
+        .collect::<Result<_, _>>()?;
+    let texts: Vec<String> = sizings
+        .iter()
+        .map(|s| {
+            let path = netlists.join(format!("{}.spice", s.cell));
+            fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
+        })
+        .collect::<Result<_, _>>()?;
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), None);
+    let results = crate::size::check::run(&runner, &spec::corners(), &sizings, &specs, &texts)?;
+
+    let listed =
+        fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+    let mut text = String::from(
+        "# OTA devices against ngspice\n\nThis page is written by `make check-ota` (`skold check-ota`). It holds \
+         each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op \
+         at every locked corner, and compares gm, gds and Cgg of every device with what `skold size` \
+         predicted from the tables at the same width and current. A figure passes within 10 %. A device \
+         is named in signoff/pending as skold:miss:CELL_op_deviceN when it misses, N being its place in \
+         build/sizing.json.\n\n",
+    );
+    let mut failures = Vec::new();
+    for (sizing, (errors, levels)) in sizings.iter().zip(&results) {
+        text.push_str(&crate::size::check::report(sizing, errors, levels));
+        text.push('\n');
+        let verdict = crate::tables::op::judge_listed(
+            errors,
+            &listed,
+            &format!("skold:miss:{}_op_device", sizing.cell),
+        );
+        for line in &verdict.lines {
+            println!("check-ota: {} {line}", sizing.cell);
+        }
+        failures.extend(verdict.failures);
+    }
+    fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
+    println!("skold: wrote {}", report.display());
+    if !failures.is_empty() {
+        return Err(failures.join("; "));
+    }
+    println!("check-ota: every miss is listed in {}", pending.display());
+    Ok(())
+}
+
 /// Run one command and return the exit code.
 pub fn run(args: &[String]) -> i32 {
     let result = match args.first().map(String::as_str) {
@@ -318,6 +395,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("device") => device(&args[1..]),
         Some("tables") => tables(&args[1..]),
         Some("size") => size(&args[1..]),
+        Some("check-ota") => check_ota(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");

@@ -1,5 +1,6 @@
 // Sizing
 
+pub mod check;
 pub mod ota;
 
 use crate::pdk::{MosKind, Process};

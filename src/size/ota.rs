@@ -62,6 +62,32 @@ fn bias(ota: &Ota, vdd: f64, role: &str) -> (f64, f64) {
     }
 }
 
+/// Node voltages of the OTA at its quiescent point, the output at the common-mode level.
+struct Nodes {
+    n3: f64,
+    n5: f64,
+    tail: f64,
+    ibn: f64,
+    ibp: f64,
+}
+
+impl Nodes {
+    /// VDS and VSB magnitudes of a device.
+    fn bias(&self, name: &str, vdd: f64, vcm: f64) -> (f64, f64) {
+        match name {
+            "M1" | "M2" => (self.n3 - self.tail, self.tail),
+            "M3" | "M4" | "ML3" | "ML4" => (vdd - self.n3, 0.0),
+            "M5" => (vdd - self.n5, 0.0),
+            "M6" => (vdd - vcm, 0.0),
+            "MBP" => (vdd - self.ibp, 0.0),
+            "M7" => (self.n5, 0.0),
+            "M8" => (vcm, 0.0),
+            "MBN" => (self.ibn, 0.0),
+            _ => (self.tail, 0.0),
+        }
+    }
+}
+
 fn table<'a>(corner: &'a CornerTables, kind: MosKind) -> &'a Table {
     if kind == MosKind::N {
         &corner.nmos
@@ -266,45 +292,56 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         "tail: tail_ua / ibn_ua bias units",
     );
 
-    // predict each device at every corner at its drawn width and current
+    // predict each device at every corner, node voltages refined from the devices' own VGS
     let mut predicted = BTreeMap::new();
     let mut gains = BTreeMap::new();
     for corner in corners {
+        let vdd = corner.vdd;
+        let mut nodes = Nodes {
+            n3: vdd - 1.0,
+            n5: 0.8,
+            tail: (ota.vcm - 0.9).max(0.2),
+            ibn: 0.8,
+            ibp: vdd - 1.0,
+        };
         let mut small = BTreeMap::new();
-        for device in &devices {
-            let kind = if device.kind == "nmos" {
-                MosKind::N
-            } else {
-                MosKind::P
+        for _ in 0..3 {
+            let mut vgs = BTreeMap::new();
+            for device in &devices {
+                let kind = if device.kind == "nmos" {
+                    MosKind::N
+                } else {
+                    MosKind::P
+                };
+                let (vds, vsb) = nodes.bias(&device.name, vdd, ota.vcm);
+                let current = device.current_ua * 1e-6;
+                let finger = device.w_um / device.fingers as f64;
+                let point = table(corner, kind)
+                    .at_current(
+                        current / device.w_um,
+                        finger.clamp(NARROWEST, WIDEST),
+                        device.l_um,
+                        vsb,
+                        vds.max(0.05),
+                    )
+                    .map_err(|e| fail(format!("{} at {}: {e}", device.name, corner.name)))?;
+                vgs.insert(device.name.clone(), point.vgs);
+                small.insert(
+                    device.name.clone(),
+                    Small {
+                        gm: point.gm_id * current,
+                        gds: point.gds_id * current,
+                        cgg: point.cgg_per_um * device.w_um + point.cgg_fixed,
+                    },
+                );
+            }
+            nodes = Nodes {
+                n3: vdd - vgs["M3"],
+                n5: vgs["M7"],
+                tail: ota.vcm - vgs["M1"],
+                ibn: vgs["MBN"],
+                ibp: vdd - vgs["MBP"],
             };
-            let role = match device.name.as_str() {
-                "M1" | "M2" => "input",
-                "M3" | "M4" => "diode",
-                "M5" | "M6" => "output",
-                "ML3" | "ML4" | "MBP" => "source",
-                "M7" | "M8" => "sink",
-                _ => "tail",
-            };
-            let (vds, vsb) = bias(ota, corner.vdd, role);
-            let current = device.current_ua * 1e-6;
-            let finger = device.w_um / device.fingers as f64;
-            let point = table(corner, kind)
-                .at_current(
-                    current / device.w_um,
-                    finger.clamp(NARROWEST, WIDEST),
-                    device.l_um,
-                    vsb,
-                    vds,
-                )
-                .map_err(|e| fail(format!("{} at {}: {e}", device.name, corner.name)))?;
-            small.insert(
-                device.name.clone(),
-                Small {
-                    gm: point.gm_id * current,
-                    gds: point.gds_id * current,
-                    cgg: point.cgg_per_um * device.w_um + point.cgg_fixed,
-                },
-            );
         }
         let s = |name: &str| small[name].clone();
         let first = s("M1").gm / (s("M3").gm + s("M1").gds + s("M3").gds + s("ML3").gds);

@@ -290,10 +290,8 @@ pub fn run(
     Ok((all, gates))
 }
 
-/// Key of the pending row that lists a point's misses.
-pub fn pending_key(point: usize) -> String {
-    format!("skold:miss:gmid_op_point{point}")
-}
+/// Key prefix of the pending rows that list the misses of the table check.
+pub const PENDING_PREFIX: &str = "skold:miss:gmid_op_point";
 
 /// What check-op concludes: lines to print, and the reasons it fails.
 #[derive(Debug, Default)]
@@ -305,6 +303,11 @@ pub struct Verdict {
 /// A miss fails unless its point is listed in the pending text, and a listed point that
 /// misses nowhere fails too, so that the list stays true.
 pub fn judge(errors: &[Error], pending: &str) -> Verdict {
+    judge_listed(errors, pending, PENDING_PREFIX)
+}
+
+/// `judge` with rows named `prefix` and the point number.
+pub fn judge_listed(errors: &[Error], pending: &str, prefix: &str) -> Verdict {
     let listed: Vec<&str> = pending
         .lines()
         .filter_map(|line| line.split_whitespace().next())
@@ -314,7 +317,7 @@ pub fn judge(errors: &[Error], pending: &str) -> Verdict {
     points.sort_unstable();
     points.dedup();
     for point in points {
-        let key = pending_key(point);
+        let key = format!("{prefix}{point}");
         let misses: Vec<&Error> = errors
             .iter()
             .filter(|e| e.point == point && !e.passes())
@@ -342,14 +345,8 @@ pub fn judge(errors: &[Error], pending: &str) -> Verdict {
     }
 
     // a listed point that is no longer in the run is a stale row too
-    for key in listed
-        .iter()
-        .filter(|k| k.starts_with("skold:miss:gmid_op_point"))
-    {
-        let number = key
-            .trim_start_matches("skold:miss:gmid_op_point")
-            .parse::<usize>()
-            .ok();
+    for key in listed.iter().filter(|k| k.starts_with(prefix)) {
+        let number = key.trim_start_matches(prefix).parse::<usize>().ok();
         if !number.is_some_and(|n| errors.iter().any(|e| e.point == n)) {
             verdict
                 .failures
