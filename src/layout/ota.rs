@@ -55,7 +55,8 @@ fn matched(a: Mos, b: Mos) -> Vec<Stack> {
 }
 
 /// An OTA cell from its sizing. The input pair sits in common centroid between
-/// two shorted dummies, so both halves see the same edges.
+/// two dummies that are held off, so both halves see the same edges. Their outer
+/// diffusion goes to VSS rather than N3, to keep N3's capacitance down.
 pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let d = |name: &str, nets: [&str; 4]| device(sizing, name, nets);
     let (m1, m2) = (
@@ -66,7 +67,7 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     dummy.fingers = 1;
     dummy.w = m1.finger_w();
     dummy.gate = "VSS".into();
-    dummy.source = "N3".into();
+    dummy.source = "VSS".into();
     let (first, last) = (
         Mos {
             name: "MDA".into(),
