@@ -158,7 +158,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         ("tail_ua / ibn_ua", tail_ratio),
         ("alpha * tail_ua / 2 / ibp_ua", source_ratio),
     ] {
-        if (ratio - ratio.round()).abs() > 1e-6 || ratio < 1.0 {
+        if (ratio - ratio.round()).abs() > 1e-6 || ratio.round() < 1.0 {
             return Err(fail(format!(
                 "{name} = {ratio:.3} must be a whole number of bias units"
             )));
