@@ -89,7 +89,9 @@ Design review of the plan, revision 1
      - Low, because it limits fault coverage and not the design.
      - None. α is chosen for gain, power and the mirror pole, never to catch the fault. The
        fault stays in and stands as a listed miss with this analysis if it is missed.
-     - Planned, build step 4: the fault's own run in signoff.
+     - The fault's own run in signoff, built in step 4: missed, as foreseen. The extracted ota1 with
+       its input pair at 0.45 µm gains 66.60, 66.08 and 67.38 dB at tt, ss_hot and ff_cold against
+       66.23, 66.07 and 66.18 dB as sized. It stands as ``cdc:faults:ota_input_min_l``.
    * - 8
      - The locked pending list left no room for misses that the project finds itself. A
        crossing run or a probe that finds a miss could not list it without failing the lock
@@ -213,3 +215,18 @@ Found while building
        ``point12`` and ``point14``. ``skold check-op`` fails on an unlisted miss and on a listed
        point that no longer misses.
      - ``make check-op`` in ``make test``.
+   * - B7
+     - The extracted ota1 keeps its gain but loses 18° of phase margin (74.6° to 56.7° at tt with
+       4 pF) and 11 % of its unity-gain bandwidth. The single-row layout is about 75 µm long,
+       and its wiring loads the mirror nodes N3, N4 and N5.
+     - Low, because no row binds the margin and the integrator's feedback factor is below 1.
+     - None yet. A shorter, two-row placement of the mirrors would shorten the routing.
+     - ``ota_gain`` on the extracted netlist, with the figures in the ota1 document.
+   * - B8
+     - Diode-connected devices were predicted with a guessed 1.1 V across them, so the predicted
+       gds of M3, M4, M7, MBN and MBP missed the sized OTA's .op by 15 % to 50 %.
+     - Medium, because the gain prediction rests on gds.
+     - The sizing now takes each node voltage from the devices' own VGS in the tables and looks
+       every device up again at those voltages, three times over.
+     - ``make check-ota``: one figure of ota2 still misses (gds of M5, 10.5 % at tt), listed as
+       ``skold:miss:ota2_op_device5``.

@@ -26,6 +26,8 @@ Other targets:
 | `make gds` | the views again, for the layout faults |
 | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every locked corner, and their off-state leakage at ff and 85 °C, into build/tables/ (about 90 s on two cores, 410 MB) |
 | `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in doc/gmid-tables.md |
+| `make size` | sizes ota1 and ota2 from the tables into build/sizing.json, every value with its reason |
+| `make check-ota` | holds each sized OTA at its quiescent point and compares every device's gm, gds and Cgg with the sizing, in doc/ota-op.md |
 | `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
 | `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in doc/peer-pcells.md |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
@@ -59,6 +61,7 @@ unknown process gives one error line and a non-zero exit, and nothing is written
 | `tswitch.pullup` | size of MP3, which holds the T node at VDD |
 | `mimarray.unit` | `{ w_um, l_um }` of one MIM unit, at least 1.64 um a side (MIM.a, TM1.a) |
 | `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
+| `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail) |
 
 A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
 Half-size dummies take half the finger width, so a switch with a dummy needs at least twice the
@@ -71,6 +74,8 @@ You can also run the binary directly:
     target/release/skold check --spec my.toml
     target/release/skold device nmos --w 2 --l 0.45 --fingers 2 --out nmos.gds
     target/release/skold tables --jobs 2
+    target/release/skold size
+    target/release/skold check-ota
     target/release/skold check-op
 
 skold runs every ngspice deck in a folder of its own under build/runs/, one thread a run, with
@@ -109,6 +114,7 @@ share one n-well, tied to VDD. Every port is labelled on metal in the top cell.
 | `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the half-size dummy on DMID, driven by AB |
 | `mimarray` | TOP, BA, BB, DUM | two matched cap_cmim pairs placed A B over B A under one TopMetal1 plate (TOP), with bottom plates BA and BB, inside a ring of twelve dummy units whose bottom plates form DUM |
 | `rbias` | PLUS, MINUS, VSS | rppd segments in series, folded side by side and joined in Metal1, in a substrate ring |
+| `ota1`, `ota2` | INP, INN, OUT, IBN, IBP, VDD, VSS | current-mirror OTA with I_L sources at the mirror inputs, sized by gm/ID (see the ota1 document) |
 
 The sizes in specs/cdc.toml are provisional until the switch sizing of build step 5.
 
@@ -122,6 +128,7 @@ The sizes in specs/cdc.toml are provisional until the switch sizing of build ste
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
 | checks/ | the project's own layout checks in KLayout Python, with their pytest cases |
 | tests/ | cargo tests, tests/cases/ (specs that the tests feed to skold) and tests/faults/ (planted test bugs that signoff applies to a copy) |
-| doc/ | the project's design review and the peer comparison |
+| doc/ | the project's design review, the peer comparison, the gm/ID and OTA checks and the ota1 document |
+| benches/ | signoff benches (ota_gain) |
 | studies/ | decks and scripts of studies outside CI, each with its report |
 | runs/ | CI time record |
