@@ -2,6 +2,7 @@
 
 use crate::layout::{self, geom::GRID};
 use crate::{netlist, spec, views};
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -24,29 +25,39 @@ const USAGE: &str = "usage:
 
 Without --spec, the default spec compiled into skold is used.";
 
-struct Options {
-    spec: Option<PathBuf>,
-    out: PathBuf,
-    sizing: PathBuf,
-}
+/// `--name value` pairs of one command, each name allowed once.
+struct Flags(BTreeMap<String, String>);
 
-fn options(args: &[String]) -> Result<Options, String> {
-    let mut options = Options {
-        spec: None,
-        out: PathBuf::from("build"),
-        sizing: PathBuf::from("build/sizing.json"),
-    };
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let mut value = || rest.next().cloned().ok_or(format!("{arg} needs a value"));
-        match arg.as_str() {
-            "--spec" => options.spec = Some(PathBuf::from(value()?)),
-            "--out" => options.out = PathBuf::from(value()?),
-            "--sizing" => options.sizing = PathBuf::from(value()?),
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+impl Flags {
+    fn parse(args: &[String], known: &[&str]) -> Result<Flags, String> {
+        let mut values = BTreeMap::new();
+        let mut rest = args.iter();
+        while let Some(arg) = rest.next() {
+            if !known.contains(&arg.as_str()) {
+                return Err(format!("unknown argument {arg}\n{USAGE}"));
+            }
+            let value = rest.next().ok_or(format!("{arg} needs a value"))?;
+            if values.insert(arg.clone(), value.clone()).is_some() {
+                return Err(format!("{arg} is given twice"));
+            }
         }
+        Ok(Flags(values))
     }
-    Ok(options)
+
+    fn path(&self, name: &str, default: &str) -> PathBuf {
+        PathBuf::from(self.0.get(name).map(String::as_str).unwrap_or(default))
+    }
+
+    fn spec(&self) -> Option<PathBuf> {
+        self.0.get("--spec").map(PathBuf::from)
+    }
+
+    fn number(&self, name: &str) -> Result<Option<f64>, String> {
+        self.0
+            .get(name)
+            .map(|text| text.parse().map_err(|_| format!("{name} {text}: not a number")))
+            .transpose()
+    }
 }
 
 fn load(path: &Option<PathBuf>) -> Result<(spec::Spec, String), String> {
@@ -105,10 +116,10 @@ pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String>
 }
 
 fn build(args: &[String]) -> Result<(), String> {
-    let options = options(args)?;
-    let (spec, origin) = load(&options.spec)?;
-    let sizings = read_sizing(&options.sizing)?;
-    let files = generate(&spec, &origin, &sizings, &options.out)?;
+    let flags = Flags::parse(args, &["--spec", "--out", "--sizing"])?;
+    let (spec, origin) = load(&flags.spec())?;
+    let sizings = read_sizing(&flags.path("--sizing", "build/sizing.json"))?;
+    let files = generate(&spec, &origin, &sizings, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
@@ -120,8 +131,8 @@ fn build(args: &[String]) -> Result<(), String> {
 }
 
 fn check(args: &[String]) -> Result<(), String> {
-    let options = options(args)?;
-    let (spec, origin) = load(&options.spec)?;
+    let flags = Flags::parse(args, &["--spec"])?;
+    let (spec, origin) = load(&flags.spec())?;
     println!(
         "skold: {origin} is good: process {}, corners {}",
         spec.process,
@@ -130,24 +141,13 @@ fn check(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn number(name: &str, text: Option<&String>) -> Result<f64, String> {
-    let text = text.ok_or(format!("{name} needs a value"))?;
-    text.parse().map_err(|_| format!("{name} {text}: not a number"))
-}
-
 fn device(args: &[String]) -> Result<(), String> {
     let kind = args.first().ok_or(format!("device needs a kind\n{USAGE}"))?;
-    let (mut w, mut l, mut fingers, mut out) = (None, None, 1u32, None);
-    let mut rest = args[1..].iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--w" => w = Some(number("--w", rest.next())?),
-            "--l" => l = Some(number("--l", rest.next())?),
-            "--fingers" => fingers = number("--fingers", rest.next())? as u32,
-            "--out" => out = rest.next().map(PathBuf::from),
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
-        }
-    }
+    let flags = Flags::parse(&args[1..], &["--w", "--l", "--fingers", "--out"])?;
+    let w = flags.number("--w")?;
+    let l = flags.number("--l")?;
+    let fingers = flags.number("--fingers")?.unwrap_or(1.0) as u32;
+    let out = flags.0.get("--out").map(PathBuf::from);
     let process = crate::pdk::Process::Sg13g2Hv;
     let rules = process.rules();
     let w = spec::length("--w", w.ok_or("--w is needed")?)?;
@@ -187,15 +187,9 @@ fn device(args: &[String]) -> Result<(), String> {
 }
 
 fn tables(args: &[String]) -> Result<(), String> {
-    let (mut out, mut jobs) = (PathBuf::from("build/tables"), None);
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--out" => out = rest.next().map(PathBuf::from).ok_or("--out needs a value")?,
-            "--jobs" => jobs = Some(number("--jobs", rest.next())? as usize),
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
-        }
-    }
+    let flags = Flags::parse(args, &["--out", "--jobs"])?;
+    let out = flags.path("--out", "build/tables");
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
     let corners = spec::corners();
     println!(
@@ -211,27 +205,12 @@ fn tables(args: &[String]) -> Result<(), String> {
 }
 
 fn check_op(args: &[String]) -> Result<(), String> {
-    let mut points = PathBuf::from("tests/cases/op_points.toml");
-    let mut tables = PathBuf::from("build/tables");
-    let mut report = PathBuf::from("doc/gmid-tables.md");
-    let mut pending = PathBuf::from("signoff/pending");
-    let mut jobs = None;
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let mut value = || {
-            rest.next()
-                .map(PathBuf::from)
-                .ok_or(format!("{arg} needs a value"))
-        };
-        match arg.as_str() {
-            "--points" => points = value()?,
-            "--tables" => tables = value()?,
-            "--report" => report = value()?,
-            "--pending" => pending = value()?,
-            "--jobs" => jobs = Some(number("--jobs", rest.next())? as usize),
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
-        }
-    }
+    let flags = Flags::parse(args, &["--points", "--tables", "--report", "--pending", "--jobs"])?;
+    let points = flags.path("--points", "tests/cases/op_points.toml");
+    let tables = flags.path("--tables", "build/tables");
+    let report = flags.path("--report", "doc/gmid-tables.md");
+    let pending = flags.path("--pending", "signoff/pending");
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let listed = crate::tables::op::read_points(&points)?;
     let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
     let corners = spec::corners();
@@ -268,25 +247,10 @@ fn check_op(args: &[String]) -> Result<(), String> {
 }
 
 fn size(args: &[String]) -> Result<(), String> {
-    let (mut spec_path, mut tables, mut out) = (
-        None,
-        PathBuf::from("build/tables"),
-        PathBuf::from("build/sizing.json"),
-    );
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let mut value = || {
-            rest.next()
-                .map(PathBuf::from)
-                .ok_or(format!("{arg} needs a value"))
-        };
-        match arg.as_str() {
-            "--spec" => spec_path = Some(value()?),
-            "--tables" => tables = value()?,
-            "--out" => out = value()?,
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
-        }
-    }
+    let flags = Flags::parse(args, &["--spec", "--tables", "--out"])?;
+    let spec_path = flags.spec();
+    let tables = flags.path("--tables", "build/tables");
+    let out = flags.path("--out", "build/sizing.json");
     let (spec, _) = load(&spec_path)?;
     let loaded = crate::size::load_tables(&tables)?;
     let sizings = crate::size::size(&spec, &loaded)?;
@@ -313,27 +277,15 @@ fn size(args: &[String]) -> Result<(), String> {
 }
 
 fn check_ota(args: &[String]) -> Result<(), String> {
-    let mut spec_path = None;
-    let mut sizing = PathBuf::from("build/sizing.json");
-    let mut netlists = PathBuf::from("netlists");
-    let mut report = PathBuf::from("doc/ota-op.md");
-    let mut pending = PathBuf::from("signoff/pending");
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        let mut value = || {
-            rest.next()
-                .map(PathBuf::from)
-                .ok_or(format!("{arg} needs a value"))
-        };
-        match arg.as_str() {
-            "--spec" => spec_path = Some(value()?),
-            "--sizing" => sizing = value()?,
-            "--netlists" => netlists = value()?,
-            "--report" => report = value()?,
-            "--pending" => pending = value()?,
-            other => return Err(format!("unknown argument {other}\n{USAGE}")),
-        }
-    }
+    let flags = Flags::parse(
+        args,
+        &["--spec", "--sizing", "--netlists", "--report", "--pending"],
+    )?;
+    let spec_path = flags.spec();
+    let sizing = flags.path("--sizing", "build/sizing.json");
+    let netlists = flags.path("--netlists", "netlists");
+    let report = flags.path("--report", "doc/ota-op.md");
+    let pending = flags.path("--pending", "signoff/pending");
     let (spec, _) = load(&spec_path)?;
     let sizings = read_sizing(&sizing)?;
     let specs: Vec<&spec::Ota> = sizings
@@ -410,5 +362,27 @@ pub fn run(args: &[String]) -> i32 {
             eprintln!("skold: error: {message}");
             2
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn words(text: &str) -> Vec<String> {
+        text.split_whitespace().map(String::from).collect()
+    }
+
+    #[test]
+    fn flags_refuse_unknown_missing_repeated_and_garbled_values() {
+        let known = ["--out", "--jobs"];
+        assert!(Flags::parse(&words("--bogus x"), &known).is_err());
+        assert!(Flags::parse(&words("--out"), &known).is_err());
+        assert!(Flags::parse(&words("--out a --out b"), &known).is_err());
+        let flags = Flags::parse(&words("--jobs two"), &known).unwrap();
+        assert!(flags.number("--jobs").is_err());
+        let flags = Flags::parse(&words("--jobs 2"), &known).unwrap();
+        assert_eq!(flags.number("--jobs").unwrap(), Some(2.0));
+        assert_eq!(flags.path("--out", "build"), PathBuf::from("build"));
     }
 }
