@@ -107,8 +107,11 @@ fn width(
     even: bool,
 ) -> Result<(f64, u32), String> {
     let (vds, vsb) = bias(ota, tt.vdd, role);
+
+    // settle the finger width, since the current density depends on it a little
     let mut finger = 2.0;
-    for _ in 0..4 {
+    let mut sized = (0.0, 1);
+    for _ in 0..5 {
         let point = table(tt, kind).at(spec.gm_id, finger, spec.l_um, vsb, vds)?;
         let total = current / point.id_per_um;
         let mut fingers = (total / WIDEST).ceil().max(1.0) as u32;
@@ -118,22 +121,18 @@ fn width(
         let next = total / fingers as f64;
         if next < NARROWEST {
             return Err(format!(
-                "{role}: {:.2} um is narrower than one finger of the tables; raise its current or lower its gm/ID",
-                total
+                "{role}: {total:.2} um is narrower than one finger of the tables; \
+                 raise its current, its gm/ID or its length"
             ));
         }
-        if (next - finger).abs() < 1e-3 {
-            return Ok((total, fingers));
-        }
+        let settled = (next - finger).abs() < 1e-3;
+        sized = (total, fingers);
         finger = next;
+        if settled {
+            break;
+        }
     }
-    let point = table(tt, kind).at(spec.gm_id, finger, spec.l_um, vsb, vds)?;
-    let total = current / point.id_per_um;
-    let mut fingers = (total / WIDEST).ceil().max(1.0) as u32;
-    if even && fingers % 2 == 1 {
-        fingers += 1;
-    }
-    Ok((total, fingers))
+    Ok(sized)
 }
 
 /// Round a width to fingers on the 10 nm grid, so that half-width dummies stay on the grid.
