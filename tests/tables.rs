@@ -424,6 +424,25 @@ fn bad_tables_fail() {
     fails(Table::parse(&text, "case"), "case line 4");
     let text = small_text().replacen("1.2e-06,16,0.16,", "1.2e-06,sixteen,0.16,", 1);
     fails(Table::parse(&text, "case"), "case line 4: cannot parse");
+
+    // drop one row of a sweep, then swap two rows of a sweep
+    let text = small_text();
+    let mut lines: Vec<&str> = text.lines().collect();
+    let shortened: Vec<&str> = lines
+        .iter()
+        .enumerate()
+        .filter(|(i, _)| *i != 2)
+        .map(|(_, l)| *l)
+        .collect();
+    fails(
+        Table::parse(&shortened.join("\n"), "case"),
+        "a sweep is short or does not rise in VGS",
+    );
+    lines.swap(1, 2);
+    fails(
+        Table::parse(&lines.join("\n"), "case"),
+        "a sweep is short or does not rise in VGS",
+    );
 }
 
 #[test]

@@ -222,6 +222,15 @@ impl Table {
                 table.curves.len()
             ));
         }
+
+        // every sweep runs up in VGS over the same number of points
+        let length = table.curves.values().next().map(|c| c.points.len()).unwrap_or(0);
+        for curve in table.curves.values() {
+            let rising = curve.points.windows(2).all(|pair| pair[1].vgs > pair[0].vgs);
+            if curve.points.len() != length || !rising {
+                return Err(format!("{origin}: a sweep is short or does not rise in VGS"));
+            }
+        }
         Ok(table)
     }
 
