@@ -7,6 +7,18 @@ use std::process::Command;
 use std::sync::{Arc, Mutex};
 use std::thread;
 
+/// Opening of a .control block: one thread, a fixed seed, and wrdata files with one
+/// scale column and a header of vector names.
+pub const CONTROL: &str = ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n";
+
+/// The kit's MOS models at a corner's process, and its temperature.
+pub fn models(corner: &crate::spec::Corner) -> String {
+    format!(
+        ".lib cornerMOShv.lib mos_{}\n.temp {}\n",
+        corner.process, corner.temp
+    )
+}
+
 /// One ngspice deck to run in a folder of its own.
 #[derive(Clone, Debug)]
 pub struct Job {

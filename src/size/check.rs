@@ -1,7 +1,7 @@
 // Sizing predictions against the sized OTA
 
 use super::ota::Sizing;
-use crate::sim::{read_data, Job, Runner};
+use crate::sim::{models, read_data, Job, Runner, CONTROL};
 use crate::spec::{Corner, Ota};
 use crate::tables::op::{worst, Error};
 use std::fmt::Write;
@@ -26,8 +26,7 @@ pub fn quiescent_job(corner: &Corner, sizing: &Sizing, ota: &Ota, netlist: &str)
         sizing.cell, corner.name
     )
     .unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib mos_{}", corner.process).unwrap();
-    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    deck.push_str(&models(corner));
     deck.push_str(netlist);
     writeln!(deck, "VDD vdd 0 {}", corner.vdd).unwrap();
     writeln!(deck, "VIN inp 0 {}", ota.vcm).unwrap();
@@ -39,11 +38,7 @@ pub fn quiescent_job(corner: &Corner, sizing: &Sizing, ota: &Ota, netlist: &str)
         .iter()
         .flat_map(|d| PARAMETERS.iter().map(|p| probe(&d.name, &d.kind, p)))
         .collect();
-    writeln!(
-        deck,
-        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
-    )
-    .unwrap();
+    deck.push_str(CONTROL);
     writeln!(deck, "save all {}", probes.join(" ")).unwrap();
     writeln!(deck, "op\nwrdata op.txt v(out) i(VDD) {}", probes.join(" ")).unwrap();
     writeln!(deck, ".endc\n.end").unwrap();

@@ -2,7 +2,7 @@
 
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
-use crate::sim::{read_data, Job, Runner};
+use crate::sim::{models, read_data, Job, Runner, CONTROL};
 use crate::spec::Corner;
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -45,11 +45,6 @@ fn probe(instance: &str, kind: MosKind, parameter: &str) -> String {
     format!("@n.x{instance}.n{}[{parameter}]", device_name(kind))
 }
 
-/// Model section of the kit for a corner's process letter pair.
-fn section(corner: &Corner) -> String {
-    format!("mos_{}", corner.process)
-}
-
 /// One sweep deck: every length and body bias of one finger width as its own
 /// instance, once with one finger and once with two, VGS swept at each VDS.
 pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
@@ -63,8 +58,7 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
         corner.name
     )
     .unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib {}", section(corner)).unwrap();
-    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    deck.push_str(&models(corner));
     writeln!(deck, "VG g 0 0\nVD d 0 0").unwrap();
     for (b, vsb) in VSB.iter().enumerate() {
         writeln!(deck, "VB{b} b{b} 0 {}", -sign * vsb).unwrap();
@@ -87,11 +81,7 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
     }
     let vgs_end = VGS_STEP * (VGS_POINTS - 1) as f64;
     let drains: Vec<String> = VDS.iter().map(|v| format!("{}", sign * v)).collect();
-    writeln!(
-        deck,
-        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
-    )
-    .unwrap();
+    deck.push_str(CONTROL);
     writeln!(deck, "save {}", probes.join(" ")).unwrap();
     writeln!(deck, "let k = 0\nforeach vds {}", drains.join(" ")).unwrap();
     writeln!(deck, "alter VD dc = $vds").unwrap();
@@ -195,8 +185,7 @@ pub fn leakage_job(kind: MosKind) -> Job {
         corner.process, corner.temp
     )
     .unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib {}", section(&corner)).unwrap();
-    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    deck.push_str(&models(&corner));
     writeln!(deck, "VD d 0 0").unwrap();
     let mut probes = vec!["v(d)".to_string()];
     for (index, length) in lengths(kind).iter().enumerate() {
@@ -210,11 +199,7 @@ pub fn leakage_job(kind: MosKind) -> Job {
         probes.push(probe(&instance, kind, "ids"));
         probes.push(probe(&instance, kind, "ide"));
     }
-    writeln!(
-        deck,
-        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
-    )
-    .unwrap();
+    deck.push_str(CONTROL);
     writeln!(deck, "save {}", probes.join(" ")).unwrap();
     let end = DROP_STEP * DROP_POINTS as f64;
     writeln!(

@@ -4,7 +4,7 @@ use super::lookup::Table;
 use super::FINGER_WIDTHS;
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
-use crate::sim::{read_data, Job, Runner};
+use crate::sim::{models, read_data, Job, Runner, CONTROL};
 use crate::spec::Corner;
 use serde::Deserialize;
 use std::fmt::Write;
@@ -139,8 +139,7 @@ pub fn op_job(corner: &Corner, kind: MosKind, predictions: &[Prediction], points
     let model = Process::Sg13g2Hv.device(kind).model;
     let mut deck = String::new();
     writeln!(deck, "* {model} at the predicted biases, corner {}", corner.name).unwrap();
-    writeln!(deck, ".lib cornerMOShv.lib mos_{}", corner.process).unwrap();
-    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    deck.push_str(&models(corner));
     let mut probes = Vec::new();
     let mut gates = Vec::new();
     for (index, (prediction, point)) in predictions.iter().zip(points).enumerate() {
@@ -158,11 +157,7 @@ pub fn op_job(corner: &Corner, kind: MosKind, predictions: &[Prediction], points
         probes.extend(PARAMETERS.iter().map(|p| probe(index, kind, p)));
         gates.push(format!("cac{index}"));
     }
-    writeln!(
-        deck,
-        ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames"
-    )
-    .unwrap();
+    deck.push_str(CONTROL);
     writeln!(deck, "save all {}", probes.join(" ")).unwrap();
     writeln!(deck, "op\nwrdata op.txt {}", probes.join(" ")).unwrap();
     writeln!(deck, "ac lin 1 1e6 1e6").unwrap();

@@ -15,8 +15,8 @@ This page is written by `make check-ota` (`skold check-ota`). It holds each OTA 
 | M1 | tt | gm | 4.5136e-5 | 4.4912e-5 | 0.5 % |
 | M1 | tt | gds | 1.7607e-7 | 1.7216e-7 | 2.3 % |
 | M1 | tt | cgg | 6.5210e-14 | 6.5463e-14 | 0.4 % |
-| M2 | tt | gm | 4.5136e-5 | 4.4721e-5 | 0.9 % |
-| M2 | tt | gds | 1.7607e-7 | 1.7121e-7 | 2.8 % |
+| M2 | tt | gm | 4.5136e-5 | 4.4720e-5 | 0.9 % |
+| M2 | tt | gds | 1.7607e-7 | 1.7120e-7 | 2.8 % |
 | M2 | tt | cgg | 6.5210e-14 | 6.5403e-14 | 0.3 % |
 | M3 | tt | gm | 5.9884e-6 | 5.9649e-6 | 0.4 % |
 | M3 | tt | gds | 4.4112e-9 | 4.3191e-9 | 2.1 % |
@@ -78,7 +78,7 @@ This page is written by `make check-ota` (`skold check-ota`). It holds each OTA 
 | ML4 | ss_hot | gm | 1.2474e-5 | 1.2449e-5 | 0.2 % |
 | ML4 | ss_hot | gds | 1.4337e-8 | 1.4087e-8 | 1.8 % |
 | ML4 | ss_hot | cgg | 4.8602e-14 | 4.8526e-14 | 0.2 % |
-| M7 | ss_hot | gm | 1.0407e-5 | 1.0198e-5 | 2.1 % |
+| M7 | ss_hot | gm | 1.0407e-5 | 1.0198e-5 | 2.0 % |
 | M7 | ss_hot | gds | 5.6637e-8 | 5.3034e-8 | 6.8 % |
 | M7 | ss_hot | cgg | 2.2841e-14 | 2.2871e-14 | 0.1 % |
 | M8 | ss_hot | gm | 1.0458e-5 | 1.0413e-5 | 0.4 % |
@@ -222,7 +222,7 @@ Worst error of each figure:
 | M7 | ss_hot | gds | 8.3874e-9 | 8.3060e-9 | 1.0 % |
 | M7 | ss_hot | cgg | 5.7901e-14 | 5.7840e-14 | 0.1 % |
 | M8 | ss_hot | gm | 3.6707e-6 | 3.6948e-6 | 0.7 % |
-| M8 | ss_hot | gds | 4.6388e-9 | 4.6304e-9 | 0.2 % |
+| M8 | ss_hot | gds | 4.6388e-9 | 4.6305e-9 | 0.2 % |
 | M8 | ss_hot | cgg | 5.7711e-14 | 5.7786e-14 | 0.1 % |
 | MBN | ss_hot | gm | 5.2787e-6 | 5.2864e-6 | 0.1 % |
 | MBN | ss_hot | gds | 9.9497e-9 | 9.6409e-9 | 3.2 % |
