@@ -8,6 +8,7 @@ cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
 | 2026-12-21 | tgate and tswitch through sign-off | 54 s | 13 s | 9 s | 67 s |
 | 2026-12-21 | mimarray, rbias, guard-ring check and its fault | 65 s | 40 s | 10 s | 105 s |
 | 2026-12-21 | gm/ID tables and the .op agreement check | 62 s | 149 s | 14 s | 211 s |
+| 2026-12-21 | ota1 and ota2 sized and drawn, ota_gain bench, two faults | 61 s | 186 s | 13 s | 247 s |
 
 The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
 the virtual environment and pytest, `skold build`, the guard-ring check and `signoff run
@@ -17,3 +18,6 @@ not built yet, and the planted faults). The second row's signoff run took 11 s f
 
 The gm/ID sweeps of the third row (`skold tables --jobs 2` under `taskset -c 0,1`) took 90 s of
 wall time and 156 s of processor time for 20 decks, and wrote 413 MB of tables.
+
+In the fourth row signoff's faults took 38 s for two faults, each a copy of the project with its
+build, and the ota_gain bench ran at three corners on the extracted ota1.
