@@ -91,7 +91,7 @@ Design review of the plan, revision 1
        fault stays in and stands as a listed miss with this analysis if it is missed.
      - The fault's own run in signoff, built in step 4: missed, as foreseen. The extracted ota1 with
        its input pair at 0.45 µm gains 66.60, 66.08 and 67.38 dB at tt, ss_hot and ff_cold against
-       66.23, 66.07 and 66.18 dB as sized. It stands as ``cdc:faults:ota_input_min_l``.
+       66.22, 66.06 and 66.17 dB as sized. It stands as ``cdc:faults:ota_input_min_l``.
    * - 8
      - The locked pending list left no room for misses that the project finds itself. A
        crossing run or a probe that finds a miss could not list it without failing the lock
@@ -216,7 +216,7 @@ Found while building
        point that no longer misses.
      - ``make check-op`` in ``make test``.
    * - B7
-     - The extracted ota1 keeps its gain but loses 18° of phase margin (74.6° to 56.7° at tt with
+     - The extracted ota1 keeps its gain but loses 18° of phase margin (74.5° to 56.7° at tt with
        4 pF) and 11 % of its unity-gain bandwidth. The single-row layout is about 75 µm long,
        and its wiring loads the mirror nodes N3, N4 and N5.
      - Low, because no row binds the margin and the integrator's feedback factor is below 1.

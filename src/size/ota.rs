@@ -49,19 +49,6 @@ pub struct Sizing {
 const WIDEST: f64 = 5.0;
 const NARROWEST: f64 = 1.0;
 
-/// Bias estimates of each role, for the table lookups: (VDS, VSB).
-fn bias(ota: &Ota, vdd: f64, role: &str) -> (f64, f64) {
-    let tail_node = (ota.vcm - 0.9).max(0.2);
-    match role {
-        "input" => (vdd - 1.1 - tail_node, tail_node),
-        "diode" | "source" => (1.1, 0.0),
-        "output" => (vdd - ota.vcm, 0.0),
-        "sink" => (ota.vcm, 0.0),
-        "tail" => (tail_node, 0.0),
-        _ => (1.0, 0.0),
-    }
-}
-
 /// Node voltages of the OTA at its quiescent point, the output at the common-mode level.
 struct Nodes {
     n3: f64,
@@ -72,6 +59,17 @@ struct Nodes {
 }
 
 impl Nodes {
+    /// A first guess, before any VGS is known.
+    fn initial(vdd: f64, vcm: f64) -> Nodes {
+        Nodes {
+            n3: vdd - 1.0,
+            n5: 0.8,
+            tail: (vcm - 0.9).max(0.2),
+            ibn: 0.8,
+            ibp: vdd - 1.0,
+        }
+    }
+
     /// VDS and VSB magnitudes of a device.
     fn bias(&self, name: &str, vdd: f64, vcm: f64) -> (f64, f64) {
         match name {
@@ -96,17 +94,18 @@ fn table<'a>(corner: &'a CornerTables, kind: MosKind) -> &'a Table {
     }
 }
 
-/// Width of a role from its current and gm/ID at tt, and its finger count.
-fn width(
+/// Finger width on the 10 nm grid and finger count of a device from its current
+/// and its role's gm/ID at tt, biased as `device` at the first-guess node voltages.
+fn unit(
     tt: &CornerTables,
-    ota: &Ota,
+    vcm: f64,
     kind: MosKind,
-    role: &str,
+    device: &str,
     spec: &Role,
     current: f64,
     even: bool,
 ) -> Result<(f64, u32), String> {
-    let (vds, vsb) = bias(ota, tt.vdd, role);
+    let (vds, vsb) = Nodes::initial(tt.vdd, vcm).bias(device, tt.vdd, vcm);
 
     // settle the finger width, since the current density depends on it a little
     let mut finger = 2.0;
@@ -121,7 +120,7 @@ fn width(
         let next = total / fingers as f64;
         if next < NARROWEST {
             return Err(format!(
-                "{role}: {total:.2} um is narrower than one finger of the tables; \
+                "{device}: {total:.2} um is narrower than one finger of the tables; \
                  raise its current, its gm/ID or its length"
             ));
         }
@@ -132,13 +131,8 @@ fn width(
             break;
         }
     }
-    Ok(sized)
-}
-
-/// Round a width to fingers on the 10 nm grid, so that half-width dummies stay on the grid.
-fn drawn(total_um: f64, fingers: u32) -> f64 {
-    let finger = (total_um / fingers as f64 * 100.0).round() / 100.0;
-    finger * fingers as f64
+    let (total, fingers) = sized;
+    Ok(((total / fingers as f64 * 100.0).round() / 100.0, fingers))
 }
 
 /// Size the OTA from the tables and predict its gain at every corner.
@@ -165,129 +159,107 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     }
 
     let mut devices = Vec::new();
-    let mut add =
-        |name: &str, kind: MosKind, role: &Role, current: f64, w: f64, fingers: u32, reason: &str| {
+    let mut add = |names: &[&str],
+                   kind: MosKind,
+                   role: &Role,
+                   current: f64,
+                   (finger, fingers): (f64, u32),
+                   reason: &str| {
+        for name in names {
             devices.push(Device {
-                name: name.into(),
+                name: name.to_string(),
                 kind: if kind == MosKind::N { "nmos" } else { "pmos" }.into(),
-                w_um: drawn(w, fingers),
+                w_um: finger * fingers as f64,
                 l_um: role.l_um,
                 fingers,
                 current_ua: current * 1e6,
                 gm_id: role.gm_id,
                 reason: reason.into(),
             });
-        };
+        }
+    };
+    let times = |(finger, fingers): (f64, u32), k: u32| (finger, fingers * k);
+    let (n, p, vcm) = (MosKind::N, MosKind::P, ota.vcm);
 
     // input pair, matched in common centroid
-    let (w, n) = width(tt, ota, MosKind::N, "input", &ota.input, i1, true).map_err(fail)?;
-    for name in ["M1", "M2"] {
-        add(
-            name,
-            MosKind::N,
-            &ota.input,
-            i1,
-            w,
-            n,
-            "input pair: gm/ID and L from the spec, W from the tt table at half the tail current",
-        );
-    }
+    let input = unit(tt, vcm, n, "M1", &ota.input, i1, true).map_err(fail)?;
+    add(
+        &["M1", "M2"],
+        n,
+        &ota.input,
+        i1,
+        input,
+        "input pair: gm/ID and L from the spec, W from the tt table at half the tail current",
+    );
 
     // diodes, and output devices at the mirror ratio
-    let (w, n) = width(tt, ota, MosKind::P, "diode", &ota.mirror, diode_current, true).map_err(fail)?;
-    let unit = drawn(w, n) / n as f64;
-    for name in ["M3", "M4"] {
-        add(
-            name,
-            MosKind::P,
-            &ota.mirror,
-            diode_current,
-            unit * n as f64,
-            n,
-            "mirror diode: carries (1 - alpha) of the input current",
-        );
-    }
+    let diode = unit(tt, vcm, p, "M3", &ota.mirror, diode_current, true).map_err(fail)?;
+    add(
+        &["M3", "M4"],
+        p,
+        &ota.mirror,
+        diode_current,
+        diode,
+        "mirror diode: carries (1 - alpha) of the input current",
+    );
     let b = ota.mirror_ratio;
-    for name in ["M5", "M6"] {
-        add(
-            name,
-            MosKind::P,
-            &ota.mirror,
-            branch,
-            unit * (n * b) as f64,
-            n * b,
-            "mirror output: the diode's finger repeated mirror_ratio times",
-        );
-    }
+    add(
+        &["M5", "M6"],
+        p,
+        &ota.mirror,
+        branch,
+        times(diode, b),
+        "mirror output: the diode's finger repeated mirror_ratio times",
+    );
 
     // I_L sources from the PMOS bias unit
-    let (w, n) = width(
-        tt,
-        ota,
-        MosKind::P,
-        "source",
-        &ota.source,
-        ota.ibp_ua * 1e-6,
-        false,
-    )
-    .map_err(fail)?;
-    let unit = drawn(w, n) / n as f64;
-    let k = source_ratio.round() as u32;
+    let source = unit(tt, vcm, p, "MBP", &ota.source, ota.ibp_ua * 1e-6, false).map_err(fail)?;
     add(
-        "MBP",
-        MosKind::P,
+        &["MBP"],
+        p,
         &ota.source,
         ota.ibp_ua * 1e-6,
-        unit * n as f64,
-        n,
+        source,
         "I_L bias diode: one unit at ibp_ua",
     );
-    for name in ["ML3", "ML4"] {
-        add(
-            name,
-            MosKind::P,
-            &ota.source,
-            load_current,
-            unit * (n * k) as f64,
-            n * k,
-            "I_L source: alpha of the input current, long for a high output resistance",
-        );
-    }
+    let k = source_ratio.round() as u32;
+    add(
+        &["ML3", "ML4"],
+        p,
+        &ota.source,
+        load_current,
+        times(source, k),
+        "I_L source: alpha of the input current, long for a high output resistance",
+    );
 
     // NMOS mirror to the output
-    let (w, n) = width(tt, ota, MosKind::N, "sink", &ota.sink, branch, true).map_err(fail)?;
-    for name in ["M7", "M8"] {
-        add(
-            name,
-            MosKind::N,
-            &ota.sink,
-            branch,
-            w,
-            n,
-            "output sink mirror: long for a high output resistance",
-        );
-    }
+    let sink = unit(tt, vcm, n, "M7", &ota.sink, branch, true).map_err(fail)?;
+    add(
+        &["M7", "M8"],
+        n,
+        &ota.sink,
+        branch,
+        sink,
+        "output sink mirror: long for a high output resistance",
+    );
 
     // tail from the NMOS bias unit
-    let (w, n) = width(tt, ota, MosKind::N, "tail", &ota.tail, ota.ibn_ua * 1e-6, false).map_err(fail)?;
-    let unit = drawn(w, n) / n as f64;
-    let k = tail_ratio.round() as u32;
+    let tail = unit(tt, vcm, n, "MBN", &ota.tail, ota.ibn_ua * 1e-6, false).map_err(fail)?;
     add(
-        "MBN",
-        MosKind::N,
+        &["MBN"],
+        n,
         &ota.tail,
         ota.ibn_ua * 1e-6,
-        unit * n as f64,
-        n,
+        tail,
         "tail bias diode: one unit at ibn_ua",
     );
+    let k = tail_ratio.round() as u32;
     add(
-        "M0",
-        MosKind::N,
+        &["M0"],
+        n,
         &ota.tail,
         ota.tail_ua * 1e-6,
-        unit * (n * k) as f64,
-        n * k,
+        times(tail, k),
         "tail: tail_ua / ibn_ua bias units",
     );
 
@@ -296,13 +268,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     let mut gains = BTreeMap::new();
     for corner in corners {
         let vdd = corner.vdd;
-        let mut nodes = Nodes {
-            n3: vdd - 1.0,
-            n5: 0.8,
-            tail: (ota.vcm - 0.9).max(0.2),
-            ibn: 0.8,
-            ibp: vdd - 1.0,
-        };
+        let mut nodes = Nodes::initial(vdd, ota.vcm);
         let mut small = BTreeMap::new();
         for _ in 0..3 {
             let mut vgs = BTreeMap::new();
