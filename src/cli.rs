@@ -125,7 +125,7 @@ fn build(args: &[String]) -> Result<(), String> {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
         }
         fs::write(&path, bytes).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
-        println!("skold: wrote {}", path.display());
+        crate::say!("skold: wrote {}", path.display());
     }
     Ok(())
 }
@@ -133,7 +133,7 @@ fn build(args: &[String]) -> Result<(), String> {
 fn check(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(args, &["--spec"])?;
     let (spec, origin) = load(&flags.spec())?;
-    println!(
+    crate::say!(
         "skold: {origin} is good: process {}, corners {}",
         spec.process,
         spec.corners.join(", ")
@@ -182,7 +182,7 @@ fn device(args: &[String]) -> Result<(), String> {
     };
     cell.name = "device".into();
     views::gds::write(&cell, &out)?;
-    println!("skold: wrote {}", out.display());
+    crate::say!("skold: wrote {}", out.display());
     Ok(())
 }
 
@@ -192,14 +192,14 @@ fn tables(args: &[String]) -> Result<(), String> {
     let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
     let corners = spec::corners();
-    println!(
+    crate::say!(
         "tables: {} corners, {} workers, runs in {}",
         corners.len(),
         runner.workers,
         runner.root.display()
     );
     for path in crate::tables::build(&runner, &corners, &out)? {
-        println!("skold: wrote {path}");
+        crate::say!("skold: wrote {path}");
     }
     Ok(())
 }
@@ -217,11 +217,11 @@ fn check_op(args: &[String]) -> Result<(), String> {
     let (errors, gates) = crate::tables::op::run(&runner, &corners, &tables, &listed)?;
     let text = crate::tables::report::write(&listed, &errors, &gates, &tables, &points)?;
     fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
-    println!("skold: wrote {}", report.display());
+    crate::say!("skold: wrote {}", report.display());
 
     let worst = crate::tables::op::worst(&errors);
     for error in &worst {
-        println!(
+        crate::say!(
             "check-op: {} {} worst {:.1} % at point {}",
             error.corner,
             error.parameter,
@@ -233,12 +233,12 @@ fn check_op(args: &[String]) -> Result<(), String> {
         fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
     let verdict = crate::tables::op::judge(&errors, &listed);
     for line in &verdict.lines {
-        println!("check-op: {line}");
+        crate::say!("check-op: {line}");
     }
     if !verdict.failures.is_empty() {
         return Err(verdict.failures.join("; "));
     }
-    println!(
+    crate::say!(
         "check-op: {} figures, every miss listed in {}",
         errors.len(),
         pending.display()
@@ -260,7 +260,7 @@ fn size(args: &[String]) -> Result<(), String> {
             .iter()
             .map(|(c, g)| format!("{c} {g:.1} dB"))
             .collect();
-        println!(
+        crate::say!(
             "size: {} gain {}, supply {:.1} uA",
             sizing.cell,
             gains.join(", "),
@@ -272,7 +272,7 @@ fn size(args: &[String]) -> Result<(), String> {
         fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
     }
     fs::write(&out, text + "\n").map_err(|e| format!("cannot write {}: {e}", out.display()))?;
-    println!("skold: wrote {}", out.display());
+    crate::say!("skold: wrote {}", out.display());
     Ok(())
 }
 
@@ -326,16 +326,16 @@ fn check_ota(args: &[String]) -> Result<(), String> {
             &format!("skold:miss:{}_op_device", sizing.cell),
         );
         for line in &verdict.lines {
-            println!("check-ota: {} {line}", sizing.cell);
+            crate::say!("check-ota: {} {line}", sizing.cell);
         }
         failures.extend(verdict.failures);
     }
     fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
-    println!("skold: wrote {}", report.display());
+    crate::say!("skold: wrote {}", report.display());
     if !failures.is_empty() {
         return Err(failures.join("; "));
     }
-    println!("check-ota: every miss is listed in {}", pending.display());
+    crate::say!("check-ota: every miss is listed in {}", pending.display());
     Ok(())
 }
 
@@ -350,7 +350,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("check-ota") => check_ota(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
-            println!("{USAGE}");
+            crate::say!("{USAGE}");
             Ok(())
         }
         Some(other) => Err(format!("unknown command {other}\n{USAGE}")),

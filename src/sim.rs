@@ -129,7 +129,7 @@ impl Runner {
                     let result = runner.run(&job);
                     let mut count = done.lock().unwrap();
                     *count += 1;
-                    println!("{label}: {} of {total} runs ({})", *count, job.name);
+                    crate::say!("{label}: {} of {total} runs ({})", *count, job.name);
                     results.lock().unwrap()[index] = Some(result);
                 })
             })
