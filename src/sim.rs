@@ -207,6 +207,19 @@ pub fn read_data(path: &Path) -> Result<Data, String> {
     Ok(Data { names, rows })
 }
 
+/// Read a wrdata file that must hold exactly `expected` rows.
+pub fn read_rows(path: &Path, expected: usize) -> Result<Data, String> {
+    let data = read_data(path)?;
+    if data.rows.len() != expected {
+        return Err(format!(
+            "{}: {} rows where the sweep gives {expected}",
+            path.display(),
+            data.rows.len()
+        ));
+    }
+    Ok(data)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -2,7 +2,7 @@
 
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
-use crate::sim::{models, read_data, Job, Runner, CONTROL};
+use crate::sim::{models, read_rows, Job, Runner, CONTROL};
 use crate::spec::Corner;
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -101,14 +101,7 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<Strin
     let width_um = finger as f64 / 1000.0;
     let mut rows = Vec::new();
     for (k, vds) in VDS.iter().enumerate() {
-        let data = read_data(&folder.join(format!("sweep_{k}.txt")))?;
-        if data.rows.len() != VGS_POINTS {
-            return Err(format!(
-                "{}: {} rows at VDS {vds} where the sweep gives {VGS_POINTS}",
-                folder.display(),
-                data.rows.len()
-            ));
-        }
+        let data = read_rows(&folder.join(format!("sweep_{k}.txt")), VGS_POINTS)?;
         let vg = data.column("v(g)")?;
         let vd = data.column("v(d)")?;
         if vd.iter().any(|v| (v.abs() - vds).abs() > 1e-6) {
@@ -220,14 +213,7 @@ pub fn leakage_job(kind: MosKind) -> Job {
 }
 
 pub fn leakage_rows(folder: &Path, kind: MosKind) -> Result<Vec<String>, String> {
-    let data = read_data(&folder.join("leakage.txt"))?;
-    if data.rows.len() != DROP_POINTS {
-        return Err(format!(
-            "{}: {} rows where the sweep gives {DROP_POINTS}",
-            folder.display(),
-            data.rows.len()
-        ));
-    }
+    let data = read_rows(&folder.join("leakage.txt"), DROP_POINTS)?;
     let vd = data.column("v(d)")?;
     let mut rows = Vec::new();
     for (index, length) in lengths(kind).iter().enumerate() {
