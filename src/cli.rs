@@ -1,6 +1,7 @@
 // Command line
 
-use crate::layout::{self, geom::GRID};
+use crate::layout;
+use crate::pdk::{MosKind, Process, GRID};
 use crate::{netlist, spec, views};
 use std::collections::BTreeMap;
 use std::fs;
@@ -21,6 +22,7 @@ const USAGE: &str = "usage:
                                           a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
   skold device KIND --w UM --l UM [--fingers N] --out FILE.gds
                                           one bare device as skold draws it (nmos, pmos or cmim)
+  skold rules                             the kit's drawn rules that skold draws to, one a line: NAME VALUE UNIT
   skold help
 
 Without --spec, the default spec compiled into skold is used.";
@@ -148,28 +150,21 @@ fn device(args: &[String]) -> Result<(), String> {
     let l = flags.number("--l")?;
     let fingers = flags.number("--fingers")?.unwrap_or(1.0) as u32;
     let out = flags.0.get("--out").map(PathBuf::from);
-    let process = crate::pdk::Process::Sg13g2Hv;
+    let process = Process::Sg13g2Hv;
     let rules = process.rules();
     let w = spec::length("--w", w.ok_or("--w is needed")?)?;
     let l = spec::length("--l", l.ok_or("--l is needed")?)?;
     let out = out.ok_or("--out is needed")?;
     let mut cell = match kind.as_str() {
         "nmos" | "pmos" => {
-            let mos = if kind == "nmos" {
-                crate::pdk::MosKind::N
-            } else {
-                crate::pdk::MosKind::P
-            };
-            let limits = process.device(mos);
+            let mos = MosKind::from_name(kind).unwrap();
             if fingers == 0 || w % (fingers as i64 * GRID) != 0 {
                 return Err(format!(
                     "--w does not split into {fingers} fingers on the {GRID} nm grid"
                 ));
             }
             let finger = w / fingers as i64;
-            if finger < limits.min_w || finger > limits.max_w || l < limits.min_l || l > limits.max_l {
-                return Err(format!("{kind} of {w} nm by {l} nm is outside the kit's limits"));
-            }
+            process.check_mos(kind, mos, finger, l)?;
             layout::mos::device(&rules, mos, finger, l, fingers)
         }
         "cmim" => {
@@ -183,6 +178,14 @@ fn device(args: &[String]) -> Result<(), String> {
     cell.name = "device".into();
     views::gds::write(&cell, &out)?;
     crate::say!("skold: wrote {}", out.display());
+    Ok(())
+}
+
+fn rules(args: &[String]) -> Result<(), String> {
+    Flags::parse(args, &[])?;
+    for (name, value, unit) in Process::Sg13g2Hv.rules().named() {
+        crate::say!("{name} {value} {unit}");
+    }
     Ok(())
 }
 
@@ -308,13 +311,14 @@ fn check_ota(args: &[String]) -> Result<(), String> {
 
     let listed =
         fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
-    let mut text = String::from(
+    let mut text = format!(
         "# OTA devices against ngspice\n\nThis page is written by `make check-ota` (`skold check-ota`). It holds \
          each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op \
          at every locked corner, and compares gm, gds and Cgg of every device with what `skold size` \
-         predicted from the tables at the same width and current. A figure passes within 10 %. A device \
+         predicted from the tables at the same width and current. A figure passes within {:.0} %. A device \
          is named in signoff/pending as skold:miss:CELL_op_deviceN when it misses, N being its place in \
          build/sizing.json.\n\n",
+        100.0 * crate::tables::op::LIMIT
     );
     let mut failures = Vec::new();
     for (sizing, (errors, levels)) in sizings.iter().zip(&results) {
@@ -345,6 +349,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("build") => build(&args[1..]),
         Some("check") => check(&args[1..]),
         Some("device") => device(&args[1..]),
+        Some("rules") => rules(&args[1..]),
         Some("tables") => tables(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("check-ota") => check_ota(&args[1..]),

@@ -1,6 +1,10 @@
 // SG13G2 process data
 
+use serde::{Deserialize, Serialize};
 use std::fmt;
+
+/// Layout grid of the kit, in nm.
+pub const GRID: i64 = 5;
 
 /// Drawn layers, with the layer and datatype of the kit's layer table.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -208,7 +212,7 @@ pub struct Rules {
 impl Rules {
     pub fn sg13g2() -> Rules {
         Rules {
-            grid: 5,
+            grid: GRID,
             act_b: 210,
             gat_a3: 450,
             gat_a4: 400,
@@ -261,10 +265,96 @@ impl Rules {
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+impl Rules {
+    /// Every rule under the kit's name, with its value and unit.
+    pub fn named(&self) -> Vec<(&'static str, i64, &'static str)> {
+        let nm = "nm";
+        let area = "nm2";
+        vec![
+            ("grid", self.grid, nm),
+            ("Act.b", self.act_b, nm),
+            ("Gat.a3", self.gat_a3, nm),
+            ("Gat.a4", self.gat_a4, nm),
+            ("Gat.c", self.gat_c, nm),
+            ("Cnt.a", self.cnt_a, nm),
+            ("Cnt.b", self.cnt_b, nm),
+            ("Cnt.c", self.cnt_c, nm),
+            ("Cnt.d", self.cnt_d, nm),
+            ("Cnt.e", self.cnt_e, nm),
+            ("Cnt.f", self.cnt_f, nm),
+            ("M1.b", self.m1_b, nm),
+            ("M1.c1", self.m1_c1, nm),
+            ("M1.d", self.m1_d_nm2, area),
+            ("V1.a", self.v1_a, nm),
+            ("V1.b", self.v1_b, nm),
+            ("V1.c1", self.v1_c1, nm),
+            ("Mn.a", self.mn_a, nm),
+            ("Mn.b", self.mn_b, nm),
+            ("Mn.c", self.mn_c, nm),
+            ("Mn.c1", self.mn_c1, nm),
+            ("Mn.d", self.mn_d_nm2, area),
+            ("TGO.a", self.tgo_a, nm),
+            ("TGO.b", self.tgo_b, nm),
+            ("TGO.c", self.tgo_c, nm),
+            ("NW.c1", self.nw_c1, nm),
+            ("NW.d1", self.nw_d1, nm),
+            ("NW.e1", self.nw_e1, nm),
+            ("NW.f", self.nw_f, nm),
+            ("pSD.c1", self.psd_c1, nm),
+            ("pSD.i1", self.psd_i1, nm),
+            ("pSD.c", self.psd_c, nm),
+            ("MIM.a", self.mim_a, nm),
+            ("MIM.b", self.mim_b, nm),
+            ("MIM.c", self.mim_c, nm),
+            ("MIM.d", self.mim_d, nm),
+            ("MIM.e", self.mim_e, nm),
+            ("TV1.a", self.tv1_a, nm),
+            ("TV1.b", self.tv1_b, nm),
+            ("TV1.c", self.tv1_c, nm),
+            ("TV1.d", self.tv1_d, nm),
+            ("TM1.a", self.tm1_a, nm),
+            ("TM1.b", self.tm1_b, nm),
+            ("Rppd.a", self.rppd_a, nm),
+            ("Rppd.b", self.rppd_b, nm),
+            ("Rppd.c", self.rppd_c, nm),
+            ("Rppd.d", self.rppd_d, nm),
+            ("Rppd.e", self.rppd_e, nm),
+            ("Sal.c", self.sal_c, nm),
+        ]
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
 pub enum MosKind {
+    #[serde(rename = "nmos")]
     N,
+    #[serde(rename = "pmos")]
     P,
+}
+
+impl MosKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            MosKind::N => "nmos",
+            MosKind::P => "pmos",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<MosKind> {
+        match name {
+            "nmos" => Some(MosKind::N),
+            "pmos" => Some(MosKind::P),
+            _ => None,
+        }
+    }
+
+    /// +1 for NMOS, -1 for PMOS, to turn voltage magnitudes into node voltages.
+    pub fn sign(self) -> f64 {
+        match self {
+            MosKind::N => 1.0,
+            MosKind::P => -1.0,
+        }
+    }
 }
 
 /// Size limits of one kit device, in nm.
@@ -338,8 +428,63 @@ impl Process {
     }
 }
 
+impl Process {
+    /// Refuse a finger width or a length outside the kit's limits; `what` names the device.
+    pub fn check_mos(self, what: &str, kind: MosKind, finger_w: i64, l: i64) -> Result<(), String> {
+        let limits = self.device(kind);
+        let um = |nm: i64| nm as f64 / 1000.0;
+        if finger_w < limits.min_w || finger_w > limits.max_w {
+            return Err(format!(
+                "{what}: finger width {} um is outside the kit's {} to {} um for {}",
+                um(finger_w),
+                um(limits.min_w),
+                um(limits.max_w),
+                kind.name()
+            ));
+        }
+        if l < limits.min_l || l > limits.max_l {
+            return Err(format!(
+                "{what}: length {} um is outside the kit's {} to {} um for {}",
+                um(l),
+                um(limits.min_l),
+                um(limits.max_l),
+                kind.name()
+            ));
+        }
+        Ok(())
+    }
+}
+
 impl fmt::Display for Process {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         f.write_str(self.name())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_rule_is_named_once() {
+        let named = Rules::sg13g2().named();
+        assert_eq!(named.len(), 49);
+        let mut names: Vec<&str> = named.iter().map(|(name, _, _)| *name).collect();
+        names.sort_unstable();
+        names.dedup();
+        assert_eq!(names.len(), named.len());
+        assert!(named.contains(&("TGO.a", 270, "nm")));
+        assert!(named.contains(&("M1.d", 90_000, "nm2")));
+    }
+
+    #[test]
+    fn kit_limits_hold_at_the_edges() {
+        let process = Process::Sg13g2Hv;
+        assert!(process.check_mos("M", MosKind::N, 300, 450).is_ok());
+        assert!(process.check_mos("M", MosKind::N, 295, 450).is_err());
+        assert!(process.check_mos("M", MosKind::N, 300, 445).is_err());
+        assert!(process.check_mos("M", MosKind::P, 300, 400).is_ok());
+        assert!(process.check_mos("M", MosKind::P, 10_005, 400).is_err());
+        assert!(process.check_mos("M", MosKind::P, 300, 10_005).is_err());
     }
 }

@@ -1,5 +1,6 @@
 // ngspice runner
 
+use crate::pdk::{MosKind, Process};
 use std::collections::VecDeque;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -10,6 +11,19 @@ use std::thread;
 /// Opening of a .control block: one thread, a fixed seed, and wrdata files with one
 /// scale column and a header of vector names.
 pub const CONTROL: &str = ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n";
+
+/// Operating-point parameters saved for every probed device.
+pub const OP_PARAMETERS: [&str; 9] = ["ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth"];
+
+/// Vector name of a parameter of the kit MOS inside instance `path` (xp3, or xdut.xm1 in a subcircuit).
+pub fn probe(path: &str, kind: MosKind, parameter: &str) -> String {
+    format!("@n.{path}.n{}[{parameter}]", Process::Sg13g2Hv.device(kind).model)
+}
+
+/// Whole gate capacitance: the model's cgg with its source and drain overlaps, which cgg leaves out.
+pub fn whole_cgg(cgg: f64, cgsol: f64, cgdol: f64) -> f64 {
+    cgg + cgsol + cgdol
+}
 
 /// The kit's MOS models at a corner's process, and its temperature.
 pub fn models(corner: &crate::spec::Corner) -> String {

@@ -1,7 +1,6 @@
 // Typed specification
 
-use crate::layout::geom::GRID;
-use crate::pdk::Process;
+use crate::pdk::{MosKind, Process, GRID};
 use serde::Deserialize;
 
 /// The default spec, compiled in.
@@ -327,8 +326,23 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     if spec.rbias.segments == 0 {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
-    for plan in crate::layout::plans(&spec) {
-        crate::layout::place::check_sizes(&plan, spec.process).map_err(fail)?;
+    // kit limits, half-size dummies included
+    let switches = [
+        ("tgate.nmos", MosKind::N, &spec.tgate.nmos, true),
+        ("tgate.pmos", MosKind::P, &spec.tgate.pmos, true),
+        ("tswitch.series", MosKind::N, &spec.tswitch.series, true),
+        ("tswitch.pullup", MosKind::P, &spec.tswitch.pullup, false),
+    ];
+    for (key, kind, size, has_dummy) in switches {
+        let finger = size.w / size.fingers as i64;
+        spec.process.check_mos(key, kind, finger, size.l).map_err(fail)?;
+        if has_dummy {
+            let half = size.half();
+            let what = format!("{key} (its half-size dummy)");
+            spec.process
+                .check_mos(&what, kind, half.w / half.fingers as i64, half.l)
+                .map_err(fail)?;
+        }
     }
     Ok(spec)
 }

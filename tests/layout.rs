@@ -1,7 +1,7 @@
 // Layout geometry and written views
 
-use skold::layout::{self, geom::Rect, geom::GRID};
-use skold::pdk::Layer;
+use skold::layout::{self, geom::Rect};
+use skold::pdk::{Layer, GRID};
 use skold::spec::{parse, DEFAULT};
 use skold::views;
 use std::collections::BTreeMap;

@@ -68,7 +68,7 @@ fn widths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
     parse(&with("series = { w_um = 0.6,", "series = { w_um = 0.60,"), "case").unwrap();
     rejects(
         &with("series = { w_um = 0.6,", "series = { w_um = 0.59,"),
-        "MND: finger width 0.295 um",
+        "tswitch.series (its half-size dummy): finger width 0.295 um",
     );
 
     // the kit's largest finger
@@ -103,7 +103,7 @@ fn lengths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
             "series = { w_um = 0.6, l_um = 0.45 }",
             "series = { w_um = 0.6, l_um = 0.445 }",
         ),
-        "MN1: length 0.445 um",
+        "tswitch.series: length 0.445 um",
     );
     parse(
         &with(
@@ -118,7 +118,7 @@ fn lengths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
             "pmos = { w_um = 2.0, l_um = 0.40, fingers = 2 }",
             "pmos = { w_um = 2.0, l_um = 0.395, fingers = 2 }",
         ),
-        "MP: length 0.395 um",
+        "tgate.pmos: length 0.395 um",
     );
 }
 

@@ -3,8 +3,6 @@
 use crate::pdk::Layer;
 use std::collections::BTreeMap;
 
-pub const GRID: i64 = 5;
-
 /// Axis-aligned box, in nm.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {

@@ -42,6 +42,7 @@ pub fn cells(spec: &Spec, sizings: &[crate::size::ota::Sizing]) -> Result<Vec<Dr
         all.push(ota::plan(sizing)?);
     }
     for plan in all {
+        place::check_sizes(&plan, spec.process)?;
         drawn.push(Drawn {
             circuit: plan.circuit(),
             cell: place::draw(&plan, spec.process)?,

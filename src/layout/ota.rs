@@ -2,7 +2,6 @@
 
 use super::place::{unfold, Plan, Stack};
 use crate::netlist::Mos;
-use crate::pdk::MosKind;
 use crate::size::ota::{Device, Sizing};
 
 fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
@@ -14,11 +13,7 @@ fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
     let finger_nm = (sized.w_um / sized.fingers as f64 * 1000.0 / 10.0).round() as i64 * 10;
     Ok(Mos {
         name: name.into(),
-        kind: if sized.kind == "nmos" {
-            MosKind::N
-        } else {
-            MosKind::P
-        },
+        kind: sized.kind,
         w: finger_nm * sized.fingers as i64,
         l: (sized.l_um * 1000.0 / 5.0).round() as i64 * 5,
         fingers: sized.fingers,

@@ -501,29 +501,8 @@ pub fn check_sizes(plan: &Plan, process: Process) -> Result<(), String> {
         .chain(plan.pmos.iter())
         .flat_map(|s| s.devices.iter())
     {
-        let limits = process.device(mos.kind);
-        let kind = if mos.kind == MosKind::N { "nmos" } else { "pmos" };
-        let finger = mos.finger_w();
-        if finger < limits.min_w || finger > limits.max_w {
-            return Err(format!(
-                "{}.{}: finger width {} um is outside the kit's {} to {} um for {kind}",
-                plan.name,
-                mos.name,
-                finger as f64 / 1000.0,
-                limits.min_w as f64 / 1000.0,
-                limits.max_w as f64 / 1000.0
-            ));
-        }
-        if mos.l < limits.min_l || mos.l > limits.max_l {
-            return Err(format!(
-                "{}.{}: length {} um is outside the kit's {} to {} um for {kind}",
-                plan.name,
-                mos.name,
-                mos.l as f64 / 1000.0,
-                limits.min_l as f64 / 1000.0,
-                limits.max_l as f64 / 1000.0
-            ));
-        }
+        let what = format!("{}.{}", plan.name, mos.name);
+        process.check_mos(&what, mos.kind, mos.finger_w(), mos.l)?;
     }
     Ok(())
 }

@@ -1,20 +1,14 @@
 // Sizing predictions against the sized OTA
 
 use super::ota::Sizing;
-use crate::sim::{models, read_data, Job, Runner, CONTROL};
+use crate::pdk::MosKind;
+use crate::sim::{self, models, read_data, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
 use crate::spec::{Corner, Ota};
 use crate::tables::op::{worst, Error};
 use std::fmt::Write;
 
-const PARAMETERS: [&str; 6] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"];
-
-fn probe(device: &str, kind: &str, parameter: &str) -> String {
-    let model = if kind == "nmos" {
-        "sg13_hv_nmos"
-    } else {
-        "sg13_hv_pmos"
-    };
-    format!("@n.xdut.x{}.n{model}[{parameter}]", device.to_lowercase())
+fn probe(device: &str, kind: MosKind, parameter: &str) -> String {
+    sim::probe(&format!("xdut.x{}", device.to_lowercase()), kind, parameter)
 }
 
 /// The OTA in unity feedback at its common-mode level, fed by its two bias currents.
@@ -36,7 +30,7 @@ pub fn quiescent_job(corner: &Corner, sizing: &Sizing, ota: &Ota, netlist: &str)
     let probes: Vec<String> = sizing
         .devices
         .iter()
-        .flat_map(|d| PARAMETERS.iter().map(|p| probe(&d.name, &d.kind, p)))
+        .flat_map(|d| OP_PARAMETERS.iter().map(|p| probe(&d.name, d.kind, p)))
         .collect();
     deck.push_str(CONTROL);
     writeln!(deck, "save all {}", probes.join(" ")).unwrap();
@@ -59,7 +53,7 @@ pub fn compare(corner: &str, sizing: &Sizing, data: &crate::sim::Data) -> Result
     let mut errors = Vec::new();
     for (index, device) in sizing.devices.iter().enumerate() {
         let value =
-            |p: &str| -> Result<f64, String> { Ok(data.column(&probe(&device.name, &device.kind, p))?[0]) };
+            |p: &str| -> Result<f64, String> { Ok(data.column(&probe(&device.name, device.kind, p))?[0]) };
         let small = predicted
             .get(&device.name)
             .ok_or(format!("no prediction of {}", device.name))?;
@@ -69,7 +63,7 @@ pub fn compare(corner: &str, sizing: &Sizing, data: &crate::sim::Data) -> Result
             (
                 "cgg",
                 small.cgg,
-                value("cgg")? + value("cgsol")? + value("cgdol")?,
+                whole_cgg(value("cgg")?, value("cgsol")?, value("cgdol")?),
             ),
         ];
         for (parameter, predicted, measured) in measured {

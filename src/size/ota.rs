@@ -18,7 +18,7 @@ pub struct CornerTables {
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Device {
     pub name: String,
-    pub kind: String,
+    pub kind: MosKind,
     pub w_um: f64,
     pub l_um: f64,
     pub fingers: u32,
@@ -168,7 +168,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         for name in names {
             devices.push(Device {
                 name: name.to_string(),
-                kind: if kind == MosKind::N { "nmos" } else { "pmos" }.into(),
+                kind,
                 w_um: finger * fingers as f64,
                 l_um: role.l_um,
                 fingers,
@@ -273,11 +273,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         for _ in 0..3 {
             let mut vgs = BTreeMap::new();
             for device in &devices {
-                let kind = if device.kind == "nmos" {
-                    MosKind::N
-                } else {
-                    MosKind::P
-                };
+                let kind = device.kind;
                 let (vds, vsb) = nodes.bias(&device.name, vdd, ota.vcm);
                 let current = device.current_ua * 1e-6;
                 let finger = device.w_um / device.fingers as f64;

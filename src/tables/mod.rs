@@ -2,7 +2,7 @@
 
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
-use crate::sim::{models, read_rows, Job, Runner, CONTROL};
+use crate::sim::{models, probe, read_rows, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
 use crate::spec::Corner;
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -30,8 +30,6 @@ pub const VGS_POINTS: usize = 331;
 pub const DROP_STEP: f64 = 0.1;
 pub const DROP_POINTS: usize = 36;
 
-const PARAMETERS: [&str; 9] = ["ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth"];
-
 /// Capacitances are per µm of finger plus a fixed part per device, because the model's
 /// overlap capacitance of an ng-finger device is a + b·ng, not ng times one finger's.
 pub const HEADER: &str =
@@ -39,10 +37,6 @@ pub const HEADER: &str =
 
 fn device_name(kind: MosKind) -> &'static str {
     Process::Sg13g2Hv.device(kind).model
-}
-
-fn probe(instance: &str, kind: MosKind, parameter: &str) -> String {
-    format!("@n.x{instance}.n{}[{parameter}]", device_name(kind))
 }
 
 /// One sweep deck: every length and body bias of one finger width as its own
@@ -75,7 +69,7 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
                     microns(*length)
                 )
                 .unwrap();
-                probes.extend(PARAMETERS.iter().map(|p| probe(&instance, kind, p)));
+                probes.extend(OP_PARAMETERS.iter().map(|p| probe(&format!("x{instance}"), kind, p)));
             }
         }
     }
@@ -109,8 +103,8 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<Strin
         }
         for (index, length) in lengths(kind).iter().enumerate() {
             for (b, vsb) in VSB.iter().enumerate() {
-                let one = |p: &str| data.column(&probe(&format!("m{index}_{b}_1"), kind, p));
-                let two = |p: &str| data.column(&probe(&format!("m{index}_{b}_2"), kind, p));
+                let one = |p: &str| data.column(&probe(&format!("xm{index}_{b}_1"), kind, p));
+                let two = |p: &str| data.column(&probe(&format!("xm{index}_{b}_2"), kind, p));
                 let (ids, gm, gds, vth) = (one("ids")?, one("gm")?, one("gds")?, one("vth")?);
                 let total =
                     |column: &dyn Fn(&str) -> Result<Vec<f64>, String>| -> Result<[Vec<f64>; 3], String> {
@@ -118,7 +112,7 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<Strin
                         let (cgsol, cgdol) = (column("cgsol")?, column("cgdol")?);
                         let n = cgg.len();
                         Ok([
-                            (0..n).map(|r| cgg[r] + cgsol[r] + cgdol[r]).collect(),
+                            (0..n).map(|r| whole_cgg(cgg[r], cgsol[r], cgdol[r])).collect(),
                             (0..n).map(|r| cgs[r] + cgsol[r]).collect(),
                             (0..n).map(|r| cgd[r] + cgdol[r]).collect(),
                         ])
@@ -189,8 +183,8 @@ pub fn leakage_job(kind: MosKind) -> Job {
             microns(*length)
         )
         .unwrap();
-        probes.push(probe(&instance, kind, "ids"));
-        probes.push(probe(&instance, kind, "ide"));
+        probes.push(probe(&format!("x{instance}"), kind, "ids"));
+        probes.push(probe(&format!("x{instance}"), kind, "ide"));
     }
     deck.push_str(CONTROL);
     writeln!(deck, "save {}", probes.join(" ")).unwrap();
@@ -218,8 +212,8 @@ pub fn leakage_rows(folder: &Path, kind: MosKind) -> Result<Vec<String>, String>
     let mut rows = Vec::new();
     for (index, length) in lengths(kind).iter().enumerate() {
         let instance = format!("m{index}");
-        let ids = data.column(&probe(&instance, kind, "ids"))?;
-        let ide = data.column(&probe(&instance, kind, "ide"))?;
+        let ids = data.column(&probe(&format!("x{instance}"), kind, "ids"))?;
+        let ide = data.column(&probe(&format!("x{instance}"), kind, "ide"))?;
         for row in 0..DROP_POINTS {
             rows.push(format!(
                 "{},{:.2},{:.6e},{:.6e}",

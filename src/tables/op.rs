@@ -4,7 +4,7 @@ use super::lookup::Table;
 use super::FINGER_WIDTHS;
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
-use crate::sim::{models, read_data, Job, Runner, CONTROL};
+use crate::sim::{self, models, read_data, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
 use crate::spec::Corner;
 use serde::Deserialize;
 use std::fmt::Write;
@@ -34,11 +34,7 @@ struct Points {
 
 impl OpPoint {
     pub fn kind(&self) -> Result<MosKind, String> {
-        match self.device.as_str() {
-            "nmos" => Ok(MosKind::N),
-            "pmos" => Ok(MosKind::P),
-            other => Err(format!("unknown device {other} (nmos or pmos)")),
-        }
+        MosKind::from_name(&self.device).ok_or(format!("unknown device {} (nmos or pmos)", self.device))
     }
 }
 
@@ -123,13 +119,8 @@ pub struct Measured {
     pub cgg_ac: f64,
 }
 
-const PARAMETERS: [&str; 6] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"];
-
 fn probe(index: usize, kind: MosKind, parameter: &str) -> String {
-    format!(
-        "@n.xp{index}.n{}[{parameter}]",
-        Process::Sg13g2Hv.device(kind).model
-    )
+    sim::probe(&format!("xp{index}"), kind, parameter)
 }
 
 /// One deck with every point of a device as its own circuit: .op, then a 1 MHz AC run
@@ -154,7 +145,7 @@ pub fn op_job(corner: &Corner, kind: MosKind, predictions: &[Prediction], points
             prediction.fingers
         )
         .unwrap();
-        probes.extend(PARAMETERS.iter().map(|p| probe(index, kind, p)));
+        probes.extend(OP_PARAMETERS.iter().map(|p| probe(index, kind, p)));
         gates.push(format!("cac{index}"));
     }
     deck.push_str(CONTROL);
@@ -183,7 +174,7 @@ pub fn read_measured(folder: &Path, kind: MosKind, count: usize) -> Result<Vec<M
                 id: value("ids")?.abs(),
                 gm: value("gm")?.abs(),
                 gds: value("gds")?.abs(),
-                cgg: value("cgg")? + value("cgsol")? + value("cgdol")?,
+                cgg: whole_cgg(value("cgg")?, value("cgsol")?, value("cgdol")?),
                 cgg_ac: ac.column(&format!("cac{index}"))?[0],
             })
         })
