@@ -169,6 +169,7 @@ pub struct Rules {
     pub cnt_d: i64,
     pub cnt_e: i64,
     pub cnt_f: i64,
+    pub m1_a: i64,
     pub m1_b: i64,
     pub m1_c1: i64,
     pub m1_d_nm2: i64,
@@ -223,6 +224,7 @@ impl Rules {
             cnt_d: 70,
             cnt_e: 140,
             cnt_f: 110,
+            m1_a: 160,
             m1_b: 180,
             m1_c1: 50,
             m1_d_nm2: 90_000,
@@ -282,6 +284,7 @@ impl Rules {
             ("Cnt.d", self.cnt_d, nm),
             ("Cnt.e", self.cnt_e, nm),
             ("Cnt.f", self.cnt_f, nm),
+            ("M1.a", self.m1_a, nm),
             ("M1.b", self.m1_b, nm),
             ("M1.c1", self.m1_c1, nm),
             ("M1.d", self.m1_d_nm2, area),
@@ -468,12 +471,13 @@ mod tests {
     #[test]
     fn every_rule_is_named_once() {
         let named = Rules::sg13g2().named();
-        assert_eq!(named.len(), 49);
+        assert_eq!(named.len(), 50);
         let mut names: Vec<&str> = named.iter().map(|(name, _, _)| *name).collect();
         names.sort_unstable();
         names.dedup();
         assert_eq!(names.len(), named.len());
         assert!(named.contains(&("TGO.a", 270, "nm")));
+        assert!(named.contains(&("M1.a", 160, "nm")));
         assert!(named.contains(&("M1.d", 90_000, "nm2")));
     }
 
