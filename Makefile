@@ -66,7 +66,7 @@ guard-ring: views $(PYTHON)
 
 # skold's devices against the kit's PCells, written to doc/peer-pcells.md
 peer: tool
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=doc/peer-pcells.md
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=doc/peer-pcells.md -rd pending=signoff/pending
 
 # signoff's verdict decides; the open items are printed either way
 signoff: views

@@ -11,16 +11,6 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import peer_compare as peer  # noqa: E402
 
-SKOLD = globals().get("skold", "target/release/skold")
-
-
-def say(text):
-    # KLayout's console is ASCII under a C locale, so µ and ² are spelt out
-    print(text.replace("µ", "u").replace("²", "2"))
-
-
-OUT = globals().get("out", "doc/peer-pcells.md")
-
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "cmim": "cmim"}
@@ -48,53 +38,29 @@ SIZES = [
 
 SECTIONS = {"TGO": "5.7", "pSD": "5.10", "NW": "5.1", "M1": "5.16", "TV1": "5.21", "TM1": "5.22", "MIM": "6.11"}
 
-
-# rule, value, kinds, layer it bears on, what is measured, fault count
+# rule, kinds, layer it bears on, what is measured, measurement
 RULES = [
-    ("TGO.a", "0.27 µm", MOS, "ThickGateOx", "ThickGateOx enclosure of Activ",
-     lambda drawn: peer.enclosure_faults(drawn["Activ"], drawn["ThickGateOx"], 270)),
-    ("TGO.c", "0.34 µm", MOS, "ThickGateOx", "ThickGateOx enclosure of the gate (GatPoly AND Activ)",
-     lambda drawn: peer.enclosure_faults(peer.gate(drawn), drawn["ThickGateOx"], 340)),
-    ("pSD.c", "0.18 µm", ("pmos",), "pSD", "pSD enclosure of Activ",
-     lambda drawn: peer.enclosure_faults(drawn["Activ"], drawn["pSD"], 180)),
-    ("pSD.i1", "0.40 µm", ("pmos",), "pSD", "pSD enclosure of the gate",
-     lambda drawn: peer.enclosure_faults(peer.gate(drawn), drawn["pSD"], 400)),
-    ("NW.c1", "0.62 µm", ("pmos",), "NWell", "NWell enclosure of Activ",
-     lambda drawn: peer.enclosure_faults(drawn["Activ"], drawn["NWell"], 620)),
-    ("M1.a", "0.16 µm", MOS, "Metal1", "Metal1 width",
-     lambda drawn: drawn["Metal1"].width_check(160).count()),
-    ("M1.d", "0.09 µm²", MOS, "Metal1", "area of each Metal1 island",
-     lambda drawn: drawn["Metal1"].with_area(0, 90000, False).count()),
-    ("MIM.c", "0.60 µm", ("cmim",), "Metal5", "Metal5 enclosure of MIM",
-     lambda drawn: peer.enclosure_faults(drawn["MIM"], drawn["Metal5"], 600)),
-    ("MIM.d", "0.36 µm", ("cmim",), "Vmim", "MIM enclosure of Vmim",
-     lambda drawn: peer.enclosure_faults(drawn["Vmim"], drawn["MIM"], 360)),
-    ("TV1.d", "0.42 µm", ("cmim",), "TopMetal1", "TopMetal1 enclosure of Vmim",
-     lambda drawn: peer.enclosure_faults(drawn["Vmim"], drawn["TopMetal1"], 420)),
-    ("TM1.a", "1.64 µm", ("cmim",), "TopMetal1", "TopMetal1 width",
-     lambda drawn: drawn["TopMetal1"].width_check(1640).count()),
+    ("TGO.a", MOS, "ThickGateOx", "ThickGateOx enclosure of Activ", peer.Enclosure("Activ", "ThickGateOx")),
+    ("TGO.c", MOS, "ThickGateOx", "ThickGateOx enclosure of the gate (GatPoly AND Activ)",
+     peer.Enclosure(peer.GATE, "ThickGateOx")),
+    ("pSD.c", ("pmos",), "pSD", "pSD enclosure of Activ", peer.Enclosure("Activ", "pSD")),
+    ("pSD.i1", ("pmos",), "pSD", "pSD enclosure of the gate", peer.Enclosure(peer.GATE, "pSD")),
+    ("NW.c1", ("pmos",), "NWell", "NWell enclosure of Activ", peer.Enclosure("Activ", "NWell")),
+    ("M1.a", MOS, "Metal1", "Metal1 width", peer.Width("Metal1")),
+    ("M1.d", MOS, "Metal1", "area of each Metal1 island", peer.LeastArea("Metal1")),
+    ("MIM.c", ("cmim",), "Metal5", "Metal5 enclosure of MIM", peer.Enclosure("MIM", "Metal5")),
+    ("MIM.d", ("cmim",), "Vmim", "MIM enclosure of Vmim", peer.Enclosure("Vmim", "MIM")),
+    ("TV1.d", ("cmim",), "TopMetal1", "TopMetal1 enclosure of Vmim", peer.Enclosure("Vmim", "TopMetal1")),
+    ("TM1.a", ("cmim",), "TopMetal1", "TopMetal1 width", peer.Width("TopMetal1")),
 ]
-
-CAUSES = {
-    "GatPoly": "skold carries every gate finger past the Activ to a poly extension that holds its gate "
-    "contact. The PCell ends each gate at its end cap and leaves the gate contact to the routing.",
-    "Cont": "skold places one gate contact per finger on that poly extension and centres the diffusion "
-    "contacts along each finger. The PCell has no gate contact.",
-    "Metal1": "skold draws its Metal1 strips 0.29 µm wide so that a Via1 with end caps fits, ends them "
-    "50 nm past the outer contacts and puts a pad over every gate contact. The PCell draws 0.16 µm strips "
-    "over the full finger width and no gate metal.",
-    ("nmos", "ThickGateOx"): "skold grows the Activ by one margin on every side, the larger of TGO.a and "
-    "TGO.c. The PCell keeps TGO.a at the diffusion ends and adds TGO.c beyond the poly end caps along the gates.",
-    ("pmos", "ThickGateOx"): "skold grows the Activ by one margin on every side, the larger of TGO.a and "
-    "TGO.c. The PCell draws ThickGateOx on its NWell outline.",
-    "pSD": "skold grows the Activ by pSD.i1 on every side. The PCell uses pSD.c at the diffusion ends, "
-    "where the gates already lie far enough inside the Activ, and pSD.i1 only along the gates.",
-    "TopMetal1": "skold draws the TopMetal1 plate 20 nm beyond the MIM edge at every size. The PCell "
-    "draws it TV1.d beyond the outer Vmim squares, so its plate follows the via array and not the MIM.",
-}
 
 # layers whose extent is described on all four sides, the others above and below only
 OUTLINES = {"ThickGateOx", "pSD", "NWell", "Activ", "MIM", "Metal5", "TopMetal1", "Vmim"}
+
+
+def say(text):
+    # KLayout's console is ASCII under a C locale, so µ and ² are spelt out
+    print(text.replace("µ", "u").replace("²", "2"), flush=True)
 
 
 def wrap(paragraph):
@@ -118,13 +84,32 @@ def layers_of(kind):
     return peer.MOS_LAYERS if kind in MOS else peer.MIM_LAYERS
 
 
+def layer_names(layers):
+    return [f"{name} {number}/{datatype}" for name, (number, datatype) in layers.items()]
+
+
 def reference_of(kind):
     return "Activ" if kind in MOS else "MIM"
 
 
-def draw_skold(kind, w, l, fingers, folder):
+def needed_rules():
+    """Every rule that the run reads from skold, with the unit its measurement takes."""
+    needed = {rule: measure.unit for rule, _, _, _, measure in RULES}
+    needed["grid"] = "nm"
+    return needed
+
+
+def value_text(rule, limits):
+    measure = next(entry[4] for entry in RULES if entry[0] == rule)
+    scale, unit = (1e6, "µm²") if measure.unit == "nm2" else (1e3, "µm")
+    digits = f"{limits[rule] / scale:.6f}".rstrip("0")
+    whole, fraction = digits.split(".")
+    return f"{whole}.{fraction.ljust(2, '0')} {unit}"
+
+
+def draw_skold(skold, kind, w, l, fingers, folder):
     path = os.path.join(folder, f"{kind}_{w}_{l}_{fingers}.gds")
-    command = [SKOLD, "device", kind, "--w", microns(w), "--l", microns(l)]
+    command = [skold, "device", kind, "--w", microns(w), "--l", microns(l)]
     if kind in MOS:
         command += ["--fingers", str(fingers)]
     command += ["--out", path]
@@ -165,7 +150,7 @@ def margins(region, reference):
 
 
 def facts(kind, drawn):
-    """Measurements behind the written causes, per layer."""
+    """Extent, count and least sizes of every layer, for the written description."""
     reference = drawn[reference_of(kind)]
     result = {}
     for name, region in drawn.items():
@@ -187,12 +172,20 @@ def facts(kind, drawn):
     return result
 
 
-def compare_size(kind, w, l, fingers, folder):
-    skold_layout, skold_cell = draw_skold(kind, w, l, fingers, folder)
-    pcell_layout, pcell_cell = draw_pcell(kind, w, l, fingers)
+def measure_rules(kind, drawn, limits):
+    """Fault count of every rule that bears on this kind of device."""
+    return {
+        rule: measure.faults(drawn, limits[rule])
+        for rule, kinds, _, _, measure in RULES
+        if kind in kinds
+    }
+
+
+def compare_drawings(kind, w, l, skold_drawing, pcell_drawing, limits):
+    """Compare two drawings of one size, each a (layout, top cell)."""
     layers = layers_of(kind)
-    skold = peer.regions(skold_layout, skold_cell, layers)
-    pcell = peer.regions(pcell_layout, pcell_cell, layers)
+    skold = peer.regions(*skold_drawing, layers)
+    pcell = peer.regions(*pcell_drawing, layers)
     check_size(kind, w, l, skold, "skold")
     check_size(kind, w, l, pcell, "PCell")
 
@@ -202,27 +195,28 @@ def compare_size(kind, w, l, fingers, folder):
     moved = {name: region.moved(shift) for name, region in skold.items()}
     xor = {name: int((moved[name] ^ pcell[name]).area()) for name in layers}
 
-    rules = {}
-    for rule, _, kinds, _, _, faults in RULES:
-        if kind in kinds:
-            rules[rule] = (faults(skold), faults(pcell))
-
+    skold_faults = measure_rules(kind, skold, limits)
+    pcell_faults = measure_rules(kind, pcell, limits)
     return {
         "skold": peer.areas(skold),
         "pcell": peer.areas(pcell),
         "xor": xor,
         "differences": peer.compare(peer.areas(skold), peer.areas(pcell)),
-        "rules": rules,
+        "rules": {rule: (skold_faults[rule], pcell_faults[rule]) for rule in skold_faults},
         "facts": {"skold": facts(kind, skold), "pcell": facts(kind, pcell)},
-        "off_grid": peer.off_grid(skold) + peer.off_grid(pcell),
-        "top": skold_cell.name,
+        "off_grid": {"skold": peer.off_grid(skold, limits["grid"]), "pcell": peer.off_grid(pcell, limits["grid"])},
+        "top": skold_drawing[1].name,
     }
 
 
-def setup_errors():
+def compare_size(skold, kind, w, l, fingers, folder, limits):
+    return compare_drawings(kind, w, l, draw_skold(skold, kind, w, l, fingers, folder), draw_pcell(kind, w, l, fingers), limits)
+
+
+def setup_errors(skold):
     errors = []
-    if not (os.path.isfile(SKOLD) and os.access(SKOLD, os.X_OK)):
-        errors.append(f"{SKOLD} is missing, build it with cargo build --release")
+    if not (os.path.isfile(skold) and os.access(skold, os.X_OK)):
+        errors.append(f"{skold} is missing, build it with cargo build --release")
     if not db.Technology.has_technology(TECHNOLOGY):
         errors.append(f"KLayout has no {TECHNOLOGY} technology, set KLAYOUT_PATH to the kit's klayout directory")
     elif db.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
@@ -230,27 +224,79 @@ def setup_errors():
     return errors
 
 
-def relative(pair):
-    skold, pcell = pair
-    return abs(skold - pcell) / pcell if pcell else float("inf")
+def compared(results, kind=None):
+    return [(size, result) for size, result in results if "error" not in result and kind in (None, size[0])]
 
 
 def misses(results):
     """Worst size of every (kind, layer) that differs, by relative difference."""
-    worst = {}
-    for size, result in results:
-        if "error" in result:
-            continue
+    found = {}
+    for size, result in compared(results):
         for layer, pair in result["differences"].items():
-            key = (size[0], layer)
-            if key not in worst or relative(pair) > relative(worst[key][1]):
-                worst[key] = (size, pair)
+            found.setdefault((size[0], layer), []).append((size, pair))
     order = {kind: index for index, kind in enumerate(PCELLS)}
-    return sorted(worst.items(), key=lambda item: (order[item[0][0]], list(layers_of(item[0][0])).index(item[0][1])))
+    return sorted(
+        ((key, peer.worst(candidates)) for key, candidates in found.items()),
+        key=lambda item: (order[item[0][0]], list(layers_of(item[0][0])).index(item[0][1])),
+    )
 
 
-def counted(count, noun):
-    return f"{count} {noun}" + ("" if count == 1 else "s")
+def standing(kind, layer, results):
+    """Per rule bearing on the layer: sizes where only the PCell breaks it, where skold does, where the PCell does."""
+    rows = compared(results, kind)
+    entries = []
+    for rule, kinds, on, _, _ in RULES:
+        if kind not in kinds or on != layer:
+            continue
+        entries.append((
+            rule,
+            [size for size, result in rows if result["rules"][rule][0] == 0 < result["rules"][rule][1]],
+            [size for size, result in rows if result["rules"][rule][0] > 0],
+            [size for size, result in rows if result["rules"][rule][1] > 0],
+        ))
+    return entries
+
+
+def follows_from(kind, layer, results):
+    """Rules that skold meets and the PCell breaks at some size where the layer differs."""
+    differing = {size for size, result in compared(results, kind) if layer in result["differences"]}
+    return [rule for rule, pcell_only, _, _ in standing(kind, layer, results) if differing & set(pcell_only)]
+
+
+def faults(results, limits):
+    """Every reason to fail other than the pending rows."""
+    found = []
+    for size, result in sorted(results, key=lambda item: item[0]):
+        if "error" in result:
+            found.append(f"{MODELS[size[0]]} {size_label(*size)} not compared: {result['error']}")
+    for rule, kinds, _, what, _ in RULES:
+        for kind in kinds:
+            rows = compared(results, kind)
+            broken = sorted(size for size, result in rows if result["rules"][rule][0] > 0)
+            if broken:
+                found.append(
+                    f"skold breaks {rule} ({value_text(rule, limits)}, {what}) on {MODELS[kind]} at "
+                    f"{len(broken)} of {len(rows)} sizes ({'; '.join(size_label(*size) for size in broken)})"
+                )
+    for size, result in sorted(compared(results), key=lambda item: item[0]):
+        for side, name in (("skold", "skold"), ("pcell", PCELLS[size[0]])):
+            if result["off_grid"][side]:
+                found.append(
+                    f"{name} draws {counted(result['off_grid'][side], 'vertex', 'vertices')} off the "
+                    f"{limits['grid']} nm grid at {MODELS[size[0]]} {size_label(*size)}"
+                )
+    return found
+
+
+def judgement(results, rows, limits):
+    """Every failure of the run, pending rows judged both ways."""
+    differing = {(kind, layer): follows_from(kind, layer, results) for (kind, layer), _ in misses(results)}
+    undecided = {size[0] for size, result in results if "error" in result}
+    return faults(results, limits) + peer.judge_pending(differing, rows, undecided)
+
+
+def counted(count, noun, plural=None):
+    return f"{count} {noun if count == 1 else plural or noun + 's'}"
 
 
 def describe_extent(layer, entry, reference):
@@ -299,39 +345,55 @@ def joined(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def verdict(kind, layer, results):
+def citation(rule, limits):
+    return f"{rule} ({value_text(rule, limits)}, SG13G2 layout rules, section {SECTIONS[rule.split('.')[0]]})"
+
+
+def verdict(kind, layer, results, limits):
     """Say whether the difference follows from a rule that skold meets and the PCell breaks."""
-    rows = [(size, result) for size, result in results if size[0] == kind and "error" not in result]
-    bearing = [rule for rule, _, kinds, on, _, _ in RULES if kind in kinds and on == layer]
-    if not bearing:
+    total = len(compared(results, kind))
+    differing = {size for size, result in compared(results, kind) if layer in result["differences"]}
+    entries = standing(kind, layer, results)
+    if not entries:
         return "No rule was measured on this layer, so the difference is counted as a drawing choice."
     sentences = []
-    choice_everywhere = True
-    for rule in bearing:
-        value = next(entry[1] for entry in RULES if entry[0] == rule)
-        section = SECTIONS[rule.split(".")[0]]
-        skold_only = [size_label(*size) for size, result in rows if result["rules"][rule][0] == 0 < result["rules"][rule][1]]
-        skold_breaks = [size_label(*size) for size, result in rows if result["rules"][rule][0] > 0]
-        pcell_breaks = [size_label(*size) for size, result in rows if result["rules"][rule][1] > 0]
-        if skold_only:
-            choice_everywhere = False
+    for rule, pcell_only, skold_breaks, pcell_breaks in entries:
+        explained = [size for size in pcell_only if size in differing]
+        if explained:
             sentences.append(
-                f"At {joined(skold_only)} the difference follows from {rule} ({value}, SG13G2 layout rules, "
-                f"section {section}), which skold meets and the PCell breaks."
+                f"At {joined([size_label(*size) for size in explained])} the difference follows from "
+                f"{citation(rule, limits)}, which skold meets and the PCell breaks."
             )
         if skold_breaks:
-            choice_everywhere = False
-            also = f"the PCell at {len(pcell_breaks)} of {len(rows)}" if pcell_breaks else "the PCell at none"
+            also = f"the PCell at {len(pcell_breaks)} of {total}" if pcell_breaks else "the PCell at none"
             sentences.append(
-                f"skold breaks {rule} ({value}, SG13G2 layout rules, section {section}) at {len(skold_breaks)} of "
-                f"{len(rows)} sizes and {also}, so this difference does not follow from a rule that skold meets."
+                f"skold breaks {citation(rule, limits)} at {len(skold_breaks)} of {total} sizes and {also}, "
+                "so this difference does not follow from a rule that skold meets."
             )
-    met = joined(bearing)
-    if choice_everywhere:
+    met = joined([entry[0] for entry in entries])
+    if not sentences and not any(pcell_breaks for *_, pcell_breaks in entries):
         sentences.append(f"Both meet {met} at every size, so the difference is a drawing choice.")
-    elif all(not sentence.startswith("skold breaks") for sentence in sentences):
-        sentences.append(f"At the other sizes both meet {met}, and the difference is a drawing choice there.")
+    elif not sentences:
+        sentences.append(f"Where it differs, both meet {met}, so the difference is a drawing choice.")
+    elif not any(skold_breaks for _, _, skold_breaks, _ in entries):
+        explained = {size for _, pcell_only, _, _ in entries for size in pcell_only}
+        others = len(differing - explained)
+        if others:
+            sentences.append(
+                f"Where else it differs ({counted(others, 'size')}), both meet {met}, and the difference is a "
+                "drawing choice there."
+            )
     return " ".join(sentences)
+
+
+def listing(kind, layer, results, rows):
+    key = peer.pending_key(kind, layer)
+    if key not in rows:
+        return f"This layer has no row `{key}` in the pending list, which fails the run."
+    unnamed = [rule for rule in follows_from(kind, layer, results) if not peer.names_rule(rows[key], rule)]
+    if unnamed:
+        return f"It is listed as `{key}`, but the row does not name {joined(unnamed)}, which fails the run."
+    return f"It is listed as `{key}`."
 
 
 def area_table(kind, results):
@@ -356,46 +418,56 @@ def area_table(kind, results):
     return "\n".join(lines)
 
 
-def rule_table(results):
+def rule_table(results, limits):
     lines = [
         "| Rule | Value | Section | Measured | Devices | skold meets | PCell meets |",
         "|---|---|---|---|---|---:|---:|",
     ]
-    for rule, value, kinds, _, measured, _ in RULES:
+    for rule, kinds, _, measured, _ in RULES:
         for kind in kinds:
-            rows = [result for size, result in results if size[0] == kind and "error" not in result]
-            skold = sum(1 for result in rows if result["rules"][rule][0] == 0)
-            pcell = sum(1 for result in rows if result["rules"][rule][1] == 0)
+            rows = compared(results, kind)
+            skold = sum(1 for _, result in rows if result["rules"][rule][0] == 0)
+            pcell = sum(1 for _, result in rows if result["rules"][rule][1] == 0)
             lines.append(
-                f"| {rule} | {value} | {SECTIONS[rule.split('.')[0]]} | {measured} | {MODELS[kind]} | "
+                f"| {rule} | {value_text(rule, limits)} | {SECTIONS[rule.split('.')[0]]} | {measured} | {MODELS[kind]} | "
                 f"{skold} of {len(rows)} | {pcell} of {len(rows)} |"
             )
     return "\n".join(lines)
 
 
 def summary_line(results):
-    equal = sum(1 for _, result in results if "error" not in result and not result["differences"] and not result["off_grid"])
+    equal = sum(
+        1 for _, result in compared(results)
+        if not result["differences"] and not any(result["off_grid"].values())
+    )
     return f"peer: {equal} of {len(results)} devices equal on every layer"
 
 
-def document(results):
+def document(results, rows, failures, limits):
     failed = [(size, result) for size, result in results if "error" in result]
-    off_grid = sum(result.get("off_grid", 0) for _, result in results)
+    off_grid = sum(sum(result["off_grid"].values()) for _, result in compared(results))
     if off_grid:
-        grid = (
-            f"{off_grid} vertices lie off the 5 nm grid in this run, which is a miss of its own. On the grid, "
-        )
+        grid = f"{off_grid} vertices lie off the {limits['grid']} nm grid in this run, which fails the run. On the grid, "
     else:
-        grid = "Every vertex of both drawings lies on the 5 nm grid, as the run checks, so "
-    tops = sorted({f"`{result['top']}` ({MODELS[kind]})" for (kind, *_), result in results if "top" in result})
+        grid = f"Every vertex of both drawings lies on the {limits['grid']} nm grid, as the run checks, so "
+    tops = sorted({f"`{result['top']}` ({MODELS[size[0]]})" for size, result in compared(results)})
     method = (
         "Areas are whole nm² (the database unit is 1 nm) of the merged shapes of one layer, and two areas "
         f"are equal only when they are identical. {grid}moving one edge of length E by one grid step changes "
-        "an area by 5·E nm², never less than 25 nm², and no difference of a grid step can be rounded away. "
-        "Equal areas need not be equal shapes, so the tables also give the area of the XOR of the two layers "
-        "after the Activ (or MIM) of both drawings is brought to the same corner. "
+        f"an area by {limits['grid']}·E nm², never less than {limits['grid'] ** 2} nm², and no difference of a "
+        "grid step can be rounded away. Equal areas need not be equal shapes, so the tables also give the area "
+        "of the XOR of the two layers after the Activ (or MIM) of both drawings is brought to the same corner. "
         f"The top cells that skold wrote are {joined(tops) if tops else 'none'}."
     )
+    mos = compared(results, "nmos") + compared(results, "pmos")
+    layer_paragraph = (
+        f"The MOS devices are compared on {joined(layer_names(peer.MOS_LAYERS))}, and the MIM capacitors on "
+        f"{joined(layer_names(peer.MIM_LAYERS))}. "
+        "The PCell's pin, text and marker layers are not compared. Neither drawing has ties or a guard ring (the "
+        "skold architecture, section 6, compares those apart from the device)."
+    )
+    if mos and all(result["skold"]["nSD"] == result["pcell"]["nSD"] == 0 for _, result in mos):
+        layer_paragraph += " Neither draws nSD either, because the n+ implant is implied wherever pSD is absent."
 
     summary = [
         "| Device | Size | Equal layers | Differing layers |",
@@ -415,18 +487,24 @@ def document(results):
     sections = []
     for (kind, layer), (size, pair) in misses(results):
         result = dict(results)[size]
-        share = sum(1 for s, r in results if s[0] == kind and layer in r.get("differences", {}))
-        total = sum(1 for s, r in results if s[0] == kind and "error" not in r)
-        unknown = "No cause is recorded for this layer. The measurements below are all that this run knows about it."
+        share = sum(1 for _, r in compared(results, kind) if layer in r["differences"])
         paragraphs = [
-            f"{layer} differs on {share} of {total} sizes. The largest relative difference is at "
-            f"{size_label(*size)}, with {square_microns(pair[0])} µm² from skold against "
+            f"{layer} differs on {share} of {len(compared(results, kind))} sizes. The largest relative difference "
+            f"is at {size_label(*size)}, with {square_microns(pair[0])} µm² from skold against "
             f"{square_microns(pair[1])} µm² from {PCELLS[kind]}.",
-            CAUSES.get((kind, layer), CAUSES.get(layer, unknown)),
             describe_layer(kind, layer, result),
-            verdict(kind, layer, results),
+            verdict(kind, layer, results, limits) + " " + listing(kind, layer, results, rows),
         ]
         sections.append(f"### {MODELS[kind]} {layer}\n\n" + "\n\n".join(map(wrap, paragraphs)))
+
+    if failures:
+        outcome = "This run failed on these counts:\n\n" + "\n".join(f"- {failure}" for failure in failures)
+    else:
+        outcome = wrap(
+            "This run passed. skold meets every measured rule at every size, every vertex lies on the grid, every "
+            "layer that differs is listed with the rules it follows from, and every peer row of the pending list "
+            "has a difference under it."
+        )
 
     text = f"""# Peer geometry against the SG13_dev PCells
 
@@ -434,30 +512,45 @@ skold draws its own sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices rather than 
 PCells. To catch a device that skold draws wrongly, each of five sizes of every kind is drawn
 twice, once by `skold device` and once by the kit's KLayout PCell of the same size (nmosHV,
 pmosHV and cmim from the SG13_dev library), and the merged area of every device layer is compared.
-A layer that differs is a miss and is listed below with its cause as far as the geometry shows it.
-This page is written by `make peer`, which you run from the repository root. It needs
-target/release/skold, KLayout and the kit, and nothing else.
+A layer that differs on one kind of device is a miss, and each miss must be listed in the pending
+list (signoff/pending). This page is written by `make peer`, which you run from the repository
+root. It needs target/release/skold, KLayout and the kit, and nothing else.
 
 ## How the areas are compared
 
-The MOS devices are compared on Activ 1/0, GatPoly 5/0, ThickGateOx 44/0, pSD 14/0, nSD 7/0,
-NWell 31/0, Cont 6/0 and Metal1 8/0, and the MIM capacitors on MIM 36/0, Vmim 129/0, Metal5 67/0
-and TopMetal1 126/0. The PCell's pin, text and marker layers are not compared. Neither drawing
-has ties or a guard ring (the skold architecture, section 6, compares those apart from the
-device). Neither draws nSD either, because the n+ implant is implied wherever pSD is absent.
+{wrap(layer_paragraph)}
 
 W is the total width over all fingers on both sides, and the PCell's `w` is the same total, as its
 drawn Activ shows. Before a size is compared, both drawings must have a gate area (GatPoly AND
 Activ) of exactly W·L, or a MIM area of exactly W·L for cmim. A drawing that fails this, or any tool
-or file that fails, leaves the size "not compared" and makes `make peer` exit non-zero.
+or file that fails, leaves the size "not compared".
 
 {wrap(method)}
+
+## When the run fails
+
+`make peer` writes this page and then exits non-zero when one of these holds:
+
+- A size is not compared.
+- skold's drawing breaks a rule of the table under "Rule measurements" at any size.
+- A vertex of either drawing lies off the grid.
+- A layer differs on a kind of device and the pending list has no row
+  `skold:miss:peer_KIND_LAYER` for it (for example `skold:miss:peer_nmos_metal1`).
+- The difference follows from a rule that skold meets and the PCell breaks, and its row does not
+  name that rule.
+- A `skold:miss:peer_` row is listed under which nothing differs.
+
+The rule values and the grid are read from `skold rules`, the table that skold draws to. The run
+fails before it draws anything when that table cannot be read, lacks a rule, or when the pending
+list is missing or unreadable.
 
 ## Results
 
 {summary_line(results)}.
 
 {chr(10).join(summary)}
+
+{outcome}
 
 ### sg13_hv_nmos against nmosHV
 
@@ -485,7 +578,7 @@ show only whether a difference follows from a rule that skold meets and the PCel
 A size meets a rule when the measurement finds no fault on it. Vmim is measured under the TopVia1
 rules, because it takes the place of TopVia1 inside a MIM device (SG13G2 layout rules, section 6.11).
 
-{rule_table(results)}
+{rule_table(results, limits)}
 """
     if failed:
         text += "\n## Sizes not compared\n\n" + "\n".join(
@@ -494,21 +587,31 @@ rules, because it takes the place of TopVia1 inside a MIM device (SG13G2 layout 
     return text
 
 
-def main():
-    errors = setup_errors()
+def main(skold, out, pending, sizes=SIZES):
+    errors = setup_errors(skold)
     if errors:
         for error in errors:
             say(f"peer: error: {error}")
         say("peer: nothing compared")
         return 1
 
+    # read the rule table and the pending rows
+    try:
+        limits = peer.rule_values(peer.read_rules(skold), needed_rules())
+        rows = peer.read_pending(pending)
+    except RuntimeError as error:
+        say(f"peer: error: {error}")
+        say("peer: nothing compared")
+        return 1
+    say(f"peer: read {len(limits)} rules from {skold} rules and {len(rows)} peer rows from {pending}")
+
     # draw and compare every size
     results = []
     with tempfile.TemporaryDirectory(prefix="peer-") as folder:
-        for size in SIZES:
+        for size in sizes:
             label = f"{MODELS[size[0]]} {size_label(*size)}"
             try:
-                result = compare_size(*size, folder)
+                result = compare_size(skold, *size, folder, limits)
             except (RuntimeError, ValueError, OSError) as error:
                 say(f"peer: {label}: not compared: {error}")
                 results.append((size, {"error": str(error)}))
@@ -518,28 +621,31 @@ def main():
             say(f"peer: {label}: {equal} of {layers} layers equal")
             results.append((size, result))
 
-    # write the document
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    with open(OUT, "w", encoding="utf-8") as handle:
-        handle.write(document(results))
-    say(f"peer: wrote {OUT}")
+    # judge and write the document
+    failures = judgement(results, rows, limits)
+    text = document(results, rows, failures, limits)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(out, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    say(f"peer: wrote {out}")
 
-    # list the misses
-    for (kind, layer), (size, (skold, pcell)) in misses(results):
+    # list the misses and the failures
+    for (kind, layer), (size, (skold_area, pcell_area)) in misses(results):
+        key = peer.pending_key(kind, layer)
         say(
             f"peer: miss {MODELS[kind]} {layer} worst at {size_label(*size)}: "
-            f"skold {square_microns(skold)} µm², {PCELLS[kind]} {square_microns(pcell)} µm²"
+            f"skold {square_microns(skold_area)} µm², {PCELLS[kind]} {square_microns(pcell_area)} µm²"
+            + (" (listed)" if key in rows else "")
         )
-
-    for size, result in results:
-        if result.get("off_grid"):
-            say(f"peer: miss {MODELS[size[0]]} {size_label(*size)}: {result['off_grid']} vertices off the 5 nm grid")
-
-    failed = sum(1 for _, result in results if "error" in result)
-    if failed:
-        say(f"peer: error: {failed} of {len(results)} devices not compared")
+    for failure in failures:
+        say(f"peer: error: {failure}")
     say(summary_line(results))
-    return 1 if failed else 0
+    if failures:
+        say(f"peer: failed on {counted(len(failures), 'count')}")
+        return 1
+    say("peer: every miss is listed and every peer row has a miss")
+    return 0
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main(globals().get("skold", "target/release/skold"), globals().get("out", "doc/peer-pcells.md"), globals().get("pending")))

@@ -4,22 +4,22 @@ skold draws its own sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices rather than 
 PCells. To catch a device that skold draws wrongly, each of five sizes of every kind is drawn
 twice, once by `skold device` and once by the kit's KLayout PCell of the same size (nmosHV,
 pmosHV and cmim from the SG13_dev library), and the merged area of every device layer is compared.
-A layer that differs is a miss and is listed below with its cause as far as the geometry shows it.
-This page is written by `make peer`, which you run from the repository root. It needs
-target/release/skold, KLayout and the kit, and nothing else.
+A layer that differs on one kind of device is a miss, and each miss must be listed in the pending
+list (signoff/pending). This page is written by `make peer`, which you run from the repository
+root. It needs target/release/skold, KLayout and the kit, and nothing else.
 
 ## How the areas are compared
 
-The MOS devices are compared on Activ 1/0, GatPoly 5/0, ThickGateOx 44/0, pSD 14/0, nSD 7/0,
-NWell 31/0, Cont 6/0 and Metal1 8/0, and the MIM capacitors on MIM 36/0, Vmim 129/0, Metal5 67/0
-and TopMetal1 126/0. The PCell's pin, text and marker layers are not compared. Neither drawing
-has ties or a guard ring (the skold architecture, section 6, compares those apart from the
-device). Neither draws nSD either, because the n+ implant is implied wherever pSD is absent.
+The MOS devices are compared on Activ 1/0, GatPoly 5/0, ThickGateOx 44/0, pSD 14/0, nSD 7/0, NWell
+31/0, Cont 6/0 and Metal1 8/0, and the MIM capacitors on MIM 36/0, Vmim 129/0, Metal5 67/0 and
+TopMetal1 126/0. The PCell's pin, text and marker layers are not compared. Neither drawing has ties
+or a guard ring (the skold architecture, section 6, compares those apart from the device). Neither
+draws nSD either, because the n+ implant is implied wherever pSD is absent.
 
 W is the total width over all fingers on both sides, and the PCell's `w` is the same total, as its
 drawn Activ shows. Before a size is compared, both drawings must have a gate area (GatPoly AND
 Activ) of exactly W·L, or a MIM area of exactly W·L for cmim. A drawing that fails this, or any tool
-or file that fails, leaves the size "not compared" and makes `make peer` exit non-zero.
+or file that fails, leaves the size "not compared".
 
 Areas are whole nm² (the database unit is 1 nm) of the merged shapes of one layer, and two areas are
 equal only when they are identical. Every vertex of both drawings lies on the 5 nm grid, as the run
@@ -28,6 +28,23 @@ checks, so moving one edge of length E by one grid step changes an area by 5·E 
 so the tables also give the area of the XOR of the two layers after the Activ (or MIM) of both
 drawings is brought to the same corner. The top cells that skold wrote are `device` (cap_cmim),
 `device` (sg13_hv_nmos) and `device` (sg13_hv_pmos).
+
+## When the run fails
+
+`make peer` writes this page and then exits non-zero when one of these holds:
+
+- A size is not compared.
+- skold's drawing breaks a rule of the table under "Rule measurements" at any size.
+- A vertex of either drawing lies off the grid.
+- A layer differs on a kind of device and the pending list has no row
+  `skold:miss:peer_KIND_LAYER` for it (for example `skold:miss:peer_nmos_metal1`).
+- The difference follows from a rule that skold meets and the PCell breaks, and its row does not
+  name that rule.
+- A `skold:miss:peer_` row is listed under which nothing differs.
+
+The rule values and the grid are read from `skold rules`, the table that skold draws to. The run
+fails before it draws anything when that table cannot be read, lacks a rule, or when the pending
+list is missing or unreadable.
 
 ## Results
 
@@ -50,6 +67,10 @@ peer: 1 of 15 devices equal on every layer.
 | cap_cmim | W 3 µm, L 8 µm | MIM, Vmim, Metal5 | TopMetal1 |
 | cap_cmim | W 12.6 µm, L 12.6 µm | MIM, Vmim, Metal5 | TopMetal1 |
 | cap_cmim | W 70 µm, L 70 µm | MIM, Vmim, Metal5 | TopMetal1 |
+
+This run passed. skold meets every measured rule at every size, every vertex lies on the grid, every
+layer that differs is listed with the rules it follows from, and every peer row of the pending list
+has a difference under it.
 
 ### sg13_hv_nmos against nmosHV
 
@@ -178,50 +199,40 @@ show only whether a difference follows from a rule that skold meets and the PCel
 GatPoly differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.45 µm, ng 1,
 with 0.409500 µm² from skold against 0.297000 µm² from nmosHV.
 
-skold carries every gate finger past the Activ to a poly extension that holds its gate contact. The
-PCell ends each gate at its end cap and leaves the gate contact to the routing.
-
 At that size skold draws 1 shape spanning y = -180 to 730 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 1 shape spanning y = -180 to 480 nm, where the Activ spans y = 0 to 300 nm.
 
-No rule was measured on this layer, so the difference is counted as a drawing choice.
+No rule was measured on this layer, so the difference is counted as a drawing choice. It is listed
+as `skold:miss:peer_nmos_gatpoly`.
 
 ### sg13_hv_nmos ThickGateOx
 
 ThickGateOx differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.45 µm, ng
 1, with 1.773800 µm² from skold against 2.237800 µm² from nmosHV.
 
-skold grows the Activ by one margin on every side, the larger of TGO.a and TGO.c. The PCell keeps
-TGO.a at the diffusion ends and adds TGO.c beyond the poly end caps along the gates.
-
 At that size skold draws 1 shape with its edges +340 nm from the Activ edges on every side (positive
 outward). The PCell draws 1 shape with its edges +270 nm from the Activ edges at the left and right
 and +520 nm at the bottom and top (positive outward).
 
-Both meet TGO.a and TGO.c at every size, so the difference is a drawing choice.
+Both meet TGO.a and TGO.c at every size, so the difference is a drawing choice. It is listed as
+`skold:miss:peer_nmos_thickgateox`.
 
 ### sg13_hv_nmos Cont
 
 Cont differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.45 µm, ng 1, with
 0.076800 µm² from skold against 0.051200 µm² from nmosHV.
 
-skold places one gate contact per finger on that poly extension and centres the diffusion contacts
-along each finger. The PCell has no gate contact.
-
 At that size skold draws 3 shapes spanning y = 70 to 660 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 2 shapes spanning y = 70 to 230 nm, where the Activ spans y = 0 to 300 nm. Off the
 Activ, skold has 1 contact and the PCell 0.
 
-No rule was measured on this layer, so the difference is counted as a drawing choice.
+No rule was measured on this layer, so the difference is counted as a drawing choice. It is listed
+as `skold:miss:peer_nmos_cont`.
 
 ### sg13_hv_nmos Metal1
 
 Metal1 differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.45 µm, ng 1,
 with 0.274050 µm² from skold against 0.096000 µm² from nmosHV.
-
-skold draws its Metal1 strips 0.29 µm wide so that a Via1 with end caps fits, ends them 50 nm past
-the outer contacts and puts a pad over every gate contact. The PCell draws 0.16 µm strips over the
-full finger width and no gate metal.
 
 At that size skold draws 3 shapes spanning y = -35 to 765 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 2 shapes spanning y = 0 to 300 nm, where the Activ spans y = 0 to 300 nm. The
@@ -229,72 +240,61 @@ narrowest Metal1 shape is 290 nm across in skold's drawing and 160 nm in the PCe
 smallest Metal1 islands are 0.091350 µm² and 0.048000 µm².
 
 At W 0.3 µm, L 0.45 µm, ng 1 the difference follows from M1.d (0.09 µm², SG13G2 layout rules,
-section 5.16), which skold meets and the PCell breaks. At the other sizes both meet M1.a and M1.d,
-and the difference is a drawing choice there.
+section 5.16), which skold meets and the PCell breaks. Where else it differs (4 sizes), both meet
+M1.a and M1.d, and the difference is a drawing choice there. It is listed as
+`skold:miss:peer_nmos_metal1`.
 
 ### sg13_hv_pmos GatPoly
 
 GatPoly differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.4 µm, ng 1,
 with 0.364000 µm² from skold against 0.264000 µm² from pmosHV.
 
-skold carries every gate finger past the Activ to a poly extension that holds its gate contact. The
-PCell ends each gate at its end cap and leaves the gate contact to the routing.
-
 At that size skold draws 1 shape spanning y = -180 to 730 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 1 shape spanning y = -180 to 480 nm, where the Activ spans y = 0 to 300 nm.
 
-No rule was measured on this layer, so the difference is counted as a drawing choice.
+No rule was measured on this layer, so the difference is counted as a drawing choice. It is listed
+as `skold:miss:peer_pmos_gatpoly`.
 
 ### sg13_hv_pmos ThickGateOx
 
 ThickGateOx differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.4 µm, ng 1,
 with 1.724800 µm² from skold against 3.572800 µm² from pmosHV.
 
-skold grows the Activ by one margin on every side, the larger of TGO.a and TGO.c. The PCell draws
-ThickGateOx on its NWell outline.
-
 At that size skold draws 1 shape with its edges +340 nm from the Activ edges on every side (positive
 outward). The PCell draws 1 shape with its edges +620 nm from the Activ edges on every side
 (positive outward).
 
-Both meet TGO.a and TGO.c at every size, so the difference is a drawing choice.
+Both meet TGO.a and TGO.c at every size, so the difference is a drawing choice. It is listed as
+`skold:miss:peer_pmos_thickgateox`.
 
 ### sg13_hv_pmos pSD
 
 pSD differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.4 µm, ng 1, with
 2.068000 µm² from skold against 1.584000 µm² from pmosHV.
 
-skold grows the Activ by pSD.i1 on every side. The PCell uses pSD.c at the diffusion ends, where the
-gates already lie far enough inside the Activ, and pSD.i1 only along the gates.
-
 At that size skold draws 1 shape with its edges +400 nm from the Activ edges on every side (positive
 outward). The PCell draws 1 shape with its edges +180 nm from the Activ edges at the left and right
 and +400 nm at the bottom and top (positive outward).
 
-Both meet pSD.c and pSD.i1 at every size, so the difference is a drawing choice.
+Both meet pSD.c and pSD.i1 at every size, so the difference is a drawing choice. It is listed as
+`skold:miss:peer_pmos_psd`.
 
 ### sg13_hv_pmos Cont
 
 Cont differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.4 µm, ng 1, with
 0.076800 µm² from skold against 0.051200 µm² from pmosHV.
 
-skold places one gate contact per finger on that poly extension and centres the diffusion contacts
-along each finger. The PCell has no gate contact.
-
 At that size skold draws 3 shapes spanning y = 70 to 660 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 2 shapes spanning y = 70 to 230 nm, where the Activ spans y = 0 to 300 nm. Off the
 Activ, skold has 1 contact and the PCell 0.
 
-No rule was measured on this layer, so the difference is counted as a drawing choice.
+No rule was measured on this layer, so the difference is counted as a drawing choice. It is listed
+as `skold:miss:peer_pmos_cont`.
 
 ### sg13_hv_pmos Metal1
 
 Metal1 differs on 5 of 5 sizes. The largest relative difference is at W 0.3 µm, L 0.4 µm, ng 1, with
 0.274050 µm² from skold against 0.096000 µm² from pmosHV.
-
-skold draws its Metal1 strips 0.29 µm wide so that a Via1 with end caps fits, ends them 50 nm past
-the outer contacts and puts a pad over every gate contact. The PCell draws 0.16 µm strips over the
-full finger width and no gate metal.
 
 At that size skold draws 3 shapes spanning y = -35 to 765 nm, where the Activ spans y = 0 to 300 nm.
 The PCell draws 2 shapes spanning y = 0 to 300 nm, where the Activ spans y = 0 to 300 nm. The
@@ -302,24 +302,22 @@ narrowest Metal1 shape is 290 nm across in skold's drawing and 160 nm in the PCe
 smallest Metal1 islands are 0.091350 µm² and 0.048000 µm².
 
 At W 0.3 µm, L 0.4 µm, ng 1 the difference follows from M1.d (0.09 µm², SG13G2 layout rules, section
-5.16), which skold meets and the PCell breaks. At the other sizes both meet M1.a and M1.d, and the
-difference is a drawing choice there.
+5.16), which skold meets and the PCell breaks. Where else it differs (4 sizes), both meet M1.a and
+M1.d, and the difference is a drawing choice there. It is listed as `skold:miss:peer_pmos_metal1`.
 
 ### cap_cmim TopMetal1
 
 TopMetal1 differs on 4 of 5 sizes. The largest relative difference is at W 1.64 µm, L 1.64 µm, with
 2.822400 µm² from skold against 1.587600 µm² from cmim.
 
-skold draws the TopMetal1 plate 20 nm beyond the MIM edge at every size. The PCell draws it TV1.d
-beyond the outer Vmim squares, so its plate follows the via array and not the MIM.
-
 At that size skold draws 1 shape with its edges +20 nm from the MIM edges on every side (positive
 outward). The PCell draws 1 shape with its edges -190 nm from the MIM edges on every side (positive
 outward).
 
 At W 1.64 µm, L 1.64 µm the difference follows from TM1.a (1.64 µm, SG13G2 layout rules, section
-5.22), which skold meets and the PCell breaks. At the other sizes both meet TV1.d and TM1.a, and the
-difference is a drawing choice there.
+5.22), which skold meets and the PCell breaks. Where else it differs (3 sizes), both meet TV1.d and
+TM1.a, and the difference is a drawing choice there. It is listed as
+`skold:miss:peer_cmim_topmetal1`.
 
 ## Rule measurements
 
