@@ -29,7 +29,7 @@ pub fn draw(rules: &Rules, width: i64, length: i64) -> (Circuit, Cell) {
         for column in 0..4 {
             let (x, y) = (column * pitch_x, row * pitch_y);
             for (layer, rect) in &unit.shapes {
-                if *layer != Layer::Metal5 && *layer != Layer::TopMetal1 {
+                if *layer != Layer::Metal5 {
                     cell.add(*layer, rect.shift(x + margin, y + margin));
                 }
             }
@@ -84,9 +84,8 @@ pub fn draw(rules: &Rules, width: i64, length: i64) -> (Circuit, Cell) {
         cell.add(Layer::Via4, Rect::centered(x, y, VIA, VIA));
     }
 
-    // one top plate over every unit
-    let overhang = rules.tv1_d - super::mim::VIA_MARGIN;
-    let tops = cell.bbox_of(&[Layer::Mim]).unwrap().grow(overhang, overhang);
+    // join the units' top plates into one
+    let tops = cell.bbox_of(&[Layer::TopMetal1]).unwrap();
     cell.add(Layer::TopMetal1, tops);
 
     cell.label("TOP", Layer::TopMetal1, tops);

@@ -1,31 +1,25 @@
-// Thick-oxide MOS chains
+// Thick-oxide MOS devices
 
 use super::geom::{Cell, Rect};
 use crate::pdk::{Layer, MosKind, Rules};
 
-/// Gate contact distance above the active edge. Cnt.e allows 140 nm, but the
-/// gate pad's Metal1 then comes within M1.b of the source and drain strips.
-pub const GATE_CONTACT_GAP: i64 = 200;
-
-/// Width of the Metal1 strips on source, drain and gate, wide enough for a Via1 with endcaps.
-pub const STRIP: i64 = 290;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum TerminalKind {
     Diffusion,
     Gate,
 }
 
-/// Metal1 end of a source, drain or gate, ready to be carried to a routing track.
+/// A source or drain by its Metal1 strip, or a gate by its GatPoly finger.
 #[derive(Clone, Debug)]
 pub struct Terminal {
     pub net: String,
     pub kind: TerminalKind,
-    pub metal: Rect,
+    pub shape: Rect,
 }
 
 /// Gates in series on one active strip, with contacted diffusions between them.
-/// The active area runs from y = 0 to y = width and gate contacts sit above it.
+/// The active area runs from y = 0 to y = width. Gates end at their end caps, and
+/// their contacts are left to the routing.
 #[derive(Clone, Debug)]
 pub struct Chain {
     pub cell: Cell,
@@ -33,8 +27,16 @@ pub struct Chain {
     pub active: Rect,
 }
 
-/// Draw a chain: `diffusions` has one more net than `gates`.
-pub fn chain(rules: &Rules, width: i64, length: i64, diffusions: &[String], gates: &[String]) -> Chain {
+/// Draw a chain with its oxide and, for PMOS, its implant and well:
+/// `diffusions` has one more net than `gates`.
+pub fn chain(
+    rules: &Rules,
+    kind: MosKind,
+    width: i64,
+    length: i64,
+    diffusions: &[String],
+    gates: &[String],
+) -> Chain {
     assert_eq!(
         diffusions.len(),
         gates.len() + 1,
@@ -42,6 +44,7 @@ pub fn chain(rules: &Rules, width: i64, length: i64, diffusions: &[String], gate
     );
     let mut cell = Cell::new("chain");
     let mut terminals = Vec::new();
+    let mut fingers = Vec::new();
     let contact = rules.cnt_a;
     let edge = rules.cnt_c + contact / 2;
     let to_gate = contact / 2 + rules.cnt_f;
@@ -49,26 +52,47 @@ pub fn chain(rules: &Rules, width: i64, length: i64, diffusions: &[String], gate
     // place contact columns and gates from the left
     let mut x = edge;
     for (index, net) in diffusions.iter().enumerate() {
-        let metal = diffusion_column(&mut cell, rules, x, width);
+        let strip = diffusion_column(&mut cell, rules, x, width);
         terminals.push(Terminal {
             net: net.clone(),
             kind: TerminalKind::Diffusion,
-            metal,
+            shape: strip,
         });
         if let Some(gate_net) = gates.get(index) {
             let gate_x0 = x + to_gate;
-            let metal = gate(&mut cell, rules, gate_x0, length, width);
+            let finger = Rect::new(gate_x0, -rules.gat_c, gate_x0 + length, width + rules.gat_c);
+            cell.add(Layer::GatPoly, finger);
+            fingers.push(finger);
             terminals.push(Terminal {
                 net: gate_net.clone(),
                 kind: TerminalKind::Gate,
-                metal,
+                shape: finger,
             });
             x = gate_x0 + length + to_gate;
         }
     }
-
     let active = Rect::new(0, 0, x + edge, width);
     cell.add(Layer::Activ, active);
+
+    // cover the chain with oxide, and a PMOS chain with implant and well
+    let well = well(rules, active);
+    let mut oxide = fingers
+        .iter()
+        .fold(active.grow(rules.tgo_a, rules.tgo_a), |outline, finger| {
+            outline.union(&finger.grow(rules.tgo_c, rules.tgo_c))
+        });
+    if kind == MosKind::P {
+        oxide = oxide.union(&well);
+        let implant = fingers
+            .iter()
+            .map(|finger| Rect::new(finger.x0, active.y0, finger.x1, active.y1))
+            .fold(active.grow(rules.psd_c, rules.psd_c), |outline, channel| {
+                outline.union(&channel.grow(rules.psd_i1, rules.psd_i1))
+            });
+        cell.add(Layer::PSD, implant);
+        cell.add(Layer::NWell, well);
+    }
+    cell.add(Layer::ThickGateOx, oxide);
     Chain {
         cell,
         terminals,
@@ -76,71 +100,39 @@ pub fn chain(rules: &Rules, width: i64, length: i64, diffusions: &[String], gate
     }
 }
 
-/// Contacts along one diffusion and the Metal1 strip over them.
+/// Contacts spread evenly along one diffusion, Cnt.c from either end, and the Metal1 strip over them.
 fn diffusion_column(cell: &mut Cell, rules: &Rules, x: i64, width: i64) -> Rect {
     let contact = rules.cnt_a;
-    let pitch = contact + rules.cnt_b;
+    let grid = rules.grid;
     let room = width - 2 * rules.cnt_c - contact;
-    let count = (room / pitch).max(0) + 1;
-    let span = (count - 1) * pitch + contact;
-    let first = ((width - span) / 2 / rules.grid) * rules.grid;
-    for index in 0..count {
-        let y = first + index * pitch;
+    let count = (room + contact + rules.cnt_b) / (contact + rules.cnt_b);
+    let places: Vec<i64> = if count <= 1 {
+        vec![(width - contact) / 2 / grid * grid]
+    } else {
+        (0..count)
+            .map(|index| (rules.cnt_c + index * room / (count - 1)) / grid * grid)
+            .collect()
+    };
+    for y in &places {
         cell.add(
             Layer::Cont,
-            Rect::new(x - contact / 2, y, x + contact / 2, y + contact),
+            Rect::new(x - contact / 2, *y, x + contact / 2, y + contact),
         );
     }
 
-    // stretch short strips downwards, away from the gate pads, to M1.d
-    let top = first + span + rules.m1_c1;
-    let height = (span + 2 * rules.m1_c1).max(least_height(rules));
-    let metal = Rect::new(x - STRIP / 2, top - height, x + STRIP / 2, top);
-    cell.add(Layer::Metal1, metal);
-    metal
+    // run the strip over the diffusion, a short one grown downwards to M1.d, away from the gate contacts
+    let top = width.max(places[places.len() - 1] + contact + rules.m1_c1);
+    let mut bottom = 0.min(places[0] - rules.m1_c1);
+    bottom = bottom.min(top - least_height(rules, contact));
+    let strip = Rect::new(x - contact / 2, bottom, x + contact / 2, top);
+    cell.add(Layer::Metal1, strip);
+    strip
 }
 
-/// Height of a strip that alone meets M1.d, on the grid.
-fn least_height(rules: &Rules) -> i64 {
-    let least = (rules.m1_d_nm2 + STRIP - 1) / STRIP;
+/// Height of a Metal1 strip of the given width that alone meets M1.d, on the grid.
+pub fn least_height(rules: &Rules, width: i64) -> i64 {
+    let least = (rules.m1_d_nm2 + width - 1) / width;
     (least + rules.grid - 1) / rules.grid * rules.grid
-}
-
-/// Gate finger with its poly end cap below and a contacted pad above the active area.
-fn gate(cell: &mut Cell, rules: &Rules, x0: i64, length: i64, width: i64) -> Rect {
-    let contact = rules.cnt_a;
-    let contact_y = width + GATE_CONTACT_GAP;
-    let pad_top = contact_y + contact + rules.cnt_d;
-    cell.add(Layer::GatPoly, Rect::new(x0, -rules.gat_c, x0 + length, pad_top));
-
-    let offset = ((length - contact) / 2 / rules.grid) * rules.grid;
-    let contact_x = x0 + offset;
-    cell.add(
-        Layer::Cont,
-        Rect::new(contact_x, contact_y, contact_x + contact, contact_y + contact),
-    );
-    // stretch the pad upwards to M1.d, in case the gate is never routed
-    let center = contact_x + contact / 2;
-    let height = (contact + 2 * rules.m1_c1).max(least_height(rules));
-    let metal = Rect::new(
-        center - STRIP / 2,
-        contact_y - rules.m1_c1,
-        center + STRIP / 2,
-        contact_y - rules.m1_c1 + height,
-    );
-    cell.add(Layer::Metal1, metal);
-    metal
-}
-
-/// Thick gate oxide over a set of active areas, wide enough for the gates' ends too.
-pub fn oxide(rules: &Rules, actives: Rect) -> Rect {
-    let margin = rules.tgo_c.max(rules.tgo_a);
-    actives.grow(margin, margin)
-}
-
-/// p+ implant over a PMOS active area, with room around its gates.
-pub fn pmos_implant(rules: &Rules, active: Rect) -> Rect {
-    active.grow(rules.psd_i1, rules.psd_i1)
 }
 
 /// n-well around PMOS active areas and their well tie.
@@ -149,21 +141,15 @@ pub fn well(rules: &Rules, actives: Rect) -> Rect {
     actives.grow(margin, margin)
 }
 
-/// One device on its own, as skold draws it inside a cell: fingers alternate
-/// drain and source, with oxide, implant and well but no tie or ring.
+/// One device on its own, as every cell places it: fingers alternate drain and
+/// source, with oxide, implant and well but no gate contact, tie or ring.
 pub fn device(rules: &Rules, kind: MosKind, finger_width: i64, length: i64, fingers: u32) -> Cell {
     let diffusions: Vec<String> = (0..=fingers)
         .map(|i| if i % 2 == 0 { "D" } else { "S" }.to_string())
         .collect();
     let gates = vec!["G".to_string(); fingers as usize];
-    let drawn = chain(rules, finger_width, length, &diffusions, &gates);
-    let mut cell = drawn.cell;
+    let mut cell = chain(rules, kind, finger_width, length, &diffusions, &gates).cell;
     cell.name = "device".into();
-    cell.add(Layer::ThickGateOx, oxide(rules, drawn.active));
-    if kind == MosKind::P {
-        cell.add(Layer::PSD, pmos_implant(rules, drawn.active));
-        cell.add(Layer::NWell, well(rules, drawn.active));
-    }
     cell
 }
 
@@ -175,49 +161,52 @@ mod tests {
         names.iter().map(|s| s.to_string()).collect()
     }
 
+    fn area(cell: &Cell, layer: Layer) -> i64 {
+        cell.layer_areas().get(&layer).copied().unwrap_or(0)
+    }
+
     #[test]
     fn single_gate_matches_hand_layout() {
         let rules = Rules::sg13g2();
-        let chain = chain(&rules, 1000, 450, &nets(&["D", "S"]), &nets(&["G"]));
+        let chain = chain(&rules, MosKind::N, 1000, 450, &nets(&["D", "S"]), &nets(&["G"]));
 
         // 70 + 160 + 110 on each side of a 450 nm gate
         assert_eq!(chain.active, Rect::new(0, 0, 1130, 1000));
-        let gate_area: i64 = chain
-            .cell
-            .shapes
-            .iter()
-            .filter(|(l, _)| *l == Layer::GatPoly)
-            .map(|(_, r)| r.area())
-            .sum();
-        assert_eq!(gate_area, 450 * (180 + 1000 + 200 + 160 + 70));
+
+        // the finger ends at both 180 nm end caps
+        assert_eq!(area(&chain.cell, Layer::GatPoly), 450 * (180 + 1000 + 180));
         assert_eq!(chain.terminals.len(), 3);
     }
 
     #[test]
-    fn gate_pad_alone_meets_m1_d() {
+    fn short_strips_alone_meet_m1_d() {
         let rules = Rules::sg13g2();
-        let chain = chain(&rules, 300, 450, &nets(&["D", "S"]), &nets(&["G"]));
-        let pad = chain
-            .terminals
-            .iter()
-            .find(|t| t.kind == TerminalKind::Gate)
-            .unwrap()
-            .metal;
-        assert!(pad.area() >= rules.m1_d_nm2, "{} nm2", pad.area());
-        assert_eq!(pad.height(), 315);
+        let chain = chain(&rules, MosKind::N, 300, 450, &nets(&["D", "S"]), &nets(&["G"]));
         for strip in chain
             .terminals
             .iter()
             .filter(|t| t.kind == TerminalKind::Diffusion)
         {
-            assert!(strip.metal.area() >= rules.m1_d_nm2);
+            // 90 000 / 160 = 562.5 nm, so 565 nm on the grid, kept at the top of the active area
+            assert!(strip.shape.area() >= rules.m1_d_nm2, "{} nm2", strip.shape.area());
+            assert_eq!(
+                strip.shape,
+                Rect::new(strip.shape.x0, 300 - 565, strip.shape.x0 + 160, 300)
+            );
         }
     }
 
     #[test]
     fn two_gates_share_a_diffusion() {
         let rules = Rules::sg13g2();
-        let chain = chain(&rules, 600, 450, &nets(&["A", "T", "B"]), &nets(&["G", "G"]));
+        let chain = chain(
+            &rules,
+            MosKind::N,
+            600,
+            450,
+            &nets(&["A", "T", "B"]),
+            &nets(&["G", "G"]),
+        );
         assert_eq!(chain.active.width(), 340 + 450 + 380 + 450 + 340);
         let contacts = chain
             .cell
@@ -225,7 +214,65 @@ mod tests {
             .iter()
             .filter(|(l, _)| *l == Layer::Cont)
             .count();
-        // one contact fits a 600 nm diffusion
-        assert_eq!(contacts, 3 + 2);
+        // one contact fits a 600 nm diffusion, and the gates have none
+        assert_eq!(contacts, 3);
+    }
+
+    #[test]
+    fn contacts_spread_evenly_between_the_ends() {
+        let rules = Rules::sg13g2();
+        let chain = chain(&rules, MosKind::N, 1230, 450, &nets(&["D", "S"]), &nets(&["G"]));
+        let mut bottoms: Vec<i64> = chain
+            .cell
+            .shapes
+            .iter()
+            .filter(|(l, r)| *l == Layer::Cont && r.x0 < 500)
+            .map(|(_, r)| r.y0)
+            .collect();
+        bottoms.sort_unstable();
+
+        // three contacts in 1230 nm: 70 from each end, gaps of (1230 - 140 - 480) / 2 = 305
+        assert_eq!(bottoms, vec![70, 70 + 160 + 305, 1230 - 70 - 160]);
+    }
+
+    #[test]
+    fn nmos_layers_match_the_hand_figures_of_the_pcell() {
+        let rules = Rules::sg13g2();
+        let cell = device(&rules, MosKind::N, 2000, 600, 3);
+
+        // Activ: 4 columns of 160 and 6 gaps of 110 around 3 gates of 600, 2 ends of 70
+        let across = 2 * 70 + 4 * 160 + 6 * 110 + 3 * 600;
+        assert_eq!(across, 3240);
+        assert_eq!(area(&cell, Layer::Activ), 3240 * 2000);
+        // GatPoly: 3 fingers of 600 by 180 + 2000 + 180
+        assert_eq!(area(&cell, Layer::GatPoly), 3 * 600 * 2360);
+        // ThickGateOx: 270 beyond the Activ at the ends, 340 beyond the end caps
+        assert_eq!(area(&cell, Layer::ThickGateOx), (3240 + 540) * (2360 + 680));
+        // Cont: (2000 - 140 + 180) / 340 = 6 contacts in each of 4 columns
+        assert_eq!(area(&cell, Layer::Cont), 4 * 6 * 160 * 160);
+        // Metal1: 4 strips of 160 over the full 2000
+        assert_eq!(area(&cell, Layer::Metal1), 4 * 160 * 2000);
+        for layer in [Layer::PSD, Layer::NSD, Layer::NWell] {
+            assert_eq!(area(&cell, layer), 0, "{layer:?}");
+        }
+    }
+
+    #[test]
+    fn pmos_layers_match_the_hand_figures_of_the_pcell() {
+        let rules = Rules::sg13g2();
+        let cell = device(&rules, MosKind::P, 1000, 400, 2);
+
+        // Activ: 70 + 160 + 110 + 400 + 110 + 160 + 110 + 400 + 110 + 160 + 70
+        assert_eq!(area(&cell, Layer::Activ), 1860 * 1000);
+        assert_eq!(area(&cell, Layer::GatPoly), 2 * 400 * 1360);
+        // NWell and the oxide over it: 620 beyond the Activ all round
+        assert_eq!(area(&cell, Layer::NWell), 3100 * 2240);
+        assert_eq!(area(&cell, Layer::ThickGateOx), 3100 * 2240);
+        // pSD: 180 beyond the Activ at the ends (pSD.c), 400 beyond the gates (pSD.i1)
+        assert_eq!(area(&cell, Layer::PSD), 2220 * 1800);
+        // Cont: (1000 - 140 + 180) / 340 = 3 contacts in each of 3 columns
+        assert_eq!(area(&cell, Layer::Cont), 3 * 3 * 160 * 160);
+        assert_eq!(area(&cell, Layer::Metal1), 3 * 160 * 1000);
+        assert_eq!(area(&cell, Layer::NSD), 0);
     }
 }

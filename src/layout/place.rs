@@ -1,7 +1,7 @@
 // Two-row placement and channel routing
 
 use super::geom::{Cell, Rect};
-use super::mos::{chain, oxide, pmos_implant, well, Terminal, TerminalKind, STRIP};
+use super::mos::{chain, least_height, well, Terminal, TerminalKind};
 use super::ring::{substrate_ring, well_tie, RING_WIDTH};
 use crate::netlist::{Circuit, Mos};
 use crate::pdk::{Layer, MosKind, Process, Rules};
@@ -12,6 +12,8 @@ use std::collections::{BTreeMap, BTreeSet};
 pub const PITCH: i64 = 420;
 pub const TRACK: i64 = 200;
 pub const VIA: i64 = 190;
+/// Metal1 under a Via1, with V1.c1 endcaps all round.
+pub const LANDING: i64 = 290;
 const VIA_PAD: i64 = 380;
 pub const CHAIN_GAP: i64 = 420;
 const CHANNEL_CLEAR: i64 = 300;
@@ -149,7 +151,7 @@ struct Row {
     actives: Vec<Rect>,
 }
 
-fn draw_row(rules: &Rules, stacks: &[Stack]) -> Result<Row, String> {
+fn draw_row(rules: &Rules, kind: MosKind, stacks: &[Stack]) -> Result<Row, String> {
     let mut row = Row {
         cell: Cell::new("row"),
         terminals: Vec::new(),
@@ -158,15 +160,22 @@ fn draw_row(rules: &Rules, stacks: &[Stack]) -> Result<Row, String> {
     let mut x = 0;
     for stack in stacks {
         let (width, length, diffusions, gates) = unfold(stack)?;
-        let drawn = chain(rules, width, length, &diffusions, &gates);
+        let drawn = chain(rules, kind, width, length, &diffusions, &gates);
         row.cell.place(&drawn.cell, x, 0);
         row.terminals.extend(drawn.terminals.iter().map(|t| Terminal {
             net: t.net.clone(),
             kind: t.kind,
-            metal: t.metal.shift(x, 0),
+            shape: t.shape.shift(x, 0),
         }));
         row.actives.push(drawn.active.shift(x, 0));
         x += drawn.active.width() + CHAIN_GAP;
+    }
+
+    // join the chains' implant, well and oxide, which would leave notches between them
+    for layer in [Layer::PSD, Layer::NWell, Layer::ThickGateOx] {
+        if let Some(outline) = row.cell.bbox_of(&[layer]) {
+            row.cell.add(layer, outline);
+        }
     }
     Ok(row)
 }
@@ -180,16 +189,40 @@ struct Track {
     x1: i64,
 }
 
-/// Route a row's two channels: diffusions to tracks below, gates to tracks above.
-fn route_row(row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
-    let gate_top = row
-        .terminals
-        .iter()
-        .filter(|t| t.kind == TerminalKind::Gate)
-        .map(|t| t.metal.y1)
-        .max()
-        .unwrap_or(0);
-    let mut tracks = Vec::new();
+/// Carry a gate finger from its end cap to a contact Cnt.e above the active
+/// area, and return the contact's Metal1 pad.
+pub fn gate_contact(cell: &mut Cell, rules: &Rules, finger: Rect) -> Rect {
+    let contact = rules.cnt_a;
+    let active_top = finger.y1 - rules.gat_c;
+    let contact_y = active_top + rules.cnt_e;
+    let contact_x = finger.x0 + (finger.width() - contact) / 2 / rules.grid * rules.grid;
+    cell.add(
+        Layer::GatPoly,
+        Rect::new(
+            finger.x0,
+            active_top,
+            finger.x1,
+            contact_y + contact + rules.cnt_d,
+        ),
+    );
+    cell.add(
+        Layer::Cont,
+        Rect::new(contact_x, contact_y, contact_x + contact, contact_y + contact),
+    );
+    let pad = Rect::new(
+        contact_x,
+        contact_y - rules.m1_c1,
+        contact_x + contact,
+        contact_y + contact + rules.m1_c1,
+    );
+    cell.add(Layer::Metal1, pad);
+    pad
+}
+
+/// Route a row's two channels: diffusions to tracks below, gates through their
+/// contacts to tracks above.
+fn route_row(rules: &Rules, row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
+    let mut routed: BTreeMap<TerminalKind, Vec<String>> = BTreeMap::new();
     for kind in [TerminalKind::Diffusion, TerminalKind::Gate] {
         let mut order: Vec<String> = Vec::new();
         let mut count: BTreeMap<String, usize> = BTreeMap::new();
@@ -200,7 +233,37 @@ fn route_row(row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
             *count.entry(terminal.net.clone()).or_default() += 1;
         }
         order.retain(|net| count[net] > 1 || keep.contains(net));
+        routed.insert(kind, order);
+    }
 
+    // contact every gate, growing a pad that no track reaches up to M1.d
+    let mut metals = Vec::new();
+    for terminal in &row.terminals {
+        let metal = match terminal.kind {
+            TerminalKind::Diffusion => terminal.shape,
+            TerminalKind::Gate => {
+                let mut pad = gate_contact(&mut row.cell, rules, terminal.shape);
+                if !routed[&TerminalKind::Gate].contains(&terminal.net) {
+                    pad.y1 = pad.y1.max(pad.y0 + least_height(rules, pad.width()));
+                    row.cell.add(Layer::Metal1, pad);
+                }
+                pad
+            }
+        };
+        metals.push(metal);
+    }
+    let gate_top = row
+        .terminals
+        .iter()
+        .zip(&metals)
+        .filter(|(t, _)| t.kind == TerminalKind::Gate)
+        .map(|(_, metal)| metal.y1)
+        .max()
+        .unwrap_or(0);
+
+    // carry each terminal to its track, with a via landing
+    let mut tracks = Vec::new();
+    for (kind, order) in &routed {
         for (index, net) in order.iter().enumerate() {
             let offset = CHANNEL_CLEAR + TRACK / 2 + index as i64 * PITCH;
             let y = match kind {
@@ -208,31 +271,26 @@ fn route_row(row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
                 TerminalKind::Gate => gate_top + offset,
             };
             let mut xs = Vec::new();
-            for terminal in row.terminals.iter().filter(|t| t.kind == kind && &t.net == net) {
-                let (x, _) = terminal.metal.center();
+            for (terminal, metal) in row.terminals.iter().zip(&metals) {
+                if terminal.kind != *kind || &terminal.net != net {
+                    continue;
+                }
+                let (x, _) = metal.center();
                 let reach = match kind {
-                    TerminalKind::Diffusion => Rect::new(
-                        terminal.metal.x0,
-                        y - STRIP / 2,
-                        terminal.metal.x1,
-                        terminal.metal.y1,
-                    ),
-                    TerminalKind::Gate => Rect::new(
-                        terminal.metal.x0,
-                        terminal.metal.y0,
-                        terminal.metal.x1,
-                        y + STRIP / 2,
-                    ),
+                    TerminalKind::Diffusion => Rect::new(metal.x0, y - LANDING / 2, metal.x1, metal.y1),
+                    TerminalKind::Gate => Rect::new(metal.x0, metal.y0, metal.x1, y + LANDING / 2),
                 };
                 row.cell.add(Layer::Metal1, reach);
+                row.cell
+                    .add(Layer::Metal1, Rect::centered(x, y, LANDING, LANDING));
                 row.cell.add(Layer::Via1, Rect::centered(x, y, VIA, VIA));
                 xs.push(x);
             }
             tracks.push(Track {
                 net: net.clone(),
                 y,
-                x0: xs.iter().min().unwrap() - STRIP / 2,
-                x1: xs.iter().max().unwrap() + STRIP / 2,
+                x0: xs.iter().min().unwrap() - LANDING / 2,
+                x1: xs.iter().max().unwrap() + LANDING / 2,
             });
         }
     }
@@ -255,7 +313,7 @@ fn mirror(row: &mut Row, tracks: &mut [Track]) {
         *rect = rect.mirror_y();
     }
     for terminal in row.terminals.iter_mut() {
-        terminal.metal = terminal.metal.mirror_y();
+        terminal.shape = terminal.shape.mirror_y();
     }
     for active in row.actives.iter_mut() {
         *active = active.mirror_y();
@@ -314,17 +372,17 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
 
     // draw the NMOS row, gates up
     let mut cell = Cell::new(&plan.name);
-    let mut nrow = draw_row(&rules, &plan.nmos)?;
-    let mut tracks = route_row(&mut nrow, &keep);
+    let mut nrow = draw_row(&rules, MosKind::N, &plan.nmos)?;
+    let mut tracks = route_row(&rules, &mut nrow, &keep);
     cell.place(&nrow.cell, 0, 0);
-    let mut actives = nrow.actives.clone();
+    let nmos_top = nrow.actives.iter().map(|a| a.y1).max().unwrap_or(0);
     let routing = [Layer::Metal1, Layer::Metal2, Layer::GatPoly];
 
     // draw the PMOS row mirrored, gates down, above the NMOS gate channel
     let mut pmos_actives = Vec::new();
     if !plan.pmos.is_empty() {
-        let mut prow = draw_row(&rules, &plan.pmos)?;
-        let mut ptracks = route_row(&mut prow, &keep);
+        let mut prow = draw_row(&rules, MosKind::P, &plan.pmos)?;
+        let mut ptracks = route_row(&rules, &mut prow, &keep);
         mirror(&mut prow, &mut ptracks);
         let mut below = extent(&cell, &routing);
         for track in &tracks {
@@ -334,14 +392,12 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         for track in &ptracks {
             above = above.union(&Rect::new(track.x0, track.y - half, track.x1, track.y + half));
         }
-        let nmos_top = actives.iter().map(|a| a.y1).max().unwrap_or(0);
         let pmos_bottom = prow.actives.iter().map(|a| a.y0).min().unwrap_or(0);
         let dy = (below.y1 + rules.m1_b.max(rules.mn_b) + 40 - above.y0)
             .max(nmos_top + rules.nw_d1 + rules.nw_c1 - pmos_bottom);
         shift(&mut prow, &mut ptracks, dy);
         cell.place(&prow.cell, 0, 0);
         pmos_actives = prow.actives.clone();
-        actives.extend(prow.actives.iter().copied());
         tracks.extend(ptracks);
     }
 
@@ -372,18 +428,14 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         if let Some(x) = columns.get(&plan.well_net) {
             x1 = x1.max(x + VIA_PAD / 2);
         }
-        let tie = well_tie(&rules, Rect::new(x0, y0, x1, y0 + RING_WIDTH));
-        cell.place(&tie, 0, 0);
-        actives.push(Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+        let strip = Rect::new(x0, y0, x1, y0 + RING_WIDTH);
+        cell.place(&well_tie(&rules, strip), 0, 0);
         well_y = Some(y0 + RING_WIDTH / 2);
-        well_strip = Some(Rect::new(x0, y0, x1, y0 + RING_WIDTH));
+        well_strip = Some(strip);
 
-        let mut covered = Rect::new(x0, y0, x1, y0 + RING_WIDTH);
-        for active in &pmos_actives {
-            cell.add(Layer::PSD, pmos_implant(&rules, *active));
-            covered = covered.union(active);
-        }
-        cell.add(Layer::NWell, well(&rules, covered));
+        // widen the PMOS row's well over the tie
+        let row_well = cell.bbox_of(&[Layer::NWell]).ok_or("the PMOS row has no well")?;
+        cell.add(Layer::NWell, row_well.union(&well(&rules, strip)));
     }
 
     // lay the tracks, with each net's track carried to its trunk
@@ -391,7 +443,7 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
     for track in &tracks {
         let mut x1 = track.x1;
         if let Some(&x) = columns.get(&track.net) {
-            x1 = x1.max(x + STRIP / 2);
+            x1 = x1.max(x + LANDING / 2);
             cell.add(Layer::Via2, Rect::centered(x, track.y, VIA, VIA));
             let span = spans.entry(track.net.clone()).or_insert((track.y, track.y));
             *span = (span.0.min(track.y), span.1.max(track.y));
@@ -411,13 +463,10 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         *span = (span.0.min(y), span.1.max(y));
     }
 
-    // cover every active area with thick gate oxide
-    let all = actives
-        .iter()
-        .copied()
-        .reduce(|a, b| a.union(&b))
+    // cover both rows and the well with one thick gate oxide
+    let oxide = cell
+        .bbox_of(&[Layer::ThickGateOx, Layer::NWell])
         .ok_or("a cell needs at least one device")?;
-    let oxide = oxide(&rules, all);
     cell.add(Layer::ThickGateOx, oxide);
 
     // close the substrate ring around everything drawn so far
@@ -447,7 +496,7 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
     let mut trunks: BTreeMap<String, Rect> = BTreeMap::new();
     for (net, &x) in &columns {
         let (y0, y1) = spans[net];
-        let mut trunk = Rect::new(x - half, y0 - STRIP / 2, x + half, y1 + STRIP / 2);
+        let mut trunk = Rect::new(x - half, y0 - LANDING / 2, x + half, y1 + LANDING / 2);
         let min_length = rules.mn_d_nm2 / TRACK + 5;
         if trunk.height() < min_length {
             trunk.y1 = trunk.y0 + min_length;
@@ -510,18 +559,88 @@ pub fn check_sizes(plan: &Plan, process: Process) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::mos::GATE_CONTACT_GAP;
+
+    fn nets(names: &[&str]) -> Vec<String> {
+        names.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn gap(a: &Rect, b: &Rect) -> i64 {
+        let dx = (a.x0.max(b.x0) - a.x1.min(b.x1)).max(0);
+        let dy = (a.y0.max(b.y0) - a.y1.min(b.y1)).max(0);
+        dx.max(dy)
+    }
 
     #[test]
     fn routing_constants_meet_the_drawn_rules() {
         let rules = Rules::sg13g2();
         assert_eq!(VIA, rules.v1_a);
-        assert!(STRIP >= rules.v1_a + 2 * rules.v1_c1);
+        assert!(LANDING >= rules.v1_a + 2 * rules.v1_c1);
         assert!(TRACK >= rules.mn_a && TRACK >= VIA + 2 * rules.mn_c);
         assert!(PITCH - TRACK >= rules.mn_b && PITCH - VIA >= rules.v1_b);
         assert!(VIA_PAD * VIA_PAD >= rules.mn_d_nm2);
-        assert!(GATE_CONTACT_GAP >= rules.cnt_e);
         assert!(CHAIN_GAP >= rules.act_b);
-        assert!((STRIP - VIA) / 2 >= rules.mn_c1);
+        assert!((LANDING - VIA) / 2 >= rules.mn_c1);
+    }
+
+    #[test]
+    fn gate_contact_clears_the_diffusion_strips() {
+        let rules = Rules::sg13g2();
+
+        // the shortest 3.3 V gate on the narrowest finger brings the pad closest to the strips
+        let length = rules.gat_a4;
+        assert!(
+            length >= rules.cnt_a + 2 * rules.cnt_d,
+            "the contact fits the finger"
+        );
+        let drawn = chain(&rules, MosKind::P, 300, length, &nets(&["D", "S"]), &nets(&["G"]));
+        let finger = drawn.terminals[1].shape;
+        let mut cell = Cell::new("gate");
+        let pad = gate_contact(&mut cell, &rules, finger);
+
+        let contact = cell.shapes.iter().find(|(l, _)| *l == Layer::Cont).unwrap().1;
+        assert_eq!(contact.y0 - drawn.active.y1, rules.cnt_e);
+        assert_eq!((contact.x0 - finger.x0, finger.x1 - contact.x1), (120, 120));
+        let poly = cell.bbox_of(&[Layer::GatPoly]).unwrap();
+        assert_eq!(poly.y1 - contact.y1, rules.cnt_d);
+        assert_eq!((pad.width(), pad.height()), (160, 160 + 2 * rules.m1_c1));
+
+        // 110 + 120 across and 140 - 50 above the strips' tops
+        for strip in drawn
+            .terminals
+            .iter()
+            .filter(|t| t.kind == TerminalKind::Diffusion)
+        {
+            assert_eq!(gap(&pad, &strip.shape), 230);
+            assert!(gap(&pad, &strip.shape) >= rules.m1_b);
+        }
+    }
+
+    #[test]
+    fn unrouted_gate_pad_alone_meets_m1_d() {
+        let rules = Rules::sg13g2();
+        let stack = Stack::series(vec![mos(
+            "M1",
+            MosKind::N,
+            &Size {
+                w: 1000,
+                l: 450,
+                fingers: 1,
+            },
+            ["D", "G", "S", "VSS"],
+        )]);
+        let mut row = draw_row(&rules, MosKind::N, &[stack]).unwrap();
+        let tracks = route_row(&rules, &mut row, &BTreeSet::new());
+        assert!(tracks.is_empty(), "no net has a second terminal");
+        let pads: Vec<Rect> = row
+            .cell
+            .shapes
+            .iter()
+            .filter(|(l, r)| *l == Layer::Metal1 && r.y0 > 1000)
+            .map(|(_, r)| *r)
+            .collect();
+
+        // 90 000 / 160 = 562.5 nm, so 565 nm on the grid
+        let pad = pads.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        assert_eq!((pad.width(), pad.height()), (160, 565));
     }
 }
