@@ -643,4 +643,68 @@ mod tests {
         let pad = pads.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
         assert_eq!((pad.width(), pad.height()), (160, 565));
     }
+
+    #[test]
+    fn cells_place_each_device_as_drawn_alone() {
+        let rules = Rules::sg13g2();
+        let sizes = [
+            (
+                MosKind::N,
+                Size {
+                    w: 2000,
+                    l: 450,
+                    fingers: 2,
+                },
+            ),
+            (
+                MosKind::P,
+                Size {
+                    w: 600,
+                    l: 400,
+                    fingers: 1,
+                },
+            ),
+        ];
+        let device = |kind: MosKind, size: &Size, bulk: &str| {
+            Stack::series(vec![mos("M", kind, size, ["A", "G", "B", bulk])])
+        };
+        let plan = Plan {
+            name: "pair".into(),
+            ports: nets(&["A", "B", "G", "VDD", "VSS"]),
+            nmos: vec![device(sizes[0].0, &sizes[0].1, "VSS")],
+            pmos: vec![device(sizes[1].0, &sizes[1].1, "VDD")],
+            ring_net: "VSS".into(),
+            well_net: "VDD".into(),
+        };
+        let cell = draw(&plan, Process::Sg13g2Hv).unwrap();
+
+        // find each device by its active area, the PMOS one mirrored with its row
+        for (kind, size) in &sizes {
+            let mut alone =
+                crate::layout::mos::device(&rules, *kind, size.w / size.fingers as i64, size.l, size.fingers);
+            if *kind == MosKind::P {
+                for (_, rect) in alone.shapes.iter_mut() {
+                    *rect = rect.mirror_y();
+                }
+            }
+            let active = alone.bbox_of(&[Layer::Activ]).unwrap();
+            let placed: Vec<Rect> = cell
+                .shapes
+                .iter()
+                .filter(|(l, r)| {
+                    *l == Layer::Activ && (r.width(), r.height()) == (active.width(), active.height())
+                })
+                .map(|(_, r)| *r)
+                .collect();
+            assert_eq!(placed.len(), 1, "{kind:?}");
+            let (dx, dy) = (placed[0].x0 - active.x0, placed[0].y0 - active.y0);
+            for (layer, rect) in &alone.shapes {
+                let moved = rect.shift(dx, dy);
+                assert!(
+                    cell.shapes.contains(&(*layer, moved)),
+                    "{kind:?}: {layer:?} {moved:?} is not in the cell"
+                );
+            }
+        }
+    }
 }

@@ -54,6 +54,10 @@ sources share their diffusions in common centroid where their finger counts allo
 sit in one row and PMOS devices in an n-well above, all inside a substrate ring. The cell is
 clean in the kit's DRC and matches its schematic in LVS through `signoff run`.
 
+Each device is drawn by the same rules as the kit's nmosHV and pmosHV PCells, which `make peer`
+compares layer by layer. Its gate contacts belong to the routing: every gate finger is carried
+past its end cap to one contact, and a Metal1 reach joins that contact to the gate's track.
+
 ## Gain, bandwidth and phase margin
 
 The `ota_gain` bench holds ota1 open loop with a DC feedback path (1 GH from OUT to INN, INN on
@@ -65,7 +69,7 @@ signoff/cdc.toml ota_gain --corner CORNER`, with `--schematic` for the schematic
 | tt | schematic | 66.22 | 3.42 | 74.5 |
 | ss_hot | schematic | 66.06 | 2.97 | 74.9 |
 | ff_cold | schematic | 66.17 | 3.98 | 74.3 |
-| tt | extracted | 66.22 | 3.03 | 56.7 |
+| tt | extracted | 66.22 | 3.03 | 56.8 |
 | ss_hot | extracted | 66.06 | 2.63 | 56.9 |
 | ff_cold | extracted | 66.17 | 3.53 | 56.9 |
 
