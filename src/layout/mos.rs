@@ -75,7 +75,10 @@ pub fn chain(
     cell.add(Layer::Activ, active);
 
     // cover the chain with oxide, and a PMOS chain with implant and well
-    let well = well(rules, active);
+    // The oxide reaches TGO.c beyond each whole finger, end caps included, and takes in a PMOS
+    // chain's whole well. The implant needs pSD.i1 only beyond the gates, so pSD.c is enough at
+    // the diffusion ends, where the gates lie Cnt.c + Cnt.a + Cnt.f inside the Activ.
+    let well = active.grow(rules.nw_c1, rules.nw_c1);
     let mut oxide = fingers
         .iter()
         .fold(active.grow(rules.tgo_a, rules.tgo_a), |outline, finger| {
@@ -133,12 +136,6 @@ fn diffusion_column(cell: &mut Cell, rules: &Rules, x: i64, width: i64) -> Rect 
 pub fn least_height(rules: &Rules, width: i64) -> i64 {
     let least = (rules.m1_d_nm2 + width - 1) / width;
     (least + rules.grid - 1) / rules.grid * rules.grid
-}
-
-/// n-well around PMOS active areas and their well tie.
-pub fn well(rules: &Rules, actives: Rect) -> Rect {
-    let margin = rules.nw_c1.max(rules.nw_e1);
-    actives.grow(margin, margin)
 }
 
 /// One device on its own, as every cell places it: fingers alternate drain and

@@ -1,7 +1,7 @@
 // Two-row placement and channel routing
 
 use super::geom::{Cell, Rect};
-use super::mos::{chain, least_height, well, Terminal, TerminalKind};
+use super::mos::{chain, least_height, Terminal, TerminalKind};
 use super::ring::{substrate_ring, well_tie, RING_WIDTH};
 use crate::netlist::{Circuit, Mos};
 use crate::pdk::{Layer, MosKind, Process, Rules};
@@ -435,7 +435,10 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
 
         // widen the PMOS row's well over the tie
         let row_well = cell.bbox_of(&[Layer::NWell]).ok_or("the PMOS row has no well")?;
-        cell.add(Layer::NWell, row_well.union(&well(&rules, strip)));
+        cell.add(
+            Layer::NWell,
+            row_well.union(&strip.grow(rules.nw_e1, rules.nw_e1)),
+        );
     }
 
     // lay the tracks, with each net's track carried to its trunk
