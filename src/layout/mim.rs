@@ -96,7 +96,7 @@ mod tests {
         let rules = Rules::sg13g2();
         let cell = capacitor(&rules, 1640, 1640);
 
-        // one via at 0.61 um; TV1.d around it gives 1.26 um, so 0.19 um more on each side
+        // one via at 0.61 um, 1.26 um with TV1.d around it, so 0.19 um more on each side
         let via = cell.bbox_of(&[Layer::Vmim]).unwrap();
         assert_eq!(via, Rect::new(610, 610, 1030, 1030));
         let plate = cell.bbox_of(&[Layer::TopMetal1]).unwrap();
