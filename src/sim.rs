@@ -3,14 +3,29 @@
 use crate::pdk::{MosKind, Process};
 use std::collections::VecDeque;
 use std::fs;
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::{Arc, Mutex};
 use std::thread;
+use std::time::{Duration, Instant};
 
 /// Opening of a .control block: one thread, a fixed seed, and wrdata files with one
 /// scale column and a header of vector names.
 pub const CONTROL: &str = ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n";
+
+/// Newton iterations of an operating point, of a DC sweep point and of a time point, at
+/// ngspice's own defaults. Note that ngspice raises any of them below 100 to 100.
+pub const ITERATIONS: &str = "option itl1=100 itl2=50 itl4=10";
+
+/// Most points of one analysis, so that a transient or a sweep ends by count.
+pub const POINTS: usize = 1_000_000;
+
+/// Time after which a run that has not ended is stopped and fails. The counts end every
+/// analysis, so this only catches a process that neither ends nor writes. 600 s is about 80
+/// times the slowest deck of today (a table sweep, 7.1 s in `skold tables --jobs 2`) and fails
+/// a hung run well inside CI's hour.
+pub const WATCHDOG: Duration = Duration::from_secs(600);
 
 /// Operating-point parameters saved for every probed device.
 pub const OP_PARAMETERS: [&str; 9] = ["ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth"];
@@ -41,13 +56,14 @@ pub struct Job {
     pub outputs: Vec<String>,
 }
 
-/// Where the kit is and how many decks run at once.
+/// Where the kit is, how many decks run at once and how long a run may hang.
 #[derive(Clone, Debug)]
 pub struct Runner {
     pub root: PathBuf,
     pub pdk_root: PathBuf,
     pub workers: usize,
     pub ngspice: String,
+    pub watchdog: Duration,
 }
 
 impl Runner {
@@ -59,6 +75,7 @@ impl Runner {
             pdk_root: PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())),
             workers: workers.unwrap_or(cores).max(1),
             ngspice: std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into()),
+            watchdog: WATCHDOG,
         }
     }
 
@@ -77,30 +94,16 @@ impl Runner {
         if threads.is_empty() || threads.iter().any(|line| *line != "set num_threads=1") {
             return Err(format!("{}: the deck does not set num_threads=1", job.name));
         }
+        let text = limited(&job.deck).map_err(|e| format!("{}: {e}", job.name))?;
         let folder = self.root.join(&job.name);
         let _ = fs::remove_dir_all(&folder);
         fs::create_dir_all(&folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
         let deck = folder.join("deck.sp");
-        fs::write(&deck, &job.deck).map_err(|e| format!("cannot write {}: {e}", deck.display()))?;
+        fs::write(&deck, text).map_err(|e| format!("cannot write {}: {e}", deck.display()))?;
         fs::copy(self.spiceinit(), folder.join(".spiceinit"))
             .map_err(|e| format!("cannot copy {}: {e}", self.spiceinit().display()))?;
 
         let log = folder.join("run.log");
-        let output = Command::new(&self.ngspice)
-            .args(["-b", "deck.sp"])
-            .current_dir(&folder)
-            .env("PDK_ROOT", &self.pdk_root)
-            .env("PDK", "ihp-sg13g2")
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|e| format!("{}: cannot start {}: {e}", job.name, self.ngspice))?;
-        let text = format!(
-            "{}{}",
-            String::from_utf8_lossy(&output.stdout),
-            String::from_utf8_lossy(&output.stderr)
-        );
-        fs::write(&log, &text).map_err(|e| format!("cannot write {}: {e}", log.display()))?;
-
         let failed = |why: &str| {
             format!(
                 "{}: {why} (deck {}, log {})",
@@ -109,11 +112,52 @@ impl Runner {
                 log.display()
             )
         };
-        if let Some(line) = text.lines().find(|line| is_error(line)) {
+
+        // start ngspice in a process group of its own, both streams into the log
+        let stdout = fs::File::create(&log).map_err(|e| format!("cannot write {}: {e}", log.display()))?;
+        let stderr = stdout
+            .try_clone()
+            .map_err(|e| format!("cannot write {}: {e}", log.display()))?;
+        let mut child = Command::new(&self.ngspice)
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .env("PDK_ROOT", &self.pdk_root)
+            .env("PDK", "ihp-sg13g2")
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(stdout)
+            .stderr(stderr)
+            .process_group(0)
+            .spawn()
+            .map_err(|e| failed(&format!("cannot start {}: {e}", self.ngspice)))?;
+        let status = watch(&mut child, self.watchdog).map_err(|e| failed(&e))?;
+
+        let Some(status) = status else {
+            let seconds = self.watchdog.as_secs_f64();
+            let note = format!("\nskold: no end after {seconds} s, process group killed by the watchdog\n");
+            let _ = fs::OpenOptions::new()
+                .append(true)
+                .open(&log)
+                .and_then(|mut file| std::io::Write::write_all(&mut file, note.as_bytes()));
+            return Err(failed(&format!(
+                "ngspice did not end within {seconds} s and was stopped by the watchdog"
+            )));
+        };
+        let bytes = fs::read(&log).map_err(|e| format!("cannot read {}: {e}", log.display()))?;
+        let text = String::from_utf8_lossy(&bytes);
+
+        // Split on carriage returns too, because ngspice ends its progress lines with a bare one.
+        let lines: Vec<&str> = text.split(['\n', '\r']).collect();
+        if lines.iter().any(|line| is_stop(line)) {
+            return Err(failed(&format!(
+                "an analysis went past {POINTS} points and was stopped"
+            )));
+        }
+        if let Some(line) = lines.iter().find(|line| is_error(line)) {
             return Err(failed(&format!("ngspice reported '{}'", line.trim())));
         }
-        if !output.status.success() {
-            return Err(failed(&format!("ngspice exited with {}", output.status)));
+        if !status.success() {
+            return Err(failed(&format!("ngspice exited with {status}")));
         }
         for name in &job.outputs {
             if !folder.join(name).is_file() {
@@ -140,10 +184,16 @@ impl Runner {
                 thread::spawn(move || loop {
                     let next = queue.lock().unwrap().pop_front();
                     let Some((index, job)) = next else { break };
+                    let start = Instant::now();
                     let result = runner.run(&job);
                     let mut count = done.lock().unwrap();
                     *count += 1;
-                    crate::say!("{label}: {} of {total} runs ({})", *count, job.name);
+                    crate::say!(
+                        "{label}: {} of {total} runs ({}, {:.1} s)",
+                        *count,
+                        job.name,
+                        start.elapsed().as_secs_f64()
+                    );
                     results.lock().unwrap()[index] = Some(result);
                 })
             })
@@ -160,6 +210,76 @@ impl Runner {
     }
 }
 
+/// The deck with the limits at the head of its .control block. A deck that sets limits of
+/// its own or resumes a stopped analysis is refused.
+fn limited(deck: &str) -> Result<String, String> {
+    let mut text = String::new();
+    let mut placed = false;
+    for line in deck.lines() {
+        let lower = line.trim().to_lowercase();
+        let first = lower.split_whitespace().next().unwrap_or("");
+        let option = matches!(first, "option" | "options" | ".option" | ".options" | "set");
+        if matches!(first, "stop" | "delete" | "resume" | "step") || (option && lower.contains("itl")) {
+            return Err(format!("the deck sets a limit of its own: '{}'", line.trim()));
+        }
+        text.push_str(line);
+        text.push('\n');
+        // ngspice stops an analysis on the point that stop names, so name the first one too many.
+        if first == ".control" && !placed {
+            text.push_str(&format!("{ITERATIONS}\nstop after {}\n", POINTS + 1));
+            placed = true;
+        }
+    }
+    if !placed {
+        return Err("the deck has no .control block to hold the limits".into());
+    }
+    Ok(text)
+}
+
+/// Wait for a run. When the watchdog fires, kill the run's whole process group and return None.
+fn watch(child: &mut Child, watchdog: Duration) -> Result<Option<ExitStatus>, String> {
+    let start = Instant::now();
+    let mut pause = Duration::from_millis(1);
+    loop {
+        match child.try_wait() {
+            Ok(Some(status)) => return Ok(Some(status)),
+            Ok(None) if start.elapsed() < watchdog => {
+                thread::sleep(pause.min(watchdog.saturating_sub(start.elapsed())));
+                pause = (pause * 2).min(Duration::from_millis(50));
+            }
+            // The child is not reaped yet, so its pid still names its group.
+            Ok(None) => {
+                kill_group(child);
+                child.wait().map_err(|e| format!("cannot reap ngspice: {e}"))?;
+                return Ok(None);
+            }
+            Err(e) => {
+                kill_group(child);
+                let _ = child.wait();
+                return Err(format!("cannot wait for ngspice: {e}"));
+            }
+        }
+    }
+}
+
+extern "C" {
+    fn kill(pid: i32, signal: i32) -> i32;
+}
+
+/// SIGKILL to the child's process group, which the child leads.
+fn kill_group(child: &Child) {
+    const SIGKILL: i32 = 9;
+    let group = child.id() as i32;
+    unsafe {
+        kill(-group, SIGKILL);
+    }
+}
+
+/// An ngspice line that says an analysis was stopped at the point limit.
+pub fn is_stop(line: &str) -> bool {
+    line.to_lowercase().contains("condition met: stop")
+}
+
 /// An ngspice line that voids a run.
 pub fn is_error(line: &str) -> bool {
     let lower = line.trim_start().to_lowercase();
@@ -168,6 +288,8 @@ pub fn is_error(line: &str) -> bool {
         || lower.contains("timestep too small")
         || lower.contains("could not find a valid modelname")
         || lower.starts_with("fatal")
+        || lower.contains("simulation interrupted")
+        || is_stop(&lower)
 }
 
 /// Columns of a file written by wrdata with wr_singlescale and wr_vecnames set.

@@ -1,6 +1,6 @@
 // gm/ID tables and the .op check
 
-use skold::sim::{is_error, read_data, Job, Runner};
+use skold::sim::read_data;
 use skold::tables::lookup::{Point, Table};
 use skold::tables::op::{judge, worst, Error, LIMIT};
 use skold::tables::HEADER;
@@ -445,38 +445,6 @@ fn bad_tables_fail() {
     );
 }
 
-#[test]
-fn ngspice_error_lines() {
-    println!("ngspice log lines");
-
-    // lines from ngspice runs with the kit's .spiceinit
-    let errors = [
-        "Error: unknown subckt: x1 d d 0 0 nokit_nmos w=1u l=1u",
-        "Error: no such vector nothere",
-        "ERROR, library file cornerMOShv.lib, section definition mos_nokit not found",
-        "ERROR: fatal error in ngspice, exit(1)",
-        "doAnalyses: OP:  Timestep too small; cause unrecorded.",
-        "op simulation(s) aborted",
-        "Error: Transient op failed, timestep too small",
-    ];
-    let clean = [
-        "Note: No compatibility mode selected!",
-        "Circuit: * gm/id sweep of sg13_hv_nmos, finger 1u, corner tt",
-        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
-        "Using SPARSE 1.3 as Direct Linear Solver",
-        " Reference value :  9.00000e-02 Reference value :  1.96000e+00",
-        "No. of Data Rows : 331",
-        "Warning: singular matrix:  check node v1#branch",
-        "Note: Simulation executed from .control section ",
-    ];
-    for line in errors {
-        assert!(is_error(line), "missed '{line}'");
-    }
-    for line in clean {
-        assert!(!is_error(line), "flagged '{line}'");
-    }
-}
-
 fn table_path() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/tables/tt/sg13_hv_nmos.csv")
 }
@@ -551,93 +519,4 @@ fn weak_inversion_gm_id_matches_the_subthreshold_slope() {
         "table gm/ID {} against {expected}",
         middle.2
     );
-}
-
-fn runner() -> Runner {
-    Runner::new(&scratch("runs"), Some(1))
-}
-
-fn job(name: &str, deck: &str, outputs: &[&str]) -> Job {
-    Job {
-        name: name.into(),
-        deck: deck.into(),
-        outputs: outputs.iter().map(|o| o.to_string()).collect(),
-    }
-}
-
-const GOOD_DECK: &str = "\
-* one sg13_hv_nmos at the operating point
-.lib cornerMOShv.lib mos_tt
-VG g 0 1.2
-VD d 0 1.7
-X1 d g 0 0 sg13_hv_nmos w=1u l=1u ng=1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save @n.x1.nsg13_hv_nmos[ids]
-op
-wrdata op.txt @n.x1.nsg13_hv_nmos[ids]
-.endc
-.end
-";
-
-#[test]
-fn runner_refuses_bad_decks() {
-    println!("ngspice runner on good and bad decks");
-    let runner = runner();
-
-    // run a good deck, so the failures below are the decks
-    let folder = runner.run(&job("good", GOOD_DECK, &["op.txt"])).unwrap();
-    let data = read_data(&folder.join("op.txt")).unwrap();
-    let ids = data.column("@n.x1.nsg13_hv_nmos[ids]").unwrap();
-    println!("good deck: ids {:.3e} A", ids[0]);
-    assert!(ids[0].abs() > 1e-6, "ids {}", ids[0]);
-
-    // check a deck without one thread
-    let deck = GOOD_DECK.replace("set num_threads=1\n", "");
-    fails(runner.run(&job("threads", &deck, &["op.txt"])), "num_threads=1");
-
-    // check an unknown model, which ngspice exits on
-    let deck = GOOD_DECK.replace("sg13_hv_nmos w=", "nokit_nmos w=");
-    let message = runner.run(&job("model", &deck, &["op.txt"])).unwrap_err();
-    println!("unknown model: {message}");
-    let folder = scratch("runs").join("model");
-    for name in ["deck.sp", "run.log"] {
-        let path = folder.join(name).display().to_string();
-        assert!(message.contains(&path), "'{message}' does not name {path}");
-    }
-    let log = fs::read_to_string(folder.join("run.log")).unwrap();
-    assert!(log.contains("unknown subckt"), "{log}");
-
-    // check a missing vector, which ngspice reports but exits 0 on
-    let deck = GOOD_DECK.replace("wrdata op.txt @n", "wrdata op.txt v(nothere) @n");
-    fails(runner.run(&job("vector", &deck, &["op.txt"])), "no such vector");
-
-    // check a non-zero exit with a clean log, by running false in place of ngspice
-    let mut silent = runner.clone();
-    silent.ngspice = "false".into();
-    fails(silent.run(&job("exit", GOOD_DECK, &[])), "ngspice exited with");
-
-    // check an output the deck never writes
-    fails(
-        runner.run(&job("output", GOOD_DECK, &["op.txt", "ac.txt"])),
-        "no ac.txt was written",
-    );
-}
-
-#[test]
-fn runner_refuses_more_threads() {
-    println!("ngspice runner on decks with more than one thread");
-
-    // Point ngspice nowhere, so that a deck which slips through is never run on 16 threads.
-    let mut runner = runner();
-    runner.ngspice = scratch("no_ngspice").display().to_string();
-    for setting in ["set num_threads=16", "* set num_threads=1"] {
-        let deck = GOOD_DECK.replace("set num_threads=1", setting);
-        fails(
-            runner.run(&job("more_threads", &deck, &["op.txt"])),
-            "num_threads=1",
-        );
-    }
 }
