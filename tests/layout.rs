@@ -5,7 +5,8 @@ use skold::pdk::{Layer, GRID};
 use skold::spec::{parse, DEFAULT};
 use skold::views;
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::Command;
 
 /// Every cell, the OTAs from the sizing that make writes before the tests run.
 fn cells() -> Vec<layout::Drawn> {
@@ -74,14 +75,103 @@ fn missing_or_garbled_gds_fails() {
     assert!(views::gds::layer_areas(&garbled).is_err());
 }
 
+/// Run `skold build` with the default spec and the sizing that make wrote.
+fn build_into(out: &Path) {
+    let _ = std::fs::remove_dir_all(out);
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let output = Command::new(env!("CARGO_BIN_EXE_skold"))
+        .args(["build", "--spec", "specs/cdc.toml", "--sizing"])
+        .arg(root.join("build/sizing.json"))
+        .arg("--out")
+        .arg(out)
+        .current_dir(&root)
+        .output()
+        .unwrap();
+    assert!(
+        output.status.success(),
+        "skold build into {} failed: {}",
+        out.display(),
+        String::from_utf8_lossy(&output.stderr)
+    );
+}
+
+/// Bytes of every GDS and LEF of a build, by path below the build folder.
+fn views_of(folder: &Path) -> BTreeMap<String, Vec<u8>> {
+    let mut files = BTreeMap::new();
+    for kind in ["gds", "lef"] {
+        let Ok(entries) = std::fs::read_dir(folder.join(kind)) else {
+            continue;
+        };
+        for entry in entries {
+            let path = entry.unwrap().path();
+            files.insert(
+                format!("{kind}/{}", path.file_name().unwrap().to_string_lossy()),
+                std::fs::read(&path).unwrap(),
+            );
+        }
+    }
+    files
+}
+
+/// Views that differ between two builds or that only one of them holds.
+fn differences(first: &Path, second: &Path) -> Vec<String> {
+    let (one, two) = (views_of(first), views_of(second));
+    let mut found = Vec::new();
+    for (name, bytes) in &one {
+        match two.get(name) {
+            None => found.push(format!("{name} is missing from {}", second.display())),
+            Some(other) if other != bytes => found.push(format!("{name} differs")),
+            Some(_) => {}
+        }
+    }
+    for name in two.keys().filter(|name| !one.contains_key(*name)) {
+        found.push(format!("{name} is missing from {}", first.display()));
+    }
+    found
+}
+
 #[test]
-fn same_spec_gives_the_same_gds_bytes() {
-    let cell = cells().remove(1).cell;
-    let mut first = Vec::new();
-    let mut second = Vec::new();
-    views::gds::library(&cell).write(&mut first).unwrap();
-    views::gds::library(&cell).write(&mut second).unwrap();
-    assert_eq!(first, second);
+fn spec_to_layout_twice_gives_the_same_bytes() {
+    let (first, second) = (scratch("build_first"), scratch("build_second"));
+    println!("skold build into {}", first.display());
+    build_into(&first);
+
+    // GDS headers hold their dates to the second, so a date taken from the clock would differ
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    println!("skold build into {}", second.display());
+    build_into(&second);
+
+    // check that every cell has its views
+    let views = views_of(&first);
+    for drawn in cells() {
+        let name = &drawn.circuit.name;
+        for view in [format!("gds/{name}.gds"), format!("lef/{name}.lef")] {
+            assert!(views.contains_key(&view), "{} holds no {view}", first.display());
+        }
+    }
+    let found = differences(&first, &second);
+    assert!(found.is_empty(), "{found:?}");
+    println!("{} views equal byte for byte", views.len());
+
+    // check that the comparison sees a GDS date one second later and a missing LEF, both ways
+    let doctored = scratch("build_doctored");
+    build_into(&doctored);
+    let gds = doctored.join("gds/tgate.gds");
+    let mut bytes = std::fs::read(&gds).unwrap();
+    assert_eq!(&bytes[6..8], &[0x00, 0x1c], "BGNLIB is not the second record");
+    bytes[21] ^= 1;
+    std::fs::write(&gds, bytes).unwrap();
+    std::fs::remove_file(doctored.join("lef/ota2.lef")).unwrap();
+    for (a, b) in [(&first, &doctored), (&doctored, &first)] {
+        let found = differences(a, b);
+        println!("doctored build: {found:?}");
+        assert_eq!(found.len(), 2, "{found:?}");
+        assert!(found.iter().any(|f| f == "gds/tgate.gds differs"), "{found:?}");
+        assert!(
+            found.iter().any(|f| f.starts_with("lef/ota2.lef is missing")),
+            "{found:?}"
+        );
+    }
 }
 
 #[test]
