@@ -17,12 +17,12 @@ all: views tables
 tool:
 	$(CARGO) build --release --locked
 
-# gm/ID and leakage tables of the locked corners, about a minute on two cores
+# gm/ID tables of the spec's corners and the leakage tables, about a minute on two cores
 TABLES := build/tables/tt/sg13_hv_nmos.csv
 tables: $(TABLES)
 
-$(TABLES): src/sim.rs $(wildcard src/tables/*.rs) signoff/cdc.limits.toml | tool
-	$(SKOLD) tables --out build/tables
+$(TABLES): $(SPEC) src/sim.rs $(wildcard src/tables/*.rs) signoff/cdc.limits.toml | tool
+	$(SKOLD) tables --spec $(SPEC) --out build/tables
 
 # OTA sizes from the tables, with the reason for each
 SIZING := build/sizing.json

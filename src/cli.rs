@@ -12,11 +12,15 @@ const USAGE: &str = "usage:
                                           netlists, GDS and LEF of every cell into DIR (default build),
                                           the OTAs from FILE (default build/sizing.json)
   skold check [--spec FILE]               read and check a spec, write nothing
-  skold tables [--out DIR] [--jobs N]    gm/ID and leakage tables of the locked corners into DIR (default build/tables)
+  skold tables [--spec FILE] [--out DIR] [--jobs N]
+                                          gm/ID tables of the spec's corners and the leakage tables
+                                          into DIR (default build/tables)
   skold size [--spec FILE] [--tables DIR] [--out FILE]
-                                          size the OTAs from the tables into FILE (default build/sizing.json)
-  skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE]
-                                          the sized OTAs' device predictions against ngspice .op
+                                          size the OTAs at tt and predict them at the spec's corners
+                                          into FILE (default build/sizing.json)
+  skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE] [--jobs N]
+                                          every OTA's device predictions against ngspice .op at the
+                                          spec's corners
   skold check-op [--points FILE] [--tables DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           table predictions against ngspice .op at the locked corners;
                                           a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
@@ -110,17 +114,31 @@ fn generate(
     Ok(files)
 }
 
-/// The OTA sizes that `skold size` wrote.
-pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String> {
+fn read_sizing_file(path: &Path) -> Result<crate::size::SizingFile, String> {
     let text = fs::read_to_string(path)
         .map_err(|e| format!("cannot read {}: {e} (run skold size first)", path.display()))?;
-    serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+    crate::size::parse(&text, &path.display().to_string())
+}
+
+/// The OTA sizes that `skold size` wrote, whatever spec they came from.
+pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String> {
+    Ok(read_sizing_file(path)?.otas)
+}
+
+/// The OTA sizes of `spec`, refused when they were sized from another spec or lack an OTA,
+/// a device or a corner.
+pub fn read_sizing_for(
+    path: &Path,
+    spec: &spec::Spec,
+    spec_origin: &str,
+) -> Result<Vec<crate::size::ota::Sizing>, String> {
+    read_sizing_file(path)?.for_spec(spec, &path.display().to_string(), spec_origin)
 }
 
 fn build(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(args, &["--spec", "--out", "--sizing"])?;
     let (spec, origin) = load(&flags.spec())?;
-    let sizings = read_sizing(&flags.path("--sizing", "build/sizing.json"))?;
+    let sizings = read_sizing_for(&flags.path("--sizing", "build/sizing.json"), &spec, &origin)?;
     let files = generate(&spec, &origin, &sizings, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
@@ -190,14 +208,15 @@ fn rules(args: &[String]) -> Result<(), String> {
 }
 
 fn tables(args: &[String]) -> Result<(), String> {
-    let flags = Flags::parse(args, &["--out", "--jobs"])?;
+    let flags = Flags::parse(args, &["--spec", "--out", "--jobs"])?;
+    let (spec, _) = load(&flags.spec())?;
     let out = flags.path("--out", "build/tables");
     let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
-    let corners = spec::corners();
+    let corners = spec.run_corners();
     crate::say!(
-        "tables: {} corners, {} workers, runs in {}",
-        corners.len(),
+        "tables: corners {} and the leakage corner, {} workers, runs in {}",
+        spec.corners.join(", "),
         runner.workers,
         runner.root.display()
     );
@@ -255,9 +274,9 @@ fn size(args: &[String]) -> Result<(), String> {
     let tables = flags.path("--tables", "build/tables");
     let out = flags.path("--out", "build/sizing.json");
     let (spec, _) = load(&spec_path)?;
-    let loaded = crate::size::load_tables(&tables)?;
-    let sizings = crate::size::size(&spec, &loaded)?;
-    for sizing in &sizings {
+    let loaded = crate::size::load_tables(&tables, &spec.run_corners())?;
+    let sized = crate::size::size(&spec, &loaded)?;
+    for sizing in &sized.otas {
         let gains: Vec<String> = sizing
             .predicted_gain_db
             .iter()
@@ -270,7 +289,7 @@ fn size(args: &[String]) -> Result<(), String> {
             sizing.supply_ua
         );
     }
-    let text = serde_json::to_string_pretty(&sizings).map_err(|e| e.to_string())?;
+    let text = serde_json::to_string_pretty(&sized).map_err(|e| e.to_string())?;
     if let Some(folder) = out.parent() {
         fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
     }
@@ -282,23 +301,33 @@ fn size(args: &[String]) -> Result<(), String> {
 fn check_ota(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(
         args,
-        &["--spec", "--sizing", "--netlists", "--report", "--pending"],
+        &[
+            "--spec",
+            "--sizing",
+            "--netlists",
+            "--report",
+            "--pending",
+            "--jobs",
+        ],
     )?;
-    let spec_path = flags.spec();
     let sizing = flags.path("--sizing", "build/sizing.json");
     let netlists = flags.path("--netlists", "netlists");
     let report = flags.path("--report", "doc/ota-op.md");
     let pending = flags.path("--pending", "signoff/pending");
-    let (spec, _) = load(&spec_path)?;
-    let sizings = read_sizing(&sizing)?;
-    let specs: Vec<&spec::Ota> = sizings
-        .iter()
-        .map(|s| match s.cell.as_str() {
-            "ota1" => Ok(&spec.ota1),
-            "ota2" => Ok(&spec.ota2),
-            other => Err(format!("{}: unknown cell {other}", sizing.display())),
-        })
-        .collect::<Result<_, _>>()?;
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
+    let (spec, origin) = load(&flags.spec())?;
+    let sizings = read_sizing_for(&sizing, &spec, &origin)?;
+    let specs: Vec<&spec::Ota> = crate::size::otas(&spec).iter().map(|(_, ota)| *ota).collect();
+
+    // refuse stale rows before any simulation
+    let listed =
+        fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+    let cells: Vec<&str> = sizings.iter().map(|s| s.cell.as_str()).collect();
+    let stale = crate::size::check::stale_rows(&cells, &listed);
+    if !stale.is_empty() {
+        return Err(stale.join("; "));
+    }
+
     let texts: Vec<String> = sizings
         .iter()
         .map(|s| {
@@ -306,40 +335,45 @@ fn check_ota(args: &[String]) -> Result<(), String> {
             fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
         })
         .collect::<Result<_, _>>()?;
-    let runner = crate::sim::Runner::new(Path::new("build/runs"), None);
-    let results = crate::size::check::run(&runner, &spec::corners(), &sizings, &specs, &texts)?;
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let corners = spec.run_corners();
+    let results = crate::size::check::run(&runner, &corners, &sizings, &specs, &texts)?;
 
-    let listed =
-        fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
     let mut text = format!(
         "# OTA devices against ngspice\n\nThis page is written by `make check-ota` (`skold check-ota`). It holds \
          each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op \
-         at every locked corner, and compares gm, gds and Cgg of every device with what `skold size` \
+         at every corner of the spec ({}), and compares gm, gds and Cgg of every device with what `skold size` \
          predicted from the tables at the same width and current. A figure passes within {:.0} %. A device \
          is named in signoff/pending as skold:miss:CELL_op_deviceN when it misses, N being its place in \
          build/sizing.json.\n\n",
+        spec.corners.join(", "),
         100.0 * crate::tables::op::LIMIT
     );
-    let mut failures = Vec::new();
     for (sizing, (errors, levels)) in sizings.iter().zip(&results) {
         text.push_str(&crate::size::check::report(sizing, errors, levels));
         text.push('\n');
-        let verdict = crate::tables::op::judge_listed(
-            errors,
-            &listed,
-            &format!("skold:miss:{}_op_device", sizing.cell),
-        );
-        for line in &verdict.lines {
-            crate::say!("check-ota: {} {line}", sizing.cell);
-        }
-        failures.extend(verdict.failures);
+    }
+    let compared: Vec<(&str, &[crate::tables::op::Error])> = sizings
+        .iter()
+        .zip(&results)
+        .map(|(sizing, (errors, _))| (sizing.cell.as_str(), errors.as_slice()))
+        .collect();
+    let verdict = crate::size::check::judge(&compared, &listed);
+    for line in &verdict.lines {
+        crate::say!("check-ota: {line}");
     }
     fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
     crate::say!("skold: wrote {}", report.display());
-    if !failures.is_empty() {
-        return Err(failures.join("; "));
+    if !verdict.failures.is_empty() {
+        return Err(verdict.failures.join("; "));
     }
-    crate::say!("check-ota: every miss is listed in {}", pending.display());
+    crate::say!(
+        "check-ota: {} figures of {} at {}, every miss listed in {}",
+        compared.iter().map(|(_, errors)| errors.len()).sum::<usize>(),
+        cells.join(" and "),
+        spec.corners.join(", "),
+        pending.display()
+    );
     Ok(())
 }
 

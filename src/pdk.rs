@@ -455,6 +455,61 @@ impl Process {
     }
 }
 
+/// Least gds/ID (1/V) that any row of the gm/ID tables reaches at each table length (nm),
+/// over the sizing corners tt, ss_hot and ff_cold, rounded down. It bounds the gain that a
+/// spec may ask of an OTA, since the spec is read before any table.
+const LEAST_GDS_ID_NMOS: [(i64, f64); 9] = [
+    (450, 2.085e-2),
+    (600, 1.946e-2),
+    (800, 1.767e-2),
+    (1000, 1.310e-2),
+    (1500, 7.766e-3),
+    (2000, 5.454e-3),
+    (3000, 3.398e-3),
+    (5000, 1.947e-3),
+    (8000, 1.208e-3),
+];
+const LEAST_GDS_ID_PMOS: [(i64, f64); 9] = [
+    (400, 1.699e-2),
+    (600, 8.211e-3),
+    (800, 5.022e-3),
+    (1000, 3.692e-3),
+    (1500, 2.442e-3),
+    (2000, 1.935e-3),
+    (3000, 1.490e-3),
+    (5000, 1.123e-3),
+    (8000, 8.670e-4),
+];
+
+impl Process {
+    /// Table lengths in nm with the least gds/ID of each.
+    pub fn least_gds_id(self, kind: MosKind) -> &'static [(i64, f64)] {
+        match (self, kind) {
+            (Process::Sg13g2Hv, MosKind::N) => &LEAST_GDS_ID_NMOS,
+            (Process::Sg13g2Hv, MosKind::P) => &LEAST_GDS_ID_PMOS,
+        }
+    }
+
+    /// Shortest and longest length of the gm/ID tables, in nm.
+    pub fn table_lengths(self, kind: MosKind) -> (i64, i64) {
+        let figures = self.least_gds_id(kind);
+        (figures[0].0, figures[figures.len() - 1].0)
+    }
+
+    /// Least gds/ID at a length inside the tables. Between two table lengths the lookup
+    /// blends their rows, so the lesser of their two figures holds.
+    pub fn least_gds_id_at(self, kind: MosKind, l: i64) -> Option<f64> {
+        let figures = self.least_gds_id(kind);
+        if let Some((_, figure)) = figures.iter().find(|(length, _)| *length == l) {
+            return Some(*figure);
+        }
+        figures
+            .windows(2)
+            .find(|pair| pair[0].0 < l && l < pair[1].0)
+            .map(|pair| pair[0].1.min(pair[1].1))
+    }
+}
+
 impl fmt::Display for Process {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         f.write_str(self.name())
@@ -475,6 +530,23 @@ mod tests {
         assert_eq!(names.len(), named.len());
         assert!(named.contains(&("TGO.a", 270, "nm")));
         assert!(named.contains(&("M1.d", 90_000, "nm2")));
+    }
+
+    #[test]
+    fn least_gds_id_holds_on_and_between_table_lengths() {
+        let process = Process::Sg13g2Hv;
+        assert_eq!(process.table_lengths(MosKind::N), (450, 8000));
+        assert_eq!(process.table_lengths(MosKind::P), (400, 8000));
+        assert_eq!(process.least_gds_id_at(MosKind::P, 2000), Some(1.935e-3));
+        assert_eq!(process.least_gds_id_at(MosKind::N, 4000), Some(1.947e-3));
+        assert_eq!(process.least_gds_id_at(MosKind::N, 445), None);
+        assert_eq!(process.least_gds_id_at(MosKind::P, 8005), None);
+        for kind in [MosKind::N, MosKind::P] {
+            let figures = process.least_gds_id(kind);
+            assert_eq!(figures[0].0, process.device(kind).min_l);
+            assert!(figures.windows(2).all(|pair| pair[0].0 < pair[1].0));
+            assert!(figures.iter().all(|(_, figure)| *figure > 0.0));
+        }
     }
 
     #[test]

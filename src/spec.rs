@@ -48,6 +48,139 @@ pub struct Ota {
     pub tail: Role,
 }
 
+impl Ota {
+    /// Each device role with the kind of its devices.
+    pub fn roles(&self) -> [(&'static str, MosKind, &Role); 5] {
+        [
+            ("input", MosKind::N, &self.input),
+            ("mirror", MosKind::P, &self.mirror),
+            ("source", MosKind::P, &self.source),
+            ("sink", MosKind::N, &self.sink),
+            ("tail", MosKind::N, &self.tail),
+        ]
+    }
+
+    /// Bias units of the tail (tail_ua / ibn_ua) and of each I_L source
+    /// (alpha * tail_ua / 2 / ibp_ua). `name` is the OTA's section.
+    pub fn bias_units(&self, name: &str) -> Result<(u32, u32), String> {
+        let whole = |keys: String, ratio: f64| {
+            let units = ratio.round();
+            if ratio.is_finite() && (ratio - units).abs() <= 1e-6 && units >= 1.0 {
+                Ok(units as u32)
+            } else {
+                Err(format!(
+                    "{keys} = {ratio:.6}: must be a whole number of bias units, at least 1"
+                ))
+            }
+        };
+        let tail = whole(
+            format!("{name}.tail_ua / {name}.ibn_ua"),
+            self.tail_ua / self.ibn_ua,
+        )?;
+        let source = whole(
+            format!("{name}.alpha * {name}.tail_ua / 2 / {name}.ibp_ua"),
+            self.alpha * self.tail_ua / 2.0 / self.ibp_ua,
+        )?;
+        Ok((tail, source))
+    }
+}
+
+/// Highest gain in dB that the tables can give an OTA, from its spec alone.
+///
+/// The widths are set at tt, so the worst corner gains no more than tt. There the first
+/// stage gains less than gm1/gm3 = (gm/ID)1 / ((1 - alpha) (gm/ID)3), and the second
+/// gm6 / (gds6 + gds8) = (gm/ID)6 / ((gds/ID)6 + (gds/ID)8), since M6 and M8 carry one
+/// current. M6 mirrors M3 at the same VGS, length and current density, so their gm/ID
+/// cancel, and the gain lies below (gm/ID)1 / ((1 - alpha) ((gds/ID)6 + (gds/ID)8)) with
+/// the input's gm/ID from the spec and the least gds/ID of the tables at the mirror and
+/// sink lengths. None when a length lies outside the tables.
+pub fn gain_bound_db(process: Process, ota: &Ota) -> Option<f64> {
+    let nm = |um: f64| (um * 1000.0).round() as i64;
+    let mirror = process.least_gds_id_at(MosKind::P, nm(ota.mirror.l_um))?;
+    let sink = process.least_gds_id_at(MosKind::N, nm(ota.sink.l_um))?;
+    Some(20.0 * (ota.input.gm_id / ((1.0 - ota.alpha) * (mirror + sink))).log10())
+}
+
+/// Refuse OTA targets that the generator or the tables cannot meet.
+fn check_ota(name: &str, ota: &Ota, process: Process, corners: &[Corner]) -> Result<(), String> {
+    for (key, value) in [
+        ("tail_ua", ota.tail_ua),
+        ("ibn_ua", ota.ibn_ua),
+        ("ibp_ua", ota.ibp_ua),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("{name}.{key} = {value}: must be positive"));
+        }
+    }
+    if !(ota.alpha > 0.0 && ota.alpha < 1.0) {
+        return Err(format!(
+            "{name}.alpha = {}: must lie above 0 and below 1",
+            ota.alpha
+        ));
+    }
+    if ota.mirror_ratio == 0 {
+        return Err(format!("{name}.mirror_ratio = 0: must be at least 1"));
+    }
+
+    // common mode inside the lowest supply of the spec's corners
+    let lowest = corners
+        .iter()
+        .min_by(|a, b| a.vdd.total_cmp(&b.vdd))
+        .ok_or("the spec has no corners")?;
+    if !(ota.vcm > 0.0 && ota.vcm < lowest.vdd) {
+        return Err(format!(
+            "{name}.vcm = {}: must lie inside the supply, above 0 and below the {} V of {}",
+            ota.vcm, lowest.vdd, lowest.name
+        ));
+    }
+
+    // role lengths on the grid, in the kit and in the tables
+    for (role, kind, values) in ota.roles() {
+        if !(values.gm_id.is_finite() && values.gm_id > 0.0) {
+            return Err(format!(
+                "{name}.{role}.gm_id = {}: must be positive",
+                values.gm_id
+            ));
+        }
+        let key = format!("{name}.{role}.l_um");
+        let l = length(&key, values.l_um)?;
+        let limits = process.device(kind);
+        let (shortest, longest) = process.table_lengths(kind);
+        let um = |nm: i64| nm as f64 / 1000.0;
+        if l < limits.min_l || l > limits.max_l {
+            return Err(format!(
+                "{key} = {}: outside the kit's {} to {} um for {}",
+                values.l_um,
+                um(limits.min_l),
+                um(limits.max_l),
+                kind.name()
+            ));
+        }
+        if l < shortest || l > longest {
+            return Err(format!(
+                "{key} = {}: outside the gm/ID tables' {} to {} um for {}",
+                values.l_um,
+                um(shortest),
+                um(longest),
+                kind.name()
+            ));
+        }
+    }
+
+    ota.bias_units(name)?;
+
+    // gain within reach of the tables
+    let bound = gain_bound_db(process, ota).ok_or(format!("{name}: a length lies outside the tables"))?;
+    if !(ota.min_gain_db <= bound) {
+        return Err(format!(
+            "{name}.min_gain_db = {}: above the {bound:.1} dB that the tables can give at \
+             input gm/ID {}, alpha {}, mirror L {} um and sink L {} um",
+            ota.min_gain_db, ota.input.gm_id, ota.alpha, ota.mirror.l_um, ota.sink.l_um
+        ));
+    }
+    Ok(())
+}
+
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]
 struct RawMimarray {
@@ -180,6 +313,28 @@ pub fn locked_corners() -> Vec<String> {
     corners().into_iter().map(|c| c.name).collect()
 }
 
+impl Spec {
+    /// The spec's corners with their conditions, in the spec's order.
+    pub fn run_corners(&self) -> Vec<Corner> {
+        let locked = corners();
+        self.corners
+            .iter()
+            .filter_map(|name| locked.iter().find(|c| &c.name == name).cloned())
+            .collect()
+    }
+
+    /// Digest of the parsed spec, blind to comments, layout and key order of the file.
+    /// FNV-1a over the spec's debug text, because a sizing only needs to tell specs apart.
+    pub fn digest(&self) -> String {
+        let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+        for byte in format!("{self:?}").bytes() {
+            hash ^= byte as u64;
+            hash = hash.wrapping_mul(0x0100_0000_01b3);
+        }
+        format!("{hash:016x}")
+    }
+}
+
 pub fn length(name: &str, um: f64) -> Result<i64, String> {
     if !um.is_finite() || um <= 0.0 {
         return Err(format!("{name} = {um}: must be positive"));
@@ -242,6 +397,12 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
             return Err(fail(format!("corner \"{corner}\" is listed twice")));
         }
     }
+    if !raw.corners.iter().any(|corner| corner == "tt") {
+        return Err(fail(format!(
+            "corners = {:?}: must hold tt, because the OTAs are sized from the tt tables",
+            raw.corners
+        )));
+    }
 
     let spec = Spec {
         process,
@@ -267,40 +428,10 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ota2: raw.ota2,
     };
 
-    // OTA targets in range
+    // OTA sections
+    let conditions = spec.run_corners();
     for (name, ota) in [("ota1", &spec.ota1), ("ota2", &spec.ota2)] {
-        let positive = [
-            ("tail_ua", ota.tail_ua),
-            ("ibn_ua", ota.ibn_ua),
-            ("ibp_ua", ota.ibp_ua),
-            ("vcm", ota.vcm),
-        ];
-        for (key, value) in positive {
-            if !(value > 0.0) {
-                return Err(fail(format!("{name}.{key} = {value}: must be positive")));
-            }
-        }
-        if !(0.0..1.0).contains(&ota.alpha) {
-            return Err(fail(format!(
-                "{name}.alpha = {}: must be at least 0 and below 1",
-                ota.alpha
-            )));
-        }
-        if ota.mirror_ratio == 0 {
-            return Err(fail(format!("{name}.mirror_ratio = 0: must be at least 1")));
-        }
-        let roles = [
-            ("input", &ota.input),
-            ("mirror", &ota.mirror),
-            ("source", &ota.source),
-            ("sink", &ota.sink),
-            ("tail", &ota.tail),
-        ];
-        for (role, values) in roles {
-            if !(values.gm_id > 0.0) || !(values.l_um > 0.0) {
-                return Err(fail(format!("{name}.{role}: gm_id and l_um must be positive")));
-            }
-        }
+        check_ota(name, ota, spec.process, &conditions).map_err(fail)?;
     }
 
     // passive limits of the kit's layout rules

@@ -4,7 +4,7 @@ use super::ota::Sizing;
 use crate::pdk::MosKind;
 use crate::sim::{self, models, read_data, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
 use crate::spec::{Corner, Ota};
-use crate::tables::op::{worst, Error};
+use crate::tables::op::{judge_listed, worst, Error, Verdict};
 use std::fmt::Write;
 
 fn probe(device: &str, kind: MosKind, parameter: &str) -> String {
@@ -160,4 +160,47 @@ pub fn report(sizing: &Sizing, errors: &[Error], levels: &[(String, f64, f64)]) 
         .unwrap();
     }
     out
+}
+
+/// Name of the pending row that lists a device of `cell` as a miss, without its number.
+pub fn row_prefix(cell: &str) -> String {
+    format!("skold:miss:{cell}_op_device")
+}
+
+/// Pending rows of the OTA check that name a cell outside `cells`.
+pub fn stale_rows(cells: &[&str], pending: &str) -> Vec<String> {
+    pending
+        .lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter_map(|key| {
+            let cell = key.strip_prefix("skold:miss:")?.split_once("_op_device")?.0;
+            (!cells.contains(&cell))
+                .then(|| format!("{key} names {cell}, which is not in this run: remove the row"))
+        })
+        .collect()
+}
+
+/// Judge the errors of every OTA of the run against the pending rows, once over all cells:
+/// an unlisted miss fails, a listed device that no longer misses fails, and so does a row
+/// that names a device or a cell outside the run.
+pub fn judge(results: &[(&str, &[Error])], pending: &str) -> Verdict {
+    let mut verdict = Verdict::default();
+    if results.is_empty() {
+        verdict.failures.push("no OTA was compared".into());
+    }
+    for (cell, errors) in results {
+        if errors.is_empty() {
+            verdict.failures.push(format!("{cell}: no figure was compared"));
+        }
+        let own = judge_listed(errors, pending, &row_prefix(cell));
+        verdict
+            .lines
+            .extend(own.lines.iter().map(|line| format!("{cell} {line}")));
+        verdict
+            .failures
+            .extend(own.failures.iter().map(|failure| format!("{cell} {failure}")));
+    }
+    let cells: Vec<&str> = results.iter().map(|(cell, _)| *cell).collect();
+    verdict.failures.extend(stale_rows(&cells, pending));
+    verdict
 }

@@ -4,15 +4,24 @@ pub mod check;
 pub mod ota;
 
 use crate::pdk::{MosKind, Process};
-use crate::spec::{corners, Spec};
+use crate::spec::{Corner, Spec};
 use crate::tables::lookup::Table;
 use ota::{CornerTables, Sizing};
+use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-/// Load the tables of every locked corner.
-pub fn load_tables(folder: &Path) -> Result<Vec<CornerTables>, String> {
-    corners()
-        .into_iter()
+/// What `skold size` writes: the OTAs and the digest of the spec they were sized from.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+#[serde(deny_unknown_fields)]
+pub struct SizingFile {
+    pub spec_digest: String,
+    pub otas: Vec<Sizing>,
+}
+
+/// Load the tables of the given corners.
+pub fn load_tables(folder: &Path, corners: &[Corner]) -> Result<Vec<CornerTables>, String> {
+    corners
+        .iter()
         .map(|corner| {
             let load = |kind: MosKind| {
                 Table::load(
@@ -31,10 +40,63 @@ pub fn load_tables(folder: &Path) -> Result<Vec<CornerTables>, String> {
         .collect()
 }
 
+/// The OTA sections of a spec, by cell name.
+pub fn otas(spec: &Spec) -> [(&'static str, &crate::spec::Ota); 2] {
+    [("ota1", &spec.ota1), ("ota2", &spec.ota2)]
+}
+
 /// Size every OTA of the spec.
-pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<Vec<Sizing>, String> {
-    Ok(vec![
-        ota::size("ota1", &spec.ota1, tables)?,
-        ota::size("ota2", &spec.ota2, tables)?,
-    ])
+pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<SizingFile, String> {
+    let otas = otas(spec)
+        .into_iter()
+        .map(|(cell, ota)| ota::size(cell, ota, tables))
+        .collect::<Result<Vec<_>, _>>()?;
+    Ok(SizingFile {
+        spec_digest: spec.digest(),
+        otas,
+    })
+}
+
+/// Read a sizing file. `origin` names it in messages.
+pub fn parse(text: &str, origin: &str) -> Result<SizingFile, String> {
+    if text.trim_start().starts_with('[') {
+        return Err(format!(
+            "{origin} holds no spec digest, so it cannot be tied to a spec: run skold size again"
+        ));
+    }
+    serde_json::from_str(text).map_err(|e| format!("{origin}: {e}"))
+}
+
+impl SizingFile {
+    /// The OTAs of `spec`, in the spec's order, refused unless the file was sized from that
+    /// spec and holds every OTA once with every device predicted at every corner of the spec.
+    pub fn for_spec(self, spec: &Spec, origin: &str, spec_origin: &str) -> Result<Vec<Sizing>, String> {
+        if self.spec_digest != spec.digest() {
+            return Err(format!(
+                "{origin} was sized from another spec than {spec_origin}: run skold size --spec {spec_origin}"
+            ));
+        }
+        let names: Vec<&str> = otas(spec).iter().map(|(cell, _)| *cell).collect();
+        for (index, sizing) in self.otas.iter().enumerate() {
+            if !names.contains(&sizing.cell.as_str()) {
+                return Err(format!("{origin}: {} is not an OTA of the spec", sizing.cell));
+            }
+            if self.otas[..index].iter().any(|s| s.cell == sizing.cell) {
+                return Err(format!("{origin}: {} is sized twice", sizing.cell));
+            }
+        }
+        let mut sized = Vec::new();
+        for cell in names {
+            let sizing = self
+                .otas
+                .iter()
+                .find(|s| s.cell == cell)
+                .ok_or(format!("{origin}: {cell} is missing"))?;
+            sizing
+                .complete(&spec.corners)
+                .map_err(|e| format!("{origin}: {e}"))?;
+            sized.push(sizing.clone());
+        }
+        Ok(sized)
+    }
 }

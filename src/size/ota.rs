@@ -45,6 +45,40 @@ pub struct Sizing {
     pub reasons: Vec<String>,
 }
 
+/// Every device of the OTA, in the order of the sizing.
+pub const DEVICES: [&str; 13] = [
+    "M1", "M2", "M3", "M4", "M5", "M6", "MBP", "ML3", "ML4", "M7", "M8", "MBN", "M0",
+];
+
+impl Sizing {
+    /// Refuse a sizing that lacks a device, or a prediction of a device or of the gain at
+    /// one of `corners`.
+    pub fn complete(&self, corners: &[String]) -> Result<(), String> {
+        let names: Vec<&str> = self.devices.iter().map(|d| d.name.as_str()).collect();
+        if names != DEVICES {
+            return Err(format!(
+                "{} holds devices {} where the generator draws {}",
+                self.cell,
+                names.join(" "),
+                DEVICES.join(" ")
+            ));
+        }
+        for corner in corners {
+            let predicted = self
+                .predicted
+                .get(corner)
+                .ok_or(format!("{}: no prediction at {corner}", self.cell))?;
+            if let Some(device) = DEVICES.iter().find(|d| !predicted.contains_key(**d)) {
+                return Err(format!("{}: no prediction of {device} at {corner}", self.cell));
+            }
+            if !self.predicted_gain_db.contains_key(corner) {
+                return Err(format!("{}: no predicted gain at {corner}", self.cell));
+            }
+        }
+        Ok(())
+    }
+}
+
 /// Widest finger of the tables, and the narrowest.
 const WIDEST: f64 = 5.0;
 const NARROWEST: f64 = 1.0;
@@ -137,26 +171,17 @@ fn unit(
 
 /// Size the OTA from the tables and predict its gain at every corner.
 pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, String> {
-    let tt = corners.iter().find(|c| c.name == "tt").ok_or("no tt tables")?;
+    // bias units set the mirror ratios of the tail and of the I_L sources
+    let (tail_units, source_units) = ota.bias_units(cell)?;
+
     let fail = |e: String| format!("{cell}: {e}");
+    let tt = corners.iter().find(|c| c.name == "tt").ok_or(fail(
+        "the widths are set at tt, and there are no tt tables".into(),
+    ))?;
     let i1 = ota.tail_ua * 1e-6 / 2.0;
     let diode_current = (1.0 - ota.alpha) * i1;
     let load_current = ota.alpha * i1;
     let branch = ota.mirror_ratio as f64 * diode_current;
-
-    // bias units set the mirror ratios of the tail and of the I_L sources
-    let tail_ratio = ota.tail_ua / ota.ibn_ua;
-    let source_ratio = load_current * 1e6 / ota.ibp_ua;
-    for (name, ratio) in [
-        ("tail_ua / ibn_ua", tail_ratio),
-        ("alpha * tail_ua / 2 / ibp_ua", source_ratio),
-    ] {
-        if (ratio - ratio.round()).abs() > 1e-6 || ratio.round() < 1.0 {
-            return Err(fail(format!(
-                "{name} = {ratio:.3} must be a whole number of bias units"
-            )));
-        }
-    }
 
     let mut devices = Vec::new();
     let mut add = |names: &[&str],
@@ -222,7 +247,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         source,
         "I_L bias diode: one unit at ibp_ua",
     );
-    let k = source_ratio.round() as u32;
+    let k = source_units;
     add(
         &["ML3", "ML4"],
         p,
@@ -253,7 +278,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         tail,
         "tail bias diode: one unit at ibn_ua",
     );
-    let k = tail_ratio.round() as u32;
+    let k = tail_units;
     add(
         &["M0"],
         n,
@@ -311,11 +336,18 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         predicted.insert(corner.name.clone(), small);
     }
 
-    let worst = gains.values().copied().fold(f64::INFINITY, f64::min);
-    if worst < ota.min_gain_db {
+    if let Some((corner, gain)) = gains.iter().find(|(_, gain)| !gain.is_finite()) {
+        return Err(fail(format!("the predicted gain at {corner} is {gain}")));
+    }
+    let (worst_corner, worst) = gains
+        .iter()
+        .min_by(|a, b| a.1.total_cmp(b.1))
+        .map(|(corner, gain)| (corner.clone(), *gain))
+        .ok_or(fail("no corner to predict the gain at".into()))?;
+    if !(worst >= ota.min_gain_db) {
         return Err(fail(format!(
-            "the predicted gain is {worst:.1} dB at its worst corner, below the {:.1} dB asked for; \
-             raise alpha or the output lengths",
+            "the predicted gain is {worst:.2} dB at {worst_corner}, its worst corner, below the {:.2} dB \
+             asked for; raise alpha or the output lengths",
             ota.min_gain_db
         )));
     }
@@ -330,7 +362,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
         reasons: vec![
             format!("alpha = {} puts {:.0} % of the input current in the I_L sources, so the diodes carry less and the first stage gains gm1/gm3", ota.alpha, 100.0 * ota.alpha),
             format!("mirror_ratio = {} sets the output current to {:.2} uA a branch", b, branch * 1e6),
-            format!("the worst predicted gain, {worst:.1} dB, meets min_gain_db = {}", ota.min_gain_db),
+            format!("the worst predicted gain, {worst:.1} dB at {worst_corner}, meets min_gain_db = {}", ota.min_gain_db),
         ],
     })
 }
