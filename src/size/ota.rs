@@ -178,6 +178,12 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     let tt = corners.iter().find(|c| c.name == "tt").ok_or(fail(
         "the widths are set at tt, and there are no tt tables".into(),
     ))?;
+    let at_tt = |device: &'static str, role: &'static str| {
+        move |e: String| {
+            let e = e.strip_prefix(&format!("{device}: ")).unwrap_or(&e).to_string();
+            format!("{cell}: {device} at tt, sized from {cell}.{role}: {e}")
+        }
+    };
     let i1 = ota.tail_ua * 1e-6 / 2.0;
     let diode_current = (1.0 - ota.alpha) * i1;
     let load_current = ota.alpha * i1;
@@ -207,7 +213,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     let (n, p, vcm) = (MosKind::N, MosKind::P, ota.vcm);
 
     // input pair, matched in common centroid
-    let input = unit(tt, vcm, n, "M1", &ota.input, i1, true).map_err(fail)?;
+    let input = unit(tt, vcm, n, "M1", &ota.input, i1, true).map_err(at_tt("M1", "input"))?;
     add(
         &["M1", "M2"],
         n,
@@ -218,7 +224,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     );
 
     // diodes, and output devices at the mirror ratio
-    let diode = unit(tt, vcm, p, "M3", &ota.mirror, diode_current, true).map_err(fail)?;
+    let diode = unit(tt, vcm, p, "M3", &ota.mirror, diode_current, true).map_err(at_tt("M3", "mirror"))?;
     add(
         &["M3", "M4"],
         p,
@@ -238,7 +244,8 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     );
 
     // I_L sources from the PMOS bias unit
-    let source = unit(tt, vcm, p, "MBP", &ota.source, ota.ibp_ua * 1e-6, false).map_err(fail)?;
+    let source =
+        unit(tt, vcm, p, "MBP", &ota.source, ota.ibp_ua * 1e-6, false).map_err(at_tt("MBP", "source"))?;
     add(
         &["MBP"],
         p,
@@ -258,7 +265,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     );
 
     // NMOS mirror to the output
-    let sink = unit(tt, vcm, n, "M7", &ota.sink, branch, true).map_err(fail)?;
+    let sink = unit(tt, vcm, n, "M7", &ota.sink, branch, true).map_err(at_tt("M7", "sink"))?;
     add(
         &["M7", "M8"],
         n,
@@ -269,7 +276,7 @@ pub fn size(cell: &str, ota: &Ota, corners: &[CornerTables]) -> Result<Sizing, S
     );
 
     // tail from the NMOS bias unit
-    let tail = unit(tt, vcm, n, "MBN", &ota.tail, ota.ibn_ua * 1e-6, false).map_err(fail)?;
+    let tail = unit(tt, vcm, n, "MBN", &ota.tail, ota.ibn_ua * 1e-6, false).map_err(at_tt("MBN", "tail"))?;
     add(
         &["MBN"],
         n,
