@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size views gds tables netlists unit pytest guard-ring peer check-op check-ota signoff test clean
+.PHONY: all tool size views gds tables netlists reports unit pytest guard-ring peer check-op check-ota signoff test clean
 
 all: views tables
 
@@ -37,17 +37,22 @@ views: tool $(SIZING)
 
 gds: views
 
-# table predictions against ngspice .op, written to doc/gmid-tables.md
+# table predictions against ngspice .op, written to build/doc/gmid-tables.md
 check-op: tables
-	$(SKOLD) check-op --points tests/cases/op_points.toml --tables build/tables --report doc/gmid-tables.md
+	$(SKOLD) check-op --points tests/cases/op_points.toml --tables build/tables --report build/doc/gmid-tables.md
 
-# sizing predictions of every OTA device against ngspice .op, written to doc/ota-op.md
+# sizing predictions of every OTA device against ngspice .op, written to build/doc/ota-op.md
 check-ota: views
-	$(SKOLD) check-ota --spec $(SPEC) --sizing $(SIZING) --netlists netlists --report doc/ota-op.md
+	$(SKOLD) check-ota --spec $(SPEC) --sizing $(SIZING) --netlists netlists --report build/doc/ota-op.md
 
 # refresh the committed netlists after a change of the spec or the generators
 netlists: views
 	cp build/netlists/*.spice netlists/
+
+# refresh the committed reports, which signoff holds to a fresh build
+REPORTS := gmid-tables.md ota-op.md peer-pcells.md
+reports: check-op check-ota peer
+	cp $(addprefix build/doc/,$(REPORTS)) doc/
 
 unit:
 	$(CARGO) test --release --locked
@@ -64,12 +69,12 @@ pytest: $(PYTHON) views
 guard-ring: views $(PYTHON)
 	$(PYTHON) checks/guard_ring.py build/gds/tswitch.gds
 
-# skold's devices against the kit's PCells, written to doc/peer-pcells.md
+# skold's devices against the kit's PCells, written to build/doc/peer-pcells.md
 peer: tool
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=doc/peer-pcells.md -rd pending=signoff/pending
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
 
 # signoff's verdict decides; the open items are printed either way
-signoff: views
+signoff: views check-op check-ota peer
 	@status=0; $(SIGNOFF) run signoff/cdc.toml || status=$$?; \
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status

@@ -120,6 +120,14 @@ fn read_sizing_file(path: &Path) -> Result<crate::size::SizingFile, String> {
     crate::size::parse(&text, &path.display().to_string())
 }
 
+/// Write a report, making its folder first.
+fn write_report(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
+    }
+    fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
+
 /// The OTA sizes that `skold size` wrote, whatever spec they came from.
 pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String> {
     Ok(read_sizing_file(path)?.otas)
@@ -230,7 +238,7 @@ fn check_op(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(args, &["--points", "--tables", "--report", "--pending", "--jobs"])?;
     let points = flags.path("--points", "tests/cases/op_points.toml");
     let tables = flags.path("--tables", "build/tables");
-    let report = flags.path("--report", "doc/gmid-tables.md");
+    let report = flags.path("--report", "build/doc/gmid-tables.md");
     let pending = flags.path("--pending", "signoff/pending");
     let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let listed = crate::tables::op::read_points(&points)?;
@@ -238,7 +246,7 @@ fn check_op(args: &[String]) -> Result<(), String> {
     let corners = spec::corners();
     let (errors, gates) = crate::tables::op::run(&runner, &corners, &tables, &listed)?;
     let text = crate::tables::report::write(&listed, &errors, &gates, &tables, &points)?;
-    fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
+    write_report(&report, &text)?;
     crate::say!("skold: wrote {}", report.display());
 
     let worst = crate::tables::op::worst(&errors);
@@ -312,7 +320,7 @@ fn check_ota(args: &[String]) -> Result<(), String> {
     )?;
     let sizing = flags.path("--sizing", "build/sizing.json");
     let netlists = flags.path("--netlists", "netlists");
-    let report = flags.path("--report", "doc/ota-op.md");
+    let report = flags.path("--report", "build/doc/ota-op.md");
     let pending = flags.path("--pending", "signoff/pending");
     let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let (spec, origin) = load(&flags.spec())?;
@@ -340,7 +348,8 @@ fn check_ota(args: &[String]) -> Result<(), String> {
     let results = crate::size::check::run(&runner, &corners, &sizings, &specs, &texts)?;
 
     let mut text = format!(
-        "# OTA devices against ngspice\n\nThis page is written by `make check-ota` (`skold check-ota`). It holds \
+        "# OTA devices against ngspice\n\n`make check-ota` (`skold check-ota`) writes this page into build/doc/, and \
+         `make reports` copies it here. signoff compares the copy with each fresh build. The check holds \
          each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op \
          at every corner of the spec ({}), and compares gm, gds and Cgg of every device with what `skold size` \
          predicted from the tables at the same width and current. A figure passes within {:.0} %. A device \
@@ -362,7 +371,7 @@ fn check_ota(args: &[String]) -> Result<(), String> {
     for line in &verdict.lines {
         crate::say!("check-ota: {line}");
     }
-    fs::write(&report, text).map_err(|e| format!("cannot write {}: {e}", report.display()))?;
+    write_report(&report, &text)?;
     crate::say!("skold: wrote {}", report.display());
     if !verdict.failures.is_empty() {
         return Err(verdict.failures.join("; "));

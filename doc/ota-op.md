@@ -1,6 +1,6 @@
 # OTA devices against ngspice
 
-This page is written by `make check-ota` (`skold check-ota`). It holds each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op at every corner of the spec (tt, ss_hot, ff_cold), and compares gm, gds and Cgg of every device with what `skold size` predicted from the tables at the same width and current. A figure passes within 10 %. A device is named in signoff/pending as skold:miss:CELL_op_deviceN when it misses, N being its place in build/sizing.json.
+`make check-ota` (`skold check-ota`) writes this page into build/doc/, and `make reports` copies it here. signoff compares the copy with each fresh build. The check holds each OTA in unity feedback at its common-mode level with its two bias currents, runs an ngspice .op at every corner of the spec (tt, ss_hot, ff_cold), and compares gm, gds and Cgg of every device with what `skold size` predicted from the tables at the same width and current. A figure passes within 10 %. A device is named in signoff/pending as skold:miss:CELL_op_deviceN when it misses, N being its place in build/sizing.json.
 
 ## ota1
 

@@ -5,8 +5,9 @@ PCells. To catch a device that skold draws wrongly, each of five sizes of every 
 twice, once by `skold device` and once by the kit's KLayout PCell of the same size (nmosHV,
 pmosHV and cmim from the SG13_dev library), and the merged area of every device layer is compared.
 A layer that differs on one kind of device is a miss, and each miss must be listed in the pending
-list (signoff/pending). This page is written by `make peer`, which you run from the repository
-root. It needs target/release/skold, KLayout and the kit, and nothing else.
+list (signoff/pending). `make peer` writes this page into build/doc/, and `make reports` copies it
+here. signoff compares the copy with each fresh build, so a page that no longer matches skold's
+drawing fails. The run needs target/release/skold, KLayout and the kit, and nothing else.
 
 ## How the areas are compared
 
