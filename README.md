@@ -14,23 +14,29 @@ On a fresh machine these two commands do all the set-up that they need:
 | Command | What it does |
 |---|---|
 | `make` | builds skold, writes every view of the default spec (specs/cdc.toml) into build/ and sweeps the gm/ID tables into build/tables/ |
-| `make test` | runs `make`, the cargo tests and pytest, the table agreement check, the guard-ring check and the peer comparison, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
+| `make test` | runs `make`, the cargo tests and pytest, the table agreement check, the OTA check, the guard-ring check and the peer comparison, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
 
 `make test` fails when signoff fails. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints.
+
+signoff compares the committed netlists and the three generated pages in doc/ (gmid-tables.md,
+ota-op.md, peer-pcells.md) with the ones just built. After a change that moves them, run
+`make netlists` or `make reports` and commit the result. `skold build` and `skold check-ota`
+refuse a sizing made from another spec, so run `make size` after you change the spec.
 
 Other targets:
 
 | Target | Use |
 |---|---|
 | `make gds` | the views again, for the layout faults |
-| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every locked corner, and their off-state leakage at ff and 85 °C, into build/tables/ (about 90 s on two cores, 410 MB) |
-| `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in doc/gmid-tables.md |
-| `make size` | sizes ota1 and ota2 from the tables into build/sizing.json, every value with its reason |
-| `make check-ota` | holds each sized OTA at its quiescent point and compares every device's gm, gds and Cgg with the sizing, in doc/ota-op.md |
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, and their off-state leakage at ff and 85 °C, into build/tables/ |
+| `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in build/doc/gmid-tables.md |
+| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, into build/sizing.json with the digest of the spec they came from, every value with its reason |
+| `make check-ota` | holds every OTA of the spec at its quiescent point at the spec's corners and compares every device's gm, gds and Cgg with the sizing, in build/doc/ota-op.md. It fails when an OTA, a device or a corner is missing, on an unlisted miss, and on a pending row that names a device or a cell outside the run. |
 | `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
-| `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in doc/peer-pcells.md |
+| `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in build/doc/peer-pcells.md. It fails on a rule that skold's drawing breaks, a vertex off the grid, a differing layer without its `skold:miss:peer_KIND_LAYER` row in signoff/pending, or a row with nothing under it. |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
+| `make reports` | runs check-op, check-ota and peer and copies their pages from build/doc/ over the committed ones in doc/ |
 | `make clean` | removes build/ and target/ |
 
 ## Tools it needs
@@ -49,19 +55,23 @@ with an empty HOME and calls `make test`.
 ## The spec
 
 A spec is a TOML file with these keys. An unknown key, a size that is not positive, not on the
-5 nm grid or outside the kit's limits, a corner that the locked limits do not have, or an
-unknown process gives one error line and a non-zero exit, and nothing is written.
+5 nm grid or outside the kit's limits, a corner that the locked limits do not have, a corner
+list without tt, or an unknown process gives one error line and a non-zero exit, and nothing is
+written. So does an OTA section whose `vcm` lies outside the least supply of the spec's
+corners, whose role lengths lie off the grid or outside the kit or the gm/ID tables (0.45 um for
+nmos or 0.40 um for pmos, to 8 um), whose `tail_ua / ibn_ua` or `alpha * tail_ua / 2 / ibp_ua` is
+not a whole number of at least 1, or whose `min_gain_db` lies above what the tables can give.
 
 | Key | Meaning |
 |---|---|
 | `process` | `sg13g2_hv`, the 3.3 V devices of IHP SG13G2 |
-| `corners` | corner names from signoff/cdc.limits.toml |
+| `corners` | corner names from signoff/cdc.limits.toml, tt among them. `skold tables`, `skold size` and `skold check-ota` run at these corners. |
 | `tgate.nmos`, `tgate.pmos` | sizes of the transmission gate's switches |
 | `tswitch.series` | size of MN1 and MN2, the series switches of the T-switch |
 | `tswitch.pullup` | size of MP3, which holds the T node at VDD |
 | `mimarray.unit` | `{ w_um, l_um }` of one MIM unit, at least 1.64 um a side (MIM.a, TM1.a) |
 | `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
-| `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail) |
+| `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail). `min_gain_db` may not exceed gm/ID(input) / ((1 − α)(gds/ID of sg13_hv_pmos at the mirror length + gds/ID of sg13_hv_nmos at the sink length)), with the least gds/ID of the tables at each length, which skold keeps in its pdk module. |
 
 A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
 Half-size dummies take half the finger width, so a switch with a dummy needs at least twice the
@@ -73,14 +83,21 @@ You can also run the binary directly:
     target/release/skold build --spec specs/cdc.toml --out build
     target/release/skold check --spec my.toml
     target/release/skold device nmos --w 2 --l 0.45 --fingers 2 --out nmos.gds
-    target/release/skold tables --jobs 2
+    target/release/skold tables --spec specs/cdc.toml --jobs 2
     target/release/skold size
-    target/release/skold check-ota
+    target/release/skold check-ota --jobs 2
     target/release/skold check-op
+    target/release/skold rules
+
+`skold rules` prints the kit's drawn rules that skold draws to, one a line (`TGO.a 270 nm`). The
+peer comparison reads its rule values from it.
 
 skold runs every ngspice deck in a folder of its own under build/runs/, one thread a run, with
-as many runs at once as there are cores unless you give `--jobs`. A run fails, naming its deck
-and log, on an ngspice error, a missing output or a line it cannot read.
+as many runs at once as there are cores unless you give `--jobs`. Each deck's `.control` block
+gets `option itl1=100 itl2=50 itl4=10` and `stop after 1000001`, so every analysis ends by
+count. A run fails, naming its deck and log, on an ngspice error, an analysis past 1 000 000
+points, a missing output or a line it cannot read. A run that has not ended after 600 s is taken
+as hung: its whole process group is killed and the run fails.
 
 ## gm/ID tables
 
@@ -108,6 +125,11 @@ off-state drain current per um at ff and 85 °C, gate, source and body at 0 V, f
 Each transistor cell and the resistor sit in their own substrate ring tied to VSS. PMOS devices
 share one n-well, tied to VDD. Every port is labelled on metal in the top cell.
 
+Every MOS and MIM device is drawn with the layers of the kit's SG13_dev PCell of its size (nmosHV,
+pmosHV, cmim), except where that PCell breaks M1.d (Metal1 strips of fingers under 0.5625 um) or
+TM1.a (the TopMetal1 plate of a MIM side under 2.40 um, which holds one Vmim). Gate contacts and
+via landings belong to the cell's routing, drawn beside each device by the placer.
+
 | Cell | Ports | Devices |
 |---|---|---|
 | `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase |
@@ -128,7 +150,7 @@ The sizes in specs/cdc.toml are provisional until the switch sizing of build ste
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
 | checks/ | the project's own layout checks in KLayout Python, with their pytest cases |
 | tests/ | cargo tests, tests/cases/ (specs that the tests feed to skold) and tests/faults/ (planted test bugs that signoff applies to a copy) |
-| doc/ | the project's design review, the peer comparison, the gm/ID and OTA checks and the ota1 document |
+| doc/ | the project's design review and the ota1 document, and the pages of the peer comparison, the gm/ID check and the OTA check, which `make reports` copies from build/doc/ |
 | benches/ | signoff benches (ota_gain) |
 | studies/ | decks and scripts of studies outside CI, each with its report |
 | runs/ | CI time record |
