@@ -191,6 +191,12 @@ fn lookup_outside_the_grid_fails() {
 
     // check gm/ID above the peak and below the least
     fails(table.at(24.001, 1.5, 1.0, 0.0, 1.5), "above the sweep's peak");
+    fails(
+        table.at(f64::NAN, 1.5, 1.0, 0.0, 1.5),
+        "gm/ID NaN is not a positive number",
+    );
+    fails(table.at(20.0, f64::NAN, 1.0, 0.0, 1.5), "finger width");
+    fails(table.at(20.0, 1.5, 1.0, f64::NAN, 1.5), "VSB");
     fails(table.at(7.999, 1.5, 1.0, 0.0, 1.5), "below the sweep's least");
     table.at(24.0, 1.5, 1.0, 0.0, 1.5).unwrap();
     table.at(8.0, 1.5, 1.0, 0.0, 1.5).unwrap();
@@ -220,6 +226,375 @@ fn lookup_never_reaches_past_the_peak() {
     fails(table.at(26.0, 1.5, 1.0, 0.0, 1.5), "above the sweep's peak of 24");
     fails(table.at(26.0, 1.0, 0.5, 0.0, 1.0), "above the sweep's peak of 24");
     close("vgs", table.at(22.0, 1.0, 0.5, 0.0, 1.0).unwrap().vgs, 0.45);
+}
+
+#[test]
+fn sweep_decks_stay_under_the_save_limit() {
+    println!("vectors saved by each sweep deck");
+    let corner = &skold::spec::corners()[0];
+    let mut covered = Vec::new();
+    for kind in [skold::pdk::MosKind::N, skold::pdk::MosKind::P] {
+        for finger in skold::tables::FINGER_WIDTHS {
+            for biases in skold::tables::VSB.chunks(skold::tables::VSB_PER_DECK) {
+                let job = skold::tables::sweep_job(corner, kind, finger, biases);
+                let save = job.deck.lines().find(|l| l.starts_with("save ")).unwrap();
+                let vectors = save.split_whitespace().count() - 1;
+                assert!(vectors < 1000, "{}: {vectors} vectors", job.name);
+                if kind == skold::pdk::MosKind::N && finger == 1000 {
+                    covered.extend_from_slice(biases);
+                }
+            }
+        }
+    }
+    assert_eq!(covered, skold::tables::VSB);
+}
+
+/// wrdata files of one VSB sweep for every VDS, with `stuck` instances holding one value.
+fn fake_sweep(folder: &std::path::Path, stuck: &[&str]) {
+    let kind = skold::pdk::MosKind::N;
+    let parameters = ["ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth"];
+    let lengths = skold::tables::lengths(kind);
+    fs::create_dir_all(folder).unwrap();
+    for (k, vds) in skold::tables::VDS.iter().enumerate() {
+        let mut names = vec!["v-sweep".to_string(), "v(g)".into(), "v(d)".into()];
+        for index in 0..lengths.len() {
+            for fingers in [1, 2] {
+                for p in parameters {
+                    names.push(skold::sim::probe(&format!("xm{index}_0_{fingers}"), kind, p));
+                }
+            }
+        }
+        let mut text = format!(" {}\n", names.join(" "));
+        for row in 0..skold::tables::VGS_POINTS {
+            let vg = row as f64 * 0.01;
+            let mut values = vec![vg, vg, *vds];
+            for index in 0..lengths.len() {
+                for fingers in [1, 2] {
+                    let top = stuck.contains(&format!("xm{index}_0_{fingers}").as_str());
+                    let v = if top { 3.3 } else { vg };
+                    let f = fingers as f64;
+                    values.extend([
+                        1e-9 + 1e-5 * v * v,
+                        1e-10 + 2e-5 * v,
+                        1e-7,
+                        1e-15 * f,
+                        5e-16 * f,
+                        2e-16 * f,
+                        1e-16,
+                        1e-16,
+                        0.6,
+                    ]);
+                }
+            }
+            let line: Vec<String> = values.iter().map(|v| format!("{v:e}")).collect();
+            text += &format!(" {}\n", line.join(" "));
+        }
+        fs::write(folder.join(format!("sweep_{k}.txt")), text).unwrap();
+    }
+}
+
+#[test]
+fn a_sweep_that_ngspice_did_not_save_fails() {
+    println!("sweep rows from saved and unsaved sweeps");
+    let kind = skold::pdk::MosKind::N;
+    let good = scratch("sweep_saved");
+    fake_sweep(&good, &[]);
+    let rows = skold::tables::sweep_rows(&good, kind, 1000, &[0.0]).unwrap();
+    assert_eq!(
+        rows.len(),
+        skold::tables::VDS.len() * 9 * skold::tables::VGS_POINTS
+    );
+    Table::parse(&format!("{HEADER}\n{}\n", rows.join("\n")), "saved").unwrap();
+
+    let stuck = scratch("sweep_stuck");
+    fake_sweep(&stuck, &["xm4_0_1"]);
+    fails(
+        skold::tables::sweep_rows(&stuck, kind, 1000, &[0.0]),
+        "xm4_0_1 carries 1.089e-4 A at VGS 0 and 1.089e-4 A at the top",
+    );
+}
+
+use skold::tables::op::{predict, read_points, OpPoint};
+use skold::tables::report::{gate_spread, largest};
+use skold::tables::{fewest_fingers, on_grid, split};
+
+fn point(id_ua: f64, finger_um: f64) -> OpPoint {
+    OpPoint {
+        device: "nmos".into(),
+        gm_id: 24.0,
+        id_ua,
+        l_um: 0.5,
+        vds: 1.0,
+        vsb: 0.0,
+        finger_um,
+    }
+}
+
+#[test]
+fn widths_meet_the_finger_edges_in_whole_nm() {
+    println!("widths against finger edges of 1 and 5 um");
+    let edges = (1000, 5000);
+
+    // check floats that fall a hair short of a grid width
+    assert_eq!(on_grid(0.4e-6 / 4e-7), 1000);
+    assert_eq!(on_grid(0.9999999), 1000);
+    assert_eq!(on_grid(3.9999999), 4000);
+    assert_eq!(on_grid(1.0024), 1000);
+    assert_eq!(on_grid(1.0026), 1005);
+
+    // check the narrow edge, on it, 5 nm inside and 5 nm outside
+    assert_eq!(split(1000, 1000, edges).unwrap(), (1000, 1));
+    assert_eq!(split(1005, 1000, edges).unwrap(), (1005, 1));
+    fails(split(995, 1000, edges), "0.995 um is narrower than one finger");
+    assert_eq!(fewest_fingers(1000, false, edges).unwrap(), (1000, 1));
+    assert_eq!(fewest_fingers(1005, false, edges).unwrap(), (1005, 1));
+    fails(fewest_fingers(995, false, edges), "narrower than one finger");
+    fails(fewest_fingers(1995, true, edges), "2 fingers of 0.995 um");
+    assert_eq!(fewest_fingers(2000, true, edges).unwrap(), (1000, 2));
+
+    // check the wide edge, where a wider finger splits in two
+    assert_eq!(split(5000, 5000, edges).unwrap(), (5000, 1));
+    assert_eq!(split(4995, 5000, edges).unwrap(), (4995, 1));
+    assert_eq!(split(5005, 5000, edges).unwrap(), (2500, 2));
+    assert_eq!(fewest_fingers(5000, false, edges).unwrap(), (5000, 1));
+    assert_eq!(fewest_fingers(4995, false, edges).unwrap(), (4995, 1));
+    assert_eq!(fewest_fingers(5005, false, edges).unwrap(), (2500, 2));
+    assert_eq!(fewest_fingers(5020, false, edges).unwrap(), (2510, 2));
+
+    // check 4 um asked on 1 um fingers
+    assert_eq!(split(4000, 1000, edges).unwrap(), (1000, 4));
+    assert_eq!(split(on_grid(3.9999999), 1000, edges).unwrap(), (1000, 4));
+}
+
+#[test]
+fn predict_draws_widths_on_the_table_edges() {
+    println!("predict at the finger edges of the small table (1 and 2 um)");
+    let table = small();
+    assert_eq!(table.finger_edges(), (1000, 2000));
+
+    // At gm/ID 24 the 1 um sweep carries 4e-7 A/um and the 2 um sweep 4.84e-7 A/um,
+    // so 0.4 uA on 1 um fingers asks for exactly 1 um.
+    let cases = [
+        (0.4, 1.0, Some((1000, 1))),
+        (0.402, 1.0, Some((1005, 1))),
+        (0.398, 1.0, None),
+        (1.6, 1.0, Some((4000, 4))),
+        (0.968, 2.0, Some((2000, 1))),
+        (0.968 * 0.9975, 2.0, Some((1995, 1))),
+        (0.968 * 1.0025, 2.0, Some((2000, 2))),
+    ];
+    for (id_ua, finger_um, expected) in cases {
+        println!("predict {id_ua} uA on {finger_um} um fingers");
+        let result = predict(&table, &point(id_ua, finger_um));
+        match expected {
+            Some((w_nm, fingers)) => {
+                let prediction = result.unwrap();
+                assert_eq!(
+                    (prediction.w_nm, prediction.fingers),
+                    (w_nm, fingers),
+                    "{id_ua} uA"
+                );
+            }
+            None => fails(result, "narrower than one finger of the tables"),
+        }
+    }
+}
+
+#[test]
+fn predict_refuses_a_current_that_is_not_positive() {
+    println!("predict with bad currents");
+    let table = small();
+    for id_ua in [f64::NAN, 0.0, -0.4, f64::INFINITY] {
+        fails(predict(&table, &point(id_ua, 1.0)), "cannot be sized");
+    }
+}
+
+#[test]
+fn bad_points_files_fail() {
+    println!("points files that must not load");
+    fails(read_points(&scratch("never_written.toml")), "cannot read");
+
+    let good = "[[point]]\ndevice = \"nmos\"\ngm_id = 12.0\nid_ua = 4.0\nl_um = 1.0\nvds = 1.3\nvsb = 0.3\nfinger_um = 2.0\n";
+    let path = scratch("good_points.toml");
+    fs::write(&path, good).unwrap();
+    assert_eq!(read_points(&path).unwrap().len(), 1);
+
+    let cases = [
+        (
+            "garbled.toml",
+            good.replace("gm_id = 12.0", "gm_id = = 12.0"),
+            "garbled.toml",
+        ),
+        (
+            "device.toml",
+            good.replace("\"nmos\"", "\"nokit\""),
+            "unknown device nokit",
+        ),
+        (
+            "key.toml",
+            good.replace("vsb = 0.3", "vsb = 0.3\nvbs = 0.3"),
+            "unknown field",
+        ),
+        ("missing.toml", good.replace("vds = 1.3\n", ""), "missing field"),
+        (
+            "nan.toml",
+            good.replace("id_ua = 4.0", "id_ua = nan"),
+            "point 1: id_ua = NaN",
+        ),
+        (
+            "inf.toml",
+            good.replace("l_um = 1.0", "l_um = inf"),
+            "point 1: l_um = inf",
+        ),
+        (
+            "zero.toml",
+            good.replace("gm_id = 12.0", "gm_id = 0.0"),
+            "point 1: gm_id = 0",
+        ),
+        ("body.toml", good.replace("vsb = 0.3", "vsb = -0.3"), "vsb = -0.3"),
+        ("empty.toml", String::new(), "empty.toml"),
+        ("none.toml", "point = []\n".to_string(), "no [[point]] to check"),
+    ];
+    for (name, text, expected) in cases {
+        println!("points case {name}");
+        let path = scratch(name);
+        fs::write(&path, text).unwrap();
+        fails(read_points(&path), expected);
+    }
+
+    // read the project's own points
+    let own = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/op_points.toml");
+    assert_eq!(read_points(&own).unwrap().len(), 24);
+}
+
+#[test]
+fn report_picks_the_largest_error_and_gate_spread_in_either_order() {
+    println!("report's largest error and gate-ratio spread, both orders");
+    let errors = vec![
+        error("tt", 1, "gm", 0.02),
+        error("tt", 1, "gds", -0.07),
+        error("ss_hot", 1, "gm", 0.05),
+        error("tt", 2, "gm", 0.01),
+    ];
+    let mut reversed = errors.clone();
+    reversed.reverse();
+    for list in [&errors, &reversed] {
+        close("point 1", largest(list, 1).unwrap(), 0.07);
+        close("point 2", largest(list, 2).unwrap(), 0.01);
+        fails(largest(list, 3), "point 3 has no figures");
+    }
+
+    let gates = vec![
+        ("tt".to_string(), 1, 0.95e-15, 1.0e-15),
+        ("tt".to_string(), 2, 0.90e-15, 1.0e-15),
+        ("ff_cold".to_string(), 1, 1.01e-15, 1.0e-15),
+    ];
+    let mut reversed = gates.clone();
+    reversed.reverse();
+    for list in [&gates, &reversed] {
+        let (low, high) = gate_spread(list).unwrap();
+        close("least ratio", low, 0.90);
+        close("greatest ratio", high, 1.01);
+    }
+    fails(gate_spread(&[]), "no AC gate capacitance");
+}
+
+/// A tables folder with one small table, and the report's other inputs.
+fn report_inputs() -> (PathBuf, Vec<OpPoint>, Vec<(String, usize, f64, f64)>) {
+    let folder = scratch("report_tables");
+    fs::create_dir_all(folder.join("tt")).unwrap();
+    fs::write(folder.join("tt/sg13_hv_nmos.csv"), small_text()).unwrap();
+    let gates = vec![("tt".to_string(), 1, 0.95e-15, 1.0e-15)];
+    (folder, vec![point(0.4, 1.0)], gates)
+}
+
+#[test]
+fn report_fails_on_nothing_and_on_a_figure_that_is_not_a_number() {
+    println!("report on an empty tables folder and on NaN figures");
+    let (folder, points, gates) = report_inputs();
+    let listed = PathBuf::from("op_points.toml");
+    let errors = vec![
+        error("tt", 1, "gm", 0.03),
+        error("tt", 1, "gds", -0.02),
+        error("tt", 1, "cgg", 0.01),
+    ];
+    let text = skold::tables::report::write(&points, &errors, &gates, &folder, &listed).unwrap();
+    assert!(text.contains("| 1 | nmos | 24 | 0.4 |"), "{text}");
+    assert!(text.contains("3.00 %"), "{text}");
+
+    // check an empty tables folder and one that is not there
+    let empty = scratch("no_tables");
+    fs::create_dir_all(&empty).unwrap();
+    fails(
+        skold::tables::report::write(&points, &errors, &gates, &empty, &listed),
+        "no tables in",
+    );
+    fails(
+        skold::tables::report::write(&points, &errors, &gates, &scratch("never_made"), &listed),
+        "cannot read",
+    );
+
+    // check a NaN figure, a point without figures and a NaN gate capacitance
+    for bad in [f64::NAN, f64::INFINITY, 0.0] {
+        let mut broken = errors.clone();
+        broken[1].predicted = bad;
+        fails(
+            skold::tables::report::write(&points, &broken, &gates, &folder, &listed),
+            "no sound figure",
+        );
+        fails(largest(&broken, 1), "no sound figure");
+    }
+    fails(
+        skold::tables::report::write(&points, &errors[..0], &gates, &folder, &listed),
+        "point 1 has no figures",
+    );
+    let broken = vec![("tt".to_string(), 1, f64::NAN, 1.0e-15)];
+    fails(
+        skold::tables::report::write(&points, &errors, &broken, &folder, &listed),
+        "gate capacitance",
+    );
+    fails(
+        skold::tables::report::write(&points, &errors, &[], &folder, &listed),
+        "no AC gate capacitance",
+    );
+}
+
+#[test]
+fn judge_fails_on_a_figure_that_is_not_a_number_listed_or_not() {
+    println!("judge with NaN and missing figures");
+    let errors = vec![
+        error("tt", 1, "gm", 0.02),
+        error("tt", 1, "gds", 0.03),
+        error("tt", 2, "gm", 0.01),
+        error("tt", 2, "gds", 0.04),
+    ];
+    assert!(judge(&errors, "").failures.is_empty());
+
+    // a NaN ranks as the worst error in either order, and fails even when listed
+    let mut broken = errors.clone();
+    broken[3].measured = f64::NAN;
+    let mut reversed = broken.clone();
+    reversed.reverse();
+    for list in [&broken, &reversed] {
+        let picked = worst(list);
+        let gds = picked.iter().find(|e| e.parameter == "gds").unwrap();
+        assert_eq!(gds.point, 2, "{picked:?}");
+        let verdict = judge(list, "skold:miss:gmid_op_point2   gds NaN\n");
+        assert!(
+            verdict
+                .failures
+                .iter()
+                .any(|f| f.contains("point 2 gds at tt has no sound figure")),
+            "{:?}",
+            verdict.failures
+        );
+    }
+
+    // check a point that lacks one figure, and a run with no figures
+    let verdict = judge(&errors[..3], "");
+    assert_eq!(verdict.failures, ["point 2 has no gds at tt"]);
+    let verdict = judge(&[], "");
+    assert_eq!(verdict.failures, ["no figures to judge"]);
 }
 
 fn error(corner: &str, point: usize, parameter: &'static str, off: f64) -> Error {

@@ -3,6 +3,7 @@
 use crate::pdk::MosKind;
 use crate::spec::{Ota, Role};
 use crate::tables::lookup::Table;
+use crate::tables::{fewest_fingers, on_grid};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -106,25 +107,20 @@ fn unit(
     even: bool,
 ) -> Result<(f64, u32), String> {
     let (vds, vsb) = Nodes::initial(tt.vdd, vcm).bias(device, tt.vdd, vcm);
+    let table = table(tt, kind);
 
     // settle the finger width, since the current density depends on it a little
-    let mut finger = 2.0;
+    let mut finger = 2000;
     let mut sized = (0.0, 1);
     for _ in 0..5 {
-        let point = table(tt, kind).at(spec.gm_id, finger, spec.l_um, vsb, vds)?;
+        let point = table.at(spec.gm_id, finger as f64 / 1000.0, spec.l_um, vsb, vds)?;
         let total = current / point.id_per_um;
-        let mut fingers = (total / WIDEST).ceil().max(1.0) as u32;
-        if even && fingers % 2 == 1 {
-            fingers += 1;
+        if !total.is_finite() {
+            return Err(format!("{device}: the table gives {:.3e} A/um", point.id_per_um));
         }
-        let next = total / fingers as f64;
-        if next < NARROWEST {
-            return Err(format!(
-                "{device}: {total:.2} um is narrower than one finger of the tables; \
-                 raise its current, its gm/ID or its length"
-            ));
-        }
-        let settled = (next - finger).abs() < 1e-3;
+        let (next, fingers) = fewest_fingers(on_grid(total), even, table.finger_edges())
+            .map_err(|e| format!("{device}: {e}; raise its current, its gm/ID or its length"))?;
+        let settled = next == finger;
         sized = (total, fingers);
         finger = next;
         if settled {

@@ -234,6 +234,11 @@ impl Table {
         Ok(table)
     }
 
+    /// Narrowest and widest finger of the table, in nm.
+    pub fn finger_edges(&self) -> (i64, i64) {
+        (key(self.widths[0]), key(self.widths[self.widths.len() - 1]))
+    }
+
     /// The bias at which the device carries `id_per_um`, found by bisection over gm/ID.
     pub fn at_current(
         &self,
@@ -275,6 +280,9 @@ impl Table {
 
     /// Interpolate at a gm/ID over finger width, length, VSB and VDS. Nothing is extrapolated.
     pub fn at(&self, gm_id: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
+        if !(gm_id.is_finite() && gm_id > 0.0) {
+            return Err(format!("gm/ID {gm_id} is not a positive number"));
+        }
         let axes = [
             bracket(&self.widths, finger_um, "finger width (um)", false)?,
             bracket(&self.lengths, l_um, "length (um)", true)?,

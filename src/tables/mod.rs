@@ -1,7 +1,7 @@
 // gm/ID tables
 
 use crate::netlist::microns;
-use crate::pdk::{MosKind, Process};
+use crate::pdk::{MosKind, Process, GRID};
 use crate::sim::{models, probe, read_rows, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
 use crate::spec::Corner;
 use std::collections::BTreeMap;
@@ -20,9 +20,13 @@ pub fn lengths(kind: MosKind) -> [i64; 9] {
 }
 
 pub const FINGER_WIDTHS: [i64; 3] = [1000, 2000, 5000];
+
 /// Drain voltages, dense below 1 V where the devices leave the triode region.
 pub const VDS: [f64; 13] = [0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 0.9, 1.3, 1.7, 2.1, 2.5, 2.9, 3.3];
 pub const VSB: [f64; 4] = [0.0, 0.6, 1.2, 1.8];
+/// Body biases in one sweep deck, 650 saved vectors. Past about 1000 vectors ngspice drops
+/// the `save` without a word and writes the last operating point on every row.
+pub const VSB_PER_DECK: usize = 4;
 pub const VGS_STEP: f64 = 0.01;
 pub const VGS_POINTS: usize = 331;
 
@@ -39,9 +43,60 @@ fn device_name(kind: MosKind) -> &'static str {
     Process::Sg13g2Hv.device(kind).model
 }
 
-/// One sweep deck: every length and body bias of one finger width as its own
-/// instance, once with one finger and once with two, VGS swept at each VDS.
-pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
+/// A width in µm on the kit's grid, in nm. Widths meet the finger edges in whole nm, because
+/// a current that should give exactly 1 µm often gives 0.9999999 µm in floating point.
+pub fn on_grid(um: f64) -> i64 {
+    (um * 1000.0 / GRID as f64).round() as i64 * GRID
+}
+
+/// `total` nm divided into `fingers`, to the nearest grid point and down on a tie.
+fn finger_of(total: i64, fingers: i64) -> i64 {
+    let step = fingers * GRID;
+    let (whole, rest) = (total / step, total % step);
+    (whole + i64::from(2 * rest > step)) * GRID
+}
+
+/// The finger count nearest to fingers of `wanted` nm that keeps each finger of `total` nm
+/// between the edges, and the finger on the grid.
+pub fn split(total: i64, wanted: i64, (narrowest, widest): (i64, i64)) -> Result<(i64, u32), String> {
+    if total < narrowest {
+        return Err(format!(
+            "{:.3} um is narrower than one finger of the tables ({:.3} um)",
+            total as f64 / 1000.0,
+            narrowest as f64 / 1000.0
+        ));
+    }
+    let mut fingers = ((total as f64 / wanted.max(1) as f64).round() as i64).max(1);
+    while finger_of(total, fingers) > widest {
+        fingers += 1;
+    }
+    while fingers > 1 && finger_of(total, fingers) < narrowest {
+        fingers -= 1;
+    }
+    Ok((finger_of(total, fingers), fingers as u32))
+}
+
+/// The fewest fingers of at most the widest edge for `total` nm, an even count if asked,
+/// and the finger on the grid, refused below the narrowest edge.
+pub fn fewest_fingers(total: i64, even: bool, (narrowest, widest): (i64, i64)) -> Result<(i64, u32), String> {
+    let mut fingers = ((total + widest - 1) / widest).max(1);
+    if even && fingers % 2 == 1 {
+        fingers += 1;
+    }
+    let finger = finger_of(total, fingers);
+    if finger < narrowest {
+        return Err(format!(
+            "{fingers} fingers of {:.3} um are narrower than one finger of the tables ({:.3} um)",
+            finger as f64 / 1000.0,
+            narrowest as f64 / 1000.0
+        ));
+    }
+    Ok((finger, fingers as u32))
+}
+
+/// One sweep deck: every length and each of `biases` as its own instance, once with
+/// one finger and once with two, VGS swept at each VDS.
+pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64, biases: &[f64]) -> Job {
     let sign = if kind == MosKind::N { 1.0 } else { -1.0 };
     let mut deck = String::new();
     let name = device_name(kind);
@@ -54,12 +109,12 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
     .unwrap();
     deck.push_str(&models(corner));
     writeln!(deck, "VG g 0 0\nVD d 0 0").unwrap();
-    for (b, vsb) in VSB.iter().enumerate() {
+    for (b, vsb) in biases.iter().enumerate() {
         writeln!(deck, "VB{b} b{b} 0 {}", -sign * vsb).unwrap();
     }
     let mut probes = vec!["v(g)".to_string(), "v(d)".to_string()];
     for (index, length) in lengths(kind).iter().enumerate() {
-        for b in 0..VSB.len() {
+        for b in 0..biases.len() {
             for fingers in [1, 2] {
                 let instance = format!("m{index}_{b}_{fingers}");
                 writeln!(
@@ -69,7 +124,11 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
                     microns(*length)
                 )
                 .unwrap();
-                probes.extend(OP_PARAMETERS.iter().map(|p| probe(&format!("x{instance}"), kind, p)));
+                probes.extend(
+                    OP_PARAMETERS
+                        .iter()
+                        .map(|p| probe(&format!("x{instance}"), kind, p)),
+                );
             }
         }
     }
@@ -83,29 +142,41 @@ pub fn sweep_job(corner: &Corner, kind: MosKind, finger: i64) -> Job {
     writeln!(deck, "wrdata sweep_{{$&k}}.txt {}", probes.join(" ")).unwrap();
     writeln!(deck, "let k = k + 1\nend").unwrap();
     writeln!(deck, ".endc\n.end").unwrap();
+    let first = (biases[0] * 1000.0).round() as i64;
     Job {
-        name: format!("tables/{}/{name}_w{finger}", corner.name),
+        name: format!("tables/{}/{name}_w{finger}_vsb{first}", corner.name),
         deck,
         outputs: (0..VDS.len()).map(|k| format!("sweep_{k}.txt")).collect(),
     }
 }
 
 /// Turn one sweep's output into table lines.
-pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<String>, String> {
+pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64, biases: &[f64]) -> Result<Vec<String>, String> {
     let width_um = finger as f64 / 1000.0;
     let mut rows = Vec::new();
     for (k, vds) in VDS.iter().enumerate() {
-        let data = read_rows(&folder.join(format!("sweep_{k}.txt")), VGS_POINTS)?;
+        let file = folder.join(format!("sweep_{k}.txt"));
+        let data = read_rows(&file, VGS_POINTS)?;
         let vg = data.column("v(g)")?;
         let vd = data.column("v(d)")?;
         if vd.iter().any(|v| (v.abs() - vds).abs() > 1e-6) {
             return Err(format!("{}: sweep_{k}.txt is not at VDS {vds}", folder.display()));
         }
         for (index, length) in lengths(kind).iter().enumerate() {
-            for (b, vsb) in VSB.iter().enumerate() {
+            for (b, vsb) in biases.iter().enumerate() {
                 let one = |p: &str| data.column(&probe(&format!("xm{index}_{b}_1"), kind, p));
                 let two = |p: &str| data.column(&probe(&format!("xm{index}_{b}_2"), kind, p));
                 let (ids, gm, gds, vth) = (one("ids")?, one("gm")?, one("gds")?, one("vth")?);
+
+                // a device that ngspice did not save along the sweep keeps one value on every row
+                let (off, on) = (ids[0].abs(), ids[VGS_POINTS - 1].abs());
+                if !(on > 10.0 * off) {
+                    return Err(format!(
+                        "{}: xm{index}_{b}_1 carries {off:.3e} A at VGS 0 and {on:.3e} A at the top, \
+                         so its sweep was not saved",
+                        file.display()
+                    ));
+                }
                 let total =
                     |column: &dyn Fn(&str) -> Result<Vec<f64>, String>| -> Result<[Vec<f64>; 3], String> {
                         let (cgg, cgs, cgd) = (column("cgg")?, column("cgs")?, column("cgd")?);
@@ -124,13 +195,7 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<Strin
                     // C(ng) = fixed + slope * ng from the one- and two-finger devices
                     let slope = |c: usize| double[c][row] - single[c][row];
                     let fixed = |c: usize| 2.0 * single[c][row] - double[c][row];
-                    rows.push(format!(
-                        "{},{},{},{},{:.3},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}",
-                        width_um,
-                        *length as f64 / 1000.0,
-                        vsb,
-                        vds,
-                        vg[row].abs(),
+                    let values = [
                         id / width_um,
                         gm[row].abs() / id,
                         gds[row].abs() / id,
@@ -142,7 +207,26 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64) -> Result<Vec<Strin
                         fixed(0),
                         fixed(1),
                         fixed(2),
-                    ));
+                    ];
+                    if values.iter().any(|v| !v.is_finite()) {
+                        return Err(format!(
+                            "{}: xm{index}_{b} gives a figure that is not a number at VGS {}",
+                            file.display(),
+                            vg[row].abs()
+                        ));
+                    }
+                    let mut line = format!(
+                        "{},{},{},{},{:.3}",
+                        width_um,
+                        *length as f64 / 1000.0,
+                        vsb,
+                        vds,
+                        vg[row].abs()
+                    );
+                    for value in values {
+                        write!(line, ",{value:.6e}").unwrap();
+                    }
+                    rows.push(line);
                 }
             }
         }
@@ -236,22 +320,24 @@ pub fn build(runner: &Runner, corners: &[Corner], out: &Path) -> Result<Vec<Stri
     for corner in corners {
         for kind in kinds {
             for finger in FINGER_WIDTHS {
-                jobs.push(sweep_job(corner, kind, finger));
-                keys.push((Some(corner.name.clone()), kind, finger));
+                for biases in VSB.chunks(VSB_PER_DECK) {
+                    jobs.push(sweep_job(corner, kind, finger, biases));
+                    keys.push((Some(corner.name.clone()), kind, finger, biases));
+                }
             }
         }
     }
     for kind in kinds {
         jobs.push(leakage_job(kind));
-        keys.push((None, kind, 0));
+        keys.push((None, kind, 0, &[]));
     }
     let folders = runner.run_all(jobs, "tables")?;
 
     // gather the rows of each file before writing any
     let mut files: BTreeMap<(String, &'static str), Vec<String>> = BTreeMap::new();
-    for ((corner, kind, finger), folder) in keys.into_iter().zip(folders) {
+    for ((corner, kind, finger, biases), folder) in keys.into_iter().zip(folders) {
         let (folder_name, header, rows) = match corner {
-            Some(name) => (name, HEADER, sweep_rows(&folder, kind, finger)?),
+            Some(name) => (name, HEADER, sweep_rows(&folder, kind, finger, biases)?),
             None => (
                 "leakage".to_string(),
                 "l_um,drop,ids_per_um,idrain_per_um",

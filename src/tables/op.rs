@@ -1,7 +1,7 @@
 // Table predictions against ngspice .op
 
 use super::lookup::Table;
-use super::FINGER_WIDTHS;
+use super::{on_grid, split};
 use crate::netlist::microns;
 use crate::pdk::{MosKind, Process};
 use crate::sim::{self, models, read_data, whole_cgg, Job, Runner, CONTROL, OP_PARAMETERS};
@@ -41,8 +41,29 @@ impl OpPoint {
 pub fn read_points(path: &Path) -> Result<Vec<OpPoint>, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
     let points: Points = toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.message()))?;
-    for point in &points.point {
-        point.kind().map_err(|e| format!("{}: {e}", path.display()))?;
+    if points.point.is_empty() {
+        return Err(format!("{}: no [[point]] to check", path.display()));
+    }
+    for (index, point) in points.point.iter().enumerate() {
+        let fail = |e: String| format!("{} point {}: {e}", path.display(), index + 1);
+        point.kind().map_err(fail)?;
+
+        // TOML can spell nan and inf, which must not reach the lookup
+        let positive = [
+            ("gm_id", point.gm_id),
+            ("id_ua", point.id_ua),
+            ("l_um", point.l_um),
+            ("vds", point.vds),
+            ("finger_um", point.finger_um),
+        ];
+        for (name, value) in positive {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(fail(format!("{name} = {value} must be a positive number")));
+            }
+        }
+        if !(point.vsb.is_finite() && point.vsb >= 0.0) {
+            return Err(fail(format!("vsb = {} must be zero or more", point.vsb)));
+        }
     }
     Ok(points.point)
 }
@@ -61,32 +82,20 @@ pub struct Prediction {
 
 /// Size the device for the point's current and gm/ID, then predict it at the drawn width.
 pub fn predict(table: &Table, point: &OpPoint) -> Result<Prediction, String> {
+    if !(point.id_ua.is_finite() && point.id_ua > 0.0) {
+        return Err(format!("a current of {} uA cannot be sized", point.id_ua));
+    }
     let first = table.at(point.gm_id, point.finger_um, point.l_um, point.vsb, point.vds)?;
     let width_um = point.id_ua * 1e-6 / first.id_per_um;
-    // keep the drawn finger inside the table's finger widths
-    let (narrowest, widest) = (
-        FINGER_WIDTHS[0] as f64 / 1000.0,
-        FINGER_WIDTHS[FINGER_WIDTHS.len() - 1] as f64 / 1000.0,
-    );
     if !width_um.is_finite() || width_um > 1e4 {
         return Err(format!(
             "the table gives {:.3e} A/um, so no width carries {} uA",
             first.id_per_um, point.id_ua
         ));
     }
-    if width_um < narrowest {
-        return Err(format!(
-            "{width_um:.3} um is narrower than one finger of the tables"
-        ));
-    }
-    let mut fingers = (width_um / point.finger_um).round().max(1.0) as u32;
-    while width_um / fingers as f64 > widest {
-        fingers += 1;
-    }
-    while fingers > 1 && width_um / (fingers as f64) < narrowest {
-        fingers -= 1;
-    }
-    let finger_nm = ((width_um / fingers as f64) * 1000.0 / 5.0).round() as i64 * 5;
+
+    // keep the drawn finger inside the table's finger widths
+    let (finger_nm, fingers) = split(on_grid(width_um), on_grid(point.finger_um), table.finger_edges())?;
 
     // the drawn finger is rounded to the grid, so look up again at that width
     let at = table.at(
@@ -196,8 +205,24 @@ impl Error {
         (self.predicted / self.measured - 1.0).abs()
     }
 
+    /// Both figures are finite and positive, so the error means something.
+    pub fn is_sound(&self) -> bool {
+        [self.predicted, self.measured]
+            .iter()
+            .all(|v| v.is_finite() && *v > 0.0)
+    }
+
+    /// The relative error, or infinity for a figure that is missing or not a number.
+    pub fn severity(&self) -> f64 {
+        if self.is_sound() {
+            self.relative()
+        } else {
+            f64::INFINITY
+        }
+    }
+
     pub fn passes(&self) -> bool {
-        self.relative() <= LIMIT
+        self.is_sound() && self.relative() <= LIMIT
     }
 }
 
@@ -218,7 +243,8 @@ pub fn errors(corner: &str, point: usize, prediction: &Prediction, measured: &Me
     .collect()
 }
 
-/// The largest error of each parameter at each corner, in the order first seen.
+/// The largest error of each parameter at each corner, in the order first seen. A figure
+/// that is not a number ranks above every error, so that it is never hidden.
 pub fn worst(errors: &[Error]) -> Vec<Error> {
     let mut worst: Vec<Error> = Vec::new();
     for error in errors {
@@ -226,7 +252,7 @@ pub fn worst(errors: &[Error]) -> Vec<Error> {
             .iter_mut()
             .find(|w| w.corner == error.corner && w.parameter == error.parameter)
         {
-            Some(current) if error.relative() > current.relative() => *current = error.clone(),
+            Some(current) if error.severity() > current.severity() => *current = error.clone(),
             Some(_) => {}
             None => worst.push(error.clone()),
         }
@@ -299,9 +325,38 @@ pub fn judge_listed(errors: &[Error], pending: &str, prefix: &str) -> Verdict {
         .filter_map(|line| line.split_whitespace().next())
         .collect();
     let mut verdict = Verdict::default();
+    if errors.is_empty() {
+        verdict.failures.push("no figures to judge".into());
+    }
+
+    // refuse a figure that is not a number, listed or not
+    for error in errors.iter().filter(|e| !e.is_sound()) {
+        verdict.failures.push(format!(
+            "point {} {} at {} has no sound figure (predicted {:e}, ngspice {:e})",
+            error.point, error.parameter, error.corner, error.predicted, error.measured
+        ));
+    }
+
+    // every point needs each figure at each corner that any point has
+    let mut figures: Vec<(&str, &str)> = errors.iter().map(|e| (e.corner.as_str(), e.parameter)).collect();
+    figures.sort_unstable();
+    figures.dedup();
     let mut points: Vec<usize> = errors.iter().map(|e| e.point).collect();
     points.sort_unstable();
     points.dedup();
+    for &point in &points {
+        for &(corner, parameter) in &figures {
+            if !errors
+                .iter()
+                .any(|e| e.point == point && e.corner == corner && e.parameter == parameter)
+            {
+                verdict
+                    .failures
+                    .push(format!("point {point} has no {parameter} at {corner}"));
+            }
+        }
+    }
+
     for point in points {
         let key = format!("{prefix}{point}");
         let misses: Vec<&Error> = errors

@@ -37,6 +37,9 @@ pub fn write(
     // table files
     writeln!(w, "## Tables\n\n| File | Rows | Size |\n|---|---:|---:|").unwrap();
     let mut files: Vec<_> = walk(tables)?;
+    if files.is_empty() {
+        return Err(format!("no tables in {}", tables.display()));
+    }
     files.sort();
     for path in files {
         let text =
@@ -59,6 +62,12 @@ pub fn write(
     .unwrap();
     writeln!(w, "|---|---|---:|---:|---:|---:|").unwrap();
     for e in worst(errors) {
+        if !e.is_sound() {
+            return Err(format!(
+                "point {} {} at {}: no sound figure (predicted {:e}, ngspice {:e})",
+                e.point, e.parameter, e.corner, e.predicted, e.measured
+            ));
+        }
         writeln!(
             w,
             "| {} | {} | {:.2} % | {} | {:.4e} | {:.4e} |",
@@ -76,11 +85,7 @@ pub fn write(
     writeln!(w, "\n## Bias points\n\n| Point | Device | gm/ID (1/V) | ID (uA) | L (um) | VDS (V) | VSB (V) | Finger (um) | Worst error |").unwrap();
     writeln!(w, "|---:|---|---:|---:|---:|---:|---:|---:|---:|").unwrap();
     for (index, p) in points.iter().enumerate() {
-        let largest = errors
-            .iter()
-            .filter(|e| e.point == index + 1)
-            .map(|e| e.relative())
-            .fold(0.0, f64::max);
+        let largest = largest(errors, index + 1)?;
         writeln!(
             w,
             "| {} | {} | {} | {} | {} | {} | {} | {} | {:.2} % |",
@@ -118,24 +123,46 @@ pub fn write(
     }
 
     // gate capacitance from a second analysis
-    let spread = gates
-        .iter()
-        .map(|(corner, point, op, ac)| (corner, point, op / ac))
-        .fold(None::<(f64, f64)>, |range, (_, _, ratio)| match range {
-            Some((low, high)) => Some((low.min(ratio), high.max(ratio))),
-            None => Some((ratio, ratio)),
-        });
-    if let Some((low, high)) = spread {
-        writeln!(
-            w,
-            "\n## Gate capacitance from an AC run\n\nThe same deck drives every gate with 1 V of AC at 1 MHz, and the \
-             gate current gives the whole gate capacitance. The ratio of the .op Cgg to it lies between \
-             {low:.3} and {high:.3} over every point and corner. The .op figure leaves out the gate-to-body \
-             overlap, which the AC run includes."
-        )
-        .unwrap();
-    }
+    let (low, high) = gate_spread(gates)?;
+    writeln!(
+        w,
+        "\n## Gate capacitance from an AC run\n\nThe same deck drives every gate with 1 V of AC at 1 MHz, and the \
+         gate current gives the whole gate capacitance. The ratio of the .op Cgg to it lies between \
+         {low:.3} and {high:.3} over every point and corner. The .op figure leaves out the gate-to-body \
+         overlap, which the AC run includes."
+    )
+    .unwrap();
     Ok(out)
+}
+
+/// The largest error of one point over every figure and corner.
+pub fn largest(errors: &[Error], point: usize) -> Result<f64, String> {
+    let mut largest: Option<f64> = None;
+    for e in errors.iter().filter(|e| e.point == point) {
+        if !e.is_sound() {
+            return Err(format!(
+                "point {point} {} at {}: no sound figure (predicted {:e}, ngspice {:e})",
+                e.parameter, e.corner, e.predicted, e.measured
+            ));
+        }
+        largest = Some(largest.map_or(e.relative(), |l| l.max(e.relative())));
+    }
+    largest.ok_or(format!("point {point} has no figures"))
+}
+
+/// Least and greatest ratio of the .op Cgg to the AC gate capacitance.
+pub fn gate_spread(gates: &[(String, usize, f64, f64)]) -> Result<(f64, f64), String> {
+    let mut spread: Option<(f64, f64)> = None;
+    for (corner, point, op, ac) in gates {
+        let ratio = op / ac;
+        if !(ratio.is_finite() && ratio > 0.0) {
+            return Err(format!(
+                "point {point} at {corner}: gate capacitance {op:e} F from .op against {ac:e} F from AC"
+            ));
+        }
+        spread = Some(spread.map_or((ratio, ratio), |(low, high)| (low.min(ratio), high.max(ratio))));
+    }
+    spread.ok_or("no AC gate capacitance to compare".into())
 }
 
 fn walk(folder: &Path) -> Result<Vec<std::path::PathBuf>, String> {
