@@ -139,17 +139,19 @@ fn lookup_between_grid_lines_blends_by_hand() {
     println!("lookup between the grid lines of the small table");
 
     // Query gm/ID 20 at finger 1.5 um, L 1 um, VSB 0 and VDS 1.5 V. Every sweep meets
-    // gm/ID 20 halfway between its 0.4 V and 0.6 V rows. Width and VDS sit halfway on
-    // their linear axes, and L 1 um sits halfway in log L, ln(1/0.5)/ln(2/0.5) = 0.5,
-    // where a linear blend would give 1/3.
+    // gm/ID 20 halfway between its 0.4 V and 0.6 V rows. VDS sits halfway on its linear
+    // axis. Width is blended in 1/W, so 1.5 um sits (1 - 1/1.5)/(1 - 1/2) = 2/3 of the way
+    // to 2 um, where a linear blend would give 1/2. With two lengths the cubic in log L is a
+    // line, and L 1 um sits halfway, ln(1/0.5)/ln(2/0.5) = 0.5, where a linear blend would
+    // give 1/3.
     //   vgs  = 0.5 + 0.1/2 = 0.55 V
-    //   vt   = 0.5 + 0.04/2 + 0.1/2 - 0.02/2 = 0.56 V
-    //   id   = (1e-7 + 3e-7)/2 * sqrt(1.21) * sqrt(4) * sqrt(1.44) = 2e-7 * 1.1 * 2 * 1.2 = 5.28e-7 A/um
+    //   vt   = 0.5 + 0.04*2/3 + 0.1/2 - 0.02/2 = 0.56667 V
+    //   id   = (1e-7 + 3e-7)/2 * 1.21^(2/3) * sqrt(4) * sqrt(1.44) = 2e-7 * 1.13551 * 2 * 1.2 = 5.4504e-7 A/um
     //   gds/ID = (0.02 + 0.04)/2 * sqrt(4) = 0.06 1/V
     //   cgg  = sqrt(1e-15 * 4e-15) = 2e-15 F/um, cgs = sqrt(5e-16 * 2e-15) = 1e-15 F/um
     //   fT   = (1e9 + 2e9)/2 * sqrt(16) = 6e9 Hz
-    //   cgg_fixed = (1e-16 + 3e-16)/2 = 2e-16 F, blended linearly
-    // A linear blend of the current would give 2e-7 * 1.105 * 2.5 * 1.22 = 6.74e-7 instead.
+    //   cgg_fixed = 1e-16/3 + 3e-16*2/3 = 2.3333e-16 F, blended linearly
+    // A linear blend in W, L and VDS would give 2e-7 * 1.105 * 2.5 * 1.22 = 6.74e-7 A/um instead.
     let point = small().at(20.0, 1.5, 1.0, 0.0, 1.5).unwrap();
     println!(
         "blend: vgs {:.4} V, id {:.4e} A/um, vt {:.4} V",
@@ -159,15 +161,15 @@ fn lookup_between_grid_lines_blends_by_hand() {
         &point,
         &Point {
             vgs: 0.55,
-            id_per_um: 5.28e-7,
+            id_per_um: 2e-7 * 1.21f64.powf(2.0 / 3.0) * 2.0 * 1.2,
             gm_id: 20.0,
             gds_id: 0.06,
             cgg_per_um: 2e-15,
             cgs_per_um: 1e-15,
             cgd_per_um: 2e-16,
-            vt: 0.56,
+            vt: 0.5 + 0.04 * 2.0 / 3.0 + 0.05 - 0.01,
             ft: 6e9,
-            cgg_fixed: 2e-16,
+            cgg_fixed: 1e-16 / 3.0 + 3e-16 * 2.0 / 3.0,
             cgs_fixed: 5e-17,
             cgd_fixed: 5e-17,
         },
@@ -226,6 +228,94 @@ fn lookup_never_reaches_past_the_peak() {
     fails(table.at(26.0, 1.5, 1.0, 0.0, 1.5), "above the sweep's peak of 24");
     fails(table.at(26.0, 1.0, 0.5, 0.0, 1.0), "above the sweep's peak of 24");
     close("vgs", table.at(22.0, 1.0, 0.5, 0.0, 1.0).unwrap().vgs, 0.45);
+}
+
+/// A table whose every sweep has four rows at gm/ID 20, 24, 16 and 8, VGS 0.2 V apart and
+/// running through the sweep's VT at gm/ID 20, with the current density scaled by `density`.
+fn synthetic(
+    axes: [&[f64]; 4],
+    vt: impl Fn(f64, f64, f64) -> f64,
+    density: impl Fn(f64, f64) -> f64,
+) -> Table {
+    let [widths, lengths, biases, drains] = axes;
+    let mut text = format!("{HEADER}\n");
+    for &w in widths {
+        for &l in lengths {
+            for &vsb in biases {
+                for &vds in drains {
+                    let threshold = vt(l, vsb, vds);
+                    for (row, (gm_id, scale)) in [(20.0, 0.1), (24.0, 1.0), (16.0, 3.0), (8.0, 10.0)]
+                        .iter()
+                        .enumerate()
+                    {
+                        let vgs = threshold - 0.3 + 0.2 * row as f64;
+                        text += &format!(
+                            "{w},{l},{vsb},{vds},{vgs:.12},{:e},{gm_id},0.05,1e-15,5e-16,2e-16,{threshold:.12},1e9,1e-16,5e-17,5e-17\n",
+                            density(w, l) * scale
+                        );
+                    }
+                }
+            }
+        }
+    }
+    Table::parse(&text, "synthetic").unwrap()
+}
+
+#[test]
+fn lookup_follows_the_body_effect_between_vsb_sweeps() {
+    println!("VGS between VSB sweeps whose VT follows sqrt(0.8 + VSB)");
+    let vt = |vsb: f64| 0.5 + 0.4 * ((0.8 + vsb).sqrt() - 0.8f64.sqrt());
+    let table = synthetic(
+        [&[1.0], &[1.0], &[0.0, 0.6, 1.2, 1.8], &[1.3]],
+        |_, vsb, _| vt(vsb),
+        |_, _| 1e-6,
+    );
+
+    // at gm/ID 20 every sweep sits at its VT, which a blend linear in VSB puts 4 mV low at 0.3 V
+    for vsb in [0.1, 0.3, 0.45, 0.9, 1.5, 1.75] {
+        let point = table.at(20.0, 1.0, 1.0, vsb, 1.3).unwrap();
+        println!("VSB {vsb}: VGS {:.6} V against {:.6} V", point.vgs, vt(vsb));
+        assert!(
+            (point.vgs - vt(vsb)).abs() < 1e-6,
+            "VGS {} at VSB {vsb}",
+            point.vgs
+        );
+        assert!((point.vt - vt(vsb)).abs() < 1e-6, "VT {} at VSB {vsb}", point.vt);
+    }
+    let linear = 0.5 * (vt(0.0) + vt(0.6));
+    assert!(vt(0.3) - linear > 3.9e-3, "{}", vt(0.3) - linear);
+}
+
+#[test]
+fn lookup_follows_width_and_length_between_sweeps() {
+    println!("current density a + b/W and a VT that is cubic in log L");
+    let lengths = [0.45, 0.6, 0.8, 1.0, 1.5, 2.0];
+    let vt = |l: f64| {
+        let x = l.ln();
+        0.6 + 0.05 * x - 0.03 * x * x + 0.01 * x * x * x
+    };
+    let density = |w: f64| 1e-6 * (1.0 + 0.5 / w);
+    let table = synthetic(
+        [&[1.0, 2.0, 5.0], &lengths, &[0.0], &[1.3]],
+        |l, _, _| vt(l),
+        |w, _| density(w),
+    );
+
+    // VT between lengths, near either end and in the middle
+    for l in [0.5, 0.7, 0.9, 1.2, 1.8] {
+        let point = table.at(20.0, 1.0, l, 0.0, 1.3).unwrap();
+        println!("L {l}: VGS {:.6} V against {:.6} V", point.vgs, vt(l));
+        assert!((point.vgs - vt(l)).abs() < 1e-9, "VGS {} at L {l}", point.vgs);
+    }
+
+    // Current density between widths, which gm/ID 20 meets at twice the sweep's density.
+    // The blend is in log current, so a + b/W comes out 0.4 % low at 1.5 um, where a blend
+    // linear in W would be 2.7 % high.
+    for w in [1.25, 1.5, 3.0, 4.0] {
+        let got = table.at(20.0, w, 1.0, 0.0, 1.3).unwrap().id_per_um / 2.0;
+        println!("W {w}: {got:.4e} A/um against {:.4e} A/um", density(w));
+        assert!((got / density(w) - 1.0).abs() < 0.005, "{got:e} at W {w}");
+    }
 }
 
 #[test]
@@ -464,7 +554,7 @@ fn bad_points_files_fail() {
 
     // read the project's own points
     let own = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/op_points.toml");
-    assert_eq!(read_points(&own).unwrap().len(), 24);
+    assert_eq!(read_points(&own).unwrap().len(), 32);
 }
 
 #[test]

@@ -128,6 +128,7 @@ pub struct Table {
     vsb: Vec<f64>,
     vds: Vec<f64>,
     curves: BTreeMap<[i64; 4], Curve>,
+    body: BTreeMap<[i64; 3], Option<f64>>,
 }
 
 /// Grid key of a value, in thousandths.
@@ -135,24 +136,75 @@ fn key(value: f64) -> i64 {
     (value * 1000.0).round() as i64
 }
 
-/// The two grid points around x and their weights. A value outside the grid is an error.
-fn bracket(grid: &[f64], x: f64, what: &str, logarithmic: bool) -> Result<[(usize, f64); 2], String> {
+/// Lagrange weights of the `points` grid values nearest x, found after `map` has been applied
+/// to the grid and to x, so that a quantity linear or cubic in map(x) is followed exactly.
+/// A value outside the grid is an error.
+fn weights(
+    grid: &[f64],
+    x: f64,
+    what: &str,
+    map: impl Fn(f64) -> f64,
+    points: usize,
+) -> Result<Vec<(usize, f64)>, String> {
     let (first, last) = (grid[0], grid[grid.len() - 1]);
     if !(x >= first - 1e-9 && x <= last + 1e-9) {
         return Err(format!("{what} {x} is outside the table's {first} to {last}"));
     }
-    if grid.len() == 1 {
-        return Ok([(0, 1.0), (0, 0.0)]);
+    if let Some(index) = grid.iter().position(|g| (g - x).abs() <= 1e-9) {
+        return Ok(vec![(index, 1.0)]);
     }
-    let upper = grid.iter().position(|g| *g >= x - 1e-9).unwrap().max(1);
-    let (a, b) = (grid[upper - 1], grid[upper]);
-    let t = if logarithmic {
-        (x / a).ln() / (b / a).ln()
-    } else {
-        (x - a) / (b - a)
-    };
-    let t = t.clamp(0.0, 1.0);
-    Ok([(upper - 1, 1.0 - t), (upper, t)])
+    let mapped: Vec<f64> = grid.iter().map(|g| map(*g)).collect();
+    let u = map(x);
+    let count = points.min(grid.len());
+    let upper = grid.iter().position(|g| *g > x).unwrap_or(grid.len() - 1).max(1);
+    let start = (upper as i64 - count as i64 / 2).clamp(0, (grid.len() - count) as i64) as usize;
+    let chosen = start..start + count;
+    Ok(chosen
+        .clone()
+        .map(|i| {
+            let weight = chosen
+                .clone()
+                .filter(|j| *j != i)
+                .map(|j| (u - mapped[j]) / (mapped[i] - mapped[j]))
+                .product();
+            (i, weight)
+        })
+        .collect())
+}
+
+/// Sum of squares that a straight line leaves through (sqrt(p + VSB), vt).
+fn body_residual(p: f64, vsb: &[f64], vt: &[f64]) -> f64 {
+    let s: Vec<f64> = vsb.iter().map(|v| (p + v).sqrt()).collect();
+    let n = s.len() as f64;
+    let (mean_s, mean_vt) = (s.iter().sum::<f64>() / n, vt.iter().sum::<f64>() / n);
+    let sxy: f64 = s.iter().zip(vt).map(|(a, b)| (a - mean_s) * (b - mean_vt)).sum();
+    let sxx: f64 = s.iter().map(|a| (a - mean_s).powi(2)).sum();
+    s.iter()
+        .zip(vt)
+        .map(|(a, b)| (b - mean_vt - sxy / sxx * (a - mean_s)).powi(2))
+        .sum()
+}
+
+/// The p of 0.05 V to 5 V that makes vt straightest against sqrt(p + VSB), as the body
+/// effect does with p = 2 phi_F. Fewer than three sweeps leave nothing to fit.
+fn fit_body(vsb: &[f64], vt: &[f64]) -> Option<f64> {
+    if vsb.len() < 3 {
+        return None;
+    }
+
+    // golden-section search in log p
+    let golden = 0.5 * (5f64.sqrt() - 1.0);
+    let (mut low, mut high) = (0.05f64.ln(), 5f64.ln());
+    for _ in 0..60 {
+        let a = high - golden * (high - low);
+        let b = low + golden * (high - low);
+        if body_residual(a.exp(), vsb, vt) < body_residual(b.exp(), vsb, vt) {
+            high = b;
+        } else {
+            low = a;
+        }
+    }
+    Some((0.5 * (low + high)).exp())
 }
 
 impl Table {
@@ -208,12 +260,13 @@ impl Table {
         if widths.is_empty() {
             return Err(format!("{origin}: the table holds no rows"));
         }
-        let table = Table {
+        let mut table = Table {
             widths,
             lengths,
             vsb,
             vds,
             curves,
+            body: BTreeMap::new(),
         };
         let expected = table.widths.len() * table.lengths.len() * table.vsb.len() * table.vds.len();
         if table.curves.len() != expected {
@@ -229,6 +282,25 @@ impl Table {
             let rising = curve.points.windows(2).all(|pair| pair[1].vgs > pair[0].vgs);
             if curve.points.len() != length || !rising {
                 return Err(format!("{origin}: a sweep is short or does not rise in VGS"));
+            }
+        }
+
+        // fit the body effect of each width, length and VDS to vt at VGS 0
+        for width in &table.widths {
+            for length in &table.lengths {
+                for drain in &table.vds {
+                    let vt: Vec<f64> = table
+                        .vsb
+                        .iter()
+                        .map(|vsb| {
+                            table.curves[&[key(*width), key(*length), key(*vsb), key(*drain)]].points[0].vt
+                        })
+                        .collect();
+                    table.body.insert(
+                        [key(*width), key(*length), key(*drain)],
+                        fit_body(&table.vsb, &vt),
+                    );
+                }
             }
         }
         Ok(table)
@@ -279,34 +351,46 @@ impl Table {
     }
 
     /// Interpolate at a gm/ID over finger width, length, VSB and VDS. Nothing is extrapolated.
+    /// Current and capacitance per µm follow a + b/W, so width is blended in 1/W. Length takes
+    /// a cubic in log L, because VT rises and falls again below 1 µm. VSB takes a cubic in
+    /// sqrt(p + VSB) with each sweep family's own fitted p, so that VGS follows the body effect.
     pub fn at(&self, gm_id: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
         if !(gm_id.is_finite() && gm_id > 0.0) {
             return Err(format!("gm/ID {gm_id} is not a positive number"));
         }
-        let axes = [
-            bracket(&self.widths, finger_um, "finger width (um)", false)?,
-            bracket(&self.lengths, l_um, "length (um)", true)?,
-            bracket(&self.vsb, vsb, "VSB (V)", false)?,
-            bracket(&self.vds, vds, "VDS (V)", false)?,
-        ];
-        let grids = [&self.widths, &self.lengths, &self.vsb, &self.vds];
-        let mut blend = Vec::with_capacity(16);
-        for corner in 0..16 {
-            let mut weight = 1.0;
-            let mut coordinates = [0i64; 4];
-            for axis in 0..4 {
-                let (index, w) = axes[axis][(corner >> axis) & 1];
-                weight *= w;
-                coordinates[axis] = key(grids[axis][index]);
+        let widths = weights(&self.widths, finger_um, "finger width (um)", |w| -1.0 / w, 2)?;
+        let lengths = weights(&self.lengths, l_um, "length (um)", f64::ln, 4)?;
+        let drains = weights(&self.vds, vds, "VDS (V)", |v| v, 2)?;
+
+        // check VSB once, then weigh it in each family's own body effect
+        weights(&self.vsb, vsb, "VSB (V)", |v| v, 2)?;
+        let mut blend = Vec::with_capacity(64);
+        for &(w, width_weight) in &widths {
+            for &(l, length_weight) in &lengths {
+                for &(d, drain_weight) in &drains {
+                    let family = [key(self.widths[w]), key(self.lengths[l]), key(self.vds[d])];
+                    let body = self.body.get(&family).ok_or("a sweep of the grid is missing")?;
+                    let biases = weights(
+                        &self.vsb,
+                        vsb,
+                        "VSB (V)",
+                        |v| body.map_or(v, |p| (p + v).sqrt()),
+                        4,
+                    )?;
+                    for (b, bias_weight) in biases {
+                        let weight = width_weight * length_weight * drain_weight * bias_weight;
+                        if weight == 0.0 {
+                            continue;
+                        }
+                        let coordinates = [family[0], family[1], key(self.vsb[b]), family[2]];
+                        let curve = self
+                            .curves
+                            .get(&coordinates)
+                            .ok_or("a sweep of the grid is missing")?;
+                        blend.push((weight, curve.at_gm_id(gm_id)?));
+                    }
+                }
             }
-            if weight == 0.0 {
-                continue;
-            }
-            let curve = self
-                .curves
-                .get(&coordinates)
-                .ok_or("a sweep of the grid is missing")?;
-            blend.push((weight, curve.at_gm_id(gm_id)?));
         }
         Ok(Point::blend(&blend, true))
     }

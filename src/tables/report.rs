@@ -1,6 +1,6 @@
 // Agreement report
 
-use super::op::{worst, Error, OpPoint, LIMIT};
+use super::op::{worst, Error, OpPoint, LIMIT, PENDING_PREFIX};
 use std::fmt::Write;
 use std::path::Path;
 
@@ -31,6 +31,16 @@ pub fn write(
          that bias. Cgg is the model's cgg plus its source and drain overlap capacitances. A figure \
          passes when the prediction is within {:.0} % of ngspice.\n",
         100.0 * LIMIT
+    )
+    .unwrap();
+    writeln!(
+        w,
+        "Between the sweeps the lookup blends in 1/W, because current and capacitance per um go as \
+         a + b/W, and takes a cubic in log L through the four nearest lengths, because VT rises and \
+         falls again below 1 um. Across VSB it takes a cubic in sqrt(p + VSB) through the four body \
+         biases, with p fitted to the vt column of each width, length and VDS, so that VGS follows \
+         the body effect. A point that misses must be listed in signoff/pending as \
+         {PENDING_PREFIX}N with its cause, N being its place in the points file.\n"
     )
     .unwrap();
 
