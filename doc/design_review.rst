@@ -91,7 +91,8 @@ Design review of the plan, revision 1
        fault stays in and stands as a listed miss with this analysis if it is missed.
      - The fault's own run in signoff, built in step 4: missed, as foreseen. The extracted ota1 with
        its input pair at 0.45 µm gains 66.60, 66.08 and 67.38 dB at tt, ss_hot and ff_cold against
-       66.22, 66.06 and 66.17 dB as sized. It stands as ``cdc:faults:ota_input_min_l``.
+       66.23, 66.08 and 66.19 dB as sized, in the signoff run of issue 9. It stands as
+       ``cdc:faults:ota_input_min_l``.
    * - 8
      - The locked pending list left no room for misses that the project finds itself. A
        crossing run or a probe that finds a miss could not list it without failing the lock
@@ -156,6 +157,145 @@ Second review of the plan (issue 7)
        step signs, 1 µV within 1.75 µs. Planned, build step 5: the leakage test at 3.0 V and
        3.6 V. Planned, build step 9: both crossings in ``make crossings``.
 
+Review of the built cells, after build steps 1 to 4
+---------------------------------------------------
+
+The review read ota1, its gain bench, the switches and the capacitor unit, ran five short
+ngspice decks at ss_hot, read src/, tests/ and checks/ with failing inputs, and predicted 16
+bias points that the project has not seen. Rows 9 to 13 are design work for the build steps
+named in their last column. Rows 14 to 17 were mended in issue 9, and the figures in them come
+from that issue's runs of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 9
+     - ota1's thermal noise is about 2.8 times its share of the noise budget. Its
+       input-referred noise is 37.6 nV/√Hz at 1 MHz against about 26 nV/√Hz from the input pair
+       alone, because the I_L sources (gm 14.4 µS) and the mirrors add their current noise.
+       Referred to x with single-pole noise bandwidths for phases A and B, it is about
+       1.4·10⁻¹⁰ x² in band against a share of 5·10⁻¹¹, and DR lands near 88 to 89 dB.
+     - High, because the DR target of 90 dB is missed and the margin to the 84 dB row shrinks.
+     - Not built yet. The I_L sources and mirrors move to low gm/ID and long L, and the noise
+       bandwidth is narrowed with the settling time that is left (settled by about 2 µs of
+       3.9 µs).
+     - Planned, build step 5: ``.noise`` of ota1 and of int1's phase-A and phase-B networks
+       against skold's noise terms, with ota1's share held in the noise budget table.
+   * - 10
+     - ota1's loop margin collapses at light load, and the 4 pF load of ``ota_gain`` hides it.
+       The unity-gain margin is 9.2°, 23.5°, 39.9°, 56.8° and 75.7° at 0.5, 1, 2, 4 and 11 pF.
+       Phase A is stable today only through the tgate's on-resistance in series with C_cds.
+     - High, because int1 could ring or oscillate in phase A.
+     - Not built yet. The margin is measured in the real phase-A and phase-B networks with the
+       sized switches, and the mirror poles are raised where it falls short.
+     - Planned, build step 5: a phase-A and phase-B margin bench at every corner on the
+       extracted ota1, held to at least 60° by a ``[[goal]]``.
+   * - 11
+     - The tail and the I_L sources of ota1 come from two separate bias legs, and α = 0.8 leaves
+       the diodes 20 % of the pair current. By reasoning, +10 % of I_L against the tail cuts the
+       diode current from 0.6 to 0.36 µA and the mirror pole by about 40 %, and +25 % stops the
+       OTA.
+     - High, because a bias error of a few tens of percent disables the first integrator.
+     - Not built yet. The tail and the I_L sources come from one reference with their ratio
+       set by construction, or α is chosen again.
+     - Planned, build step 6: ``ota_gain`` and the margin bench with the ``bias`` cell at every
+       corner, and the ratio's spread over the corners and 50 Monte Carlo samples.
+   * - 12
+     - The 5 µm MIM unit about doubles the capacitor area. The mimarray is 28.4 µm square for
+       16 units, about 50 µm² for a 37.5 fF unit, so about 20 pF takes about 27 000 µm² against
+       the plan's 15 000 µm².
+     - Medium, because it eats the area margin of the 80 000 µm² row.
+     - Not built yet. Each array gets its own unit, chosen from matching and area (about 10 µm
+       for C_int1 and C_cds).
+     - Planned, build step 5: the unit chosen for each array of int1 and int2. Build step 8:
+       ``core_area`` after the ``cdc`` layout.
+   * - 13
+     - Leakage taken at VGS = 0 overstates a mid-rail switch's leakage many times over. The
+       tgate at ff, 85 °C, 3.0 V with its terminals near 1.5 V leaks 0.39 pA for drops of ±0.3
+       to ±1.0 V, because both devices sit at VGS ≈ −1.5 V, against 14 pA/µm from the table at
+       VGS = 0.
+     - Medium, because it would make every switch longer and slower than it needs to be.
+     - Not built yet. Leakage is looked up at each switch's own off-state VGS and VDS.
+     - Planned, build step 5: the leakage sizing test.
+   * - 14
+     - The gm/ID prediction missed 10 % on held-out points. gm was within 10 % at 15, 14 and 15
+       of 16 points (tt, ss_hot, ff_cold), gds at 13 of 16 and Cgg at 16 of 16, worst gds
+       19.7 %. Every miss over-predicted, because VGS was interpolated linearly in VSB between
+       the 0 and 0.6 V sweeps and came out 0.15 to 10.6 mV low. A width exactly on a finger edge
+       (1 µm) was refused, and 4 µm on 1 µm fingers was drawn as 3 fingers of 1.335 µm.
+     - High, because every OTA width and gain prediction rests on the lookup.
+     - The VSB grid stays at 0, 0.6, 1.2 and 1.8 V. The lookup takes a cubic in sqrt(p + VSB)
+       through the four body biases, with p fitted to the vt column of each width, length and VDS,
+       blends width in 1/W and takes a cubic in log L (rows B10 and B11). In a study for issue 9
+       (its scripts are not kept), against a sweep with VSB every 0.1 V, the worst current error at
+       tt fell from 13.4 % (nmos) and 19.7 % (pmos) to 1.1 % and 1.4 %, better than a 10-point VSB
+       grid blended linearly. Widths are compared with the finger edges in whole nm. Eight points of
+       the project's own were added at VSB between the grid values, L between the swept lengths and
+       gm/ID above 15. Of the 32 points, every figure is within 10 % at tt and ss_hot, and at
+       ff_cold every figure but point 4 (row B12), which is listed.
+     - ``make check-op``, and the cargo tests ``widths_meet_the_finger_edges_in_whole_nm``,
+       ``predict_draws_widths_on_the_table_edges``,
+       ``lookup_follows_the_body_effect_between_vsb_sweeps`` and
+       ``lookup_follows_width_and_length_between_sweeps``. The held-out points are kept by the
+       review.
+   * - 15
+     - The peer comparison could not fail on what it measures. With ThickGateOx drawn 100 nm
+       short (TGO.a broken at 5 of 5 sizes), ``make peer`` exited 0, and misses were not judged
+       against the pending rows.
+     - High, because a broken device drawing would pass unseen.
+     - ``make peer`` fails on a rule that skold's drawing breaks, a vertex off the grid, a
+       differing layer without its ``skold:miss:peer_KIND_LAYER`` row, a row that does not
+       name the rule its difference follows from, and a row with nothing under it. Its rule
+       values come from ``skold rules``, the pdk module's table. The script imports without
+       running, so its pieces have pytest cases.
+     - pytest of the peer comparison (checks/tests): every measured rule drawn exactly on it
+       and one grid step short, worst sizes in both orders, pending rows both ways, a garbled
+       rule table, and the whole run under KLayout with a stand-in skold that draws ThickGateOx
+       100 nm short (``test_the_run_fails_on_oxide_drawn_100_nm_short``: TGO.a at 5 of 5
+       sizes, exit 1).
+   * - 16
+     - Spec and sizing were not tied together. ``vcm = 9.0``, ``min_gain_db = 120`` and
+       ``input.l_um = 2.003`` passed ``skold check``, and ``skold build`` then wrote ota1 from a
+       sizing that another spec made.
+     - High, because a built OTA could belong to no spec.
+     - The spec reader checks the OTA sections: the common mode inside the least supply of the
+       spec's corners, role lengths on the grid and inside the kit and the tables, whole bias
+       units, and a gain target below a bound from the spec's gm/ID, α and the least gds/ID of
+       the tables, which the pdk module holds. The sizing carries a digest of the parsed spec,
+       and ``build`` and ``check-ota`` refuse another spec's sizing. The spec's ``corners`` are
+       honoured by ``tables``, ``size`` and ``check-ota``.
+     - ``bad_specs_fail_with_one_clear_message`` and
+       ``bad_input_exits_non_zero_and_writes_nothing`` with a case file for each limit, the
+       limit tests of tests/spec.rs, ``build_refuses_a_sizing_made_from_another_spec``,
+       ``digest_ignores_comments_layout_and_key_order``, ``tables_sweep_the_spec_corners``,
+       ``least_gds_id_of_the_pdk_matches_the_tables`` and
+       ``gain_bound_lies_above_every_sized_gain``.
+   * - 17
+     - Checks passed on nothing. ``check-ota`` on an empty sizing printed that every miss was
+       listed and exited 0. The GDS determinism test wrote one in-memory cell twice. A hung
+       ngspice run never failed (a 600 s sleeping stand-in was killed only by an outer
+       timeout). The gm/ID report folded a NaN error into 0.00 %.
+     - High, because each of these could report a pass that was never measured.
+     - ``check-ota`` compares every OTA of the spec at every corner of the spec with every
+       device, and judges the ``*_op_device*`` rows once over all cells. The determinism test
+       runs ``skold build`` twice, a second apart, and compares every GDS and LEF. Every deck
+       gets iteration and point limits, a run stopped at the point limit fails, and a 600 s
+       watchdog kills a hung run's process group and fails it. A NaN or missing figure fails
+       ``check-op``.
+     - ``check_ota_refuses_an_empty_partial_or_foreign_sizing_before_any_run``,
+       ``pending_rows_are_judged_once_over_every_cell``,
+       ``compare_fails_on_a_missing_corner_device_or_column``,
+       ``spec_to_layout_twice_gives_the_same_bytes``,
+       ``a_hung_run_fails_and_leaves_no_process``,
+       ``a_sweep_of_the_point_limit_passes_and_one_more_point_fails`` and
+       ``report_fails_on_nothing_and_on_a_figure_that_is_not_a_number``.
+
 Found while building
 --------------------
 
@@ -188,9 +328,14 @@ Found while building
        equal on every layer.
      - Low, because each difference is a drawing choice or follows from a rule that skold meets
        and the PCell breaks (M1.d, TM1.a), and the cells are clean in DRC and LVS.
-     - None to the drawing. Each differing layer stands as a ``skold:miss:peer_*`` row with its
-       figures.
-     - ``make peer`` in ``make test``, with its report in the peer comparison document.
+     - At first none. In issue 9 every device is drawn by the PCells' own rules, and its gate
+       contacts and via landings move into the placer's routing. 12 of 15 devices are now equal
+       on every layer. The three left follow from M1.d (W = 0.3 µm, both MOS kinds) and TM1.a
+       (cmim at 1.64 µm), which the PCells break, and stand as ``skold:miss:peer_*`` rows.
+     - ``make peer`` in ``make test``, with its report in the peer comparison document, and the
+       unit tests ``nmos_layers_match_the_hand_figures_of_the_pcell``,
+       ``pmos_layers_match_the_hand_figures_of_the_pcell`` and
+       ``plate_follows_the_vias_as_in_the_pcell``.
    * - B4
      - Tables swept with one-finger devices predicted the Cgg of an 11-finger sg13_hv_nmos 18 %
        high at ss_hot, because the model's source and drain overlap capacitance of an ng-finger
@@ -211,9 +356,9 @@ Found while building
        L = 4 µm (gm up to 15.9 % and gds up to 21.3 % off) and one gds at ff_cold (13.4 %).
        Near the peak, neighbouring sweeps reach the same gm/ID at very different VGS.
      - Medium, because sizing in deep weak inversion is uncommon but not excluded.
-     - None yet. The points stay in the list and stand as ``skold:miss:gmid_op_point2``,
-       ``point12`` and ``point14``. ``skold check-op`` fails on an unlisted miss and on a listed
-       point that no longer misses.
+     - Mended in issue 9 with row 14 of the review of the built cells: the lookup follows the
+       body effect, blends width in 1/W and length by a cubic in log L. Points 2, 12 and 14 now
+       pass at every corner, and their rows are gone.
      - ``make check-op`` in ``make test``.
    * - B7
      - The extracted ota1 keeps its gain but loses 18° of phase margin (74.5° to 56.7° at tt with
@@ -228,5 +373,33 @@ Found while building
      - Medium, because the gain prediction rests on gds.
      - The sizing now takes each node voltage from the devices' own VGS in the tables and looks
        every device up again at those voltages, three times over.
-     - ``make check-ota``: one figure of ota2 still misses (gds of M5, 10.5 % at tt), listed as
-       ``skold:miss:ota2_op_device5``.
+     - ``make check-ota``. One figure of ota2 missed (gds of M5, 10.5 % at tt) until the lookup
+       of issue 9, which brings it to 9.5 %. Every figure now agrees within 10 %.
+   * - B9
+     - A sweep deck of 19 body biases (3080 saved vectors) wrote the last operating point on
+       every row and reported no error, because ngspice drops a ``save`` of more than about 1000
+       vectors without a message (999 were kept, 1003 were not).
+     - High, because such tables load and look valid.
+     - Each sweep deck holds four body biases (650 vectors), and a sweep whose current does not
+       rise at least tenfold fails.
+     - ``sweep_decks_stay_under_the_save_limit`` and ``a_sweep_that_ngspice_did_not_save_fails``.
+   * - B10
+     - Blending linearly in log L put VGS up to 10 mV low between 0.45 and 0.6 µm, because VT
+       rises and falls again below 1 µm. Point 25 missed by 12 to 16 %.
+     - Medium, because short devices are common in switches and logic.
+     - The lookup takes a cubic in log L through the four nearest lengths.
+     - ``lookup_follows_width_and_length_between_sweeps`` and ``make check-op``, points 25 to 32.
+   * - B11
+     - Blending linearly in finger width was off by up to 7 % in current for a 2.5 µm finger at
+       ff_cold (point 31), because current per µm goes as a + b/W.
+     - Medium, because most OTA fingers lie between the swept widths.
+     - Width is blended in 1/W.
+     - ``lookup_follows_width_and_length_between_sweeps`` and ``make check-op``.
+   * - B12
+     - The kit's nmos model carries less current per µm once W·L passes about 1.2 µm². At ff,
+       −40 °C, L = 0.7 µm and VGS = 0.92 V, a device of 1.75 µm carries 7.08 µA and one of
+       1.85 µm 6.89 µA. No blend of the 1 and 2 µm sweeps follows this, and point 4 (one
+       1.625 µm finger) misses gm by 13.2 % and gds by 13.6 % at ff_cold.
+     - Medium, because nmos devices of L = 0.6 to 1 µm between the swept fingers are affected.
+     - None yet. Point 4 stands as ``skold:miss:gmid_op_point4`` with this cause.
+     - ``make check-op``.

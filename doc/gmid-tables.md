@@ -1,6 +1,6 @@
 # gm/ID tables and their agreement with ngspice
 
-This page is written by `make check-op` (`skold check-op`), which reads the tables that `make` builds in build/tables and the bias points of tests/cases/op_points.toml. Edit those, not this page.
+`make check-op` (`skold check-op`) writes this page into build/doc/ from the tables that `make` builds in build/tables and the bias points of tests/cases/op_points.toml, and `make reports` copies it here. signoff compares the copy with each fresh build, so edit the points, not this page.
 
 skold sweeps sg13_hv_nmos and sg13_hv_pmos once at each locked corner and sizes from the sweeps. For each bias point below it finds the width and VGS that give the point's gm/ID and current, predicts gm, gds and Cgg from the table, and runs an ngspice .op of that device at that bias. Cgg is the model's cgg plus its source and drain overlap capacitances. A figure passes when the prediction is within 10 % of ngspice.
 

@@ -27,24 +27,23 @@ that run with the default spec (tail 6 µA, α = 0.8, B = 2, ibn 1.0 µA, ibp 1.
 
 | Device | Type | W (µm) | L (µm) | Fingers | Current (µA) | gm/ID (1/V) |
 |---|---|---:|---:|---:|---:|---:|
-| M1, M2 | nmos | 12.64 | 2 | 4 | 3.0 | 15 |
+| M1, M2 | nmos | 12.72 | 2 | 4 | 3.0 | 15 |
 | M3, M4 | pmos | 2.74 | 2 | 2 | 0.6 | 10 |
 | M5, M6 | pmos | 5.48 | 2 | 4 | 1.2 | 10 |
-| ML3, ML4 | pmos | 5.06 | 3 | 2 | 2.4 | 6 |
-| MBP | pmos | 2.53 | 3 | 1 | 1.2 | 6 |
+| ML3, ML4 | pmos | 5.08 | 3 | 2 | 2.4 | 6 |
+| MBP | pmos | 2.54 | 3 | 1 | 1.2 | 6 |
 | M7, M8 | nmos | 2.84 | 3 | 2 | 1.2 | 10 |
 | M0 | nmos | 10.92 | 4 | 6 | 6.0 | 8 |
 | MBN | nmos | 1.82 | 4 | 1 | 1.0 | 8 |
 
 The supply current is 10.6 µA with both bias legs. The predicted gain,
 A = gm1·gm6 / (gm3 + gds1 + gds3 + gdsL) / (gds6 + gds8) with each device looked up at its own
-bias, is 65.9 dB at tt, 65.7 dB at ss_hot and 65.8 dB at ff_cold, against the 63 dB that the
+bias, is 66.1 dB at tt, 65.9 dB at ss_hot and 66.1 dB at ff_cold, against the 63 dB that the
 spec asks of the sizing.
 
 `make check-ota` holds the sized OTA in unity feedback at each corner and compares gm, gds and
-Cgg of every device with the prediction. Every ota1 figure agrees within 10 %. One ota2 figure
-misses (gds of M5, 10.5 % at tt) and stands on the pending list. The page written by that check
-lists every figure.
+Cgg of every device with the prediction. Every figure of ota1 and ota2 agrees within 10 %. The
+page written by that check lists every figure.
 
 ## Layout
 
@@ -66,15 +65,15 @@ signoff/cdc.toml ota_gain --corner CORNER`, with `--schematic` for the schematic
 
 | Corner | Netlist | DC gain (dB) | UGBW (MHz) | Phase margin (°) |
 |---|---|---:|---:|---:|
-| tt | schematic | 66.22 | 3.42 | 74.5 |
-| ss_hot | schematic | 66.06 | 2.97 | 74.9 |
-| ff_cold | schematic | 66.17 | 3.98 | 74.3 |
-| tt | extracted | 66.22 | 3.03 | 56.8 |
-| ss_hot | extracted | 66.06 | 2.63 | 56.9 |
-| ff_cold | extracted | 66.17 | 3.53 | 56.9 |
+| tt | schematic | 66.23 | 3.43 | 74.5 |
+| ss_hot | schematic | 66.08 | 2.98 | 74.9 |
+| ff_cold | schematic | 66.19 | 3.99 | 74.2 |
+| tt | extracted | 66.23 | 3.04 | 56.7 |
+| ss_hot | extracted | 66.08 | 2.64 | 56.9 |
+| ff_cold | extracted | 66.19 | 3.54 | 56.9 |
 
 The locked row ota_gain (at least 60 dB at every corner) is met on the extracted netlist. The
-gain from the tables is within 0.4 dB of the bench at every corner.
+gain from the tables is within 0.2 dB of the bench at every corner.
 
 Extraction takes 18° of phase margin and about 11 % of the unity-gain bandwidth. The wiring of
 the long single-row cell adds tens of femtofarads to the mirror nodes N3, N4 and N5, which lowers
