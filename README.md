@@ -118,7 +118,13 @@ The model's overlap capacitance of an ng-finger device is a + b·ng rather than 
 one finger, so the sweep holds a one-finger and a two-finger device at each point, and a device
 of ng fingers has Cgg = cgg_per_um·W + cgg_fixed. build/tables/leakage/DEVICE.csv holds the
 off-state drain current per um at ff and 85 °C, gate, source and body at 0 V, for drops of
-0.1 V to 3.6 V. A lookup interpolates at a given gm/ID and never extrapolates.
+0.1 V to 3.6 V.
+
+A lookup interpolates at a given gm/ID and never extrapolates. Between sweeps it blends finger
+width in 1/W, takes a cubic in log L through the four nearest lengths, and takes a cubic in
+sqrt(p + VSB) through the four body biases, with p fitted to the vt column of each width, length
+and VDS, so that VGS follows the body effect. Each sweep deck holds four body biases, because
+ngspice drops a `save` of more than about 1000 vectors without a message.
 
 ## Cells
 
