@@ -29,7 +29,7 @@ Other targets:
 | Target | Use |
 |---|---|
 | `make gds` | the views again, for the layout faults |
-| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, and their off-state leakage at ff and 85 °C, into build/tables/ |
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, and their off-state leakage at ff and 85 °C, into build/tables/ (about 75 s on two cores, 430 MB) |
 | `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in build/doc/gmid-tables.md |
 | `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, into build/sizing.json with the digest of the spec they came from, every value with its reason |
 | `make check-ota` | holds every OTA of the spec at its quiescent point at the spec's corners and compares every device's gm, gds and Cgg with the sizing, in build/doc/ota-op.md. It fails when an OTA, a device or a corner is missing, on an unlisted miss, and on a pending row that names a device or a cell outside the run. |

@@ -9,6 +9,7 @@ cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
 | 2026-12-21 | mimarray, rbias, guard-ring check and its fault | 65 s | 40 s | 10 s | 105 s |
 | 2026-12-21 | gm/ID tables and the .op agreement check | 62 s | 149 s | 14 s | 211 s |
 | 2026-12-21 | ota1 and ota2 sized and drawn, ota_gain bench, two faults | 61 s | 186 s | 13 s | 247 s |
+| 2026-12-21 | issue 9: PCell geometry, lookup in sqrt(p + VSB), spec digest, run limits, reports held by rebuilt | 47 s | 212 s | 11 s | 259 s |
 
 The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
 the virtual environment and pytest, `skold build`, the guard-ring check and `signoff run
@@ -21,3 +22,9 @@ wall time and 156 s of processor time for 20 decks, and wrote 413 MB of tables.
 
 In the fourth row signoff's faults took 38 s for two faults, each a copy of the project with its
 build, and the ota_gain bench ran at three corners on the extracted ota1.
+
+In the fifth row the table build still runs 20 decks of four body biases each.
+Run alone as `taskset -c 0,1 target/release/skold tables --spec specs/cdc.toml --jobs 2` on the
+same clone, it took 75.5 s of wall time and 135.9 s of processor time, peaked at 889 MB and wrote
+432 MB. pytest grew to 139 cases (39.8 s), most of it the peer comparison's runs under KLayout,
+and signoff's two faults took 32 s.
