@@ -20,6 +20,58 @@ struct RawSpec {
     rbias: RawRbias,
     ota1: Ota,
     ota2: Ota,
+    #[serde(default)]
+    modulator: Modulator,
+}
+
+/// The loop, the sensor and the budgets that the capacitors and switches are sized for
+/// (skold architecture, sections 1, 2 and 4). Absent from a spec, it takes these values.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Modulator {
+    /// sampling rate in kS/s
+    pub fs_ksps: f64,
+    /// oversampling ratio
+    pub osr: u32,
+    /// full-scale magnitude of x
+    pub full_scale: f64,
+    /// sensor: each outer capacitor at x = 0, in pF, so that the sum is twice this
+    pub sensor_c0_pf: f64,
+    /// sensor: parasitic capacitance of the middle electrode DMID, in pF
+    pub cp_mid_pf: f64,
+    /// sensor: parasitic capacitance of each outer electrode, in pF
+    pub cp_outer_pf: f64,
+    /// the largest share of an OTA's linear output range that its integrator may use
+    pub swing_fraction: f64,
+    /// the noise target in dB of dynamic range, from which the noise power in x^2 follows
+    pub dr_target_db: f64,
+}
+
+impl Default for Modulator {
+    fn default() -> Modulator {
+        Modulator {
+            fs_ksps: 128.0,
+            osr: 256,
+            full_scale: 0.5,
+            sensor_c0_pf: 1.0,
+            cp_mid_pf: 2.0,
+            cp_outer_pf: 0.5,
+            swing_fraction: 0.6,
+            dr_target_db: 90.0,
+        }
+    }
+}
+
+impl Modulator {
+    /// The noise power in x^2, in band, that meets the target DR: (FS^2/2) 10^(-DR/10).
+    pub fn noise_power(&self) -> f64 {
+        self.full_scale * self.full_scale / 2.0 * 10f64.powf(-self.dr_target_db / 10.0)
+    }
+
+    /// Length of a cycle in s.
+    pub fn period_s(&self) -> f64 {
+        1.0 / (self.fs_ksps * 1e3)
+    }
 }
 
 /// One device role of an OTA: the gm/ID and length the sizing aims at.
@@ -287,6 +339,7 @@ pub struct Spec {
     pub rbias: Rbias,
     pub ota1: Ota,
     pub ota2: Ota,
+    pub modulator: Modulator,
 }
 
 /// A corner of the locked limits.
@@ -426,7 +479,41 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         },
         ota1: raw.ota1,
         ota2: raw.ota2,
+        modulator: raw.modulator,
     };
+
+    // the modulator section
+    let m = &spec.modulator;
+    for (key, value) in [
+        ("fs_ksps", m.fs_ksps),
+        ("full_scale", m.full_scale),
+        ("sensor_c0_pf", m.sensor_c0_pf),
+        ("dr_target_db", m.dr_target_db),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(fail(format!("modulator.{key} = {value}: must be positive")));
+        }
+    }
+    for (key, value) in [("cp_mid_pf", m.cp_mid_pf), ("cp_outer_pf", m.cp_outer_pf)] {
+        if !(value.is_finite() && value >= 0.0) {
+            return Err(fail(format!("modulator.{key} = {value}: must not be negative")));
+        }
+    }
+    if m.osr < 2 {
+        return Err(fail(format!("modulator.osr = {}: must be at least 2", m.osr)));
+    }
+    if !(m.full_scale < 1.0) {
+        return Err(fail(format!(
+            "modulator.full_scale = {}: must lie below 1, where the 1-bit loop overloads",
+            m.full_scale
+        )));
+    }
+    if !(m.swing_fraction > 0.0 && m.swing_fraction <= 1.0) {
+        return Err(fail(format!(
+            "modulator.swing_fraction = {}: must lie above 0 and at most 1",
+            m.swing_fraction
+        )));
+    }
 
     // OTA sections
     let conditions = spec.run_corners();

@@ -527,6 +527,7 @@ fn sizing_file_names_every_ota_once() {
     let twice = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![ota1.clone(), ota1.clone()],
+        caps: size::caps::provisional(&spec),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -535,6 +536,7 @@ fn sizing_file_names_every_ota_once() {
     let stray = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![other],
+        caps: size::caps::provisional(&spec),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");

@@ -1,5 +1,6 @@
 // Sizing
 
+pub mod caps;
 pub mod check;
 pub mod ota;
 
@@ -16,6 +17,7 @@ use std::path::Path;
 pub struct SizingFile {
     pub spec_digest: String,
     pub otas: Vec<Sizing>,
+    pub caps: caps::Caps,
 }
 
 /// Load the tables of the given corners.
@@ -54,6 +56,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<SizingFile, String> 
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
+        caps: caps::provisional(spec),
     })
 }
 
