@@ -526,11 +526,11 @@ fn tables_sweep_the_spec_corners() {
     let started: Vec<&str> = stdout.lines().filter(|l| l.contains(" runs (")).collect();
     assert_eq!(
         started.len(),
-        8,
-        "six sweeps at tt and two leakage runs: {stdout}"
+        10,
+        "six sweeps at tt, two leakage runs and two on runs: {stdout}"
     );
-    assert!(started
-        .iter()
-        .all(|l| l.contains("(tables/tt/") || l.contains("(tables/leakage/")));
+    assert!(started.iter().all(|l| l.contains("(tables/tt/")
+        || l.contains("(tables/leakage/")
+        || l.contains("(tables/on_ss_hot/")));
     assert!(!root.join("tables").exists());
 }

@@ -9,6 +9,7 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
+pub mod leakage;
 pub mod lookup;
 pub mod op;
 pub mod report;
@@ -30,16 +31,12 @@ pub const VSB_PER_DECK: usize = 4;
 pub const VGS_STEP: f64 = 0.01;
 pub const VGS_POINTS: usize = 331;
 
-/// Drops of the leakage table, 0.1 V to 3.6 V, so that 3.6 V supplies are covered.
-pub const DROP_STEP: f64 = 0.1;
-pub const DROP_POINTS: usize = 36;
-
 /// Capacitances are per µm of finger plus a fixed part per device, because the model's
 /// overlap capacitance of an ng-finger device is a + b·ng, not ng times one finger's.
 pub const HEADER: &str =
     "w_finger_um,l_um,vsb,vds,vgs,id_per_um,gm_id,gds_id,cgg_per_um,cgs_per_um,cgd_per_um,vt,ft,cgg_fixed,cgs_fixed,cgd_fixed";
 
-fn device_name(kind: MosKind) -> &'static str {
+pub(crate) fn device_name(kind: MosKind) -> &'static str {
     Process::Sg13g2Hv.device(kind).model
 }
 
@@ -234,87 +231,21 @@ pub fn sweep_rows(folder: &Path, kind: MosKind, finger: i64, biases: &[f64]) -> 
     Ok(rows)
 }
 
-/// The corner of the leakage table: fast devices at 85 °C.
-pub fn leakage_corner() -> Corner {
-    Corner {
-        name: "ff_85".into(),
-        process: "ff".into(),
-        vdd: 3.6,
-        temp: 85.0,
-    }
+/// What one sweep run becomes: a gm/ID sweep of a corner, a leakage sweep or an on sweep.
+enum Sweep<'a> {
+    Gmid(String, i64, &'a [f64]),
+    Leakage,
+    On(Corner),
 }
 
-/// Off-state leakage: gate, source and body at 0 V, the drain swept over the drops.
-pub fn leakage_job(kind: MosKind) -> Job {
-    let corner = leakage_corner();
-    let sign = if kind == MosKind::N { 1.0 } else { -1.0 };
-    let name = device_name(kind);
-    let mut deck = String::new();
-    writeln!(
-        deck,
-        "* off-state leakage of {name}, 1 um wide, {} at {} C",
-        corner.process, corner.temp
-    )
-    .unwrap();
-    deck.push_str(&models(&corner));
-    writeln!(deck, "VD d 0 0").unwrap();
-    let mut probes = vec!["v(d)".to_string()];
-    for (index, length) in lengths(kind).iter().enumerate() {
-        let instance = format!("m{index}");
-        writeln!(
-            deck,
-            "X{instance} d 0 0 0 {name} w=1u l={} ng=1",
-            microns(*length)
-        )
-        .unwrap();
-        probes.push(probe(&format!("x{instance}"), kind, "ids"));
-        probes.push(probe(&format!("x{instance}"), kind, "ide"));
-    }
-    deck.push_str(CONTROL);
-    writeln!(deck, "save {}", probes.join(" ")).unwrap();
-    let end = DROP_STEP * DROP_POINTS as f64;
-    writeln!(
-        deck,
-        "dc VD {} {} {}",
-        sign * DROP_STEP,
-        sign * end,
-        sign * DROP_STEP
-    )
-    .unwrap();
-    writeln!(deck, "wrdata leakage.txt {}", probes.join(" ")).unwrap();
-    writeln!(deck, ".endc\n.end").unwrap();
-    Job {
-        name: format!("tables/leakage/{name}"),
-        deck,
-        outputs: vec!["leakage.txt".into()],
-    }
-}
-
-pub fn leakage_rows(folder: &Path, kind: MosKind) -> Result<Vec<String>, String> {
-    let data = read_rows(&folder.join("leakage.txt"), DROP_POINTS)?;
-    let vd = data.column("v(d)")?;
-    let mut rows = Vec::new();
-    for (index, length) in lengths(kind).iter().enumerate() {
-        let instance = format!("m{index}");
-        let ids = data.column(&probe(&format!("x{instance}"), kind, "ids"))?;
-        let ide = data.column(&probe(&format!("x{instance}"), kind, "ide"))?;
-        for row in 0..DROP_POINTS {
-            rows.push(format!(
-                "{},{:.2},{:.6e},{:.6e}",
-                *length as f64 / 1000.0,
-                vd[row].abs(),
-                ids[row].abs(),
-                ide[row].abs()
-            ));
-        }
-    }
-    Ok(rows)
-}
-
-/// Sweep every corner and both devices, and write build/tables/CORNER/DEVICE.csv
-/// and build/tables/leakage/DEVICE.csv.
+/// Sweep every corner and both devices, and write build/tables/CORNER/DEVICE.csv, the leakage
+/// tables build/tables/leakage/DEVICE.csv and the on tables at ss_hot, build/tables/on_ss_hot/.
 pub fn build(runner: &Runner, corners: &[Corner], out: &Path) -> Result<Vec<String>, String> {
     let kinds = [MosKind::N, MosKind::P];
+    let settling = crate::spec::corners()
+        .into_iter()
+        .find(|c| c.name == "ss_hot")
+        .ok_or("the locked limits have no ss_hot corner, at which switches settle")?;
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for corner in corners {
@@ -322,26 +253,33 @@ pub fn build(runner: &Runner, corners: &[Corner], out: &Path) -> Result<Vec<Stri
             for finger in FINGER_WIDTHS {
                 for biases in VSB.chunks(VSB_PER_DECK) {
                     jobs.push(sweep_job(corner, kind, finger, biases));
-                    keys.push((Some(corner.name.clone()), kind, finger, biases));
+                    keys.push((kind, Sweep::Gmid(corner.name.clone(), finger, biases)));
                 }
             }
         }
     }
     for kind in kinds {
-        jobs.push(leakage_job(kind));
-        keys.push((None, kind, 0, &[]));
+        jobs.push(leakage::leakage_job(kind));
+        keys.push((kind, Sweep::Leakage));
+        jobs.push(leakage::on_job(&settling, kind));
+        keys.push((kind, Sweep::On(settling.clone())));
     }
     let folders = runner.run_all(jobs, "tables")?;
 
     // gather the rows of each file before writing any
     let mut files: BTreeMap<(String, &'static str), Vec<String>> = BTreeMap::new();
-    for ((corner, kind, finger, biases), folder) in keys.into_iter().zip(folders) {
-        let (folder_name, header, rows) = match corner {
-            Some(name) => (name, HEADER, sweep_rows(&folder, kind, finger, biases)?),
-            None => (
+    for ((kind, sweep), folder) in keys.into_iter().zip(folders) {
+        let (folder_name, header, rows) = match sweep {
+            Sweep::Gmid(name, finger, biases) => (name, HEADER, sweep_rows(&folder, kind, finger, biases)?),
+            Sweep::Leakage => (
                 "leakage".to_string(),
-                "l_um,drop,ids_per_um,idrain_per_um",
-                leakage_rows(&folder, kind)?,
+                leakage::LEAKAGE_HEADER,
+                leakage::leakage_rows(&folder, kind)?,
+            ),
+            Sweep::On(corner) => (
+                format!("on_{}", corner.name),
+                leakage::ON_HEADER,
+                leakage::on_rows(&folder, &corner, kind)?,
             ),
         };
         let entry = files

@@ -12,8 +12,10 @@ Between the sweeps the lookup blends in 1/W, because current and capacitance per
 |---|---:|---:|
 | build/tables/ff_cold/sg13_hv_nmos.csv | 464724 | 72.1 MB |
 | build/tables/ff_cold/sg13_hv_pmos.csv | 464724 | 72.0 MB |
-| build/tables/leakage/sg13_hv_nmos.csv | 324 | 0.0 MB |
-| build/tables/leakage/sg13_hv_pmos.csv | 324 | 0.0 MB |
+| build/tables/leakage/sg13_hv_nmos.csv | 110112 | 3.0 MB |
+| build/tables/leakage/sg13_hv_pmos.csv | 110112 | 3.0 MB |
+| build/tables/on_ss_hot/sg13_hv_nmos.csv | 488 | 0.0 MB |
+| build/tables/on_ss_hot/sg13_hv_pmos.csv | 488 | 0.0 MB |
 | build/tables/ss_hot/sg13_hv_nmos.csv | 464724 | 71.9 MB |
 | build/tables/ss_hot/sg13_hv_pmos.csv | 464724 | 72.0 MB |
 | build/tables/tt/sg13_hv_nmos.csv | 464724 | 72.0 MB |
