@@ -17,14 +17,14 @@ all: views tables
 tool:
 	$(CARGO) build --release --locked
 
-# gm/ID tables of the spec's corners and the leakage tables, about a minute on two cores
+# gm/ID tables of the spec's corners, and the switches' leakage and on tables, about a minute on two cores
 TABLES := build/tables/tt/sg13_hv_nmos.csv
 tables: $(TABLES)
 
 $(TABLES): $(SPEC) src/sim.rs $(wildcard src/tables/*.rs) signoff/cdc.limits.toml | tool
 	$(SKOLD) tables --spec $(SPEC) --out build/tables
 
-# OTA sizes from the tables, with the reason for each
+# OTA and switch sizes from the tables, with the reason for each
 SIZING := build/sizing.json
 size: $(SIZING)
 

@@ -85,10 +85,11 @@ fn generate(
     spec: &spec::Spec,
     origin: &str,
     sizings: &[crate::size::ota::Sizing],
+    switch_cells: &[crate::size::switches::Cell],
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
-    for drawn in layout::cells(spec, sizings)? {
+    for drawn in layout::cells(spec, sizings, switch_cells)? {
         let name = drawn.circuit.name.clone();
         let netlist = netlist::spice(&drawn.circuit, spec.process, origin);
         files.push((
@@ -114,7 +115,7 @@ fn generate(
     Ok(files)
 }
 
-fn read_sizing_file(path: &Path) -> Result<crate::size::SizingFile, String> {
+pub fn read_sizing_file(path: &Path) -> Result<crate::size::SizingFile, String> {
     let text = fs::read_to_string(path)
         .map_err(|e| format!("cannot read {}: {e} (run skold size first)", path.display()))?;
     crate::size::parse(&text, &path.display().to_string())
@@ -146,8 +147,10 @@ pub fn read_sizing_for(
 fn build(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(args, &["--spec", "--out", "--sizing"])?;
     let (spec, origin) = load(&flags.spec())?;
-    let sizings = read_sizing_for(&flags.path("--sizing", "build/sizing.json"), &spec, &origin)?;
-    let files = generate(&spec, &origin, &sizings, &flags.path("--out", "build"))?;
+    let path = flags.path("--sizing", "build/sizing.json");
+    let switch_cells = read_sizing_file(&path)?.switch_cells(&spec, &path.display().to_string(), &origin)?;
+    let sizings = read_sizing_for(&path, &spec, &origin)?;
+    let files = generate(&spec, &origin, &sizings, &switch_cells, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
@@ -283,7 +286,8 @@ fn size(args: &[String]) -> Result<(), String> {
     let out = flags.path("--out", "build/sizing.json");
     let (spec, _) = load(&spec_path)?;
     let loaded = crate::size::load_tables(&tables, &spec.run_corners())?;
-    let sized = crate::size::size(&spec, &loaded)?;
+    let switch_tables = crate::size::switches::Tables::load(&tables)?;
+    let sized = crate::size::size(&spec, &loaded, &switch_tables)?;
     for sizing in &sized.otas {
         let gains: Vec<String> = sizing
             .predicted_gain_db
@@ -295,6 +299,25 @@ fn size(args: &[String]) -> Result<(), String> {
             sizing.cell,
             gains.join(", "),
             sizing.supply_ua
+        );
+    }
+    for switch in &sized.switches.switches {
+        let size = |device: Option<crate::size::switches::Device>| {
+            device.map_or("-".to_string(), |d| format!("{}/{}", d.w_um, d.l_um))
+        };
+        let leak = switch
+            .leakage
+            .iter()
+            .map(|l| format!("{:.3} pA at {} V", l.pa, l.vdd))
+            .collect::<Vec<_>>();
+        crate::say!(
+            "size: {} n {} p {} um, R_on {:.0} ohm, tau {:.1} ns{}",
+            switch.name,
+            size(switch.devices.nmos),
+            size(switch.devices.pmos),
+            switch.r_on,
+            switch.tau_ns,
+            if leak.is_empty() { String::new() } else { format!(", leaks {}", leak.join(" and ")) }
         );
     }
     let text = serde_json::to_string_pretty(&sized).map_err(|e| e.to_string())?;

@@ -14,8 +14,9 @@ pub const LIMITS: &str = include_str!("../signoff/cdc.limits.toml");
 struct RawSpec {
     process: String,
     corners: Vec<String>,
-    tgate: RawTgate,
-    tswitch: RawTswitch,
+    switching: Switching,
+    #[serde(rename = "switch")]
+    switches: Vec<RawSwitch>,
     mimarray: RawMimarray,
     rbias: RawRbias,
     ota1: Ota,
@@ -254,31 +255,323 @@ struct RawRbias {
     segments: u32,
 }
 
-#[derive(Deserialize, Debug)]
-#[serde(deny_unknown_fields)]
-struct RawSize {
-    w_um: f64,
-    l_um: f64,
-    #[serde(default = "one")]
-    fingers: u32,
-}
-
 fn one() -> u32 {
     1
 }
 
-#[derive(Deserialize, Debug)]
+/// Levels and rules of the switch sizing.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
 #[serde(deny_unknown_fields)]
-struct RawTgate {
-    nmos: RawSize,
-    pmos: RawSize,
+pub struct Switching {
+    /// lowest and highest reset level VCMR in V over the vcm cell's corners
+    pub vcmr: [f64; 2],
+    /// least non-overlap of the two phases, in ns
+    pub nonoverlap_ns: f64,
+    /// error in uV to which every switch's RC settles within its phase
+    pub settle_uv: f64,
+    /// share of the offset row that the leakage of all counting switches together may take
+    pub leakage_share: f64,
+    /// least ratio of a switch's pole to the unity-gain frequency of ota1's loop around it
+    pub loop_pole_ratio: f64,
 }
+
+/// What a switch is drawn as.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum SwitchKind {
+    /// nmos and pmos in parallel, half-size dummies in antiphase on the second node
+    Tgate,
+    /// two nmos in series with a pmos pulling their middle node to VDD, a half-size dummy in
+    /// antiphase on the second node
+    Tswitch,
+    Nmos,
+    Pmos,
+}
+
+impl SwitchKind {
+    pub const NAMES: [&'static str; 4] = ["tgate", "tswitch", "nmos", "pmos"];
+
+    pub fn name(self) -> &'static str {
+        Self::NAMES[self as usize]
+    }
+
+    fn from_name(name: &str) -> Option<SwitchKind> {
+        [SwitchKind::Tgate, SwitchKind::Tswitch, SwitchKind::Nmos, SwitchKind::Pmos]
+            .into_iter()
+            .find(|kind| kind.name() == name)
+    }
+
+    /// Whether the second node carries half-size dummies.
+    pub fn has_dummy(self) -> bool {
+        matches!(self, SwitchKind::Tgate | SwitchKind::Tswitch)
+    }
+}
+
+/// The clock phase that turns a switch on.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Phase {
+    A,
+    ADelayed,
+    B,
+    BDelayed,
+    Reset,
+    /// B_d while the bit y is high, for the DAC's reference switches
+    BDelayedY,
+    /// B_d while the bit y is low
+    BDelayedNotY,
+}
+
+impl Phase {
+    pub const NAMES: [&'static str; 7] = ["A", "A_d", "B", "B_d", "RST", "B_d&y", "B_d&yb"];
+
+    pub fn name(self) -> &'static str {
+        Self::NAMES[self as usize]
+    }
+
+    fn from_name(name: &str) -> Option<Phase> {
+        use Phase::*;
+        [A, ADelayed, B, BDelayed, Reset, BDelayedY, BDelayedNotY]
+            .into_iter()
+            .find(|phase| phase.name() == name)
+    }
+}
+
+/// A named level of a node, fixed or a range.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Level {
+    Vdd,
+    Vss,
+    Vcmr,
+    Vcmx,
+    /// VCMX plus or minus v1's swing
+    Swing1,
+    /// VCMX plus or minus v2's swing
+    Swing2,
+    /// VCMR plus or minus DMID's step while it floats in phase B
+    Dmid,
+    /// anywhere from VSS to VDD, as a plate driven to either rail
+    Rails,
+}
+
+impl Level {
+    pub const NAMES: [&'static str; 8] =
+        ["VDD", "VSS", "VCMR", "VCMX", "VCMX±V1", "VCMX±V2", "VCMR±DMID", "VSS..VDD"];
+
+    pub fn name(self) -> &'static str {
+        Self::NAMES[self as usize]
+    }
+
+    pub fn from_name(name: &str) -> Option<Level> {
+        use Level::*;
+        [Vdd, Vss, Vcmr, Vcmx, Swing1, Swing2, Dmid, Rails]
+            .into_iter()
+            .find(|level| level.name() == name)
+    }
+}
+
+/// The capacitance that a switch charges.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Load {
+    /// DMID: the sensor, its parasitic and C_cds
+    Dmid,
+    Cds,
+    /// C_int1 in series with what S sees of C_cds and DMID in phase B
+    Cint1Series,
+    Cint1,
+    Cs2,
+    Cdac2,
+    Cint2,
+}
+
+impl Load {
+    pub const NAMES: [&'static str; 7] = ["dmid", "c_cds", "c_int1_series", "c_int1", "c_s2", "c_dac2", "c_int2"];
+
+    pub fn name(self) -> &'static str {
+        Self::NAMES[self as usize]
+    }
+
+    fn from_name(name: &str) -> Option<Load> {
+        use Load::*;
+        [Dmid, Cds, Cint1Series, Cint1, Cs2, Cdac2, Cint2]
+            .into_iter()
+            .find(|load| load.name() == name)
+    }
+}
+
+/// The nodes whose leakage reaches the first integrator: DMID while it floats in phase B, S in
+/// phase B and P in phase A.
+pub const COUNTING_NODES: [&str; 3] = ["DMID", "S", "P"];
+
+/// Cells that are not switches, whose names a switch cell may not take.
+pub const OTHER_CELLS: [&str; 4] = ["mimarray", "rbias", "ota1", "ota2"];
 
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]
-struct RawTswitch {
-    series: RawSize,
-    pullup: RawSize,
+struct RawSwitch {
+    name: String,
+    kind: String,
+    cell: String,
+    nodes: Vec<String>,
+    on: String,
+    leak: Vec<String>,
+    off: Vec<String>,
+    step: Vec<String>,
+    load: String,
+    #[serde(default = "one")]
+    series: u32,
+    #[serde(default)]
+    in_loop: bool,
+}
+
+/// One switch of the integrators.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Switch {
+    pub name: String,
+    pub kind: SwitchKind,
+    /// the drawn cell; switches of one cell share its size
+    pub cell: String,
+    /// the two nodes; the second carries the dummies
+    pub nodes: [String; 2],
+    pub on: Phase,
+    /// the nodes whose leakage counts, each DMID, S or P
+    pub leak: Vec<String>,
+    /// levels of the two nodes while the switch is off
+    pub off: [Level; 2],
+    /// the levels that the load steps from and settles to
+    pub step: [Level; 2],
+    pub load: Load,
+    /// how many switches charge the load in series, sharing its time constant
+    pub series: u32,
+    /// inside ota1's feedback loop in its phase
+    pub in_loop: bool,
+}
+
+fn pair(what: &str, values: &[String]) -> Result<[String; 2], String> {
+    match values {
+        [a, b] => Ok([a.clone(), b.clone()]),
+        _ => Err(format!("{what} = {values:?}: needs two, not {}", values.len())),
+    }
+}
+
+fn levels(what: &str, values: &[String]) -> Result<[Level; 2], String> {
+    let [a, b] = pair(what, values)?;
+    let level = |name: &String| {
+        Level::from_name(name).ok_or(format!(
+            "{what}: unknown level \"{name}\" (known: {})",
+            Level::NAMES.join(", ")
+        ))
+    };
+    Ok([level(&a)?, level(&b)?])
+}
+
+fn switch(raw: &RawSwitch) -> Result<Switch, String> {
+    let what = format!("switch {}", raw.name);
+    let named = |name: &str| {
+        !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+    };
+    if !named(&raw.name) {
+        return Err(format!("switch name \"{}\": use letters, digits and _", raw.name));
+    }
+    let kind = SwitchKind::from_name(&raw.kind).ok_or(format!(
+        "{what}: unknown kind \"{}\" (known: {})",
+        raw.kind,
+        SwitchKind::NAMES.join(", ")
+    ))?;
+    let nodes = pair(&format!("{what}: nodes"), &raw.nodes)?;
+    if nodes[0] == nodes[1] || nodes.iter().any(|n| !named(n)) {
+        return Err(format!("{what}: nodes = {nodes:?}: must be two distinct node names"));
+    }
+    let on = Phase::from_name(&raw.on).ok_or(format!(
+        "{what}: unknown phase \"{}\" (known: {})",
+        raw.on,
+        Phase::NAMES.join(", ")
+    ))?;
+    for node in &raw.leak {
+        if !COUNTING_NODES.contains(&node.as_str()) {
+            return Err(format!(
+                "{what}: leak names \"{node}\", but only {} count",
+                COUNTING_NODES.join(", ")
+            ));
+        }
+        if !nodes.contains(node) {
+            return Err(format!("{what}: leak names \"{node}\", which is not one of its nodes"));
+        }
+    }
+    let load = Load::from_name(&raw.load).ok_or(format!(
+        "{what}: unknown load \"{}\" (known: {})",
+        raw.load,
+        Load::NAMES.join(", ")
+    ))?;
+    if raw.series == 0 {
+        return Err(format!("{what}: series = 0: must be at least 1"));
+    }
+    if raw.in_loop && !matches!(on, Phase::A | Phase::B) {
+        return Err(format!("{what}: in_loop needs phase A or B, not {}", on.name()));
+    }
+    if !named(&raw.cell) || OTHER_CELLS.contains(&raw.cell.as_str()) {
+        return Err(format!("{what}: cell \"{}\" is not a free cell name", raw.cell));
+    }
+    Ok(Switch {
+        name: raw.name.clone(),
+        kind,
+        cell: raw.cell.clone(),
+        nodes,
+        on,
+        leak: raw.leak.clone(),
+        off: levels(&format!("{what}: off"), &raw.off)?,
+        step: levels(&format!("{what}: step"), &raw.step)?,
+        load,
+        series: raw.series,
+        in_loop: raw.in_loop,
+    })
+}
+
+/// The switch rules, unique names, and cells whose switches can share one drawing: one kind,
+/// or one pmos to VDD and one nmos to VSS from the same node.
+fn check_switching(rules: &Switching, switches: &[Switch]) -> Result<(), String> {
+    let [low, high] = rules.vcmr;
+    if !(low.is_finite() && high.is_finite() && 0.0 < low && low <= high) {
+        return Err(format!("switching.vcmr = [{low}, {high}]: must rise from above 0"));
+    }
+    for (key, value) in [
+        ("nonoverlap_ns", rules.nonoverlap_ns),
+        ("settle_uv", rules.settle_uv),
+        ("loop_pole_ratio", rules.loop_pole_ratio),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("switching.{key} = {value}: must be positive"));
+        }
+    }
+    if !(rules.leakage_share > 0.0 && rules.leakage_share <= 1.0) {
+        return Err(format!(
+            "switching.leakage_share = {}: must lie above 0 and at most 1",
+            rules.leakage_share
+        ));
+    }
+    if switches.is_empty() {
+        return Err("the spec lists no switch".into());
+    }
+    for (index, switch) in switches.iter().enumerate() {
+        if switches[..index].iter().any(|s| s.name == switch.name) {
+            return Err(format!("switch {} is listed twice", switch.name));
+        }
+        let members: Vec<&Switch> = switches.iter().filter(|s| s.cell == switch.cell).collect();
+        let one_kind = members.iter().all(|s| s.kind == switch.kind);
+        let rails = |kind: SwitchKind, rail: &str| {
+            members.iter().filter(|s| s.kind == kind && s.nodes[1] == rail).count() == 1
+        };
+        let driver = members.len() == 2
+            && rails(SwitchKind::Pmos, "VDD")
+            && rails(SwitchKind::Nmos, "VSS")
+            && members[0].nodes[0] == members[1].nodes[0];
+        if !(one_kind || driver) {
+            return Err(format!(
+                "cell {}: its switches must be of one kind, or one pmos to VDD and one nmos to \
+                 VSS from one node",
+                switch.cell
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// Transistor size in nm, W over all fingers.
@@ -301,18 +594,6 @@ impl Size {
     }
 }
 
-#[derive(Clone, Debug)]
-pub struct Tgate {
-    pub nmos: Size,
-    pub pmos: Size,
-}
-
-#[derive(Clone, Debug)]
-pub struct Tswitch {
-    pub series: Size,
-    pub pullup: Size,
-}
-
 /// Unit capacitor of the MIM array, in nm.
 #[derive(Clone, Debug)]
 pub struct Mimarray {
@@ -333,8 +614,8 @@ pub struct Rbias {
 pub struct Spec {
     pub process: Process,
     pub corners: Vec<String>,
-    pub tgate: Tgate,
-    pub tswitch: Tswitch,
+    pub switching: Switching,
+    pub switches: Vec<Switch>,
     pub mimarray: Mimarray,
     pub rbias: Rbias,
     pub ota1: Ota,
@@ -399,25 +680,6 @@ pub fn length(name: &str, um: f64) -> Result<i64, String> {
     Ok(nm as i64)
 }
 
-fn size(name: &str, raw: &RawSize) -> Result<Size, String> {
-    let w = length(&format!("{name}.w_um"), raw.w_um)?;
-    let l = length(&format!("{name}.l_um"), raw.l_um)?;
-    if raw.fingers == 0 {
-        return Err(format!("{name}.fingers = 0: must be at least 1"));
-    }
-    if w % (raw.fingers as i64 * GRID) != 0 {
-        return Err(format!(
-            "{name}.w_um = {}: does not split into {} fingers on the {GRID} nm grid",
-            raw.w_um, raw.fingers
-        ));
-    }
-    Ok(Size {
-        w,
-        l,
-        fingers: raw.fingers,
-    })
-}
-
 /// Parse and check a spec. `origin` names it in messages.
 pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     let raw: RawSpec = toml::from_str(text).map_err(|e| {
@@ -460,14 +722,13 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     let spec = Spec {
         process,
         corners: raw.corners,
-        tgate: Tgate {
-            nmos: size("tgate.nmos", &raw.tgate.nmos).map_err(fail)?,
-            pmos: size("tgate.pmos", &raw.tgate.pmos).map_err(fail)?,
-        },
-        tswitch: Tswitch {
-            series: size("tswitch.series", &raw.tswitch.series).map_err(fail)?,
-            pullup: size("tswitch.pullup", &raw.tswitch.pullup).map_err(fail)?,
-        },
+        switching: raw.switching,
+        switches: raw
+            .switches
+            .iter()
+            .map(switch)
+            .collect::<Result<_, _>>()
+            .map_err(fail)?,
         mimarray: Mimarray {
             w: length("mimarray.unit.w_um", raw.mimarray.unit.w_um).map_err(fail)?,
             l: length("mimarray.unit.l_um", raw.mimarray.unit.l_um).map_err(fail)?,
@@ -544,23 +805,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     if spec.rbias.segments == 0 {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
-    // kit limits, half-size dummies included
-    let switches = [
-        ("tgate.nmos", MosKind::N, &spec.tgate.nmos, true),
-        ("tgate.pmos", MosKind::P, &spec.tgate.pmos, true),
-        ("tswitch.series", MosKind::N, &spec.tswitch.series, true),
-        ("tswitch.pullup", MosKind::P, &spec.tswitch.pullup, false),
-    ];
-    for (key, kind, size, has_dummy) in switches {
-        let finger = size.w / size.fingers as i64;
-        spec.process.check_mos(key, kind, finger, size.l).map_err(fail)?;
-        if has_dummy {
-            let half = size.half();
-            let what = format!("{key} (its half-size dummy)");
-            spec.process
-                .check_mos(&what, kind, half.w / half.fingers as i64, half.l)
-                .map_err(fail)?;
-        }
-    }
+    check_switching(&spec.switching, &spec.switches).map_err(fail)?;
     Ok(spec)
 }

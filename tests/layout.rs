@@ -12,9 +12,11 @@ use std::process::Command;
 fn cells() -> Vec<layout::Drawn> {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/sizing.json");
-    let sizings = skold::cli::read_sizing(&path).expect("build/sizing.json is missing: run make size first");
+    let file = skold::cli::read_sizing_file(&path).expect("build/sizing.json is missing: run make size first");
+    let switch_cells = file.switch_cells(&spec, "build/sizing.json", "specs/cdc.toml").unwrap();
+    let sizings = skold::cli::read_sizing(&path).unwrap();
     assert_eq!(sizings.len(), 2, "ota1 and ota2 are sized");
-    layout::cells(&spec, &sizings).unwrap()
+    layout::cells(&spec, &sizings, &switch_cells).unwrap()
 }
 
 fn scratch(name: &str) -> PathBuf {

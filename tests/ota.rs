@@ -455,7 +455,8 @@ fn check_ota(name: &str, sizing: &str, pending: &str) -> (i32, String, PathBuf) 
 #[test]
 fn check_ota_refuses_an_empty_partial_or_foreign_sizing_before_any_run() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
-    let whole = size::size(&spec, &tables()).unwrap();
+    let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();
+    let whole = size::size(&spec, &tables(), &switch_tables).unwrap();
     let text = |file: &SizingFile| serde_json::to_string(file).unwrap();
     let with_otas = |otas: Vec<Sizing>| SizingFile {
         otas,
@@ -528,6 +529,7 @@ fn sizing_file_names_every_ota_once() {
         spec_digest: spec.digest(),
         otas: vec![ota1.clone(), ota1.clone()],
         caps: size::caps::provisional(&spec),
+        switches: Default::default(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -537,6 +539,7 @@ fn sizing_file_names_every_ota_once() {
         spec_digest: spec.digest(),
         otas: vec![other],
         caps: size::caps::provisional(&spec),
+        switches: Default::default(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");
@@ -552,7 +555,12 @@ fn sizing_predicts_at_the_spec_corners() {
     let loaded = size::load_tables(&root().join("build/tables"), &spec.run_corners()).unwrap();
     let names: Vec<&str> = loaded.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(names, ["ff_cold", "tt"]);
-    let sized = size::size(&spec, &loaded).unwrap();
+    let sized = SizingFile {
+        spec_digest: spec.digest(),
+        otas: size::size_otas(&spec, &loaded).unwrap(),
+        caps: size::caps::provisional(&spec),
+        switches: Default::default(),
+    };
     for sizing in &sized.otas {
         println!("{}: gains {:?}", sizing.cell, sizing.predicted_gain_db);
         assert_eq!(sizing.predicted.keys().collect::<Vec<_>>(), ["ff_cold", "tt"]);

@@ -40,15 +40,15 @@ fn bad_specs_fail_with_one_clear_message() {
         ("unknown_key.toml", "unknown field `colour`"),
         (
             "negative_width.toml",
-            "tswitch.series.w_um = -0.6: must be positive",
+            "mimarray.unit.w_um = -5: must be positive",
         ),
-        ("zero_length.toml", "tswitch.pullup.l_um = 0: must be positive"),
+        ("zero_length.toml", "mimarray.unit.l_um = 0: must be positive"),
         (
             "unlocked_corner.toml",
             "corner \"ss_cold\" is not in the locked limits",
         ),
         ("nokit.toml", "process = \"nokit\": unknown process"),
-        ("garbled.toml", "case line 8"),
+        ("garbled.toml", "case line 9"),
         (
             "vcm_outside_supply.toml",
             "ota1.vcm = 9: must lie inside the supply, above 0 and below the 3 V of ss_hot",
@@ -78,78 +78,15 @@ fn bad_specs_fail_with_one_clear_message() {
             "ota2.alpha * ota2.tail_ua / 2 / ota2.ibp_ua = 0.750000: must be a whole number",
         ),
         ("no_tt.toml", "must hold tt"),
+        (
+            "switch_missing_node.toml",
+            "switch s_fb: nodes = [\"OUT1\"]: needs two, not 1",
+        ),
     ];
     for (name, expected) in cases {
         println!("case {name}");
         rejects(&case(name), expected);
     }
-}
-
-#[test]
-fn widths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
-    // the pull-up has no dummy, so its own width meets the kit's 0.30 um
-    parse(&with("pullup = { w_um = 0.3,", "pullup = { w_um = 0.30,"), "case").unwrap();
-    rejects(
-        &with("pullup = { w_um = 0.3,", "pullup = { w_um = 0.295,"),
-        "finger width 0.295 um",
-    );
-
-    // a switch with a half-size dummy needs twice the minimum
-    parse(&with("series = { w_um = 0.6,", "series = { w_um = 0.60,"), "case").unwrap();
-    rejects(
-        &with("series = { w_um = 0.6,", "series = { w_um = 0.59,"),
-        "tswitch.series (its half-size dummy): finger width 0.295 um",
-    );
-
-    // the kit's largest finger
-    parse(&with("pullup = { w_um = 0.3,", "pullup = { w_um = 10.0,"), "case").unwrap();
-    rejects(
-        &with("pullup = { w_um = 0.3,", "pullup = { w_um = 10.005,"),
-        "finger width 10.005 um",
-    );
-    parse(
-        &with("pullup = { w_um = 0.3,", "pullup = { w_um = 30.0, fingers = 3,"),
-        "case",
-    )
-    .unwrap();
-    rejects(
-        &with("pullup = { w_um = 0.3,", "pullup = { w_um = 30.015, fingers = 3,"),
-        "finger width 10.005 um",
-    );
-}
-
-#[test]
-fn lengths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
-    parse(
-        &with(
-            "series = { w_um = 0.6, l_um = 0.45 }",
-            "series = { w_um = 0.6, l_um = 0.450 }",
-        ),
-        "case",
-    )
-    .unwrap();
-    rejects(
-        &with(
-            "series = { w_um = 0.6, l_um = 0.45 }",
-            "series = { w_um = 0.6, l_um = 0.445 }",
-        ),
-        "tswitch.series: length 0.445 um",
-    );
-    parse(
-        &with(
-            "pmos = { w_um = 2.0, l_um = 0.40, fingers = 2 }",
-            "pmos = { w_um = 2.0, l_um = 0.4, fingers = 2 }",
-        ),
-        "case",
-    )
-    .unwrap();
-    rejects(
-        &with(
-            "pmos = { w_um = 2.0, l_um = 0.40, fingers = 2 }",
-            "pmos = { w_um = 2.0, l_um = 0.395, fingers = 2 }",
-        ),
-        "tgate.pmos: length 0.395 um",
-    );
 }
 
 #[test]
@@ -183,15 +120,37 @@ fn passives_at_their_rule_limits_pass_and_5_nm_below_fail() {
 }
 
 #[test]
-fn sizes_off_the_grid_fail() {
-    rejects(
-        &with("nmos = { w_um = 1.0,", "nmos = { w_um = 1.002,"),
-        "not on the 5 nm grid",
-    );
-    rejects(
-        &with("nmos = { w_um = 1.0,", "nmos = { w_um = 1.0, fingers = 3,"),
-        "does not split into 3 fingers",
-    );
+fn switch_list_faults_fail_with_one_clear_message() {
+    let s_fb = "name = \"s_fb\"\nkind = \"tgate\"\ncell = \"s_fb\"\nnodes = [\"OUT1\", \"S\"]\non = \"A\"\nleak = [\"S\"]";
+    assert!(DEFAULT.contains(s_fb), "the default spec's s_fb has moved");
+    let cases = [
+        ("kind = \"tgate\"\ncell = \"s_fb\"", "kind = \"tgates\"\ncell = \"s_fb\"", "switch s_fb: unknown kind \"tgates\""),
+        ("on = \"A\"\nleak = [\"S\"]", "on = \"C\"\nleak = [\"S\"]", "switch s_fb: unknown phase \"C\""),
+        ("on = \"A\"\nleak = [\"S\"]", "on = \"A\"\nleak = [\"P\"]", "switch s_fb: leak names \"P\", which is not one of its nodes"),
+        ("on = \"A\"\nleak = [\"S\"]", "on = \"A\"\nleak = [\"OUT1\"]", "switch s_fb: leak names \"OUT1\", but only DMID, S, P count"),
+        ("nodes = [\"OUT1\", \"S\"]", "nodes = [\"S\", \"S\"]", "must be two distinct node names"),
+        ("nodes = [\"OUT1\", \"S\"]", "nodes = [\"OUT1\", \"S\", \"P\"]", "needs two, not 3"),
+        ("cell = \"s_fb\"", "cell = \"dac2\"", "cell dac2: its switches must be of one kind"),
+        ("cell = \"s_fb\"", "cell = \"ota1\"", "cell \"ota1\" is not a free cell name"),
+        ("name = \"s_fb\"", "name = \"s_int\"", "switch s_int is listed twice"),
+    ];
+    for (old, new, expected) in cases {
+        println!("switch list with {new:?}");
+        rejects(&DEFAULT.replacen(old, new, 1), expected);
+    }
+    let tail = |old: &str, new: &str| DEFAULT.replacen(old, new, 1);
+    rejects(&tail("off = [\"VCMX±V1\", \"VCMX\"]", "off = [\"VCMX+V1\", \"VCMX\"]"), "unknown level \"VCMX+V1\"");
+    rejects(&tail("load = \"c_cds\"", "load = \"c_cdss\""), "unknown load \"c_cdss\"");
+    rejects(&tail("load = \"c_cds\"\nin_loop = true", "load = \"c_cds\"\nin_loop = true\nseries = 0"), "series = 0");
+    rejects(&tail("name = \"s_rst1\"\nkind = \"tgate\"\ncell = \"s_rst1\"\nnodes = [\"P\", \"S\"]\non = \"RST\"", "name = \"s_rst1\"\nkind = \"tgate\"\ncell = \"s_rst1\"\nnodes = [\"P\", \"S\"]\non = \"RST\"\nin_loop = true"), "in_loop needs phase A or B");
+    rejects(&tail("vcmr = [1.2, 1.75]", "vcmr = [1.75, 1.2]"), "switching.vcmr = [1.75, 1.2]: must rise");
+    rejects(&tail("leakage_share = 0.1", "leakage_share = 0"), "switching.leakage_share = 0");
+    rejects(&tail("settle_uv = 1.0", "settle_uv = -1.0"), "switching.settle_uv = -1: must be positive");
+    rejects(&tail("nonoverlap_ns = 20.0", "nonoverlap_ns = 20.0\ncolour = 1"), "unknown field `colour`");
+
+    // a driver cell holds one pmos to VDD and one nmos to VSS from one node, and nothing else
+    rejects(&tail("nodes = [\"CD2L\", \"VSS\"]", "nodes = [\"CD2R\", \"VSS\"]"), "cell dac2: its switches must be");
+    rejects(&tail("nodes = [\"CD2L\", \"VDD\"]", "nodes = [\"CD2L\", \"VSS\"]"), "cell dac2: its switches must be");
 }
 
 /// The default spec with one value of one OTA section replaced.
@@ -407,6 +366,7 @@ fn bad_input_exits_non_zero_and_writes_nothing() {
         "tail_units_not_whole",
         "source_units_not_whole",
         "no_tt",
+        "switch_missing_node",
     ]
     .iter()
     .map(|name| cases.join(format!("{name}.toml")))

@@ -1,5 +1,6 @@
 // Layout generators
 
+pub mod driver;
 pub mod geom;
 pub mod mim;
 pub mod mimarray;
@@ -13,16 +14,29 @@ pub mod tgate;
 pub mod tswitch;
 
 use crate::netlist::Circuit;
+use crate::pdk::MosKind;
+use crate::size::switches;
 use crate::spec::Spec;
 use geom::Cell;
 use place::Plan;
 
-/// Every cell of the spec, in build order.
-pub fn plans(spec: &Spec) -> Vec<Plan> {
-    vec![
-        tgate::plan(&spec.tgate.nmos, &spec.tgate.pmos),
-        tswitch::plan(&spec.tswitch.series, &spec.tswitch.pullup),
-    ]
+/// The plan of each switch cell of the sizing.
+pub fn plans(cells: &[switches::Cell]) -> Result<Vec<Plan>, String> {
+    cells
+        .iter()
+        .map(|cell| {
+            let (nmos, pmos) = (cell.devices.nmos.map(|d| d.size()), cell.devices.pmos.map(|d| d.size()));
+            let missing = || format!("switch cell {} lacks a device of its kind {}", cell.name, cell.kind);
+            Ok(match (cell.kind.as_str(), nmos, pmos) {
+                ("tgate", Some(n), Some(p)) => tgate::plan(&cell.name, &n, &p),
+                ("tswitch", Some(n), Some(p)) => tswitch::plan(&cell.name, &n, &p),
+                ("driver", Some(n), Some(p)) => driver::pair(&cell.name, &n, &p),
+                ("nmos", Some(n), None) => driver::single(&cell.name, MosKind::N, &n),
+                ("pmos", None, Some(p)) => driver::single(&cell.name, MosKind::P, &p),
+                _ => return Err(missing()),
+            })
+        })
+        .collect()
 }
 
 /// A generated cell: its schematic, its layout and the nets of its supply pins.
@@ -33,11 +47,15 @@ pub struct Drawn {
     pub ground: Option<String>,
 }
 
-/// Schematic and layout of every cell of the spec, the OTAs as sized.
-pub fn cells(spec: &Spec, sizings: &[crate::size::ota::Sizing]) -> Result<Vec<Drawn>, String> {
+/// Schematic and layout of every cell of the spec, the OTAs and switches as sized.
+pub fn cells(
+    spec: &Spec,
+    sizings: &[crate::size::ota::Sizing],
+    switch_cells: &[switches::Cell],
+) -> Result<Vec<Drawn>, String> {
     let rules = spec.process.rules();
     let mut drawn = Vec::new();
-    let mut all = plans(spec);
+    let mut all = plans(switch_cells)?;
     for sizing in sizings {
         all.push(ota::plan(sizing)?);
     }

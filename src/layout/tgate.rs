@@ -7,10 +7,10 @@ use crate::spec::Size;
 
 /// Switch between A and B, on while EN is high. The half-size dummies on B turn on
 /// as the switch turns off and take up the share of its channel charge that goes to B.
-pub fn plan(nmos: &Size, pmos: &Size) -> Plan {
+pub fn plan(name: &str, nmos: &Size, pmos: &Size) -> Plan {
     let n = |m: Mos| Stack::series(vec![m]);
     Plan {
-        name: "tgate".into(),
+        name: name.into(),
         ports: ["A", "B", "EN", "ENB", "VDD", "VSS"].map(String::from).to_vec(),
         nmos: vec![
             n(mos("MN", MosKind::N, nmos, ["A", "EN", "B", "VSS"])),

@@ -7,9 +7,9 @@ use crate::spec::Size;
 /// DMID to VCMR through MN1 and MN2 in series while A is high. With A low, MP3
 /// holds the T node at VDD, so MN1 sees a negative gate-source voltage and its
 /// leakage into DMID stays far below that of a single switch.
-pub fn plan(series: &Size, pullup: &Size) -> Plan {
+pub fn plan(name: &str, series: &Size, pullup: &Size) -> Plan {
     Plan {
-        name: "tswitch".into(),
+        name: name.into(),
         ports: ["DMID", "VCMR", "A", "AB", "VDD", "VSS"]
             .map(String::from)
             .to_vec(),

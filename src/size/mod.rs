@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod check;
 pub mod ota;
+pub mod switches;
 
 use crate::pdk::{MosKind, Process};
 use crate::spec::{Corner, Spec};
@@ -18,6 +19,7 @@ pub struct SizingFile {
     pub spec_digest: String,
     pub otas: Vec<Sizing>,
     pub caps: caps::Caps,
+    pub switches: switches::Switches,
 }
 
 /// Load the tables of the given corners.
@@ -48,15 +50,23 @@ pub fn otas(spec: &Spec) -> [(&'static str, &crate::spec::Ota); 2] {
 }
 
 /// Size every OTA of the spec.
-pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<SizingFile, String> {
-    let otas = otas(spec)
+pub fn size_otas(spec: &Spec, tables: &[CornerTables]) -> Result<Vec<Sizing>, String> {
+    otas(spec)
         .into_iter()
         .map(|(cell, ota)| ota::size(cell, ota, tables))
-        .collect::<Result<Vec<_>, _>>()?;
+        .collect()
+}
+
+/// Size every OTA and switch of the spec.
+pub fn size(spec: &Spec, tables: &[CornerTables], switch_tables: &switches::Tables) -> Result<SizingFile, String> {
+    let otas = size_otas(spec, tables)?;
+    let caps = caps::provisional(spec);
+    let switches = switches::size(spec, &caps, &otas, switch_tables)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
-        caps: caps::provisional(spec),
+        caps,
+        switches,
     })
 }
 
@@ -71,6 +81,56 @@ pub fn parse(text: &str, origin: &str) -> Result<SizingFile, String> {
 }
 
 impl SizingFile {
+    /// The switch cells to draw, refused unless the file was sized from `spec` and sizes each
+    /// of its switches once, in the cells the spec names.
+    pub fn switch_cells(&self, spec: &Spec, origin: &str, spec_origin: &str) -> Result<Vec<switches::Cell>, String> {
+        if self.spec_digest != spec.digest() {
+            return Err(format!(
+                "{origin} was sized from another spec than {spec_origin}: run skold size --spec {spec_origin}"
+            ));
+        }
+        let sized = &self.switches.switches;
+        for switch in &spec.switches {
+            let found: Vec<_> = sized.iter().filter(|s| s.name == switch.name).collect();
+            let drawn = self.switches.cells.iter().any(|c| c.name == switch.cell);
+            if found.len() != 1 || found[0].cell != switch.cell || !drawn {
+                return Err(format!("{origin}: switch {} is not sized once in cell {}", switch.name, switch.cell));
+            }
+        }
+        for cell in &self.switches.cells {
+            let mut members: Vec<&str> = spec
+                .switches
+                .iter()
+                .filter(|s| s.cell == cell.name)
+                .map(|s| s.name.as_str())
+                .collect();
+            let mut listed: Vec<&str> = cell.switches.iter().map(String::as_str).collect();
+            members.sort_unstable();
+            listed.sort_unstable();
+            if members.is_empty() || members != listed {
+                return Err(format!("{origin}: cell {} does not hold the spec's switches", cell.name));
+            }
+        }
+        if sized.len() != spec.switches.len() {
+            return Err(format!("{origin}: sizes switches that the spec does not list"));
+        }
+        for cell in &self.switches.cells {
+            for (kind, device) in [(MosKind::N, cell.devices.nmos), (MosKind::P, cell.devices.pmos)] {
+                let Some(device) = device else { continue };
+                let what = format!("{origin}: cell {} {}", cell.name, kind.name());
+                let w = crate::spec::length(&format!("{what} w_um"), device.w_um)?;
+                crate::spec::length(&format!("{what} l_um"), device.l_um)?;
+                if device.fingers == 0 || w % (device.fingers as i64 * crate::pdk::GRID) != 0 {
+                    return Err(format!(
+                        "{what}: {} um does not split into {} fingers on the grid",
+                        device.w_um, device.fingers
+                    ));
+                }
+            }
+        }
+        Ok(self.switches.cells.clone())
+    }
+
     /// The OTAs of `spec`, in the spec's order, refused unless the file was sized from that
     /// spec and holds every OTA once with every device predicted at every corner of the spec.
     pub fn for_spec(self, spec: &Spec, origin: &str, spec_origin: &str) -> Result<Vec<Sizing>, String> {
