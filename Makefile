@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size views gds tables netlists reports unit pytest guard-ring peer check-op check-ota signoff test clean
+.PHONY: all tool size views gds tables netlists reports unit pytest guard-ring peer check-op check-ota check-switches signoff test clean
 
 all: views tables
 
@@ -45,13 +45,17 @@ check-op: tables
 check-ota: views
 	$(SKOLD) check-ota --spec $(SPEC) --sizing $(SIZING) --netlists netlists --report build/doc/ota-op.md
 
+# every switch's on-resistance and leakage in ngspice against its limits, written to build/doc/switches.md
+check-switches: views
+	$(SKOLD) check-switches --spec $(SPEC) --sizing $(SIZING) --netlists netlists --report build/doc/switches.md
+
 # refresh the committed netlists after a change of the spec or the generators
 netlists: views
 	cp build/netlists/*.spice netlists/
 
 # refresh the committed reports, which signoff holds to a fresh build
-REPORTS := gmid-tables.md ota-op.md peer-pcells.md
-reports: check-op check-ota peer
+REPORTS := gmid-tables.md ota-op.md peer-pcells.md switches.md
+reports: check-op check-ota peer check-switches
 	cp $(addprefix build/doc/,$(REPORTS)) doc/
 
 unit:
@@ -74,12 +78,12 @@ peer: tool
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
 
 # signoff's verdict decides; the open items are printed either way
-signoff: views check-op check-ota peer
+signoff: views check-op check-ota check-switches peer
 	@status=0; $(SIGNOFF) run signoff/cdc.toml || status=$$?; \
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: views tables unit pytest check-op check-ota guard-ring peer signoff
+test: views tables unit pytest check-op check-ota check-switches guard-ring peer signoff
 
 clean:
 	rm -rf build target

@@ -24,6 +24,11 @@ const USAGE: &str = "usage:
   skold check-op [--points FILE] [--tables DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           table predictions against ngspice .op at the locked corners;
                                           a point that misses fails unless FILE lists skold:miss:gmid_op_pointN
+  skold check-switches [--spec FILE] [--sizing FILE] [--tables DIR] [--netlists DIR] [--report FILE]
+                       [--pending FILE] [--jobs N]
+                                          every switch's on-resistance at ss_hot and every counting
+                                          switch's leakage at ff and 85 C in ngspice, against its
+                                          limits and the sizing; writes the switch guide FILE
   skold device KIND --w UM --l UM [--fingers N] --out FILE.gds
                                           one bare device as skold draws it (nmos, pmos or cmim)
   skold rules                             the kit's drawn rules that skold draws to, one a line: NAME VALUE UNIT
@@ -409,6 +414,44 @@ fn check_ota(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn check_switches(args: &[String]) -> Result<(), String> {
+    let flags = Flags::parse(
+        args,
+        &["--spec", "--sizing", "--tables", "--netlists", "--report", "--pending", "--jobs"],
+    )?;
+    let sizing = flags.path("--sizing", "build/sizing.json");
+    let netlists = flags.path("--netlists", "netlists");
+    let report = flags.path("--report", "build/doc/switches.md");
+    let pending = flags.path("--pending", "signoff/pending");
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
+    let (spec, origin) = load(&flags.spec())?;
+    let file = read_sizing_file(&sizing)?;
+    file.switch_cells(&spec, &sizing.display().to_string(), &origin)?;
+    let listed =
+        fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let tables = crate::size::switches::Tables::load(&flags.path("--tables", "build/tables"))?;
+    let measured =
+        crate::size::switch_check::run(&runner, &spec, &file.caps, &file.switches, &tables, &netlists)?;
+    let text = crate::size::switch_check::report(&spec, &file.caps, &file.switches, &measured)?;
+    write_report(&report, &text)?;
+    crate::say!("skold: wrote {}", report.display());
+    let verdict = crate::size::switch_check::judge(&file.switches, &measured, &listed);
+    for line in &verdict.lines {
+        crate::say!("check-switches: {line}");
+    }
+    if !verdict.failures.is_empty() {
+        return Err(verdict.failures.join("; "));
+    }
+    crate::say!(
+        "check-switches: {} switches within their limits in ngspice, every miss listed in {}",
+        measured.len(),
+        pending.display()
+    );
+    Ok(())
+}
+
 /// Run one command and return the exit code.
 pub fn run(args: &[String]) -> i32 {
     let result = match args.first().map(String::as_str) {
@@ -420,6 +463,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("size") => size(&args[1..]),
         Some("check-ota") => check_ota(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
+        Some("check-switches") => check_switches(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             crate::say!("{USAGE}");
             Ok(())

@@ -2,14 +2,16 @@
 
 use skold::layout::{self, place};
 use skold::pdk::{MosKind, Process};
+use skold::size::switch_check::{self, Measured};
 use skold::size::switches::{
-    self, cells, leak, on_resistance, settling, size_one, supplies, widths, Cell, Circuit, Device, Devices,
-    Sized, Tables, R_MARGIN,
+    self, cells, leak, on_resistance, settling, size_one, supplies, widths, Cell, Circuit, Device, Devices, Leak,
+    Sized, Switches, Tables, R_MARGIN,
 };
 use skold::size::SizingFile;
 use skold::spec::{parse, Spec, Switch, DEFAULT};
 use skold::tables::leakage::{Leakage, OnTable, LEAKAGE_HEADER, ON_HEADER};
 use std::path::PathBuf;
+use std::process::Command;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -408,6 +410,73 @@ fn garbled_tables_fail() {
     assert!(Tables::load(&missing).unwrap_err().contains("cannot read leakage table"));
 }
 
+fn measured(name: &str, r_on: f64, x: f64, ratio: f64) -> Measured {
+    Measured {
+        name: name.into(),
+        r_on,
+        leakage: vec![Leak { vdd: 3.6, pa: 1.0, x, levels: [1.5, 1.5] }],
+        bound_ratio: vec![ratio],
+    }
+}
+
+#[test]
+fn the_check_judges_each_limit_just_past_it() {
+    let switches = |r_on: f64| {
+        let mut one = sized("s_x", "s_x", (1.0, 0.45), (1.0, 0.4));
+        one.r_on = r_on;
+        one.leakage = vec![Leak { vdd: 3.6, pa: 1.0, x: 1e-6, levels: [1.5, 1.5] }];
+        Switches {
+            share_x: 5e-5,
+            part_x: 1.25e-5,
+            counting: vec!["s_x".into()],
+            switches: vec![one],
+            cells: vec![],
+        }
+    };
+    let (limit, part) = (2000.0, 1.25e-5);
+    let cases = [
+        ("as sized", 1000.0, measured("s_x", 1000.0, 1e-6, 1.0), true),
+        ("R_on at its limit", limit, measured("s_x", limit, 1e-6, 1.0), true),
+        ("R_on past its limit", limit * 1.001, measured("s_x", limit * 1.001, 1e-6, 1.0), false),
+        ("tables 10 % under", 1000.0, measured("s_x", 1000.0 / 0.9, 1e-6, 1.0), true),
+        ("tables past 10 % under", 1000.0, measured("s_x", 1000.0 / 0.899, 1e-6, 1.0), false),
+        ("tables 25 % over", 1000.0, measured("s_x", 1000.0 / 1.25, 1e-6, 1.0), true),
+        ("tables past 25 % over", 1000.0, measured("s_x", 1000.0 / 1.251, 1e-6, 1.0), false),
+        ("leakage at its part", 1000.0, measured("s_x", 1000.0, part, 1.0), true),
+        ("leakage past its part", 1000.0, measured("s_x", 1000.0, part * 1.001, 1.0), false),
+        ("bound at 0.9", 1000.0, measured("s_x", 1000.0, 1e-6, 0.9), true),
+        ("bound under 0.9", 1000.0, measured("s_x", 1000.0, 1e-6, 0.899), false),
+    ];
+    for (name, r_on, got, passes) in cases {
+        let sized = switches(r_on);
+        let verdict = switch_check::judge(&sized, &[got.clone()], "");
+        println!("{name}: {:?}", verdict.failures);
+        assert_eq!(verdict.failures.is_empty(), passes, "{name}");
+
+        // a listed miss passes, and a listed switch that misses nothing fails
+        let listed = switch_check::judge(&sized, &[got], "skold:miss:switch_s_x   listed\n");
+        assert_eq!(listed.failures.is_empty(), !passes, "{name}, listed");
+    }
+
+    // a figure that is not a number fails, listed or not
+    for pending in ["", "skold:miss:switch_s_x   listed\n"] {
+        let nan = measured("s_x", f64::NAN, 1e-6, 1.0);
+        assert!(!switch_check::judge(&switches(1000.0), &[nan], pending).failures.is_empty());
+        let nan = measured("s_x", 1000.0, f64::NAN, 1.0);
+        assert!(!switch_check::judge(&switches(1000.0), &[nan], pending).failures.is_empty());
+    }
+
+    // a row that names no sized switch fails, and so does a switch that was not simulated
+    let sized = switches(1000.0);
+    let ok = measured("s_x", 1000.0, 1e-6, 1.0);
+    let stray = switch_check::judge(&sized, &[ok], "skold:miss:switch_s_y   gone\n");
+    assert!(stray.failures.iter().any(|f| f.contains("names no sized switch")));
+    let none = switch_check::judge(&sized, &[], "");
+    assert!(none.failures.iter().any(|f| f.contains("s_x was not simulated")));
+    let empty = switch_check::judge(&Switches::default(), &[], "");
+    assert!(!empty.failures.is_empty());
+}
+
 #[test]
 fn the_sizing_file_must_hold_every_switch_of_the_spec() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
@@ -464,6 +533,49 @@ fn cells_refuse_devices_outside_the_kit_and_draw_wide_switches() {
     let mut half = cell(device(0.6, 0.45, 1), device(0.6, 0.4, 1));
     half.devices.pmos = None;
     assert!(layout::plans(&[half]).unwrap_err().contains("lacks a device"));
+}
+
+#[test]
+fn check_switches_refuses_a_foreign_or_bare_sizing_before_any_run() {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("check_switches");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let file = sizing();
+    let mut foreign = file.clone();
+    foreign.spec_digest = "0123456789abcdef".into();
+    let whole: serde_json::Value = serde_json::to_value(&file).unwrap();
+    let mut bare = whole.clone();
+    bare.as_object_mut().unwrap().remove("switches");
+    let cases = [
+        ("foreign", serde_json::to_string(&foreign).unwrap(), "was sized from another spec"),
+        ("bare", bare.to_string(), "missing field `switches`"),
+    ];
+    for (name, text, expected) in cases {
+        println!("check-switches on the {name} sizing");
+        let path = folder.join(format!("{name}.json"));
+        std::fs::write(&path, text).unwrap();
+        let report = folder.join(format!("{name}.md"));
+        let output = Command::new(env!("CARGO_BIN_EXE_skold"))
+            .args(["check-switches", "--jobs", "1", "--netlists"])
+            .arg(root().join("netlists"))
+            .arg("--tables")
+            .arg(root().join("build/tables"))
+            .arg("--sizing")
+            .arg(&path)
+            .arg("--pending")
+            .arg(root().join("signoff/pending"))
+            .arg("--report")
+            .arg(&report)
+            .env("NGSPICE", folder.join("no-ngspice"))
+            .current_dir(&folder)
+            .output()
+            .unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_ne!(output.status.code(), Some(0), "{name} passed");
+        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
+        assert!(stderr.contains(expected), "{name}: {stderr}");
+        assert!(!report.exists(), "{name}: a report was written");
+    }
 }
 
 /// A wrdata file of the leakage sweep with every current at 1 fA, its rows in the deck's order

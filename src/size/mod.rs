@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod check;
 pub mod ota;
+pub mod switch_check;
 pub mod switches;
 
 use crate::pdk::{MosKind, Process};
