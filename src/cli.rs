@@ -15,9 +15,10 @@ const USAGE: &str = "usage:
   skold tables [--spec FILE] [--out DIR] [--jobs N]
                                           gm/ID tables of the spec's corners and the leakage tables
                                           into DIR (default build/tables)
-  skold size [--spec FILE] [--tables DIR] [--out FILE]
-                                          size the OTAs at tt and predict them at the spec's corners
-                                          into FILE (default build/sizing.json)
+  skold size [--spec FILE] [--tables DIR] [--out FILE] [--jobs N]
+                                          size the OTAs at tt and predict them at the spec's corners,
+                                          and the capacitors from the OTAs' output ranges and the
+                                          loop's swing, into FILE (default build/sizing.json)
   skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           every OTA's device predictions against ngspice .op at the
                                           spec's corners
@@ -277,13 +278,15 @@ fn check_op(args: &[String]) -> Result<(), String> {
 }
 
 fn size(args: &[String]) -> Result<(), String> {
-    let flags = Flags::parse(args, &["--spec", "--tables", "--out"])?;
+    let flags = Flags::parse(args, &["--spec", "--tables", "--out", "--jobs"])?;
     let spec_path = flags.spec();
     let tables = flags.path("--tables", "build/tables");
     let out = flags.path("--out", "build/sizing.json");
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let (spec, _) = load(&spec_path)?;
     let loaded = crate::size::load_tables(&tables, &spec.run_corners())?;
-    let sized = crate::size::size(&spec, &loaded)?;
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let sized = crate::size::size(&spec, &loaded, &runner)?;
     for sizing in &sized.otas {
         let gains: Vec<String> = sizing
             .predicted_gain_db
@@ -297,6 +300,19 @@ fn size(args: &[String]) -> Result<(), String> {
             sizing.supply_ua
         );
     }
+    crate::say!(
+        "size: a1 {:.4}, c2 {:.4}, d2 {:.4}; {}",
+        sized.caps.a1,
+        sized.caps.c2,
+        sized.caps.d2,
+        sized
+            .caps
+            .capacitors
+            .iter()
+            .map(|c| format!("{} {:.3} pF", c.name, c.pf))
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
     let text = serde_json::to_string_pretty(&sized).map_err(|e| e.to_string())?;
     if let Some(folder) = out.parent() {
         fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

@@ -45,6 +45,9 @@ pub struct Modulator {
     pub swing_fraction: f64,
     /// the noise target in dB of dynamic range, from which the noise power in x^2 follows
     pub dr_target_db: f64,
+    /// the open-loop gain that bounds each OTA's linear output range
+    pub ota1_linear_gain_db: f64,
+    pub ota2_linear_gain_db: f64,
 }
 
 impl Default for Modulator {
@@ -58,6 +61,8 @@ impl Default for Modulator {
             cp_outer_pf: 0.5,
             swing_fraction: 0.6,
             dr_target_db: 90.0,
+            ota1_linear_gain_db: 60.0,
+            ota2_linear_gain_db: 40.0,
         }
     }
 }
@@ -489,6 +494,8 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ("full_scale", m.full_scale),
         ("sensor_c0_pf", m.sensor_c0_pf),
         ("dr_target_db", m.dr_target_db),
+        ("ota1_linear_gain_db", m.ota1_linear_gain_db),
+        ("ota2_linear_gain_db", m.ota2_linear_gain_db),
     ] {
         if !(value.is_finite() && value > 0.0) {
             return Err(fail(format!("modulator.{key} = {value}: must be positive")));

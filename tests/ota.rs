@@ -20,6 +20,19 @@ fn tables() -> Vec<size::ota::CornerTables> {
         .expect("build/tables is missing: run make tables first")
 }
 
+/// Loop coefficients of no spec, for tests of the sizing file's OTAs.
+fn some_caps() -> size::caps::Caps {
+    size::caps::Caps {
+        a1: 0.1,
+        c2: 0.5,
+        d2: 0.05,
+        swing1: 2.2,
+        swing2: 4.2,
+        ranges: vec![],
+        capacitors: vec![],
+    }
+}
+
 fn runner(name: &str) -> Runner {
     Runner::new(&PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name), Some(2))
 }
@@ -455,7 +468,7 @@ fn check_ota(name: &str, sizing: &str, pending: &str) -> (i32, String, PathBuf) 
 #[test]
 fn check_ota_refuses_an_empty_partial_or_foreign_sizing_before_any_run() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
-    let whole = size::size(&spec, &tables()).unwrap();
+    let whole = size::size(&spec, &tables(), &runner("whole_sizing")).unwrap();
     let text = |file: &SizingFile| serde_json::to_string(file).unwrap();
     let with_otas = |otas: Vec<Sizing>| SizingFile {
         otas,
@@ -527,7 +540,7 @@ fn sizing_file_names_every_ota_once() {
     let twice = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![ota1.clone(), ota1.clone()],
-        caps: size::caps::provisional(&spec),
+        caps: some_caps(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -536,7 +549,7 @@ fn sizing_file_names_every_ota_once() {
     let stray = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![other],
-        caps: size::caps::provisional(&spec),
+        caps: some_caps(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");
@@ -552,7 +565,7 @@ fn sizing_predicts_at_the_spec_corners() {
     let loaded = size::load_tables(&root().join("build/tables"), &spec.run_corners()).unwrap();
     let names: Vec<&str> = loaded.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(names, ["ff_cold", "tt"]);
-    let sized = size::size(&spec, &loaded).unwrap();
+    let sized = size::size(&spec, &loaded, &runner("two_corners")).unwrap();
     for sizing in &sized.otas {
         println!("{}: gains {:?}", sizing.cell, sizing.predicted_gain_db);
         assert_eq!(sizing.predicted.keys().collect::<Vec<_>>(), ["ff_cold", "tt"]);

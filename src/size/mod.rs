@@ -4,7 +4,9 @@ pub mod caps;
 pub mod check;
 pub mod ota;
 
+use crate::netlist;
 use crate::pdk::{MosKind, Process};
+use crate::sim::Runner;
 use crate::spec::{Corner, Spec};
 use crate::tables::lookup::Table;
 use ota::{CornerTables, Sizing};
@@ -48,15 +50,45 @@ pub fn otas(spec: &Spec) -> [(&'static str, &crate::spec::Ota); 2] {
 }
 
 /// Size every OTA of the spec.
-pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<SizingFile, String> {
-    let otas = otas(spec)
+pub fn size_otas(spec: &Spec, tables: &[CornerTables]) -> Result<Vec<Sizing>, String> {
+    otas(spec)
         .into_iter()
         .map(|(cell, ota)| ota::size(cell, ota, tables))
-        .collect::<Result<Vec<_>, _>>()?;
+        .collect()
+}
+
+/// Output ranges of the sized OTAs at the spec's corners, from open-loop DC sweeps.
+pub fn ranges(runner: &Runner, spec: &Spec, sized: &[Sizing]) -> Result<Vec<caps::Range>, String> {
+    let corners = spec.run_corners();
+    let mut jobs = Vec::new();
+    let mut order = Vec::new();
+    for ((cell, ota), sizing) in otas(spec).into_iter().zip(sized) {
+        let netlist = netlist::spice(&crate::layout::ota::plan(sizing)?.circuit(), spec.process, "skold size");
+        let gain_db = match cell {
+            "ota1" => spec.modulator.ota1_linear_gain_db,
+            _ => spec.modulator.ota2_linear_gain_db,
+        };
+        for corner in &corners {
+            jobs.push(caps::range_job(corner, sizing, ota, &netlist));
+            order.push((corner, sizing, ota, gain_db));
+        }
+    }
+    let folders = runner.run_all(jobs, "size")?;
+    order
+        .into_iter()
+        .zip(folders)
+        .map(|((corner, sizing, ota, gain_db), folder)| caps::read_range(&folder, corner, sizing, ota, gain_db))
+        .collect()
+}
+
+/// Size every OTA and capacitor of the spec.
+pub fn size(spec: &Spec, tables: &[CornerTables], runner: &Runner) -> Result<SizingFile, String> {
+    let otas = size_otas(spec, tables)?;
+    let ranges = ranges(runner, spec, &otas)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
+        caps: caps::size(spec, &ranges)?,
         otas,
-        caps: caps::provisional(spec),
     })
 }
 
@@ -99,6 +131,15 @@ impl SizingFile {
                 .complete(&spec.corners)
                 .map_err(|e| format!("{origin}: {e}"))?;
             sized.push(sizing.clone());
+        }
+        for name in caps::NAMES {
+            let pf = self
+                .caps
+                .pf(name)
+                .ok_or(format!("{origin}: capacitor {name} is missing"))?;
+            if !(pf.is_finite() && pf > 0.0) {
+                return Err(format!("{origin}: capacitor {name} = {pf} pF, not a positive value"));
+            }
         }
         Ok(sized)
     }

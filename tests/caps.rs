@@ -1,0 +1,191 @@
+// Capacitor sizing from the loop's swing
+
+use skold::size::caps::{self, linear_range, run_loop, swing, Range};
+use skold::spec::{parse, DEFAULT};
+
+fn range(cell: &str, corner: &str, vdd: f64, low: f64, high: f64) -> Range {
+    Range {
+        cell: cell.into(),
+        corner: corner.into(),
+        vdd,
+        temp: 27.0,
+        vcm: 1.5,
+        gain_db: 60.0,
+        low,
+        high,
+    }
+}
+
+/// Ranges of both OTAs at the default spec's corners, ota1 tightest at ss_hot and ota2 at
+/// ff_cold, against the supply.
+fn ranges() -> Vec<Range> {
+    vec![
+        range("ota1", "tt", 3.3, 0.5, 3.0),
+        range("ota1", "ss_hot", 3.0, 0.7, 2.7),
+        range("ota1", "ff_cold", 3.6, 0.5, 3.3),
+        range("ota2", "tt", 3.3, 0.2, 3.1),
+        range("ota2", "ss_hot", 3.0, 0.2, 2.8),
+        range("ota2", "ff_cold", 3.6, 0.2, 3.4),
+    ]
+}
+
+/// A transfer of gain `inner` between outputs 0.5 and 3.0 V and `outer` beyond, through
+/// 1.5 V at the middle input.
+fn transfer(inner: f64, outer: f64) -> (Vec<f64>, Vec<f64>) {
+    let input: Vec<f64> = (0..=4000).map(|k| 1.5 + (k as f64 - 2000.0) * 1e-6).collect();
+    let output = input
+        .iter()
+        .map(|x| {
+            let ideal = 1.5 + inner * (x - 1.5);
+            if ideal > 3.0 {
+                3.0 + outer * (x - 1.5 - 1.5 / inner)
+            } else if ideal < 0.5 {
+                0.5 + outer * (x - 1.5 + 1.0 / inner)
+            } else {
+                ideal
+            }
+        })
+        .collect();
+    (input, output)
+}
+
+#[test]
+fn linear_range_ends_where_the_gain_falls_below_the_bar() {
+    println!("range of a 2000-gain transfer at a 60 dB bar");
+    let (input, output) = transfer(2000.0, 100.0);
+    let (low, high) = linear_range(&input, &output, 1.5, 60.0).unwrap();
+    assert!((low - 0.5).abs() < 0.002, "{low}");
+    assert!((high - 3.0).abs() < 0.002, "{high}");
+
+    println!("a gain just above the bar holds, just below it fails");
+    let (input, output) = transfer(1000.0 * 1.0005, 10.0);
+    assert!(linear_range(&input, &output, 1.5, 60.0).is_ok());
+    let (input, output) = transfer(1000.0 * 0.9995, 10.0);
+    let message = linear_range(&input, &output, 1.5, 60.0).unwrap_err();
+    assert!(message.contains("below 60 dB"), "{message}");
+}
+
+#[test]
+fn linear_range_refuses_an_open_or_garbled_transfer() {
+    println!("a range that runs to the end of the sweep");
+    let (input, output) = transfer(2000.0, 2000.0);
+    let message = linear_range(&input, &output, 1.5, 60.0).unwrap_err();
+    assert!(message.contains("not closed"), "{message}");
+
+    println!("unequal lengths, too few points, a repeated input");
+    assert!(linear_range(&[1.0, 2.0, 3.0], &[1.0, 2.0], 1.5, 60.0).is_err());
+    assert!(linear_range(&[1.0, 2.0], &[1.0, 2.0], 1.5, 60.0).is_err());
+    let message = linear_range(&[1.0, 1.0, 2.0], &[1.0, 2.0, 3.0], 1.5, 60.0).unwrap_err();
+    assert!(message.contains("zero width"), "{message}");
+}
+
+#[test]
+fn a_range_file_that_is_missing_or_short_fails() {
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let folder = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("range_file");
+    std::fs::create_dir_all(&folder).unwrap();
+    let _ = std::fs::remove_file(folder.join("transfer.txt"));
+    let corner = &spec.run_corners()[0];
+    let sizing: skold::size::ota::Sizing = serde_json::from_str(
+        r#"{"cell":"ota1","devices":[],"supply_ua":1.0,"predicted_gain_db":{},"predicted":{},"reasons":[]}"#,
+    )
+    .unwrap();
+    println!("no transfer file");
+    assert!(caps::read_range(&folder, corner, &sizing, &spec.ota1, 60.0).is_err());
+    println!("a transfer file with one row");
+    std::fs::write(folder.join("transfer.txt"), "v-sweep v(out)\n1.5 1.5\n").unwrap();
+    let message = caps::read_range(&folder, corner, &sizing, &spec.ota1, 60.0).unwrap_err();
+    assert!(message.contains("rows where the sweep gives"), "{message}");
+}
+
+#[test]
+fn swing_scales_with_the_coefficients_and_matches_the_review() {
+    let (w1, w2) = swing(1.0, 1.0, 1.0, 0.5, 256);
+    println!("unit loop: |u1| up to {w1:.4}, |u2| up to {w2:.4}");
+    // the design review's loop runs gave |u1| up to about 2.24 a1
+    assert!((w1 - 2.24).abs() < 0.02, "{w1}");
+    let (s1, s2) = swing(0.1, 0.5, 0.05, 0.5, 256);
+    assert!((s1 - 0.1 * w1).abs() < 1e-9 * w1, "{s1}");
+    assert!((s2 - 0.05 * w2).abs() < 1e-9 * w2, "{s2}");
+}
+
+#[test]
+fn loop_clips_at_its_limits_and_balances_the_input() {
+    println!("x = 0.3 with u1 clipped at 0.2");
+    let (top1, _) = run_loop(1.0, 1.0, 1.0, (0.2, f64::INFINITY), |_| 0.3, 1000);
+    assert_eq!(top1, 0.2);
+
+    println!("mean of the bits against x = 0.3 by hand: u1 stays bounded, so the mean follows x");
+    let mut sum = 0.0;
+    let (mut u1, mut u2, mut y) = (0.0f64, 0.0f64, 1.0f64);
+    let cycles = 100_000;
+    for _ in 0..cycles {
+        u1 += 0.3 - y;
+        u2 += u1 - y;
+        y = if u2 >= 0.0 { 1.0 } else { -1.0 };
+        sum += y;
+    }
+    assert!((sum / cycles as f64 - 0.3).abs() < 1e-4);
+    assert!(u1.abs() < 3.0);
+}
+
+#[test]
+fn capacitors_match_a_hand_calculation() {
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let sized = caps::size(&spec, &ranges()).unwrap();
+    let (w1, w2) = (sized.swing1, sized.swing2);
+    for capacitor in &sized.capacitors {
+        println!("{} = {:.4} pF: {}", capacitor.name, capacitor.pf, capacitor.reason);
+    }
+
+    // reset noise at ss_hot: 0.15 P_n OSR (1.5 V x 2 pF)^2 / (k 358.15 K)
+    let total = 0.15 * 1.25e-10 * 256.0 * (1.5f64 * 2e-12).powi(2) / (1.380649e-23 * 358.15);
+    let c_cds = total * 1e12 - 4.0;
+    assert!((sized.pf("c_cds").unwrap() - c_cds).abs() < 1e-9, "{c_cds}");
+
+    // ota1's least room over VDD is at ss_hot: 0.8 V of 3.0 V (1.0 of 3.6 V at ff_cold)
+    let a1 = 0.6 * 0.8 / (w1 * 1.5);
+    assert!((sized.a1 - a1).abs() < 1e-12);
+    let g = c_cds / total / 1e12;
+    assert!((sized.pf("c_int1").unwrap() - 2.0 * g / a1).abs() < 1e-9);
+
+    // ota2: 1.3 V of 3.0 V at ss_hot, 1.3 of 3.3 V at tt, 1.3 of 3.6 at ff_cold
+    let c2 = 0.6 * 1.3 / (a1 * w2 * 1.8);
+    assert!((sized.c2 - c2).abs() < 1e-12, "{} {c2}", sized.c2);
+    assert!((sized.d2 - a1 * c2).abs() < 1e-12);
+    let c_int2 = 0.5 / c2;
+    assert!((sized.pf("c_int2").unwrap() - c_int2).abs() < 1e-9);
+    assert!((sized.pf("c_dac2").unwrap() - 2.0 * a1 * c2 * c_int2).abs() < 1e-9);
+    assert_eq!(sized.pf("c_s2"), Some(0.5));
+}
+
+#[test]
+fn tightest_corner_is_picked_in_either_order() {
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let forward = caps::size(&spec, &ranges()).unwrap();
+    let mut reversed = ranges();
+    reversed.reverse();
+    let backward = caps::size(&spec, &reversed).unwrap();
+    println!("a1 {} and {}", forward.a1, backward.a1);
+    assert_eq!(forward.a1, backward.a1);
+    assert_eq!(forward.c2, backward.c2);
+}
+
+#[test]
+fn sizing_refuses_a_missing_corner_or_a_sensor_too_noisy() {
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let mut short = ranges();
+    short.retain(|r| !(r.cell == "ota2" && r.corner == "ff_cold"));
+    let message = caps::size(&spec, &short).unwrap_err();
+    println!("{message}");
+    assert!(message.contains("no output range of ota2 at ff_cold"));
+
+    println!("C_p,mid of 6.8 pF leaves no room for C_cds, 6.6 pF leaves 0.14 pF");
+    let text = DEFAULT.replace("cp_mid_pf = 2.0", "cp_mid_pf = 6.8");
+    let noisy = parse(&text, "case").unwrap();
+    let message = caps::size(&noisy, &ranges()).unwrap_err();
+    println!("{message}");
+    assert!(message.contains("exceeds its 15 % share"));
+    let text = DEFAULT.replace("cp_mid_pf = 2.0", "cp_mid_pf = 6.6");
+    assert!(caps::size(&parse(&text, "case").unwrap(), &ranges()).is_ok());
+}
