@@ -189,3 +189,58 @@ fn sizing_refuses_a_missing_corner_or_a_sensor_too_noisy() {
     let text = DEFAULT.replace("cp_mid_pf = 2.0", "cp_mid_pf = 6.6");
     assert!(caps::size(&parse(&text, "case").unwrap(), &ranges()).is_ok());
 }
+
+#[test]
+fn range_edges_hold_the_bar_in_an_ac_run() {
+    use skold::sim::{models, read_data, Job, Runner, CONTROL};
+    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let sizing = skold::cli::read_sizing_for(&root.join("build/sizing.json"), &spec, "specs/cdc.toml")
+        .expect("build/sizing.json is missing: run make size first");
+    let text = std::fs::read_to_string(root.join("build/sizing.json")).unwrap();
+    let file = skold::size::parse(&text, "build/sizing.json").unwrap();
+    let corner = spec.run_corners().into_iter().find(|c| c.name == "tt").unwrap();
+    let ota1 = sizing.iter().find(|s| s.cell == "ota1").unwrap();
+    let edge = file.caps.ranges.iter().find(|r| r.cell == "ota1" && r.corner == "tt").unwrap();
+
+    // find each edge's input on the size run's sweep, then take the small-signal gain there
+    let runner = Runner::new(&std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("range_ac"), Some(2));
+    let netlist = skold::netlist::spice(
+        &skold::layout::ota::plan(ota1).unwrap().circuit(),
+        spec.process,
+        "test",
+    );
+    let sweep = runner.run(&caps::range_job(&corner, ota1, &spec.ota1, &netlist)).unwrap();
+    let data = read_data(&sweep.join("transfer.txt")).unwrap();
+    let input = data.column(&data.names[0]).unwrap();
+    let output = data.column("v(out)").unwrap();
+    let at = |level: f64| {
+        let k = output.windows(2).position(|w| (w[0] - level) * (w[1] - level) <= 0.0).unwrap();
+        input[k] + (level - output[k]) / (output[k + 1] - output[k]) * (input[k + 1] - input[k])
+    };
+    for (side, level) in [("low", edge.low), ("high", edge.high)] {
+        let mut deck = format!("* ota1 gain at its {side} range edge\n");
+        deck.push_str(&models(&corner));
+        deck.push_str(&netlist);
+        deck.push_str(&format!(
+            "VDD vdd 0 {}\nVIN inp 0 dc {} ac 1\nVREF inn 0 {}\nIBN vdd ibn {}u\nIBP ibp 0 {}u\n\
+             Xdut inp inn out ibn ibp vdd 0 ota1\n",
+            corner.vdd,
+            at(level),
+            spec.ota1.vcm,
+            spec.ota1.ibn_ua,
+            spec.ota1.ibp_ua
+        ));
+        deck.push_str(CONTROL);
+        deck.push_str("ac lin 1 1 1\nlet gain = db(v(out))\nwrdata gain.txt gain\n.endc\n.end\n");
+        let job = Job {
+            name: format!("edge_{side}"),
+            deck,
+            outputs: vec!["gain.txt".into()],
+        };
+        let folder = runner.run(&job).unwrap();
+        let gain = read_data(&folder.join("gain.txt")).unwrap().column("gain").unwrap()[0];
+        println!("{side} edge {level:.3} V: AC gain {gain:.2} dB against the {} dB bar", edge.gain_db);
+        assert!((gain - edge.gain_db).abs() < 1.0, "{gain}");
+    }
+}
