@@ -1,0 +1,1 @@
+# skold post-processing
