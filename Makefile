@@ -57,16 +57,21 @@ reports: check-op check-ota peer
 unit:
 	$(CARGO) test --release --locked
 
-# KLayout's Python module comes from PYTHON_EXE, pytest from PyPI
-$(PYTHON):
-	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir pytest==9.2.0
+# KLayout's Python module and numpy come from PYTHON_EXE, the rest from PyPI. The stamp holds
+# the pins, so that a venv from an older pin list is brought up to date.
+PIP_PINS := pytest==9.2.0 numpy==2.4.6 scipy==1.17.1 pydsm==0.15.2
+VENV_STAMP := $(VENV)/pins
 
-pytest: $(PYTHON) views
-	$(PYTHON) -m pytest -q checks
+$(VENV_STAMP): Makefile
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir $(PIP_PINS)
+	echo $(PIP_PINS) > $@
+
+pytest: $(VENV_STAMP) views
+	$(PYTHON) -m pytest -q checks post/tests
 
 # substrate ring of the tswitch, on the GDS just built
-guard-ring: views $(PYTHON)
+guard-ring: views $(VENV_STAMP)
 	$(PYTHON) checks/guard_ring.py build/gds/tswitch.gds
 
 # skold's devices against the kit's PCells, written to build/doc/peer-pcells.md
