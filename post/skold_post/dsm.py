@@ -137,8 +137,8 @@ def tone_bin(cycles, frequency_hz=TONE_HZ, fs_hz=FS_HZ):
 def sine(level_dbfs, cycles, frequency_hz=TONE_HZ, fs_hz=FS_HZ, phase=0.0):
     """A coherent sine of the level in dBFS on the bin nearest the frequency, and that bin.
 
-    The phase is in radians. Of 16 phases over a period, zero phase gave the ideal loop's most
-    in-band noise at -60 dBFS over 2^17 cycles (python -m skold_post.reference).
+    The phase is in radians. Of 8 phases over half a period, zero phase gave the ideal loop's
+    most in-band noise at -60 dBFS over 2^17 cycles (python -m skold_post.reference).
     """
     if cycles < 1:
         raise LoopError(f"cycles must be at least 1, not {cycles}")
