@@ -19,6 +19,9 @@ const USAGE: &str = "usage:
                                           size the OTAs at tt and predict them at the spec's corners,
                                           and the capacitors from the OTAs' output ranges and the
                                           loop's swing, into FILE (default build/sizing.json)
+  skold swing [--spec FILE]               largest |u1| and |u2| of the ideal loop with unit
+                                          coefficients over the swing histogram's DC inputs and
+                                          sines, as JSON
   skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           every OTA's device predictions against ngspice .op at the
                                           spec's corners
@@ -322,6 +325,27 @@ fn size(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn swing(args: &[String]) -> Result<(), String> {
+    use crate::size::caps;
+    let flags = Flags::parse(args, &["--spec"])?;
+    let (spec, _) = load(&flags.spec())?;
+    let m = &spec.modulator;
+    let dc = caps::swing_dc(1.0, 1.0, 1.0, m.full_scale);
+    let sine = caps::swing_sine(1.0, 1.0, 1.0, m.full_scale, m.osr);
+    crate::say!(
+        "{{\"dc\": {{\"inputs\": {}, \"cycles\": {}, \"u1_max\": {:?}, \"u2_max\": {:?}}}, \
+         \"sine\": {{\"cycles\": {}, \"u1_max\": {:?}, \"u2_max\": {:?}}}}}",
+        caps::swing_inputs(m.full_scale).len(),
+        caps::SWING_CYCLES,
+        dc.0,
+        dc.1,
+        caps::SINE_CYCLES,
+        sine.0,
+        sine.1
+    );
+    Ok(())
+}
+
 fn check_ota(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(
         args,
@@ -411,6 +435,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("rules") => rules(&args[1..]),
         Some("tables") => tables(&args[1..]),
         Some("size") => size(&args[1..]),
+        Some("swing") => swing(&args[1..]),
         Some("check-ota") => check_ota(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

@@ -18,11 +18,15 @@ pub const INT2_SHARE: f64 = 0.10;
 /// well above the overlap capacitance of its switches.
 pub const C_S2_FLOOR_PF: f64 = 0.5;
 
-/// DC inputs of the swing histogram: x from -FS to +FS in steps of FS/10.
-pub const SWING_STEPS: i32 = 10;
+/// DC inputs of the swing histogram: x from -FS to +FS in steps of FS/500. The worst swing
+/// sits near |x| = 0.49 and moves with x, so a coarse grid reads it 6 to 16 % low.
+pub const SWING_STEPS: i32 = 500;
 
-/// Cycles of each DC input of the swing histogram, and half the cycles of each sine.
-pub const SWING_CYCLES: usize = 1 << 14;
+/// Cycles of each DC input of the swing histogram, from zero states.
+pub const SWING_CYCLES: usize = 1 << 12;
+
+/// Cycles of each full-scale sine of the swing histogram.
+pub const SINE_CYCLES: usize = 1 << 15;
 
 /// Half-width of the open-loop input sweep around the common mode, in V, and its step.
 const SWEEP_HALF: f64 = 10e-3;
@@ -123,23 +127,42 @@ pub fn run_loop(
     (top1, top2)
 }
 
-/// Largest |u1| and |u2| of the unclipped loop, each run from zero states: DC inputs from
-/// -FS to +FS in steps of FS/10, and full-scale sines at the band edge and at a quarter of it.
-pub fn swing(a1: f64, c2: f64, d2: f64, full_scale: f64, osr: u32) -> (f64, f64) {
+/// The DC inputs of the swing histogram, x_k = FS (k - 500) / 500.
+pub fn swing_inputs(full_scale: f64) -> Vec<f64> {
+    (0..=2 * SWING_STEPS)
+        .map(|k| full_scale * (k - SWING_STEPS) as f64 / SWING_STEPS as f64)
+        .collect()
+}
+
+/// Largest |u1| and |u2| of the unclipped loop over the DC inputs, each run from zero states.
+pub fn swing_dc(a1: f64, c2: f64, d2: f64, full_scale: f64) -> (f64, f64) {
+    let open = (f64::INFINITY, f64::INFINITY);
+    swing_inputs(full_scale)
+        .into_iter()
+        .map(|x| run_loop(a1, c2, d2, open, |_| x, SWING_CYCLES))
+        .fold((0.0f64, 0.0f64), |(p, q), (u1, u2)| (p.max(u1), q.max(u2)))
+}
+
+/// Largest |u1| and |u2| of the unclipped loop at full-scale sines at the band edge and at a
+/// quarter of it, from zero states.
+pub fn swing_sine(a1: f64, c2: f64, d2: f64, full_scale: f64, osr: u32) -> (f64, f64) {
     let open = (f64::INFINITY, f64::INFINITY);
     let mut top = (0.0f64, 0.0f64);
-    let mut keep = |(u1, u2): (f64, f64)| top = (top.0.max(u1), top.1.max(u2));
-    for step in -SWING_STEPS..=SWING_STEPS {
-        let x = full_scale * step as f64 / SWING_STEPS as f64;
-        keep(run_loop(a1, c2, d2, open, |_| x, SWING_CYCLES));
-    }
     for divider in [1.0, 4.0] {
         // band edge at fs / (2 OSR)
         let cycles_per_period = 2.0 * osr as f64 * divider;
         let tone = |n: usize| full_scale * (2.0 * std::f64::consts::PI * n as f64 / cycles_per_period).sin();
-        keep(run_loop(a1, c2, d2, open, tone, 2 * SWING_CYCLES));
+        let (u1, u2) = run_loop(a1, c2, d2, open, tone, SINE_CYCLES);
+        top = (top.0.max(u1), top.1.max(u2));
     }
     top
+}
+
+/// The swing histogram's largest |u1| and |u2|, over the DC inputs and the sines.
+pub fn swing(a1: f64, c2: f64, d2: f64, full_scale: f64, osr: u32) -> (f64, f64) {
+    let dc = swing_dc(a1, c2, d2, full_scale);
+    let sine = swing_sine(a1, c2, d2, full_scale, osr);
+    (dc.0.max(sine.0), dc.1.max(sine.1))
 }
 
 /// Open-loop DC sweep of an OTA's positive input around its common mode, the other input at
