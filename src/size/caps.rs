@@ -297,11 +297,19 @@ pub fn size(spec: &Spec, ranges: &[Range]) -> Result<Caps, String> {
             }
         }
     }
-    let (swing1, swing2) = swing(1.0, 1.0, 1.0, m.full_scale, m.osr);
-
-    // a1: v1 = a1 swing1 VDD/2 within frac of ota1's room at every corner
+    // a1 and c2 from the unit loop, then again with the larger swing of the scaled loop, since
+    // rounding moves a few comparator decisions at u2 = 0
     let r1 = tightest(ranges, "ota1")?;
-    let a1 = frac * r1.half() / (swing1 * r1.vdd / 2.0);
+    let r2 = tightest(ranges, "ota2")?;
+    let coefficients = |(swing1, swing2): (f64, f64)| {
+        let a1 = frac * r1.half() / (swing1 * r1.vdd / 2.0);
+        (a1, frac * r2.half() / (a1 * swing2 * r2.vdd / 2.0))
+    };
+    let unit = swing(1.0, 1.0, 1.0, m.full_scale, m.osr);
+    let (a1, c2) = coefficients(unit);
+    let scaled = swing(a1, c2, a1 * c2, m.full_scale, m.osr);
+    let (swing1, swing2) = (unit.0.max(scaled.0 / a1), unit.1.max(scaled.1 / (a1 * c2)));
+    let (a1, c2) = coefficients((swing1, swing2));
 
     // C_cds: the largest that keeps the reset noise in its share at the worst corner
     let noisiest = spec
@@ -328,9 +336,6 @@ pub fn size(spec: &Spec, ranges: &[Range]) -> Result<Caps, String> {
     let g = cds_share(spec, c_cds);
     let c_int1 = sum * g / a1;
 
-    // c2: v2 = a1 c2 swing2 VDD/2 within frac of ota2's room at every corner
-    let r2 = tightest(ranges, "ota2")?;
-    let c2 = frac * r2.half() / (a1 * swing2 * r2.vdd / 2.0);
     let d2 = a1 * c2;
 
     // C_s2: two kT/C samples, referred to x through a1 and shaped once by the loop
