@@ -31,7 +31,7 @@ Other targets:
 | `make gds` | the views again, for the layout faults |
 | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, and their off-state leakage at ff and 85 °C, into build/tables/ (about 75 s on two cores, 430 MB) |
 | `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in build/doc/gmid-tables.md |
-| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, into build/sizing.json with the digest of the spec they came from, every value with its reason |
+| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, then the capacitors of int1 and int2 from the OTAs' output ranges and the loop's swing, into build/sizing.json with the digest of the spec they came from, every value with its reason |
 | `make check-ota` | holds every OTA of the spec at its quiescent point at the spec's corners and compares every device's gm, gds and Cgg with the sizing, in build/doc/ota-op.md. It fails when an OTA, a device or a corner is missing, on an unlisted miss, and on a pending row that names a device or a cell outside the run. |
 | `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
 | `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in build/doc/peer-pcells.md. It fails on a rule that skold's drawing breaks, a vertex off the grid, a differing layer without its `skold:miss:peer_KIND_LAYER` row in signoff/pending, or a row with nothing under it. |
@@ -84,7 +84,8 @@ You can also run the binary directly:
     target/release/skold check --spec my.toml
     target/release/skold device nmos --w 2 --l 0.45 --fingers 2 --out nmos.gds
     target/release/skold tables --spec specs/cdc.toml --jobs 2
-    target/release/skold size
+    target/release/skold size --jobs 2
+    target/release/skold swing
     target/release/skold check-ota --jobs 2
     target/release/skold check-op
     target/release/skold rules
@@ -98,6 +99,27 @@ gets `option itl1=100 itl2=50 itl4=10` and `stop after 1000001`, so every analys
 count. A run fails, naming its deck and log, on an ngspice error, an analysis past 1 000 000
 points, a missing output or a line it cannot read. A run that has not ended after 600 s is taken
 as hung: its whole process group is killed and the run fails.
+
+## Capacitors
+
+`skold size` sets the loop coefficients and the capacitors of int1 and int2 after it has sized
+the OTAs. It sweeps each OTA open loop at every corner of the spec and takes its linear output
+range as the outputs over which the incremental gain stays at or above `ota1_linear_gain_db`
+(60 dB, row 4's limit) or `ota2_linear_gain_db` (40 dB). It then runs the ideal loop from zero
+states at 21 DC inputs over x = ±0.5 (2¹⁴ cycles each) and at full-scale sines at the band edge
+and a quarter of it (2¹⁵ cycles each), and takes the largest |u1|/a1 and |u2|/(a1·c2).
+
+| Value | Rule |
+|---|---|
+| a1 | v1 = a1·swing1·VDD/2 uses at most `swing_fraction` (60 %) of ota1's room on the tighter side of its common mode, at the corner where that room is least against VDD |
+| C_cds | the largest that keeps the reset noise kT·(ΣC + C_p,mid + C_cds) within 15 % of the noise power at the noisiest corner |
+| C_int1 | ΣC·g/a1, with g = C_cds/(ΣC + C_p,mid + C_cds) the share of DMID's charge that reaches the summing node while DMID floats |
+| c2, C_int2 | v2 = a1·c2·swing2·VDD/2 uses at most 60 % of ota2's room; C_int2 = C_s2/c2 |
+| C_s2 | two kT/C samples of int2, shaped once by the loop, within 10 % of the noise power, and at least 0.5 pF |
+| C_dac2 | 2·d2·C_int2, so that d2 = a1·c2 |
+
+Every value goes into build/sizing.json with its reason, next to the ranges it came from. The
+noise power is (FS²/2)·10^(−DR/10) with the spec's `dr_target_db` of 90 dB, 1.25·10⁻¹⁰ in x².
 
 ## gm/ID tables
 
