@@ -10,9 +10,9 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size views gds tables netlists reports unit pytest guard-ring peer check-op check-ota signoff test clean
+.PHONY: all tool size noise views gds tables netlists reports unit pytest guard-ring peer check-op check-ota signoff test clean
 
-all: views tables
+all: views tables noise
 
 tool:
 	$(CARGO) build --release --locked
@@ -30,6 +30,10 @@ size: $(SIZING)
 
 $(SIZING): $(SPEC) $(TABLES) $(wildcard src/size/*.rs) | tool
 	$(SKOLD) size --spec $(SPEC) --tables build/tables --out $(SIZING)
+
+# noise budget at the spec's corners, its page and the parameters of the noise benches
+noise: tool $(SIZING)
+	$(SKOLD) noise --spec $(SPEC) --sizing $(SIZING) --tables build/tables --out build/noise.json --report build/doc/noise.md --parameters build/noise/network.spice
 
 # netlists, GDS and LEF of every cell into build/
 views: tool $(SIZING)
@@ -50,8 +54,8 @@ netlists: views
 	cp build/netlists/*.spice netlists/
 
 # refresh the committed reports, which signoff holds to a fresh build
-REPORTS := gmid-tables.md ota-op.md peer-pcells.md
-reports: check-op check-ota peer
+REPORTS := gmid-tables.md ota-op.md peer-pcells.md noise.md
+reports: check-op check-ota peer noise
 	cp $(addprefix build/doc/,$(REPORTS)) doc/
 
 unit:
@@ -74,12 +78,12 @@ peer: tool
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
 
 # signoff's verdict decides; the open items are printed either way
-signoff: views check-op check-ota peer
+signoff: views noise check-op check-ota peer
 	@status=0; $(SIGNOFF) run signoff/cdc.toml || status=$$?; \
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: views tables unit pytest check-op check-ota guard-ring peer signoff
+test: views tables noise unit pytest check-op check-ota guard-ring peer signoff
 
 clean:
 	rm -rf build target

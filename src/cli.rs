@@ -18,6 +18,11 @@ const USAGE: &str = "usage:
   skold size [--spec FILE] [--tables DIR] [--out FILE]
                                           size the OTAs at tt and predict them at the spec's corners
                                           into FILE (default build/sizing.json)
+  skold noise [--spec FILE] [--sizing FILE] [--tables DIR] [--out FILE] [--report FILE] [--parameters FILE]
+                                          the noise budget at the spec's corners into FILE (default
+                                          build/noise.json), its page (default build/doc/noise.md) and
+                                          the deck parameters of the noise benches (default
+                                          build/noise/network.spice)
   skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           every OTA's device predictions against ngspice .op at the
                                           spec's corners
@@ -306,6 +311,73 @@ fn size(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn noise(args: &[String]) -> Result<(), String> {
+    let flags = Flags::parse(
+        args,
+        &[
+            "--spec",
+            "--sizing",
+            "--tables",
+            "--out",
+            "--report",
+            "--parameters",
+        ],
+    )?;
+    let (spec, origin) = load(&flags.spec())?;
+    let sizing_path = flags.path("--sizing", "build/sizing.json");
+    let sizing = read_sizing_file(&sizing_path)?;
+    if sizing.spec_digest != spec.digest() {
+        return Err(format!(
+            "{} was sized from another spec than {origin}: run skold size --spec {origin}",
+            sizing_path.display()
+        ));
+    }
+    let tables = crate::size::load_tables(&flags.path("--tables", "build/tables"), &spec.run_corners())?;
+    let budget = crate::size::noise::budget(&spec, &sizing, &tables)?;
+    for corner in &budget.corners {
+        let shares: Vec<String> = corner
+            .terms
+            .iter()
+            .map(|t| {
+                format!(
+                    "{} {:.1} %{}",
+                    t.name,
+                    100.0 * t.share,
+                    if t.over() { " (over)" } else { "" }
+                )
+            })
+            .collect();
+        crate::say!(
+            "noise: {} DR {:.1} dB, {}",
+            corner.inputs.corner,
+            corner.dr_db,
+            shares.join(", ")
+        );
+    }
+    match budget.least_sum_c_pf {
+        Some(pf) => crate::say!(
+            "noise: least sum C for {:.0} dB at every corner {pf:.2} pF",
+            budget.dr_row_db
+        ),
+        None => crate::say!(
+            "noise: no sum C up to 100 pF gives {:.0} dB at every corner",
+            budget.dr_row_db
+        ),
+    }
+
+    let out = flags.path("--out", "build/noise.json");
+    let text = serde_json::to_string_pretty(&budget).map_err(|e| e.to_string())?;
+    write_report(&out, &(text + "\n"))?;
+    crate::say!("skold: wrote {}", out.display());
+    let parameters = flags.path("--parameters", "build/noise/network.spice");
+    write_report(&parameters, &crate::size::noise::bench_parameters(&budget, &spec))?;
+    crate::say!("skold: wrote {}", parameters.display());
+    let report = flags.path("--report", "build/doc/noise.md");
+    write_report(&report, &crate::size::noise::report(&budget))?;
+    crate::say!("skold: wrote {}", report.display());
+    Ok(())
+}
+
 fn check_ota(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(
         args,
@@ -396,6 +468,7 @@ pub fn run(args: &[String]) -> i32 {
         Some("tables") => tables(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("check-ota") => check_ota(&args[1..]),
+        Some("noise") => noise(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             crate::say!("{USAGE}");

@@ -1,6 +1,7 @@
 // Sizing
 
 pub mod caps;
+pub mod noise;
 pub mod check;
 pub mod ota;
 

@@ -311,6 +311,25 @@ impl Table {
         (key(self.widths[0]), key(self.widths[self.widths.len() - 1]))
     }
 
+    /// Least and greatest VSB of the sweeps.
+    pub fn vsb_range(&self) -> (f64, f64) {
+        (self.vsb[0], self.vsb[self.vsb.len() - 1])
+    }
+
+    /// Least VDS of the sweeps.
+    pub fn least_vds(&self) -> f64 {
+        self.vds[0]
+    }
+
+    /// Highest gm/ID of the sweep at a grid point, or None off the grid. It sets the slope
+    /// factor n = 1/(UT peak) of the noise model.
+    pub fn peak_gm_id(&self, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Option<f64> {
+        let curve = self
+            .curves
+            .get(&[key(finger_um), key(l_um), key(vsb), key(vds)])?;
+        curve.points.iter().map(|p| p.gm_id).max_by(f64::total_cmp)
+    }
+
     /// The bias at which the device carries `id_per_um`, found by bisection over gm/ID.
     pub fn at_current(
         &self,
