@@ -13,9 +13,8 @@ const ZERO_CELSIUS: f64 = 273.15;
 
 /// In-band quantisation noise of the ideal 1-bit loop at -60 dBFS, in x^2.
 pub const QUANTISATION: f64 = 1.6e-11;
-pub const QUANTISATION_SOURCE: &str =
-    "the review's numpy loop of the ideal modulator at -60 dBFS (the skold architecture, section 4), \
-     until the behavioural loop of post/ gives it";
+pub const QUANTISATION_SOURCE: &str = "the ideal loop's figure at -60 dBFS in the skold architecture, \
+     section 4, until the behavioural loop in post/ gives it";
 
 /// Input-referred noise of the comparator in V rms, a target until cmp is sized.
 pub const COMPARATOR_NOISE_V: f64 = 1e-3;
@@ -944,9 +943,9 @@ pub fn report(budget: &Budget) -> String {
         budget.osr
     ));
     text.push_str(
-        "`make noise` (`skold noise`) writes this page into build/doc/ from build/sizing.json and the gm/ID \
-         tables, and `make reports` copies it here. Every figure below comes from that run with the default \
-         spec. signoff compares the copy with each fresh build.\n\n",
+        "Run `make noise` (`skold noise`) to write this page into build/doc/ from build/sizing.json and the \
+         gm/ID tables, and `make reports` to copy it here. Every figure below comes from that run with the \
+         default spec. signoff compares the copy with each fresh build.\n\n",
     );
 
     text.push_str("## Terms at each corner\n\n");
@@ -1003,7 +1002,9 @@ pub fn report(budget: &Budget) -> String {
          the charge (VDD/2)·ΣC of one unit of x. An error voltage e at the summing node moves \
          C_cds·(1 − g)·e into C_int1, which is worth (ΣC + C_p,mid)/((VDD/2)·ΣC)·e in x. ota1 is sampled \
          twice a cycle: across C_cds when s_fb opens at the end of phase A, and at the summing node when \
-         s_int opens at the end of phase B. Both samples are white and independent, so their variances add.\n\n",
+         s_int opens at the end of phase B. Both samples are white and independent, so their variances add. \
+         The reset formula takes the summing node as AC ground, which ota1 holds only within its bandwidth, \
+         so it is an upper bound.\n\n",
     );
     text.push_str(
         "skold finds each sample by nodal analysis of the phase's small-signal network, integrated from \
@@ -1015,7 +1016,7 @@ pub fn report(budget: &Budget) -> String {
          s_int, the summing node sees C_cds in series with the floating DMID, and C_s2 loads the output.\n\n",
     );
     header(&mut text, &["ota1 in the networks"]);
-    let rows: [(&str, Box<dyn Fn(&CornerNoise) -> String>); 8] = [
+    let rows: [(&str, Box<dyn Fn(&CornerNoise) -> String>); 10] = [
         (
             "input-referred white noise (nV/√Hz)",
             Box::new(|c| format!("{:.1}", c.ota_psd.sqrt() * 1e9)),
@@ -1035,6 +1036,14 @@ pub fn report(budget: &Budget) -> String {
         (
             "phase-B sample at the summing node (µV rms)",
             Box::new(|c| format!("{:.1}", c.phase_b_v2.sqrt() * 1e6)),
+        ),
+        (
+            "noise bandwidth of phase A (MHz)",
+            Box::new(|c| format!("{:.2}", c.phase_a_v2 / c.ota_psd / 1e6)),
+        ),
+        (
+            "noise bandwidth of phase B (MHz)",
+            Box::new(|c| format!("{:.2}", c.phase_b_v2 / c.ota_psd / 1e6)),
         ),
         (
             "feedback factor in phase B",
@@ -1082,7 +1091,9 @@ pub fn report(budget: &Budget) -> String {
          own transfer. Each bench prints skold's figure, the simulated one and their difference in dB, which \
          a goal holds within ±1 dB. The flicker noise of the devices is left out of the integrals, because \
          the correlated double sampling of phase A removes it in band. The decks read the capacitors from \
-         build/noise/network.spice and skold's figures from build/noise.json, both written by `make noise`.\n",
+         build/noise/network.spice and skold's figures from build/noise.json, both written by `make noise`. \
+         You can run a bench at one corner with `signoff sim signoff/cdc.toml int1_noise --corner tt`, or on \
+         the schematic netlists without signoff with `python3 benches/noise_post.py schematic int1 tt`.\n",
     );
     text
 }

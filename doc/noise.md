@@ -2,7 +2,7 @@
 
 The modulator's in-band noise is counted in x, the sensor's normalised input, so that every source can be set against one budget. A dynamic range of 90 dB leaves P_n = 1.250e-10 x² in the 250 Hz band. White noise of variance s² added to x once a cycle puts s²/OSR in band (OSR = 256). The reset noise of DMID and ota1's noise enter that way. Noise at int2's input is first-order shaped by the first integrator, and the comparator's noise is shaped like the quantisation error.
 
-`make noise` (`skold noise`) writes this page into build/doc/ from build/sizing.json and the gm/ID tables, and `make reports` copies it here. Every figure below comes from that run with the default spec. signoff compares the copy with each fresh build.
+Run `make noise` (`skold noise`) to write this page into build/doc/ from build/sizing.json and the gm/ID tables, and `make reports` to copy it here. Every figure below comes from that run with the default spec. signoff compares the copy with each fresh build.
 
 ## Terms at each corner
 
@@ -17,13 +17,13 @@ Each entry is the term's in-band noise in x² with its share of P_n.
 | total | 100 % | 9.02e-11 (72.2 %) | 1.23e-10 (98.5 %) | 6.52e-11 (52.1 %) |
 | predicted DR | 84 dB (row 1) | 91.4 dB | 90.1 dB | 92.8 dB |
 
-The quantisation term is the review's numpy loop of the ideal modulator at -60 dBFS (the skold architecture, section 4), until the behavioural loop of post/ gives it. The worst corner is ss_hot.
+The quantisation term is the ideal loop's figure at -60 dBFS in the skold architecture, section 4, until the behavioural loop in post/ gives it. The worst corner is ss_hot.
 
 ## How each term is found
 
 The capacitors come from build/sizing.json: ΣC = 2.00 pF, C_p,mid = 2.00 pF, C_cds = 4.50 pF, C_int1 = 10.00 pF, C_s2 = 1.00 pF, C_dac2 = 0.212 pF and C_int2 = 2.00 pF, so that g = C_cds/(ΣC + C_p,mid + C_cds) = 0.529 of DMID's charge reaches the summing node.
 
-The reset noise is the charge kT·(ΣC + C_p,mid + C_cds) that the tswitch leaves on DMID, divided by the charge (VDD/2)·ΣC of one unit of x. An error voltage e at the summing node moves C_cds·(1 − g)·e into C_int1, which is worth (ΣC + C_p,mid)/((VDD/2)·ΣC)·e in x. ota1 is sampled twice a cycle: across C_cds when s_fb opens at the end of phase A, and at the summing node when s_int opens at the end of phase B. Both samples are white and independent, so their variances add.
+The reset noise is the charge kT·(ΣC + C_p,mid + C_cds) that the tswitch leaves on DMID, divided by the charge (VDD/2)·ΣC of one unit of x. An error voltage e at the summing node moves C_cds·(1 − g)·e into C_int1, which is worth (ΣC + C_p,mid)/((VDD/2)·ΣC)·e in x. ota1 is sampled twice a cycle: across C_cds when s_fb opens at the end of phase A, and at the summing node when s_int opens at the end of phase B. Both samples are white and independent, so their variances add. The reset formula takes the summing node as AC ground, which ota1 holds only within its bandwidth, so it is an upper bound.
 
 skold finds each sample by nodal analysis of the phase's small-signal network, integrated from 1 kHz to 10 GHz. Every device of ota1 is its predicted gm, gds and Cgg with a thermal noise current of 4kT·n·γ·gm, where n comes from the peak gm/ID of its table and γ goes from 1/2 in weak to 2/3 in strong inversion. The switches are their on-resistance, read from the tables at ota1's common-mode level. In phase A, s_fb connects ota1's output to the summing node, C_cds goes to DMID, and DMID holds the sensor, C_p,mid and the tswitch to VCMR. In phase B, C_int1 closes the loop through s_int, the summing node sees C_cds in series with the floating DMID, and C_s2 loads the output.
 
@@ -34,6 +34,8 @@ skold finds each sample by nodal analysis of the phase's small-signal network, i
 | on-resistance of the tswitch (kΩ) | 10.54 | 22.97 | 5.61 |
 | phase-A sample across C_cds (µV rms) | 58.0 | 60.7 | 53.3 |
 | phase-B sample at the summing node (µV rms) | 85.7 | 95.3 | 75.0 |
+| noise bandwidth of phase A (MHz) | 3.50 | 2.76 | 4.42 |
+| noise bandwidth of phase B (MHz) | 7.65 | 6.79 | 8.75 |
 | feedback factor in phase B | 0.821 | 0.821 | 0.820 |
 | x per volt at the summing node | 1.212 | 1.333 | 1.111 |
 | reset charge (aC rms) | 187.7 | 205.0 | 165.4 |
@@ -44,4 +46,4 @@ With C_p,mid = 2.00 pF and the other capacitors kept, the least ΣC that still g
 
 ## Checks against ngspice
 
-Two signoff benches hold these terms against an integrated ngspice .noise run at every corner, on the extracted cells. `noise_ktc` samples onto C_s2 through the sized tgate, and compares kT/C_s2 with the noise of C_s2. `int1_noise` holds the phase-A and the phase-B networks above, with the extracted ota1, tgate and tswitch. It compares ota1's part of the noise across C_cds in phase A, the tswitch's part of DMID's charge, and ota1's part of phase B referred to x through the sensor's own transfer. Each bench prints skold's figure, the simulated one and their difference in dB, which a goal holds within ±1 dB. The flicker noise of the devices is left out of the integrals, because the correlated double sampling of phase A removes it in band. The decks read the capacitors from build/noise/network.spice and skold's figures from build/noise.json, both written by `make noise`.
+Two signoff benches hold these terms against an integrated ngspice .noise run at every corner, on the extracted cells. `noise_ktc` samples onto C_s2 through the sized tgate, and compares kT/C_s2 with the noise of C_s2. `int1_noise` holds the phase-A and the phase-B networks above, with the extracted ota1, tgate and tswitch. It compares ota1's part of the noise across C_cds in phase A, the tswitch's part of DMID's charge, and ota1's part of phase B referred to x through the sensor's own transfer. Each bench prints skold's figure, the simulated one and their difference in dB, which a goal holds within ±1 dB. The flicker noise of the devices is left out of the integrals, because the correlated double sampling of phase A removes it in band. The decks read the capacitors from build/noise/network.spice and skold's figures from build/noise.json, both written by `make noise`. You can run a bench at one corner with `signoff sim signoff/cdc.toml int1_noise --corner tt`, or on the schematic netlists without signoff with `python3 benches/noise_post.py schematic int1 tt`.
