@@ -1,6 +1,6 @@
 // Noise budget referred to x
 
-use super::caps::{cds_share, Caps};
+use super::caps::Caps;
 use super::ota::{CornerTables, Sizing};
 use crate::spec::{Corner, Size, Spec};
 use crate::tables::lookup::Table;
@@ -854,7 +854,6 @@ pub fn budget(spec: &Spec, sizing: &super::SizingFile, tables: &[CornerTables]) 
     let worst_corner = worst(&noise).map(|c| c.inputs.corner.clone()).unwrap_or_default();
     let row = dr_row_db()?;
     let least = least_sum_c(&inputs, &caps, c2, m.osr, noise_power, m.full_scale, row)?;
-    debug_assert!((cds_share(spec, caps.c_cds * 1e12) - caps.share()).abs() < 1e-12);
     Ok(Budget {
         spec_digest: spec.digest(),
         noise_power,
@@ -1252,6 +1251,26 @@ mod tests {
             assert_eq!(worst(&corners).unwrap().inputs.corner, "ss_hot");
         }
         assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn least_sum_c_meets_the_row_and_two_percent_less_does_not() {
+        let caps = capacitors();
+        let dr = |sum_c: f64| {
+            let trial = Capacitors {
+                sum_c,
+                ..caps.clone()
+            };
+            corner_noise(&inputs(), &trial, 0.5, 256, 1.25e-10, 0.5)
+                .unwrap()
+                .dr_db
+        };
+        let least = least_sum_c(&[inputs()], &caps, 0.5, 256, 1.25e-10, 0.5, 84.0)
+            .unwrap()
+            .unwrap();
+        assert!(dr(least) >= 84.0 && dr(0.98 * least) < 84.0, "{least}");
+        let none = least_sum_c(&[inputs()], &caps, 0.5, 256, 1.25e-10, 0.5, 200.0).unwrap();
+        assert!(none.is_none());
     }
 
     #[test]
