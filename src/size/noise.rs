@@ -499,6 +499,8 @@ pub struct CornerNoise {
     pub inputs: CornerInputs,
     /// ota1's input-referred white noise in V^2/Hz
     pub ota_psd: f64,
+    /// each group's share of ota_psd
+    pub ota_psd_shares: Vec<(String, f64)>,
     pub beta_b: f64,
     pub phase_a_v2: f64,
     pub phase_b_v2: f64,
@@ -526,8 +528,8 @@ pub struct Budget {
 }
 
 /// Input-referred white noise of ota1 in V^2/Hz from the small-signal model at 10 kHz, far
-/// below every pole, with its output shorted to AC ground.
-pub fn input_noise(inputs: &CornerInputs) -> Result<f64, String> {
+/// below every pole, with its output shorted to AC ground, by device.
+pub fn input_noise_parts(inputs: &CornerInputs) -> Result<Vec<(String, f64)>, String> {
     let mut network = Network::default();
     let out = network.node();
     place_ota(&mut network, &inputs.devices, None, out, inputs.kelvin())?;
@@ -547,8 +549,37 @@ pub fn input_noise(inputs: &CornerInputs) -> Result<f64, String> {
 
     // output current per volt at the input: both halves reach the output at B = gm6/gm3
     let transconductance = gm * mirror / diode;
-    let current: f64 = network.spectrum(1e4, out, None)?.iter().map(|(_, v)| v).sum();
-    Ok(current / (transconductance * transconductance))
+    Ok(network
+        .spectrum(1e4, out, None)?
+        .into_iter()
+        .map(|(name, current)| (name, current / (transconductance * transconductance)))
+        .collect())
+}
+
+/// Groups of ota1's devices whose noise the page lists apart.
+pub const GROUPS: [(&str, &[&str]); 4] = [
+    ("input pair", &["M1", "M2"]),
+    ("I_L sources", &["ML3", "ML4", "MBP"]),
+    ("mirrors", &["M3", "M4", "M5", "M6", "M7", "M8"]),
+    ("tail", &["M0", "MBN"]),
+];
+
+/// Input-referred white noise of ota1 in V^2/Hz, and each group's share of it.
+pub fn input_noise(inputs: &CornerInputs) -> Result<(f64, Vec<(String, f64)>), String> {
+    let parts = input_noise_parts(inputs)?;
+    let total: f64 = parts.iter().map(|(_, v)| v).sum();
+    let shares = GROUPS
+        .iter()
+        .map(|(group, names)| {
+            let part: f64 = parts
+                .iter()
+                .filter(|(n, _)| names.contains(&n.as_str()))
+                .map(|(_, v)| v)
+                .sum();
+            (group.to_string(), part / total)
+        })
+        .collect();
+    Ok((total, shares))
 }
 
 /// In-band part of white noise of variance `per_sample` added once a cycle.
@@ -628,9 +659,11 @@ pub fn corner_noise(
     if !dr_db.is_finite() {
         return Err(format!("{}: the predicted DR is {dr_db}", inputs.corner));
     }
+    let (ota_psd, ota_psd_shares) = input_noise(inputs)?;
     Ok(CornerNoise {
         inputs: inputs.clone(),
-        ota_psd: input_noise(inputs)?,
+        ota_psd,
+        ota_psd_shares,
         beta_b: inputs.beta(caps),
         phase_a_v2,
         phase_b_v2,
@@ -1057,7 +1090,21 @@ pub fn report(budget: &Budget) -> String {
             Box::new(|c| format!("{:.1}", c.bench.reset_c2.sqrt() * 1e18)),
         ),
     ];
-    for (label, value) in rows.iter() {
+    for (k, (label, value)) in rows.iter().enumerate() {
+        if k == 1 {
+            for (group, _) in GROUPS {
+                let mut cells = vec![format!("share of it from the {group}")];
+                cells.extend(corners.iter().map(|c| {
+                    let share = c
+                        .ota_psd_shares
+                        .iter()
+                        .find(|(g, _)| g == group)
+                        .map_or(f64::NAN, |(_, v)| *v);
+                    percent(share)
+                }));
+                line(&mut text, cells);
+            }
+        }
         let mut cells = vec![label.to_string()];
         cells.extend(corners.iter().map(|c| value(c)));
         line(&mut text, cells);
@@ -1181,8 +1228,12 @@ mod tests {
     #[test]
     fn ota_input_noise_matches_the_hand_figure() {
         // 4kT (2 (gm1 + gm3 + gmL) + (gm5 + gm6 + gm7 + gm8) / B^2) / gm1^2 at 300 K
-        let psd = input_noise(&inputs()).unwrap();
+        let (psd, shares) = input_noise(&inputs()).unwrap();
         assert!(near(psd, 1.1683e-15, 0.01), "{psd}");
+
+        // the pair gives 2 gm1 of the 142.8 uS above
+        assert_eq!(shares[0].0, "input pair");
+        assert!(near(shares[0].1, 90.0 / 142.8, 0.01), "{:?}", shares);
     }
 
     #[test]

@@ -30,6 +30,10 @@ skold finds each sample by nodal analysis of the phase's small-signal network, i
 | ota1 in the networks | tt | ss_hot | ff_cold |
 | --- | ---: | ---: | ---: |
 | input-referred white noise (nV/√Hz) | 31.0 | 36.6 | 25.4 |
+| share of it from the input pair | 58.2 % | 58.0 % | 58.2 % |
+| share of it from the I_L sources | 23.2 % | 23.4 % | 23.1 % |
+| share of it from the mirrors | 18.6 % | 18.6 % | 18.7 % |
+| share of it from the tail | 0.0 % | 0.0 % | 0.0 % |
 | on-resistance of s_fb and s_int (kΩ) | 2.69 | 4.99 | 1.48 |
 | on-resistance of the tswitch (kΩ) | 10.54 | 22.97 | 5.61 |
 | phase-A sample across C_cds (µV rms) | 58.0 | 60.7 | 53.3 |
