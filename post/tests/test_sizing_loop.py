@@ -44,3 +44,19 @@ def test_sine_swing_equals_the_behavioural_loop(rust_swing):
     print(f"Python |u1| {top1!r} |u2| {top2!r}; skold {sine['u1_max']!r} {sine['u2_max']!r}")
     assert top1 == pytest.approx(sine["u1_max"], rel=1e-12)
     assert top2 == pytest.approx(sine["u2_max"], rel=1e-12)
+
+
+def test_quantisation_term_of_the_budget_is_the_loops():
+    from skold_post import reference, spectrum
+
+    budget_path = ROOT / "build" / "noise.json"
+    if not budget_path.exists():
+        pytest.fail(f"{budget_path} is missing: run make noise first")
+    budget = json.loads(budget_path.read_text())
+    terms = [t for corner in budget["corners"] for t in corner["terms"] if t["name"] == "quantisation"]
+    assert terms, "the budget holds no quantisation term"
+    run, _, tone = reference.ideal_run(-60.0)
+    loop = spectrum.measure(run.bits, tone_bin=tone).noise_power
+    for term in terms:
+        print(f"budget {term['x2']:.4g} against the loop's {loop:.4g} at -60 dBFS")
+        assert 10 * math.log10(term["x2"] / loop) == pytest.approx(0.0, abs=0.2)

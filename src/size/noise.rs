@@ -13,8 +13,8 @@ const ZERO_CELSIUS: f64 = 273.15;
 
 /// In-band quantisation noise of the ideal 1-bit loop at -60 dBFS, in x^2.
 pub const QUANTISATION: f64 = 1.6e-11;
-pub const QUANTISATION_SOURCE: &str = "the ideal loop's figure at -60 dBFS in the skold architecture, \
-     section 4, until the behavioural loop in post/ gives it";
+pub const QUANTISATION_SOURCE: &str = "the in-band noise of the behavioural loop (post/skold_post) at \
+     -60 dBFS over 2^17 cycles at the worst of 8 tone phases, 1.596e-11, rounded up";
 
 /// Input-referred noise of the comparator in V rms, a target until cmp is sized.
 pub const COMPARATOR_NOISE_V: f64 = 1e-3;

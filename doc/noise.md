@@ -17,7 +17,7 @@ Each entry is the term's in-band noise in x² with its share of P_n.
 | total | 100 % | 9.72e-11 (77.7 %) | 1.33e-10 (106.6 %) | 6.97e-11 (55.8 %) |
 | predicted DR | 84 dB (row 1) | 91.1 dB | 89.7 dB | 92.5 dB |
 
-The quantisation term is the ideal loop's figure at -60 dBFS in the skold architecture, section 4, until the behavioural loop in post/ gives it. The worst corner is ss_hot.
+The quantisation term is the in-band noise of the behavioural loop (post/skold_post) at -60 dBFS over 2^17 cycles at the worst of 8 tone phases, 1.596e-11, rounded up. The worst corner is ss_hot.
 
 ## How each term is found
 
