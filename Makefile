@@ -63,7 +63,7 @@ $(PYTHON):
 	$(PYTHON) -m pip install -q --no-cache-dir pytest==9.2.0
 
 pytest: $(PYTHON) views
-	$(PYTHON) -m pytest -q checks
+	$(PYTHON) -m pytest -q checks benches studies
 
 # substrate ring of the tswitch, on the GDS just built
 guard-ring: views $(PYTHON)
