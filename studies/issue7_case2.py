@@ -165,7 +165,7 @@ def main():
     for c, level, sign in cases:
         name = f"tswitch_reset-{c}-{level:.4f}-{'up' if sign > 0 else 'down'}"
         jobs[(c, level, sign)] = pool.submit(
-            run, "tswitch_reset.sp", name, c, vcmr=level, step=sign * STEP
+            run, "tswitch_reset.sp", name, c, vcmr=level, step=sign * STEP, c_dmid=C_DMID
         )
     print("\nreset of DMID from a +-1.65 V step, 5 pF, 3.5 us")
     print(f"{'condition':12} {'VCMR V':>7} {'step':>5} {'Ron kohm':>9} {'tau ns':>7} "
@@ -206,7 +206,8 @@ def main():
         for level in (round(stack["ss_m40_3v0"]["vcmr_long"], 4), 1.8):
             name = f"tswitch_reset-ss_m40_3v0-{level:.4f}-up-mn1_{widths[0]}-mn2_{widths[1]}"
             jobs[(widths, level)] = pool.submit(
-                run, "tswitch_reset.sp", name, "ss_m40_3v0", widths=widths, vcmr=level, step=STEP
+                run, "tswitch_reset.sp", name, "ss_m40_3v0", widths=widths, vcmr=level, step=STEP,
+                c_dmid=C_DMID,
             )
     print(f"{'MN1 um':>7} {'MN2 um':>7} {'VCMR V':>7} {'tail ns':>8} {'t(1uV) us':>10} {'error uV':>10}")
     for (widths, level), job in jobs.items():

@@ -1,6 +1,6 @@
 tswitch reset of DMID in phase A
 
-* corner.inc holds the .lib section, .temp, vdd, vcmr and the initial step of the run
+* corner.inc holds the .lib section, .temp, vdd, vcmr, c_dmid and the initial step of the run
 .include corner.inc
 .include tswitch.spice
 
@@ -13,7 +13,7 @@ VAB ab 0 {-vcmr}
 X1 dmid 0 a ab vdd vss tswitch
 
 * sensor, parasitic and CDS capacitance on DMID
-CMID dmid 0 5p
+CMID dmid 0 {c_dmid}
 .ic v(dmid)={step}
 
 .options reltol=1e-5 vntol=1e-12 abstol=1e-15 chgtol=1e-18 itl4=50
