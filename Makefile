@@ -10,9 +10,9 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size views gds tables netlists reports unit pytest guard-ring peer check-op check-ota check-switches signoff test clean
+.PHONY: all tool size noise views gds tables netlists reports unit pytest guard-ring peer check-op check-ota check-switches signoff test clean
 
-all: views tables
+all: views tables noise
 
 tool:
 	$(CARGO) build --release --locked
@@ -30,6 +30,10 @@ size: $(SIZING)
 
 $(SIZING): $(SPEC) $(TABLES) $(wildcard src/size/*.rs) | tool
 	$(SKOLD) size --spec $(SPEC) --tables build/tables --out $(SIZING)
+
+# noise budget at the spec's corners, its page and the parameters of the noise benches
+noise: tool $(SIZING)
+	$(SKOLD) noise --spec $(SPEC) --sizing $(SIZING) --tables build/tables --out build/noise.json --report build/doc/noise.md --parameters build/noise/network.spice
 
 # netlists, GDS and LEF of every cell into build/
 views: tool $(SIZING)
@@ -54,23 +58,28 @@ netlists: views
 	cp build/netlists/*.spice netlists/
 
 # refresh the committed reports, which signoff holds to a fresh build
-REPORTS := gmid-tables.md ota-op.md peer-pcells.md switches.md
-reports: check-op check-ota peer check-switches
+REPORTS := gmid-tables.md ota-op.md peer-pcells.md noise.md switches.md
+reports: check-op check-ota peer noise check-switches
 	cp $(addprefix build/doc/,$(REPORTS)) doc/
 
 unit:
 	$(CARGO) test --release --locked
 
-# KLayout's Python module comes from PYTHON_EXE, pytest from PyPI
-$(PYTHON):
-	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir pytest==9.2.0
+# KLayout's Python module and numpy come from PYTHON_EXE, the rest from PyPI. The stamp holds
+# the pins, so that a venv from an older pin list is brought up to date.
+PIP_PINS := pytest==9.2.0 numpy==2.4.6 scipy==1.17.1 pydsm==0.15.2
+VENV_STAMP := $(VENV)/pins
 
-pytest: $(PYTHON) views
-	$(PYTHON) -m pytest -q checks
+$(VENV_STAMP): Makefile
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir $(PIP_PINS)
+	echo $(PIP_PINS) > $@
+
+pytest: $(VENV_STAMP) views
+	$(PYTHON) -m pytest -q checks post/tests benches studies
 
 # substrate ring of the tswitch, on the GDS just built
-guard-ring: views $(PYTHON)
+guard-ring: views $(VENV_STAMP)
 	$(PYTHON) checks/guard_ring.py build/gds/tswitch.gds
 
 # skold's devices against the kit's PCells, written to build/doc/peer-pcells.md
@@ -78,12 +87,12 @@ peer: tool
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
 
 # signoff's verdict decides; the open items are printed either way
-signoff: views check-op check-ota check-switches peer
+signoff: views noise check-op check-ota check-switches peer
 	@status=0; $(SIGNOFF) run signoff/cdc.toml || status=$$?; \
 	echo "open items in signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-test: views tables unit pytest check-op check-ota check-switches guard-ring peer signoff
+test: views tables noise unit pytest check-op check-ota check-switches guard-ring peer signoff
 
 clean:
 	rm -rf build target

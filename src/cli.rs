@@ -15,9 +15,18 @@ const USAGE: &str = "usage:
   skold tables [--spec FILE] [--out DIR] [--jobs N]
                                           gm/ID tables of the spec's corners and the leakage tables
                                           into DIR (default build/tables)
-  skold size [--spec FILE] [--tables DIR] [--out FILE]
-                                          size the OTAs at tt and predict them at the spec's corners
-                                          into FILE (default build/sizing.json)
+  skold size [--spec FILE] [--tables DIR] [--out FILE] [--jobs N]
+                                          size the OTAs at tt and predict them at the spec's corners,
+                                          and the capacitors from the OTAs' output ranges and the
+                                          loop's swing, into FILE (default build/sizing.json)
+  skold swing [--spec FILE]               largest |u1| and |u2| of the ideal loop with unit
+                                          coefficients over the swing histogram's DC inputs and
+                                          sines, as JSON
+  skold noise [--spec FILE] [--sizing FILE] [--tables DIR] [--out FILE] [--report FILE] [--parameters FILE]
+                                          the noise budget at the spec's corners into FILE (default
+                                          build/noise.json), its page (default build/doc/noise.md) and
+                                          the deck parameters of the noise benches (default
+                                          build/noise/network.spice)
   skold check-ota [--spec FILE] [--sizing FILE] [--netlists DIR] [--report FILE] [--pending FILE] [--jobs N]
                                           every OTA's device predictions against ngspice .op at the
                                           spec's corners
@@ -285,14 +294,16 @@ fn check_op(args: &[String]) -> Result<(), String> {
 }
 
 fn size(args: &[String]) -> Result<(), String> {
-    let flags = Flags::parse(args, &["--spec", "--tables", "--out"])?;
+    let flags = Flags::parse(args, &["--spec", "--tables", "--out", "--jobs"])?;
     let spec_path = flags.spec();
     let tables = flags.path("--tables", "build/tables");
     let out = flags.path("--out", "build/sizing.json");
+    let jobs = flags.number("--jobs")?.map(|n| n as usize);
     let (spec, _) = load(&spec_path)?;
     let loaded = crate::size::load_tables(&tables, &spec.run_corners())?;
     let switch_tables = crate::size::switches::Tables::load(&tables)?;
-    let sized = crate::size::size(&spec, &loaded, &switch_tables)?;
+    let runner = crate::sim::Runner::new(Path::new("build/runs"), jobs);
+    let sized = crate::size::size(&spec, &loaded, &switch_tables, &runner)?;
     for sizing in &sized.otas {
         let gains: Vec<String> = sizing
             .predicted_gain_db
@@ -306,6 +317,19 @@ fn size(args: &[String]) -> Result<(), String> {
             sizing.supply_ua
         );
     }
+    crate::say!(
+        "size: a1 {:.4}, c2 {:.4}, d2 {:.4}; {}",
+        sized.caps.a1,
+        sized.caps.c2,
+        sized.caps.d2,
+        sized
+            .caps
+            .capacitors
+            .iter()
+            .map(|c| format!("{} {:.3} pF", c.name, c.pf))
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
     for switch in &sized.switches.switches {
         let size = |device: Option<crate::size::switches::Device>| {
             device.map_or("-".to_string(), |d| format!("{}/{}", d.w_um, d.l_um))
@@ -331,6 +355,94 @@ fn size(args: &[String]) -> Result<(), String> {
     }
     fs::write(&out, text + "\n").map_err(|e| format!("cannot write {}: {e}", out.display()))?;
     crate::say!("skold: wrote {}", out.display());
+    Ok(())
+}
+
+fn swing(args: &[String]) -> Result<(), String> {
+    use crate::size::caps;
+    let flags = Flags::parse(args, &["--spec"])?;
+    let (spec, _) = load(&flags.spec())?;
+    let m = &spec.modulator;
+    let dc = caps::swing_dc(1.0, 1.0, 1.0, m.full_scale);
+    let sine = caps::swing_sine(1.0, 1.0, 1.0, m.full_scale, m.osr);
+    crate::say!(
+        "{{\"dc\": {{\"inputs\": {}, \"cycles\": {}, \"u1_max\": {:?}, \"u2_max\": {:?}}}, \
+         \"sine\": {{\"cycles\": {}, \"u1_max\": {:?}, \"u2_max\": {:?}}}}}",
+        caps::swing_inputs(m.full_scale).len(),
+        caps::SWING_CYCLES,
+        dc.0,
+        dc.1,
+        caps::SINE_CYCLES,
+        sine.0,
+        sine.1
+    );
+    Ok(())
+}
+
+fn noise(args: &[String]) -> Result<(), String> {
+    let flags = Flags::parse(
+        args,
+        &[
+            "--spec",
+            "--sizing",
+            "--tables",
+            "--out",
+            "--report",
+            "--parameters",
+        ],
+    )?;
+    let (spec, origin) = load(&flags.spec())?;
+    let sizing_path = flags.path("--sizing", "build/sizing.json");
+    let sizing = read_sizing_file(&sizing_path)?;
+    if sizing.spec_digest != spec.digest() {
+        return Err(format!(
+            "{} was sized from another spec than {origin}: run skold size --spec {origin}",
+            sizing_path.display()
+        ));
+    }
+    let tables = crate::size::load_tables(&flags.path("--tables", "build/tables"), &spec.run_corners())?;
+    let budget = crate::size::noise::budget(&spec, &sizing, &tables)?;
+    for corner in &budget.corners {
+        let shares: Vec<String> = corner
+            .terms
+            .iter()
+            .map(|t| {
+                format!(
+                    "{} {:.1} %{}",
+                    t.name,
+                    100.0 * t.share,
+                    if t.over() { " (over)" } else { "" }
+                )
+            })
+            .collect();
+        crate::say!(
+            "noise: {} DR {:.1} dB, {}",
+            corner.inputs.corner,
+            corner.dr_db,
+            shares.join(", ")
+        );
+    }
+    match budget.least_sum_c_pf {
+        Some(pf) => crate::say!(
+            "noise: least sum C for {:.0} dB at every corner {pf:.2} pF",
+            budget.dr_row_db
+        ),
+        None => crate::say!(
+            "noise: no sum C up to 100 pF gives {:.0} dB at every corner",
+            budget.dr_row_db
+        ),
+    }
+
+    let out = flags.path("--out", "build/noise.json");
+    let text = serde_json::to_string_pretty(&budget).map_err(|e| e.to_string())?;
+    write_report(&out, &(text + "\n"))?;
+    crate::say!("skold: wrote {}", out.display());
+    let parameters = flags.path("--parameters", "build/noise/network.spice");
+    write_report(&parameters, &crate::size::noise::bench_parameters(&budget, &spec))?;
+    crate::say!("skold: wrote {}", parameters.display());
+    let report = flags.path("--report", "build/doc/noise.md");
+    write_report(&report, &crate::size::noise::report(&budget))?;
+    crate::say!("skold: wrote {}", report.display());
     Ok(())
 }
 
@@ -461,7 +573,9 @@ pub fn run(args: &[String]) -> i32 {
         Some("rules") => rules(&args[1..]),
         Some("tables") => tables(&args[1..]),
         Some("size") => size(&args[1..]),
+        Some("swing") => swing(&args[1..]),
         Some("check-ota") => check_ota(&args[1..]),
+        Some("noise") => noise(&args[1..]),
         Some("check-op") => check_op(&args[1..]),
         Some("check-switches") => check_switches(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

@@ -20,6 +20,19 @@ fn tables() -> Vec<size::ota::CornerTables> {
         .expect("build/tables is missing: run make tables first")
 }
 
+/// Loop coefficients of no spec, for tests of the sizing file's OTAs.
+fn some_caps() -> size::caps::Caps {
+    size::caps::Caps {
+        a1: 0.1,
+        c2: 0.5,
+        d2: 0.05,
+        swing1: 2.2,
+        swing2: 4.2,
+        ranges: vec![],
+        capacitors: vec![],
+    }
+}
+
 fn runner(name: &str) -> Runner {
     Runner::new(&PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name), Some(2))
 }
@@ -456,7 +469,7 @@ fn check_ota(name: &str, sizing: &str, pending: &str) -> (i32, String, PathBuf) 
 fn check_ota_refuses_an_empty_partial_or_foreign_sizing_before_any_run() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();
-    let whole = size::size(&spec, &tables(), &switch_tables).unwrap();
+    let whole = size::size(&spec, &tables(), &switch_tables, &runner("whole_sizing")).unwrap();
     let text = |file: &SizingFile| serde_json::to_string(file).unwrap();
     let with_otas = |otas: Vec<Sizing>| SizingFile {
         otas,
@@ -528,7 +541,7 @@ fn sizing_file_names_every_ota_once() {
     let twice = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![ota1.clone(), ota1.clone()],
-        caps: size::caps::provisional(&spec),
+        caps: some_caps(),
         switches: Default::default(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
@@ -538,7 +551,7 @@ fn sizing_file_names_every_ota_once() {
     let stray = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![other],
-        caps: size::caps::provisional(&spec),
+        caps: some_caps(),
         switches: Default::default(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
@@ -555,12 +568,19 @@ fn sizing_predicts_at_the_spec_corners() {
     let loaded = size::load_tables(&root().join("build/tables"), &spec.run_corners()).unwrap();
     let names: Vec<&str> = loaded.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(names, ["ff_cold", "tt"]);
+
+    // switches are sized at ss_hot, which this spec leaves out, so the OTAs and capacitors stand alone
+    let otas = size::size_otas(&spec, &loaded).unwrap();
+    let ranges = size::ranges(&runner("two_corners"), &spec, &otas).unwrap();
     let sized = SizingFile {
         spec_digest: spec.digest(),
-        otas: size::size_otas(&spec, &loaded).unwrap(),
-        caps: size::caps::provisional(&spec),
+        caps: size::caps::size(&spec, &ranges).unwrap(),
+        otas,
         switches: Default::default(),
     };
+    let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();
+    let refused = size::size(&spec, &loaded, &switch_tables, &runner("two_corners")).unwrap_err();
+    assert!(refused.contains("the spec's corners must hold ss_hot"), "{refused}");
     for sizing in &sized.otas {
         println!("{}: gains {:?}", sizing.cell, sizing.predicted_gain_db);
         assert_eq!(sizing.predicted.keys().collect::<Vec<_>>(), ["ff_cold", "tt"]);

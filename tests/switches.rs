@@ -231,11 +231,17 @@ fn the_worst_level_is_picked_in_either_order() {
     let devices = Devices { nmos: Some(Device { w_um: 1.0, l_um: 0.45, fingers: 1 }), pmos: None };
 
     // leakage that rises with VDS is worst at the widest drop, and leakage that falls with it at
-    // none; the order of the nodes does not matter
+    // the narrowest that the samples of v1's range reach; the order of the nodes does not matter
     let mut turned = one.clone();
     turned.nodes.reverse();
     turned.off.reverse();
-    for (rising, drop) in [(true, circuit.swing1), (false, 0.0)] {
+    let drops: Vec<f64> = switches::samples(circuit.level(skold::spec::Level::Swing1))
+        .iter()
+        .map(|v| (v - circuit.vcmx).abs())
+        .collect();
+    let narrowest = drops.iter().cloned().fold(f64::INFINITY, f64::min);
+    assert!((drops.iter().cloned().fold(0.0, f64::max) - circuit.swing1).abs() < 1e-12);
+    for (rising, drop) in [(true, circuit.swing1), (false, narrowest)] {
         let tables = tiny_tables(rising);
         for switch in [&one, &turned] {
             let worst = leak(switch, &devices, &tables, &circuit).unwrap();
@@ -342,8 +348,27 @@ fn widths_are_the_narrowest_that_settle() {
 #[test]
 fn leakage_worth_and_loads_match_a_hand_calculation() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
-    let caps = skold::size::caps::provisional(&spec);
+    let capacitor = |name: &str, pf: f64| skold::size::caps::Capacitor { name: name.into(), pf, reason: String::new() };
+    let caps = skold::size::caps::Caps {
+        a1: 0.1,
+        c2: 0.5,
+        d2: 0.05,
+        swing1: 2.2,
+        swing2: 4.2,
+        ranges: vec![],
+        capacitors: vec![
+            capacitor("c_cds", 4.5),
+            capacitor("c_int1", 10.0),
+            capacitor("c_s2", 1.0),
+            capacitor("c_dac2", 0.1),
+            capacitor("c_int2", 2.0),
+        ],
+    };
     let circuit = Circuit::new(&spec, &caps, 3.0).unwrap();
+
+    // v1 swings by 2.2 a1 VDD/2 and v2 by 4.2 a1 c2 VDD/2
+    assert!((circuit.swing1 - 2.2 * 0.1 * 1.5).abs() < 1e-12);
+    assert!((circuit.swing2 - 4.2 * 0.1 * 0.5 * 1.5).abs() < 1e-12);
 
     // about 40 pA out of DMID over phase B at 3.0 V is the whole leakage share of 5e-5
     let x = 38.4e-12 * 3.906_25e-6 * circuit.worth("DMID");

@@ -1,12 +1,15 @@
 // Sizing
 
 pub mod caps;
+pub mod noise;
 pub mod check;
 pub mod ota;
 pub mod switch_check;
 pub mod switches;
 
+use crate::netlist;
 use crate::pdk::{MosKind, Process};
+use crate::sim::Runner;
 use crate::spec::{Corner, Spec};
 use crate::tables::lookup::Table;
 use ota::{CornerTables, Sizing};
@@ -58,10 +61,40 @@ pub fn size_otas(spec: &Spec, tables: &[CornerTables]) -> Result<Vec<Sizing>, St
         .collect()
 }
 
-/// Size every OTA and switch of the spec.
-pub fn size(spec: &Spec, tables: &[CornerTables], switch_tables: &switches::Tables) -> Result<SizingFile, String> {
+/// Output ranges of the sized OTAs at the spec's corners, from open-loop DC sweeps.
+pub fn ranges(runner: &Runner, spec: &Spec, sized: &[Sizing]) -> Result<Vec<caps::Range>, String> {
+    let corners = spec.run_corners();
+    let mut jobs = Vec::new();
+    let mut order = Vec::new();
+    for ((cell, ota), sizing) in otas(spec).into_iter().zip(sized) {
+        let netlist = netlist::spice(&crate::layout::ota::plan(sizing)?.circuit(), spec.process, "skold size");
+        let gain_db = match cell {
+            "ota1" => spec.modulator.ota1_linear_gain_db,
+            _ => spec.modulator.ota2_linear_gain_db,
+        };
+        for corner in &corners {
+            jobs.push(caps::range_job(corner, sizing, ota, &netlist));
+            order.push((corner, sizing, ota, gain_db));
+        }
+    }
+    let folders = runner.run_all(jobs, "size")?;
+    order
+        .into_iter()
+        .zip(folders)
+        .map(|((corner, sizing, ota, gain_db), folder)| caps::read_range(&folder, corner, sizing, ota, gain_db))
+        .collect()
+}
+
+/// Size every OTA, capacitor and switch of the spec.
+pub fn size(
+    spec: &Spec,
+    tables: &[CornerTables],
+    switch_tables: &switches::Tables,
+    runner: &Runner,
+) -> Result<SizingFile, String> {
     let otas = size_otas(spec, tables)?;
-    let caps = caps::provisional(spec);
+    let ranges = ranges(runner, spec, &otas)?;
+    let caps = caps::size(spec, &ranges)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
@@ -160,6 +193,15 @@ impl SizingFile {
                 .complete(&spec.corners)
                 .map_err(|e| format!("{origin}: {e}"))?;
             sized.push(sizing.clone());
+        }
+        for name in caps::NAMES {
+            let pf = self
+                .caps
+                .pf(name)
+                .ok_or(format!("{origin}: capacitor {name} is missing"))?;
+            if !(pf.is_finite() && pf > 0.0) {
+                return Err(format!("{origin}: capacitor {name} = {pf} pF, not a positive value"));
+            }
         }
         Ok(sized)
     }

@@ -285,7 +285,6 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
     let [low, high] = supplies();
     let circuits = [Circuit::new(spec, caps, low)?, Circuit::new(spec, caps, high)?];
     let mut t = String::new();
-    let m = &spec.modulator;
     let limit = super::switches::offset_limit(spec)?;
     let count = |kind: SwitchKind| spec.switches.iter().filter(|s| s.kind == kind).count();
     writeln!(
@@ -320,13 +319,13 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
         "## Levels\n\n\
          The levels of a node are named. A range is tried every {} V or closer, and the sizing takes the \
          worst point. VCMX is ota1's common mode. VCMR spans the two-diode stand-ins of the crossing study. \
-         The swing of v1 and v2 is bounded by the swing rule, which keeps each within {:.0} % of its OTA's linear \
-         output range and so within {:.0} % of the room between VCMX and the nearer rail. DMID moves by \
-         (VDD/2) ΣC (FS + 1)/(ΣC + C_p,mid + C_cds) while it floats in phase B.\n\n\
+         v1 and v2 swing about VCMX by the largest |u1| and |u2| of the ideal loop that the capacitor sizing \
+         found, {:.3} a1 VDD/2 and {:.3} a1 c2 VDD/2. DMID moves by (VDD/2) ΣC (FS + 1)/(ΣC + C_p,mid + C_cds) \
+         while it floats in phase B.\n\n\
          | Level | {low:.1} V | {high:.1} V |\n|---|---|---|",
         super::switches::LEVEL_STEP,
-        100.0 * m.swing_fraction,
-        100.0 * m.swing_fraction
+        caps.swing1,
+        caps.swing2
     )
     .unwrap();
     for level in crate::spec::Level::NAMES {

@@ -98,15 +98,17 @@ impl Circuit {
         let (sensor, cp_mid, c_cds) = (2.0 * m.sensor_c0_pf * 1e-12, m.cp_mid_pf * 1e-12, cap("c_cds")?);
         let vcmx = spec.ota1.vcm;
 
-        // The swing rule keeps v1 and v2 within swing_fraction of their OTA's linear range,
-        // which lies inside the rails, so this bounds either swing whatever the loop gives.
-        let swing = m.swing_fraction * vcmx.min(vdd - vcmx);
+        // the loop's largest |u1| and |u2|, in units of VDD/2
+        let swings = [caps.swing1 * caps.a1, caps.swing2 * caps.a1 * caps.c2];
+        if swings.iter().any(|u| !(u.is_finite() && *u > 0.0)) {
+            return Err(format!("the sizing's swings {swings:?} are not positive"));
+        }
         Ok(Circuit {
             vdd,
             vcmx,
             vcmr: spec.switching.vcmr,
-            swing1: swing,
-            swing2: swing,
+            swing1: swings[0] * vdd / 2.0,
+            swing2: swings[1] * vdd / 2.0,
             dmid_step: vdd / 2.0 * sensor * (m.full_scale + 1.0) / (sensor + cp_mid + c_cds),
             sensor,
             cp_mid,

@@ -232,3 +232,6 @@ cp_mid_pf = 2.0
 cp_outer_pf = 0.5
 swing_fraction = 0.6
 dr_target_db = 90.0
+# ota1 at row 4's limit; int2's errors are shaped once by the loop, so ota2 needs less
+ota1_linear_gain_db = 60.0
+ota2_linear_gain_db = 40.0

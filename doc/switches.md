@@ -6,7 +6,7 @@ The integrators hold 14 switches: 1 tswitch, 11 transmission gates and 2 single 
 
 ## Levels
 
-The levels of a node are named. A range is tried every 0.05 V or closer, and the sizing takes the worst point. VCMX is ota1's common mode. VCMR spans the two-diode stand-ins of the crossing study. The swing of v1 and v2 is bounded by the swing rule, which keeps each within 60 % of its OTA's linear output range and so within 60 % of the room between VCMX and the nearer rail. DMID moves by (VDD/2) ΣC (FS + 1)/(ΣC + C_p,mid + C_cds) while it floats in phase B.
+The levels of a node are named. A range is tried every 0.05 V or closer, and the sizing takes the worst point. VCMX is ota1's common mode. VCMR spans the two-diode stand-ins of the crossing study. v1 and v2 swing about VCMX by the largest |u1| and |u2| of the ideal loop that the capacitor sizing found, 2.244 a1 VDD/2 and 4.220 a1 c2 VDD/2. DMID moves by (VDD/2) ΣC (FS + 1)/(ΣC + C_p,mid + C_cds) while it floats in phase B.
 
 | Level | 3.0 V | 3.6 V |
 |---|---|---|
@@ -14,14 +14,14 @@ The levels of a node are named. A range is tried every 0.05 V or closer, and the
 | VSS | 0.000 V | 0.000 V |
 | VCMR | 1.200 to 1.750 V | 1.200 to 1.750 V |
 | VCMX | 1.500 V | 1.500 V |
-| VCMX±V1 | 0.600 to 2.400 V | 0.600 to 2.400 V |
-| VCMX±V2 | 0.600 to 2.400 V | 0.600 to 2.400 V |
-| VCMR±DMID | 0.671 to 2.279 V | 0.565 to 2.385 V |
+| VCMX±V1 | 1.021 to 1.979 V | 0.925 to 2.075 V |
+| VCMX±V2 | 0.817 to 2.183 V | 0.680 to 2.320 V |
+| VCMR±DMID | 0.685 to 2.265 V | 0.582 to 2.368 V |
 | VSS..VDD | 0.000 to 3.000 V | 0.000 to 3.600 V |
 
 ## Length
 
-The offset row allows 5e-4 in x, and leakage may take 10 % of it, 5.00e-5. The share is divided equally among the 4 switches with a counting node (tsw, s_fb, s_int, s_rst1), so each may leave 1.250e-5 in x. A charge q on DMID is worth 2q/(VDD ΣC) in x, and on S or P 2q/(VDD ΣC g), with g = C_cds/(ΣC + C_p,mid + C_cds) = 0.529. Leakage counts for half a cycle (3.906 µs), on DMID and S in phase B and on P in phase A.
+The offset row allows 5e-4 in x, and leakage may take 10 % of it, 5.00e-5. The share is divided equally among the 4 switches with a counting node (tsw, s_fb, s_int, s_rst1), so each may leave 1.250e-5 in x. A charge q on DMID is worth 2q/(VDD ΣC) in x, and on S or P 2q/(VDD ΣC g), with g = C_cds/(ΣC + C_p,mid + C_cds) = 0.542. Leakage counts for half a cycle (3.906 µs), on DMID and S in phase B and on P in phase A.
 
 Each terminal on a counting node is taken at its device's drain current, from the leakage table at ff and 85 °C at the device's own off-state VGS, VDS and VSB, with the gate at its off rail and the half-size dummies on. The drain current bounds either end of an off device, because at the higher end the channel, the junction and gate-induced drain leakage all flow one way, and the lower end's junction sees less reverse bias. The worst point over the off levels is taken at 3.0 V and at 3.6 V, and the length is the shortest of the table (the kit's least, 0.6, 0.8, 1, 1.5, 2, 3 or 5 µm) whose worse supply keeps the switch within its part. Where gate-induced drain leakage and the junctions outweigh the channel, a longer device leaks no less, so the least length is kept.
 
@@ -35,20 +35,20 @@ Sizes are W/L in µm. A tswitch's nmos are its two series devices and its pmos t
 
 | Switch | Nodes | On | Cell | nmos | pmos | Off VGS (V) | Off VDS (V) |
 |---|---|---|---|---|---|---|---|
-| tsw | VCMR, DMID | A_d | tswitch | 0.9/0.45 | 0.3/0.4 | n −2.39 to −0.56 | n 1.21 to 3.04 |
-| s_fb | OUT1, S | A | s_fb | 1.3/0.45 | 0.65/0.4 | n −1.50 to −0.60, p −2.10 to −1.20 | n 0.00 to 0.90, p 0.00 to 0.90 |
-| s_int | OUT1, P | B | s_int | 0.6/0.45 | 1.3/0.4 | n −1.50 to −0.60, p −2.10 to −1.20 | n 0.00 to 0.90, p 0.00 to 0.90 |
-| s_rst1 | P, S | RST | s_rst1 | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.60, p −2.10 to −1.20 | n 0.00 to 0.90, p 0.00 to 0.90 |
+| tsw | VCMR, DMID | A_d | tswitch | 0.9/0.45 | 0.3/0.4 | n −2.37 to −0.58 | n 1.23 to 3.02 |
+| s_fb | OUT1, S | A | s_fb | 1.3/0.45 | 0.65/0.4 | n −1.50 to −0.93, p −2.10 to −1.53 | n 0.02 to 0.57, p 0.02 to 0.57 |
+| s_int | OUT1, P | B | s_int | 0.6/0.45 | 1.5/0.4 | n −1.50 to −0.93, p −2.10 to −1.53 | n 0.02 to 0.57, p 0.02 to 0.57 |
+| s_rst1 | P, S | RST | s_rst1 | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.93, p −2.10 to −1.53 | n 0.02 to 0.57, p 0.02 to 0.57 |
 | s2_in | OUT1, CS2L | B_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
 | s2_ref | VCMX, CS2R | B | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
-| s2_cm | VCMX, CS2L | A_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.60, p −2.10 to −1.20 | n 0.00 to 0.90, p 0.00 to 0.90 |
+| s2_cm | VCMX, CS2L | A_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.93, p −2.10 to −1.53 | n 0.02 to 0.57, p 0.02 to 0.57 |
 | s2_sum | S2, CS2R | A | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
 | d2_hi | CD2L, VDD | B_d&y | dac2 |  | 0.3/0.4 | p 0.00 | p 2.10 |
 | d2_lo | CD2L, VSS | B_d&yb | dac2 | 0.3/0.45 |  | n 0.00 | n 1.50 |
 | d2_ref | VCMX, CD2R | B | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
 | d2_cm | VCMX, CD2L | A_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to 0.00, p −2.10 to 0.00 | n 0.00 to 2.10, p 0.00 to 2.10 |
 | d2_sum | S2, CD2R | A | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
-| s_rst2 | OUT2, S2 | RST | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.60, p −2.10 to −1.20 | n 0.00 to 0.90, p 0.00 to 0.90 |
+| s_rst2 | OUT2, S2 | RST | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.68, p −2.10 to −1.28 | n 0.02 to 0.82, p 0.02 to 0.82 |
 
 ## Leakage and settling
 
@@ -56,20 +56,20 @@ Leakage is the worst current out of the counting nodes at ff and 85 °C, at 3.0 
 
 | Switch | Leakage, size (pA) | Leakage, ngspice (pA) | Error in x, ngspice | R_on, size (Ω) | R_on, ngspice (Ω) | Limit (Ω) | Load (pF) | τ, size (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tsw | 0.023 / 0.032 | 0.020 / 0.021 | 2.57e-8 | 30374 | 30590 | 34691 | 8.500 | 258.2 |
-| s_fb | 0.985 / 2.943 | 0.233 / 0.582 | 1.19e-6 | 4578 | 4508 | 5092 | 4.500 | 20.6 |
-| s_int | 2.038 / 5.946 | 2.063 / 5.999 | 1.23e-5 | 8687 | 8722 | 9701 | 1.748 | 15.2 |
-| s_rst1 | 1.703 / 5.289 | 1.031 / 3.145 | 6.45e-6 | 9071 | 9266 | 28346 | 10.000 | 90.7 |
-| s2_in | not counted | not counted |  | 17994 | 17681 | 141729 | 1.000 | 18.0 |
-| s2_ref | not counted | not counted |  | 9071 | 9266 | 141729 | 1.000 | 9.1 |
-| s2_cm | not counted | not counted |  | 9071 | 9266 | 141729 | 1.000 | 9.1 |
-| s2_sum | not counted | not counted |  | 9071 | 9266 | 141729 | 1.000 | 9.1 |
-| d2_hi | not counted | not counted |  | 22296 | 20029 | 645235 | 0.212 | 4.7 |
-| d2_lo | not counted | not counted |  | 6821 | 6423 | 645235 | 0.212 | 1.4 |
-| d2_ref | not counted | not counted |  | 9071 | 9266 | 645235 | 0.212 | 1.9 |
-| d2_cm | not counted | not counted |  | 9071 | 9266 | 645235 | 0.212 | 1.9 |
-| d2_sum | not counted | not counted |  | 9071 | 9266 | 645235 | 0.212 | 1.9 |
-| s_rst2 | not counted | not counted |  | 9071 | 9266 | 141729 | 2.000 | 18.1 |
+| tsw | 0.023 / 0.032 | 0.019 / 0.020 | 2.54e-8 | 30374 | 30590 | 33822 | 8.736 | 265.4 |
+| s_fb | 0.454 / 1.678 | 0.232 / 0.581 | 1.16e-6 | 4578 | 4508 | 5092 | 4.736 | 21.7 |
+| s_int | 1.077 / 3.907 | 1.087 / 3.951 | 7.91e-6 | 7608 | 7668 | 8478 | 1.688 | 12.8 |
+| s_rst1 | 0.723 / 2.955 | 0.534 / 1.971 | 3.95e-6 | 9071 | 9266 | 38984 | 7.622 | 69.1 |
+| s2_in | not counted | not counted |  | 17663 | 17490 | 297134 | 0.500 | 8.8 |
+| s2_ref | not counted | not counted |  | 9071 | 9266 | 297134 | 0.500 | 4.5 |
+| s2_cm | not counted | not counted |  | 9071 | 9266 | 297134 | 0.500 | 4.5 |
+| s2_sum | not counted | not counted |  | 9071 | 9266 | 297134 | 0.500 | 4.5 |
+| d2_hi | not counted | not counted |  | 22296 | 20029 | 960488 | 0.142 | 3.2 |
+| d2_lo | not counted | not counted |  | 6821 | 6423 | 960488 | 0.142 | 1.0 |
+| d2_ref | not counted | not counted |  | 9071 | 9266 | 960488 | 0.142 | 1.3 |
+| d2_cm | not counted | not counted |  | 9071 | 9266 | 960488 | 0.142 | 1.3 |
+| d2_sum | not counted | not counted |  | 9071 | 9266 | 960488 | 0.142 | 1.3 |
+| s_rst2 | not counted | not counted |  | 9071 | 9266 | 438783 | 0.659 | 6.0 |
 
 ## Cells
 
@@ -79,7 +79,7 @@ A tgate cell has ports A, B, EN, ENB, VDD and VSS, with its dummies on B. The ts
 |---|---|---|---|---|
 | tswitch | tswitch | tsw | 0.9/0.45 | 0.3/0.4 |
 | s_fb | tgate | s_fb | 1.3/0.45 | 0.65/0.4 |
-| s_int | tgate | s_int | 0.6/0.45 | 1.3/0.4 |
+| s_int | tgate | s_int | 0.6/0.45 | 1.5/0.4 |
 | s_rst1 | tgate | s_rst1 | 0.6/0.45 | 0.6/0.4 |
 | tgate | tgate | s2_in, s2_ref, s2_cm, s2_sum, d2_ref, d2_cm, d2_sum, s_rst2 | 0.6/0.45 | 0.6/0.4 |
 | dac2 | driver | d2_hi, d2_lo | 0.3/0.45 | 0.3/0.4 |
