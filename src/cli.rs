@@ -85,10 +85,17 @@ fn generate(
     spec: &spec::Spec,
     origin: &str,
     sizings: &[crate::size::ota::Sizing],
+    arrays: &crate::size::units::Arrays,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
-    for drawn in layout::cells(spec, sizings)? {
+    let mut drawn = layout::cells(spec, sizings)?;
+    drawn.extend(layout::arrays(spec, &arrays.arrays)?);
+    files.push((
+        out.join("benches").join("mim_arrays.inc"),
+        crate::size::units::bench_values(&arrays.arrays).into_bytes(),
+    ));
+    for drawn in drawn {
         let name = drawn.circuit.name.clone();
         let netlist = netlist::spice(&drawn.circuit, spec.process, origin);
         files.push((
@@ -128,11 +135,6 @@ fn write_report(path: &Path, text: &str) -> Result<(), String> {
     fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
-/// The OTA sizes that `skold size` wrote, whatever spec they came from.
-pub fn read_sizing(path: &Path) -> Result<Vec<crate::size::ota::Sizing>, String> {
-    Ok(read_sizing_file(path)?.otas)
-}
-
 /// The OTA sizes of `spec`, refused when they were sized from another spec or lack an OTA,
 /// a device or a corner.
 pub fn read_sizing_for(
@@ -146,8 +148,14 @@ pub fn read_sizing_for(
 fn build(args: &[String]) -> Result<(), String> {
     let flags = Flags::parse(args, &["--spec", "--out", "--sizing"])?;
     let (spec, origin) = load(&flags.spec())?;
-    let sizings = read_sizing_for(&flags.path("--sizing", "build/sizing.json"), &spec, &origin)?;
-    let files = generate(&spec, &origin, &sizings, &flags.path("--out", "build"))?;
+    let sizing_path = flags.path("--sizing", "build/sizing.json");
+    let sizing = read_sizing_file(&sizing_path)?;
+    let arrays = sizing.mim.clone();
+    arrays
+        .check(&sizing.caps)
+        .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
+    let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
+    let files = generate(&spec, &origin, &sizings, &arrays, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

@@ -181,6 +181,7 @@ pub struct Rules {
     pub mn_c: i64,
     pub mn_c1: i64,
     pub mn_d_nm2: i64,
+    pub mn_f: i64,
     pub tgo_a: i64,
     pub tgo_b: i64,
     pub tgo_c: i64,
@@ -196,6 +197,7 @@ pub struct Rules {
     pub mim_c: i64,
     pub mim_d: i64,
     pub mim_e: i64,
+    pub mim_g_nm2: i64,
     pub tv1_a: i64,
     pub tv1_b: i64,
     pub tv1_c: i64,
@@ -236,6 +238,7 @@ impl Rules {
             mn_c: 5,
             mn_c1: 50,
             mn_d_nm2: 144_000,
+            mn_f: 600,
             tgo_a: 270,
             tgo_b: 270,
             tgo_c: 340,
@@ -251,6 +254,7 @@ impl Rules {
             mim_c: 600,
             mim_d: 360,
             mim_e: 600,
+            mim_g_nm2: 5_625_000_000,
             tv1_a: 420,
             tv1_b: 420,
             tv1_c: 100,
@@ -296,6 +300,7 @@ impl Rules {
             ("Mn.c", self.mn_c, nm),
             ("Mn.c1", self.mn_c1, nm),
             ("Mn.d", self.mn_d_nm2, area),
+            ("Mn.f", self.mn_f, nm),
             ("TGO.a", self.tgo_a, nm),
             ("TGO.b", self.tgo_b, nm),
             ("TGO.c", self.tgo_c, nm),
@@ -311,6 +316,7 @@ impl Rules {
             ("MIM.c", self.mim_c, nm),
             ("MIM.d", self.mim_d, nm),
             ("MIM.e", self.mim_e, nm),
+            ("MIM.g", self.mim_g_nm2, area),
             ("TV1.a", self.tv1_a, nm),
             ("TV1.b", self.tv1_b, nm),
             ("TV1.c", self.tv1_c, nm),
@@ -526,7 +532,7 @@ mod tests {
     #[test]
     fn every_rule_is_named_once() {
         let named = Rules::sg13g2().named();
-        assert_eq!(named.len(), 50);
+        assert_eq!(named.len(), 52);
         let mut names: Vec<&str> = named.iter().map(|(name, _, _)| *name).collect();
         names.sort_unstable();
         names.dedup();

@@ -16,7 +16,6 @@ struct RawSpec {
     corners: Vec<String>,
     tgate: RawTgate,
     tswitch: RawTswitch,
-    mimarray: RawMimarray,
     rbias: RawRbias,
     ota1: Ota,
     ota2: Ota,
@@ -235,19 +234,6 @@ fn check_ota(name: &str, ota: &Ota, process: Process, corners: &[Corner]) -> Res
 
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]
-struct RawMimarray {
-    unit: RawPlate,
-}
-
-#[derive(Deserialize, Debug)]
-#[serde(deny_unknown_fields)]
-struct RawPlate {
-    w_um: f64,
-    l_um: f64,
-}
-
-#[derive(Deserialize, Debug)]
-#[serde(deny_unknown_fields)]
 struct RawRbias {
     w_um: f64,
     l_um: f64,
@@ -313,13 +299,6 @@ pub struct Tswitch {
     pub pullup: Size,
 }
 
-/// Unit capacitor of the MIM array, in nm.
-#[derive(Clone, Debug)]
-pub struct Mimarray {
-    pub w: i64,
-    pub l: i64,
-}
-
 /// Folded bias resistor: `segments` rppd pieces of w by l in nm.
 #[derive(Clone, Debug)]
 pub struct Rbias {
@@ -335,7 +314,6 @@ pub struct Spec {
     pub corners: Vec<String>,
     pub tgate: Tgate,
     pub tswitch: Tswitch,
-    pub mimarray: Mimarray,
     pub rbias: Rbias,
     pub ota1: Ota,
     pub ota2: Ota,
@@ -468,10 +446,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
             series: size("tswitch.series", &raw.tswitch.series).map_err(fail)?,
             pullup: size("tswitch.pullup", &raw.tswitch.pullup).map_err(fail)?,
         },
-        mimarray: Mimarray {
-            w: length("mimarray.unit.w_um", raw.mimarray.unit.w_um).map_err(fail)?,
-            l: length("mimarray.unit.l_um", raw.mimarray.unit.l_um).map_err(fail)?,
-        },
         rbias: Rbias {
             w: length("rbias.w_um", raw.rbias.w_um).map_err(fail)?,
             l: length("rbias.l_um", raw.rbias.l_um).map_err(fail)?,
@@ -523,15 +497,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
 
     // passive limits of the kit's layout rules
     let rules = spec.process.rules();
-    let plate = rules.mim_a.max(rules.tm1_a);
-    if spec.mimarray.w < plate || spec.mimarray.l < plate {
-        return Err(fail(format!(
-            "mimarray.unit of {} by {} um is below the least plate of {} um (MIM.a, TM1.a)",
-            spec.mimarray.w as f64 / 1000.0,
-            spec.mimarray.l as f64 / 1000.0,
-            plate as f64 / 1000.0
-        )));
-    }
     if spec.rbias.w < rules.rppd_a || spec.rbias.l < rules.rppd_e {
         return Err(fail(format!(
             "rbias of {} by {} um is below Rppd.a ({} um wide) or Rppd.e ({} um long)",

@@ -8,13 +8,18 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Every cell, the OTAs from the sizing that make writes before the tests run.
+/// Every cell, the OTAs and the capacitor arrays from the sizing that make writes before the
+/// tests run.
 fn cells() -> Vec<layout::Drawn> {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/sizing.json");
-    let sizings = skold::cli::read_sizing(&path).expect("build/sizing.json is missing: run make size first");
-    assert_eq!(sizings.len(), 2, "ota1 and ota2 are sized");
-    layout::cells(&spec, &sizings).unwrap()
+    let text = std::fs::read_to_string(&path).expect("build/sizing.json is missing: run make size first");
+    let sizing = skold::size::parse(&text, "build/sizing.json").unwrap();
+    assert_eq!(sizing.otas.len(), 2, "ota1 and ota2 are sized");
+    assert_eq!(sizing.mim.arrays.len(), 5, "five capacitor arrays are sized");
+    let mut drawn = layout::cells(&spec, &sizing.otas).unwrap();
+    drawn.extend(layout::arrays(&spec, &sizing.mim.arrays).unwrap());
+    drawn
 }
 
 fn scratch(name: &str) -> PathBuf {

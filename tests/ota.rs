@@ -524,10 +524,14 @@ fn check_ota_refuses_an_empty_partial_or_foreign_sizing_before_any_run() {
 fn sizing_file_names_every_ota_once() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let (ota1, _) = one_device();
+    let caps = size::caps::provisional(&spec);
+    let model = size::units::read_model(&size::units::model_folder(spec.process)).unwrap();
+    let mim = size::units::size(&spec.process.rules(), &model, &caps).unwrap();
     let twice = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![ota1.clone(), ota1.clone()],
-        caps: size::caps::provisional(&spec),
+        caps: caps.clone(),
+        mim: mim.clone(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -536,7 +540,8 @@ fn sizing_file_names_every_ota_once() {
     let stray = SizingFile {
         spec_digest: spec.digest(),
         otas: vec![other],
-        caps: size::caps::provisional(&spec),
+        caps,
+        mim,
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");

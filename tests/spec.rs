@@ -153,19 +153,7 @@ fn lengths_at_the_kit_minimum_pass_and_5_nm_below_fail() {
 }
 
 #[test]
-fn passives_at_their_rule_limits_pass_and_5_nm_below_fail() {
-    let unit = "unit = { w_um = 5.0, l_um = 5.0 }";
-    parse(&with(unit, "unit = { w_um = 1.64, l_um = 5.0 }"), "case").unwrap();
-    rejects(
-        &with(unit, "unit = { w_um = 1.635, l_um = 5.0 }"),
-        "below the least plate",
-    );
-    parse(&with(unit, "unit = { w_um = 5.0, l_um = 1.64 }"), "case").unwrap();
-    rejects(
-        &with(unit, "unit = { w_um = 5.0, l_um = 1.635 }"),
-        "below the least plate",
-    );
-
+fn resistor_at_its_rule_limits_passes_and_5_nm_below_fails() {
     parse(
         &with("w_um = 0.5\nl_um = 20.0", "w_um = 0.50\nl_um = 0.5"),
         "case",

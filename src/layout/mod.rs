@@ -50,13 +50,6 @@ pub fn cells(spec: &Spec, sizings: &[crate::size::ota::Sizing]) -> Result<Vec<Dr
             ground: Some(plan.ring_net.clone()),
         });
     }
-    let (circuit, cell) = mimarray::draw(&rules, spec.mimarray.w, spec.mimarray.l);
-    drawn.push(Drawn {
-        circuit,
-        cell,
-        power: None,
-        ground: None,
-    });
     let (circuit, cell) = rbias::draw(&rules, spec.rbias.w, spec.rbias.l, spec.rbias.segments);
     drawn.push(Drawn {
         circuit,
@@ -65,4 +58,21 @@ pub fn cells(spec: &Spec, sizings: &[crate::size::ota::Sizing]) -> Result<Vec<Dr
         ground: Some("VSS".into()),
     });
     Ok(drawn)
+}
+
+/// Schematic and layout of each capacitor array of the sizing.
+pub fn arrays(spec: &Spec, arrays: &[crate::size::units::Array]) -> Result<Vec<Drawn>, String> {
+    let rules = spec.process.rules();
+    arrays
+        .iter()
+        .map(|array| {
+            let (circuit, cell) = mimarray::draw(&rules, &array.plan())?;
+            Ok(Drawn {
+                circuit,
+                cell,
+                power: None,
+                ground: None,
+            })
+        })
+        .collect()
 }

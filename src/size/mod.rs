@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod check;
 pub mod ota;
+pub mod units;
 
 use crate::pdk::{MosKind, Process};
 use crate::spec::{Corner, Spec};
@@ -18,6 +19,7 @@ pub struct SizingFile {
     pub spec_digest: String,
     pub otas: Vec<Sizing>,
     pub caps: caps::Caps,
+    pub mim: units::Arrays,
 }
 
 /// Load the tables of the given corners.
@@ -53,10 +55,14 @@ pub fn size(spec: &Spec, tables: &[CornerTables]) -> Result<SizingFile, String> 
         .into_iter()
         .map(|(cell, ota)| ota::size(cell, ota, tables))
         .collect::<Result<Vec<_>, _>>()?;
+    let caps = caps::provisional(spec);
+    let model = units::read_model(&units::model_folder(spec.process))?;
+    let mim = units::size(&spec.process.rules(), &model, &caps)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
-        caps: caps::provisional(spec),
+        caps,
+        mim,
     })
 }
 

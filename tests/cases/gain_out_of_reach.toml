@@ -14,10 +14,6 @@ pmos = { w_um = 2.0, l_um = 0.40, fingers = 2 }
 series = { w_um = 0.6, l_um = 0.45 }
 pullup = { w_um = 0.3, l_um = 0.40 }
 
-# first piece of an integrator's capacitors, a 2 by 2 common-centroid array
-[mimarray]
-unit = { w_um = 5.0, l_um = 5.0 }
-
 # beta-multiplier resistor, provisional until the bias sizing
 [rbias]
 w_um = 0.5

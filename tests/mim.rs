@@ -1,0 +1,418 @@
+// MIM units, arrays and the kit's capacitor figures
+
+use skold::layout::geom::Rect;
+use skold::layout::mimarray::{self, Plan};
+use skold::pdk::{Layer, Process, Rules};
+use skold::size::caps::{self, Capacitor};
+use skold::size::units::{self, Choice, MimModel};
+use skold::spec::{parse, DEFAULT};
+use std::path::Path;
+
+fn model() -> MimModel {
+    units::read_model(&units::model_folder(Process::Sg13g2Hv))
+        .expect("the kit's capacitor models under $PDK_ROOT")
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1.0)
+}
+
+#[test]
+fn kit_figures_are_read_from_the_model_files() {
+    let model = model();
+    println!("cap_cmim: {model:?}");
+    assert!(close(model.area_ff_um2, 1.5));
+    assert!(close(model.edge_ff_um, 0.04));
+    assert!(close(model.mismatch_pct_um, 1.0));
+
+    // ngspice gives 151.6 fF for 10 by 10 um and 152.0 fF for 5 by 20 um
+    assert!(close(model.unit_ff(10_000, 10_000), 151.6));
+    assert!(close(model.unit_ff(5_000, 20_000), 152.0));
+    assert!(close(model.mismatch_pct(100.0), 0.1));
+}
+
+#[test]
+fn a_missing_or_garbled_model_file_fails() {
+    let missing = units::read_model(Path::new("/nonexistent/models")).unwrap_err();
+    assert!(missing.contains("cannot read"), "{missing}");
+
+    let folder = units::model_folder(Process::Sg13g2Hv);
+    let read = |name: &str| std::fs::read_to_string(folder.join(name)).unwrap();
+    let (corners, models, mismatch) = (
+        read("cornerCAP.lib"),
+        read("capacitors_mod.lib"),
+        read("capacitors_mod_mismatch.lib"),
+    );
+    units::parse_model(&corners, &models, &mismatch, "kit").unwrap();
+
+    let cases = [
+        (
+            "no typical corner",
+            corners.replace(".LIB cap_typ\n", ".LIB cap_other\n"),
+            models.clone(),
+            mismatch.clone(),
+            "no section cap_typ",
+        ),
+        (
+            "garbled area",
+            corners.replacen("cap_carea = 1.5E-15", "cap_carea = 1.5X-15", 1),
+            models.clone(),
+            mismatch.clone(),
+            "not a number",
+        ),
+        (
+            "no area",
+            corners.replacen("cap_carea = 1.5E-15", "cap_area = 1.5E-15", 1),
+            models.clone(),
+            mismatch.clone(),
+            "sets no cap_carea",
+        ),
+        (
+            "no edge",
+            corners.clone(),
+            models.replace(" CJSW=40E-18", ""),
+            mismatch.clone(),
+            "no CJSW",
+        ),
+        (
+            "negative edge",
+            corners.clone(),
+            models.replace("CJSW=40E-18", "CJSW=-40E-18"),
+            mismatch.clone(),
+            "not a positive number",
+        ),
+        (
+            "foreign area",
+            corners.clone(),
+            models.replace("CJ=cap_carea", "CJ=1.5E-15"),
+            mismatch.clone(),
+            "CJ of cmim_core",
+        ),
+        (
+            "no model",
+            corners.clone(),
+            models.replace("cmim_core", "other_core"),
+            mismatch.clone(),
+            "no cmim_core",
+        ),
+        (
+            "other scale",
+            corners.clone(),
+            models.clone(),
+            mismatch.replace("sqrt(l*w*1e12)", "(l*w*1e12)"),
+            "1/sqrt(area)",
+        ),
+        (
+            "three sigmas",
+            corners.clone(),
+            models.clone(),
+            mismatch.replace("(mm_ok != 1 ? 0 : 1)", "(mm_ok != 1 ? 0 : 3)"),
+            "as one sigma",
+        ),
+        (
+            "no agauss",
+            corners.clone(),
+            models.clone(),
+            mismatch.replace("agauss(1, 0.01,", "gauss(1, 0.01,"),
+            "agauss",
+        ),
+    ];
+    for (name, corners, models, mismatch, expected) in cases {
+        let error = units::parse_model(&corners, &models, &mismatch, name).unwrap_err();
+        println!("{name}: {error}");
+        assert!(error.contains(expected), "{name}: {error}");
+    }
+}
+
+fn layout(choice: &Choice) -> Vec<(u32, u32, u32)> {
+    choice.fits.iter().map(|f| (f.count, f.rows, f.columns)).collect()
+}
+
+#[test]
+fn unit_choice_takes_the_least_area_in_either_order() {
+    let (rules, model) = (Rules::sg13g2(), model());
+    let capacitors = [1.0, 0.2, 2.0];
+    let sides: Vec<i64> = (5000..=8000).step_by(5).collect();
+    let up = units::choose(&rules, &model, &capacitors, &sides, 0.005).unwrap();
+    let down: Vec<i64> = sides.iter().rev().copied().collect();
+    let back = units::choose(&rules, &model, &capacitors, &down, 0.005).unwrap();
+    println!(
+        "chosen: side {} nm, area {} nm2, {:?}",
+        up.side,
+        up.area_nm2,
+        layout(&up)
+    );
+    assert_eq!(up, back);
+
+    // check the layout against every side alone
+    let alone: Vec<Choice> = sides
+        .iter()
+        .filter_map(|&side| units::choose(&rules, &model, &capacitors, &[side], 0.005).ok())
+        .collect();
+    assert!(alone.len() > 1);
+    let least = alone.iter().map(|c| c.area_nm2).min().unwrap();
+    let of_least: Vec<&Choice> = alone.iter().filter(|c| c.area_nm2 == least).collect();
+    assert!(of_least.iter().any(|c| layout(c) == layout(&up)));
+    for choice in alone.iter().filter(|c| layout(c) == layout(&up)) {
+        assert!(up.worst_error <= choice.worst_error);
+    }
+
+    // take unequal capacitors in the other order
+    let swapped = units::choose(&rules, &model, &[2.0, 0.2, 1.0], &sides, 0.005).unwrap();
+    assert_eq!(swapped.side, up.side);
+    let mut reversed = up.fits.clone();
+    reversed.reverse();
+    assert_eq!(swapped.fits, reversed);
+}
+
+#[test]
+fn a_count_just_past_the_tolerance_fails() {
+    let (rules, model) = (Rules::sg13g2(), model());
+    let unit = model.unit_ff(10_000, 10_000) / 1000.0;
+    for (scale, passes) in [(1.0049, true), (1.0051, false), (0.9951, true), (0.9949, false)] {
+        let pf = 4.0 * unit * scale;
+        let result = units::choose(&rules, &model, &[pf], &[10_000], 0.005);
+        println!("4 units asked {scale} times: {result:?}");
+        assert_eq!(result.is_ok(), passes, "scale {scale}");
+        if let Ok(choice) = result {
+            assert_eq!(choice.fits[0].count, 4);
+        }
+    }
+}
+
+#[test]
+fn a_unit_below_the_least_plate_fails() {
+    let (rules, model) = (Rules::sg13g2(), model());
+    let error = units::choose(&rules, &model, &[0.1], &[1640, 1635], 0.5).unwrap_err();
+    assert!(error.contains("least plate"), "{error}");
+    units::choose(&rules, &model, &[0.1], &[1640, 1645], 0.5).unwrap();
+    assert_eq!(units::sides(&rules)[0], 1640);
+    assert_eq!(*units::sides(&rules).last().unwrap(), 75_000);
+
+    let plan = |w: i64, l: i64| Plan {
+        cell: "small".into(),
+        w,
+        l,
+        rows: 2,
+        columns: 2,
+        count: 4,
+    };
+    mimarray::draw(&rules, &plan(1640, 1640)).unwrap();
+    for (w, l) in [(1635, 1640), (1640, 1635)] {
+        let error = mimarray::draw(&rules, &plan(w, l)).unwrap_err();
+        assert!(error.contains("least plate"), "{error}");
+    }
+}
+
+#[test]
+fn a_count_that_breaks_the_centroid_is_refused() {
+    let rules = Rules::sg13g2();
+    for (rows, columns, count, expected) in [
+        (2, 2, 3, "common centroid"),
+        (2, 4, 7, "common centroid"),
+        (3, 3, 10, "common centroid"),
+        (2, 2, 2, "fall apart"),
+        (3, 3, 4, "fall apart"),
+        (2, 2, 0, "nothing to draw"),
+    ] {
+        let plan = Plan {
+            cell: "odd".into(),
+            w: 6000,
+            l: 6000,
+            rows,
+            columns,
+            count,
+        };
+        let error = mimarray::draw(&rules, &plan).unwrap_err();
+        println!("{count} units on {rows} by {columns}: {error}");
+        assert!(error.contains(expected), "{error}");
+    }
+}
+
+fn shapes(cell: &skold::layout::geom::Cell, layer: Layer) -> Vec<Rect> {
+    cell.shapes
+        .iter()
+        .filter(|(l, _)| *l == layer)
+        .map(|(_, r)| *r)
+        .collect()
+}
+
+#[test]
+fn array_units_sit_on_a_grid_centred_in_their_ring() {
+    let rules = Rules::sg13g2();
+    for (w, l, rows, columns, count) in [
+        (6000, 6000, 2, 2, 4),
+        (5880, 5880, 3, 7, 19),
+        (5880, 5880, 5, 8, 38),
+        (18_205, 18_205, 4, 5, 20),
+        (6000, 9000, 3, 3, 7),
+        (6000, 6000, 3, 3, 8),
+        (7000, 7000, 1, 3, 1),
+    ] {
+        let plan = Plan {
+            cell: "grid".into(),
+            w,
+            l,
+            rows,
+            columns,
+            count,
+        };
+        println!("{count} units of {w} by {l} nm on {rows} by {columns}");
+        let border = mimarray::ring_gap(&rules, w, l) + mimarray::least_plate(&rules) + rules.mim_c;
+        let (circuit, cell) = mimarray::draw(&rules, &plan).unwrap();
+        let bbox = cell.bbox().unwrap();
+        assert_eq!(
+            (bbox.width(), bbox.height()),
+            mimarray::footprint(&rules, w, l, rows, columns)
+        );
+
+        // check each unit's place against the grid
+        let mims = shapes(&cell, Layer::Mim);
+        let mut units: Vec<(i64, i64)> = mims
+            .iter()
+            .filter(|r| r.width() == w && r.height() == l)
+            .map(|r| (r.x0, r.y0))
+            .collect();
+        units.sort_by_key(|&(x, y)| (y, x));
+        let expected: Vec<(i64, i64)> = mimarray::places(rows, columns, count)
+            .unwrap()
+            .into_iter()
+            .map(|(row, column)| {
+                (
+                    border + column as i64 * (w + rules.mim_b),
+                    border + row as i64 * (l + rules.mim_b),
+                )
+            })
+            .collect();
+        assert_eq!(units, expected);
+
+        // the units' centroid is the array's centre
+        let sum_x: i64 = units.iter().map(|(x, _)| 2 * x + w).sum();
+        let sum_y: i64 = units.iter().map(|(_, y)| 2 * y + l).sum();
+        assert_eq!(sum_x, count as i64 * (bbox.x0 + bbox.x1));
+        assert_eq!(sum_y, count as i64 * (bbox.y0 + bbox.y1));
+
+        // check the dummy ring and the schematic
+        let dummies = mims.len() - units.len();
+        assert_eq!(dummies as u32, 2 * (rows + columns));
+        assert_eq!(shapes(&cell, Layer::TopVia1).len(), 4);
+        let top = circuit
+            .capacitors
+            .iter()
+            .filter(|c| c.top == "TOP" && c.bottom == "BOT")
+            .count();
+        let shorted = circuit
+            .capacitors
+            .iter()
+            .filter(|c| c.top == "DUM" && c.bottom == "DUM")
+            .count();
+        assert_eq!((top, shorted), (count as usize, dummies));
+        assert_eq!(circuit.ports, ["TOP", "BOT", "DUM"]);
+        let labels: Vec<(&str, Layer)> = cell.labels.iter().map(|l| (l.net.as_str(), l.layer)).collect();
+        assert_eq!(
+            labels,
+            [
+                ("TOP", Layer::TopMetal1),
+                ("BOT", Layer::Metal5),
+                ("DUM", Layer::Metal5)
+            ]
+        );
+    }
+}
+
+#[test]
+fn default_capacitors_are_drawn_within_the_tolerance_with_one_unit_a_group() {
+    let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
+    let (rules, model) = (spec.process.rules(), model());
+    let caps = caps::provisional(&spec);
+    let sized = units::size(&rules, &model, &caps).unwrap();
+    let cells: Vec<&str> = sized.arrays.iter().map(|a| a.cell.as_str()).collect();
+    assert_eq!(cells, ["ccds", "cint1", "cs2", "cdac2", "cint2"]);
+    for array in &sized.arrays {
+        println!(
+            "{}: {} units of {} nm, {:.4} pF against {:.4} pF",
+            array.cell, array.count, array.unit_w_nm, array.drawn_pf, array.sized_pf
+        );
+        assert_eq!(Some(array.sized_pf), caps.pf(&array.capacitor));
+        assert!(array.error_pct.abs() <= 100.0 * units::COUNT_TOLERANCE);
+        assert!(close(
+            array.drawn_pf,
+            array.count as f64 * model.unit_ff(array.unit_w_nm, array.unit_l_nm) / 1000.0
+        ));
+        mimarray::draw(&rules, &array.plan()).unwrap();
+    }
+    for (group, _) in units::GROUPS {
+        let mut sides: Vec<i64> = sized
+            .arrays
+            .iter()
+            .filter(|a| a.group == group)
+            .map(|a| a.unit_w_nm)
+            .collect();
+        sides.dedup();
+        assert_eq!(sides.len(), 1, "{group} shares one unit");
+    }
+    let text = units::bench_values(&sized.arrays);
+    for cell in cells {
+        assert!(text.contains(&format!(".csparam {cell}_sized_pf=")), "{text}");
+    }
+
+    // check the arrays against the capacitors they were sized for
+    sized.check(&caps).unwrap();
+    let mut moved = caps.clone();
+    moved.capacitors[1].pf *= 1.01;
+    assert!(sized.check(&moved).unwrap_err().contains("run skold size again"));
+    let mut doubled = sized.clone();
+    doubled.arrays.push(doubled.arrays[0].clone());
+    assert!(doubled.check(&caps).unwrap_err().contains("has 2 arrays"));
+    let mut lost = sized.clone();
+    lost.arrays.remove(3);
+    assert!(lost.check(&caps).unwrap_err().contains("c_dac2 has 0 arrays"));
+    let mut stray = sized.clone();
+    let mut extra = stray.arrays[2].clone();
+    extra.capacitor = "c_ref".into();
+    stray.arrays.push(extra);
+    let error = stray.check(&caps).unwrap_err();
+    assert!(error.contains("draws no capacitor"), "{error}");
+
+    // refuse a capacitor of no group and a missing one
+    let mut extra = caps.clone();
+    extra.capacitors.push(Capacitor {
+        name: "c_ref".into(),
+        pf: 1.0,
+        reason: "a stray".into(),
+    });
+    let error = units::size(&rules, &model, &extra).unwrap_err();
+    assert!(error.contains("c_ref belongs to no MIM group"), "{error}");
+    let mut short = caps.clone();
+    short.capacitors.retain(|c| c.name != "c_dac2");
+    let error = units::size(&rules, &model, &short).unwrap_err();
+    assert!(error.contains("no capacitor c_dac2"), "{error}");
+}
+
+#[test]
+fn least_grid_holds_the_count_in_the_least_footprint() {
+    let rules = Rules::sg13g2();
+    for count in [1, 4, 6, 7, 19, 38, 41] {
+        let fit = units::Grids::default().least(&rules, 6000, count).unwrap();
+
+        // try every grid with at most five places left free, both ways round
+        let mut areas = Vec::new();
+        for rows in 1..=count + 5 {
+            for columns in 1..=count + 5 {
+                let free = (rows * columns).checked_sub(count);
+                if free.is_some_and(|free| free <= 5) && mimarray::places(rows, columns, count).is_ok() {
+                    let (width, height) = mimarray::footprint(&rules, 6000, 6000, rows, columns);
+                    areas.push(width * height);
+                }
+            }
+        }
+        println!(
+            "{count} units: {} by {}, least of {} grids",
+            fit.rows,
+            fit.columns,
+            areas.len()
+        );
+        assert_eq!(Some(fit.area_nm2), areas.iter().min().copied());
+        assert!(fit.rows <= fit.columns);
+    }
+}
