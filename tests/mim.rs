@@ -416,3 +416,75 @@ fn least_grid_holds_the_count_in_the_least_footprint() {
         assert!(fit.rows <= fit.columns);
     }
 }
+
+/// The mim_cap bench on the committed schematics at tt, with `include` in place of the values
+/// that skold build wrote, and the figures it printed by name.
+fn bench_on_schematics(name: &str, include: &str) -> Result<Vec<(String, f64)>, String> {
+    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let bench = std::fs::read_to_string(root.join("benches/mim_cap.sp")).unwrap();
+    let (title, body) = bench.split_once('\n').unwrap();
+    let mut deck = format!("{title}\n.lib cornerCAP.lib cap_typ\n");
+    for cell in ["ccds", "cint1", "cs2", "cdac2", "cint2"] {
+        deck.push_str(&std::fs::read_to_string(root.join(format!("netlists/{cell}.spice"))).unwrap());
+    }
+    deck.push_str(&body.replace(".include $ROOT/build/benches/mim_arrays.inc", include));
+    let runner = skold::sim::Runner::new(
+        &std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("mim_cap"),
+        Some(2),
+    );
+    let folder = runner.run(&skold::sim::Job {
+        name: name.into(),
+        deck,
+        outputs: vec![],
+    })?;
+    let log = std::fs::read_to_string(folder.join("run.log")).unwrap();
+    Ok(log
+        .lines()
+        .filter_map(|line| line.split_once(" = "))
+        .filter_map(|(key, value)| Some((key.trim().to_string(), value.trim().parse().ok()?)))
+        .collect())
+}
+
+#[test]
+fn bench_measures_each_schematic_array_at_its_drawn_value() {
+    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("build/sizing.json")).expect("run make size first");
+    let sizing = skold::size::parse(&text, "build/sizing.json").unwrap();
+    let include = units::bench_values(&sizing.mim.arrays);
+    println!("running mim_cap on the schematics at tt");
+    let figures = bench_on_schematics("schematics", &include).unwrap();
+    let figure = |name: &str| {
+        figures
+            .iter()
+            .find(|(key, _)| key == name)
+            .unwrap_or_else(|| panic!("the bench printed no {name}"))
+            .1
+    };
+    assert_eq!(figures.len(), 25, "{figures:?}");
+    for array in &sizing.mim.arrays {
+        let cell = &array.cell;
+        println!(
+            "{cell}: {} pF against {:.6} pF drawn",
+            figure(&format!("{cell}_pf")),
+            array.drawn_pf
+        );
+
+        // the schematic has no wiring, so the bench gives the drawn value
+        assert!((figure(&format!("{cell}_pf")) / array.drawn_pf - 1.0).abs() < 1e-5);
+        assert!((figure(&format!("{cell}_err_pct")) - array.error_pct).abs() < 1e-3);
+        assert!(figure(&format!("{cell}_wiring_ff")).abs() < 0.05);
+        assert!(figure(&format!("{cell}_top_ff")).abs() < 0.05);
+        assert!(figure(&format!("{cell}_bot_ff")).abs() < 0.05);
+    }
+
+    // a missing include and one without cdac2's values fail
+    let error = bench_on_schematics("missing", ".include /nonexistent/mim_arrays.inc").unwrap_err();
+    println!("missing: {error}");
+    let garbled: String = include
+        .lines()
+        .filter(|line| !line.contains("cdac2"))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let error = bench_on_schematics("garbled", &garbled).unwrap_err();
+    println!("garbled: {error}");
+}
