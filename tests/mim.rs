@@ -3,7 +3,7 @@
 use skold::layout::geom::Rect;
 use skold::layout::mimarray::{self, Plan};
 use skold::pdk::{Layer, Process, Rules};
-use skold::size::caps::{self, Capacitor};
+use skold::size::caps::Capacitor;
 use skold::size::units::{self, Choice, MimModel};
 use skold::spec::{parse, DEFAULT};
 use std::path::Path;
@@ -321,10 +321,12 @@ fn array_units_sit_on_a_grid_centred_in_their_ring() {
 }
 
 #[test]
-fn default_capacitors_are_drawn_within_the_tolerance_with_one_unit_a_group() {
+fn sized_capacitors_are_drawn_within_the_tolerance_with_one_unit_a_group() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let (rules, model) = (spec.process.rules(), model());
-    let caps = caps::provisional(&spec);
+    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("build/sizing.json")).expect("run make size first");
+    let caps = skold::size::parse(&text, "build/sizing.json").unwrap().caps;
     let sized = units::size(&rules, &model, &caps).unwrap();
     let cells: Vec<&str> = sized.arrays.iter().map(|a| a.cell.as_str()).collect();
     assert_eq!(cells, ["ccds", "cint1", "cs2", "cdac2", "cint2"]);
