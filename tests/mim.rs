@@ -9,7 +9,7 @@ use skold::spec::{parse, DEFAULT};
 use std::path::Path;
 
 fn model() -> MimModel {
-    units::read_model(&units::model_folder(Process::Sg13g2Hv))
+    units::read_model(&units::kit_folder(Process::Sg13g2Hv))
         .expect("the kit's capacitor models under $PDK_ROOT")
 }
 
@@ -24,6 +24,7 @@ fn kit_figures_are_read_from_the_model_files() {
     assert!(close(model.area_ff_um2, 1.5));
     assert!(close(model.edge_ff_um, 0.04));
     assert!(close(model.mismatch_pct_um, 1.0));
+    assert!(close(model.overlap_ff_um2, 0.042708));
 
     // ngspice gives 151.6 fF for 10 by 10 um and 152.0 fF for 5 by 20 um
     assert!(close(model.unit_ff(10_000, 10_000), 151.6));
@@ -33,92 +34,91 @@ fn kit_figures_are_read_from_the_model_files() {
 
 #[test]
 fn a_missing_or_garbled_model_file_fails() {
-    let missing = units::read_model(Path::new("/nonexistent/models")).unwrap_err();
+    let missing = units::read_model(Path::new("/nonexistent/libs.tech")).unwrap_err();
     assert!(missing.contains("cannot read"), "{missing}");
 
-    let folder = units::model_folder(Process::Sg13g2Hv);
-    let read = |name: &str| std::fs::read_to_string(folder.join(name)).unwrap();
-    let (corners, models, mismatch) = (
-        read("cornerCAP.lib"),
-        read("capacitors_mod.lib"),
-        read("capacitors_mod_mismatch.lib"),
-    );
-    units::parse_model(&corners, &models, &mismatch, "kit").unwrap();
+    let kit = units::kit_folder(Process::Sg13g2Hv);
+    let read = |name: &str| std::fs::read_to_string(kit.join(name)).unwrap();
+    let texts = [
+        read("ngspice/models/cornerCAP.lib"),
+        read("ngspice/models/capacitors_mod.lib"),
+        read("ngspice/models/capacitors_mod_mismatch.lib"),
+        read("magic/ihp-sg13g2-extract.tech"),
+    ];
+    let parse = |texts: &[String; 4], origin: &str| {
+        units::parse_model(&texts[0], &texts[1], &texts[2], &texts[3], origin)
+    };
+    parse(&texts, "kit").unwrap();
 
-    let cases = [
+    // spoil one text at a time
+    let cases: [(&str, usize, &str, &str, &str); 13] = [
         (
             "no typical corner",
-            corners.replace(".LIB cap_typ\n", ".LIB cap_other\n"),
-            models.clone(),
-            mismatch.clone(),
+            0,
+            ".LIB cap_typ\n",
+            ".LIB cap_other\n",
             "no section cap_typ",
         ),
         (
             "garbled area",
-            corners.replacen("cap_carea = 1.5E-15", "cap_carea = 1.5X-15", 1),
-            models.clone(),
-            mismatch.clone(),
+            0,
+            "cap_carea = 1.5E-15",
+            "cap_carea = 1.5X-15",
             "not a number",
         ),
         (
             "no area",
-            corners.replacen("cap_carea = 1.5E-15", "cap_area = 1.5E-15", 1),
-            models.clone(),
-            mismatch.clone(),
+            0,
+            "cap_carea = 1.5E-15",
+            "cap_area = 1.5E-15",
             "sets no cap_carea",
         ),
-        (
-            "no edge",
-            corners.clone(),
-            models.replace(" CJSW=40E-18", ""),
-            mismatch.clone(),
-            "no CJSW",
-        ),
+        ("no edge", 1, " CJSW=40E-18", "", "no CJSW"),
         (
             "negative edge",
-            corners.clone(),
-            models.replace("CJSW=40E-18", "CJSW=-40E-18"),
-            mismatch.clone(),
+            1,
+            "CJSW=40E-18",
+            "CJSW=-40E-18",
             "not a positive number",
         ),
-        (
-            "foreign area",
-            corners.clone(),
-            models.replace("CJ=cap_carea", "CJ=1.5E-15"),
-            mismatch.clone(),
-            "CJ of cmim_core",
-        ),
-        (
-            "no model",
-            corners.clone(),
-            models.replace("cmim_core", "other_core"),
-            mismatch.clone(),
-            "no cmim_core",
-        ),
-        (
-            "other scale",
-            corners.clone(),
-            models.clone(),
-            mismatch.replace("sqrt(l*w*1e12)", "(l*w*1e12)"),
-            "1/sqrt(area)",
-        ),
+        ("foreign area", 1, "CJ=cap_carea", "CJ=1.5E-15", "CJ of cmim_core"),
+        ("no model", 1, "cmim_core", "other_core", "no cmim_core"),
+        ("other scale", 2, "sqrt(l*w*1e12)", "(l*w*1e12)", "1/sqrt(area)"),
         (
             "three sigmas",
-            corners.clone(),
-            models.clone(),
-            mismatch.replace("(mm_ok != 1 ? 0 : 1)", "(mm_ok != 1 ? 0 : 3)"),
+            2,
+            "(mm_ok != 1 ? 0 : 1)",
+            "(mm_ok != 1 ? 0 : 3)",
             "as one sigma",
         ),
+        ("no agauss", 2, "agauss(1, 0.01,", "gauss(1, 0.01,", "agauss"),
         (
-            "no agauss",
-            corners.clone(),
-            models.clone(),
-            mismatch.replace("agauss(1, 0.01,", "gauss(1, 0.01,"),
-            "agauss",
+            "no nominal variant",
+            3,
+            "variants ()\n",
+            "variants (x)\n",
+            "no nominal variant",
+        ),
+        (
+            "no overlap",
+            3,
+            "allm6 metal6 allm5 metal5 42.708",
+            "allm6 metal6 allm4 metal4 42.708",
+            "no overlap",
+        ),
+        (
+            "garbled overlap",
+            3,
+            "allm6 metal6 allm5 metal5 42.708",
+            "allm6 metal6 allm5 metal5 4x.708",
+            "not a number",
         ),
     ];
-    for (name, corners, models, mismatch, expected) in cases {
-        let error = units::parse_model(&corners, &models, &mismatch, name).unwrap_err();
+    for (name, index, from, to, expected) in cases {
+        let mut spoilt = texts.clone();
+        assert!(spoilt[index].contains(from), "{name}: nothing to spoil");
+        spoilt[index] = spoilt[index].replace(from, to);
+        let error = parse(&spoilt, name).unwrap_err();
         println!("{name}: {error}");
         assert!(error.contains(expected), "{name}: {error}");
     }
@@ -169,13 +169,19 @@ fn unit_choice_takes_the_least_area_in_either_order() {
 fn a_count_just_past_the_tolerance_fails() {
     let (rules, model) = (Rules::sg13g2(), model());
     let unit = model.unit_ff(10_000, 10_000) / 1000.0;
+    let fit = units::Grids::default().least(&rules, 10_000, 4).unwrap();
+    let between = model.between_pf(unit, &fit);
+    println!(
+        "4 units of 10 um: {between} pF with {} fF of overlap",
+        1000.0 * model.wiring_pf(&fit)
+    );
+    assert!(between > 4.0 * unit);
     for (scale, passes) in [(1.0049, true), (1.0051, false), (0.9951, true), (0.9949, false)] {
-        let pf = 4.0 * unit * scale;
-        let result = units::choose(&rules, &model, &[pf], &[10_000], 0.005);
-        println!("4 units asked {scale} times: {result:?}");
+        let result = units::choose(&rules, &model, &[between * scale], &[10_000], 0.005);
+        println!("asked {scale} times as much: {result:?}");
         assert_eq!(result.is_ok(), passes, "scale {scale}");
         if let Ok(choice) = result {
-            assert_eq!(choice.fits[0].count, 4);
+            assert_eq!(choice.fits[0], fit);
         }
     }
 }
@@ -285,6 +291,28 @@ fn array_units_sit_on_a_grid_centred_in_their_ring() {
             })
             .collect();
         assert_eq!(units, expected);
+
+        // the top plate's overlap outside the MIM is its TopMetal1 inside the ring less the MIM under it
+        let (last_x, last_y) = (
+            border + columns as i64 * (w + rules.mim_b),
+            border + rows as i64 * (l + rules.mim_b),
+        );
+        let outside: i64 = shapes(&cell, Layer::TopMetal1)
+            .iter()
+            .filter(|r| r.x0 > border - 1000 && r.y0 > border - 1000 && r.x1 < last_x && r.y1 < last_y)
+            .map(|r| {
+                let under: i64 = mims
+                    .iter()
+                    .map(|m| {
+                        (r.x1.min(m.x1) - r.x0.max(m.x0)).max(0) * (r.y1.min(m.y1) - r.y0.max(m.y0)).max(0)
+                    })
+                    .sum();
+                r.area() - under
+            })
+            .sum();
+        let overlap = mimarray::overlap(&rules, w, l, rows, columns, count).unwrap();
+        println!("  overlap outside the MIM {:.2} um2", overlap as f64 / 1e6);
+        assert_eq!(overlap, outside);
 
         // the units' centroid is the array's centre
         let sum_x: i64 = units.iter().map(|(x, _)| 2 * x + w).sum();
@@ -473,7 +501,8 @@ fn bench_measures_each_schematic_array_at_its_drawn_value() {
 
         // the schematic has no wiring, so the bench gives the drawn value
         assert!((figure(&format!("{cell}_pf")) / array.drawn_pf - 1.0).abs() < 1e-5);
-        assert!((figure(&format!("{cell}_err_pct")) - array.error_pct).abs() < 1e-3);
+        let error_pct = 100.0 * (array.drawn_pf / array.sized_pf - 1.0);
+        assert!((figure(&format!("{cell}_err_pct")) - error_pct).abs() < 1e-3);
         assert!(figure(&format!("{cell}_wiring_ff")).abs() < 0.05);
         assert!(figure(&format!("{cell}_top_ff")).abs() < 0.05);
         assert!(figure(&format!("{cell}_bot_ff")).abs() < 0.05);

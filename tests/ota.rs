@@ -40,6 +40,7 @@ fn no_arrays() -> size::units::Arrays {
             area_ff_um2: 1.5,
             edge_ff_um: 0.04,
             mismatch_pct_um: 1.0,
+            overlap_ff_um2: 0.04,
         },
         count_tolerance: size::units::COUNT_TOLERANCE,
         arrays: vec![],

@@ -151,6 +151,45 @@ pub fn places(rows: u32, columns: u32, count: u32) -> Result<Vec<(u32, u32)>, St
     Ok(present)
 }
 
+/// Area in nm2 over which the top plate of an array lies on its bottom plate outside the MIM:
+/// the unit plates' overhang and the TopMetal1 that joins them across the gaps.
+pub fn overlap(rules: &Rules, w: i64, l: i64, rows: u32, columns: u32, count: u32) -> Result<i64, String> {
+    let present = places(rows, columns, count)?;
+    let has = |row: u32, column: u32| present.contains(&(row, column));
+    let plate = capacitor(rules, w, l).bbox_of(&[Layer::TopMetal1]).unwrap();
+    let (pitch_x, pitch_y) = (w + rules.mim_b, l + rules.mim_b);
+
+    // take a piece of top plate less its part over the four MIMs around it
+    let outside = |piece: Rect| {
+        let mut area = piece.area();
+        for (x, y) in [(0, 0), (pitch_x, 0), (0, pitch_y), (pitch_x, pitch_y)] {
+            let (x0, x1) = (piece.x0.max(x), piece.x1.min(x + w));
+            let (y0, y1) = (piece.y0.max(y), piece.y1.min(y + l));
+            area -= (x1 - x0).max(0) * (y1 - y0).max(0);
+        }
+        area
+    };
+    let across = Rect::new(plate.x1, plate.y0, pitch_x + plate.x0, plate.y1);
+    let along = Rect::new(plate.x0, plate.y1, plate.x1, pitch_y + plate.y0);
+    let corner = Rect::new(plate.x1, plate.y1, pitch_x + plate.x0, pitch_y + plate.y0);
+
+    let mut area = 0;
+    for &(row, column) in &present {
+        let (right, above) = (has(row, column + 1), has(row + 1, column));
+        area += outside(plate);
+        if right {
+            area += outside(across);
+        }
+        if above {
+            area += outside(along);
+        }
+        if right && above && has(row + 1, column + 1) {
+            area += outside(corner);
+        }
+    }
+    Ok(area)
+}
+
 /// Draw one capacitor as a common-centroid array. The units share one TopMetal1 plate (TOP)
 /// and one Metal5 plate (BOT), MIM.b apart. A ring of dummy strips of the least plate's width
 /// surrounds them, their plates tied together by a TopVia1 at each corner (DUM).

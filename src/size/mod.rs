@@ -88,7 +88,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], runner: &Runner) -> Result<Siz
     let otas = size_otas(spec, tables)?;
     let ranges = ranges(runner, spec, &otas)?;
     let caps = caps::size(spec, &ranges)?;
-    let model = units::read_model(&units::model_folder(spec.process))?;
+    let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),

@@ -17,6 +17,8 @@ pub struct MimModel {
     pub edge_ff_um: f64,
     /// one device's relative mismatch (1 sigma) times the square root of its area, in % um
     pub mismatch_pct_um: f64,
+    /// TopMetal1 over Metal5 outside a MIM in fF/um2, from Magic's nominal extraction rules
+    pub overlap_ff_um2: f64,
 }
 
 impl MimModel {
@@ -25,6 +27,17 @@ impl MimModel {
     pub fn unit_ff(&self, w: i64, l: i64) -> f64 {
         let (w, l) = (w as f64 / 1000.0, l as f64 / 1000.0);
         self.area_ff_um2 * w * l + 2.0 * self.edge_ff_um * (w + l)
+    }
+
+    /// Capacitance in pF between the plates of a fit of units of `unit_pf`: the units and the
+    /// overlap of the plates outside the MIM. The fringe at the plates' edges is left out.
+    pub fn between_pf(&self, unit_pf: f64, fit: &Fit) -> f64 {
+        fit.count as f64 * unit_pf + self.wiring_pf(fit)
+    }
+
+    /// Capacitance in pF of the overlap of a fit's plates outside the MIM.
+    pub fn wiring_pf(&self, fit: &Fit) -> f64 {
+        self.overlap_ff_um2 * fit.overlap_nm2 as f64 / 1e9
     }
 
     /// Relative mismatch (1 sigma, in %) of a capacitor of the given MIM area in um2.
@@ -62,8 +75,15 @@ fn section<'a>(text: &'a str, start: &str, end: &str) -> Option<Vec<&'a str>> {
 }
 
 /// Read the cap_cmim figures from the texts of the kit's capacitor corner library, its
-/// capacitor models and its mismatch models. `origin` names them in messages.
-pub fn parse_model(corners: &str, models: &str, mismatch: &str, origin: &str) -> Result<MimModel, String> {
+/// capacitor models, its mismatch models and Magic's extraction rules for the kit. `origin`
+/// names them in messages.
+pub fn parse_model(
+    corners: &str,
+    models: &str,
+    mismatch: &str,
+    extraction: &str,
+    origin: &str,
+) -> Result<MimModel, String> {
     let fail = |message: String| format!("{origin}: {message}");
 
     // area capacitance of the typical corner, in F/um2
@@ -118,37 +138,50 @@ pub fn parse_model(corners: &str, models: &str, mismatch: &str, origin: &str) ->
     }
     let mismatch = number(sigma, "mismatch sigma of cap_cmim").map_err(fail)? * 100.0;
 
+    // TopMetal1 (metal6) over Metal5 in the nominal variant of Magic's rules, in aF/um2
+    let nominal = section(extraction, "variants ()", "variants")
+        .ok_or_else(|| fail("the extraction rules have no nominal variant ()".into()))?;
+    let overlap = nominal
+        .iter()
+        .map(|line| line.split_whitespace().collect::<Vec<_>>())
+        .find(|words| {
+            words.len() == 6 && words[..5] == ["defaultoverlap", "allm6", "metal6", "allm5", "metal5"]
+        })
+        .ok_or_else(|| fail("the nominal extraction rules give no overlap of metal6 over metal5".into()))?[5];
+    let overlap = number(overlap, "overlap of metal6 over metal5").map_err(fail)? / 1000.0;
+
     Ok(MimModel {
         area_ff_um2: area,
         edge_ff_um: edge,
         mismatch_pct_um: mismatch,
+        overlap_ff_um2: overlap,
     })
 }
 
-/// The kit's ngspice model folder under $PDK_ROOT (default /opt/pdk).
-pub fn model_folder(process: crate::pdk::Process) -> std::path::PathBuf {
+/// The kit's tool folder under $PDK_ROOT (default /opt/pdk).
+pub fn kit_folder(process: crate::pdk::Process) -> std::path::PathBuf {
     let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    Path::new(&root)
-        .join(process.kit())
-        .join("libs.tech/ngspice/models")
+    Path::new(&root).join(process.kit()).join("libs.tech")
 }
 
-/// Read the cap_cmim figures from the kit's ngspice model folder.
-pub fn read_model(folder: &Path) -> Result<MimModel, String> {
+/// Read the cap_cmim figures from the kit's ngspice models and Magic's extraction rules.
+pub fn read_model(kit: &Path) -> Result<MimModel, String> {
     let read = |name: &str| {
-        let path = folder.join(name);
+        let path = kit.join(name);
         std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
     };
     parse_model(
-        &read("cornerCAP.lib")?,
-        &read("capacitors_mod.lib")?,
-        &read("capacitors_mod_mismatch.lib")?,
-        &folder.display().to_string(),
+        &read("ngspice/models/cornerCAP.lib")?,
+        &read("ngspice/models/capacitors_mod.lib")?,
+        &read("ngspice/models/capacitors_mod_mismatch.lib")?,
+        &read("magic/ihp-sg13g2-extract.tech")?,
+        &kit.display().to_string(),
     )
 }
 
-/// Largest error of a capacitor's whole count of units against its sizing. The rest of the
-/// 2 % that the extracted array may differ by is left to the wiring.
+/// Largest error of a capacitor's whole count of units and its plates' overlap outside the MIM
+/// against its sizing. The rest of the 2 % that the extracted array may differ by is left to the
+/// fringe at the plates' edges, which the sizing does not count.
 pub const COUNT_TOLERANCE: f64 = 0.005;
 
 /// Capacitors that share one unit, so that their ratios hold whatever the MIM's edge does.
@@ -177,6 +210,7 @@ pub struct Array {
     pub unit_ff: f64,
     pub sized_pf: f64,
     pub drawn_pf: f64,
+    pub wiring_pf: f64,
     pub error_pct: f64,
     pub width_um: f64,
     pub height_um: f64,
@@ -244,13 +278,14 @@ impl Arrays {
     }
 }
 
-/// A count of units and the grid that holds it.
+/// A count of units, the grid that holds it, and the overlap of its plates outside the MIM.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Fit {
     pub count: u32,
     pub rows: u32,
     pub columns: u32,
     pub area_nm2: i64,
+    pub overlap_nm2: i64,
 }
 
 /// The unit side that one group takes, with each capacitor's fit, in the group's order, and the
@@ -299,15 +334,16 @@ impl Grids {
             }
         }
         grids.sort();
-        grids
+        let (area_nm2, rows, columns) = grids
             .into_iter()
-            .find(|&(_, rows, columns)| self.fits(rows, columns, count))
-            .map(|(area_nm2, rows, columns)| Fit {
-                count,
-                rows,
-                columns,
-                area_nm2,
-            })
+            .find(|&(_, rows, columns)| self.fits(rows, columns, count))?;
+        Some(Fit {
+            count,
+            rows,
+            columns,
+            area_nm2,
+            overlap_nm2: mimarray::overlap(rules, side, side, rows, columns, count).ok()?,
+        })
     }
 }
 
@@ -328,14 +364,15 @@ pub fn choose(
     for &side in sides {
         mimarray::check_unit(rules, side, side)?;
         let unit = model.unit_ff(side, side) / 1000.0;
-        let error = |count: u32, pf: f64| (count as f64 * unit / pf - 1.0).abs();
+        let error = |fit: &Fit, pf: f64| (model.between_pf(unit, fit) / pf - 1.0).abs();
         let mut fits = Vec::new();
         for &pf in capacitors {
-            let whole = pf / unit;
-            let fit = [whole.floor(), whole.ceil()]
+            let whole = (pf / unit).floor();
+            let fit = [whole - 1.0, whole, whole + 1.0]
                 .into_iter()
-                .filter(|&count| count >= 1.0 && error(count as u32, pf) <= tolerance)
+                .filter(|&count| count >= 1.0)
                 .filter_map(|count| grids.least(rules, side, count as u32))
+                .filter(|fit| error(fit, pf) <= tolerance)
                 .min_by_key(|fit| fit.area_nm2);
             match fit {
                 Some(fit) => fits.push(fit),
@@ -351,7 +388,7 @@ pub fn choose(
             worst_error: fits
                 .iter()
                 .zip(capacitors)
-                .map(|(fit, &pf)| error(fit.count, pf))
+                .map(|(fit, &pf)| error(fit, pf))
                 .fold(0.0, f64::max),
             fits,
         });
@@ -407,6 +444,7 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
         let side_um = choice.side as f64 / 1000.0;
         for ((name, pf), fit) in names.iter().zip(&values).zip(&choice.fits) {
             let drawn_pf = fit.count as f64 * unit_ff / 1000.0;
+            let wiring_pf = model.wiring_pf(fit);
             let (width, height) = mimarray::footprint(rules, choice.side, choice.side, fit.rows, fit.columns);
             let mim_um2 = fit.count as f64 * side_um * side_um;
             let holes = fit.rows * fit.columns - fit.count;
@@ -422,14 +460,16 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
                 unit_ff,
                 sized_pf: *pf,
                 drawn_pf,
-                error_pct: 100.0 * (drawn_pf / pf - 1.0),
+                wiring_pf,
+                error_pct: 100.0 * ((drawn_pf + wiring_pf) / pf - 1.0),
                 width_um: width as f64 / 1000.0,
                 height_um: height as f64 / 1000.0,
                 area_um2: (width * height) as f64 / 1e6,
                 mismatch_pct: model.mismatch_pct(mim_um2),
                 reason: format!(
                     "{} units of {side_um} um ({unit_ff:.2} fF) on a {} by {} grid{} in a ring of dummy strips, \
-                     within {:.1} % of {pf:.4} pF; random mismatch {:.3} % (1 sigma) from its {mim_um2:.0} um2 of MIM",
+                     with {:.2} fF of plate over plate outside the MIM, within {:.1} % of {pf:.4} pF; random \
+                     mismatch {:.3} % (1 sigma) from its {mim_um2:.0} um2 of MIM",
                     fit.count,
                     fit.rows,
                     fit.columns,
@@ -439,6 +479,7 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
                         (corners, 0) => format!(", {corners} corners left free"),
                         (corners, _) => format!(", {corners} corners and the centre left free"),
                     },
+                    1000.0 * wiring_pf,
                     100.0 * COUNT_TOLERANCE,
                     model.mismatch_pct(mim_um2)
                 ),
@@ -451,8 +492,9 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
     let mut reasons = vec![
         format!(
             "cap_cmim gives {} fF/um2 and {} fF/um of edge at the typical corner and a mismatch of {} % um \
-             over the square root of a device's area, read from the kit's capacitor and mismatch models",
-            model.area_ff_um2, model.edge_ff_um, model.mismatch_pct_um
+             over the square root of a device's area, read from the kit's capacitor and mismatch models; \
+             TopMetal1 over Metal5 adds {} fF/um2 outside the MIM, from Magic's nominal extraction rules",
+            model.area_ff_um2, model.edge_ff_um, model.mismatch_pct_um, model.overlap_ff_um2
         ),
         "random mismatch follows a capacitor's whole area and not its unit, so each unit is chosen for the \
          least area of its arrays, and the capacitors whose ratio matters share it"
@@ -463,8 +505,9 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
         let area: f64 = members.iter().map(|a| a.area_um2).sum();
         reasons.push(format!(
             "{group}: a {} um unit for {}, whose counts and grids take the least total area ({area:.0} um2) of the \
-             units from the least plate to the largest MIM device that draw each within {:.1} % of its sizing, \
-             and whose side puts the largest error least among the units of those counts",
+             units from the least plate to the largest MIM device that draw each within {:.1} % of its sizing \
+             with the plates' overlap outside the MIM, and whose side puts the largest error least among the \
+             units of those counts",
             members[0].unit_w_nm as f64 / 1000.0,
             names.join(", "),
             100.0 * COUNT_TOLERANCE
