@@ -4,8 +4,7 @@ Each capacitor of the two integrators is a cell of its own: an array of equal sq
 units in common centroid inside a ring of dummy strips. `make size` chooses each array's unit and
 count from the capacitor values of the sizing and writes them with their reasons into the `mim`
 section of build/sizing.json. `make views` draws the cells from there, and `skold build` refuses
-arrays that no longer match the capacitor values of the same file. The capacitor values are
-provisional until the swing-histogram sizing, so the arrays and every figure below follow them.
+arrays that no longer match the capacitor values of the same file.
 
 ## Cells and ports
 
@@ -25,18 +24,19 @@ TopMetal2 above and BOT from Metal4 below, since the dummy ring surrounds both p
 
 ## Choosing the unit
 
-skold reads three figures of cap_cmim from the SG13G2 ngspice models under $PDK_ROOT each time
-`make size` runs, and stops when a file is missing or reads differently.
+skold reads four figures from the kit under $PDK_ROOT each time `make size` runs, and stops when
+a file is missing or reads differently.
 
 | Figure | Value | Where the kit gives it |
 |---|---|---|
-| Area capacitance | 1.5 fF/µm² | cap_carea, section cap_typ of the capacitor corner library |
-| Edge capacitance | 0.04 fF/µm of perimeter | CJSW of the model cmim_core in the capacitor models |
-| Mismatch of one device | 1 %·µm / √A (1σ) | agauss(1, 0.01, 1), scaled by 1/√(area in µm²), in cap_cmim of the capacitor mismatch models |
+| Area capacitance | 1.5 fF/µm² | cap_carea, section cap_typ of the SG13G2 ngspice capacitor corner library |
+| Edge capacitance | 0.04 fF/µm of perimeter | CJSW of the model cmim_core in the ngspice capacitor models |
+| Mismatch of one device | 1 %·µm / √A (1σ) | agauss(1, 0.01, 1), scaled by 1/√(area in µm²), in cap_cmim of the ngspice capacitor mismatch models |
+| TopMetal1 over Metal5 | 42.7 aF/µm² | the overlap of metal6 over metal5 in the nominal variant of Magic's extraction rules for the kit |
 
-A unit of w by l µm therefore holds 1.5·w·l + 0.08·(w + l) fF, as ngspice computes it. A one-off
-ngspice AC run at tt, outside the project, gave 151.6 fF for 10 by 10 µm and 152.0 fF for 5 by
-20 µm, equal to the formula.
+A unit of w by l µm holds 1.5·w·l + 0.08·(w + l) fF, as ngspice computes it. A one-off ngspice
+AC run at tt, outside the project, gave 151.6 fF for 10 by 10 µm and 152.0 fF for 5 by 20 µm,
+equal to the formula.
 
 The random mismatch of a capacitor is 1 %·µm over the square root of its whole MIM area, whatever
 its unit, so a larger or smaller unit buys no matching and the unit is chosen for area. The
@@ -47,12 +47,12 @@ with another.
 
 For each group skold tries every square side on the 5 nm grid from the least plate (1.64 µm,
 MIM.a and TM1.a) to the largest MIM device (75 µm, MIM.g, SG13G2 layout rules, section 6.11). A
-side is usable when a whole count of units draws every capacitor of the group within 0.5 % of its
-value, which leaves the rest of the 2 % band to the wiring. Each count takes the grid of least
-footprint that holds it. skold keeps the counts and grids of the usable side with the least total
-area, and of the sides that give those same counts and grids it takes the one with the least
-largest error. C_dac2 sets int2's unit, because no count below 4 units draws it together with
-C_s2 and C_int2 within 0.5 %.
+side is usable when a whole count of units, with the top plate's overlap of the bottom plate
+outside the MIM, comes within 0.5 % of every capacitor of the group. Each count takes the grid of
+least footprint that holds it. skold keeps the counts and grids of the usable side with the least
+total area, and of the sides that give those same counts and grids it takes the one with the
+least largest error. The fringe along the top plate's outer edge is not counted. It adds about
+19 aF per µm of that edge in the run below, which is what the rest of the 2 % band is left for.
 
 ## Drawing an array
 
@@ -69,23 +69,26 @@ of wide lines (M5.f, 0.6 µm, section 5.17), which binds ahead of TM1.b. The dum
 Metal5 plates are tied by one TopVia1 in each corner of the ring. An array is thus 8.08 µm wider
 and taller than its units and the gaps between them.
 
-## Arrays of the provisional capacitors
+## Arrays of the sized capacitors
 
-The unit, count, area and drawn value come from `make size` on branch mim (issue 10), and the
+The sized values are those of the swing-histogram sizing. The unit, count, area, drawn value and
+overlap come from `make size` on branch mim after the merge of that sizing (issue 10), and the
 extracted value from the `mim_cap` bench in `signoff run signoff/cdc.toml` on the same branch, at
-tt. Drawn is the count times the unit's value from the kit's figures. Error is the extracted value
+tt. Drawn is the count times the unit's value from the kit's figures, and overlap is the
+predicted capacitance of the plates' overlap outside the MIM. Error is the extracted value
 against the sized one.
 
-| Cell | Unit (µm) | Units | Grid | Area (µm²) | Sized (pF) | Drawn (pF) | Extracted (pF) | Error | Mismatch (1σ) |
-|---|---|---|---|---|---|---|---|---|---|
-| `ccds` | 18.205 | 9 | 3 × 3 | 4 083 | 4.5000 | 4.5004 | 4.5099 | +0.22 % | 0.018 % |
-| `cint1` | 18.205 | 20 | 4 × 5 | 8 395 | 10.0000 | 10.0009 | 10.0213 | +0.21 % | 0.012 % |
-| `cs2` | 5.88 | 19 | 3 × 7, two corners free | 1 423 | 1.0000 | 1.0032 | 1.0096 | +0.96 % | 0.039 % |
-| `cdac2` | 5.88 | 4 | 2 × 2 | 418 | 0.2118 | 0.2112 | 0.2125 | +0.37 % | 0.085 % |
-| `cint2` | 5.88 | 38 | 5 × 8, two corners free | 2 366 | 2.0000 | 2.0065 | 2.0190 | +0.95 % | 0.028 % |
+| Cell | Unit (µm) | Units | Grid | Area (µm²) | Sized (pF) | Drawn (pF) | Overlap (fF) | Extracted (pF) | Error | Mismatch (1σ) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `ccds` | 17.73 | 10 | 2 × 5 | 4 376 | 4.7365 | 4.7437 | 5.96 | 4.7546 | +0.38 % | 0.018 % |
+| `cint1` | 17.73 | 16 | 4 × 4 | 6 529 | 7.6220 | 7.5899 | 11.03 | 7.6066 | −0.20 % | 0.014 % |
+| `cs2` | 3.02 | 35 | 5 × 7 | 840 | 0.5000 | 0.4957 | 4.73 | 0.5020 | +0.40 % | 0.056 % |
+| `cdac2` | 3.02 | 10 | 2 × 5 | 377 | 0.1423 | 0.1416 | 1.00 | 0.1435 | +0.88 % | 0.105 % |
+| `cint2` | 3.02 | 46 | 6 × 8, two corners free | 1 064 | 0.6593 | 0.6515 | 6.39 | 0.6598 | +0.08 % | 0.049 % |
 
-The five arrays take 16 683 µm² for 17.7 pF. The 5 µm unit of the retired `mimarray` cell would
-have taken about 27 000 µm² for 20 pF (design review, row 12).
+The five arrays take 13 184 µm² for 13.66 pF, about 965 µm² a picofarad. The 5 µm unit of the
+retired `mimarray` cell needed about 1 350 µm² a picofarad (27 000 µm² for 20 pF, design review,
+row 12). From the extracted values c2 comes out 0.32 % and d2 0.79 % above the sizing.
 
 ## Checking the extracted arrays
 
@@ -98,21 +101,19 @@ ground. The bench reads the sized and drawn values from build/benches/mim_arrays
 a `[[goal]]` each. They are judged at tt only, because the capacitor corners move every MIM by the
 same ±10 %, which no ratio of the loop sees.
 
-| Cell | Between the plates, wiring (fF) | TOP to ground (fF) | BOT to ground (fF) |
+| Cell | Between the plates beyond the units (fF) | TOP to ground (fF) | BOT to ground (fF) |
 |---|---|---|---|
-| `ccds` | 9.4 | 16.8 | 45.1 |
-| `cint1` | 20.4 | 25.3 | 83.8 |
-| `cs2` | 6.3 | 7.9 | 16.8 |
-| `cdac2` | 1.3 | 3.3 | 6.6 |
-| `cint2` | 12.5 | 10.7 | 26.3 |
+| `ccds` | 10.9 | 21.3 | 49.3 |
+| `cint1` | 16.7 | 24.4 | 67.3 |
+| `cs2` | 6.3 | 6.3 | 12.1 |
+| `cdac2` | 1.9 | 3.6 | 6.2 |
+| `cint2` | 8.3 | 6.9 | 13.5 |
 
-The wiring is the extracted value less the drawn one, from the same run. It is about 0.2 % of the
-18.205 µm arrays and 0.63 % of the 5.88 µm arrays alike, so int2's ratios keep it out. The
-bottom plate of `ccds` adds its 45 fF to the parasitic capacitance of DMID.
+The first column is the extracted value less the drawn one, from the same run. The bottom plate
+of `ccds` adds its 49 fF to the parasitic capacitance of DMID.
 
-As a hand check of `cint1`, 20 units of 18.205 µm hold 20 × (1.5 × 18.205² + 0.08 × 36.41) fF,
-which is 10.0009 pF. The bench measured 10.0213 pF, so the wiring adds 20.4 fF, equal to the
-capacitance between TOP and BOT in Magic's extracted netlist (20.35 fF). The top plate lies over
-the bottom plate outside the MIM on 340.6 µm², mostly in the 0.6 µm gaps (measured on the drawn
-layers with KLayout). At the 42.7 aF/µm² of Magic's nominal extraction rules for the kit that
-gives 14.5 fF, and the fringe at the plates' edges gives the rest.
+As a hand check of `cint1`, 16 units of 17.73 µm hold 16 × (1.5 × 17.73² + 0.08 × 35.46) fF,
+which is 7.5899 pF. The top plate lies over the bottom plate outside the MIM on 258.2 µm²
+(measured on the drawn layers with KLayout), which gives 11.0 fF at 42.7 aF/µm², as the sizing
+predicts. The bench measured 7.6066 pF, so the fringe along the top plate's 290 µm of outer edge
+adds the remaining 5.7 fF.
