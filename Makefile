@@ -72,7 +72,7 @@ $(VENV_STAMP): Makefile
 	echo $(PIP_PINS) > $@
 
 pytest: $(VENV_STAMP) views
-	$(PYTHON) -m pytest -q checks post/tests
+	$(PYTHON) -m pytest -q checks post/tests benches studies
 
 # substrate ring of the tswitch, on the GDS just built
 guard-ring: views $(VENV_STAMP)
