@@ -17,7 +17,6 @@ struct RawSpec {
     switching: Switching,
     #[serde(rename = "switch")]
     switches: Vec<RawSwitch>,
-    mimarray: RawMimarray,
     rbias: RawRbias,
     ota1: Ota,
     ota2: Ota,
@@ -241,19 +240,6 @@ fn check_ota(name: &str, ota: &Ota, process: Process, corners: &[Corner]) -> Res
 
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]
-struct RawMimarray {
-    unit: RawPlate,
-}
-
-#[derive(Deserialize, Debug)]
-#[serde(deny_unknown_fields)]
-struct RawPlate {
-    w_um: f64,
-    l_um: f64,
-}
-
-#[derive(Deserialize, Debug)]
-#[serde(deny_unknown_fields)]
 struct RawRbias {
     w_um: f64,
     l_um: f64,
@@ -406,8 +392,16 @@ impl Load {
 /// phase B and P in phase A.
 pub const COUNTING_NODES: [&str; 3] = ["DMID", "S", "P"];
 
-/// Cells that are not switches, whose names a switch cell may not take.
-pub const OTHER_CELLS: [&str; 4] = ["mimarray", "rbias", "ota1", "ota2"];
+/// Cells that are not switches or capacitor arrays, whose names a switch cell may not take.
+pub const OTHER_CELLS: [&str; 3] = ["rbias", "ota1", "ota2"];
+
+/// Whether a cell name belongs to a cell that is not a switch.
+fn taken(cell: &str) -> bool {
+    OTHER_CELLS.contains(&cell)
+        || crate::size::caps::NAMES
+            .iter()
+            .any(|name| crate::size::units::cell_name(name) == cell)
+}
 
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]
@@ -512,7 +506,7 @@ fn switch(raw: &RawSwitch) -> Result<Switch, String> {
     if raw.in_loop && !matches!(on, Phase::A | Phase::B) {
         return Err(format!("{what}: in_loop needs phase A or B, not {}", on.name()));
     }
-    if !named(&raw.cell) || OTHER_CELLS.contains(&raw.cell.as_str()) {
+    if !named(&raw.cell) || taken(&raw.cell) {
         return Err(format!("{what}: cell \"{}\" is not a free cell name", raw.cell));
     }
     Ok(Switch {
@@ -599,13 +593,6 @@ impl Size {
     }
 }
 
-/// Unit capacitor of the MIM array, in nm.
-#[derive(Clone, Debug)]
-pub struct Mimarray {
-    pub w: i64,
-    pub l: i64,
-}
-
 /// Folded bias resistor: `segments` rppd pieces of w by l in nm.
 #[derive(Clone, Debug)]
 pub struct Rbias {
@@ -621,7 +608,6 @@ pub struct Spec {
     pub corners: Vec<String>,
     pub switching: Switching,
     pub switches: Vec<Switch>,
-    pub mimarray: Mimarray,
     pub rbias: Rbias,
     pub ota1: Ota,
     pub ota2: Ota,
@@ -734,10 +720,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
             .map(switch)
             .collect::<Result<_, _>>()
             .map_err(fail)?,
-        mimarray: Mimarray {
-            w: length("mimarray.unit.w_um", raw.mimarray.unit.w_um).map_err(fail)?,
-            l: length("mimarray.unit.l_um", raw.mimarray.unit.l_um).map_err(fail)?,
-        },
         rbias: Rbias {
             w: length("rbias.w_um", raw.rbias.w_um).map_err(fail)?,
             l: length("rbias.l_um", raw.rbias.l_um).map_err(fail)?,
@@ -791,15 +773,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
 
     // passive limits of the kit's layout rules
     let rules = spec.process.rules();
-    let plate = rules.mim_a.max(rules.tm1_a);
-    if spec.mimarray.w < plate || spec.mimarray.l < plate {
-        return Err(fail(format!(
-            "mimarray.unit of {} by {} um is below the least plate of {} um (MIM.a, TM1.a)",
-            spec.mimarray.w as f64 / 1000.0,
-            spec.mimarray.l as f64 / 1000.0,
-            plate as f64 / 1000.0
-        )));
-    }
     if spec.rbias.w < rules.rppd_a || spec.rbias.l < rules.rppd_e {
         return Err(fail(format!(
             "rbias of {} by {} um is below Rppd.a ({} um wide) or Rppd.e ({} um long)",

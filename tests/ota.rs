@@ -33,6 +33,21 @@ fn some_caps() -> size::caps::Caps {
     }
 }
 
+/// Capacitor arrays of no capacitor, for tests of the sizing file's OTAs.
+fn no_arrays() -> size::units::Arrays {
+    size::units::Arrays {
+        model: size::units::MimModel {
+            area_ff_um2: 1.5,
+            edge_ff_um: 0.04,
+            mismatch_pct_um: 1.0,
+            overlap_ff_um2: 0.04,
+        },
+        count_tolerance: size::units::COUNT_TOLERANCE,
+        arrays: vec![],
+        reasons: vec![],
+    }
+}
+
 fn runner(name: &str) -> Runner {
     Runner::new(&PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name), Some(2))
 }
@@ -543,6 +558,7 @@ fn sizing_file_names_every_ota_once() {
         otas: vec![ota1.clone(), ota1.clone()],
         caps: some_caps(),
         switches: Default::default(),
+        mim: no_arrays(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -553,6 +569,7 @@ fn sizing_file_names_every_ota_once() {
         otas: vec![other],
         caps: some_caps(),
         switches: Default::default(),
+        mim: no_arrays(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");
@@ -572,9 +589,12 @@ fn sizing_predicts_at_the_spec_corners() {
     // switches are sized at ss_hot, which this spec leaves out, so the OTAs and capacitors stand alone
     let otas = size::size_otas(&spec, &loaded).unwrap();
     let ranges = size::ranges(&runner("two_corners"), &spec, &otas).unwrap();
+    let caps = size::caps::size(&spec, &ranges).unwrap();
+    let model = size::units::read_model(&size::units::kit_folder(spec.process)).unwrap();
     let sized = SizingFile {
         spec_digest: spec.digest(),
-        caps: size::caps::size(&spec, &ranges).unwrap(),
+        mim: size::units::size(&spec.process.rules(), &model, &caps).unwrap(),
+        caps,
         otas,
         switches: Default::default(),
     };

@@ -4,6 +4,7 @@ pub mod caps;
 pub mod noise;
 pub mod check;
 pub mod ota;
+pub mod units;
 pub mod switch_check;
 pub mod switches;
 
@@ -24,6 +25,7 @@ pub struct SizingFile {
     pub otas: Vec<Sizing>,
     pub caps: caps::Caps,
     pub switches: switches::Switches,
+    pub mim: units::Arrays,
 }
 
 /// Load the tables of the given corners.
@@ -95,12 +97,15 @@ pub fn size(
     let otas = size_otas(spec, tables)?;
     let ranges = ranges(runner, spec, &otas)?;
     let caps = caps::size(spec, &ranges)?;
+    let model = units::read_model(&units::kit_folder(spec.process))?;
+    let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
         caps,
         switches,
+        mim,
     })
 }
 

@@ -181,10 +181,6 @@ off = ["VCMX±V2", "VCMX"]
 step = ["VCMX±V2", "VCMX"]
 load = "c_int2"
 
-# first piece of an integrator's capacitors, a 2 by 2 common-centroid array
-[mimarray]
-unit = { w_um = 5.0, l_um = 5.0 }
-
 # beta-multiplier resistor, provisional until the bias sizing
 [rbias]
 w_um = 0.5
