@@ -25,7 +25,7 @@ DENSITY_HZ = 1e6
 LOWEST_LOOP_GAIN = 10.0
 START_PHASE_DEG = 10.0
 
-# DMID and P float for a whole phase in int1. Each gets a 1 Tohm path to its reference,
+# P floats in phase A and DMID in phase B. Each gets a 1 Tohm path to its reference,
 # so that the operating point is defined, and the path is open at every frequency swept.
 FLOAT_OHM = "1T"
 
@@ -87,7 +87,7 @@ def read_inputs(spec_path, sizing_path):
 
 
 def ota_devices(netlist_text):
-    """Instance and model of every kit MOS inside the ota1 subcircuit."""
+    """Instance, model and drain, gate and source of every kit MOS inside the ota1 subcircuit."""
     devices = []
     inside = False
     for line in netlist_text.splitlines():
@@ -102,7 +102,7 @@ def ota_devices(netlist_text):
         elif inside and head.startswith("x"):
             models = [w.lower() for w in words[1:] if w.lower() in ("sg13_hv_nmos", "sg13_hv_pmos")]
             if models:
-                devices.append((head, models[0]))
+                devices.append((head, models[0], " ".join(words[1:4])))
     if not devices:
         raise BenchError("the netlist holds no ota1 subcircuit with kit transistors")
     return devices
@@ -116,6 +116,8 @@ def network(phase, v):
     """The int1 network around ota1 in one phase, with the probe at INN."""
     on, off = "vdd 0", "0 vdd"
     a = phase == "a"
+
+    # VCMR stands at VCMX's level until the vcm cell sets it
     sensor = 2 * v["sensor_c0_pf"]
     lines = [
         "* feed supply, bias and references",
@@ -205,7 +207,7 @@ def network_deck(phase, v, header, netlist, devices):
     # Correlated double sampling takes out what lies well below the clock, so the noise
     # is integrated from half the clock up.
     low = v["fs_ksps"] * 1e3 / 2
-    vectors = " ".join(noise_vector(i, m) for i, m in devices)
+    vectors = " ".join(noise_vector(i, m) for i, m, _ in devices)
     title = f"ota1 in int1's phase-{phase.upper()} network"
     body = [
         title,
@@ -235,7 +237,7 @@ def network_deck(phase, v, header, netlist, devices):
 
 def density_deck(v, header, netlist, devices):
     """ota1 alone in unity gain, for its input-referred noise density."""
-    vectors = " ".join(noise_vector(i, m) for i, m in devices)
+    vectors = " ".join(noise_vector(i, m) for i, m, _ in devices)
     body = [
         "ota1 input-referred noise",
         f".include {header}",
@@ -282,6 +284,13 @@ def run(folder, name, deck, outputs):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     path.write_text(deck)
+
+    # signoff names its own start-up file for ngspice; outside it, take the kit's
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        kit = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not kit.is_file():
+            raise BenchError(f"{kit} is missing")
+        shutil.copy(kit, folder / ".spiceinit")
     with open(log, "w") as out:
         result = subprocess.run(
             ["ngspice", "-b", path.name],
@@ -431,11 +440,24 @@ def phase_figures(folder, phase, v, header, netlist, devices):
     run(folder, f"phase_{phase}", network_deck(phase, v, header, netlist, devices), files)
     _, _, (pm, fu) = loop_figures(folder, f"phase_{phase}_")
 
-    names = [noise_vector(i, m) for i, m in devices]
+    names = [noise_vector(i, m) for i, m, _ in devices]
     frequency_n, noise = read_columns(folder / files[2], ["onoise_spectrum", *names], False)
     total = integrate(frequency_n, noise["onoise_spectrum"])
-    ota = sum(integrate(frequency_n, noise[name]) for name in names)
-    return pm, fu, total, ota
+    parts = [integrate(frequency_n, noise[name]) for name in names]
+    return pm, fu, total, parts
+
+
+def largest(devices, parts, total, count=8):
+    """Log what adds most to a mean square, by device, with an extracted device's fingers
+    gathered by their gate and their two diffusions."""
+    groups = {}
+    for (instance, _, nets), part in zip(devices, parts):
+        drain, gate, source = nets.split()
+        key = f"gate {gate}, {' and '.join(sorted((drain, source)))}"
+        names, sum_ = groups.get(key, ([], 0.0))
+        groups[key] = (names + [instance], sum_ + part)
+    for key, (names, part) in sorted(groups.items(), key=lambda item: -item[1][1])[:count]:
+        print(f"int1 loops:   {100 * part / total:5.1f} % {key} ({' '.join(names)})")
 
 
 def main(argv=None):
@@ -460,13 +482,6 @@ def main(argv=None):
                 raise BenchError(f"{path} is missing")
         folder = Path(args.dir)
         folder.mkdir(parents=True, exist_ok=True)
-
-        # signoff names its own start-up file for ngspice; outside it, take the kit's
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            kit = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-            if not kit.is_file():
-                raise BenchError(f"{kit} is missing")
-            shutil.copy(kit, folder / ".spiceinit")
         v = read_inputs(args.spec, args.sizing)
         devices = ota_devices(netlist.read_text())
         print(
@@ -478,27 +493,26 @@ def main(argv=None):
         # input-referred density of ota1 alone
         run(folder, "density", density_deck(v, header, netlist, devices), ["density.txt"])
         frequency, density = read_columns(
-            folder / "density.txt", ["inoise_spectrum", "onoise_spectrum", *(noise_vector(i, m) for i, m in devices)], False
+            folder / "density.txt", ["inoise_spectrum", "onoise_spectrum", *(noise_vector(i, m) for i, m, _ in devices)], False
         )
         vn = at_frequency(frequency, density["inoise_spectrum"], DENSITY_HZ)
         print(f"int1 loops: ota1 alone, {vn * 1e9:.2f} nV/sqrt(Hz) at {DENSITY_HZ:g} Hz", flush=True)
         gain = at_frequency(frequency, density["onoise_spectrum"], DENSITY_HZ) / vn
-        for name, part in sorted(
-            ((i, at_frequency(frequency, density[noise_vector(i, m)], DENSITY_HZ) / gain) for i, m in devices),
-            key=lambda item: -item[1],
-        ):
-            print(f"int1 loops:   {name} {part * 1e9:.2f} nV/sqrt(Hz), {100 * (part / vn) ** 2:.1f} %")
+        parts = [(at_frequency(frequency, density[noise_vector(i, m)], DENSITY_HZ) / gain) ** 2 for i, m, _ in devices]
+        largest(devices, parts, vn**2)
 
         figures = {"vn_nv": vn * 1e9}
         sampled = {}
         for phase in ("a", "b"):
-            pm, fu, total, ota = phase_figures(folder, phase, v, header, netlist, devices)
+            pm, fu, total, parts = phase_figures(folder, phase, v, header, netlist, devices)
+            ota = sum(parts)
             sampled[phase] = ota
             print(
                 f"int1 loops: phase {phase.upper()}, margin {pm:.1f} deg at {fu / 1e6:.3f} MHz, "
                 f"noise {math.sqrt(total) * 1e6:.1f} uV rms of which ota1 {math.sqrt(ota) * 1e6:.1f} uV",
                 flush=True,
             )
+            largest(devices, parts, total)
             figures[f"pm_{phase}_deg"] = pm
             figures[f"fu_{phase}_hz"] = fu
             figures[f"e_{phase}_uv"] = math.sqrt(ota) * 1e6

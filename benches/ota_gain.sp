@@ -3,7 +3,7 @@ ota1 open-loop gain
 * feed supply and bias
 * Keep Ibn and Ibp equal to ibn_ua and ibp_ua in the [ota1] section of the default spec, because the bias diodes MBN and MBP size every mirror from them.
 Vdd vdd 0 {vdd}
-Ibn vdd ibn 1.0u
+Ibn vdd ibn 2.0u
 Ibp ibp 0 1.2u
 
 * drive the input at VCMX

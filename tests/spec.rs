@@ -215,8 +215,8 @@ fn common_mode_lies_inside_the_least_supply_of_the_corners() {
 
 #[test]
 fn role_lengths_keep_to_the_grid_the_kit_and_the_tables() {
-    let input = "input = { gm_id = 17.0, l_um = 1.5 }";
-    let at = |l: &str| with_in("ota1", input, &format!("input = {{ gm_id = 17.0, l_um = {l} }}"));
+    let input = "input = { gm_id = 20.0, l_um = 1.2 }";
+    let at = |l: &str| with_in("ota1", input, &format!("input = {{ gm_id = 20.0, l_um = {l} }}"));
     println!("input pair lengths");
     parse(&at("2.005"), "case").unwrap();
     rejects(&at("2.003"), "ota1.input.l_um = 2.003: not on the 5 nm grid");
@@ -263,8 +263,8 @@ fn role_lengths_keep_to_the_grid_the_kit_and_the_tables() {
 
 #[test]
 fn bias_units_are_whole_and_at_least_one() {
-    // ota1: tail_ua = 6.0, ibn_ua = 1.0, alpha = 0.8, ibp_ua = 1.2
-    let tail = |ibn: &str| with_in("ota1", "ibn_ua = 1.0", &format!("ibn_ua = {ibn}"));
+    // ota1: tail_ua = 6.0, ibn_ua = 2.0, alpha = 0.8, ibp_ua = 1.2
+    let tail = |ibn: &str| with_in("ota1", "ibn_ua = 2.0", &format!("ibn_ua = {ibn}"));
     println!("tail units");
     parse(&tail("1.0000001"), "case").unwrap();
     rejects(
@@ -304,9 +304,9 @@ fn alpha_lies_above_0_and_below_1() {
 fn gain_target_stays_within_reach_of_the_tables() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
 
-    // by hand: 17 / (0.2 * (1.935e-3 + 3.398e-3)) at mirror L 2 um and sink L 3 um
+    // by hand: 20 / (0.2 * (1.935e-3 + 3.398e-3)) at mirror L 2 um and sink L 3 um
     let bound = gain_bound_db(Process::Sg13g2Hv, &spec.ota1).unwrap();
-    let hand = 20.0 * (17.0 / (0.2 * (1.935e-3 + 3.398e-3)) as f64).log10();
+    let hand = 20.0 * (20.0 / (0.2 * (1.935e-3 + 3.398e-3)) as f64).log10();
     println!("ota1 bound {bound:.3} dB, by hand {hand:.3} dB");
     assert!((bound - hand).abs() < 1e-9);
 

@@ -277,7 +277,7 @@ def test_devices_are_read_from_the_ota1_subcircuit_only():
             ".ends ota1",
         ]
     )
-    assert bench.ota_devices(text) == [("x0", "sg13_hv_pmos"), ("x7", "sg13_hv_nmos")]
+    assert bench.ota_devices(text) == [("x0", "sg13_hv_pmos", "VDD n3 OUT"), ("x7", "sg13_hv_nmos", "tail INP n3")]
     with pytest.raises(bench.BenchError, match="no ota1"):
         bench.ota_devices(text.replace("ota1", "ota2"))
 

@@ -22,28 +22,42 @@ in the [ota2] section of specs/cdc.toml.
 each role come from the spec, the width from the table at the role's current. The tail and the
 I_L sources are whole numbers of bias units, so their currents follow ibn_ua and ibp_ua exactly.
 build/sizing.json holds every value with the reason that chose it. The figures below come from
-that run with the default spec (tail 6 µA, α = 0.8, B = 2, ibn 1.0 µA, ibp 1.2 µA, common mode
+that run with the default spec (tail 6 µA, α = 0.8, B = 1, ibn 2.0 µA, ibp 1.2 µA, common mode
 1.5 V).
 
 | Device | Type | W (µm) | L (µm) | Fingers | Current (µA) | gm/ID (1/V) |
 |---|---|---:|---:|---:|---:|---:|
-| M1, M2 | nmos | 12.72 | 2 | 4 | 3.0 | 15 |
+| M1, M2 | nmos | 17.00 | 1.2 | 4 | 3.0 | 20 |
 | M3, M4 | pmos | 2.74 | 2 | 2 | 0.6 | 10 |
-| M5, M6 | pmos | 5.48 | 2 | 4 | 1.2 | 10 |
-| ML3, ML4 | pmos | 5.08 | 3 | 2 | 2.4 | 6 |
-| MBP | pmos | 2.54 | 3 | 1 | 1.2 | 6 |
-| M7, M8 | nmos | 2.84 | 3 | 2 | 1.2 | 10 |
-| M0 | nmos | 10.92 | 4 | 6 | 6.0 | 8 |
-| MBN | nmos | 1.82 | 4 | 1 | 1.0 | 8 |
+| M5, M6 | pmos | 2.74 | 2 | 2 | 0.6 | 10 |
+| ML3, ML4 | pmos | 2.06 | 3 | 2 | 2.4 | 4 |
+| MBP | pmos | 1.03 | 3 | 1 | 1.2 | 4 |
+| M7, M8 | nmos | 3.72 | 3 | 2 | 0.6 | 14 |
+| M0 | nmos | 4.92 | 2 | 3 | 6.0 | 8 |
+| MBN | nmos | 1.64 | 2 | 1 | 2.0 | 8 |
 
-The supply current is 10.6 µA with both bias legs. The predicted gain,
+The sizing is set by the noise that ota1 leaves on int1's summing node, which must stay within
+40 % of the noise budget (see below). That noise is about kT/C of the integrator's capacitors
+times B and the OTA's excess noise factor, its whole noise over that of its input pair. The
+mirrors are therefore one to one: B scales the transconductance and with it the noise
+bandwidth, while the noise referred to the input stays the same. The I_L sources run at gm/ID 4
+and the input pair at gm/ID 20, so the sources add less noise current per microampere and the
+pair more transconductance. ibn_ua is 2 µA, so that the tail is three bias units and less of
+the bias diode's noise reaches it.
+
+The lengths are kept short, because each net's routing track runs to a trunk at the right edge
+of the cell. In the extracted cell the tracks add 44, 51 and 37 fF to the mirror nodes N3, N4 and
+N5, against 34, 34 and 58 fF of gate capacitance of the mirror pairs on them at tt. A longer
+cell lowers the mirror poles and with them the loop margin in int1.
+
+The supply current is 10.4 µA with both bias legs. The predicted gain,
 A = gm1·gm6 / (gm3 + gds1 + gds3 + gdsL) / (gds6 + gds8) with each device looked up at its own
-bias, is 66.1 dB at tt, 65.9 dB at ss_hot and 66.1 dB at ff_cold, against the 63 dB that the
+bias, is 67.2 dB at tt, 67.0 dB at ss_hot and 67.1 dB at ff_cold, against the 63 dB that the
 spec asks of the sizing.
 
 `make check-ota` holds the sized OTA in unity feedback at each corner and compares gm, gds and
-Cgg of every device with the prediction. Every figure of ota1 and ota2 agrees within 10 %. The
-page written by that check lists every figure.
+Cgg of every device with the prediction. Every figure of ota1 and ota2 agrees within 10 %, and
+ota1 draws 10.33 µA at tt. The page written by that check lists every figure.
 
 ## Layout
 
@@ -65,26 +79,77 @@ signoff/cdc.toml ota_gain --corner CORNER`, with `--schematic` for the schematic
 
 | Corner | Netlist | DC gain (dB) | UGBW (MHz) | Phase margin (°) |
 |---|---|---:|---:|---:|
-| tt | schematic | 66.23 | 3.43 | 74.5 |
-| ss_hot | schematic | 66.08 | 2.98 | 74.9 |
-| ff_cold | schematic | 66.19 | 3.99 | 74.2 |
-| tt | extracted | 66.23 | 3.04 | 56.7 |
-| ss_hot | extracted | 66.08 | 2.64 | 56.9 |
-| ff_cold | extracted | 66.19 | 3.54 | 56.9 |
+| tt | schematic | 67.37 | 2.26 | 80.9 |
+| ss_hot | schematic | 67.26 | 1.93 | 81.3 |
+| ff_cold | schematic | 67.28 | 2.71 | 80.4 |
+| tt | extracted | 67.37 | 2.18 | 71.6 |
+| ss_hot | extracted | 67.26 | 1.86 | 72.0 |
+| ff_cold | extracted | 67.28 | 2.61 | 71.1 |
 
 The locked row ota_gain (at least 60 dB at every corner) is met on the extracted netlist. The
-gain from the tables is within 0.2 dB of the bench at every corner.
+gain from the tables is within 0.3 dB of the bench at every corner. Extraction takes about 9° of
+phase margin at this load, through the wiring on the mirror nodes.
 
-Extraction takes 18° of phase margin and about 11 % of the unity-gain bandwidth. The wiring of
-the long single-row cell adds tens of femtofarads to the mirror nodes N3, N4 and N5, which lowers
-the mirror poles. In the integrator the feedback factor is below 1, so the loop's margin is
-higher than this open-loop figure, but a shorter layout would recover most of it.
+## ota1 in int1
+
+The `int1_loops` bench (benches/int1_loops.py, a signoff command bench) places the extracted
+ota1 in the two networks that int1 gives it and reports its loop margin and the noise it leaves
+on the summing node S. The capacitors come from build/sizing.json, and the switches are the
+tgate and tswitch netlists of netlists/. VCMX and VCMR are both held at ota1's common mode
+(1.5 V) by ideal sources, and the sensor stands at rest, as 2·C0 from DMID to ground.
+
+| Phase | Network |
+|---|---|
+| A | ota1 in unity gain through s_fb onto S. C_cds runs from S to DMID, and DMID carries the sensor and C_p,mid to ground and the tswitch, on, to VCMR. P floats, so C_int1 hangs on S with its far plate open. The left plate of C_s2 is held at VCMX. |
+| B | Feedback from OUT through s_int and C_int1 to S. s_fb and the tswitch are off, so C_cds reaches ground only through the floating DMID. OUT carries C_s2 through its two switches to VCMX. A 1 GH choke from OUT to S sets the operating point and is open from about 10 Hz up. |
+
+The loop is broken between S and INN. Two AC runs inject a voltage in series with INN and then a
+current into S, and the loop gain follows from both by Middlebrook's double injection, so that
+neither the loading of the gate on S nor that of S on the gate is lost. The margin is the least
+over every crossing of unity. In the same networks, `.noise` gives the noise on the sampled node,
+S against DMID at the end of phase A and S at the end of phase B, integrated from fs/2 to 1 GHz,
+since correlated double sampling takes out what lies well below the clock. ota1's part is the
+sum over its own devices. Referred to x with (ΣC + C_p,mid)/((VDD/2)·ΣC) per volt and divided by
+the OSR of 256, both samples give ota1's share of P_n = 1.25·10⁻¹⁰. The bench also prints ota1's
+input-referred noise density at 1 MHz, taken from ota1 alone in unity gain.
+
+Three stretch rows of signoff/cdc.toml print the margins and the share, and a goal holds each at
+its worst corner: at least 60° in both phases, and at most 40 % of the budget. The figures below
+come from `signoff sim signoff/cdc.toml int1_loops --corner CORNER` (with `--schematic` for the
+schematic rows), with C_cds 4.74 pF, C_int1 6.69 pF and C_s2 0.50 pF from the sizing file.
+
+| Corner | Netlist | v_n at 1 MHz (nV/√Hz) | Margin A (°) | f_u A (MHz) | Margin B (°) | f_u B (MHz) | ota1 in A (µV rms) | ota1 in B (µV rms) | Share of P_n |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | schematic | 26.5 | 99.6 | 2.85 | 77.3 | 3.05 | 39.3 | 60.3 | 23.8 % |
+| ss_hot | schematic | 31.5 | 91.1 | 3.04 | 77.5 | 2.60 | 40.9 | 66.2 | 33.6 % |
+| ff_cold | schematic | 21.3 | 99.0 | 2.75 | 76.8 | 3.66 | 36.0 | 53.1 | 15.9 % |
+| tt | extracted | 26.5 | 89.0 | 2.63 | 65.7 | 2.86 | 40.1 | 62.7 | 25.5 % |
+| ss_hot | extracted | 31.6 | 79.1 | 2.78 | 65.9 | 2.45 | 41.8 | 69.0 | 36.2 % |
+| ff_cold | extracted | 21.3 | 89.2 | 2.61 | 65.2 | 3.43 | 36.7 | 55.2 | 17.0 % |
+
+Every goal is met. The worst share is 36.2 % at ss_hot (4.5·10⁻¹¹ in x², in band), and the
+least margin is 65.2° in phase B at ff_cold. Phase A's margin does not rest on s_fb: with s_fb
+replaced by a short, it is 79.2° at ss_hot against 79.1°. The switches add a few microvolts to
+each sample (72.0 µV rms in phase B at ss_hot, of which ota1 gives 69.0 µV). Of ota1's sampled
+noise in phase B at ss_hot, the input pair gives 54 %, the I_L sources 12 %, the sinks M7 and M8
+11 %, the mirror outputs M5 and M6 10 %, the diodes M3 and M4 7 % and the tail with both bias
+diodes the last 6 %. The bench's log lists every device's part.
+
+### Light load and settling
+
+The study studies/ota1_int1.py (report in studies/ota1-int1.md) runs the extracted ota1 on a
+bare capacitive load and in phase B in time. In unity gain with nothing on OUT but a capacitor,
+the margin is 28.1°, 42.9°, 59.0°, 72.3° and 83.2° at 0.5, 1, 2, 4 and 11 pF at ss_hot, so ota1
+still needs about 2 pF on a bare output for 60°. In phase B, after the largest electrode step
+(1.5·C0 stepping by VDD), v1 settles to 10⁻⁵ of its 0.36 to 0.44 V step within 1.38 µs of the
+edge at every corner, well inside the 3.89 µs of the phase.
 
 ## Planted fault
 
 The `ota_input_min_l` fault draws ota1's input pair at the kit's least length of 0.45 µm with
-W/L kept. The extracted OTA then gains 66.60, 66.08 and 67.38 dB at tt, ss_hot and ff_cold, so
-the gain row does not catch it. The input pair drains into the low-impedance diode nodes, and the
+W/L kept. In `signoff run signoff/cdc.toml`, the extracted OTA then gains 66.90, 66.63 and
+67.31 dB at tt, ss_hot and ff_cold against 67.37, 67.26 and 67.28 dB as sized, so the gain row
+does not catch it. The input pair drains into the low-impedance diode nodes, and the
 gain is set by the output branch, as the design review of the plan foresaw in finding 7. The
 fault stays in and stands on the pending list as a listed miss. α was chosen for gain, power and
 the mirror pole, not to catch it.
