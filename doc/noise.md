@@ -12,16 +12,16 @@ Each entry is the term's in-band noise in x² with its share of P_n.
 | --- | --- | ---: | ---: | ---: |
 | quantisation | none | 1.60e-11 (12.8 %) | 1.60e-11 (12.8 %) | 1.60e-11 (12.8 %) |
 | reset | 15.0 % | 1.30e-11 (10.4 %) | 1.87e-11 (15.0 %) | 8.48e-12 (6.8 %) |
-| ota1 | 40.0 % | 6.80e-11 (54.4 %, over) | 9.83e-11 (78.7 %, over) | 4.51e-11 (36.1 %) |
-| int2 and comparator | 10.0 % | 1.52e-13 (0.1 %) | 2.20e-13 (0.2 %) | 9.94e-14 (0.1 %) |
-| total | 100 % | 9.72e-11 (77.7 %) | 1.33e-10 (106.6 %) | 6.97e-11 (55.8 %) |
-| predicted DR | 84 dB (row 1) | 91.1 dB | 89.7 dB | 92.5 dB |
+| ota1 | 40.0 % | 3.00e-11 (24.0 %) | 4.31e-11 (34.4 %) | 1.98e-11 (15.8 %) |
+| int2 and comparator | 10.0 % | 1.21e-13 (0.1 %) | 1.75e-13 (0.1 %) | 7.91e-14 (0.1 %) |
+| total | 100 % | 5.91e-11 (47.3 %) | 7.80e-11 (62.4 %) | 4.43e-11 (35.5 %) |
+| predicted DR | 84 dB (row 1) | 93.3 dB | 92.0 dB | 94.5 dB |
 
 The quantisation term is the in-band noise of the behavioural loop (post/skold_post) at -60 dBFS over 2^17 cycles at the worst of 8 tone phases, 1.596e-11, rounded up. The worst corner is ss_hot.
 
 ## How each term is found
 
-The capacitors come from build/sizing.json: ΣC = 2.00 pF, C_p,mid = 2.00 pF, C_cds = 4.74 pF, C_int1 = 7.62 pF, C_s2 = 0.50 pF, C_dac2 = 0.142 pF and C_int2 = 0.66 pF, so that g = C_cds/(ΣC + C_p,mid + C_cds) = 0.542 of DMID's charge reaches the summing node.
+The capacitors come from build/sizing.json: ΣC = 2.00 pF, C_p,mid = 2.00 pF, C_cds = 4.74 pF, C_int1 = 6.69 pF, C_s2 = 0.50 pF, C_dac2 = 0.162 pF and C_int2 = 0.74 pF, so that g = C_cds/(ΣC + C_p,mid + C_cds) = 0.542 of DMID's charge reaches the summing node.
 
 The reset noise is the charge kT·(ΣC + C_p,mid + C_cds) that the tswitch leaves on DMID, divided by the charge (VDD/2)·ΣC of one unit of x. An error voltage e at the summing node moves C_cds·(1 − g)·e into C_int1, which is worth (ΣC + C_p,mid)/((VDD/2)·ΣC)·e in x. ota1 is sampled twice a cycle: across C_cds when s_fb opens at the end of phase A, and at the summing node when s_int opens at the end of phase B. Both samples are white and independent, so their variances add. The reset formula takes the summing node as AC ground, which ota1 holds only within its bandwidth, so it is an upper bound.
 
@@ -29,24 +29,24 @@ skold finds each sample by nodal analysis of the phase's small-signal network, i
 
 | ota1 in the networks | tt | ss_hot | ff_cold |
 | --- | ---: | ---: | ---: |
-| input-referred white noise (nV/√Hz) | 31.0 | 36.6 | 25.4 |
-| share of it from the input pair | 58.2 % | 58.0 % | 58.2 % |
-| share of it from the I_L sources | 23.2 % | 23.4 % | 23.1 % |
-| share of it from the mirrors | 18.6 % | 18.6 % | 18.7 % |
+| input-referred white noise (nV/√Hz) | 24.7 | 29.4 | 19.8 |
+| share of it from the input pair | 60.2 % | 59.6 % | 60.9 % |
+| share of it from the I_L sources | 13.0 % | 13.3 % | 12.6 % |
+| share of it from the mirrors | 26.9 % | 27.2 % | 26.4 % |
 | share of it from the tail | 0.0 % | 0.0 % | 0.0 % |
 | on-resistance of s_fb and s_int (kΩ) | 2.69 | 4.99 | 1.48 |
 | on-resistance of the tswitch (kΩ) | 10.54 | 22.97 | 5.61 |
-| phase-A sample across C_cds (µV rms) | 56.3 | 58.8 | 51.8 |
-| phase-B sample at the summing node (µV rms) | 93.2 | 103.5 | 81.7 |
-| noise bandwidth of phase A (MHz) | 3.29 | 2.58 | 4.18 |
-| noise bandwidth of phase B (MHz) | 9.05 | 8.00 | 10.38 |
-| feedback factor in phase B | 0.773 | 0.774 | 0.773 |
+| phase-A sample across C_cds (µV rms) | 38.9 | 40.6 | 35.5 |
+| phase-B sample at the summing node (µV rms) | 60.9 | 67.5 | 53.3 |
+| noise bandwidth of phase A (MHz) | 2.49 | 1.90 | 3.23 |
+| noise bandwidth of phase B (MHz) | 6.10 | 5.26 | 7.27 |
+| feedback factor in phase B | 0.751 | 0.751 | 0.751 |
 | x per volt at the summing node | 1.212 | 1.333 | 1.111 |
 | reset charge (aC rms) | 190.3 | 207.8 | 167.7 |
 
 ## Least ΣC
 
-With C_p,mid = 2.00 pF and the other capacitors kept, the least ΣC that still gives a DR of 84 dB at every corner is 0.76 pF.
+With C_p,mid = 2.00 pF and the other capacitors kept, the least ΣC that still gives a DR of 84 dB at every corner is 0.55 pF.
 
 ## Checks against ngspice
 

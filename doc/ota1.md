@@ -113,10 +113,13 @@ sum over its own devices. Referred to x with (ΣC + C_p,mid)/((VDD/2)·ΣC) per 
 the OSR of 256, both samples give ota1's share of P_n = 1.25·10⁻¹⁰. The bench also prints ota1's
 input-referred noise density at 1 MHz, taken from ota1 alone in unity gain.
 
-Three stretch rows of signoff/cdc.toml print the margins and the share, and a goal holds each at
-its worst corner: at least 60° in both phases, and at most 40 % of the budget. The figures below
-come from `signoff sim signoff/cdc.toml int1_loops --corner CORNER` (with `--schematic` for the
-schematic rows), with C_cds 4.74 pF, C_int1 6.69 pF and C_s2 0.50 pF from the sizing file.
+Three stretch rows of signoff/cdc.toml print the margins and the share, and goals hold both
+margins to at least 60° at their worst corner. The goal on the share (at most 40 %) sits on the
+row noise_ota_share of the int1_noise bench, which the noise page describes. In `signoff run
+signoff/cdc.toml` that bench finds 25.8, 36.8 and 17.1 % at tt, ss_hot and ff_cold, against
+25.5, 36.2 and 17.0 % from this one. The figures below come from `signoff sim
+signoff/cdc.toml int1_loops --corner CORNER` (with `--schematic` for the schematic rows), with
+C_cds 4.74 pF, C_int1 6.69 pF and C_s2 0.50 pF from the sizing file.
 
 | Corner | Netlist | v_n at 1 MHz (nV/√Hz) | Margin A (°) | f_u A (MHz) | Margin B (°) | f_u B (MHz) | ota1 in A (µV rms) | ota1 in B (µV rms) | Share of P_n |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
