@@ -58,9 +58,15 @@ Design review of the plan, revision 1
        and the phase-A sample into about 1.5 pF is about 4 times the phase-B sample.
      - Medium, because 4 dB eats most of the 6 dB between the DR target and the DR limit.
      - Reset noise is kT·(ΣC + C_p,mid + C_cds), each CDS sample has its own β and load, and
-       the least ΣC is reported with C_p,mid included.
-     - Planned, build step 5: ``.noise`` of the phase-A and phase-B networks of int1 within
-       1 dB of skold's terms, beside the static sampling case.
+       the least ΣC is reported with C_p,mid included. skold finds ota1's two samples by nodal
+       analysis of each phase's network (the noise budget page). The least ΣC is 0.55 pF.
+     - ``noise_ktc`` and ``int1_noise`` at every corner on the extracted cells, each held within
+       ±1 dB by a goal. In the signoff run of ``make test`` on main at commit f13c647 (issue 10),
+       kT/C of the sized tgate into C_s2 was within 0.048 dB, ota1's phase-A sample within
+       0.11 dB and its phase-B sample, in x, within 0.47 dB. The reset formula lies 1.21 to
+       2.18 dB above the simulated charge and stands as ``cdc:goals:spec.noise_reset_err``
+       (row B14). The planted fault ``noise_cp_mid_left_out`` moves the phase-B term by 6.2 dB
+       and is caught.
    * - 5
      - Switch lengths were set at the least leaky 85 °C corner. At minimum L, VGS = 0 and a
        1.65 V drop, sg13_hv_nmos leaks 0.52, 2.6 and 13 pA/µm at ss, tt and ff (pmos 1.4, 5.1
@@ -68,11 +74,15 @@ Design review of the plan, revision 1
        share.
      - Medium, because the leakage share is overrun by 75 % while the offset row still has
        some margin.
-     - Leakage tables at ff, 85 °C and 3.0 V set every switch length, and ``make crossings``
-       runs each block's shortest bench at the crossings of the specification's ranges. Case 2
-       of the second review below adds 3.6 V to the sizing point.
-     - Planned, build step 5: the leakage test. Planned, build step 9: ``make crossings``, with
-       its results in doc/.
+     - Leakage tables at ff and 85 °C over VGS, VDS and VSB set every switch length at the worse
+       of 3.0 V and 3.6 V (case 2 of the second review), and ``make crossings`` runs each
+       block's shortest bench at the crossings of the specification's ranges. The four switches
+       on DMID, S and P share the leakage part of the offset row equally.
+     - ``a_switch_one_length_short_of_its_part_fails`` and
+       ``the_worse_supply_decides_in_either_order`` (tests/switches.rs), and ``make
+       check-switches``, which simulates every counting switch's leakage in ngspice. In issue 10
+       all four kept the least length, the worst being s_int at 1.15·10⁻⁵ in x against its part
+       of 1.25·10⁻⁵ at 3.6 V. Planned, build step 9: ``make crossings``, with its results in doc/.
    * - 6
      - The turn-off charge of the tswitch alone broke the offset rows. A 1 µm by 0.45 µm
        tswitch injects 3.03 fC at tt and 2.38 fC at ss_hot into DMID, which is 0.18 and
@@ -80,7 +90,14 @@ Design review of the plan, revision 1
      - High, because one switch exceeds the whole row.
      - The offset budget has a charge-injection share, DMID carries a half-size dummy in
        antiphase, and tswitch widths may go below the tables' range down to the kit's 0.3 µm.
-     - Planned, build step 7: ``offset_corners`` on the schematic, before the layout.
+       The tswitch is 0.9 µm wide, the narrowest that settles DMID at ss_hot. The tswitch study
+       of issue 10 found that a tswitch puts nearly all of MN1's channel on DMID, so a dummy of
+       about 0.7 of MN1 would cancel it, and that the drawn cell meets the share through the
+       wiring from T to DMID (row B19).
+     - ``tswitch_inj`` on the extracted cell at every corner and at VCMR of 1.2, 1.5 and 1.75 V,
+       held within ±0.04 %FS by a goal: −0.003 to +0.031 %FS in the signoff run at commit
+       f13c647, listed as ``skold:miss:tswitch_inj_layout`` for its reliance on the wiring.
+       Planned, build step 7: ``offset_corners`` on the schematic, before the layout.
    * - 7
      - The ``ota_input_min_l`` fault cannot fail ``spec:ota_gain`` in a current-mirror OTA. A
        stand-in OTA with I_L (α = 0.5, 0.8 and 0.9) moved from 2 µm to 0.45 µm input pairs at
@@ -162,9 +179,9 @@ Review of the built cells, after build steps 1 to 4
 
 The review read ota1, its gain bench, the switches and the capacitor unit, ran five short
 ngspice decks at ss_hot, read src/, tests/ and checks/ with failing inputs, and predicted 16
-bias points that the project has not seen. Rows 9 to 13 are design work for the build steps
-named in their last column. Rows 14 to 17 were mended in issue 9, and the figures in them come
-from that issue's runs of ``make test``.
+bias points that the project has not seen. Rows 9, 10, 12 and 13 were answered in issue 10 and
+row 11 waits for the ``bias`` cell of build step 6. Rows 14 to 17 were mended in issue 9, and the
+figures in them come from that issue's runs of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -182,20 +199,28 @@ from that issue's runs of ``make test``.
        Referred to x with single-pole noise bandwidths for phases A and B, it is about
        1.4·10⁻¹⁰ x² in band against a share of 5·10⁻¹¹, and DR lands near 88 to 89 dB.
      - High, because the DR target of 90 dB is missed and the margin to the 84 dB row shrinks.
-     - Not built yet. The I_L sources and mirrors move to low gm/ID and long L, and the noise
-       bandwidth is narrowed with the settling time that is left (settled by about 2 µs of
-       3.9 µs).
-     - Planned, build step 5: ``.noise`` of ota1 and of int1's phase-A and phase-B networks
-       against skold's noise terms, with ota1's share held in the noise budget table.
+     - ota1 was resized in issue 10: one-to-one mirrors (which halve the transconductance that
+       sets the noise bandwidth), I_L sources at gm/ID 4 and 3 µm, the input pair at gm/ID 20 and
+       1.2 µm, and a 2 µm tail of three 2 µA units, at 10.3 µA. Its input noise fell to
+       31.6 nV/√Hz at ss_hot in ``int1_loops`` (signoff run at commit f13c647), and phase B
+       still settles within 1.4 µs in the ota1 study of issue 10.
+     - ``int1_noise``, whose goal holds ota1's share at 40 % at most: 26.4, 37.7 and 17.6 % at
+       tt, ss_hot and ff_cold on the extracted cells (signoff run at commit f13c647), against
+       24.6, 35.3 and 16.2 % in the noise budget page. ``int1_loops`` prints the share from
+       ota1's own devices as a cross-check (26.1, 37.0 and 17.4 %).
    * - 10
      - ota1's loop margin collapses at light load, and the 4 pF load of ``ota_gain`` hides it.
        The unity-gain margin is 9.2°, 23.5°, 39.9°, 56.8° and 75.7° at 0.5, 1, 2, 4 and 11 pF.
        Phase A is stable today only through the tgate's on-resistance in series with C_cds.
      - High, because int1 could ring or oscillate in phase A.
-     - Not built yet. The margin is measured in the real phase-A and phase-B networks with the
-       sized switches, and the mirror poles are raised where it falls short.
-     - Planned, build step 5: a phase-A and phase-B margin bench at every corner on the
-       extracted ota1, held to at least 60° by a ``[[goal]]``.
+     - The margin is measured in the real phase-A and phase-B networks with the sized switches
+       (``int1_loops``, Middlebrook's double injection at the summing node). The resized ota1 of
+       row 9 keeps at least 85.7° in phase A and 65.2° in phase B. On a bare load it still needs
+       about 2 pF for 60° (28.1° at 0.5 pF at ss_hot, in the ota1 study of issue 10), which int1
+       always gives it.
+     - ``int1_loops`` at every corner on the extracted ota1, held to at least 60° by the goals
+       ``int1_margin_a`` and ``int1_margin_b``: 89.8, 87.0 and 85.7° in phase A and 65.7, 66.3
+       and 65.2° in phase B at tt, ss_hot and ff_cold (signoff run at commit f13c647).
    * - 11
      - The tail and the I_L sources of ota1 come from two separate bias legs, and α = 0.8 leaves
        the diodes 20 % of the pair current. By reasoning, +10 % of I_L against the tail cuts the
@@ -211,9 +236,13 @@ from that issue's runs of ``make test``.
        16 units, about 50 µm² for a 37.5 fF unit, so about 20 pF takes about 27 000 µm² against
        the plan's 15 000 µm².
      - Medium, because it eats the area margin of the 80 000 µm² row.
-     - Not built yet. Each array gets its own unit, chosen from matching and area (about 10 µm
-       for C_int1 and C_cds).
-     - Planned, build step 5: the unit chosen for each array of int1 and int2. Build step 8:
+     - Each capacitor is an array of its own, with one unit for each group whose ratio matters,
+       chosen for least area because random mismatch follows the whole MIM area and not the unit:
+       14.475 µm for C_cds and C_int1, 2.815 µm for int2. The five arrays take 12 777 µm² for
+       12.84 pF (about 995 µm² a picofarad against 1 350).
+     - ``unit_choice_takes_the_least_area_in_either_order`` and the other cases of tests/mim.rs,
+       and the rows ``mim_ccds`` to ``mim_cint2`` with their goals: every extracted array within
+       −0.42 to +0.77 % of its sizing (signoff run at commit f13c647). Build step 8:
        ``core_area`` after the ``cdc`` layout.
    * - 13
      - Leakage taken at VGS = 0 overstates a mid-rail switch's leakage many times over. The
@@ -221,8 +250,12 @@ from that issue's runs of ``make test``.
        to ±1.0 V, because both devices sit at VGS ≈ −1.5 V, against 14 pA/µm from the table at
        VGS = 0.
      - Medium, because it would make every switch longer and slower than it needs to be.
-     - Not built yet. Leakage is looked up at each switch's own off-state VGS and VDS.
-     - Planned, build step 5: the leakage sizing test.
+     - Leakage is looked up at each device's own off-state VGS, VDS and VSB, in tables at ff
+       and 85 °C that run from VGS −2.5 V, so a mid-rail switch is sized from its real leakage.
+     - ``leakage_lookup_matches_a_hand_reading_of_the_table`` and
+       ``the_worst_level_is_picked_in_either_order`` (tests/switches.rs), and ``make
+       check-switches``, whose table bound must lie at or above 0.9 of ngspice at every off
+       level.
    * - 14
      - The gm/ID prediction missed 10 % on held-out points. gm was within 10 % at 15, 14 and 15
        of 16 points (tt, ss_hot, ff_cold), gds at 13 of 16 and Cgg at 16 of 16, worst gds
@@ -403,3 +436,79 @@ Found while building
      - Medium, because nmos devices of L = 0.6 to 1 µm between the swept fingers are affected.
      - None yet. Point 4 stands as ``skold:miss:gmid_op_point4`` with this cause.
      - ``make check-op``.
+   * - B13
+     - With the plates' overlap in the 0.6 µm gaps between units left out of the sizing, the
+       extracted 3.4 µm int2 arrays came out 0.94 to 1.37 % above their sizing, because
+       TopMetal1 over Metal5 there adds about 1.1 %.
+     - Low, because it stayed inside the 2 % band.
+     - The unit choice counts that overlap at Magic's nominal 42.7 aF/µm².
+     - ``array_units_sit_on_a_grid_centred_in_their_ring`` and the ``mim_cap`` rows.
+   * - B14
+     - The reset term kT·(ΣC + C_p,mid + C_cds) takes the summing node as AC ground, which ota1
+       holds only within its bandwidth. The tswitch's part of DMID's charge in the extracted
+       phase-A network lies 1.77, 1.21 and 2.18 dB under the term at tt, ss_hot and ff_cold
+       (signoff run at commit f13c647). With s_fb opening first, the noise that reaches C_int1
+       is at most kT·(ΣC + C_p,mid) by reasoning, which was not simulated.
+     - Low, because the term overstates the noise and so sizes C_cds on the safe side.
+     - None. The term of the plan stays in the budget and its goal stays listed.
+     - ``int1_noise``, listed as ``cdc:goals:spec.noise_reset_err``.
+   * - B15
+     - The comparator's noise enters where the quantisation error does, so the loop shapes it
+       twice, not once. Shaped once, 1 mV rms would count as about 20 % of P_n, twice as
+       0.002 %.
+     - Low, because it only moves a placeholder term until cmp is sized.
+     - The noise budget shapes the comparator's noise twice and int2's once.
+     - ``back_end_matches_the_hand_figure`` in src/size/noise.rs.
+   * - B16
+     - The placer runs every net's Metal2 track out to a trunk at the cell's right edge (row B7),
+       so the extracted mirror nodes N3, N4 and N5 of ota1 carry 44, 51 and 37 fF of wiring,
+       about as much as their gates. On the intermediate 71 µm sizing of issue 10, removing all
+       wiring raised the phase-B margin from 62.8° to 79.8° and cut ota1's noise share from
+       41.3 % to 36.8 %, and a long-tail variant of 99 µm fell to 57°.
+     - Medium, because the wiring sets ota1's margin in int1.
+     - None yet. ota1 keeps short lengths, which keep the cell short; trunks placed near each
+       net's terminals are left to a later issue.
+     - ``int1_loops`` on the extracted ota1, with its goals.
+   * - B17
+     - At 3.6 V the off pmos of int1's transmission gates leaks about 4.3 pA/µm through
+       gate-induced drain leakage at VGS = −2.1 V, about 3.7 times the 3.0 V figure, and a
+       longer device leaks no less.
+     - Medium, because only the pmos width, not the length, can bring such a switch within its
+       part.
+     - The lengths stay at the kit's least, and the worse of 3.0 V and 3.6 V decides (s_int at
+       1.15·10⁻⁵ in x against 1.25·10⁻⁵).
+     - ``make check-switches`` at 3.0 V and 3.6 V.
+   * - B18
+     - The on table, swept on 1 µm devices, reads the on-resistance of the 0.3 µm pmos of
+       ``dac2`` 11 % high.
+     - Low, because it errs towards a wider switch.
+     - None. The switch check allows the table 10 % under and 25 % over ngspice.
+     - ``make check-switches``.
+   * - B19
+     - A tswitch puts nearly all of MN1's channel charge on DMID at turn-off, because the T node
+       hands it back, so a half-size dummy cancels only about 64 % of MN1. The drawn cell meets
+       the injection share only through the wiring capacitance from T to DMID, which the placer
+       draws by running DMID's Metal2 rail along the stack beside T.
+     - High, because the offset row would depend on a parasitic that no rule holds.
+     - None yet. A dummy of about 0.7 of MN1, set on the extracted cell, needs a generator that
+       draws the dummy apart from half of MN1, and a placer that keeps DMID away from T.
+     - ``tswitch_inj`` and the tswitch study of issue 10, listed as
+       ``skold:miss:tswitch_inj_layout``.
+   * - B20
+     - The largest swing of the loop moves with x near |x| = 0.49, so 21 DC inputs read |u1|
+       6 % and |u2| 16 % low, and the loop scaled by a1 and c2 differs from the unit loop by
+       0.4 % where rounding moves a comparator decision at u2 = 0.
+     - Medium, because C_int1 and C_int2 follow from the swing.
+     - The swing takes 1001 DC inputs, full-scale sines at the band edge and a quarter of it,
+       and the larger of the unit and the scaled loop.
+     - ``swing_scales_with_the_coefficients_and_matches_the_review`` (tests/caps.rs), and
+       ``test_dc_swing_equals_the_behavioural_loop`` and
+       ``test_sine_swing_equals_the_behavioural_loop`` (post/tests), which hold skold's loop
+       to the behavioural loop bit for bit.
+   * - B21
+     - ota1's linear output range lies off centre about VCMX = 1.5 V (0.39 to 3.05 V at tt),
+       so the low side sets a1 and the high side's extra 0.4 V goes unused.
+     - Low, because it costs C_int1 area and not a row.
+     - None in this issue. The ``vcm`` cell of build step 6 may set VCMX nearer the middle.
+     - ``range_edges_hold_the_bar_in_an_ac_run`` (tests/caps.rs), which holds the range's edges
+       to the 60 dB bar in an AC run.

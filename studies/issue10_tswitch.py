@@ -136,8 +136,10 @@ def without_coupling(netlist, first, second):
 
 
 def bench_body():
+    """The bench's lines without its title, its end and the sizing's capacitors, which each run sets."""
     lines = BENCH.read_text().split("\n")[1:]
-    return [line for line in lines if line.strip().lower() != ".end"]
+    sized = (".include ../build/noise/network.spice", ".param c0 =", ".param cp_mid =")
+    return [line for line in lines if line.strip().lower() != ".end" and not line.startswith(sized)]
 
 
 def check_log(text, name):

@@ -483,6 +483,19 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
         .unwrap();
     }
 
+    // tswitch benches
+    writeln!(
+        t,
+        "\n## Charge injection and reset of the tswitch\n\n\
+         When A_d falls, the tswitch leaves charge on the floating DMID, worth 2q/(VDD ΣC) in x. The signoff \
+         bench `tswitch_inj` holds it within ±0.04 %FS, 40 % of the offset row, on the extracted cell at every \
+         corner and at VCMR of 1.2, 1.5 and 1.75 V, and signoff's spec table gives its figures. The tswitch \
+         study of issue 10 runs the same bench at the four crossings, over \
+         widths and dummy ratios, and the reset of DMID at ss and 3.0 V, which sets the highest VCMR that \
+         the vcm cell may give."
+    )
+    .unwrap();
+
     Ok(t)
 }
 

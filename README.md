@@ -14,13 +14,13 @@ On a fresh machine these two commands do all the set-up that they need:
 | Command | What it does |
 |---|---|
 | `make` | builds skold, writes every view of the default spec (specs/cdc.toml) into build/ and sweeps the gm/ID tables into build/tables/ |
-| `make test` | runs `make`, the cargo tests and pytest, the table agreement check, the OTA check, the guard-ring check and the peer comparison, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
+| `make test` | runs `make`, the cargo tests and pytest (checks, post, benches and studies), the table agreement check, the OTA check, the switch check, the guard-ring check and the peer comparison, then `signoff run signoff/cdc.toml` whole, and prints the open items of signoff/pending |
 
 `make test` fails when signoff fails. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints.
 
-signoff compares the committed netlists and the three generated pages in doc/ (gmid-tables.md,
-ota-op.md, peer-pcells.md) with the ones just built. After a change that moves them, run
+signoff compares the committed netlists and the five generated pages in doc/ (gmid-tables.md,
+ota-op.md, peer-pcells.md, noise.md, switches.md) with the ones just built. After a change that moves them, run
 `make netlists` or `make reports` and commit the result. `skold build` and `skold check-ota`
 refuse a sizing made from another spec, so run `make size` after you change the spec.
 
@@ -29,14 +29,16 @@ Other targets:
 | Target | Use |
 |---|---|
 | `make gds` | the views again, for the layout faults |
-| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, and their off-state leakage at ff and 85 °C, into build/tables/ (about 75 s on two cores, 430 MB) |
+| `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, their off-state leakage at ff and 85 °C and their on-conductance at ss_hot, into build/tables/ (about 75 s on two cores, 430 MB) |
 | `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in build/doc/gmid-tables.md |
-| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, then the capacitors of int1 and int2 from the OTAs' output ranges and the loop's swing, into build/sizing.json with the digest of the spec they came from, every value with its reason |
+| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, then the capacitors of int1 and int2 from the OTAs' output ranges and the loop's swing, each capacitor's MIM array (unit, count and grid) from the kit's cap_cmim figures, and every switch from the leakage and on tables, into build/sizing.json with the digest of the spec they came from, every value with its reason |
 | `make check-ota` | holds every OTA of the spec at its quiescent point at the spec's corners and compares every device's gm, gds and Cgg with the sizing, in build/doc/ota-op.md. It fails when an OTA, a device or a corner is missing, on an unlisted miss, and on a pending row that names a device or a cell outside the run. |
+| `make noise` | the noise budget of the spec at its corners from build/sizing.json and the gm/ID tables, into build/noise.json, its page build/doc/noise.md and the parameters of the noise benches build/noise/network.spice |
+| `make check-switches` | every switch's on-resistance at ss_hot and every counting switch's leakage at ff, 85 °C in ngspice against its limits and the sizing, written to build/doc/switches.md |
 | `make guard-ring` | checks that an unbroken substrate ring encloses every device of the tswitch in build/gds/tswitch.gds |
 | `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in build/doc/peer-pcells.md. It fails on a rule that skold's drawing breaks, a vertex off the grid, a differing layer without its `skold:miss:peer_KIND_LAYER` row in signoff/pending, or a row with nothing under it. |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
-| `make reports` | runs check-op, check-ota and peer and copies their pages from build/doc/ over the committed ones in doc/ |
+| `make reports` | runs check-op, check-ota, peer, noise and check-switches and copies their pages from build/doc/ over the committed ones in doc/ |
 | `make clean` | removes build/ and target/ |
 
 ## Tools it needs
@@ -45,7 +47,7 @@ Other targets:
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS with Magic and Netgen, extraction, the specification table, the lock and the planted faults. It is not part of this repository. |
 | Rust and cargo | skold itself, with the crates gds21 (GDS), lef21 (LEF), serde, toml and chrono |
-| Python with KLayout's module | the layout checks in checks/, from $PYTHON_EXE, in a virtual environment in build/venv with pytest |
+| Python with KLayout's module | the layout checks in checks/ and the post-processing in post/, from $PYTHON_EXE (with KLayout's module and numpy 2.4.6), in a virtual environment in build/venv with pytest 9.2.0, scipy 1.17.1 and pydsm 0.15.2. pydsm compiles against cblas.h, which .ci/run installs from Debian's libopenblas-dev. |
 | ngspice, Magic, Netgen, KLayout | called by signoff |
 | IHP SG13G2 PDK | under $PDK_ROOT (default /opt/pdk) |
 
@@ -66,10 +68,9 @@ not a whole number of at least 1, or whose `min_gain_db` lies above what the tab
 |---|---|
 | `process` | `sg13g2_hv`, the 3.3 V devices of IHP SG13G2 |
 | `corners` | corner names from signoff/cdc.limits.toml, tt among them. `skold tables`, `skold size` and `skold check-ota` run at these corners. |
-| `tgate.nmos`, `tgate.pmos` | sizes of the transmission gate's switches |
-| `tswitch.series` | size of MN1 and MN2, the series switches of the T-switch |
-| `tswitch.pullup` | size of MP3, which holds the T node at VDD |
-| `mimarray.unit` | `{ w_um, l_um }` of one MIM unit, at least 1.64 um a side (MIM.a, TM1.a) |
+| `switching` | the VCMR range `vcmr`, the non-overlap `nonoverlap_ns`, the settling target `settle_uv`, the `leakage_share` of the offset row and `loop_pole_ratio`, how far above ota1's unity-gain frequency a switch inside its loop keeps its pole |
+| `switch` | one entry a switch: `name`, `kind` (tgate, tswitch, nmos or pmos), `cell`, `nodes` (the second carries the dummies), `on` (A, A_d, B, B_d, RST, B_d&y or B_d&yb), `leak` (DMID, S or P), the `off` and `step` levels, `load`, and optional `series` and `in_loop` |
+| `modulator` | sampling rate, OSR, full scale, the sensor of the benches (C0, C_p,mid, the outer parasitics), `swing_fraction`, `dr_target_db` and the gain that bounds each OTA's linear output range |
 | `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
 | `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail). `min_gain_db` may not exceed gm/ID(input) / ((1 − α)(gds/ID of sg13_hv_pmos at the mirror length + gds/ID of sg13_hv_nmos at the sink length)), with the least gds/ID of the tables at each length, which skold keeps in its pdk module. |
 
@@ -86,6 +87,8 @@ You can also run the binary directly:
     target/release/skold tables --spec specs/cdc.toml --jobs 2
     target/release/skold size --jobs 2
     target/release/skold swing
+    target/release/skold noise
+    target/release/skold check-switches --jobs 2
     target/release/skold check-ota --jobs 2
     target/release/skold check-op
     target/release/skold rules
@@ -121,6 +124,36 @@ and a quarter of it (2¹⁵ cycles each), and takes the largest |u1|/a1 and |u2|
 Every value goes into build/sizing.json with its reason, next to the ranges it came from. The
 noise power is (FS²/2)·10^(−DR/10) with the spec's `dr_target_db` of 90 dB, 1.25·10⁻¹⁰ in x².
 
+Each capacitor is drawn as an array of one square unit for each group whose ratio matters (C_cds
+with C_int1, and C_s2 with C_dac2 and C_int2), the unit chosen for least area with every value
+within 0.5 %, the overlap of the plates included. The `mim_cap` bench holds each extracted array
+within 2 % of its sizing.
+
+## Switches and noise
+
+The switch list in the spec gives each switch's nodes, the phase that turns it on and its levels
+while off. `skold size` takes each switch's length as the shortest whose leakage at ff and 85 °C,
+at the worse of 3.0 V and 3.6 V and at its own off-state VGS, VDS and VSB, keeps its part of the
+leakage share, and its width as the narrowest that settles its step to 1 µV within its phase at
+ss_hot. `make check-switches` holds both in ngspice and writes the switch guide in doc/. `make
+noise` writes the noise budget of each corner, which the noise benches hold against ngspice
+.noise after extraction; doc/noise.md is its page.
+
+## Behavioural loop
+
+post/skold_post runs the loop in the normalised states of the skold architecture, section 1.
+From the repository root:
+
+    PYTHONPATH=post build/venv/bin/python -m skold_post.dsm swing --a1 0.14 --c2 0.76 --cycles 4096
+    PYTHONPATH=post build/venv/bin/python -m skold_post.dsm run --a1 0.14 --c2 0.76 --cycles 131072 --tone-dbfs -60 --out build/bits.txt
+    PYTHONPATH=post build/venv/bin/python -m skold_post.spectrum build/bits.txt
+    PYTHONPATH=post build/venv/bin/python -m skold_post.reference
+
+The first prints the largest |u1| and |u2| over 1001 DC inputs as JSON, the second writes one bit
+a line, the third prints DR and SNDR, and the last compares the ideal loop with pydsm 0.15.2 and
+with the textbook in-band noise. The spectrum leaves out bins 0 and 1 and the tone's bin ±1, and
+it refuses a tone that is not a whole number of periods.
+
 ## gm/ID tables
 
 Each corner has build/tables/CORNER/DEVICE.csv with one row a bias point:
@@ -139,8 +172,9 @@ Each corner has build/tables/CORNER/DEVICE.csv with one row a bias point:
 The model's overlap capacitance of an ng-finger device is a + b·ng rather than ng times that of
 one finger, so the sweep holds a one-finger and a two-finger device at each point, and a device
 of ng fingers has Cgg = cgg_per_um·W + cgg_fixed. build/tables/leakage/DEVICE.csv holds the
-off-state drain current per um at ff and 85 °C, gate, source and body at 0 V, for drops of
-0.1 V to 3.6 V.
+drain current per um of 1 um wide devices at ff and 85 °C over VGS from −2.5 to 3.6 V, VDS from
+0 to 3.6 V and VSB from 0 to 3.0 V, at every length up to 5 um, and build/tables/on_ss_hot/DEVICE.csv
+their conductance when fully on at ss_hot.
 
 A lookup interpolates at a given gm/ID and never extrapolates. Between sweeps it blends finger
 width in 1/W, takes a cubic in log L through the four nearest lengths, and takes a cubic in
@@ -160,13 +194,14 @@ via landings belong to the cell's routing, drawn beside each device by the place
 
 | Cell | Ports | Devices |
 |---|---|---|
-| `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase |
+| `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase; int2's eight switches share it |
 | `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the half-size dummy on DMID, driven by AB |
-| `mimarray` | TOP, BA, BB, DUM | two matched cap_cmim pairs placed A B over B A under one TopMetal1 plate (TOP), with bottom plates BA and BB, inside a ring of twelve dummy units whose bottom plates form DUM |
+| `s_fb`, `s_int`, `s_rst1` | A, B, EN, ENB, VDD, VSS | int1's transmission gates, drawn like `tgate` at the sizes of their switch entries |
+| `dac2` | OUT, UPB, DOWN, VDD, VSS | int2's reference pair, a pmos to VDD and an nmos to VSS |
+| `ccds`, `cint1`, `cs2`, `cdac2`, `cint2` | TOP, BOT, DUM | one capacitor of int1 or int2: square cap_cmim units under one TopMetal1 plate (TOP) on one Metal5 plate (BOT), in common centroid, inside a ring of shorted dummy strips (DUM), with unit and count from build/sizing.json (see the capacitor arrays document) |
 | `rbias` | PLUS, MINUS, VSS | rppd segments in series, folded side by side and joined in Metal1, in a substrate ring |
 | `ota1`, `ota2` | INP, INN, OUT, IBN, IBP, VDD, VSS | current-mirror OTA with I_L sources at the mirror inputs, sized by gm/ID (see the ota1 document) |
 
-The sizes in specs/cdc.toml are provisional until the switch sizing of build step 5.
 
 ## Repository
 
@@ -178,7 +213,8 @@ The sizes in specs/cdc.toml are provisional until the switch sizing of build ste
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
 | checks/ | the project's own layout checks in KLayout Python, with their pytest cases |
 | tests/ | cargo tests, tests/cases/ (specs that the tests feed to skold) and tests/faults/ (planted test bugs that signoff applies to a copy) |
-| doc/ | the project's design review and the ota1 document, and the pages of the peer comparison, the gm/ID check and the OTA check, which `make reports` copies from build/doc/ |
-| benches/ | signoff benches (ota_gain) |
-| studies/ | decks and scripts of studies outside CI, each with its report |
+| doc/ | the project's design review, the ota1 and capacitor array documents, and the pages of the peer comparison, the gm/ID check, the OTA check, the noise budget and the switches, which `make reports` copies from build/doc/ |
+| benches/ | signoff benches (ota_gain, noise_ktc, int1_noise, int1_loops, tswitch_inj, mim_cap), their scripts and their pytest cases |
+| post/ | skold_post: `dsm` (the behavioural loop), `spectrum` (Hann-window DR and SNDR of a bitstream), `reference` (the ideal loop against pydsm and the textbook) and `noise` (ngspice .noise output), with pytest cases in post/tests/ |
+| studies/ | decks and scripts of studies outside CI, each with its report, and pytest cases of their scripts |
 | runs/ | CI time record |

@@ -52,7 +52,7 @@ outside the MIM, comes within 0.5 % of every capacitor of the group. Each count 
 least footprint that holds it. skold keeps the counts and grids of the usable side with the least
 total area, and of the sides that give those same counts and grids it takes the one with the
 least largest error. The fringe along the top plate's outer edge is not counted. It adds about
-19 aF per µm of that edge in the run below, which is what the rest of the 2 % band is left for.
+17 aF per µm of that edge to `cint1` in the run below (5.1 fF along about 300 µm), which is what the rest of the 2 % band is left for.
 
 ## Drawing an array
 
@@ -71,24 +71,24 @@ and taller than its units and the gaps between them.
 
 ## Arrays of the sized capacitors
 
-The sized values are those of the swing-histogram sizing. The unit, count, area, drawn value and
-overlap come from `make size` on branch mim after the merge of that sizing (issue 10), and the
-extracted value from the `mim_cap` bench in `signoff run signoff/cdc.toml` on the same branch, at
-tt. Drawn is the count times the unit's value from the kit's figures, and overlap is the
+The sized values are those of the swing-histogram sizing with the resized ota1. The unit, count,
+area, drawn value and overlap come from `make size`, and the extracted value from the `mim_cap`
+bench in the `signoff run signoff/cdc.toml` of `make test`, both on main at commit f13c647
+(issue 10), at tt. Drawn is the count times the unit's value from the kit's figures, and overlap is the
 predicted capacitance of the plates' overlap outside the MIM. Error is the extracted value
 against the sized one.
 
 | Cell | Unit (µm) | Units | Grid | Area (µm²) | Sized (pF) | Drawn (pF) | Overlap (fF) | Extracted (pF) | Error | Mismatch (1σ) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ccds` | 17.73 | 10 | 2 × 5 | 4 376 | 4.7365 | 4.7437 | 5.96 | 4.7546 | +0.38 % | 0.018 % |
-| `cint1` | 17.73 | 16 | 4 × 4 | 6 529 | 7.6220 | 7.5899 | 11.03 | 7.6066 | −0.20 % | 0.014 % |
-| `cs2` | 3.02 | 35 | 5 × 7 | 840 | 0.5000 | 0.4957 | 4.73 | 0.5020 | +0.40 % | 0.056 % |
-| `cdac2` | 3.02 | 10 | 2 × 5 | 377 | 0.1423 | 0.1416 | 1.00 | 0.1435 | +0.88 % | 0.105 % |
-| `cint2` | 3.02 | 46 | 6 × 8, two corners free | 1 064 | 0.6593 | 0.6515 | 6.39 | 0.6598 | +0.08 % | 0.049 % |
+| `ccds` | 14.475 | 15 | 3 × 5 | 4 367 | 4.7365 | 4.7491 | 8.19 | 4.7613 | +0.52 % | 0.018 % |
+| `cint1` | 14.475 | 21 | 3 × 7 | 5 956 | 6.6936 | 6.6487 | 11.93 | 6.6657 | −0.42 % | 0.015 % |
+| `cs2` | 2.815 | 40 | 5 × 8 | 855 | 0.5000 | 0.4935 | 5.18 | 0.5003 | +0.06 % | 0.056 % |
+| `cdac2` | 2.815 | 13 | 3 × 5, 2 places free | 435 | 0.1620 | 0.1604 | 1.35 | 0.1628 | +0.49 % | 0.099 % |
+| `cint2` | 2.815 | 60 | 6 × 10 | 1 164 | 0.7446 | 0.7402 | 8.09 | 0.7503 | +0.77 % | 0.046 % |
 
-The five arrays take 13 184 µm² for 13.66 pF, about 965 µm² a picofarad. The 5 µm unit of the
+The five arrays take 12 777 µm² for 12.84 pF, about 995 µm² a picofarad. The 5 µm unit of the
 retired `mimarray` cell needed about 1 350 µm² a picofarad (27 000 µm² for 20 pF, design review,
-row 12). From the extracted values c2 comes out 0.32 % and d2 0.79 % above the sizing.
+row 12). From the extracted values c2 comes out 0.70 % below and d2 0.28 % below the sizing.
 
 ## Checking the extracted arrays
 
@@ -103,17 +103,17 @@ same ±10 %, which no ratio of the loop sees.
 
 | Cell | Between the plates beyond the units (fF) | TOP to ground (fF) | BOT to ground (fF) |
 |---|---|---|---|
-| `ccds` | 10.9 | 21.3 | 49.3 |
-| `cint1` | 16.7 | 24.4 | 67.3 |
-| `cs2` | 6.3 | 6.3 | 12.1 |
-| `cdac2` | 1.9 | 3.6 | 6.2 |
-| `cint2` | 8.3 | 6.9 | 13.5 |
+| `ccds` | 12.3 | 17.7 | 48.2 |
+| `cint1` | 17.0 | 22.3 | 63.8 |
+| `cs2` | 6.8 | 6.8 | 12.3 |
+| `cdac2` | 2.4 | 3.5 | 5.8 |
+| `cint2` | 10.1 | 8.5 | 16.0 |
 
 The first column is the extracted value less the drawn one, from the same run. The bottom plate
-of `ccds` adds its 49 fF to the parasitic capacitance of DMID.
+of `ccds` adds its 48 fF to the parasitic capacitance of DMID.
 
-As a hand check of `cint1`, 16 units of 17.73 µm hold 16 × (1.5 × 17.73² + 0.08 × 35.46) fF,
-which is 7.5899 pF. The top plate lies over the bottom plate outside the MIM on 258.2 µm²
-(measured on the drawn layers with KLayout), which gives 11.0 fF at 42.7 aF/µm², as the sizing
-predicts. The bench measured 7.6066 pF, so the fringe along the top plate's 290 µm of outer edge
-adds the remaining 5.7 fF.
+As a hand check of `cint1`, 21 units of 14.475 µm hold 21 × (1.5 × 14.475² + 0.04 × 4 × 14.475) fF,
+which is 6.6487 pF. The sizing predicts 11.93 fF for the top plate over the bottom plate outside
+the MIM, at 42.7 aF/µm² (the KLayout measurement of that overlap was made on the earlier 17.73 µm
+arrays, where it agreed with the prediction, and was not repeated). The bench measured 6.6657 pF,
+so the fringe along the top plate's outer edge adds the remaining 5.1 fF.

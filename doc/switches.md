@@ -83,3 +83,7 @@ A tgate cell has ports A, B, EN, ENB, VDD and VSS, with its dummies on B. The ts
 | s_rst1 | tgate | s_rst1 | 0.6/0.45 | 0.6/0.4 |
 | tgate | tgate | s2_in, s2_ref, s2_cm, s2_sum, d2_ref, d2_cm, d2_sum, s_rst2 | 0.6/0.45 | 0.6/0.4 |
 | dac2 | driver | d2_hi, d2_lo | 0.3/0.45 | 0.3/0.4 |
+
+## Charge injection and reset of the tswitch
+
+When A_d falls, the tswitch leaves charge on the floating DMID, worth 2q/(VDD ΣC) in x. The signoff bench `tswitch_inj` holds it within ±0.04 %FS, 40 % of the offset row, on the extracted cell at every corner and at VCMR of 1.2, 1.5 and 1.75 V, and signoff's spec table gives its figures. The tswitch study of issue 10 runs the same bench at the four crossings, over widths and dummy ratios, and the reset of DMID at ss and 3.0 V, which sets the highest VCMR that the vcm cell may give.
