@@ -291,11 +291,15 @@ impl SwitchKind {
             .find(|kind| kind.name() == name)
     }
 
-    /// Whether the second node carries half-size dummies.
+    /// Whether the second node carries dummies.
     pub fn has_dummy(self) -> bool {
         matches!(self, SwitchKind::Tgate | SwitchKind::Tswitch)
     }
 }
+
+/// Least and greatest width of a tswitch's dummy over its series device's. A single switch
+/// leaves half its channel on each node, and a tswitch at most the whole channel on DMID.
+pub const DUMMY_RATIO: [f64; 2] = [0.5, 1.0];
 
 /// The clock phase that turns a switch on.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -419,6 +423,7 @@ struct RawSwitch {
     series: u32,
     #[serde(default)]
     in_loop: bool,
+    dummy_ratio: Option<f64>,
 }
 
 /// One switch of the integrators.
@@ -442,6 +447,8 @@ pub struct Switch {
     pub series: u32,
     /// inside ota1's feedback loop in its phase
     pub in_loop: bool,
+    /// width of a tswitch's dummy over its series device's
+    pub dummy_ratio: Option<f64>,
 }
 
 fn pair(what: &str, values: &[String]) -> Result<[String; 2], String> {
@@ -509,6 +516,17 @@ fn switch(raw: &RawSwitch) -> Result<Switch, String> {
     if !named(&raw.cell) || taken(&raw.cell) {
         return Err(format!("{what}: cell \"{}\" is not a free cell name", raw.cell));
     }
+    let [least, most] = DUMMY_RATIO;
+    match (kind, raw.dummy_ratio) {
+        (SwitchKind::Tswitch, None) => return Err(format!("{what}: a tswitch needs its dummy_ratio")),
+        (SwitchKind::Tswitch, Some(ratio)) if !(least..=most).contains(&ratio) => {
+            return Err(format!("{what}: dummy_ratio = {ratio}: must lie from {least} to {most}"));
+        }
+        (SwitchKind::Tswitch, _) | (_, None) => {}
+        (_, Some(_)) => {
+            return Err(format!("{what}: dummy_ratio is a tswitch's; a {}'s dummies are half-size", kind.name()));
+        }
+    }
     Ok(Switch {
         name: raw.name.clone(),
         kind,
@@ -521,6 +539,7 @@ fn switch(raw: &RawSwitch) -> Result<Switch, String> {
         load,
         series: raw.series,
         in_loop: raw.in_loop,
+        dummy_ratio: raw.dummy_ratio,
     })
 }
 
@@ -554,6 +573,9 @@ fn check_switching(rules: &Switching, switches: &[Switch]) -> Result<(), String>
             return Err(format!("switch {} is listed twice", switch.name));
         }
         let members: Vec<&Switch> = switches.iter().filter(|s| s.cell == switch.cell).collect();
+        if members.iter().any(|s| s.dummy_ratio != switch.dummy_ratio) {
+            return Err(format!("cell {}: its tswitches must share one dummy_ratio", switch.cell));
+        }
         let one_kind = members.iter().all(|s| s.kind == switch.kind);
         let rails = |kind: SwitchKind, rail: &str| {
             members.iter().filter(|s| s.kind == kind && s.nodes[1] == rail).count() == 1

@@ -141,6 +141,40 @@ fn switch_list_faults_fail_with_one_clear_message() {
     rejects(&tail("nodes = [\"CD2L\", \"VDD\"]", "nodes = [\"CD2L\", \"VSS\"]"), "cell dac2: its switches must be");
 }
 
+#[test]
+fn dummy_ratio_at_its_limits_passes_and_just_past_fails() {
+    let line = "load = \"dmid\"\ndummy_ratio = 0.68";
+    assert!(DEFAULT.contains(line), "the default spec's tsw has moved");
+    let ratio = |value: &str| with(line, &format!("load = \"dmid\"\ndummy_ratio = {value}"));
+    for value in ["0.5", "1.0"] {
+        println!("dummy_ratio = {value}");
+        let spec = parse(&ratio(value), "case").unwrap();
+        let tsw = spec.switches.iter().find(|s| s.name == "tsw").unwrap();
+        assert_eq!(tsw.dummy_ratio, Some(value.parse().unwrap()));
+    }
+    for value in ["0.495", "1.005", "nan", "-0.7"] {
+        println!("dummy_ratio = {value}");
+        rejects(&ratio(value), &format!("switch tsw: dummy_ratio = {}: must lie from 0.5 to 1", value.parse::<f64>().unwrap()));
+    }
+    rejects(&with(line, "load = \"dmid\""), "switch tsw: a tswitch needs its dummy_ratio");
+    rejects(&ratio("\"0.7\""), "invalid type");
+
+    // a tgate's dummies are half-size
+    rejects(
+        &DEFAULT.replacen("load = \"c_cds\"", "load = \"c_cds\"\ndummy_ratio = 0.5", 1),
+        "switch s_fb: dummy_ratio is a tswitch's; a tgate's dummies are half-size",
+    );
+
+    // two tswitches of one cell share their ratio
+    let second = DEFAULT.split("[[switch]]").nth(1).unwrap().replace("name = \"tsw\"", "name = \"tsw2\"");
+    let twice = format!("{DEFAULT}\n[[switch]]{second}");
+    parse(&twice, "case").unwrap();
+    rejects(
+        &twice.replacen("dummy_ratio = 0.68", "dummy_ratio = 0.7", 1),
+        "cell tswitch: its tswitches must share one dummy_ratio",
+    );
+}
+
 /// The default spec with one value of one OTA section replaced.
 fn with_in(section: &str, old: &str, new: &str) -> String {
     let (first, rest) = DEFAULT.split_once(&format!("[{section}]")).unwrap();

@@ -228,7 +228,7 @@ fn the_worst_level_is_picked_in_either_order() {
     let file = sizing();
     let circuit = Circuit::new(&spec, &file.caps, 3.6).unwrap();
     let one = switch(&spec, "s_n").clone();
-    let devices = Devices { nmos: Some(Device { w_um: 1.0, l_um: 0.45, fingers: 1 }), pmos: None };
+    let devices = Devices { nmos: Some(Device { w_um: 1.0, l_um: 0.45, fingers: 1 }), pmos: None, dummy: None };
 
     // leakage that rises with VDS is worst at the widest drop, and leakage that falls with it at
     // the narrowest that the samples of v1's range reach; the order of the nodes does not matter
@@ -268,7 +268,7 @@ fn sized(name: &str, cell: &str, n: (f64, f64), p: (f64, f64)) -> Sized {
         cell: cell.into(),
         nodes: ["A".into(), "B".into()],
         on: "A".into(),
-        devices: Devices { nmos: device(n), pmos: device(p) },
+        devices: Devices { nmos: device(n), pmos: device(p), dummy: None },
         r_on: 1000.0,
         tau_ns: 1.0,
         settling: switches::Settling {
@@ -282,6 +282,7 @@ fn sized(name: &str, cell: &str, n: (f64, f64), p: (f64, f64)) -> Sized {
         },
         leakage: vec![],
         reason: String::new(),
+        dummy: None,
     }
 }
 
@@ -320,6 +321,7 @@ fn widths_are_the_narrowest_that_settle() {
             let devices = Devices {
                 nmos: Some(Device::of(wn, 450)),
                 pmos: Some(Device::of(wp, 400)),
+                dummy: None,
             };
             assert!(on_resistance(one, &devices, &tables, &settle).unwrap() > limit, "{wn} + {wp} nm fits");
         }
@@ -332,8 +334,12 @@ fn widths_are_the_narrowest_that_settle() {
     let narrower = Devices { nmos: Some(Device::of(nm(chosen.nmos) - 50, 450)), ..chosen.clone() };
     assert!(on_resistance(tsw, &narrower, &tables, &settle).unwrap() > limit);
 
-    // with no limit to speak of, every kind takes the kit's least width, twice it under a dummy
-    for (name, n, p) in [("s_fb", 600, 600), ("tsw", 600, 300), ("d2_lo", 300, 0), ("d2_hi", 0, 300)] {
+    // with no limit to speak of, every kind takes the kit's least width, twice it under a tgate's
+    // dummies, and under a tswitch's the least whose dummy keeps it, on the 10 nm grid
+    let ratio = tsw.dummy_ratio.unwrap();
+    let least_tsw = ((300.0 / ratio / 10.0).ceil() * 10.0) as i64;
+    println!("tsw at dummy ratio {ratio}: least {least_tsw} nm");
+    for (name, n, p) in [("s_fb", 600, 600), ("tsw", least_tsw, 300), ("d2_lo", 300, 0), ("d2_hi", 0, 300)] {
         let got = widths(switch(&spec, name), (450, 400), 1e12, &tables, &settle, process).unwrap();
         let w = |d: Option<Device>| d.map_or(0, |d| (d.w_um * 1000.0).round() as i64);
         assert_eq!((w(got.nmos), w(got.pmos)), (n, p), "{name}");
@@ -535,7 +541,7 @@ fn cells_refuse_devices_outside_the_kit_and_draw_wide_switches() {
     let cell = |n: Device, p: Device| Cell {
         name: "s_wide".into(),
         kind: "tgate".into(),
-        devices: Devices { nmos: Some(n), pmos: Some(p) },
+        devices: Devices { nmos: Some(n), pmos: Some(p), dummy: None },
         switches: vec!["s_wide".into()],
     };
     let device = |w: f64, l: f64, fingers: u32| Device { w_um: w, l_um: l, fingers };

@@ -25,11 +25,15 @@ pub fn plans(cells: &[switches::Cell]) -> Result<Vec<Plan>, String> {
     cells
         .iter()
         .map(|cell| {
-            let (nmos, pmos) = (cell.devices.nmos.map(|d| d.size()), cell.devices.pmos.map(|d| d.size()));
+            let size = |device: Option<switches::Device>| device.map(|d| d.size());
+            let (nmos, pmos) = (size(cell.devices.nmos), size(cell.devices.pmos));
             let missing = || format!("switch cell {} lacks a device of its kind {}", cell.name, cell.kind);
             Ok(match (cell.kind.as_str(), nmos, pmos) {
                 ("tgate", Some(n), Some(p)) => tgate::plan(&cell.name, &n, &p),
-                ("tswitch", Some(n), Some(p)) => tswitch::plan(&cell.name, &n, &p),
+                ("tswitch", Some(n), Some(p)) => {
+                    let dummy = size(cell.devices.dummy).ok_or(format!("switch cell {} lacks its dummy", cell.name))?;
+                    tswitch::plan(&cell.name, &n, &p, &dummy)?
+                }
                 ("driver", Some(n), Some(p)) => driver::pair(&cell.name, &n, &p),
                 ("nmos", Some(n), None) => driver::single(&cell.name, MosKind::N, &n),
                 ("pmos", None, Some(p)) => driver::single(&cell.name, MosKind::P, &p),

@@ -154,9 +154,14 @@ impl SizingFile {
             return Err(format!("{origin}: sizes switches that the spec does not list"));
         }
         for cell in &self.switches.cells {
-            for (kind, device) in [(MosKind::N, cell.devices.nmos), (MosKind::P, cell.devices.pmos)] {
+            let devices = [
+                (MosKind::N.name(), cell.devices.nmos),
+                (MosKind::P.name(), cell.devices.pmos),
+                ("dummy", cell.devices.dummy),
+            ];
+            for (role, device) in devices {
                 let Some(device) = device else { continue };
-                let what = format!("{origin}: cell {} {}", cell.name, kind.name());
+                let what = format!("{origin}: cell {} {role}", cell.name);
                 let w = crate::spec::length(&format!("{what} w_um"), device.w_um)?;
                 crate::spec::length(&format!("{what} l_um"), device.l_um)?;
                 if device.fingers == 0 || w % (device.fingers as i64 * crate::pdk::GRID) != 0 {

@@ -370,8 +370,9 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
          on-resistance and its load at least {} times above the loop's unity-gain frequency, gm1/(2π C_cds) in \
          phase A and β gm1/(2π (C_s2 + C_int1 (1 − β))) in phase B, with gm1 of ota1's input pair at \
          {SETTLING_CORNER} from its sizing. Widths are sized for {:.0} % of the lower limit, in steps of {} nm, \
-         at least twice the kit's least width where a half-size dummy is drawn, and a tgate takes the least \
-         sum of nmos and pmos width.\n",
+         at least twice the kit's least width under a tgate's half-size dummies and at least the width whose \
+         dummy keeps the kit's least width under a tswitch's, and a tgate takes the least sum of nmos and pmos \
+         width.\n",
         settling_vdd()?,
         spec.switching.settle_uv,
         spec.switching.nonoverlap_ns,
@@ -467,18 +468,24 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
          A tgate cell has ports A, B, EN, ENB, VDD and VSS, with its dummies on B. The tswitch has DMID, VCMR, \
          A, AB, VDD and VSS, with its dummy on DMID. The plate driver has OUT, UPB (low ties OUT to VDD), DOWN \
          (high ties OUT to VSS), VDD and VSS.\n\n\
-         | Cell | Kind | Switches | nmos (µm) | pmos (µm) |\n|---|---|---|---|---|"
+         | Cell | Kind | Switches | nmos (µm) | pmos (µm) | Dummy (µm) |\n|---|---|---|---|---|---|"
     )
     .unwrap();
     for cell in &sized.cells {
+        let dummy = match cell.kind.as_str() {
+            "tgate" => "half of each".to_string(),
+            "tswitch" => device(cell.devices.dummy),
+            _ => String::new(),
+        };
         writeln!(
             t,
-            "| {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} |",
             cell.name,
             cell.kind,
             cell.switches.join(", "),
             device(cell.devices.nmos),
-            device(cell.devices.pmos)
+            device(cell.devices.pmos),
+            dummy
         )
         .unwrap();
     }
@@ -495,6 +502,19 @@ pub fn report(spec: &Spec, caps: &super::caps::Caps, sized: &Switches, measured:
          the vcm cell may give."
     )
     .unwrap();
+    for one in &sized.switches {
+        let Some(rule) = &one.dummy else { continue };
+        writeln!(
+            t,
+            "\nA tswitch leaves nearly all of MN1's channel on DMID, because T hands its part back through MN1, so \
+             its dummy is wider than half. The dummy of {} is {} of MN1's width ({} µm), the `dummy_ratio` of its \
+             switch entry, which the tswitch dummy study takes as the ratio with the least worst charge of the \
+             extracted cell over the corners, the crossings and VCMR. The cell keeps DMID's wiring clear of T, \
+             whose rise to VDD at the turn-off would otherwise add its own charge.",
+            one.name, rule.ratio, rule.w_um
+        )
+        .unwrap();
+    }
 
     Ok(t)
 }

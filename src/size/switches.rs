@@ -237,14 +237,30 @@ impl Device {
     pub fn dummy_um(&self) -> f64 {
         self.size().half().w as f64 / 1000.0
     }
+
+    /// The dummy at `ratio` of this device's finger width, on the 5 nm grid, with its length and
+    /// fingers.
+    pub fn dummy(&self, ratio: f64) -> Device {
+        let size = self.size();
+        let finger = size.w / size.fingers as i64;
+        let drawn = (ratio * finger as f64 / GRID as f64).round() as i64 * GRID;
+        Device {
+            w_um: (drawn * size.fingers as i64) as f64 / 1000.0,
+            l_um: self.l_um,
+            fingers: self.fingers,
+        }
+    }
 }
 
-/// The devices of a switch: a tgate has both, a tswitch its series nmos and its pmos pull-up.
+/// The devices of a switch: a tgate has both, a tswitch its series nmos, its pmos pull-up and
+/// the dummy on its second node.
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Devices {
     pub nmos: Option<Device>,
     pub pmos: Option<Device>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub dummy: Option<Device>,
 }
 
 /// Terminal biases of one device, NMOS sense for both kinds, in V.
@@ -316,7 +332,8 @@ pub fn node_leakage(
             let level = if on_second { b } else { a };
             add(MosKind::N, &n, n.w_um, off_bias(MosKind::N, level, vdd, vdd), 1.0)?;
             if on_second {
-                add(MosKind::N, &n, n.dummy_um(), dummy_bias(MosKind::N, b, vdd), 2.0)?;
+                let d = devices.dummy.ok_or(format!("{}: no dummy", switch.name))?;
+                add(MosKind::N, &d, d.w_um, dummy_bias(MosKind::N, b, vdd), 2.0)?;
             }
         }
         SwitchKind::Nmos => {
@@ -485,10 +502,10 @@ pub fn widths(
 ) -> Result<Devices, String> {
     let least = |kind: MosKind| {
         let w = process.device(kind).min_w;
-        if switch.kind.has_dummy() {
-            2 * w
-        } else {
-            w
+        match (switch.kind, switch.dummy_ratio) {
+            (SwitchKind::Tswitch, Some(ratio)) => ((w as f64 / ratio / GRID as f64).ceil() as i64 * GRID).max(w),
+            (kind, _) if kind.has_dummy() => 2 * w,
+            _ => w,
         }
     };
     let levels = samples(circuit.level(switch.step[1]));
@@ -531,22 +548,43 @@ pub fn widths(
             best.map(|(wn, wp)| Devices {
                 nmos: Some(Device::of(wn, l.0)),
                 pmos: Some(Device::of(wp, l.1)),
+                dummy: None,
             })
         }
         SwitchKind::Tswitch => {
             let pullup = process.device(MosKind::P);
-            alone(&per_um(MosKind::N, l.0)?, 2.0, least(MosKind::N)).map(|w| Devices {
-                nmos: Some(Device::of(w, l.0)),
-                pmos: Some(Device::of(pullup.min_w, pullup.min_l)),
-            })
+            let ratio = switch.dummy_ratio.ok_or(format!("{}: a tswitch needs its dummy_ratio", switch.name))?;
+            match alone(&per_um(MosKind::N, l.0)?, 2.0, least(MosKind::N)) {
+                Some(w) => {
+                    let series = Device::of(w, l.0);
+                    let dummy = series.dummy(ratio);
+                    let finger = dummy.size().w / dummy.fingers as i64;
+                    if finger < process.device(MosKind::N).min_w {
+                        return Err(format!(
+                            "{}: its dummy of {ratio} times {} um is {} um a finger, under the kit's least width",
+                            switch.name,
+                            series.w_um / series.fingers as f64,
+                            finger as f64 / 1000.0
+                        ));
+                    }
+                    Some(Devices {
+                        nmos: Some(series),
+                        pmos: Some(Device::of(pullup.min_w, pullup.min_l)),
+                        dummy: Some(dummy),
+                    })
+                }
+                None => None,
+            }
         }
         SwitchKind::Nmos => alone(&per_um(MosKind::N, l.0)?, 1.0, least(MosKind::N)).map(|w| Devices {
             nmos: Some(Device::of(w, l.0)),
             pmos: None,
+            dummy: None,
         }),
         SwitchKind::Pmos => alone(&per_um(MosKind::P, l.1)?, 1.0, least(MosKind::P)).map(|w| Devices {
             nmos: None,
             pmos: Some(Device::of(w, l.1)),
+            dummy: None,
         }),
     };
     let devices = devices.ok_or(format!(
@@ -581,6 +619,35 @@ pub struct Sized {
     /// worst leakage at the least and the greatest supply, when a node of it counts
     pub leakage: Vec<Leak>,
     pub reason: String,
+    /// a tswitch's dummy and the reason for its width
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub dummy: Option<DummyRule>,
+}
+
+/// The width of a tswitch's dummy as a share of its series device's.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DummyRule {
+    pub ratio: f64,
+    pub w_um: f64,
+    pub reason: String,
+}
+
+impl DummyRule {
+    fn of(ratio: f64, series: &Device, dummy: &Device) -> DummyRule {
+        DummyRule {
+            ratio,
+            w_um: dummy.w_um,
+            reason: format!(
+                "MND {} um, {ratio} of MN1's {} um on the 5 nm grid: the spec's dummy_ratio, the ratio with the \
+                 least worst turn-off charge on DMID of the extracted tswitch over the corners, the crossings and \
+                 VCMR (tswitch dummy study). MN1 leaves nearly its whole channel on DMID, because T hands its \
+                 part back through MN1 while MN1 still conducts, so a half-size dummy cancels too little.",
+                dummy.w_um,
+                series.w_um / series.fingers as f64
+            ),
+        }
+    }
 }
 
 /// A drawn switch cell: the widest and longest devices of the switches that share it.
@@ -657,6 +724,10 @@ pub fn size_one(
             let r_on = on_resistance(switch, &devices, tables, settle)?;
             let tau_ns = r_on * limits.load_pf * 1e-3;
             let reason = reason(spec.switching.loop_pole_ratio, switch, &devices, &limits, r_on, &leaks, part, &tried);
+            let dummy = match (switch.dummy_ratio, devices.nmos, devices.dummy) {
+                (Some(ratio), Some(series), Some(dummy)) => Some(DummyRule::of(ratio, &series, &dummy)),
+                _ => None,
+            };
             return Ok(Sized {
                 name: switch.name.clone(),
                 kind: switch.kind.name().into(),
@@ -669,6 +740,7 @@ pub fn size_one(
                 settling: limits,
                 leakage: leaks,
                 reason,
+                dummy,
             });
         }
         tried.push(format!("L {} um leaks {worst:.2e}", *ln as f64 / 1000.0));
@@ -746,9 +818,12 @@ pub fn cells(sized: &[Sized]) -> Vec<Cell> {
         };
         match cells.iter_mut().find(|c| c.name == switch.cell) {
             Some(cell) => {
+                // tswitches of one cell share their dummy ratio, which sets the dummy of the merged device
+                let nmos = merge(cell.devices.nmos, switch.devices.nmos);
                 cell.devices = Devices {
-                    nmos: merge(cell.devices.nmos, switch.devices.nmos),
+                    nmos,
                     pmos: merge(cell.devices.pmos, switch.devices.pmos),
+                    dummy: switch.dummy.as_ref().zip(nmos).map(|(rule, n)| n.dummy(rule.ratio)),
                 };
                 if cell.kind != switch.kind {
                     cell.kind = "driver".into();

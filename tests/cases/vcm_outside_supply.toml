@@ -26,6 +26,7 @@ leak = ["DMID"]
 off = ["VCMR", "VCMR±DMID"]
 step = ["VCMR±DMID", "VCMR"]
 load = "dmid"
+dummy_ratio = 0.5
 
 [[switch]]
 name = "s_fb"

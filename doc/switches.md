@@ -27,7 +27,7 @@ Each terminal on a counting node is taken at its device's drain current, from th
 
 ## Width
 
-The on-resistance is taken from the on table at ss_hot, over the levels the switch settles to, with the gates at the corner's 3.0 V. The RC of the switch and its load must settle the largest step to 1 µV within its phase less the 20 ns non-overlap (3.886 µs), and switches that charge one capacitor in series share that time constant. A switch inside ota1's loop also keeps the pole of its on-resistance and its load at least 5 times above the loop's unity-gain frequency, gm1/(2π C_cds) in phase A and β gm1/(2π (C_s2 + C_int1 (1 − β))) in phase B, with gm1 of ota1's input pair at ss_hot from its sizing. Widths are sized for 90 % of the lower limit, in steps of 50 nm, at least twice the kit's least width where a half-size dummy is drawn, and a tgate takes the least sum of nmos and pmos width.
+The on-resistance is taken from the on table at ss_hot, over the levels the switch settles to, with the gates at the corner's 3.0 V. The RC of the switch and its load must settle the largest step to 1 µV within its phase less the 20 ns non-overlap (3.886 µs), and switches that charge one capacitor in series share that time constant. A switch inside ota1's loop also keeps the pole of its on-resistance and its load at least 5 times above the loop's unity-gain frequency, gm1/(2π C_cds) in phase A and β gm1/(2π (C_s2 + C_int1 (1 − β))) in phase B, with gm1 of ota1's input pair at ss_hot from its sizing. Widths are sized for 90 % of the lower limit, in steps of 50 nm, at least twice the kit's least width under a tgate's half-size dummies and at least the width whose dummy keeps the kit's least width under a tswitch's, and a tgate takes the least sum of nmos and pmos width.
 
 ## Switch list
 
@@ -56,7 +56,7 @@ Leakage is the worst current out of the counting nodes at ff and 85 °C, at 3.0 
 
 | Switch | Leakage, size (pA) | Leakage, ngspice (pA) | Error in x, ngspice | R_on, size (Ω) | R_on, ngspice (Ω) | Limit (Ω) | Load (pF) | τ, size (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tsw | 0.023 / 0.032 | 0.019 / 0.020 | 2.54e-8 | 30374 | 30590 | 33822 | 8.736 | 265.4 |
+| tsw | 0.026 / 0.035 | 0.022 / 0.023 | 2.83e-8 | 30374 | 30590 | 33822 | 8.736 | 265.4 |
 | s_fb | 0.474 / 1.784 | 0.209 / 0.532 | 1.06e-6 | 3413 | 3294 | 3872 | 4.736 | 16.2 |
 | s_int | 1.526 / 5.679 | 1.540 / 5.737 | 1.15e-5 | 6013 | 6098 | 6691 | 1.638 | 9.8 |
 | s_rst1 | 0.820 / 3.409 | 0.583 / 2.201 | 4.40e-6 | 9071 | 9266 | 43968 | 6.694 | 60.7 |
@@ -75,15 +75,17 @@ Leakage is the worst current out of the counting nodes at ff and 85 °C, at 3.0 
 
 A tgate cell has ports A, B, EN, ENB, VDD and VSS, with its dummies on B. The tswitch has DMID, VCMR, A, AB, VDD and VSS, with its dummy on DMID. The plate driver has OUT, UPB (low ties OUT to VDD), DOWN (high ties OUT to VSS), VDD and VSS.
 
-| Cell | Kind | Switches | nmos (µm) | pmos (µm) |
-|---|---|---|---|---|
-| tswitch | tswitch | tsw | 0.9/0.45 | 0.3/0.4 |
-| s_fb | tgate | s_fb | 1.8/0.45 | 0.6/0.4 |
-| s_int | tgate | s_int | 0.75/0.45 | 1.9/0.4 |
-| s_rst1 | tgate | s_rst1 | 0.6/0.45 | 0.6/0.4 |
-| tgate | tgate | s2_in, s2_ref, s2_cm, s2_sum, d2_ref, d2_cm, d2_sum, s_rst2 | 0.6/0.45 | 0.6/0.4 |
-| dac2 | driver | d2_hi, d2_lo | 0.3/0.45 | 0.3/0.4 |
+| Cell | Kind | Switches | nmos (µm) | pmos (µm) | Dummy (µm) |
+|---|---|---|---|---|---|
+| tswitch | tswitch | tsw | 0.9/0.45 | 0.3/0.4 | 0.61/0.45 |
+| s_fb | tgate | s_fb | 1.8/0.45 | 0.6/0.4 | half of each |
+| s_int | tgate | s_int | 0.75/0.45 | 1.9/0.4 | half of each |
+| s_rst1 | tgate | s_rst1 | 0.6/0.45 | 0.6/0.4 | half of each |
+| tgate | tgate | s2_in, s2_ref, s2_cm, s2_sum, d2_ref, d2_cm, d2_sum, s_rst2 | 0.6/0.45 | 0.6/0.4 | half of each |
+| dac2 | driver | d2_hi, d2_lo | 0.3/0.45 | 0.3/0.4 |  |
 
 ## Charge injection and reset of the tswitch
 
 When A_d falls, the tswitch leaves charge on the floating DMID, worth 2q/(VDD ΣC) in x. The signoff bench `tswitch_inj` holds it within ±0.04 %FS, 40 % of the offset row, on the extracted cell at every corner and at VCMR of 1.2, 1.5 and 1.75 V, and signoff's spec table gives its figures. The tswitch study of issue 10 runs the same bench at the four crossings, over widths and dummy ratios, and the reset of DMID at ss and 3.0 V, which sets the highest VCMR that the vcm cell may give.
+
+A tswitch leaves nearly all of MN1's channel on DMID, because T hands its part back through MN1, so its dummy is wider than half. The dummy of tsw is 0.68 of MN1's width (0.61 µm), the `dummy_ratio` of its switch entry, which the tswitch dummy study takes as the ratio with the least worst charge of the extracted cell over the corners, the crossings and VCMR. The cell keeps DMID's wiring clear of T, whose rise to VDD at the turn-off would otherwise add its own charge.
