@@ -204,6 +204,9 @@ The recommended widths must not be drawn by today's placer: there they miss the 
 condition. Until the layout is changed, today's cell is the only variant tried that meets the
 goal after extraction.
 
+The tswitch dummy study has since drawn the tswitch with DMID's wiring clear of T and set the
+dummy from the extracted cell, at 0.68 of MN1.
+
 ## What was not run
 
 - A layout that keeps DMID away from T. Its dummy ratio is estimated only from the extracted
