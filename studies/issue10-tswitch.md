@@ -204,6 +204,31 @@ The recommended widths must not be drawn by today's placer: there they miss the 
 condition. Until the layout is changed, today's cell is the only variant tried that meets the
 goal after extraction.
 
+## Rerun on the sized cell
+
+The switch sizing of issue 10 then drew the tswitch at MN1 = MN2 = 0.9 µm with a half-size dummy
+(0.45 µm), from its settling at ss_hot. The study was run again on main at commit f13c647, with
+C_cds = 4.74 pF from the swing-histogram sizing (8.74 pF on DMID in phase A, a kick of 0.515 V).
+Injection in %FS at VCMR 1.2, 1.5 and 1.75 V:
+
+| Condition | Schematic | Extracted | Extracted, T to DMID removed |
+|---|---|---|---|
+| tt | −0.070, −0.056, −0.038 | −0.000, +0.005, +0.014 | −0.088, −0.071, −0.052 |
+| ss_hot | −0.058, −0.035, −0.015 | +0.011, +0.022, +0.031 | −0.073, −0.048, −0.028 |
+| ff_cold | −0.057, −0.065, −0.057 | +0.013, −0.003, −0.002 | −0.078, −0.083, −0.074 |
+| ss, −40 °C, 3.6 V | −0.072, −0.062, −0.047 | +0.000, +0.002, +0.009 | −0.092, −0.079, −0.063 |
+| ff, 85 °C, 3.0 V | −0.065, −0.047, −0.028 | +0.001, +0.009, +0.019 | −0.082, −0.061, −0.040 |
+| ss, −40 °C, 3.0 V | −0.059, −0.034, −0.014 | +0.009, +0.022, +0.031 | −0.075, −0.048, −0.027 |
+| ff, 85 °C, 3.6 V | −0.057, −0.061, −0.054 | +0.013, +0.001, +0.001 | −0.078, −0.080, −0.071 |
+
+The extracted cell meets ±0.04 %FS at all 21 conditions, but only through the wiring from T to
+DMID: without it 18 of 21 lie outside, and the schematic misses at 15 of 21. The dummy ratio that
+nulls MN1 alone came out at 0.78 in this run (0.222 fC left at MN1 0.6 µm).
+
+The reset of the sized cell with the sized load settles to 1 µV in 1.75 µs, half of phase A, up
+to VCMR 1.680 V at −40 °C and 1.492 V at 85 °C (ss, 3.0 V), and in 3.5 µs up to 1.796 V and
+1.721 V. The wider series devices leave `vcm` more room than the 0.6 µm cell above.
+
 ## What was not run
 
 - A layout that keeps DMID away from T. Its dummy ratio is estimated only from the extracted
