@@ -141,7 +141,8 @@ rail. A wider MN2 lengthens that run. The recommended widths drawn by today's pl
 +0.086 %FS, every point outside the share. Without that capacitance they give −0.018 to
 −0.049 %FS (9 of 21 outside), because the extracted devices and the 0.15 fF from A to DMID move
 the null ratio up. Scaling the dummy of that netlist alone put the null near MND = MN1 (0.6 µm
-gives −0.012 to +0.007 %FS), which was tried once by hand and is not part of the study.
+gives −0.012 to +0.007 %FS). That was a single edit of the netlist run once, and the study script
+does not repeat it.
 
 So today's cell meets the share only because the T coupling cancels what the half-size dummy
 leaves, and the dummy can be sized only on the extracted cell, once the layout keeps DMID away
