@@ -12,7 +12,9 @@ crossing and VCMR without help from the wiring between T and DMID.
 MP3 lifts T from VCMR to VDD at every turn-off, so any capacitance from T to DMID adds
 C·(VDD − VCMR) to DMID's charge. The previous placement ran DMID's Metal2 track across T's Metal1
 strip and beside T's own track, which gave 0.688 fF from T to DMID on the 0.9 µm cell (`signoff
-extract` on the layout of commit ff917b4). The tswitch now places the dummy left of the series
+extract` on the layout of commit ff917b4). That cell met the share only through this capacitance,
+and reached −0.092 %FS without it (tswitch study of issue 10, rerun on the sized cell). The
+tswitch now places the dummy left of the series
 stack, with MN1's DMID end facing it. DMID's track then ends before T's strip, and T's track leaves
 to the right towards its trunk, so the two nets never cross or run side by side.
 
