@@ -90,14 +90,17 @@ Design review of the plan, revision 1
      - High, because one switch exceeds the whole row.
      - The offset budget has a charge-injection share, DMID carries a half-size dummy in
        antiphase, and tswitch widths may go below the tables' range down to the kit's 0.3 µm.
-       The tswitch is 0.9 µm wide, the narrowest that settles DMID at ss_hot. The tswitch study
-       of issue 10 found that a tswitch puts nearly all of MN1's channel on DMID, so a dummy of
-       about 0.7 of MN1 would cancel it, and that the drawn cell meets the share through the
-       wiring from T to DMID (row B19).
+       The tswitch is 0.9 µm wide, the narrowest that settles DMID at ss_hot. A tswitch puts
+       nearly all of MN1's channel on DMID, so its dummy has a rule of its own: ``dummy_ratio``
+       = 0.68 of MN1 (MND 0.61 µm), which has the least worst charge of the extracted cell over
+       the corners, the crossings and VCMR (tswitch dummy study of issue 10). The layout keeps
+       DMID clear of T (row B19).
      - ``tswitch_inj`` on the extracted cell at every corner and at VCMR of 1.2, 1.5 and 1.75 V,
-       held within ±0.04 %FS by a goal: −0.003 to +0.031 %FS in the signoff run at commit
-       f13c647, listed as ``skold:miss:tswitch_inj_layout`` for its reliance on the wiring.
-       Planned, build step 7: ``offset_corners`` on the schematic, before the layout.
+       held within ±0.04 %FS by a goal (−0.0196 to +0.0192 %FS in the signoff runs of issue 10
+       on the drawn cell). The tswitch dummy study gives −0.0217 %FS at worst over 49 points
+       with the crossings, and −0.0332 %FS with the capacitance from T to DMID removed from the
+       extracted netlist. Planned, build step 7: ``offset_corners`` on the schematic, before the
+       layout.
    * - 7
      - The ``ota_input_min_l`` fault cannot fail ``spec:ota_gain`` in a current-mirror OTA. A
        stand-in OTA with I_L (α = 0.5, 0.8 and 0.9) moved from 2 µm to 0.45 µm input pairs at
@@ -486,14 +489,19 @@ Found while building
      - ``make check-switches``.
    * - B19
      - A tswitch puts nearly all of MN1's channel charge on DMID at turn-off, because the T node
-       hands it back, so a half-size dummy cancels only about 64 % of MN1. The drawn cell meets
-       the injection share only through the wiring capacitance from T to DMID, which the placer
-       draws by running DMID's Metal2 rail along the stack beside T.
-     - High, because the offset row would depend on a parasitic that no rule holds.
-     - None yet. A dummy of about 0.7 of MN1, set on the extracted cell, needs a generator that
-       draws the dummy apart from half of MN1, and a placer that keeps DMID away from T.
-     - ``tswitch_inj`` and the tswitch study of issue 10, listed as
-       ``skold:miss:tswitch_inj_layout``.
+       hands it back, so a half-size dummy cancels only about 64 % of MN1. The cell drawn first
+       met the injection share only through the wiring capacitance from T to DMID (0.688 fF),
+       which the placer drew by running DMID's Metal2 rail along the stack beside T. Without it
+       the cell reached −0.092 %FS, 18 of 21 conditions outside the share.
+     - High, because the offset row depended on a parasitic that no rule held.
+     - The tswitch places its dummy beside MN1's DMID end, so DMID's track ends before T's strip
+       and T's track leaves the other way. The extracted capacitance from T to DMID fell from
+       0.688 fF to 0.086 fF, and DMID's metal stays 555 nm from T's. The dummy is 0.68 of MN1,
+       set on the extracted cell. Without the 0.086 fF the worst point moves from −0.0217 to
+       −0.0332 %FS. A tswitch of more than one finger is refused, because its fingers would put
+       DMID strips between T strips.
+     - ``dmid_keeps_its_distance_from_t`` and ``dmid_metal_just_inside_the_clearance_is_found``
+       (tests/tswitch.rs), ``tswitch_inj``, and the tswitch dummy study of issue 10.
    * - B20
      - The largest swing of the loop moves with x near |x| = 0.49, so 21 DC inputs read |u1|
        6 % and |u2| 16 % low, and the loop scaled by a1 and c2 differs from the unit loop by

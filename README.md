@@ -69,14 +69,16 @@ not a whole number of at least 1, or whose `min_gain_db` lies above what the tab
 | `process` | `sg13g2_hv`, the 3.3 V devices of IHP SG13G2 |
 | `corners` | corner names from signoff/cdc.limits.toml, tt among them. `skold tables`, `skold size` and `skold check-ota` run at these corners. |
 | `switching` | the VCMR range `vcmr`, the non-overlap `nonoverlap_ns`, the settling target `settle_uv`, the `leakage_share` of the offset row and `loop_pole_ratio`, how far above ota1's unity-gain frequency a switch inside its loop keeps its pole |
-| `switch` | one entry a switch: `name`, `kind` (tgate, tswitch, nmos or pmos), `cell`, `nodes` (the second carries the dummies), `on` (A, A_d, B, B_d, RST, B_d&y or B_d&yb), `leak` (DMID, S or P), the `off` and `step` levels, `load`, and optional `series` and `in_loop` |
+| `switch` | one entry a switch: `name`, `kind` (tgate, tswitch, nmos or pmos), `cell`, `nodes` (the second carries the dummies), `on` (A, A_d, B, B_d, RST, B_d&y or B_d&yb), `leak` (DMID, S or P), the `off` and `step` levels, `load`, optional `series` and `in_loop`, and for a tswitch its `dummy_ratio` |
 | `modulator` | sampling rate, OSR, full scale, the sensor of the benches (C0, C_p,mid, the outer parasitics), `swing_fraction`, `dr_target_db` and the gain that bounds each OTA's linear output range |
 | `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
 | `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail). `min_gain_db` may not exceed gm/ID(input) / ((1 − α)(gds/ID of sg13_hv_pmos at the mirror length + gds/ID of sg13_hv_nmos at the sink length)), with the least gds/ID of the tables at each length, which skold keeps in its pdk module. |
 
 A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
-Half-size dummies take half the finger width, so a switch with a dummy needs at least twice the
-kit's least width of 0.30 um. The kit's least lengths are 0.45 um (sg13_hv_nmos) and 0.40 um
+A tgate's half-size dummies take half the finger width, so a tgate needs at least twice the kit's
+least width of 0.30 um. A tswitch's dummy takes `dummy_ratio` (0.5 to 1.0) of its series devices'
+finger width on the 5 nm grid, and the series devices are at least as wide as keeps the dummy at
+0.30 um. The kit's least lengths are 0.45 um (sg13_hv_nmos) and 0.40 um
 (sg13_hv_pmos).
 
 You can also run the binary directly:
@@ -195,7 +197,7 @@ via landings belong to the cell's routing, drawn beside each device by the place
 | Cell | Ports | Devices |
 |---|---|---|
 | `tgate` | A, B, EN, ENB, VDD, VSS | MN and MP between A and B, on while EN is high, with half-size dummies MND and MPD on B in antiphase; int2's eight switches share it |
-| `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the half-size dummy on DMID, driven by AB |
+| `tswitch` | DMID, VCMR, A, AB, VDD, VSS | MN1 and MN2 in series from DMID to VCMR, on while A is high; MP3 pulls their middle node T to VDD while A is low; MND is the dummy on DMID, driven by AB, at the switch entry's `dummy_ratio` of MN1's width, placed beside MN1's DMID end so that DMID's wiring stays clear of T |
 | `s_fb`, `s_int`, `s_rst1` | A, B, EN, ENB, VDD, VSS | int1's transmission gates, drawn like `tgate` at the sizes of their switch entries |
 | `dac2` | OUT, UPB, DOWN, VDD, VSS | int2's reference pair, a pmos to VDD and an nmos to VSS |
 | `ccds`, `cint1`, `cs2`, `cdac2`, `cint2` | TOP, BOT, DUM | one capacitor of int1 or int2: square cap_cmim units under one TopMetal1 plate (TOP) on one Metal5 plate (BOT), in common centroid, inside a ring of shorted dummy strips (DUM), with unit and count from build/sizing.json (see the capacitor arrays document) |
