@@ -65,8 +65,9 @@ Design review of the plan, revision 1
        kT/C of the sized tgate into C_s2 was within 0.048 dB, ota1's phase-A sample within
        0.11 dB and its phase-B sample, in x, within 0.47 dB. The reset formula lies 1.21 to
        2.18 dB above the simulated charge and stands as ``cdc:goals:spec.noise_reset_err``
-       (row B14). The planted fault ``noise_cp_mid_left_out`` moves the phase-B term by 6.2 dB
-       and is caught.
+       (row B14). Two planted faults are caught: ``noise_cp_mid_left_out`` moves the phase-B
+       term by 6.2 dB, and ``noise_pair_only``, which counts ota1's input pair alone, moves the
+       phase-A term out of its 1 dB. The kT/C check's planted kT/(2C) is a pytest case.
    * - 5
      - Switch lengths were set at the least leaky 85 °C corner. At minimum L, VGS = 0 and a
        1.65 V drop, sg13_hv_nmos leaks 0.52, 2.6 and 13 pA/µm at ss, tt and ff (pmos 1.4, 5.1
