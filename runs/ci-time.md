@@ -36,5 +36,4 @@ virtual environment now also builds pydsm against Debian's libopenblas-dev (abou
 cores when measured alone). pytest grew to 400 cases (69 s), the cargo tests to about 90 s, of
 which 54 s are the OTA tests that size both OTAs with their range sweeps. signoff's specification
 table ran six benches at three corners in 34 s and its four faults took 166 s. An earlier run of
-the same issue at commit 879f324, one fault fewer, took 70 s and 495 s, so the wall time of one
-run moves by some tens of percent with the machine's load.
+the same issue at commit 879f324, with one fault fewer, took 70 s and 495 s.
