@@ -7,7 +7,7 @@ use crate::tables::lookup::Table;
 use serde::{Deserialize, Serialize};
 use std::ops::{Add, Div, Mul, Sub};
 
-pub const BOLTZMANN: f64 = 1.380649e-23;
+pub use super::caps::BOLTZMANN;
 const ELECTRON: f64 = 1.602176634e-19;
 const ZERO_CELSIUS: f64 = 273.15;
 
