@@ -10,7 +10,7 @@ cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
 | 2026-12-21 | gm/ID tables and the .op agreement check | 62 s | 149 s | 14 s | 211 s |
 | 2026-12-21 | ota1 and ota2 sized and drawn, ota_gain bench, two faults | 61 s | 186 s | 13 s | 247 s |
 | 2026-12-21 | issue 9: PCell geometry, lookup in sqrt(p + VSB), spec digest, run limits, reports held by rebuilt | 47 s | 212 s | 11 s | 259 s |
-| 2026-12-22 | issue 10: capacitors, switches, noise budget, behavioural loop, ota1 resized, 14 cells | 91 s | 616 s | 20 s | 707 s |
+| 2026-12-22 | issue 10: capacitors, switches, noise budget, behavioural loop, ota1 resized, 14 cells | 76 s | 527 s | 13 s | 603 s |
 
 The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
 the virtual environment and pytest, `skold build`, the guard-ring check and `signoff run
@@ -30,10 +30,11 @@ same clone, it took 75.5 s of wall time and 135.9 s of processor time, peaked at
 432 MB. pytest grew to 139 cases (39.8 s), most of it the peer comparison's runs under KLayout,
 and signoff's two faults took 32 s.
 
-In the sixth row (commit b2d78d0) the table build runs 22 decks, the two new ones being the
+In the sixth row (commit 88abc1e) the table build runs 22 decks, the two new ones being the
 leakage sweep over VGS, VDS and VSB at ff and 85 °C and the on-conductance sweep at ss_hot. The
 virtual environment now also builds pydsm against Debian's libopenblas-dev (about 50 s on two
 cores when measured alone). pytest grew to 400 cases (69 s), the cargo tests to about 90 s, of
 which 54 s are the OTA tests that size both OTAs with their range sweeps. signoff's specification
-table ran six benches at three corners in 34 s and its four faults took 166 s. An earlier run of
-the same issue at commit 879f324, with one fault fewer, took 70 s and 495 s.
+table ran six benches at three corners in 24 s and its four faults took 141 s. Earlier runs of
+the same issue took 70 s and 495 s at commit 879f324, with one fault fewer, and 91 s and 616 s at
+commit b2d78d0.
