@@ -101,11 +101,13 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    logic: Vec<layout::Drawn>,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
+    drawn.extend(logic);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
         crate::size::units::bench_values(&arrays.arrays).into_bytes(),
@@ -170,8 +172,12 @@ fn build(args: &[String]) -> Result<(), String> {
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
+    let logic = layout::logic_cells(&spec, &sizing)?;
+    let loads = crate::size::edrv::bench_values(&sizing.clkgen, &sizing.edrv);
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
-    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &flags.path("--out", "build"))?;
+    let out = flags.path("--out", "build");
+    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, logic, &out)?;
+    files.push((out.join("benches").join("logic_loads.inc"), loads.into_bytes()));
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

@@ -22,6 +22,10 @@ struct RawSpec {
     ota2: Ota,
     #[serde(default)]
     modulator: Modulator,
+    #[serde(default)]
+    clkgen: Clkgen,
+    #[serde(default)]
+    edrv: Edrv,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -634,6 +638,8 @@ pub struct Spec {
     pub ota1: Ota,
     pub ota2: Ota,
     pub modulator: Modulator,
+    pub clkgen: Clkgen,
+    pub edrv: Edrv,
 }
 
 /// A corner of the locked limits.
@@ -750,6 +756,8 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ota1: raw.ota1,
         ota2: raw.ota2,
         modulator: raw.modulator,
+        clkgen: raw.clkgen,
+        edrv: raw.edrv,
     };
 
     // the modulator section
@@ -808,5 +816,109 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
     check_switching(&spec.switching, &spec.switches).map_err(fail)?;
+    check_logic(&spec).map_err(fail)?;
     Ok(spec)
+}
+
+/// Targets of the clock generator, in ns, fF and um.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Clkgen {
+    /// least delay from A to AD and from B to BD, both edges, at every corner
+    pub delay_ns: f64,
+    /// least time each phase stays high at every corner
+    pub min_phase_ns: f64,
+    /// 90 % to 10 % edge of every phase at its load
+    pub edge_ns: f64,
+    /// wiring on every output
+    pub wiring_ff: f64,
+    /// the comparator's strobe input on STB
+    pub strobe_ff: f64,
+    /// length of the delay stages' devices, a length of the gm/ID tables
+    pub delay_l_um: f64,
+    /// factor on every delay and edge target
+    pub margin: f64,
+}
+
+impl Default for Clkgen {
+    fn default() -> Clkgen {
+        Clkgen {
+            delay_ns: 30.0,
+            min_phase_ns: 3500.0,
+            edge_ns: 2.0,
+            wiring_ff: 50.0,
+            strobe_ff: 20.0,
+            delay_l_um: 8.0,
+            margin: 1.5,
+        }
+    }
+}
+
+/// Loads and margin of the electrode drivers.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Edrv {
+    /// largest sensor capacitance on DP or DN
+    pub electrode_pf: f64,
+    /// parasitic capacitance of each electrode line
+    pub parasitic_pf: f64,
+    /// factor between the phase left after B_d rises and the settling time
+    pub margin: f64,
+}
+
+impl Default for Edrv {
+    fn default() -> Edrv {
+        Edrv {
+            electrode_pf: 1.5,
+            parasitic_pf: 0.5,
+            margin: 2.0,
+        }
+    }
+}
+
+fn check_logic(spec: &Spec) -> Result<(), String> {
+    let c = &spec.clkgen;
+    for (key, value) in [
+        ("clkgen.delay_ns", c.delay_ns),
+        ("clkgen.min_phase_ns", c.min_phase_ns),
+        ("clkgen.edge_ns", c.edge_ns),
+        ("clkgen.delay_l_um", c.delay_l_um),
+        ("edrv.electrode_pf", spec.edrv.electrode_pf),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("{key} = {value}: must be positive"));
+        }
+    }
+    for (key, value) in [
+        ("clkgen.wiring_ff", c.wiring_ff),
+        ("clkgen.strobe_ff", c.strobe_ff),
+        ("edrv.parasitic_pf", spec.edrv.parasitic_pf),
+    ] {
+        if !(value.is_finite() && value >= 0.0) {
+            return Err(format!("{key} = {value}: must not be negative"));
+        }
+    }
+    for (key, value) in [("clkgen.margin", c.margin), ("edrv.margin", spec.edrv.margin)] {
+        if !(value.is_finite() && value >= 1.0) {
+            return Err(format!("{key} = {value}: must be at least 1"));
+        }
+    }
+    let l = length("clkgen.delay_l_um", c.delay_l_um)?;
+    for kind in [MosKind::N, MosKind::P] {
+        if !crate::tables::lengths(kind).contains(&l) {
+            return Err(format!(
+                "clkgen.delay_l_um = {}: not a length of the gm/ID tables for {}",
+                c.delay_l_um,
+                kind.name()
+            ));
+        }
+    }
+    let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
+    if c.min_phase_ns + c.delay_ns + spec.switching.nonoverlap_ns >= half_ns {
+        return Err(format!(
+            "clkgen.min_phase_ns {} with delay_ns {} and nonoverlap_ns {} does not fit half a cycle of {half_ns} ns",
+            c.min_phase_ns, c.delay_ns, spec.switching.nonoverlap_ns
+        ));
+    }
+    Ok(())
 }

@@ -1,7 +1,10 @@
 // Layout generators
 
+pub mod clkgen;
 pub mod driver;
+pub mod edrv;
 pub mod geom;
+pub mod logic;
 pub mod mim;
 pub mod mimarray;
 pub mod mos;
@@ -94,6 +97,23 @@ pub fn arrays(spec: &Spec, arrays: &[crate::size::units::Array]) -> Result<Vec<D
                 cell,
                 power: None,
                 ground: None,
+            })
+        })
+        .collect()
+}
+
+/// Schematic and layout of the clock generator and the electrode drivers.
+pub fn logic_cells(spec: &Spec, sizing: &crate::size::SizingFile) -> Result<Vec<Drawn>, String> {
+    let plans = [clkgen::plan(&sizing.clkgen)?, edrv::plan(&sizing.edrv)];
+    plans
+        .into_iter()
+        .map(|plan| {
+            place::check_sizes(&plan, spec.process)?;
+            Ok(Drawn {
+                circuit: plan.circuit(),
+                cell: place::draw(&plan, spec.process)?,
+                power: Some(plan.well_net.clone()),
+                ground: Some(plan.ring_net.clone()),
             })
         })
         .collect()

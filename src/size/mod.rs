@@ -1,6 +1,8 @@
 // Sizing
 
 pub mod caps;
+pub mod clkgen;
+pub mod edrv;
 pub mod noise;
 pub mod check;
 pub mod ota;
@@ -26,6 +28,8 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub clkgen: clkgen::Clkgen,
+    pub edrv: edrv::Edrv,
 }
 
 /// Load the tables of the given corners.
@@ -100,12 +104,16 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let clkgen = clkgen::size(spec, tables, &switches)?;
+    let edrv = edrv::size(spec, tables, &switches, &clkgen)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
         caps,
         switches,
         mim,
+        clkgen,
+        edrv,
     })
 }
 

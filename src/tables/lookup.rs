@@ -321,6 +321,18 @@ impl Table {
         self.vds[0]
     }
 
+    /// Finger widths, lengths and VDS of the sweeps, each rising, in um and V.
+    pub fn grid(&self) -> (&[f64], &[f64], &[f64]) {
+        (&self.widths, &self.lengths, &self.vds)
+    }
+
+    /// The sweep in VGS at a grid point, rising in VGS, or None off the grid.
+    pub fn sweep(&self, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Option<&[Point]> {
+        self.curves
+            .get(&[key(finger_um), key(l_um), key(vsb), key(vds)])
+            .map(|c| c.points.as_slice())
+    }
+
     /// Highest gm/ID of the sweep at a grid point, or None off the grid. It sets the slope
     /// factor n = 1/(UT peak) of the noise model.
     pub fn peak_gm_id(&self, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Option<f64> {

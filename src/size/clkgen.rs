@@ -1,0 +1,549 @@
+// Clock generator sizing
+
+use super::ota::CornerTables;
+use super::switches::{Device, Switches};
+use crate::pdk::{MosKind, Process, GRID};
+use crate::spec::Spec;
+use crate::tables::lookup::{Point, Table};
+use serde::{Deserialize, Serialize};
+
+/// Steps of every integral over a node's swing.
+const STEPS: usize = 400;
+
+/// How far past the tables' last VGS or VDS a current may be carried, in V. ff_cold runs at
+/// 3.6 V against sweeps that end at 3.3 V.
+const REACH: f64 = 0.35;
+
+/// Large-signal view of one device kind at one corner, from the gm/ID table's sweeps at VSB 0.
+pub struct Model<'a> {
+    pub kind: MosKind,
+    pub table: &'a Table,
+    pub vdd: f64,
+}
+
+/// The two kinds of one corner.
+pub struct Corner<'a> {
+    pub name: String,
+    pub vdd: f64,
+    pub nmos: Model<'a>,
+    pub pmos: Model<'a>,
+}
+
+impl<'a> Corner<'a> {
+    pub fn of(tables: &'a CornerTables) -> Corner<'a> {
+        Corner {
+            name: tables.name.clone(),
+            vdd: tables.vdd,
+            nmos: Model { kind: MosKind::N, table: &tables.nmos, vdd: tables.vdd },
+            pmos: Model { kind: MosKind::P, table: &tables.pmos, vdd: tables.vdd },
+        }
+    }
+
+    pub fn model(&self, kind: MosKind) -> &Model<'a> {
+        match kind {
+            MosKind::N => &self.nmos,
+            MosKind::P => &self.pmos,
+        }
+    }
+}
+
+/// Linear interpolation in a rising grid: the two neighbours and the weight of the upper one,
+/// or the last two with a weight past 1 up to `reach` beyond the end.
+fn bracket(grid: &[f64], x: f64, reach: f64, what: &str) -> Result<(usize, f64), String> {
+    if grid.len() < 2 {
+        return Err(format!("{what}: a grid of fewer than two points"));
+    }
+    let last = grid.len() - 1;
+    if !x.is_finite() || x < grid[0] - 1e-9 || x > grid[last] + reach + 1e-9 {
+        return Err(format!("{what} {x} lies outside {} to {}", grid[0], grid[last] + reach));
+    }
+    let upper = grid.iter().position(|g| *g >= x - 1e-12).unwrap_or(last).clamp(1, last);
+    let (low, high) = (grid[upper - 1], grid[upper]);
+    Ok((upper - 1, (x - low) / (high - low)))
+}
+
+impl Model<'_> {
+    /// The table's finger width nearest to `finger_um` in 1/W.
+    fn finger(&self, finger_um: f64) -> f64 {
+        let (widths, _, _) = self.table.grid();
+        widths
+            .iter()
+            .copied()
+            .min_by(|a, b| (1.0 / a - 1.0 / finger_um).abs().total_cmp(&(1.0 / b - 1.0 / finger_um).abs()))
+            .unwrap_or(1.0)
+    }
+
+    fn sweep(&self, finger_um: f64, l_um: f64, vds: f64) -> Result<&[Point], String> {
+        self.table
+            .sweep(finger_um, l_um, 0.0, vds)
+            .filter(|points| points.len() >= 2)
+            .ok_or(format!("no {} sweep at finger {finger_um} um, L {l_um} um, VDS {vds} V", self.kind.name()))
+    }
+
+    /// Drain current per um at a grid length. Past the last VGS the square law runs on through
+    /// the last 0.1 V of the sweep, which overstates the current of a short device, so a least
+    /// delay comes out short and a fall time at ff long; neither errs on the unsafe side of a
+    /// least bound.
+    fn current_at(&self, finger_um: f64, l_um: f64, vgs: f64, vds: f64) -> Result<f64, String> {
+        if vds <= 0.0 || vgs <= 0.0 {
+            return Ok(0.0);
+        }
+        let (_, _, grid) = self.table.grid();
+        if vds < grid[0] {
+            return Ok(self.current_at(finger_um, l_um, vgs, grid[0])? * vds / grid[0]);
+        }
+        let (index, weight) = bracket(grid, vds, REACH, "VDS")?;
+        let along = |vds: f64| -> Result<f64, String> {
+            let points = self.sweep(finger_um, l_um, vds)?;
+            let vgs_grid: Vec<f64> = points.iter().map(|p| p.vgs).collect();
+            let (k, t) = bracket(&vgs_grid, vgs, REACH, "VGS")?;
+            let (a, b) = (points[k].id_per_um.max(0.0), points[k + 1].id_per_um.max(0.0));
+            Ok(if t <= 1.0 {
+                a + t * (b - a)
+            } else {
+                let root = a.sqrt() + t * (b.sqrt() - a.sqrt());
+                root * root
+            })
+        };
+        let (low, high) = (along(grid[index])?, along(grid[index + 1])?);
+        Ok((low + weight * (high - low)).max(0.0))
+    }
+
+    /// Gate capacitance per um and per finger at a grid length, drain and source at the
+    /// source's level.
+    fn gate_at(&self, finger_um: f64, l_um: f64, vgs: f64) -> Result<(f64, f64), String> {
+        let (_, _, grid) = self.table.grid();
+        let points = self.sweep(finger_um, l_um, grid[0])?;
+        let vgs_grid: Vec<f64> = points.iter().map(|p| p.vgs).collect();
+        let clamped = vgs.clamp(vgs_grid[0], vgs_grid[vgs_grid.len() - 1]);
+        let (k, t) = bracket(&vgs_grid, clamped, 0.0, "VGS")?;
+        let blend = |a: f64, b: f64| a + t * (b - a);
+        Ok((
+            blend(points[k].cgg_per_um, points[k + 1].cgg_per_um),
+            blend(points[k].cgg_fixed, points[k + 1].cgg_fixed),
+        ))
+    }
+
+    /// Between the two nearest grid lengths, linear in L.
+    fn between<T>(&self, l_um: f64, at: impl Fn(f64) -> Result<T, String>, mix: impl Fn(T, T, f64) -> T) -> Result<T, String> {
+        let (_, lengths, _) = self.table.grid();
+        let (index, weight) = bracket(lengths, l_um, 0.0, "L")?;
+        if weight.abs() < 1e-9 {
+            return at(lengths[index]);
+        }
+        if (weight - 1.0).abs() < 1e-9 {
+            return at(lengths[index + 1]);
+        }
+        Ok(mix(at(lengths[index])?, at(lengths[index + 1])?, weight))
+    }
+
+    /// Drain current of a device in A, VGS and VDS in the NMOS sense.
+    pub fn current(&self, device: &Device, vgs: f64, vds: f64) -> Result<f64, String> {
+        let finger = self.finger(device.w_um / device.fingers as f64);
+        let per_um = self.between(
+            device.l_um,
+            |l| self.current_at(finger, l, vgs, vds),
+            |a, b, t| a + t * (b - a),
+        )?;
+        Ok(per_um * device.w_um)
+    }
+
+    /// Gate capacitance of a device in F at one VGS.
+    pub fn gate(&self, device: &Device, vgs: f64) -> Result<f64, String> {
+        let finger = self.finger(device.w_um / device.fingers as f64);
+        let (per_um, fixed) = self.between(
+            device.l_um,
+            |l| self.gate_at(finger, l, vgs),
+            |a, b, t| (a.0 + t * (b.0 - a.0), a.1 + t * (b.1 - a.1)),
+        )?;
+        Ok(per_um * device.w_um + fixed)
+    }
+
+    /// Largest gate capacitance of a device over VGS from 0 to VDD.
+    pub fn gate_most(&self, device: &Device) -> Result<f64, String> {
+        let mut most: f64 = 0.0;
+        for step in 0..=STEPS / 4 {
+            most = most.max(self.gate(device, self.vdd * step as f64 / (STEPS / 4) as f64)?);
+        }
+        Ok(most)
+    }
+}
+
+/// Time in s for a node to move from `from` to `to` (V), with `cap(v)` on it and `current(v)`
+/// pulling it, by the midpoint rule.
+pub fn travel(
+    from: f64,
+    to: f64,
+    cap: impl Fn(f64) -> Result<f64, String>,
+    current: impl Fn(f64) -> Result<f64, String>,
+) -> Result<f64, String> {
+    let step = (to - from) / STEPS as f64;
+    let mut time = 0.0;
+    for k in 0..STEPS {
+        let v = from + (k as f64 + 0.5) * step;
+        let i = current(v)?;
+        if !(i > 0.0) {
+            return Err(format!("no current to move the node at {v:.3} V"));
+        }
+        time += cap(v)? * step.abs() / i;
+    }
+    Ok(time)
+}
+
+/// Fall (NMOS) and rise (PMOS) of a node between `low` and `high` share of VDD, gates at the
+/// full rail.
+pub fn edges(
+    corner: &Corner,
+    nmos: &Device,
+    pmos: &Device,
+    cap: impl Fn(f64) -> Result<f64, String> + Copy,
+    low: f64,
+    high: f64,
+) -> Result<(f64, f64), String> {
+    let vdd = corner.vdd;
+    let fall = travel(high * vdd, low * vdd, cap, |v| corner.nmos.current(nmos, vdd, v))?;
+    let rise = travel(low * vdd, high * vdd, cap, |v| corner.pmos.current(pmos, vdd, vdd - v))?;
+    Ok((fall, rise))
+}
+
+/// A device of `total` nm at length `l` nm, on the 10 nm grid and at least the kit's width.
+pub fn device(kind: MosKind, total: i64, l: i64) -> Device {
+    let least = Process::Sg13g2Hv.device(kind).min_w;
+    Device::of(total.max(least), l)
+}
+
+/// A MOS load of `total` nm at length `l` nm, on fingers as wide as the kit allows, so that
+/// the loads take little of the row's length.
+pub fn load_device(total: i64, l: i64) -> Device {
+    let limits = Process::Sg13g2Hv.device(MosKind::N);
+    let total = total.max(limits.min_w);
+    let fingers = (total + limits.max_w - 1) / limits.max_w;
+    let finger = ((total + fingers - 1) / fingers + 2 * GRID - 1) / (2 * GRID) * (2 * GRID);
+    Device {
+        w_um: (finger * fingers) as f64 / 1000.0,
+        l_um: l as f64 / 1000.0,
+        fingers: fingers as u32,
+    }
+}
+
+fn nm(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}
+
+/// An inverter's two devices.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Pair {
+    pub nmos: Device,
+    pub pmos: Device,
+}
+
+/// One output inverter and the load it was sized for.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Driver {
+    pub output: String,
+    pub load_ff: f64,
+    pub devices: Pair,
+    /// slowest 90 % to 10 % fall and 10 % to 90 % rise over the corners
+    pub fall_ns: f64,
+    pub rise_ns: f64,
+    pub reason: String,
+}
+
+/// Predicted timing of one corner, in ns. The delay and gap count only the slow stage.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Timing {
+    pub corner: String,
+    pub delay_fall_ns: f64,
+    pub delay_rise_ns: f64,
+    pub gap_ns: f64,
+    pub phase_ns: f64,
+}
+
+/// What `skold size` writes for the clock generator.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Clkgen {
+    pub logic: Pair,
+    pub stage: Pair,
+    pub delay_load: Device,
+    pub gap_load: Device,
+    pub drivers: Vec<Driver>,
+    pub timing: Vec<Timing>,
+    pub reason: String,
+}
+
+impl Clkgen {
+    pub fn driver(&self, output: &str) -> Result<&Driver, String> {
+        self.drivers
+            .iter()
+            .find(|d| d.output == output)
+            .ok_or(format!("clkgen: no driver sized for {output}"))
+    }
+
+    /// Longest predicted B to BD delay over the corners, in ns.
+    pub fn longest_delay_ns(&self) -> f64 {
+        self.timing
+            .iter()
+            .map(|t| t.delay_fall_ns.max(t.delay_rise_ns))
+            .fold(0.0, f64::max)
+    }
+}
+
+/// The least gate of the logic: the kit's least NMOS and a PMOS of twice its width.
+pub fn logic_pair() -> Pair {
+    let n = Process::Sg13g2Hv.device(MosKind::N);
+    let p = Process::Sg13g2Hv.device(MosKind::P);
+    Pair {
+        nmos: device(MosKind::N, n.min_w, n.min_l),
+        pmos: device(MosKind::P, 2 * n.min_w, p.min_l),
+    }
+}
+
+/// Capacitance of a delay stage's node at `v`: the MOS load, the restoring inverter's gates.
+fn stage_node(corner: &Corner, load: &Device, restore: &Pair, v: f64) -> Result<f64, String> {
+    Ok(corner.nmos.gate(load, v)? + corner.nmos.gate(&restore.nmos, v)? + corner.pmos.gate(&restore.pmos, corner.vdd - v)?)
+}
+
+/// Fall and rise of a delay stage's node to mid-rail.
+pub fn stage_delay(corner: &Corner, stage: &Pair, load: &Device, restore: &Pair) -> Result<(f64, f64), String> {
+    let node = |v| stage_node(corner, load, restore, v);
+    let (fall, _) = edges(corner, &stage.nmos, &stage.pmos, node, 0.5, 1.0)?;
+    let (_, rise) = edges(corner, &stage.nmos, &stage.pmos, node, 0.0, 0.5)?;
+    Ok((fall, rise))
+}
+
+/// The least MOS load of length `l` nm whose stage delay reaches `target` s at every corner,
+/// the fall alone or both edges.
+fn size_load(corners: &[Corner], stage: &Pair, restore: &Pair, l: i64, target: f64, both: bool) -> Result<Device, String> {
+    let least = Process::Sg13g2Hv.device(MosKind::N).min_w;
+    let short = |load: &Device| -> Result<bool, String> {
+        for corner in corners {
+            let (fall, rise) = stage_delay(corner, stage, load, restore)?;
+            if fall < target || (both && rise < target) {
+                return Ok(true);
+            }
+        }
+        Ok(false)
+    };
+
+    // double up to a load that is long enough, then halve the interval on the 10 nm grid
+    let mut low = 0;
+    let mut high = least;
+    let mut rounds = 0;
+    while short(&load_device(high, l))? {
+        low = high;
+        high *= 2;
+        rounds += 1;
+        if rounds > 12 {
+            return Err(format!(
+                "no MOS load up to {} um reaches a {:.1} ns stage delay",
+                high as f64 / 1000.0,
+                target * 1e9
+            ));
+        }
+    }
+    while high - low > 2 * GRID {
+        let middle = (low + high) / 2 / (2 * GRID) * (2 * GRID);
+        if middle <= low || middle >= high {
+            break;
+        }
+        if short(&load_device(middle, l))? {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(load_device(high, l))
+}
+
+/// Gate capacitance that each phase output drives: the switches that the phase and its
+/// complement turn on, by the switch sizing.
+pub fn phase_loads(switches: &Switches, corner: &Corner) -> Result<Vec<(String, f64)>, String> {
+    let mut loads: Vec<(String, f64)> = ["A", "AN", "AD", "ADN", "B", "BN", "BD", "BDN"]
+        .iter()
+        .map(|name| (name.to_string(), 0.0))
+        .collect();
+    for switch in &switches.switches {
+        let outputs = match switch.on.as_str() {
+            "A" => ("A", "AN"),
+            "A_d" => ("AD", "ADN"),
+            "B" => ("B", "BN"),
+            "B_d" => ("BD", "BDN"),
+            _ => continue,
+        };
+        let devices = &switch.devices;
+        let gate = |kind: MosKind, device: Option<Device>| -> Result<f64, String> {
+            device.map_or(Ok(0.0), |d| corner.model(kind).gate_most(&d))
+        };
+        let half = |device: Option<Device>| {
+            device.map(|d| Device {
+                w_um: d.dummy_um(),
+                ..d
+            })
+        };
+        let (on, complement) = match switch.kind.as_str() {
+            "tgate" => (
+                gate(MosKind::N, devices.nmos)? + gate(MosKind::P, half(devices.pmos))?,
+                gate(MosKind::P, devices.pmos)? + gate(MosKind::N, half(devices.nmos))?,
+            ),
+            "tswitch" => (
+                2.0 * gate(MosKind::N, devices.nmos)? + gate(MosKind::P, devices.pmos)?,
+                gate(MosKind::N, devices.dummy)?,
+            ),
+            "nmos" => (gate(MosKind::N, devices.nmos)?, 0.0),
+            "pmos" => (0.0, gate(MosKind::P, devices.pmos)?),
+            other => return Err(format!("switch {}: kind {other} has no gate load rule", switch.name)),
+        };
+        for (output, value) in [(outputs.0, on), (outputs.1, complement)] {
+            let entry = loads.iter_mut().find(|(name, _)| name == output).unwrap();
+            entry.1 += value;
+        }
+    }
+    Ok(loads)
+}
+
+/// The least inverter whose 90 % to 10 % fall and 10 % to 90 % rise into `load` (F) stay within
+/// `target` (s) at every corner.
+pub fn size_driver(corners: &[Corner], load: f64, target: f64) -> Result<(Pair, f64, f64), String> {
+    let logic = logic_pair();
+    let mut widths = [logic.nmos.size().w, logic.pmos.size().w];
+    let lengths = [logic.nmos.size().l, logic.pmos.size().l];
+    for (index, kind) in [MosKind::N, MosKind::P].into_iter().enumerate() {
+        let slowest = |w: i64| -> Result<f64, String> {
+            let d = device(kind, w, lengths[index]);
+            let mut worst: f64 = 0.0;
+            for corner in corners {
+                let vdd = corner.vdd;
+                let model = corner.model(kind);
+                let time = travel(0.1 * vdd, 0.9 * vdd, |_| Ok(load), |v| model.current(&d, vdd, v))?;
+                worst = worst.max(time);
+            }
+            Ok(worst)
+        };
+        let mut rounds = 0;
+        while slowest(widths[index])? > target {
+            widths[index] = (widths[index] as f64 * 1.1 / (2 * GRID) as f64).ceil() as i64 * 2 * GRID;
+            rounds += 1;
+            if rounds > 80 {
+                return Err(format!("no {} driver reaches a {:.2} ns edge into {:.1} fF", kind.name(), target * 1e9, load * 1e15));
+            }
+        }
+    }
+    let pair = Pair {
+        nmos: device(MosKind::N, widths[0], lengths[0]),
+        pmos: device(MosKind::P, widths[1], lengths[1]),
+    };
+    let (mut fall, mut rise): (f64, f64) = (0.0, 0.0);
+    for corner in corners {
+        let (f, r) = edges(corner, &pair.nmos, &pair.pmos, |_| Ok(load), 0.1, 0.9)?;
+        fall = fall.max(f);
+        rise = rise.max(r);
+    }
+    Ok((pair, fall, rise))
+}
+
+/// Size the clock generator from the spec's targets, the tables and the switch sizing.
+pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result<Clkgen, String> {
+    let c = &spec.clkgen;
+    let corners: Vec<Corner> = tables.iter().map(Corner::of).collect();
+    let typical = corners
+        .iter()
+        .find(|corner| corner.name == "tt")
+        .ok_or("clkgen: the tables lack tt")?;
+    let logic = logic_pair();
+
+    // delay stage: the least NMOS at the delay length, the PMOS as strong at tt
+    let l = nm(c.delay_l_um);
+    let nmos = device(MosKind::N, 0, l);
+    let vdd = typical.vdd;
+    let ratio = typical.nmos.current(&nmos, vdd, vdd / 2.0)? / typical.pmos.current(&Device { ..nmos }, vdd, vdd / 2.0)?;
+    let pmos = device(MosKind::P, (nm(nmos.w_um) as f64 * ratio).ceil() as i64, l);
+    let stage = Pair { nmos, pmos };
+
+    // loads for the delay (both edges) and the gap (the fall that releases the other phase)
+    let delay_load = size_load(&corners, &stage, &logic, l, c.margin * c.delay_ns * 1e-9, true)?;
+    let gap_load = size_load(&corners, &stage, &logic, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
+
+    // a phase waits for the other family's delay and gap falls, and ends at the clock edge
+    let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
+    let mut timing = Vec::new();
+    for corner in &corners {
+        let (delay_fall, delay_rise) = stage_delay(corner, &stage, &delay_load, &logic)?;
+        let (gap, _) = stage_delay(corner, &stage, &gap_load, &logic)?;
+        let phase_ns = half_ns - (delay_fall + gap) * 1e9;
+        if phase_ns < c.min_phase_ns {
+            return Err(format!(
+                "clkgen: a phase of {phase_ns:.0} ns at {} falls short of {} ns",
+                corner.name, c.min_phase_ns
+            ));
+        }
+        timing.push(Timing {
+            corner: corner.name.clone(),
+            delay_fall_ns: delay_fall * 1e9,
+            delay_rise_ns: delay_rise * 1e9,
+            gap_ns: gap * 1e9,
+            phase_ns,
+        });
+    }
+
+    // output drivers for their switches' gates and the wiring
+    let mut loads: Vec<(String, f64)> = Vec::new();
+    for corner in &corners {
+        for (output, load) in phase_loads(switches, corner)? {
+            match loads.iter_mut().find(|(name, _)| *name == output) {
+                Some(entry) => entry.1 = entry.1.max(load),
+                None => loads.push((output, load)),
+            }
+        }
+    }
+    loads.push(("STB".into(), c.strobe_ff * 1e-15));
+    let target = c.edge_ns * 1e-9 / c.margin;
+    let mut drivers = Vec::new();
+    for (output, gates) in loads {
+        let load = gates + c.wiring_ff * 1e-15;
+        let (devices, fall, rise) = size_driver(&corners, load, target)?;
+        let what = if output == "STB" { "the comparator's strobe input" } else { "its switches' gates" };
+        drivers.push(Driver {
+            reason: format!(
+                "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, within {:.2} ns ({} ns over {}) at every corner",
+                load * 1e15,
+                gates * 1e15,
+                c.wiring_ff,
+                target * 1e9,
+                c.edge_ns,
+                c.margin
+            ),
+            output,
+            load_ff: load * 1e15,
+            devices,
+            fall_ns: fall * 1e9,
+            rise_ns: rise * 1e9,
+        });
+    }
+
+    let shortest = |pick: fn(&Timing) -> f64| timing.iter().map(pick).fold(f64::INFINITY, f64::min);
+    let reason = format!(
+        "delay stages at L {} um, NMOS the least width and PMOS {:.2} um for equal current at tt; each stage's MOS load is the least whose node reaches mid-rail no sooner than {} times the target at every corner: {:.1} ns delay (shortest {:.1} ns) and {:.1} ns gap (shortest {:.1} ns); the longest delay and gap leave a phase of {:.0} ns against {} ns",
+        c.delay_l_um,
+        stage.pmos.w_um,
+        c.margin,
+        c.delay_ns,
+        shortest(|t| t.delay_fall_ns.min(t.delay_rise_ns)),
+        spec.switching.nonoverlap_ns,
+        shortest(|t| t.gap_ns),
+        shortest(|t| t.phase_ns),
+        c.min_phase_ns
+    );
+    Ok(Clkgen {
+        logic,
+        stage,
+        delay_load,
+        gap_load,
+        drivers,
+        timing,
+        reason,
+    })
+}
