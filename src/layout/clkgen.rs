@@ -8,7 +8,7 @@ pub const PORTS: [&str; 13] = ["CLK", "RST", "A", "AN", "B", "BN", "AD", "ADN", 
 
 /// Each phase is a NOR of the clock and the other family's release, which falls a gap after
 /// that family's delayed phase has fallen. The delay and gap stages are long-channel inverters
-/// into MOS loads, each followed by a least inverter that restores the edge.
+/// into MOS loads.
 pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
     let logic = &sized.logic;
     let mut g = Gates::new();
@@ -31,19 +31,24 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
         driver(&mut g, &net("n"), &upper)?;
         driver(&mut g, &net("p"), &format!("{upper}N"))?;
 
-        // delayed phase
-        g.inverter(&format!("S{upper}D"), &net("n"), &net("ds"), &sized.stage);
+        // delayed phase from an inverter of its own, which keeps the stage's gates off the
+        // phase driver's input; restored by a long-channel inverter that draws little current while
+        // the slow node passes mid-rail, then sharpened by three least inverters
+        g.inverter(&format!("{upper}3"), &net("p"), &net("m"), logic);
+        g.inverter(&format!("S{upper}D"), &net("m"), &net("ds"), &sized.stage);
         g.load(&format!("{upper}D"), &net("ds"), &sized.delay_load);
-        g.inverter(&format!("R{upper}D"), &net("ds"), &net("dn"), logic);
-        g.inverter(&format!("{upper}D2"), &net("dn"), &net("dp"), logic);
+        g.inverter(&format!("R{upper}D"), &net("ds"), &net("dr"), &sized.stage);
+        g.inverter(&format!("{upper}D1"), &net("dr"), &net("dq"), logic);
+        g.inverter(&format!("{upper}D2"), &net("dq"), &net("dn"), logic);
+        g.inverter(&format!("{upper}D3"), &net("dn"), &net("dp"), logic);
         driver(&mut g, &net("dn"), &format!("{upper}D"))?;
         driver(&mut g, &net("dp"), &format!("{upper}DN"))?;
 
         // release of the other family, a gap after the delayed phase falls
-        g.inverter(&format!("S{upper}G"), &net("dn"), &net("gs"), &sized.stage);
+        g.inverter(&format!("S{upper}G"), &net("dr"), &net("gs"), &sized.stage);
         g.load(&format!("{upper}G"), &net("gs"), &sized.gap_load);
-        g.inverter(&format!("R{upper}G"), &net("gs"), &net("gn"), logic);
-        g.inverter(&format!("{upper}G2"), &net("gn"), other, logic);
+        g.inverter(&format!("R{upper}G"), &net("gs"), &net("gr"), &sized.stage);
+        g.inverter(&format!("{upper}G1"), &net("gr"), other, logic);
     }
 
     // strobe: B held low while RST is high

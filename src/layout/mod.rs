@@ -111,7 +111,7 @@ pub fn logic_cells(spec: &Spec, sizing: &crate::size::SizingFile) -> Result<Vec<
             place::check_sizes(&plan, spec.process)?;
             Ok(Drawn {
                 circuit: plan.circuit(),
-                cell: place::draw(&plan, spec.process)?,
+                cell: place::draw_local(&plan, spec.process)?,
                 power: Some(plan.well_net.clone()),
                 ground: Some(plan.ring_net.clone()),
             })

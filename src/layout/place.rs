@@ -348,6 +348,16 @@ fn via_stack(cell: &mut Cell, x: i64, y: i64) {
 
 /// Draw a plan: rows, channels, trunks on Metal3, well tie, substrate ring and port labels.
 pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
+    draw_with(plan, process, false)
+}
+
+/// Draw a plan with each net's trunk in a free column near the middle of its tracks, not to
+/// the right of the rows, so that a wide cell's tracks stay short.
+pub fn draw_local(plan: &Plan, process: Process) -> Result<Cell, String> {
+    draw_with(plan, process, true)
+}
+
+fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String> {
     let rules = process.rules();
     let half = TRACK / 2;
 
@@ -408,10 +418,30 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
     }
     let mut columns: BTreeMap<String, i64> = BTreeMap::new();
     let mut next = content.x1 + TRUNK_CLEAR;
+    let mut wanted = Vec::new();
     for (net, count) in &places {
-        let has_track = tracks.iter().any(|t| &t.net == net);
-        if *count > 1 && has_track {
-            columns.insert(net.clone(), next);
+        let own: Vec<&Track> = tracks.iter().filter(|t| &t.net == net).collect();
+        if *count > 1 && !own.is_empty() {
+            let (x0, x1) = (own.iter().map(|t| t.x0).min().unwrap(), own.iter().map(|t| t.x1).max().unwrap());
+            wanted.push(((x0 + x1) / 2, net.clone()));
+        }
+    }
+    if local {
+        // take the free column nearest the middle of each net's tracks, on the trunk pitch
+        wanted.sort();
+        let mut taken = BTreeSet::new();
+        for (x, net) in wanted {
+            let home = (x - content.x0) / PITCH;
+            let slot = (0..)
+                .flat_map(|k| [home + k, home - k])
+                .find(|slot| *slot >= 0 && !taken.contains(slot))
+                .unwrap();
+            taken.insert(slot);
+            columns.insert(net, content.x0 + slot * PITCH + PITCH / 2);
+        }
+    } else {
+        for (_, net) in wanted {
+            columns.insert(net, next);
             next += PITCH;
         }
     }
@@ -423,9 +453,10 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
         let pmos_top = pmos_actives.iter().map(|a| a.y1).max().unwrap();
         let routed = extent(&cell, &routing).union(&content);
         let y0 = (routed.y1 + CHANNEL_CLEAR).max(pmos_top + rules.psd_i1 + rules.psd_c1 + rules.m1_b);
-        let x0 = pmos_actives.iter().map(|a| a.x0).min().unwrap();
+        let mut x0 = pmos_actives.iter().map(|a| a.x0).min().unwrap();
         let mut x1 = pmos_actives.iter().map(|a| a.x1).max().unwrap();
         if let Some(x) = columns.get(&plan.well_net) {
+            x0 = x0.min(x - VIA_PAD / 2);
             x1 = x1.max(x + VIA_PAD / 2);
         }
         let strip = Rect::new(x0, y0, x1, y0 + RING_WIDTH);
@@ -444,20 +475,21 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
     // lay the tracks, with each net's track carried to its trunk
     let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for track in &tracks {
-        let mut x1 = track.x1;
+        let (mut x0, mut x1) = (track.x0, track.x1);
         if let Some(&x) = columns.get(&track.net) {
+            x0 = x0.min(x - LANDING / 2);
             x1 = x1.max(x + LANDING / 2);
             cell.add(Layer::Via2, Rect::centered(x, track.y, VIA, VIA));
             let span = spans.entry(track.net.clone()).or_insert((track.y, track.y));
             *span = (span.0.min(track.y), span.1.max(track.y));
         }
         let min_length = rules.mn_d_nm2 / TRACK + 5;
-        if x1 - track.x0 < min_length {
-            x1 = track.x0 + min_length;
+        if x1 - x0 < min_length {
+            x1 = x0 + min_length;
         }
         cell.add(
             Layer::Metal2,
-            Rect::new(track.x0, track.y - half, x1, track.y + half),
+            Rect::new(x0, track.y - half, x1, track.y + half),
         );
     }
     if let (Some(y), Some(&x)) = (well_y, columns.get(&plan.well_net)) {
@@ -516,7 +548,7 @@ pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
             let drawn = cell
                 .shapes
                 .iter()
-                .find(|(l, r)| *l == Layer::Metal2 && r.y0 == track.y - half && r.x0 == track.x0)
+                .find(|(l, r)| *l == Layer::Metal2 && r.y0 == track.y - half && r.x0 <= track.x0 && r.x1 >= track.x1)
                 .map(|(_, r)| *r)
                 .unwrap();
             (Layer::Metal2, drawn)

@@ -464,15 +464,15 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
     let stage = Pair { nmos, pmos };
 
     // loads for the delay (both edges) and the gap (the fall that releases the other phase)
-    let delay_load = size_load(&corners, &stage, &logic, l, c.margin * c.delay_ns * 1e-9, true)?;
-    let gap_load = size_load(&corners, &stage, &logic, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
+    let delay_load = size_load(&corners, &stage, &stage, l, c.margin * c.delay_ns * 1e-9, true)?;
+    let gap_load = size_load(&corners, &stage, &stage, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
 
     // a phase waits for the other family's delay and gap falls, and ends at the clock edge
     let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
     let mut timing = Vec::new();
     for corner in &corners {
-        let (delay_fall, delay_rise) = stage_delay(corner, &stage, &delay_load, &logic)?;
-        let (gap, _) = stage_delay(corner, &stage, &gap_load, &logic)?;
+        let (delay_fall, delay_rise) = stage_delay(corner, &stage, &delay_load, &stage)?;
+        let (gap, _) = stage_delay(corner, &stage, &gap_load, &stage)?;
         let phase_ns = half_ns - (delay_fall + gap) * 1e9;
         if phase_ns < c.min_phase_ns {
             return Err(format!(
