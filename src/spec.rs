@@ -830,8 +830,10 @@ pub struct Clkgen {
     pub min_phase_ns: f64,
     /// 90 % to 10 % edge of every phase at its load
     pub edge_ns: f64,
-    /// wiring on every output
+    /// wiring on every output, from the pin to its switches
     pub wiring_ff: f64,
+    /// wiring inside the cell from each output inverter to its pin
+    pub pin_wiring_ff: f64,
     /// the comparator's strobe input on STB
     pub strobe_ff: f64,
     /// length of the delay stages' devices, a length of the gm/ID tables
@@ -847,6 +849,7 @@ impl Default for Clkgen {
             min_phase_ns: 3500.0,
             edge_ns: 2.0,
             wiring_ff: 50.0,
+            pin_wiring_ff: 40.0,
             strobe_ff: 20.0,
             delay_l_um: 8.0,
             margin: 1.5,
@@ -891,6 +894,7 @@ fn check_logic(spec: &Spec) -> Result<(), String> {
     }
     for (key, value) in [
         ("clkgen.wiring_ff", c.wiring_ff),
+        ("clkgen.pin_wiring_ff", c.pin_wiring_ff),
         ("clkgen.strobe_ff", c.strobe_ff),
         ("edrv.parasitic_pf", spec.edrv.parasitic_pf),
     ] {

@@ -245,6 +245,9 @@ pub struct Driver {
     pub output: String,
     pub load_ff: f64,
     pub devices: Pair,
+    /// the inverter that drives it, where the cell draws one
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub predriver: Option<Pair>,
     /// slowest 90 % to 10 % fall and 10 % to 90 % rise over the corners
     pub fall_ns: f64,
     pub rise_ns: f64,
@@ -307,21 +310,49 @@ fn stage_node(corner: &Corner, load: &Device, restore: &Pair, v: f64) -> Result<
     Ok(corner.nmos.gate(load, v)? + corner.nmos.gate(&restore.nmos, v)? + corner.pmos.gate(&restore.pmos, corner.vdd - v)?)
 }
 
-/// Fall and rise of a delay stage's node to mid-rail.
-pub fn stage_delay(corner: &Corner, stage: &Pair, load: &Device, restore: &Pair) -> Result<(f64, f64), String> {
-    let node = |v| stage_node(corner, load, restore, v);
-    let (fall, _) = edges(corner, &stage.nmos, &stage.pmos, node, 0.5, 1.0)?;
-    let (_, rise) = edges(corner, &stage.nmos, &stage.pmos, node, 0.0, 0.5)?;
-    Ok((fall, rise))
+/// Time step and count of a delay element's transient: 4 us in 0.02 ns steps.
+const ELEMENT_STEP: f64 = 0.02e-9;
+const ELEMENT_STEPS: usize = 200_000;
+
+/// Delay of a delay element from a step at its input until its restoring inverter's output
+/// crosses mid-rail, with the slow node falling (first) and rising (second). The restoring
+/// inverter follows the slow node's ramp, so both nodes are run forward together in time.
+pub fn element_delay(corner: &Corner, stage: &Pair, load: &Device, restore: &Pair, next: &Pair) -> Result<(f64, f64), String> {
+    let vdd = corner.vdd;
+    let out_cap = corner.nmos.gate(&next.nmos, vdd / 2.0)? + corner.pmos.gate(&next.pmos, vdd / 2.0)?;
+    let run = |falling: bool| -> Result<f64, String> {
+        let (mut slow, mut out) = if falling { (vdd, 0.0) } else { (0.0, vdd) };
+        for step in 1..=ELEMENT_STEPS {
+            let pull = if falling {
+                -corner.nmos.current(&stage.nmos, vdd, slow)?
+            } else {
+                corner.pmos.current(&stage.pmos, vdd, vdd - slow)?
+            };
+            slow = (slow + pull / stage_node(corner, load, restore, slow)? * ELEMENT_STEP).clamp(0.0, vdd);
+            let up = corner.pmos.current(&restore.pmos, vdd - slow, vdd - out)?;
+            let down = corner.nmos.current(&restore.nmos, slow, out)?;
+            out = (out + (up - down) / out_cap * ELEMENT_STEP).clamp(0.0, vdd);
+            if (falling && out >= vdd / 2.0) || (!falling && out <= vdd / 2.0) {
+                return Ok(step as f64 * ELEMENT_STEP);
+            }
+        }
+        Err(format!(
+            "a delay element at {} does not switch within {:.0} ns",
+            corner.name,
+            ELEMENT_STEPS as f64 * ELEMENT_STEP * 1e9
+        ))
+    };
+    Ok((run(true)?, run(false)?))
 }
 
-/// The least MOS load of length `l` nm whose stage delay reaches `target` s at every corner,
+/// The least MOS load of length `l` nm whose element delay reaches `target` s at every corner,
 /// the fall alone or both edges.
-fn size_load(corners: &[Corner], stage: &Pair, restore: &Pair, l: i64, target: f64, both: bool) -> Result<Device, String> {
+fn size_load(corners: &[Corner], stage: &Pair, l: i64, target: f64, both: bool) -> Result<Device, String> {
     let least = Process::Sg13g2Hv.device(MosKind::N).min_w;
+    let logic = logic_pair();
     let short = |load: &Device| -> Result<bool, String> {
         for corner in corners {
-            let (fall, rise) = stage_delay(corner, stage, load, restore)?;
+            let (fall, rise) = element_delay(corner, stage, load, stage, &logic)?;
             if fall < target || (both && rise < target) {
                 return Ok(true);
             }
@@ -405,44 +436,54 @@ pub fn phase_loads(switches: &Switches, corner: &Corner) -> Result<Vec<(String, 
     Ok(loads)
 }
 
-/// The least inverter whose 90 % to 10 % fall and 10 % to 90 % rise into `load` (F) stay within
-/// `target` (s) at every corner.
+/// The least inverter whose 90 % to 10 % fall and 10 % to 90 % rise into `load` (F) and its own
+/// drain stay within `target` (s) at every corner. The drain is taken as equal to the
+/// inverter's gate capacitance, since the tables hold no junctions.
 pub fn size_driver(corners: &[Corner], load: f64, target: f64) -> Result<(Pair, f64, f64), String> {
     let logic = logic_pair();
-    let mut widths = [logic.nmos.size().w, logic.pmos.size().w];
     let lengths = [logic.nmos.size().l, logic.pmos.size().l];
-    for (index, kind) in [MosKind::N, MosKind::P].into_iter().enumerate() {
-        let slowest = |w: i64| -> Result<f64, String> {
-            let d = device(kind, w, lengths[index]);
-            let mut worst: f64 = 0.0;
-            for corner in corners {
-                let vdd = corner.vdd;
-                let model = corner.model(kind);
-                let time = travel(0.1 * vdd, 0.9 * vdd, |_| Ok(load), |v| model.current(&d, vdd, v))?;
-                worst = worst.max(time);
-            }
-            Ok(worst)
-        };
-        let mut rounds = 0;
-        while slowest(widths[index])? > target {
-            widths[index] = (widths[index] as f64 * 1.1 / (2 * GRID) as f64).ceil() as i64 * 2 * GRID;
-            rounds += 1;
-            if rounds > 80 {
-                return Err(format!("no {} driver reaches a {:.2} ns edge into {:.1} fF", kind.name(), target * 1e9, load * 1e15));
-            }
-        }
-    }
-    let pair = Pair {
+    let mut widths = [logic.nmos.size().w, logic.pmos.size().w];
+    let pair = |widths: [i64; 2]| Pair {
         nmos: device(MosKind::N, widths[0], lengths[0]),
         pmos: device(MosKind::P, widths[1], lengths[1]),
     };
-    let (mut fall, mut rise): (f64, f64) = (0.0, 0.0);
-    for corner in corners {
-        let (f, r) = edges(corner, &pair.nmos, &pair.pmos, |_| Ok(load), 0.1, 0.9)?;
-        fall = fall.max(f);
-        rise = rise.max(r);
+    let times = |pair: &Pair| -> Result<(f64, f64), String> {
+        let (mut fall, mut rise): (f64, f64) = (0.0, 0.0);
+        for corner in corners {
+            let own = corner.nmos.gate_most(&pair.nmos)? + corner.pmos.gate_most(&pair.pmos)?;
+            let (f, r) = edges(corner, &pair.nmos, &pair.pmos, |_| Ok(load + own), 0.1, 0.9)?;
+            fall = fall.max(f);
+            rise = rise.max(r);
+        }
+        Ok((fall, rise))
+    };
+    let widen = |w: i64| (w as f64 * 1.1 / (2 * GRID) as f64).ceil() as i64 * 2 * GRID;
+    for _ in 0..200 {
+        let (fall, rise) = times(&pair(widths))?;
+        if fall <= target && rise <= target {
+            return Ok((pair(widths), fall, rise));
+        }
+        if fall > target {
+            widths[0] = widen(widths[0]);
+        }
+        if rise > target {
+            widths[1] = widen(widths[1]);
+        }
     }
-    Ok((pair, fall, rise))
+    Err(format!("no driver reaches a {:.2} ns edge into {:.1} fF", target * 1e9, load * 1e15))
+}
+
+/// The inverter that drives an output inverter: a third of its width, at least the least gate.
+pub fn predriver(driver: &Pair) -> Pair {
+    let logic = logic_pair();
+    let third = |kind: MosKind, d: &Device, least: &Device| {
+        let w = (d.size().w / 3 / (2 * GRID) * (2 * GRID)).max(least.size().w);
+        device(kind, w, least.size().l)
+    };
+    Pair {
+        nmos: third(MosKind::N, &driver.nmos, &logic.nmos),
+        pmos: third(MosKind::P, &driver.pmos, &logic.pmos),
+    }
 }
 
 /// Size the clock generator from the spec's targets, the tables and the switch sizing.
@@ -464,15 +505,15 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
     let stage = Pair { nmos, pmos };
 
     // loads for the delay (both edges) and the gap (the fall that releases the other phase)
-    let delay_load = size_load(&corners, &stage, &stage, l, c.margin * c.delay_ns * 1e-9, true)?;
-    let gap_load = size_load(&corners, &stage, &stage, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
+    let delay_load = size_load(&corners, &stage, l, c.margin * c.delay_ns * 1e-9, true)?;
+    let gap_load = size_load(&corners, &stage, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
 
     // a phase waits for the other family's delay and gap falls, and ends at the clock edge
     let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
     let mut timing = Vec::new();
     for corner in &corners {
-        let (delay_fall, delay_rise) = stage_delay(corner, &stage, &delay_load, &stage)?;
-        let (gap, _) = stage_delay(corner, &stage, &gap_load, &stage)?;
+        let (delay_fall, delay_rise) = element_delay(corner, &stage, &delay_load, &stage, &logic)?;
+        let (gap, _) = element_delay(corner, &stage, &gap_load, &stage, &logic)?;
         let phase_ns = half_ns - (delay_fall + gap) * 1e9;
         if phase_ns < c.min_phase_ns {
             return Err(format!(
@@ -504,20 +545,22 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
     let mut drivers = Vec::new();
     for (output, gates) in loads {
         let load = gates + c.wiring_ff * 1e-15;
-        let (devices, fall, rise) = size_driver(&corners, load, target)?;
+        let (devices, fall, rise) = size_driver(&corners, load + c.pin_wiring_ff * 1e-15, target)?;
         let what = if output == "STB" { "the comparator's strobe input" } else { "its switches' gates" };
         drivers.push(Driver {
             reason: format!(
-                "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, within {:.2} ns ({} ns over {}) at every corner",
+                "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, into it, {} fF inside the cell and its own drain within {:.2} ns ({} ns over {}) at every corner, driven by a third of its width",
                 load * 1e15,
                 gates * 1e15,
                 c.wiring_ff,
+                c.pin_wiring_ff,
                 target * 1e9,
                 c.edge_ns,
                 c.margin
             ),
             output,
             load_ff: load * 1e15,
+            predriver: Some(predriver(&devices)),
             devices,
             fall_ns: fall * 1e9,
             rise_ns: rise * 1e9,

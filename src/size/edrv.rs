@@ -95,6 +95,7 @@ fn gate_driver(output: &str, inverter: Pair, series: MosKind, load: f64, fall: f
         output: output.into(),
         load_ff: load * 1e15,
         devices,
+        predriver: None,
         fall_ns: fall * 1e9,
         rise_ns: rise * 1e9,
         reason,
@@ -151,7 +152,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
     let wiring = spec.clkgen.wiring_ff * 1e-15;
     let signal = |output: &str, on: &str, kind: MosKind, series: MosKind| -> Result<Driver, String> {
         let gates = dac2_gate(&corners, switches, on, kind)?;
-        let (inverter, fall, rise) = size_driver(&corners, gates + wiring, target)?;
+        let inside = spec.clkgen.pin_wiring_ff * 1e-15;
+        let (inverter, fall, rise) = size_driver(&corners, gates + wiring + inside, target)?;
         let reason = format!(
             "{:.1} fF (the dac2 {} gate {:.1} fF and {} fF of wiring): the least inverter with both edges within {:.2} ns at every corner, its series pair doubled",
             (gates + wiring) * 1e15,
