@@ -239,7 +239,7 @@ pub struct Pair {
 }
 
 /// One output inverter and the load it was sized for.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Driver {
     pub output: String,
@@ -276,6 +276,27 @@ pub struct Clkgen {
     pub drivers: Vec<Driver>,
     pub timing: Vec<Timing>,
     pub reason: String,
+}
+
+impl Default for Pair {
+    fn default() -> Pair {
+        logic_pair()
+    }
+}
+
+/// An empty sizing, with no driver and no timing, which no cell can be drawn from.
+impl Default for Clkgen {
+    fn default() -> Clkgen {
+        Clkgen {
+            logic: logic_pair(),
+            stage: logic_pair(),
+            delay_load: logic_pair().nmos,
+            gap_load: logic_pair().nmos,
+            drivers: Vec::new(),
+            timing: Vec::new(),
+            reason: String::new(),
+        }
+    }
 }
 
 impl Clkgen {

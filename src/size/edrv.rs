@@ -17,7 +17,7 @@ pub struct Settling {
 }
 
 /// What `skold size` writes for the electrode drivers and the dac2 gate signals.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Edrv {
     pub logic: Pair,
@@ -46,14 +46,20 @@ pub fn settle_time(corner: &Corner, kind: MosKind, device: &Device, cap: f64, se
     Ok(slewing + cap / conductance * (knee / settle).ln())
 }
 
+/// Settling of `cap` and the device's own drain, taken as equal to its gate capacitance.
+fn settle_loaded(corner: &Corner, kind: MosKind, device: &Device, cap: f64, settle: f64) -> Result<f64, String> {
+    let own = corner.model(kind).gate_most(device)?;
+    settle_time(corner, kind, device, cap + own, settle)
+}
+
 /// The least width of one kind that settles `cap` to `settle` within `limit` s at every corner.
 fn least_width(corners: &[Corner], kind: MosKind, l: i64, cap: f64, settle: f64, limit: f64) -> Result<i64, String> {
     let mut width = device(kind, 0, l).size().w;
-    for _ in 0..200 {
+    for _ in 0..100 {
         let d = device(kind, width, l);
         let mut slowest: f64 = 0.0;
         for corner in corners {
-            slowest = slowest.max(settle_time(corner, kind, &d, cap, settle)?);
+            slowest = slowest.max(settle_loaded(corner, kind, &d, cap, settle)?);
         }
         if slowest <= limit {
             return Ok(width);
@@ -141,8 +147,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
     for corner in &corners {
         settling.push(Settling {
             corner: corner.name.clone(),
-            nmos_ns: settle_time(corner, MosKind::N, &electrode.nmos, cap, settle)? * 1e9,
-            pmos_ns: settle_time(corner, MosKind::P, &electrode.pmos, cap, settle)? * 1e9,
+            nmos_ns: settle_loaded(corner, MosKind::N, &electrode.nmos, cap, settle)? * 1e9,
+            pmos_ns: settle_loaded(corner, MosKind::P, &electrode.pmos, cap, settle)? * 1e9,
         });
     }
     let slowest = settling.iter().map(|s| s.nmos_ns.max(s.pmos_ns)).fold(0.0, f64::max);
@@ -168,7 +174,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
     let down = signal("DOWN", "B_d&yb", MosKind::N, MosKind::P)?;
 
     let reason = format!(
-        "{:.2} pF on each electrode ({} pF of sensor and {} pF of line) settles to {} uV of the rail within {:.0} ns, the {:.0} ns left of a phase after the longest B to B_d delay over {}; the least widths that do give N {:.2} um and P {:.2} um, and the weaker is widened to the stronger's current at tt, so the slowest rail step takes {:.0} ns",
+        "{:.2} pF on each electrode ({} pF of sensor and {} pF of line) with each device's own drain settles to {} uV of the rail within {:.0} ns, the {:.0} ns left of a phase after the longest B to B_d delay over {}; the least widths that do give N {:.2} um and P {:.2} um, and the weaker is widened to the stronger's current at tt, so the slowest rail step takes {:.0} ns",
         cap * 1e12,
         e.electrode_pf,
         e.parasitic_pf,
