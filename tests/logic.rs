@@ -2,7 +2,7 @@
 
 use skold::layout::{self, logic::Gates, place};
 use skold::pdk::{Layer, MosKind, Process};
-use skold::size::clkgen::{self, element_delay, load_device, logic_pair, travel, Corner, Pair};
+use skold::size::clkgen::{self, element_delay, load_device, logic_pair, travel, Corner, Element, Pair};
 use skold::size::edrv;
 use skold::size::switches::{Device, Devices, Sized as Switch, Switches};
 use skold::size::{self, SizingFile};
@@ -126,29 +126,35 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
     let l = (c.delay_l_um * 1000.0).round() as i64;
 
     // every corner reaches margin times each target, and a load 20 nm narrower misses one
-    let least = |load: &Device, both: bool| -> f64 {
-        corners
-            .iter()
-            .map(|corner| {
-                let (fall, rise) = element_delay(corner, &sized.stage, load, &sized.stage, &logic).unwrap();
-                if both { fall.min(rise) } else { fall }
-            })
-            .fold(f64::INFINITY, f64::min)
+    let element = |load: Device| Element {
+        stage: sized.stage,
+        load,
+        restore: sized.stage,
+        sharpen: sized.sharpen,
+        skewed: sized.skewed,
     };
-    let narrower = |load: &Device| load_device((load.w_um * 1000.0).round() as i64 - 20, l);
+    let least = |load: Device| -> (f64, f64) {
+        let mut out = (f64::INFINITY, f64::INFINITY);
+        for corner in &corners {
+            let times = element_delay(corner, &element(load), &logic).unwrap();
+            out = (out.0.min(times.fall.min(times.rise)), out.1.min(times.gap()));
+        }
+        out
+    };
+    let narrower = load_device((sized.delay_load.w_um * 1000.0).round() as i64 - 20, l);
     let delay = c.margin * c.delay_ns * 1e-9;
     let gap = c.margin * spec.switching.nonoverlap_ns * 1e-9;
+    let (sized_delay, sized_gap) = least(sized.delay_load);
+    let (short_delay, short_gap) = least(narrower);
     println!(
-        "delay {:.2} ns, one step less {:.2} ns; gap {:.2} ns, one step less {:.2} ns",
-        least(&sized.delay_load, true) * 1e9,
-        least(&narrower(&sized.delay_load), true) * 1e9,
-        least(&sized.gap_load, false) * 1e9,
-        least(&narrower(&sized.gap_load), false) * 1e9
+        "delay {:.2} ns and gap {:.2} ns; 20 nm less: {:.2} ns and {:.2} ns",
+        sized_delay * 1e9,
+        sized_gap * 1e9,
+        short_delay * 1e9,
+        short_gap * 1e9
     );
-    assert!(least(&sized.delay_load, true) >= delay);
-    assert!(least(&narrower(&sized.delay_load), true) < delay);
-    assert!(least(&sized.gap_load, false) >= gap);
-    assert!(least(&narrower(&sized.gap_load), false) < gap);
+    assert!(sized_delay >= delay && sized_gap >= gap);
+    assert!(short_delay < delay || short_gap < gap);
 
     // the shortest corner is ff_cold and the longest ss_hot
     let timing = |name: &str| sized.timing.iter().find(|t| t.corner == name).unwrap();
@@ -175,7 +181,7 @@ fn the_sizing_takes_the_worst_corner_in_either_order() {
     tables.reverse();
     let backward = clkgen::size(&spec, &tables, &file.switches).unwrap();
     assert_eq!(forward.delay_load, backward.delay_load);
-    assert_eq!(forward.gap_load, backward.gap_load);
+    assert_eq!(forward.timing.len(), 3);
     let (a, b) = (forward.driver("AD").unwrap(), backward.driver("AD").unwrap());
     assert_eq!(a.devices, b.devices);
     let forward_edrv = edrv::size(&spec, &tables, &file.switches, &forward).unwrap();

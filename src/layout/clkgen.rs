@@ -7,8 +7,8 @@ use crate::size::clkgen::{Clkgen, Pair};
 pub const PORTS: [&str; 13] = ["CLK", "RST", "A", "AN", "B", "BN", "AD", "ADN", "BD", "BDN", "STB", "VDD", "VSS"];
 
 /// Each phase is a NOR of the clock and the other family's release, which falls a gap after
-/// that family's delayed phase has fallen. The delay and gap stages are long-channel inverters
-/// into MOS loads.
+/// that family's delayed phase has fallen. The delay stage is a long-channel inverter into a
+/// MOS load, and both the delayed phase and the release read its slow node.
 pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
     let logic = &sized.logic;
     let mut g = Gates::new();
@@ -35,24 +35,22 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
         driver(&mut g, &net("p"), &format!("{upper}N"))?;
 
         // delayed phase from an inverter of its own, which keeps the stage's gates off the
-        // phase driver's input; restored by a long-channel inverter that draws little current while
-        // the slow node passes mid-rail, then sharpened by three least inverters
+        // phase driver's input; restored by a long-channel inverter that draws little current
+        // while the slow node passes mid-rail, then sharpened
         g.inverter(&format!("{upper}3"), &net("p"), &net("m"), logic);
         g.inverter(&format!("S{upper}D"), &net("m"), &net("ds"), &sized.stage);
         g.load(&format!("{upper}D"), &net("ds"), &sized.delay_load);
         g.inverter(&format!("R{upper}D"), &net("ds"), &net("dr"), &sized.stage);
-        g.inverter(&format!("{upper}D1"), &net("dr"), &net("dq"), logic);
+        g.inverter(&format!("{upper}D1"), &net("dr"), &net("dq"), &sized.sharpen);
         g.inverter(&format!("{upper}D2"), &net("dq"), &net("dn"), &pre(&format!("{upper}D"))?);
         g.inverter(&format!("{upper}D3"), &net("dn"), &net("dp"), &pre(&format!("{upper}DN"))?);
         driver(&mut g, &net("dn"), &format!("{upper}D"))?;
         driver(&mut g, &net("dp"), &format!("{upper}DN"))?;
 
-        // release of the other family, a gap after the delayed phase falls
-        g.inverter(&format!("{upper}G0"), &net("dq"), &net("dg"), logic);
-        g.inverter(&format!("S{upper}G"), &net("dg"), &net("gs"), &sized.stage);
-        g.load(&format!("{upper}G"), &net("gs"), &sized.gap_load);
-        g.inverter(&format!("R{upper}G"), &net("gs"), &net("gr"), &sized.stage);
-        g.inverter(&format!("{upper}G1"), &net("gr"), other, logic);
+        // release of the other family: the skewed reader switches once the slow node has
+        // fallen to its low threshold, a gap after the delayed phase
+        g.inverter(&format!("K{upper}"), &net("ds"), &net("ks"), &sized.skewed);
+        g.inverter(&format!("{upper}G"), &net("ks"), other, logic);
     }
 
     // strobe: B held low while RST is high

@@ -272,7 +272,8 @@ pub struct Clkgen {
     pub logic: Pair,
     pub stage: Pair,
     pub delay_load: Device,
-    pub gap_load: Device,
+    pub skewed: Pair,
+    pub sharpen: Pair,
     pub drivers: Vec<Driver>,
     pub timing: Vec<Timing>,
     pub reason: String,
@@ -291,7 +292,8 @@ impl Default for Clkgen {
             logic: logic_pair(),
             stage: logic_pair(),
             delay_load: logic_pair().nmos,
-            gap_load: logic_pair().nmos,
+            skewed: logic_pair(),
+            sharpen: logic_pair(),
             drivers: Vec::new(),
             timing: Vec::new(),
             reason: String::new(),
@@ -326,35 +328,86 @@ pub fn logic_pair() -> Pair {
     }
 }
 
-/// Capacitance of a delay stage's node at `v`: the MOS load, the restoring inverter's gates.
-fn stage_node(corner: &Corner, load: &Device, restore: &Pair, v: f64) -> Result<f64, String> {
-    Ok(corner.nmos.gate(load, v)? + corner.nmos.gate(&restore.nmos, v)? + corner.pmos.gate(&restore.pmos, corner.vdd - v)?)
+/// A delay element: a long-channel stage into a MOS load, read by a restoring inverter at
+/// mid-rail, which a sharpening inverter follows, and by a skewed inverter whose low threshold
+/// releases the other family later.
+#[derive(Clone, Copy, Debug)]
+pub struct Element {
+    pub stage: Pair,
+    pub load: Device,
+    pub restore: Pair,
+    pub sharpen: Pair,
+    pub skewed: Pair,
+}
+
+/// Times of one element in s: the sharpening inverter's output at mid-rail on the slow node's
+/// fall and rise, and the skewed inverter's output at mid-rail on the fall.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Crossings {
+    pub fall: f64,
+    pub rise: f64,
+    pub release: f64,
+}
+
+impl Crossings {
+    /// The gap from the delayed phase's fall to the other family's release.
+    pub fn gap(&self) -> f64 {
+        self.release - self.fall
+    }
+}
+
+/// Capacitance of the slow node at `v`: the MOS load and the two readers' gates.
+fn slow_node(corner: &Corner, element: &Element, v: f64) -> Result<f64, String> {
+    let mut cap = corner.nmos.gate(&element.load, v)?;
+    for reader in [&element.restore, &element.skewed] {
+        cap += corner.nmos.gate(&reader.nmos, v)? + corner.pmos.gate(&reader.pmos, corner.vdd - v)?;
+    }
+    Ok(cap)
 }
 
 /// Time step and count of a delay element's transient: 4 us in 0.02 ns steps.
 const ELEMENT_STEP: f64 = 0.02e-9;
 const ELEMENT_STEPS: usize = 200_000;
 
-/// Delay of a delay element from a step at its input until its restoring inverter's output
-/// crosses mid-rail, with the slow node falling (first) and rising (second). The restoring
-/// inverter follows the slow node's ramp, so both nodes are run forward together in time.
-pub fn element_delay(corner: &Corner, stage: &Pair, load: &Device, restore: &Pair, next: &Pair) -> Result<(f64, f64), String> {
+/// Crossings of a delay element after a step at its input, the sharpening and skewed
+/// inverters each driving `next`. The readers follow the slow node's ramp and the sharpening
+/// inverter follows the restoring one's, so the four nodes are run forward together in time.
+pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<Crossings, String> {
     let vdd = corner.vdd;
-    let out_cap = corner.nmos.gate(&next.nmos, vdd / 2.0)? + corner.pmos.gate(&next.pmos, vdd / 2.0)?;
-    let run = |falling: bool| -> Result<f64, String> {
-        let (mut slow, mut out) = if falling { (vdd, 0.0) } else { (0.0, vdd) };
-        for step in 1..=ELEMENT_STEPS {
+    let gates = |pair: &Pair| -> Result<f64, String> {
+        Ok(corner.nmos.gate(&pair.nmos, vdd / 2.0)? + corner.pmos.gate(&pair.pmos, vdd / 2.0)?)
+    };
+    let loads = [gates(&element.sharpen)?, gates(next)?, gates(next)?];
+    let step = |pair: &Pair, input: f64, out: f64, cap: f64| -> Result<f64, String> {
+        let up = corner.pmos.current(&pair.pmos, vdd - input, vdd - out)?;
+        let down = corner.nmos.current(&pair.nmos, input, out)?;
+        Ok((out + (up - down) / cap * ELEMENT_STEP).clamp(0.0, vdd))
+    };
+    let run = |falling: bool| -> Result<(f64, f64), String> {
+        // restoring, sharpening and skewed outputs
+        let (mut slow, mut outs) = if falling { (vdd, [0.0, vdd, 0.0]) } else { (0.0, [vdd, 0.0, vdd]) };
+        let (mut sharp, mut release) = (None, None);
+        for index in 1..=ELEMENT_STEPS {
             let pull = if falling {
-                -corner.nmos.current(&stage.nmos, vdd, slow)?
+                -corner.nmos.current(&element.stage.nmos, vdd, slow)?
             } else {
-                corner.pmos.current(&stage.pmos, vdd, vdd - slow)?
+                corner.pmos.current(&element.stage.pmos, vdd, vdd - slow)?
             };
-            slow = (slow + pull / stage_node(corner, load, restore, slow)? * ELEMENT_STEP).clamp(0.0, vdd);
-            let up = corner.pmos.current(&restore.pmos, vdd - slow, vdd - out)?;
-            let down = corner.nmos.current(&restore.nmos, slow, out)?;
-            out = (out + (up - down) / out_cap * ELEMENT_STEP).clamp(0.0, vdd);
-            if (falling && out >= vdd / 2.0) || (!falling && out <= vdd / 2.0) {
-                return Ok(step as f64 * ELEMENT_STEP);
+            slow = (slow + pull / slow_node(corner, element, slow)? * ELEMENT_STEP).clamp(0.0, vdd);
+            outs = [
+                step(&element.restore, slow, outs[0], loads[0])?,
+                step(&element.sharpen, outs[0], outs[1], loads[1])?,
+                step(&element.skewed, slow, outs[2], loads[2])?,
+            ];
+            let time = index as f64 * ELEMENT_STEP;
+            if sharp.is_none() && (if falling { outs[1] <= vdd / 2.0 } else { outs[1] >= vdd / 2.0 }) {
+                sharp = Some(time);
+            }
+            if release.is_none() && (if falling { outs[2] >= vdd / 2.0 } else { outs[2] <= vdd / 2.0 }) {
+                release = Some(time);
+            }
+            if let (Some(sharp), Some(release)) = (sharp, release) {
+                return Ok((sharp, release));
             }
         }
         Err(format!(
@@ -363,18 +416,20 @@ pub fn element_delay(corner: &Corner, stage: &Pair, load: &Device, restore: &Pai
             ELEMENT_STEPS as f64 * ELEMENT_STEP * 1e9
         ))
     };
-    Ok((run(true)?, run(false)?))
+    let (fall, release) = run(true)?;
+    let (rise, _) = run(false)?;
+    Ok(Crossings { fall, rise, release })
 }
 
-/// The least MOS load of length `l` nm whose element delay reaches `target` s at every corner,
-/// the fall alone or both edges.
-fn size_load(corners: &[Corner], stage: &Pair, l: i64, target: f64, both: bool) -> Result<Device, String> {
+/// The least MOS load of length `l` nm whose element reaches `delay` s on both edges and
+/// `gap` s from its fall to its release, at every corner.
+fn size_load(corners: &[Corner], element: &Element, l: i64, delay: f64, gap: f64) -> Result<Device, String> {
     let least = Process::Sg13g2Hv.device(MosKind::N).min_w;
     let logic = logic_pair();
-    let short = |load: &Device| -> Result<bool, String> {
+    let short = |load: Device| -> Result<bool, String> {
         for corner in corners {
-            let (fall, rise) = element_delay(corner, stage, load, stage, &logic)?;
-            if fall < target || (both && rise < target) {
+            let times = element_delay(corner, &Element { load, ..*element }, &logic)?;
+            if times.fall < delay || times.rise < delay || times.gap() < gap {
                 return Ok(true);
             }
         }
@@ -385,15 +440,16 @@ fn size_load(corners: &[Corner], stage: &Pair, l: i64, target: f64, both: bool) 
     let mut low = 0;
     let mut high = least;
     let mut rounds = 0;
-    while short(&load_device(high, l))? {
+    while short(load_device(high, l))? {
         low = high;
         high *= 2;
         rounds += 1;
         if rounds > 12 {
             return Err(format!(
-                "no MOS load up to {} um reaches a {:.1} ns stage delay",
+                "no MOS load up to {} um reaches a {:.1} ns delay and a {:.1} ns gap",
                 high as f64 / 1000.0,
-                target * 1e9
+                delay * 1e9,
+                gap * 1e9
             ));
         }
     }
@@ -402,7 +458,7 @@ fn size_load(corners: &[Corner], stage: &Pair, l: i64, target: f64, both: bool) 
         if middle <= low || middle >= high {
             break;
         }
-        if short(&load_device(middle, l))? {
+        if short(load_device(middle, l))? {
             low = middle;
         } else {
             high = middle;
@@ -410,6 +466,20 @@ fn size_load(corners: &[Corner], stage: &Pair, l: i64, target: f64, both: bool) 
     }
     Ok(load_device(high, l))
 }
+
+/// An inverter at length `l` nm whose PMOS carries the least NMOS's current at tt, VGS = VDD
+/// and VDS = VDD/2.
+fn balanced(typical: &Corner, l: i64) -> Result<Pair, String> {
+    let nmos = device(MosKind::N, 0, l);
+    let vdd = typical.vdd;
+    let ratio = typical.nmos.current(&nmos, vdd, vdd / 2.0)? / typical.pmos.current(&nmos, vdd, vdd / 2.0)?;
+    let pmos = device(MosKind::P, (nm(nmos.w_um) as f64 * ratio).ceil() as i64, l);
+    Ok(Pair { nmos, pmos })
+}
+
+/// Length of the inverter after the restoring one, which sees its slow edge; the longer
+/// channel cuts the current through both devices while it passes mid-rail.
+pub const SHARPEN_L: i64 = 2000;
 
 /// Gate capacitance that each phase output drives: the switches that the phase and its
 /// complement turn on, by the switch sizing.
@@ -517,25 +587,37 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         .ok_or("clkgen: the tables lack tt")?;
     let logic = logic_pair();
 
-    // delay stage: the least NMOS at the delay length, the PMOS as strong at tt
+    // delay stage: the least NMOS at the delay length, the PMOS as strong at tt; the skewed
+    // reader pairs the least NMOS with the least PMOS at the delay length
     let l = nm(c.delay_l_um);
-    let nmos = device(MosKind::N, 0, l);
-    let vdd = typical.vdd;
-    let ratio = typical.nmos.current(&nmos, vdd, vdd / 2.0)? / typical.pmos.current(&Device { ..nmos }, vdd, vdd / 2.0)?;
-    let pmos = device(MosKind::P, (nm(nmos.w_um) as f64 * ratio).ceil() as i64, l);
-    let stage = Pair { nmos, pmos };
+    let stage = balanced(typical, l)?;
+    let sharpen = balanced(typical, SHARPEN_L)?;
+    let skewed = Pair {
+        nmos: logic.nmos,
+        pmos: device(MosKind::P, 0, l),
+    };
+    let element = Element {
+        stage,
+        load: logic.nmos,
+        restore: stage,
+        sharpen,
+        skewed,
+    };
+    let delay_load = size_load(
+        &corners,
+        &element,
+        l,
+        c.margin * c.delay_ns * 1e-9,
+        c.margin * spec.switching.nonoverlap_ns * 1e-9,
+    )?;
+    let element = Element { load: delay_load, ..element };
 
-    // loads for the delay (both edges) and the gap (the fall that releases the other phase)
-    let delay_load = size_load(&corners, &stage, l, c.margin * c.delay_ns * 1e-9, true)?;
-    let gap_load = size_load(&corners, &stage, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
-
-    // a phase waits for the other family's delay and gap falls, and ends at the clock edge
+    // a phase waits for the other family's release, and ends at the clock edge
     let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
     let mut timing = Vec::new();
     for corner in &corners {
-        let (delay_fall, delay_rise) = element_delay(corner, &stage, &delay_load, &stage, &logic)?;
-        let (gap, _) = element_delay(corner, &stage, &gap_load, &stage, &logic)?;
-        let phase_ns = half_ns - (delay_fall + gap) * 1e9;
+        let times = element_delay(corner, &element, &logic)?;
+        let phase_ns = half_ns - times.release * 1e9;
         if phase_ns < c.min_phase_ns {
             return Err(format!(
                 "clkgen: a phase of {phase_ns:.0} ns at {} falls short of {} ns",
@@ -544,9 +626,9 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         }
         timing.push(Timing {
             corner: corner.name.clone(),
-            delay_fall_ns: delay_fall * 1e9,
-            delay_rise_ns: delay_rise * 1e9,
-            gap_ns: gap * 1e9,
+            delay_fall_ns: times.fall * 1e9,
+            delay_rise_ns: times.rise * 1e9,
+            gap_ns: times.gap() * 1e9,
             phase_ns,
         });
     }
@@ -590,7 +672,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
 
     let shortest = |pick: fn(&Timing) -> f64| timing.iter().map(pick).fold(f64::INFINITY, f64::min);
     let reason = format!(
-        "delay stages at L {} um, NMOS the least width and PMOS {:.2} um for equal current at tt; each stage's MOS load is the least whose node reaches mid-rail no sooner than {} times the target at every corner: {:.1} ns delay (shortest {:.1} ns) and {:.1} ns gap (shortest {:.1} ns); the longest delay and gap leave a phase of {:.0} ns against {} ns",
+        "delay stage and restoring inverter at L {} um, NMOS the least width and PMOS {:.2} um for equal current at tt, and the skewed reader of the least NMOS and the least PMOS at that length; the MOS load is the least with which the sharpening inverter after the restoring one switches no sooner than {} times the target on both edges and the skewed reader that times the gap later at every corner: {:.1} ns delay (shortest {:.1} ns) and {:.1} ns gap (shortest {:.1} ns); the longest release leaves a phase of {:.0} ns against {} ns",
         c.delay_l_um,
         stage.pmos.w_um,
         c.margin,
@@ -605,7 +687,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         logic,
         stage,
         delay_load,
-        gap_load,
+        skewed,
+        sharpen,
         drivers,
         timing,
         reason,

@@ -90,7 +90,7 @@ Every figure holds at every corner and at the four crossings (studies/logic-cros
 skew bar of 5 ns keeps the two bits' steps within 0.15 % of the 3.5 µs phase of each other, well
 inside ota1's settling margin. Most of `idd_ua` is the charge of the stepping electrode,
 2 pF × VDD × fs, which is 0.85 µA at tt and belongs to the architecture's sensor charging. The
-cell's logic takes the rest, about 0.05 µA. The cell is 22 by 25 µm (557 µm², edrv.area_um2).
+cell's logic takes the rest, about 0.05 µA. The cell is 23 by 24 µm (557 µm², edrv.area_um2).
 
 The sizing predicts 317 ns for the slowest electrode at ss_hot, and the bench measures 310 ns from
 BD's edge, which includes about 31 ns of gate delay, so the prediction errs on the slow side by
