@@ -2,7 +2,7 @@
 
 use skold::layout::{self, logic::Gates, place};
 use skold::pdk::{Layer, MosKind, Process};
-use skold::size::clkgen::{self, element_delay, load_device, logic_pair, travel, Corner, Element, Pair};
+use skold::size::clkgen::{self, element_delay, load_device, logic_pair, travel, Corner, Element};
 use skold::size::edrv;
 use skold::size::switches::{Device, Devices, Sized as Switch, Switches};
 use skold::size::{self, SizingFile};
@@ -131,30 +131,30 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
         load,
         restore: sized.stage,
         sharpen: sized.sharpen,
-        skewed: sized.skewed,
     };
-    let least = |load: Device| -> (f64, f64) {
-        let mut out = (f64::INFINITY, f64::INFINITY);
-        for corner in &corners {
-            let times = element_delay(corner, &element(load), &logic).unwrap();
-            out = (out.0.min(times.fall.min(times.rise)), out.1.min(times.gap()));
-        }
-        out
+    let least = |load: Device, both: bool| -> f64 {
+        corners
+            .iter()
+            .map(|corner| {
+                let times = element_delay(corner, &element(load), &logic).unwrap();
+                if both { times.fall.min(times.rise) } else { times.fall }
+            })
+            .fold(f64::INFINITY, f64::min)
     };
-    let narrower = load_device((sized.delay_load.w_um * 1000.0).round() as i64 - 20, l);
+    let narrower = |load: Device| load_device((load.w_um * 1000.0).round() as i64 - 20, l);
     let delay = c.margin * c.delay_ns * 1e-9;
     let gap = c.margin * spec.switching.nonoverlap_ns * 1e-9;
-    let (sized_delay, sized_gap) = least(sized.delay_load);
-    let (short_delay, short_gap) = least(narrower);
     println!(
-        "delay {:.2} ns and gap {:.2} ns; 20 nm less: {:.2} ns and {:.2} ns",
-        sized_delay * 1e9,
-        sized_gap * 1e9,
-        short_delay * 1e9,
-        short_gap * 1e9
+        "delay {:.2} ns, one step less {:.2} ns; gap {:.2} ns, one step less {:.2} ns",
+        least(sized.delay_load, true) * 1e9,
+        least(narrower(sized.delay_load), true) * 1e9,
+        least(sized.gap_load, false) * 1e9,
+        least(narrower(sized.gap_load), false) * 1e9
     );
-    assert!(sized_delay >= delay && sized_gap >= gap);
-    assert!(short_delay < delay || short_gap < gap);
+    assert!(least(sized.delay_load, true) >= delay);
+    assert!(least(narrower(sized.delay_load), true) < delay);
+    assert!(least(sized.gap_load, false) >= gap);
+    assert!(least(narrower(sized.gap_load), false) < gap);
 
     // the shortest corner is ff_cold and the longest ss_hot
     let timing = |name: &str| sized.timing.iter().find(|t| t.corner == name).unwrap();
@@ -168,6 +168,10 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
         println!("{output}: {:.1} fF, fall {:.2} ns, rise {:.2} ns", driver.load_ff, driver.fall_ns, driver.rise_ns);
         assert!(driver.fall_ns <= c.edge_ns / c.margin && driver.rise_ns <= c.edge_ns / c.margin);
         assert!(driver.load_ff >= c.wiring_ff);
+        let pre = driver.predriver.unwrap();
+        let (_, fall, rise) = clkgen::size_driver(&corners, clkgen::input_cap(&corners, &driver.devices).unwrap() + c.pin_wiring_ff * 1e-15, c.edge_ns * 1e-9 / c.margin).unwrap();
+        assert!(fall <= c.edge_ns * 1e-9 / c.margin && rise <= c.edge_ns * 1e-9 / c.margin);
+        assert!(pre.nmos.w_um >= 0.3);
     }
     assert!(sized.driver("Q").unwrap_err().contains("no driver"));
 }
@@ -181,7 +185,7 @@ fn the_sizing_takes_the_worst_corner_in_either_order() {
     tables.reverse();
     let backward = clkgen::size(&spec, &tables, &file.switches).unwrap();
     assert_eq!(forward.delay_load, backward.delay_load);
-    assert_eq!(forward.timing.len(), 3);
+    assert_eq!(forward.gap_load, backward.gap_load);
     let (a, b) = (forward.driver("AD").unwrap(), backward.driver("AD").unwrap());
     assert_eq!(a.devices, b.devices);
     let forward_edrv = edrv::size(&spec, &tables, &file.switches, &forward).unwrap();
@@ -366,7 +370,4 @@ fn pairs_and_loads_stay_on_the_grid() {
     let load = load_device(17_310, 8000);
     assert_eq!((load.fingers, load.w_um), (2, 17.32));
     assert_eq!(load_device(10, 8000).w_um, 0.3);
-    let driver = Pair { nmos: device(0.9, 0.45), pmos: device(2.4, 0.4) };
-    let pre = clkgen::predriver(&driver);
-    assert_eq!((pre.nmos.w_um, pre.pmos.w_um), (0.3, 0.8));
 }

@@ -7,8 +7,8 @@ use crate::size::clkgen::{Clkgen, Pair};
 pub const PORTS: [&str; 13] = ["CLK", "RST", "A", "AN", "B", "BN", "AD", "ADN", "BD", "BDN", "STB", "VDD", "VSS"];
 
 /// Each phase is a NOR of the clock and the other family's release, which falls a gap after
-/// that family's delayed phase has fallen. The delay stage is a long-channel inverter into a
-/// MOS load, and both the delayed phase and the release read its slow node.
+/// that family's delayed phase has fallen. The delay and gap stages are long-channel inverters
+/// into MOS loads.
 pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
     let logic = &sized.logic;
     let mut g = Gates::new();
@@ -47,10 +47,12 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
         driver(&mut g, &net("dn"), &format!("{upper}D"))?;
         driver(&mut g, &net("dp"), &format!("{upper}DN"))?;
 
-        // release of the other family: the skewed reader switches once the slow node has
-        // fallen to its low threshold, a gap after the delayed phase
-        g.inverter(&format!("K{upper}"), &net("ds"), &net("ks"), &sized.skewed);
-        g.inverter(&format!("{upper}G"), &net("ks"), other, logic);
+        // release of the other family, a gap after the delayed phase falls
+        g.inverter(&format!("{upper}G0"), &net("dq"), &net("dg"), logic);
+        g.inverter(&format!("S{upper}G"), &net("dg"), &net("gs"), &sized.stage);
+        g.load(&format!("{upper}G"), &net("gs"), &sized.gap_load);
+        g.inverter(&format!("R{upper}G"), &net("gs"), &net("gr"), &sized.stage);
+        g.inverter(&format!("{upper}G1"), &net("gr"), other, &sized.sharpen);
     }
 
     // strobe: B held low while RST is high

@@ -272,7 +272,7 @@ pub struct Clkgen {
     pub logic: Pair,
     pub stage: Pair,
     pub delay_load: Device,
-    pub skewed: Pair,
+    pub gap_load: Device,
     pub sharpen: Pair,
     pub drivers: Vec<Driver>,
     pub timing: Vec<Timing>,
@@ -292,7 +292,7 @@ impl Default for Clkgen {
             logic: logic_pair(),
             stage: logic_pair(),
             delay_load: logic_pair().nmos,
-            skewed: logic_pair(),
+            gap_load: logic_pair().nmos,
             sharpen: logic_pair(),
             drivers: Vec::new(),
             timing: Vec::new(),
@@ -329,64 +329,50 @@ pub fn logic_pair() -> Pair {
 }
 
 /// A delay element: a long-channel stage into a MOS load, read by a restoring inverter at
-/// mid-rail, which a sharpening inverter follows, and by a skewed inverter whose low threshold
-/// releases the other family later.
+/// mid-rail, which a sharpening inverter follows.
 #[derive(Clone, Copy, Debug)]
 pub struct Element {
     pub stage: Pair,
     pub load: Device,
     pub restore: Pair,
     pub sharpen: Pair,
-    pub skewed: Pair,
 }
 
-/// Times of one element in s: the sharpening inverter's output at mid-rail on the slow node's
-/// fall and rise, and the skewed inverter's output at mid-rail on the fall.
+/// Times of one element in s: the sharpening inverter's output at mid-rail after the slow
+/// node's fall and after its rise.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Crossings {
     pub fall: f64,
     pub rise: f64,
-    pub release: f64,
 }
 
-impl Crossings {
-    /// The gap from the delayed phase's fall to the other family's release.
-    pub fn gap(&self) -> f64 {
-        self.release - self.fall
-    }
-}
-
-/// Capacitance of the slow node at `v`: the MOS load and the two readers' gates.
+/// Capacitance of the slow node at `v`: the MOS load and the restoring inverter's gates.
 fn slow_node(corner: &Corner, element: &Element, v: f64) -> Result<f64, String> {
-    let mut cap = corner.nmos.gate(&element.load, v)?;
-    for reader in [&element.restore, &element.skewed] {
-        cap += corner.nmos.gate(&reader.nmos, v)? + corner.pmos.gate(&reader.pmos, corner.vdd - v)?;
-    }
-    Ok(cap)
+    let reader = &element.restore;
+    Ok(corner.nmos.gate(&element.load, v)? + corner.nmos.gate(&reader.nmos, v)? + corner.pmos.gate(&reader.pmos, corner.vdd - v)?)
 }
 
 /// Time step and count of a delay element's transient: 4 us in 0.02 ns steps.
 const ELEMENT_STEP: f64 = 0.02e-9;
 const ELEMENT_STEPS: usize = 200_000;
 
-/// Crossings of a delay element after a step at its input, the sharpening and skewed
-/// inverters each driving `next`. The readers follow the slow node's ramp and the sharpening
-/// inverter follows the restoring one's, so the four nodes are run forward together in time.
+/// Crossings of a delay element after a step at its input, the sharpening inverter driving
+/// `next`. The restoring inverter follows the slow node's ramp and the sharpening inverter
+/// follows the restoring one's, so the three nodes are run forward together in time.
 pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<Crossings, String> {
     let vdd = corner.vdd;
     let gates = |pair: &Pair| -> Result<f64, String> {
         Ok(corner.nmos.gate(&pair.nmos, vdd / 2.0)? + corner.pmos.gate(&pair.pmos, vdd / 2.0)?)
     };
-    let loads = [gates(&element.sharpen)?, gates(next)?, gates(next)?];
+    let loads = [gates(&element.sharpen)?, gates(next)?];
     let step = |pair: &Pair, input: f64, out: f64, cap: f64| -> Result<f64, String> {
         let up = corner.pmos.current(&pair.pmos, vdd - input, vdd - out)?;
         let down = corner.nmos.current(&pair.nmos, input, out)?;
         Ok((out + (up - down) / cap * ELEMENT_STEP).clamp(0.0, vdd))
     };
-    let run = |falling: bool| -> Result<(f64, f64), String> {
-        // restoring, sharpening and skewed outputs
-        let (mut slow, mut outs) = if falling { (vdd, [0.0, vdd, 0.0]) } else { (0.0, [vdd, 0.0, vdd]) };
-        let (mut sharp, mut release) = (None, None);
+    let run = |falling: bool| -> Result<f64, String> {
+        // restoring and sharpening outputs
+        let (mut slow, mut outs) = if falling { (vdd, [0.0, vdd]) } else { (0.0, [vdd, 0.0]) };
         for index in 1..=ELEMENT_STEPS {
             let pull = if falling {
                 -corner.nmos.current(&element.stage.nmos, vdd, slow)?
@@ -397,17 +383,9 @@ pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<
             outs = [
                 step(&element.restore, slow, outs[0], loads[0])?,
                 step(&element.sharpen, outs[0], outs[1], loads[1])?,
-                step(&element.skewed, slow, outs[2], loads[2])?,
             ];
-            let time = index as f64 * ELEMENT_STEP;
-            if sharp.is_none() && (if falling { outs[1] <= vdd / 2.0 } else { outs[1] >= vdd / 2.0 }) {
-                sharp = Some(time);
-            }
-            if release.is_none() && (if falling { outs[2] >= vdd / 2.0 } else { outs[2] <= vdd / 2.0 }) {
-                release = Some(time);
-            }
-            if let (Some(sharp), Some(release)) = (sharp, release) {
-                return Ok((sharp, release));
+            if (falling && outs[1] <= vdd / 2.0) || (!falling && outs[1] >= vdd / 2.0) {
+                return Ok(index as f64 * ELEMENT_STEP);
             }
         }
         Err(format!(
@@ -416,20 +394,21 @@ pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<
             ELEMENT_STEPS as f64 * ELEMENT_STEP * 1e9
         ))
     };
-    let (fall, release) = run(true)?;
-    let (rise, _) = run(false)?;
-    Ok(Crossings { fall, rise, release })
+    Ok(Crossings {
+        fall: run(true)?,
+        rise: run(false)?,
+    })
 }
 
-/// The least MOS load of length `l` nm whose element reaches `delay` s on both edges and
-/// `gap` s from its fall to its release, at every corner.
-fn size_load(corners: &[Corner], element: &Element, l: i64, delay: f64, gap: f64) -> Result<Device, String> {
+/// The least MOS load of length `l` nm whose element reaches `target` s at every corner, on
+/// the fall alone or on both edges.
+fn size_load(corners: &[Corner], element: &Element, l: i64, target: f64, both: bool) -> Result<Device, String> {
     let least = Process::Sg13g2Hv.device(MosKind::N).min_w;
     let logic = logic_pair();
     let short = |load: Device| -> Result<bool, String> {
         for corner in corners {
             let times = element_delay(corner, &Element { load, ..*element }, &logic)?;
-            if times.fall < delay || times.rise < delay || times.gap() < gap {
+            if times.fall < target || (both && times.rise < target) {
                 return Ok(true);
             }
         }
@@ -446,10 +425,9 @@ fn size_load(corners: &[Corner], element: &Element, l: i64, delay: f64, gap: f64
         rounds += 1;
         if rounds > 12 {
             return Err(format!(
-                "no MOS load up to {} um reaches a {:.1} ns delay and a {:.1} ns gap",
+                "no MOS load up to {} um reaches a {:.1} ns delay",
                 high as f64 / 1000.0,
-                delay * 1e9,
-                gap * 1e9
+                target * 1e9
             ));
         }
     }
@@ -564,17 +542,13 @@ pub fn size_driver(corners: &[Corner], load: f64, target: f64) -> Result<(Pair, 
     Err(format!("no driver reaches a {:.2} ns edge into {:.1} fF", target * 1e9, load * 1e15))
 }
 
-/// The inverter that drives an output inverter: a third of its width, at least the least gate.
-pub fn predriver(driver: &Pair) -> Pair {
-    let logic = logic_pair();
-    let third = |kind: MosKind, d: &Device, least: &Device| {
-        let w = (d.size().w / 3 / (2 * GRID) * (2 * GRID)).max(least.size().w);
-        device(kind, w, least.size().l)
-    };
-    Pair {
-        nmos: third(MosKind::N, &driver.nmos, &logic.nmos),
-        pmos: third(MosKind::P, &driver.pmos, &logic.pmos),
+/// Largest gate capacitance of an inverter over the corners.
+pub fn input_cap(corners: &[Corner], pair: &Pair) -> Result<f64, String> {
+    let mut most: f64 = 0.0;
+    for corner in corners {
+        most = most.max(corner.nmos.gate_most(&pair.nmos)? + corner.pmos.gate_most(&pair.pmos)?);
     }
+    Ok(most)
 }
 
 /// Size the clock generator from the spec's targets, the tables and the switch sizing.
@@ -587,37 +561,29 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         .ok_or("clkgen: the tables lack tt")?;
     let logic = logic_pair();
 
-    // delay stage: the least NMOS at the delay length, the PMOS as strong at tt; the skewed
-    // reader pairs the least NMOS with the least PMOS at the delay length
+    // delay stage and restoring inverter: the least NMOS at the delay length, the PMOS as
+    // strong at tt; the sharpening inverter likewise at its length
     let l = nm(c.delay_l_um);
     let stage = balanced(typical, l)?;
     let sharpen = balanced(typical, SHARPEN_L)?;
-    let skewed = Pair {
-        nmos: logic.nmos,
-        pmos: device(MosKind::P, 0, l),
-    };
     let element = Element {
         stage,
         load: logic.nmos,
         restore: stage,
         sharpen,
-        skewed,
     };
-    let delay_load = size_load(
-        &corners,
-        &element,
-        l,
-        c.margin * c.delay_ns * 1e-9,
-        c.margin * spec.switching.nonoverlap_ns * 1e-9,
-    )?;
-    let element = Element { load: delay_load, ..element };
 
-    // a phase waits for the other family's release, and ends at the clock edge
+    // loads for the delay (both edges) and the gap (the fall that releases the other family)
+    let delay_load = size_load(&corners, &element, l, c.margin * c.delay_ns * 1e-9, true)?;
+    let gap_load = size_load(&corners, &element, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
+
+    // a phase waits for the other family's delay and gap falls, and ends at the clock edge
     let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
     let mut timing = Vec::new();
     for corner in &corners {
-        let times = element_delay(corner, &element, &logic)?;
-        let phase_ns = half_ns - times.release * 1e9;
+        let delay = element_delay(corner, &Element { load: delay_load, ..element }, &logic)?;
+        let gap = element_delay(corner, &Element { load: gap_load, ..element }, &logic)?;
+        let phase_ns = half_ns - (delay.fall + gap.fall) * 1e9;
         if phase_ns < c.min_phase_ns {
             return Err(format!(
                 "clkgen: a phase of {phase_ns:.0} ns at {} falls short of {} ns",
@@ -626,9 +592,9 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         }
         timing.push(Timing {
             corner: corner.name.clone(),
-            delay_fall_ns: times.fall * 1e9,
-            delay_rise_ns: times.rise * 1e9,
-            gap_ns: times.gap() * 1e9,
+            delay_fall_ns: delay.fall * 1e9,
+            delay_rise_ns: delay.rise * 1e9,
+            gap_ns: gap.fall * 1e9,
             phase_ns,
         });
     }
@@ -648,11 +614,13 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
     let mut drivers = Vec::new();
     for (output, gates) in loads {
         let load = gates + c.wiring_ff * 1e-15;
-        let (devices, fall, rise) = size_driver(&corners, load + c.pin_wiring_ff * 1e-15, target)?;
+        let inside = c.pin_wiring_ff * 1e-15;
+        let (devices, fall, rise) = size_driver(&corners, load + inside, target)?;
+        let (predriver, _, _) = size_driver(&corners, input_cap(&corners, &devices)? + inside, target)?;
         let what = if output == "STB" { "the comparator's strobe input" } else { "its switches' gates" };
         drivers.push(Driver {
             reason: format!(
-                "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, into it, {} fF inside the cell and its own drain within {:.2} ns ({} ns over {}) at every corner, driven by a third of its width",
+                "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, into it, {} fF inside the cell and its own drain within {:.2} ns ({} ns over {}) at every corner, driven by the least inverter that meets the same edge into its gates and as much wiring",
                 load * 1e15,
                 gates * 1e15,
                 c.wiring_ff,
@@ -663,7 +631,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
             ),
             output,
             load_ff: load * 1e15,
-            predriver: Some(predriver(&devices)),
+            predriver: Some(predriver),
             devices,
             fall_ns: fall * 1e9,
             rise_ns: rise * 1e9,
@@ -672,7 +640,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
 
     let shortest = |pick: fn(&Timing) -> f64| timing.iter().map(pick).fold(f64::INFINITY, f64::min);
     let reason = format!(
-        "delay stage and restoring inverter at L {} um, NMOS the least width and PMOS {:.2} um for equal current at tt, and the skewed reader of the least NMOS and the least PMOS at that length; the MOS load is the least with which the sharpening inverter after the restoring one switches no sooner than {} times the target on both edges and the skewed reader that times the gap later at every corner: {:.1} ns delay (shortest {:.1} ns) and {:.1} ns gap (shortest {:.1} ns); the longest release leaves a phase of {:.0} ns against {} ns",
+        "delay stages and restoring inverters at L {} um, NMOS the least width and PMOS {:.2} um for equal current at tt; each MOS load is the least with which the sharpening inverter after the restoring one switches no sooner than {} times the target at every corner, on both edges for the delay and on the fall for the gap: {:.1} ns delay (shortest {:.1} ns) and {:.1} ns gap (shortest {:.1} ns); the longest delay and gap leave a phase of {:.0} ns against {} ns",
         c.delay_l_um,
         stage.pmos.w_um,
         c.margin,
@@ -687,7 +655,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         logic,
         stage,
         delay_load,
-        skewed,
+        gap_load,
         sharpen,
         drivers,
         timing,
