@@ -15,9 +15,10 @@ with A and B exchanged). AD follows A and BD follows B on both edges.
 
 The delay and the gap come from delay elements. Each element is an inverter of long-channel
 devices (L 8 µm) into a MOS capacitor, followed by a long-channel inverter that restores the edge
-while drawing little current as the slow node passes mid-rail, and by least inverters that
-sharpen it. No element takes a bias current. The delay element of a family delays both edges, the
-gap element only the fall that releases the other family.
+while drawing little current as the slow node passes mid-rail, and by an inverter at L 2 µm that
+sharpens it. No element takes a bias current. The delay element of a family delays both edges.
+The gap element follows the delayed phase, and only its fall, which releases the other family,
+is timed.
 
 STB is B gated by RST. While RST is high STB stays low, so the comparator's SR latch holds the
 bit. Each output has its own inverter sized for the gates of the switches on that phase.
@@ -58,19 +59,22 @@ and the gate capacitance at its bias.
 
 | Part | Rule | Result |
 |---|---|---|
-| delay stage | the kit's least NMOS width at `delay_l_um`, and the PMOS of equal current at tt with VGS = VDD and VDS = VDD/2 | N 0.30/8 µm, P 1.09/8 µm |
-| delay load | the least MOS load whose element reaches 1.5 × 30 ns on both edges at every corner. The slow node and the restoring inverter's output are run forward in time together from the tables. | 14.44/8 µm in 2 fingers |
-| gap load | the least MOS load whose element reaches 1.5 × 20 ns on its fall at every corner | 8.14/8 µm |
-| phase | half a cycle less the longest delay and gap must leave `min_phase_ns` at every corner | 3719 ns predicted at ss_hot |
-| output inverters | the least inverter whose 10 % to 90 % edges into the switches' gates, the wiring, the pin wiring and its own drain (taken equal to its gate) stay within 2/1.5 ns at every corner. A third of its width drives it. | N 0.63 to 0.78 µm, P 1.63 to 1.99 µm |
+| delay stage and restoring inverter | the kit's least NMOS width at `delay_l_um`, and the PMOS of equal current at tt with VGS = VDD and VDS = VDD/2 | N 0.30/8 µm, P 1.09/8 µm |
+| sharpening inverter | the same rule at L 2 µm | N 0.30/2 µm, P 1.05/2 µm |
+| delay load | the least MOS load with which the sharpening inverter switches no sooner than 1.5 × 30 ns after the element's input on both edges at every corner. The slow node, the restoring and the sharpening outputs are run forward in time together from the tables. | 12.12/8 µm in 2 fingers |
+| gap load | the same on the fall alone, against 1.5 × 20 ns | 6.69/8 µm |
+| phase | half a cycle less the longest delay and gap must leave `min_phase_ns` at every corner | 3723 ns predicted at ss_hot |
+| output inverters | the least inverter whose 10 % to 90 % edges into the switches' gates, the wiring, the pin wiring and its own drain (taken equal to its gate) stay within 2/1.5 ns at every corner | N 0.63 to 0.78 µm, P 1.63 to 1.99 µm |
+| predrivers | the least inverter with the same edges into the output inverter's gates and the pin wiring | N 0.30 to 0.33 µm, P 0.81 µm |
 
 The switches' gate load of each phase is the largest gate capacitance of each device over VGS
 from 0 to VDD. For a tgate, the phase drives the NMOS and the PMOS dummy and its complement drives
 the PMOS and the NMOS dummy. For the tswitch, AD drives MN1, MN2 and MP3 and ADN drives MND.
 
 The predicted delays count the delay element alone. The bench's delays are longer, because the
-sharpening inverters, the output inverters and the extracted wiring add to them, so the least
-delays come out with more margin than 1.5 and the phase widths with less than predicted.
+predrivers, the output inverters and the extracted wiring add to them, so the least delays come
+out with more margin than 1.5 and the phase widths with less than predicted. The sizing predicts
+45.0 ns of delay and 30.0 ns of gap at ff_cold, and the bench measures 64.0 ns and 49.1 ns.
 
 ## Figures
 
@@ -91,29 +95,36 @@ core. Every edge is read at VDD/2.
 | `idd_ua` | mean VDD current over one cycle that holds both changes |
 
 The figures below come from `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt,spec,goals`
-at commit 94b446b (build/signoff/cdc/spec/values.csv).
+at commit da99789 (build/signoff/cdc/spec/values.csv).
 
 | Figure | Bar | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `nonoverlap_ns` | ≥ 20 | 76.9 | 111.3 | 49.9 |
+| `nonoverlap_ns` | ≥ 20 | 75.6 | 109.3 | 49.1 |
 | `order` | 1 | 1 | 1 | 1 |
-| `delay_ns` | ≥ 30 | 91.5 | 124.8 | 66.3 |
-| `phase_ns` | ≥ 3500 | 3685 | 3585 | 3763 |
-| `ad_fall_ns` | ≤ 2 | 1.10 | 1.54 | 0.80 |
+| `delay_ns` | ≥ 30 | 88.8 | 121.9 | 64.0 |
+| `phase_ns` | ≥ 3500 | 3691 | 3594 | 3767 |
+| `ad_fall_ns` | ≤ 2 | 1.32 | 1.84 | 0.96 |
 | `rst_hold` | 1 | 1 | 1 | 1 |
-| `idd_ua` | ≤ 1.0 | 2.23 | 1.89 | 2.61 |
+| `idd_ua` | ≤ 1.0 | 1.93 | 1.66 | 2.22 |
 
 Every figure but `idd_ua` holds at every corner and at the four crossings, which
 `python3 studies/logic_crossings.py` runs on the extracted netlist (studies/logic-crossings.md).
-The least phase is 3585 ns at ss_hot and the least gap 49.9 ns at ff_cold.
+The least phase is 3594 ns at ss_hot, the least gap 49.1 ns at ff_cold, and AD's slowest fall
+1.84 ns at ss_hot, which leaves only 8 % of the 2 ns bar. The tswitch's turn-off charge with
+AD and ADN replayed from this cell stays within ±0.0143 %FS at every corner and VCMR
+(studies/clkgen-tswitch-inj.md).
 
 The supply current misses the 1 µA that the architecture allots to clock, logic and drivers by
-about a factor of two. One cycle charges about 0.54 pF of output load, 1.5 pF of MOS delay load,
-0.84 pF of extracted wiring (clkgen.wiring_fF) and about 0.5 pF of gates, which at 3.3 V and
-128 kHz accounts for about 1.4 µA of the 2.23 µA at tt. The rest is the short-circuit current of
-the inverters that see the slow nodes. The schematic draws 1.39 µA at tt, so the cell's wiring
-costs about 0.8 µA. The cell is 178 by 74 µm (13 263 µm², clkgen.area_um2), because the placer
-gives every net its own track in each channel.
+about a factor of two. One cycle charges about 0.54 pF of output load, 1.26 pF of MOS delay and
+gap load, 0.83 pF of extracted wiring (clkgen.wiring_fF) and about 0.5 pF of gates, which at
+3.3 V and 128 kHz accounts for about 1.3 µA of the 1.93 µA at tt. The rest is the current through
+the inverters that see the slow nodes. The cell is 184 by 73 µm (13 457 µm², clkgen.area_um2),
+because the placer gives every net its own track in each channel.
+
+A cheaper variant was drawn and run at commit 9414539, in which a skewed inverter on the delay
+element's slow node released the other family instead of a gap element. It drew 1.34 to 1.83 µA
+in 8539 µm², but its gap followed the NMOS threshold and fell to 15.4 ns at ss, −40 °C and 3.0 V,
+so the gap element was kept.
 
 ## Hand calculation
 
@@ -124,6 +135,6 @@ NMOS and 1.8 µm × 1.96 fF/µm for the PMOS), 105 fF in all. The table gives 36
 341.6 and 322.1 µA/µm at VDS 2.9, 2.5, 2.1, 1.7 and 1.3 V, so from 2.7 V to 1.3 V the 0.7 µm NMOS
 carries about 243 µA and takes 105 fF × 1.4 V / 243 µA = 0.61 ns. From 1.3 V to 0.3 V the
 trapezoid rule over 1/I at 1.3, 0.9, 0.65, 0.45 and 0.3 V (322, 283, 239, 186 and 133 µA/µm) gives
-4.22 mV per µA/µm, or 105 fF × 4.22 / 0.7 = 0.63 ns. The fall by hand is 1.24 ns, against 1.235 ns
-in the sizing and 1.54 ns in the extracted bench at ss_hot. The bench is slower because the
+an integral of dV/I of 4.22 × 10⁻³ V per µA/µm, or 105 fF × 4.22 mV / (0.7 µm × 1 µA/µm) = 0.63 ns. The fall by hand is 1.24 ns, against 1.235 ns
+in the sizing and 1.84 ns in the extracted bench at ss_hot. The bench is slower because the
 inverter's input is not a step and its drain and wiring are extracted rather than estimated.

@@ -46,14 +46,14 @@ reason into build/sizing.json.
 
 An electrode steps at BD's rise and must settle to `[switching] settle_uv` (1 µV) of its rail
 before B ends. The window is half a cycle less the non-overlap and the longest B to BD delay of
-clkgen's sizing, 3770 ns, and the settling must fit in half of it. The settling time of each
+clkgen's sizing, 3774 ns, and the settling must fit in half of it. The settling time of each
 device is the slew from one rail to 0.05 V of the other through the table's drain current at
 VGS = VDD, then a resistor of the table's conductance at 0.05 V down to 1 µV. The load is 2 pF and
 the device's own drain, taken equal to its gate capacitance.
 
 | Part | Rule | Result |
 |---|---|---|
-| electrode inverters | the least widths that settle within 1885 ns at every corner, then the weaker widened to the stronger's current at tt (VGS = VDD, VDS = VDD/2) so that DP and DN move alike | N 0.30/0.45 µm, P 0.69/0.40 µm |
+| electrode inverters | the least widths that settle within 1887 ns at every corner, then the weaker widened to the stronger's current at tt (VGS = VDD, VDS = VDD/2) so that DP and DN move alike | N 0.30/0.45 µm, P 0.69/0.40 µm |
 | predicted settling | slowest device at each corner | 206 ns at tt, 317 ns at ss_hot, 135 ns at ff_cold |
 | UPB, DOWN | clkgen's edge rule into the dac2 gate, 50 fF of wiring and 40 fF of pin wiring, with the series pair doubled | NAND N 1.26 µm, P 1.63 µm; NOR N 0.63 µm, P 3.26 µm |
 
@@ -77,7 +77,7 @@ tolerance is 0.1 nV rather than a share of 3 V. The bench takes about 5 s a corn
 | `idd_ua` | mean VDD current over two cycles, one electrode of 2 pF stepping in each |
 
 The figures below come from `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt,spec,goals`
-at commit 94b446b (build/signoff/cdc/spec/values.csv).
+at commit da99789 (build/signoff/cdc/spec/values.csv).
 
 | Figure | Bar | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
