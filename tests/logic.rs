@@ -341,7 +341,7 @@ fn logic_cells_label_every_port_and_match_their_sizing() {
 }
 
 #[test]
-fn local_trunks_shorten_the_tracks() {
+fn local_trunks_and_shared_tracks_shrink_the_cell() {
     let file = sizing();
     let plan = layout::clkgen::plan(&file.clkgen).unwrap();
     let metal = |cell: &layout::geom::Cell, layer: Layer| -> i64 {
@@ -353,6 +353,11 @@ fn local_trunks_shorten_the_tracks() {
     println!("Metal2 {:.0} um2 with trunks at the right, {:.0} um2 beside their nets", before as f64 / 1e6, after as f64 / 1e6);
     assert!(after * 2 < before);
     assert!(local.bbox().unwrap().width() < right.bbox().unwrap().width());
+
+    // nets whose tracks lie apart share a track, so the channels are shallower
+    let (tall, short) = (right.bbox().unwrap().height(), local.bbox().unwrap().height());
+    println!("height {:.2} um with a track a net, {:.2} um with shared tracks", tall as f64 / 1000.0, short as f64 / 1000.0);
+    assert!(short * 2 < tall);
 }
 
 #[test]

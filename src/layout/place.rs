@@ -221,7 +221,7 @@ pub fn gate_contact(cell: &mut Cell, rules: &Rules, finger: Rect) -> Rect {
 
 /// Route a row's two channels: diffusions to tracks below, gates through their
 /// contacts to tracks above.
-fn route_row(rules: &Rules, row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track> {
+fn route_row(rules: &Rules, row: &mut Row, keep: &BTreeSet<String>, columns: Option<&BTreeMap<String, i64>>) -> Vec<Track> {
     let mut routed: BTreeMap<TerminalKind, Vec<String>> = BTreeMap::new();
     for kind in [TerminalKind::Diffusion, TerminalKind::Gate] {
         let mut order: Vec<String> = Vec::new();
@@ -261,10 +261,53 @@ fn route_row(rules: &Rules, row: &mut Row, keep: &BTreeSet<String>) -> Vec<Track
         .max()
         .unwrap_or(0);
 
+    // with the trunk columns known, nets whose tracks and columns lie apart share a track,
+    // left edge first; else each net takes its own
+    let mut slots: BTreeMap<(TerminalKind, String), usize> = BTreeMap::new();
+    for (kind, order) in &routed {
+        let mut spans = Vec::new();
+        for (index, net) in order.iter().enumerate() {
+            let xs: Vec<i64> = row
+                .terminals
+                .iter()
+                .zip(&metals)
+                .filter(|(t, _)| t.kind == *kind && &t.net == net)
+                .map(|(_, m)| m.center().0)
+                .collect();
+            let (mut x0, mut x1) = (xs.iter().min().unwrap() - LANDING / 2, xs.iter().max().unwrap() + LANDING / 2);
+            if let Some(&x) = columns.and_then(|c| c.get(net)) {
+                x0 = x0.min(x - LANDING / 2);
+                x1 = x1.max(x + LANDING / 2);
+            }
+            x1 = x1.max(x0 + rules.mn_d_nm2 / TRACK + 5);
+            spans.push((x0, x1, index, net.clone()));
+        }
+        if columns.is_some() {
+            spans.sort();
+            let mut ends: Vec<i64> = Vec::new();
+            for (x0, x1, _, net) in spans {
+                let slot = match ends.iter().position(|end| end + PITCH <= x0) {
+                    Some(slot) => slot,
+                    None => {
+                        ends.push(x1);
+                        ends.len() - 1
+                    }
+                };
+                ends[slot] = x1;
+                slots.insert((*kind, net), slot);
+            }
+        } else {
+            for (_, _, index, net) in spans {
+                slots.insert((*kind, net), index);
+            }
+        }
+    }
+
     // carry each terminal to its track, with a via landing
     let mut tracks = Vec::new();
     for (kind, order) in &routed {
-        for (index, net) in order.iter().enumerate() {
+        for net in order {
+            let index = slots[&(*kind, net.clone())];
             let offset = CHANNEL_CLEAR + TRACK / 2 + index as i64 * PITCH;
             let y = match kind {
                 TerminalKind::Diffusion => -offset,
@@ -348,16 +391,23 @@ fn via_stack(cell: &mut Cell, x: i64, y: i64) {
 
 /// Draw a plan: rows, channels, trunks on Metal3, well tie, substrate ring and port labels.
 pub fn draw(plan: &Plan, process: Process) -> Result<Cell, String> {
-    draw_with(plan, process, false)
+    draw_with(plan, process, false, None).map(|(cell, _)| cell)
 }
 
 /// Draw a plan with each net's trunk in a free column near the middle of its tracks, not to
-/// the right of the rows, so that a wide cell's tracks stay short.
+/// the right of the rows, so that a wide cell's tracks stay short. A first drawing places the
+/// columns; the second lets nets whose tracks and columns lie apart share a track.
 pub fn draw_local(plan: &Plan, process: Process) -> Result<Cell, String> {
-    draw_with(plan, process, true)
+    let (_, columns) = draw_with(plan, process, true, None)?;
+    draw_with(plan, process, true, Some(&columns)).map(|(cell, _)| cell)
 }
 
-fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String> {
+fn draw_with(
+    plan: &Plan,
+    process: Process,
+    local: bool,
+    fixed: Option<&BTreeMap<String, i64>>,
+) -> Result<(Cell, BTreeMap<String, i64>), String> {
     let rules = process.rules();
     let half = TRACK / 2;
 
@@ -383,7 +433,7 @@ fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String>
     // draw the NMOS row, gates up
     let mut cell = Cell::new(&plan.name);
     let mut nrow = draw_row(&rules, MosKind::N, &plan.nmos)?;
-    let mut tracks = route_row(&rules, &mut nrow, &keep);
+    let mut tracks = route_row(&rules, &mut nrow, &keep, fixed);
     cell.place(&nrow.cell, 0, 0);
     let nmos_top = nrow.actives.iter().map(|a| a.y1).max().unwrap_or(0);
     let routing = [Layer::Metal1, Layer::Metal2, Layer::GatPoly];
@@ -392,7 +442,7 @@ fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String>
     let mut pmos_actives = Vec::new();
     if !plan.pmos.is_empty() {
         let mut prow = draw_row(&rules, MosKind::P, &plan.pmos)?;
-        let mut ptracks = route_row(&rules, &mut prow, &keep);
+        let mut ptracks = route_row(&rules, &mut prow, &keep, fixed);
         mirror(&mut prow, &mut ptracks);
         let mut below = extent(&cell, &routing);
         for track in &tracks {
@@ -426,7 +476,9 @@ fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String>
             wanted.push(((x0 + x1) / 2, net.clone()));
         }
     }
-    if local {
+    if let Some(fixed) = fixed {
+        columns = fixed.clone();
+    } else if local {
         // take the free column nearest the middle of each net's tracks, on the trunk pitch
         wanted.sort();
         let mut taken = BTreeSet::new();
@@ -574,7 +626,7 @@ fn draw_with(plan: &Plan, process: Process, local: bool) -> Result<Cell, String>
     for label in cell.labels.iter_mut() {
         label.rect = label.rect.shift(dx, dy);
     }
-    Ok(cell)
+    Ok((cell, columns))
 }
 
 /// Kit device limits met by every device of a plan, dummies included.
@@ -664,7 +716,7 @@ mod tests {
             ["D", "G", "S", "VSS"],
         )]);
         let mut row = draw_row(&rules, MosKind::N, &[stack]).unwrap();
-        let tracks = route_row(&rules, &mut row, &BTreeSet::new());
+        let tracks = route_row(&rules, &mut row, &BTreeSet::new(), None);
         assert!(tracks.is_empty(), "no net has a second terminal");
         let pads: Vec<Rect> = row
             .cell
