@@ -74,7 +74,15 @@ the PMOS and the NMOS dummy. For the tswitch, AD drives MN1, MN2 and MP3 and ADN
 The predicted delays count the delay element alone. The bench's delays are longer, because the
 predrivers, the output inverters and the extracted wiring add to them, so the least delays come
 out with more margin than 1.5 and the phase widths with less than predicted. The sizing predicts
-45.0 ns of delay and 30.0 ns of gap at ff_cold, and the bench measures 64.0 ns and 49.1 ns.
+45.0 ns of delay and 30.0 ns of gap at ff_cold, and the bench measures 62.5 ns and 47.5 ns.
+
+## Layout
+
+The cell is one two-row plan of the shared placer, drawn with `place::draw_local`: each net's
+Metal3 trunk stands in a free column near the middle of its tracks, and nets whose tracks and
+columns lie apart share a channel track. The cell is 184 by 27 µm (4939 µm², clkgen.area_um2)
+with 0.70 pF of extracted wiring (clkgen.wiring_fF). Drawn with a track a net and the trunks at
+the right edge, as the other cells are, it was 178 by 74 µm with 0.83 pF.
 
 ## Figures
 
@@ -95,36 +103,36 @@ core. Every edge is read at VDD/2.
 | `idd_ua` | mean VDD current over one cycle that holds both changes |
 
 The figures below come from `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt,spec,goals`
-at commit da99789 (build/signoff/cdc/spec/values.csv).
+at commit 5fd004d (build/signoff/cdc/spec/values.csv).
 
 | Figure | Bar | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `nonoverlap_ns` | ≥ 20 | 75.6 | 109.3 | 49.1 |
+| `nonoverlap_ns` | ≥ 20 | 73.1 | 105.7 | 47.5 |
 | `order` | 1 | 1 | 1 | 1 |
-| `delay_ns` | ≥ 30 | 88.8 | 121.9 | 64.0 |
-| `phase_ns` | ≥ 3500 | 3691 | 3594 | 3767 |
-| `ad_fall_ns` | ≤ 2 | 1.32 | 1.84 | 0.96 |
+| `delay_ns` | ≥ 30 | 87.5 | 119.9 | 62.5 |
+| `phase_ns` | ≥ 3500 | 3707 | 3618 | 3777 |
+| `ad_fall_ns` | ≤ 2 | 0.98 | 1.33 | 0.71 |
 | `rst_hold` | 1 | 1 | 1 | 1 |
-| `idd_ua` | ≤ 1.0 | 1.93 | 1.66 | 2.22 |
+| `idd_ua` | ≤ 1.0 | 1.69 | 1.46 | 1.95 |
 
 Every figure but `idd_ua` holds at every corner and at the four crossings, which
 `python3 studies/logic_crossings.py` runs on the extracted netlist (studies/logic-crossings.md).
-The least phase is 3594 ns at ss_hot, the least gap 49.1 ns at ff_cold, and AD's slowest fall
-1.84 ns at ss_hot, which leaves only 8 % of the 2 ns bar. The tswitch's turn-off charge with
-AD and ADN replayed from this cell stays within ±0.0143 %FS at every corner and VCMR
+The least phase is 3618 ns at ss_hot, the least gap 47.5 ns at ff_cold and the least delay
+62.5 ns at ff_cold. AD's slowest fall is 1.33 ns at ss_hot. The tswitch's turn-off charge with
+AD and ADN replayed from this cell stays within ±0.0181 %FS at every corner and VCMR
 (studies/clkgen-tswitch-inj.md).
 
-The supply current misses the 1 µA that the architecture allots to clock, logic and drivers by
-about a factor of two. One cycle charges about 0.54 pF of output load, 1.26 pF of MOS delay and
-gap load, 0.83 pF of extracted wiring (clkgen.wiring_fF) and about 0.5 pF of gates, which at
-3.3 V and 128 kHz accounts for about 1.3 µA of the 1.93 µA at tt. The rest is the current through
-the inverters that see the slow nodes. The cell is 184 by 73 µm (13 457 µm², clkgen.area_um2),
-because the placer gives every net its own track in each channel.
+The supply current misses the 1 µA that the architecture allots to clock, logic and drivers.
+One cycle charges about 0.54 pF of output load, 1.26 pF of MOS delay and gap load, 0.70 pF of
+extracted wiring and about 0.5 pF of gates, which at 3.3 V and 128 kHz accounts for about
+1.3 µA of the 1.69 µA at tt. The rest is the current through the inverters that see the slow
+nodes. Delay stages of two long devices in series would halve the MOS loads and save about
+0.27 µA, which still leaves the cell above its share.
 
-A cheaper variant was drawn and run at commit 9414539, in which a skewed inverter on the delay
-element's slow node released the other family instead of a gap element. It drew 1.34 to 1.83 µA
-in 8539 µm², but its gap followed the NMOS threshold and fell to 15.4 ns at ss, −40 °C and 3.0 V,
-so the gap element was kept.
+A variant without gap elements was drawn and run at commit 9414539, in which a skewed inverter
+on the delay element's slow node released the other family. It drew 1.34 to 1.83 µA with a
+track a net, but its gap followed the NMOS threshold and fell to 15.4 ns at ss, −40 °C and
+3.0 V, so the gap elements were kept.
 
 ## Hand calculation
 
@@ -136,5 +144,5 @@ NMOS and 1.8 µm × 1.96 fF/µm for the PMOS), 105 fF in all. The table gives 36
 carries about 243 µA and takes 105 fF × 1.4 V / 243 µA = 0.61 ns. From 1.3 V to 0.3 V the
 trapezoid rule over 1/I at 1.3, 0.9, 0.65, 0.45 and 0.3 V (322, 283, 239, 186 and 133 µA/µm) gives
 an integral of dV/I of 4.22 × 10⁻³ V per µA/µm, or 105 fF × 4.22 mV / (0.7 µm × 1 µA/µm) = 0.63 ns. The fall by hand is 1.24 ns, against 1.235 ns
-in the sizing and 1.84 ns in the extracted bench at ss_hot. The bench is slower because the
+in the sizing and 1.33 ns in the extracted bench at ss_hot. The bench is slower because the
 inverter's input is not a step and its drain and wiring are extracted rather than estimated.

@@ -77,12 +77,12 @@ tolerance is 0.1 nV rather than a share of 3 V. The bench takes about 5 s a corn
 | `idd_ua` | mean VDD current over two cycles, one electrode of 2 pF stepping in each |
 
 The figures below come from `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt,spec,goals`
-at commit da99789 (build/signoff/cdc/spec/values.csv).
+at commit 5fd004d (build/signoff/cdc/spec/values.csv).
 
 | Figure | Bar | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `settle_ns` | ≤ 1750 | 199.8 | 309.8 | 129.4 |
-| `skew_ns` | ≤ 5 | 0.64 | 3.01 | 0.66 |
+| `settle_ns` | ≤ 1750 | 199.6 | 309.6 | 129.2 |
+| `skew_ns` | ≤ 5 | 0.65 | 3.01 | 0.65 |
 | `logic` | 1 | 1 | 1 | 1 |
 | `idd_ua` | ≤ 1.2 | 0.90 | 0.82 | 0.99 |
 
@@ -90,7 +90,8 @@ Every figure holds at every corner and at the four crossings (studies/logic-cros
 skew bar of 5 ns keeps the two bits' steps within 0.15 % of the 3.5 µs phase of each other, well
 inside ota1's settling margin. Most of `idd_ua` is the charge of the stepping electrode,
 2 pF × VDD × fs, which is 0.85 µA at tt and belongs to the architecture's sensor charging. The
-cell's logic takes the rest, about 0.05 µA. The cell is 23 by 24 µm (557 µm², edrv.area_um2).
+cell's logic takes the rest, about 0.05 µA. The cell is drawn like clkgen, with trunks beside their nets and shared tracks, and is 23 by
+16 µm (371 µm², edrv.area_um2).
 
 The sizing predicts 317 ns for the slowest electrode at ss_hot, and the bench measures 310 ns from
 BD's edge, which includes about 31 ns of gate delay, so the prediction errs on the slow side by
