@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all tool size noise views gds tables netlists reports unit pytest guard-ring peer check-op check-ota check-switches signoff test clean
+.PHONY: all tool size noise views gds tables netlists reports unit pytest guard-ring peer check-op check-ota check-switches crossings signoff test clean
 
 all: views tables noise
 
@@ -85,6 +85,11 @@ guard-ring: views $(VENV_STAMP)
 # skold's devices against the kit's PCells, written to build/doc/peer-pcells.md
 peer: tool
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
+
+# each block's shortest bench at the six crossings of the locked corners, outside CI
+CROSSING_BENCHES := ota_gain tswitch_inj mim_cap
+crossings: views $(VENV_STAMP)
+	$(PYTHON) studies/crossings.py $(CROSSING_BENCHES) --jobs 2
 
 # signoff's verdict decides; the open items are printed either way
 signoff: views noise check-op check-ota check-switches peer
