@@ -101,10 +101,12 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    bias: &crate::size::bias::Sizing,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
+    drawn.push(layout::bias::draw(bias, spec.process)?);
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
@@ -166,12 +168,13 @@ fn build(args: &[String]) -> Result<(), String> {
     let sizing_path = flags.path("--sizing", "build/sizing.json");
     let sizing = read_sizing_file(&sizing_path)?;
     let arrays = sizing.mim.clone();
+    let bias = sizing.bias.clone();
     arrays
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
-    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &flags.path("--out", "build"))?;
+    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &bias, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

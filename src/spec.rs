@@ -22,6 +22,8 @@ struct RawSpec {
     ota2: Ota,
     #[serde(default)]
     modulator: Modulator,
+    #[serde(default)]
+    bias: Bias,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -397,7 +399,7 @@ impl Load {
 pub const COUNTING_NODES: [&str; 3] = ["DMID", "S", "P"];
 
 /// Cells that are not switches or capacitor arrays, whose names a switch cell may not take.
-pub const OTHER_CELLS: [&str; 3] = ["rbias", "ota1", "ota2"];
+pub const OTHER_CELLS: [&str; 4] = ["rbias", "ota1", "ota2", "bias"];
 
 /// Whether a cell name belongs to a cell that is not a switch.
 fn taken(cell: &str) -> bool {
@@ -634,6 +636,7 @@ pub struct Spec {
     pub ota1: Ota,
     pub ota2: Ota,
     pub modulator: Modulator,
+    pub bias: Bias,
 }
 
 /// A corner of the locked limits.
@@ -750,6 +753,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ota1: raw.ota1,
         ota2: raw.ota2,
         modulator: raw.modulator,
+        bias: raw.bias,
     };
 
     // the modulator section
@@ -808,5 +812,152 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
     check_switching(&spec.switching, &spec.switches).map_err(fail)?;
+    check_bias(&spec).map_err(fail)?;
     Ok(spec)
+}
+
+/// The bias cell: the currents it delivers, its reference and the choices of its devices.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    /// into ota1's IBN diode, out of ota1's IBP diode, the same for ota2, into vcm's two stacks
+    pub ibn1_ua: f64,
+    pub ibp1_ua: f64,
+    pub ibn2_ua: f64,
+    pub ibp2_ua: f64,
+    pub ivr_ua: f64,
+    pub ivx_ua: f64,
+    /// current of each branch of the beta multiplier
+    pub iref_ua: f64,
+    /// current of one finger of a mirror
+    pub unit_ua: f64,
+    /// width ratio K of the degenerated device to the diode
+    pub ratio: u32,
+    pub nmos: Role,
+    pub pmos: Role,
+    /// rppd width and the longest segment of the folded resistor
+    pub resistor_w_um: f64,
+    pub segment_l_um: f64,
+}
+
+impl Default for Bias {
+    fn default() -> Bias {
+        Bias {
+            ibn1_ua: 2.0,
+            ibp1_ua: 1.2,
+            ibn2_ua: 0.6,
+            ibp2_ua: 0.3,
+            ivr_ua: 0.25,
+            ivx_ua: 0.25,
+            iref_ua: 0.4,
+            unit_ua: 0.2,
+            ratio: 4,
+            nmos: Role { gm_id: 14.0, l_um: 5.0 },
+            pmos: Role { gm_id: 12.0, l_um: 5.0 },
+            resistor_w_um: 0.5,
+            segment_l_um: 20.0,
+        }
+    }
+}
+
+impl Bias {
+    /// Every output by port name, with its current in uA and the kind of device that drives it.
+    pub fn outputs(&self) -> [(&'static str, f64, MosKind); 6] {
+        [
+            ("IBN1", self.ibn1_ua, MosKind::P),
+            ("IBP1", self.ibp1_ua, MosKind::N),
+            ("IBN2", self.ibn2_ua, MosKind::P),
+            ("IBP2", self.ibp2_ua, MosKind::N),
+            ("IVR", self.ivr_ua, MosKind::P),
+            ("IVX", self.ivx_ua, MosKind::P),
+        ]
+    }
+}
+
+/// A whole number of units within 1e-6, or None.
+pub fn whole_units(value: f64, unit: f64) -> Option<u32> {
+    let ratio = value / unit;
+    let units = ratio.round();
+    (ratio.is_finite() && (ratio - units).abs() <= 1e-6 && units >= 1.0).then_some(units as u32)
+}
+
+/// Refuse a bias section that the sizing cannot meet or that disagrees with the OTAs.
+fn check_bias(spec: &Spec) -> Result<(), String> {
+    let bias = &spec.bias;
+    for (key, value) in [
+        ("ibn1_ua", bias.ibn1_ua),
+        ("ibp1_ua", bias.ibp1_ua),
+        ("ibn2_ua", bias.ibn2_ua),
+        ("ibp2_ua", bias.ibp2_ua),
+        ("ivr_ua", bias.ivr_ua),
+        ("ivx_ua", bias.ivx_ua),
+        ("iref_ua", bias.iref_ua),
+        ("unit_ua", bias.unit_ua),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("bias.{key} = {value}: must be positive"));
+        }
+    }
+
+    // the OTAs take what the bias cell delivers
+    for (key, value, ota, wanted) in [
+        ("ibn1_ua", bias.ibn1_ua, "ota1.ibn_ua", spec.ota1.ibn_ua),
+        ("ibp1_ua", bias.ibp1_ua, "ota1.ibp_ua", spec.ota1.ibp_ua),
+        ("ibn2_ua", bias.ibn2_ua, "ota2.ibn_ua", spec.ota2.ibn_ua),
+        ("ibp2_ua", bias.ibp2_ua, "ota2.ibp_ua", spec.ota2.ibp_ua),
+    ] {
+        if (value - wanted).abs() > 1e-9 {
+            return Err(format!("bias.{key} = {value}: must equal {ota} = {wanted}"));
+        }
+    }
+
+    // the reference and ota1's two currents in whole units, so that their ratio is drawn
+    for (key, value) in [
+        ("iref_ua", bias.iref_ua),
+        ("ibn1_ua", bias.ibn1_ua),
+        ("ibp1_ua", bias.ibp1_ua),
+    ] {
+        if whole_units(value, bias.unit_ua).is_none() {
+            return Err(format!(
+                "bias.{key} / bias.unit_ua = {:.6}: must be a whole number of units, at least 1",
+                value / bias.unit_ua
+            ));
+        }
+    }
+    if bias.ratio < 2 {
+        return Err(format!("bias.ratio = {}: must be at least 2", bias.ratio));
+    }
+
+    // device lengths in the kit and in the tables
+    for (role, kind, values) in [("nmos", MosKind::N, &bias.nmos), ("pmos", MosKind::P, &bias.pmos)] {
+        if !(values.gm_id.is_finite() && values.gm_id > 0.0) {
+            return Err(format!("bias.{role}.gm_id = {}: must be positive", values.gm_id));
+        }
+        let key = format!("bias.{role}.l_um");
+        let l = length(&key, values.l_um)?;
+        let limits = spec.process.device(kind);
+        let (shortest, longest) = spec.process.table_lengths(kind);
+        if l < limits.min_l.max(shortest) || l > limits.max_l.min(longest) {
+            return Err(format!(
+                "{key} = {}: outside the kit or the gm/ID tables for {}",
+                values.l_um,
+                kind.name()
+            ));
+        }
+    }
+
+    // resistor within the kit's rppd rules
+    let rules = spec.process.rules();
+    let width = length("bias.resistor_w_um", bias.resistor_w_um)?;
+    let segment = length("bias.segment_l_um", bias.segment_l_um)?;
+    if width < rules.rppd_a || segment < rules.rppd_e {
+        return Err(format!(
+            "bias resistor of {} by {} um is below Rppd.a ({} um wide) or Rppd.e ({} um long)",
+            bias.resistor_w_um,
+            bias.segment_l_um,
+            rules.rppd_a as f64 / 1000.0,
+            rules.rppd_e as f64 / 1000.0
+        ));
+    }
+    Ok(())
 }

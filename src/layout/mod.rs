@@ -12,6 +12,7 @@ pub mod ring;
 pub mod rppd;
 pub mod tgate;
 pub mod tswitch;
+pub mod bias;
 
 use crate::netlist::Circuit;
 use crate::pdk::MosKind;

@@ -7,6 +7,7 @@ pub mod ota;
 pub mod units;
 pub mod switch_check;
 pub mod switches;
+pub mod bias;
 
 use crate::netlist;
 use crate::pdk::{MosKind, Process};
@@ -26,6 +27,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub bias: bias::Sizing,
 }
 
 /// Load the tables of the given corners.
@@ -100,12 +102,14 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
         caps,
         switches,
         mim,
+        bias,
     })
 }
 
