@@ -8,7 +8,7 @@ use super::rppd::folded;
 use super::Drawn;
 use crate::netlist::{Mos, Resistor};
 use crate::pdk::{Layer, Process, Rules};
-use crate::size::bias::{output_device, Sizing};
+use crate::size::bias::{cascode_device, output_device, Sizing};
 
 /// Ports of the cell, outputs first.
 pub const PORTS: [&str; 8] = ["IBN1", "IBP1", "IBN2", "IBP2", "IVR", "IVX", "VDD", "VSS"];
@@ -19,7 +19,7 @@ const RESISTOR_NODE: &str = "NR";
 /// Room between the resistor's implant and its substrate ring, above pSD.b and Sal.d.
 const RING_CLEAR: i64 = 600;
 
-/// Space between the transistors' ring and the resistor's ring.
+/// Space between the transistors' ring and the resistor's ring beside it.
 const RING_GAP: i64 = 1000;
 
 /// Metal2 pad under a Via2 on a Via1.
@@ -64,15 +64,31 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let out = |port: &str, gate: &str, rail: &str| {
         device(sizing, &output_device(port), [port, gate, rail, rail])
     };
+    let sink = |port: &str| {
+        let inner = format!("K{port}");
+        Ok::<_, String>((
+            device(sizing, &output_device(port), [&inner, "NB", "VSS", "VSS"])?,
+            device(sizing, &cascode_device(port), [port, "VC", &inner, "VSS"])?,
+        ))
+    };
 
-    let mut nmos = centred(d("MN1", ["NB", "NB", "VSS", "VSS"])?, out("IBP1", "NB", "VSS")?);
+    let (ibp1, cascode1) = sink("IBP1")?;
+    let (ibp2, cascode2) = sink("IBP2")?;
+    let mut nmos = centred(d("MN1", ["NB", "NB", "VSS", "VSS"])?, ibp1);
     nmos.push(Stack::series(vec![d("MN2", ["PB", "NB", RESISTOR_NODE, "VSS"])?]));
-    nmos.push(Stack::series(vec![out("IBP2", "NB", "VSS")?]));
+    nmos.push(Stack::series(vec![cascode1]));
+    nmos.push(Stack::series(vec![ibp2]));
+    nmos.push(Stack::series(vec![cascode2]));
+    nmos.push(Stack::series(vec![
+        d("MCA", ["VC", "VC", "VM", "VSS"])?,
+        d("MCB", ["VM", "VM", "VSS", "VSS"])?,
+    ]));
     nmos.push(Stack::series(vec![d("MS1", ["PB", "X", "NB", "VSS"])?]));
     nmos.push(Stack::series(vec![d("MS3", ["X", "NB", "VSS", "VSS"])?]));
 
     let mut pmos = centred(d("MP1", ["PB", "PB", "VDD", "VDD"])?, out("IBN1", "PB", "VDD")?);
     pmos.push(Stack::series(vec![d("MP2", ["NB", "PB", "VDD", "VDD"])?]));
+    pmos.push(Stack::series(vec![d("MCP", ["VC", "PB", "VDD", "VDD"])?]));
     for port in ["IBN2", "IVR", "IVX"] {
         pmos.push(Stack::series(vec![out(port, "PB", "VDD")?]));
     }
@@ -100,25 +116,29 @@ fn via_stack(cell: &mut Cell, rules: &Rules, x: i64, y: i64) {
     cell.add(Layer::Metal3, Rect::centered(x, y, side.max(LANDING), side.max(LANDING)));
 }
 
-/// Join a net's Metal2 track at `from` (the track's own via landing) to a Metal1 pad at
-/// `to` below it with a straight Metal3 wire. The wire must cross no other Metal3.
-pub fn drop_to_metal1(cell: &mut Cell, rules: &Rules, from: (i64, i64), to: (i64, i64)) -> Result<(), String> {
-    let (x, top) = from;
-    let (x_end, bottom) = to;
-    if x != x_end || bottom >= top {
-        return Err(format!("a Metal3 drop runs straight down, not from {from:?} to {to:?}"));
+/// Join a net's Metal2 track at `from` (the track's own via landing) to a Metal1 pad at `to`
+/// with a Metal3 wire, first along x, then along y. The wire must come near no other Metal3.
+pub fn route_to_metal1(cell: &mut Cell, rules: &Rules, from: (i64, i64), to: (i64, i64)) -> Result<(), String> {
+    let half = TRACK / 2;
+    let reach = LANDING / 2;
+    let across = Rect::new(from.0.min(to.0) - reach, from.1 - half, from.0.max(to.0) + reach, from.1 + half);
+    let along = Rect::new(to.0 - half, from.1.min(to.1) - reach, to.0 + half, from.1.max(to.1) + reach);
+    for wire in [across, along] {
+        let near = cell
+            .shapes
+            .iter()
+            .any(|(layer, rect)| *layer == Layer::Metal3 && gap(rect, &wire) < rules.mn_b);
+        if near {
+            return Err(format!(
+                "the Metal3 wire from {from:?} to {to:?} comes within {} nm of other Metal3",
+                rules.mn_b
+            ));
+        }
     }
-    let wire = Rect::new(x - TRACK / 2, bottom, x + TRACK / 2, top);
-    let crossed = cell
-        .shapes
-        .iter()
-        .any(|(layer, rect)| *layer == Layer::Metal3 && gap(rect, &wire) < rules.mn_b);
-    if crossed {
-        return Err(format!("the Metal3 drop at x = {x} nm comes within {} nm of other Metal3", rules.mn_b));
-    }
-    cell.add(Layer::Via2, Rect::centered(x, top, VIA, VIA));
-    cell.add(Layer::Metal3, Rect::new(x - TRACK / 2, bottom - LANDING / 2, x + TRACK / 2, top + LANDING / 2));
-    via_stack(cell, rules, x, bottom);
+    cell.add(Layer::Via2, Rect::centered(from.0, from.1, VIA, VIA));
+    cell.add(Layer::Metal3, across);
+    cell.add(Layer::Metal3, along);
+    via_stack(cell, rules, to.0, to.1);
     Ok(())
 }
 
@@ -170,28 +190,24 @@ pub fn draw(sizing: &Sizing, process: Process) -> Result<Drawn, String> {
     let track = cell.labels.remove(index).rect;
     let landing = (track.x0 + LANDING / 2, track.center().1);
 
-    // the resistor below the transistors' ring, its first head under NR's landing
+    // the resistor left of the transistors' ring, bottoms level, wired to NR's landing
     let resistor = &sizing.resistor;
     let width = (resistor.w_um * 1000.0).round() as i64;
     let length = (resistor.segment_l_um * 1000.0).round() as i64;
     let segments = resistor.segments as usize;
     let (block, start) = resistor_block(&rules, width, length, segments);
-    let block_box = block.bbox().unwrap();
-    let head = start.center();
-    let dx = landing.0 - head.0;
-    let dy = ring.y0 - RING_GAP - block_box.y1;
+    let block_ring = block.bbox_of(&[Layer::Metal1]).unwrap();
+    let dx = ring.x0 - RING_GAP - block_ring.x1;
+    let dy = ring.y0 - block_ring.y0;
     cell.place(&block, dx, dy);
-    let head = (head.0 + dx, head.1 + dy);
-    drop_to_metal1(&mut cell, &rules, landing, head)?;
+    let head = start.center();
+    route_to_metal1(&mut cell, &rules, landing, (head.0 + dx, head.1 + dy))?;
 
-    // join the two rings in Metal1 at both ends of their common span
-    let placed = block.bbox_of(&[Layer::Metal1]).unwrap().shift(dx, dy);
-    let (x0, x1) = (placed.x0.max(ring.x0), placed.x1.min(ring.x1));
-    if x1 - x0 < 2 * RING_WIDTH {
-        return Err("bias: the resistor's ring lies beside the transistors' ring, not under it".into());
-    }
-    for x in [x0, x1 - RING_WIDTH] {
-        cell.add(Layer::Metal1, Rect::new(x, placed.y1 - RING_WIDTH, x + RING_WIDTH, ring.y0 + RING_WIDTH));
+    // join the two rings in Metal1 at both ends of their common height
+    let placed = block_ring.shift(dx, dy);
+    let (y0, y1) = (placed.y0.max(ring.y0), placed.y1.min(ring.y1));
+    for y in [y0, y1 - RING_WIDTH] {
+        cell.add(Layer::Metal1, Rect::new(placed.x1 - RING_WIDTH, y, ring.x0 + RING_WIDTH, y + RING_WIDTH));
     }
     normalise(&mut cell);
 

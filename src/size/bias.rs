@@ -175,6 +175,11 @@ pub fn output_device(port: &str) -> String {
     format!("M{port}")
 }
 
+/// Device names of the cascodes of the sinking outputs, by port.
+pub fn cascode_device(port: &str) -> String {
+    format!("MK{port}")
+}
+
 fn table(corner: &CornerTables, kind: MosKind) -> &Table {
     match kind {
         MosKind::N => &corner.nmos,
@@ -409,6 +414,40 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
         devices.push(device(&output_device(port), kind, width, fingers, l, current, role.gm_id, reason));
     }
 
+    // cascodes on the sinking outputs, biased by two stacked diodes on one unit, so that each
+    // output's lower device sits at the diode's VDS
+    let sinking: Vec<Device> = devices.iter().filter(|d| d.kind == n && d.name.starts_with("MI")).cloned().collect();
+    for output in sinking {
+        devices.push(Device {
+            name: cascode_device(&output.name[1..]),
+            reason: format!("cascode of {}: the same fingers, gate on VC", output.name),
+            gm_id: 0.0,
+            ..output
+        });
+    }
+    devices.push(device(
+        "MCP",
+        p,
+        p_finger,
+        1,
+        pl,
+        bias.unit_ua,
+        bias.pmos.gm_id,
+        "cascode bias source: one pmos unit finger into the stacked diodes".into(),
+    ));
+    for (name, position) in [("MCA", "upper"), ("MCB", "lower")] {
+        devices.push(device(
+            name,
+            n,
+            n_finger,
+            1,
+            nl,
+            bias.unit_ua,
+            bias.nmos.gm_id,
+            format!("cascode bias, {position} diode: one nmos unit finger, so VC is a diode's VGS above the cascode's source"),
+        ));
+    }
+
     // start-up: a kick device, its release and a gate capacitor to VDD
     let (switch_w, switch_l) = STARTUP_SWITCH_UM;
     devices.push(device(
@@ -502,7 +541,7 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
         .filter(|(_, _, kind)| *kind == MosKind::P)
         .map(|(_, current, _)| current)
         .sum();
-    let supply_ua = 2.0 * bias.iref_ua + sourced;
+    let supply_ua = 2.0 * bias.iref_ua + bias.unit_ua + sourced;
     Ok(Sizing {
         iref_ua: bias.iref_ua,
         unit_ua: bias.unit_ua,
@@ -513,14 +552,14 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
         supply_ua,
         reasons: vec![
             format!(
-                "iref = {} uA a branch keeps the core at {:.2} uA; unit_ua = {} divides iref and ota1's IBN1 and IBP1, \
+                "iref = {} uA a branch keeps the core at {:.2} uA, and the cascode bias takes one unit; unit_ua = {} divides iref and ota1's IBN1 and IBP1, \
                  so tail and I_L sources come from one reference through whole fingers",
                 bias.iref_ua,
                 2.0 * bias.iref_ua,
                 bias.unit_ua
             ),
             format!(
-                "the supply pin carries both branches and the sourced outputs (IBN1, IBN2, IVR, IVX): {supply_ua:.2} uA; \
+                "the supply pin carries both branches, the cascode bias and the sourced outputs (IBN1, IBN2, IVR, IVX): {supply_ua:.2} uA; \
                  IBP1 and IBP2 flow in from the OTAs' supply"
             ),
         ],
