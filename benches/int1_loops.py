@@ -108,11 +108,34 @@ def ota_devices(netlist_text):
     return devices
 
 
+def has_subcircuit(netlist_text, name):
+    """Whether a netlist defines a subcircuit of that name."""
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return True
+    return False
+
+
 def noise_vector(instance, model):
     return f"onoise_n.xdut.{instance}.n{model}"
 
 
-def network(phase, v):
+def feed(v, bias):
+    """ota1's bias currents: ideal sources at the spec's values, or the bias cell with its other
+    outputs held near their loads' levels."""
+    if not bias:
+        return [f"Ibn vdd ibn {v['ibn_ua']}u", f"Ibp ibp 0 {v['ibp_ua']}u"]
+    return [
+        "Xbias ibn ibp ibn2 ibp2 ivr ivx vdd 0 bias",
+        "Vibn2 ibn2 0 0.8",
+        "Vibp2 vdd ibp2 1",
+        "Vivr ivr vcmx 0",
+        "Vivx ivx vcmx 0",
+    ]
+
+
+def network(phase, v, bias=False):
     """The int1 network around ota1 in one phase, with the probe at INN."""
     on, off = "vdd 0", "0 vdd"
     a = phase == "a"
@@ -122,8 +145,7 @@ def network(phase, v):
     lines = [
         "* feed supply, bias and references",
         "Vdd vdd 0 {vdd}",
-        f"Ibn vdd ibn {v['ibn_ua']}u",
-        f"Ibp ibp 0 {v['ibp_ua']}u",
+        *feed(v, bias),
         f"Vcmx vcmx 0 dc {v['vcm']} ac 0",
         f"Vcmr vcmr 0 {v['vcm']}",
         "",
@@ -200,7 +222,7 @@ def control(lines):
     ]
 
 
-def network_deck(phase, v, header, netlist, devices):
+def network_deck(phase, v, header, netlist, devices, bias=False):
     """Deck of one phase: two AC runs for the loop gain, then .noise of the sampled node."""
     output = "v(s,dmid)" if phase == "a" else "v(s)"
 
@@ -215,7 +237,7 @@ def network_deck(phase, v, header, netlist, devices):
         f".include {netlist}",
         *(f".include {path}" for path in SWITCHES),
         "",
-        *network(phase, v),
+        *network(phase, v, bias),
         "",
         *control(
             [
@@ -235,7 +257,7 @@ def network_deck(phase, v, header, netlist, devices):
     return "\n".join(body) + "\n"
 
 
-def density_deck(v, header, netlist, devices):
+def density_deck(v, header, netlist, devices, bias=False):
     """ota1 alone in unity gain, for its input-referred noise density."""
     vectors = " ".join(noise_vector(i, m) for i, m, _ in devices)
     body = [
@@ -244,8 +266,8 @@ def density_deck(v, header, netlist, devices):
         f".include {netlist}",
         "",
         "Vdd vdd 0 {vdd}",
-        f"Ibn vdd ibn {v['ibn_ua']}u",
-        f"Ibp ibp 0 {v['ibp_ua']}u",
+        *feed(v, bias),
+        *([f"Vcmx vcmx 0 {v['vcm']}"] if bias else []),
         f"Vinp inp 0 dc {v['vcm']} ac 1",
         "Vfeedback out inn 0",
         "Xdut inp inn out ibn ibp vdd 0 ota1",
@@ -434,10 +456,10 @@ def share(v, vdd, sampled_a, sampled_b):
     return in_band, 100 * in_band / noise_budget(v)
 
 
-def phase_figures(folder, phase, v, header, netlist, devices):
+def phase_figures(folder, phase, v, header, netlist, devices, bias=False):
     """Margin, its frequency, and the mean square of all noise and of ota1's on the sampled node."""
     files = [f"phase_{phase}_{kind}.txt" for kind in ("voltage", "current", "noise")]
-    run(folder, f"phase_{phase}", network_deck(phase, v, header, netlist, devices), files)
+    run(folder, f"phase_{phase}", network_deck(phase, v, header, netlist, devices, bias), files)
     _, _, (pm, fu) = loop_figures(folder, f"phase_{phase}_")
 
     names = [noise_vector(i, m) for i, m, _ in devices]
@@ -468,6 +490,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--bias", action="store_true", help="feed ota1 from the bias cell in the netlist")
     args = parser.parse_args(argv)
 
     try:
@@ -484,14 +507,16 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         v = read_inputs(args.spec, args.sizing)
         devices = ota_devices(netlist.read_text())
+        if args.bias and not has_subcircuit(netlist.read_text(), "bias"):
+            raise BenchError(f"{netlist} holds no bias subcircuit to feed ota1 from")
         print(
             f"int1 loops: C_cds {v['c_cds']:g} pF, C_int1 {v['c_int1']:g} pF, C_s2 {v['c_s2']:g} pF, "
-            f"{len(devices)} ota1 devices, VDD {vdd:g} V",
+            f"{len(devices)} ota1 devices, VDD {vdd:g} V, bias from {'the bias cell' if args.bias else 'ideal sources'}",
             flush=True,
         )
 
         # input-referred density of ota1 alone
-        run(folder, "density", density_deck(v, header, netlist, devices), ["density.txt"])
+        run(folder, "density", density_deck(v, header, netlist, devices, args.bias), ["density.txt"])
         frequency, density = read_columns(
             folder / "density.txt", ["inoise_spectrum", "onoise_spectrum", *(noise_vector(i, m) for i, m, _ in devices)], False
         )
@@ -504,7 +529,7 @@ def main(argv=None):
         figures = {"vn_nv": vn * 1e9}
         sampled = {}
         for phase in ("a", "b"):
-            pm, fu, total, parts = phase_figures(folder, phase, v, header, netlist, devices)
+            pm, fu, total, parts = phase_figures(folder, phase, v, header, netlist, devices, args.bias)
             ota = sum(parts)
             sampled[phase] = ota
             print(

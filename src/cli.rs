@@ -107,6 +107,10 @@ fn generate(
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
     drawn.push(layout::bias::draw(bias, spec.process)?);
+    files.push((
+        out.join("benches").join("bias_loads.inc"),
+        layout::bias::bench_values(spec, sizings, bias)?.into_bytes(),
+    ));
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),

@@ -6,7 +6,8 @@ use super::rbias::normalise;
 use super::ring::{substrate_ring, RING_WIDTH};
 use super::rppd::folded;
 use super::Drawn;
-use crate::netlist::{Mos, Resistor};
+use crate::netlist::{self as netlist, Circuit, Mos, Resistor};
+use crate::spec::Spec;
 use crate::pdk::{Layer, Process, Rules};
 use crate::size::bias::{cascode_device, output_device, Sizing};
 
@@ -234,4 +235,54 @@ pub fn draw(sizing: &Sizing, process: Process) -> Result<Drawn, String> {
         power: Some("VDD".into()),
         ground: Some("VSS".into()),
     })
+}
+
+/// What the bias benches read from the sizing: ota1's tail and I_L mirrors and the two start-up
+/// switches as subcircuits of their own, and the design value of every output.
+pub fn bench_values(spec: &Spec, otas: &[crate::size::ota::Sizing], sizing: &Sizing) -> Result<String, String> {
+    let ota1 = otas
+        .iter()
+        .find(|s| s.cell == "ota1")
+        .ok_or("bias: the sizing holds no ota1 to take the mirrors from")?;
+    let drawn = super::ota::plan(ota1)?.circuit();
+    let mirrors = ["MBN", "M0", "MBP", "ML3"]
+        .iter()
+        .map(|name| {
+            drawn
+                .devices
+                .iter()
+                .find(|d| d.name == *name)
+                .cloned()
+                .ok_or(format!("bias: ota1 has no {name}"))
+        })
+        .collect::<Result<Vec<_>, _>>()?;
+    let copies = Circuit {
+        name: "ota1_mirrors".into(),
+        ports: ["IBN", "IBP", "TAIL", "N3", "VDD", "VSS"].map(String::from).to_vec(),
+        devices: mirrors,
+        ..Default::default()
+    };
+
+    let mut text = String::from("* bias outputs as designed, ota1's mirrors and the start-up switches, written by skold build\n");
+    let bias = &spec.bias;
+    text.push_str(&format!(
+        ".csparam alpha_design={:e} ratio_design={:e}\n",
+        spec.ota1.alpha,
+        bias.ibp1_ua / bias.ibn1_ua
+    ));
+    for (port, current, _) in bias.outputs() {
+        text.push_str(&format!(".csparam {}_design_ua={current:e}\n", port.to_lowercase()));
+    }
+    text.push_str(&netlist::spice(&copies, spec.process, "the ota1 sizing"));
+    for name in ["MS1", "MS3"] {
+        let switch = device(sizing, name, ["D", "G", "S", "B"])?;
+        let replica = Circuit {
+            name: format!("bias_{}", name.to_lowercase()),
+            ports: ["D", "G", "S", "B"].map(String::from).to_vec(),
+            devices: vec![switch],
+            ..Default::default()
+        };
+        text.push_str(&netlist::spice(&replica, spec.process, "the bias sizing"));
+    }
+    Ok(text)
 }
