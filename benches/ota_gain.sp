@@ -4,7 +4,7 @@ ota1 open-loop gain
 * Keep Ibn and Ibp equal to ibn_ua and ibp_ua in the [ota1] section of the default spec, because the bias diodes MBN and MBP size every mirror from them.
 Vdd vdd 0 {vdd}
 Ibn vdd ibn 2.0u
-Ibp ibp 0 1.2u
+Ibp ibp 0 2.25u
 
 * drive the input at VCMX
 Vinp inp 0 dc 1.5 ac 1

@@ -193,7 +193,7 @@ fn bias_ratio_that_is_not_whole_fails_before_any_table() {
         (
             1.0,
             1.25,
-            "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 1.920000",
+            "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 1.800000",
         ),
     ] {
         println!("ibn_ua = {ibn}, ibp_ua = {ibp}");

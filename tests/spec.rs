@@ -256,8 +256,10 @@ fn role_lengths_keep_to_the_grid_the_kit_and_the_tables() {
 
 #[test]
 fn bias_units_are_whole_and_at_least_one() {
-    // ota1: tail_ua = 6.0, ibn_ua = 2.0, alpha = 0.8, ibp_ua = 1.2
-    let tail = |ibn: &str| with_in("ota1", "ibn_ua = 2.0", &format!("ibn_ua = {ibn}"));
+    // ota1: tail_ua = 6.0, ibn_ua = 2.0, alpha = 0.75, ibp_ua = 2.25; the bias cell follows
+    let tail = |ibn: &str| {
+        with_in("ota1", "ibn_ua = 2.0", &format!("ibn_ua = {ibn}")).replacen("ibn1_ua = 2.0", &format!("ibn1_ua = {ibn}"), 1)
+    };
     println!("tail units");
     parse(&tail("1.0000001"), "case").unwrap();
     rejects(
@@ -269,14 +271,16 @@ fn bias_units_are_whole_and_at_least_one() {
     rejects(&tail("12.0"), "ota1.tail_ua / ota1.ibn_ua = 0.500000");
 
     println!("I_L source units");
-    let source = |ibp: &str| with_in("ota1", "ibp_ua = 1.2", &format!("ibp_ua = {ibp}"));
-    parse(&source("2.4"), "case").unwrap();
+    let source = |ibp: &str| {
+        with_in("ota1", "ibp_ua = 2.25", &format!("ibp_ua = {ibp}")).replacen("ibp1_ua = 2.25", &format!("ibp1_ua = {ibp}"), 1)
+    };
+    parse(&source("0.75"), "case").unwrap();
     rejects(
         &source("2.5"),
-        "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 0.960000",
+        "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 0.900000",
     );
     rejects(
-        &source("4.8"),
+        &source("4.5"),
         "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 0.500000",
     );
     rejects(&source("0.0"), "ota1.ibp_ua = 0: must be positive");
@@ -297,9 +301,9 @@ fn alpha_lies_above_0_and_below_1() {
 fn gain_target_stays_within_reach_of_the_tables() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
 
-    // by hand: 20 / (0.2 * (1.935e-3 + 3.398e-3)) at mirror L 2 um and sink L 3 um
+    // by hand: 20 / (0.25 * (1.935e-3 + 3.398e-3)) at mirror L 2 um and sink L 3 um
     let bound = gain_bound_db(Process::Sg13g2Hv, &spec.ota1).unwrap();
-    let hand = 20.0 * (20.0 / (0.2 * (1.935e-3 + 3.398e-3)) as f64).log10();
+    let hand = 20.0 * (20.0 / (0.25 * (1.935e-3 + 3.398e-3)) as f64).log10();
     println!("ota1 bound {bound:.3} dB, by hand {hand:.3} dB");
     assert!((bound - hand).abs() < 1e-9);
 

@@ -12,16 +12,16 @@ Each entry is the term's in-band noise in x² with its share of P_n.
 | --- | --- | ---: | ---: | ---: |
 | quantisation | none | 1.60e-11 (12.8 %) | 1.60e-11 (12.8 %) | 1.60e-11 (12.8 %) |
 | reset | 15.0 % | 1.30e-11 (10.4 %) | 1.87e-11 (15.0 %) | 8.48e-12 (6.8 %) |
-| ota1 | 40.0 % | 3.07e-11 (24.6 %) | 4.41e-11 (35.3 %) | 2.02e-11 (16.2 %) |
-| int2 and comparator | 10.0 % | 1.21e-13 (0.1 %) | 1.75e-13 (0.1 %) | 7.91e-14 (0.1 %) |
-| total | 100 % | 5.98e-11 (47.9 %) | 7.90e-11 (63.2 %) | 4.48e-11 (35.8 %) |
-| predicted DR | 84 dB (row 1) | 93.2 dB | 92.0 dB | 94.5 dB |
+| ota1 | 40.0 % | 3.29e-11 (26.3 %) | 4.72e-11 (37.8 %) | 2.16e-11 (17.3 %) |
+| int2 and comparator | 10.0 % | 1.44e-13 (0.1 %) | 2.08e-13 (0.2 %) | 9.43e-14 (0.1 %) |
+| total | 100 % | 6.20e-11 (49.6 %) | 8.22e-11 (65.7 %) | 4.62e-11 (36.9 %) |
+| predicted DR | 84 dB (row 1) | 93.0 dB | 91.8 dB | 94.3 dB |
 
 The quantisation term is the in-band noise of the behavioural loop (post/skold_post) at -60 dBFS over 2^17 cycles at the worst of 8 tone phases, 1.596e-11, rounded up. The worst corner is ss_hot.
 
 ## How each term is found
 
-The capacitors come from build/sizing.json: ΣC = 2.00 pF, C_p,mid = 2.00 pF, C_cds = 4.74 pF, C_int1 = 6.69 pF, C_s2 = 0.50 pF, C_dac2 = 0.162 pF and C_int2 = 0.74 pF, so that g = C_cds/(ΣC + C_p,mid + C_cds) = 0.542 of DMID's charge reaches the summing node.
+The capacitors come from build/sizing.json: ΣC = 2.00 pF, C_p,mid = 2.00 pF, C_cds = 4.74 pF, C_int1 = 7.40 pF, C_s2 = 0.50 pF, C_dac2 = 0.147 pF and C_int2 = 0.67 pF, so that g = C_cds/(ΣC + C_p,mid + C_cds) = 0.542 of DMID's charge reaches the summing node.
 
 The reset noise is the charge kT·(ΣC + C_p,mid + C_cds) that the tswitch leaves on DMID, divided by the charge (VDD/2)·ΣC of one unit of x. An error voltage e at the summing node moves C_cds·(1 − g)·e into C_int1, which is worth (ΣC + C_p,mid)/((VDD/2)·ΣC)·e in x. ota1 is sampled twice a cycle: across C_cds when s_fb opens at the end of phase A, and at the summing node when s_int opens at the end of phase B. Both samples are white and independent, so their variances add. The reset formula takes the summing node as AC ground, which ota1 holds only within its bandwidth, so it is an upper bound.
 
@@ -29,25 +29,25 @@ skold finds each sample by nodal analysis of the phase's small-signal network, i
 
 | ota1 in the networks | tt | ss_hot | ff_cold |
 | --- | ---: | ---: | ---: |
-| input-referred white noise (nV/√Hz) | 24.7 | 29.4 | 19.8 |
-| share of it from the input pair | 60.2 % | 59.6 % | 60.9 % |
-| share of it from the I_L sources | 13.0 % | 13.3 % | 12.6 % |
-| share of it from the mirrors | 26.9 % | 27.2 % | 26.4 % |
+| input-referred white noise (nV/√Hz) | 25.6 | 30.6 | 20.5 |
+| share of it from the input pair | 57.2 % | 56.5 % | 58.0 % |
+| share of it from the I_L sources | 11.5 % | 11.8 % | 11.2 % |
+| share of it from the mirrors | 31.3 % | 31.6 % | 30.9 % |
 | share of it from the tail | 0.0 % | 0.0 % | 0.0 % |
 | on-resistance of s_fb (kΩ) | 1.64 | 3.47 | 0.88 |
-| on-resistance of s_int (kΩ) | 3.46 | 6.20 | 1.92 |
+| on-resistance of s_int (kΩ) | 3.43 | 6.10 | 1.91 |
 | on-resistance of the tswitch (kΩ) | 7.03 | 15.31 | 3.74 |
-| phase-A sample across C_cds (µV rms) | 40.4 | 42.1 | 36.7 |
-| phase-B sample at the summing node (µV rms) | 61.0 | 67.6 | 53.4 |
-| noise bandwidth of phase A (MHz) | 2.68 | 2.05 | 3.44 |
-| noise bandwidth of phase B (MHz) | 6.13 | 5.29 | 7.29 |
-| feedback factor in phase B | 0.751 | 0.751 | 0.751 |
+| phase-A sample across C_cds (µV rms) | 41.6 | 43.5 | 37.8 |
+| phase-B sample at the summing node (µV rms) | 63.2 | 70.1 | 55.2 |
+| noise bandwidth of phase A (MHz) | 2.64 | 2.02 | 3.40 |
+| noise bandwidth of phase B (MHz) | 6.09 | 5.25 | 7.25 |
+| feedback factor in phase B | 0.769 | 0.770 | 0.769 |
 | x per volt at the summing node | 1.212 | 1.333 | 1.111 |
 | reset charge (aC rms) | 190.3 | 207.8 | 167.7 |
 
 ## Least ΣC
 
-With C_p,mid = 2.00 pF and the other capacitors kept, the least ΣC that still gives a DR of 84 dB at every corner is 0.55 pF.
+With C_p,mid = 2.00 pF and the other capacitors kept, the least ΣC that still gives a DR of 84 dB at every corner is 0.57 pF.
 
 ## Checks against ngspice
 

@@ -22,17 +22,18 @@ in the [ota2] section of specs/cdc.toml.
 each role come from the spec, the width from the table at the role's current. The tail and the
 I_L sources are whole numbers of bias units, so their currents follow ibn_ua and ibp_ua exactly.
 build/sizing.json holds every value with the reason that chose it. The figures below come from
-that run with the default spec (tail 6 µA, α = 0.8, B = 1, ibn 2.0 µA, ibp 1.2 µA, common mode
-1.5 V).
+that run with the default spec (tail 6 µA, α = 0.75, B = 1, ibn 2.0 µA, ibp 2.25 µA, common mode
+1.5 V). α was 0.8 with ibp 1.2 µA until the bias cell's mismatch study (see the bias page), and
+the figures of the later sections that name no run of their own come from that sizing.
 
 | Device | Type | W (µm) | L (µm) | Fingers | Current (µA) | gm/ID (1/V) |
 |---|---|---:|---:|---:|---:|---:|
 | M1, M2 | nmos | 17.00 | 1.2 | 4 | 3.0 | 20 |
-| M3, M4 | pmos | 2.74 | 2 | 2 | 0.6 | 10 |
-| M5, M6 | pmos | 2.74 | 2 | 2 | 0.6 | 10 |
-| ML3, ML4 | pmos | 2.06 | 3 | 2 | 2.4 | 4 |
-| MBP | pmos | 1.03 | 3 | 1 | 1.2 | 4 |
-| M7, M8 | nmos | 3.72 | 3 | 2 | 0.6 | 14 |
+| M3, M4 | pmos | 3.46 | 2 | 2 | 0.75 | 10 |
+| M5, M6 | pmos | 3.46 | 2 | 2 | 0.75 | 10 |
+| ML3, ML4 | pmos | 1.98 | 3 | 1 | 2.25 | 4 |
+| MBP | pmos | 1.98 | 3 | 1 | 2.25 | 4 |
+| M7, M8 | nmos | 4.64 | 3 | 2 | 0.75 | 14 |
 | M0 | nmos | 4.92 | 2 | 3 | 6.0 | 8 |
 | MBN | nmos | 1.64 | 2 | 1 | 2.0 | 8 |
 

@@ -14,7 +14,7 @@ The levels of a node are named. A range is tried every 0.05 V or closer, and the
 | VSS | 0.000 V | 0.000 V |
 | VCMR | 1.200 to 1.750 V | 1.200 to 1.750 V |
 | VCMX | 1.500 V | 1.500 V |
-| VCMX±V1 | 0.957 to 2.043 V | 0.848 to 2.152 V |
+| VCMX±V1 | 1.009 to 1.991 V | 0.911 to 2.089 V |
 | VCMX±V2 | 0.817 to 2.183 V | 0.680 to 2.320 V |
 | VCMR±DMID | 0.685 to 2.265 V | 0.582 to 2.368 V |
 | VSS..VDD | 0.000 to 3.000 V | 0.000 to 3.600 V |
@@ -36,12 +36,12 @@ Sizes are W/L in µm. A tswitch's nmos are its two series devices and its pmos t
 | Switch | Nodes | On | Cell | nmos | pmos | Off VGS (V) | Off VDS (V) |
 |---|---|---|---|---|---|---|---|
 | tsw | VCMR, DMID | A_d | tswitch | 0.9/0.45 | 0.3/0.4 | n −2.37 to −0.58 | n 1.23 to 3.02 |
-| s_fb | OUT1, S | A | s_fb | 1.8/0.45 | 0.6/0.4 | n −1.50 to −0.85, p −2.10 to −1.45 | n 0.02 to 0.65, p 0.02 to 0.65 |
-| s_int | OUT1, P | B | s_int | 0.75/0.45 | 1.9/0.4 | n −1.50 to −0.85, p −2.10 to −1.45 | n 0.02 to 0.65, p 0.02 to 0.65 |
-| s_rst1 | P, S | RST | s_rst1 | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.85, p −2.10 to −1.45 | n 0.02 to 0.65, p 0.02 to 0.65 |
+| s_fb | OUT1, S | A | s_fb | 1.8/0.45 | 0.6/0.4 | n −1.50 to −0.91, p −2.10 to −1.51 | n 0.00 to 0.59, p 0.00 to 0.59 |
+| s_int | OUT1, P | B | s_int | 0.75/0.45 | 2/0.4 | n −1.50 to −0.91, p −2.10 to −1.51 | n 0.00 to 0.59, p 0.00 to 0.59 |
+| s_rst1 | P, S | RST | s_rst1 | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.91, p −2.10 to −1.51 | n 0.00 to 0.59, p 0.00 to 0.59 |
 | s2_in | OUT1, CS2L | B_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
 | s2_ref | VCMX, CS2R | B | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
-| s2_cm | VCMX, CS2L | A_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.85, p −2.10 to −1.45 | n 0.02 to 0.65, p 0.02 to 0.65 |
+| s2_cm | VCMX, CS2L | A_d | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50 to −0.91, p −2.10 to −1.51 | n 0.00 to 0.59, p 0.00 to 0.59 |
 | s2_sum | S2, CS2R | A | tgate | 0.6/0.45 | 0.6/0.4 | n −1.50, p −2.10 | n 0.00, p 0.00 |
 | d2_hi | CD2L, VDD | B_d&y | dac2 |  | 0.3/0.4 | p 0.00 | p 2.10 |
 | d2_lo | CD2L, VSS | B_d&yb | dac2 | 0.3/0.45 |  | n 0.00 | n 1.50 |
@@ -57,19 +57,19 @@ Leakage is the worst current out of the counting nodes at ff and 85 °C, at 3.0 
 | Switch | Leakage, size (pA) | Leakage, ngspice (pA) | Error in x, ngspice | R_on, size (Ω) | R_on, ngspice (Ω) | Limit (Ω) | Load (pF) | τ, size (ns) |
 |---|---|---|---|---|---|---|---|---|
 | tsw | 0.026 / 0.035 | 0.022 / 0.023 | 2.83e-8 | 30374 | 30590 | 33822 | 8.736 | 265.4 |
-| s_fb | 0.474 / 1.784 | 0.209 / 0.532 | 1.06e-6 | 3413 | 3294 | 3872 | 4.736 | 16.2 |
-| s_int | 1.526 / 5.679 | 1.540 / 5.737 | 1.15e-5 | 6013 | 6098 | 6691 | 1.638 | 9.8 |
-| s_rst1 | 0.820 / 3.409 | 0.583 / 2.201 | 4.40e-6 | 9071 | 9266 | 43968 | 6.694 | 60.7 |
-| s2_in | not counted | not counted |  | 17977 | 17644 | 294305 | 0.500 | 9.0 |
-| s2_ref | not counted | not counted |  | 9071 | 9266 | 294305 | 0.500 | 4.5 |
-| s2_cm | not counted | not counted |  | 9071 | 9266 | 294305 | 0.500 | 4.5 |
-| s2_sum | not counted | not counted |  | 9071 | 9266 | 294305 | 0.500 | 4.5 |
-| d2_hi | not counted | not counted |  | 22296 | 20029 | 843500 | 0.162 | 3.6 |
-| d2_lo | not counted | not counted |  | 6821 | 6423 | 843500 | 0.162 | 1.1 |
-| d2_ref | not counted | not counted |  | 9071 | 9266 | 843500 | 0.162 | 1.5 |
-| d2_cm | not counted | not counted |  | 9071 | 9266 | 843500 | 0.162 | 1.5 |
-| d2_sum | not counted | not counted |  | 9071 | 9266 | 843500 | 0.162 | 1.5 |
-| s_rst2 | not counted | not counted |  | 9071 | 9266 | 388496 | 0.745 | 6.8 |
+| s_fb | 0.435 / 1.599 | 0.209 / 0.532 | 1.06e-6 | 3413 | 3294 | 3872 | 4.736 | 16.2 |
+| s_int | 1.466 / 5.352 | 1.478 / 5.405 | 1.08e-5 | 5748 | 5837 | 6499 | 1.677 | 9.6 |
+| s_rst1 | 0.741 / 3.039 | 0.543 / 2.013 | 4.03e-6 | 9071 | 9266 | 40077 | 7.400 | 67.1 |
+| s2_in | not counted | not counted |  | 17854 | 17619 | 296557 | 0.500 | 8.9 |
+| s2_ref | not counted | not counted |  | 9071 | 9266 | 296557 | 0.500 | 4.5 |
+| s2_cm | not counted | not counted |  | 9071 | 9266 | 296557 | 0.500 | 4.5 |
+| s2_sum | not counted | not counted |  | 9071 | 9266 | 296557 | 0.500 | 4.5 |
+| d2_hi | not counted | not counted |  | 22296 | 20029 | 932476 | 0.147 | 3.3 |
+| d2_lo | not counted | not counted |  | 6821 | 6423 | 932476 | 0.147 | 1.0 |
+| d2_ref | not counted | not counted |  | 9071 | 9266 | 932476 | 0.147 | 1.3 |
+| d2_cm | not counted | not counted |  | 9071 | 9266 | 932476 | 0.147 | 1.3 |
+| d2_sum | not counted | not counted |  | 9071 | 9266 | 932476 | 0.147 | 1.3 |
+| s_rst2 | not counted | not counted |  | 9071 | 9266 | 429476 | 0.674 | 6.1 |
 
 ## Cells
 
@@ -79,7 +79,7 @@ A tgate cell has ports A, B, EN, ENB, VDD and VSS, with its dummies on B. The ts
 |---|---|---|---|---|---|
 | tswitch | tswitch | tsw | 0.9/0.45 | 0.3/0.4 | 0.61/0.45 |
 | s_fb | tgate | s_fb | 1.8/0.45 | 0.6/0.4 | half of each |
-| s_int | tgate | s_int | 0.75/0.45 | 1.9/0.4 | half of each |
+| s_int | tgate | s_int | 0.75/0.45 | 2/0.4 | half of each |
 | s_rst1 | tgate | s_rst1 | 0.6/0.45 | 0.6/0.4 | half of each |
 | tgate | tgate | s2_in, s2_ref, s2_cm, s2_sum, d2_ref, d2_cm, d2_sum, s_rst2 | 0.6/0.45 | 0.6/0.4 | half of each |
 | dac2 | driver | d2_hi, d2_lo | 0.3/0.45 | 0.3/0.4 |  |
