@@ -844,13 +844,13 @@ impl Default for Bias {
     fn default() -> Bias {
         Bias {
             ibn1_ua: 2.0,
-            ibp1_ua: 1.2,
+            ibp1_ua: 2.25,
             ibn2_ua: 0.6,
             ibp2_ua: 0.3,
             ivr_ua: 0.25,
             ivx_ua: 0.25,
-            iref_ua: 0.4,
-            unit_ua: 0.2,
+            iref_ua: 0.5,
+            unit_ua: 0.25,
             ratio: 4,
             nmos: Role { gm_id: 14.0, l_um: 5.0 },
             pmos: Role { gm_id: 12.0, l_um: 5.0 },

@@ -33,8 +33,9 @@ pub struct Rppd {
     pub rz_ohm_m: f64,
     /// width added to the drawn width, in m, by the subcircuit and by the model together
     pub widening_m: f64,
-    /// first-order temperature coefficient, 1/K
+    /// first-order temperature coefficients of the body and of the heads, 1/K
     pub tc1: f64,
+    pub tc1_heads: f64,
 }
 
 impl Rppd {
@@ -47,8 +48,10 @@ impl Rppd {
             "wcs" => self.rsh_wcs,
             other => return Err(format!("no rppd sheet resistance for the resistor case '{other}'")),
         };
-        let body = rsh * l / (w + self.widening_m) + 2.0 * self.rz_ohm_m / w;
-        Ok(body * (1.0 + self.tc1 * (temp - RPPD_TNOM)))
+        let rise = temp - RPPD_TNOM;
+        let body = rsh * l / (w + self.widening_m) * (1.0 + self.tc1 * rise);
+        let heads = 2.0 * self.rz_ohm_m / w * (1.0 + self.tc1_heads * rise);
+        Ok(body + heads)
     }
 }
 
@@ -104,6 +107,7 @@ pub fn parse_rppd(corners: &str, model: &str, origin: &str) -> Result<Rppd, Stri
         rz_ohm_m: parameter(rppd, "rzspec", origin)?,
         widening_m: widening + parameter(rppd, "xw", origin)? * 1e-6,
         tc1: parameter(rppd, "tc1", origin)?,
+        tc1_heads: parameter(rppd, "tc1rc", origin)?,
     };
     for (name, value) in [
         ("rsh_rppd typ", figures.rsh_typ),
@@ -270,21 +274,29 @@ pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, o
     };
     // widen the bracket step by step, since the tables end in weak and in strong inversion
     let (mut low, mut high) = (0.5 * iref, 2.0 * iref);
+    let (mut at_low, mut at_high) = (excess(low), excess(high));
     for _ in 0..6 {
-        if excess(low)? > 0.0 {
+        if !matches!(at_low, Ok(value) if value <= 0.0) {
             break;
         }
         low *= 0.8;
+        at_low = excess(low);
     }
     for _ in 0..6 {
-        if excess(high)? < 0.0 {
+        if !matches!(at_high, Ok(value) if value >= 0.0) {
             break;
         }
         high *= 1.25;
+        at_high = excess(high);
     }
-    if !(excess(low)? > 0.0 && excess(high)? < 0.0) {
+    if !(matches!(at_low, Ok(value) if value > 0.0) && matches!(at_high, Ok(value) if value < 0.0)) {
+        let table = [at_low, at_high]
+            .into_iter()
+            .find_map(|result| result.err())
+            .map(|e| format!(" ({e})"))
+            .unwrap_or_default();
         return Err(format!(
-            "{}: the multiplier has no operating point between {:.3} and {:.3} uA across {:.0} ohm",
+            "{}: the multiplier has no operating point between {:.3} and {:.3} uA across {:.0} ohm{table}",
             tables.name,
             low * 1e6,
             high * 1e6,
