@@ -353,3 +353,53 @@ def test_the_bench_prints_every_figure_on_the_schematic_at_tt(tmp_path, capsys):
         assert 1e5 < figures[f"fu_{phase}_hz"] < 1e8
         assert 0 < figures[f"e_{phase}_uv"] < figures[f"all_{phase}_uv"]
     assert 10 < figures["vn_nv"] < 100
+
+
+# ota1 fed by the bias cell
+
+
+def test_feed_takes_ideal_sources_or_the_bias_cell():
+    values = {"ibn_ua": 2.0, "ibp_ua": 2.25}
+    assert bench.feed(values, False) == ["Ibn vdd ibn 2.0u", "Ibp ibp 0 2.25u"]
+    lines = bench.feed(values, True)
+    assert lines[0] == "Xbias ibn ibp ibn2 ibp2 ivr ivx vdd 0 bias"
+    assert not any(line.startswith("I") for line in lines)
+    for phase in ("a", "b"):
+        network = bench.network(phase, {**values, "sensor_c0_pf": 1.0, "cp_mid_pf": 2.0, "vcm": 1.5, "c_cds": 4.7, "c_int1": 7.4, "c_s2": 0.5}, True)
+        assert "Xbias ibn ibp ibn2 ibp2 ivr ivx vdd 0 bias" in network
+        assert not any(line.startswith("Ibn") for line in network)
+
+
+@pytest.mark.parametrize(
+    "text, found",
+    [
+        (".subckt ota1 INP INN OUT IBN IBP VDD VSS\n.ends\n.SUBCKT bias IBN1 IBP1 IBN2 IBP2 IVR IVX VDD VSS\n", True),
+        (".subckt ota1 INP INN OUT IBN IBP VDD VSS\n.ends\n", False),
+        (".subckt biasx A B\n* .subckt bias\n", False),
+        ("", False),
+    ],
+)
+def test_bias_subcircuit_is_found_by_its_name_only(text, found):
+    assert bench.has_subcircuit(text, "bias") is found
+
+
+def test_the_bench_refuses_a_netlist_without_the_bias_cell(tmp_path, capsys):
+    header = tt_header(tmp_path)
+    status = bench.main(
+        ["--header", str(header), "--netlist", str(ROOT / "netlists" / "ota1.spice"), "--dir", str(tmp_path / "run"), "--vdd", "3.3", "--bias"]
+    )
+    assert status == 1
+    assert "holds no bias subcircuit" in capsys.readouterr().err
+
+
+def test_the_bench_runs_ota1_on_the_bias_schematic_at_tt(tmp_path, capsys):
+    header = tt_header(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "netlists" / "ota1.spice").read_text() + (ROOT / "netlists" / "bias.spice").read_text())
+    status = bench.main(["--header", str(header), "--netlist", str(netlist), "--dir", str(tmp_path / "run"), "--vdd", "3.3", "--bias"])
+    out = capsys.readouterr()
+    print(out.out + out.err)
+    assert status == 0
+    assert "bias from the bias cell" in out.out
+    margins = [float(line.split(" = ")[1]) for line in out.out.splitlines() if line.startswith("pm_")]
+    assert len(margins) == 2 and all(0 < margin < 180 for margin in margins)
