@@ -36,7 +36,10 @@ fn with_bias(old: &str, new: &str) -> String {
 fn rejects(text: &str, expected: &str) {
     match parse(text, "case") {
         Ok(_) => panic!("accepted a bias section that should fail with '{expected}'"),
-        Err(message) => assert!(message.contains(expected), "'{message}' does not say '{expected}'"),
+        Err(message) => assert!(
+            message.contains(expected),
+            "'{message}' does not say '{expected}'"
+        ),
     }
 }
 
@@ -53,10 +56,22 @@ fn default_section_equals_the_spec_file() {
 #[test]
 fn bias_section_faults_fail_with_one_clear_message() {
     println!("currents the OTAs do not take");
-    rejects(&with_bias("ibp1_ua = 2.25", "ibp1_ua = 2.2"), "bias.ibp1_ua = 2.2: must equal ota1.ibp_ua = 2.25");
-    rejects(&with_bias("ibn1_ua = 2.0", "ibn1_ua = 2.5"), "bias.ibn1_ua = 2.5: must equal ota1.ibn_ua = 2");
-    rejects(&with_bias("ibn2_ua = 0.6", "ibn2_ua = 0.5"), "must equal ota2.ibn_ua = 0.6");
-    rejects(&with_bias("ibp2_ua = 0.3", "ibp2_ua = 0.35"), "must equal ota2.ibp_ua = 0.3");
+    rejects(
+        &with_bias("ibp1_ua = 2.25", "ibp1_ua = 2.2"),
+        "bias.ibp1_ua = 2.2: must equal ota1.ibp_ua = 2.25",
+    );
+    rejects(
+        &with_bias("ibn1_ua = 2.0", "ibn1_ua = 2.5"),
+        "bias.ibn1_ua = 2.5: must equal ota1.ibn_ua = 2",
+    );
+    rejects(
+        &with_bias("ibn2_ua = 0.6", "ibn2_ua = 0.5"),
+        "must equal ota2.ibn_ua = 0.6",
+    );
+    rejects(
+        &with_bias("ibp2_ua = 0.3", "ibp2_ua = 0.35"),
+        "must equal ota2.ibp_ua = 0.3",
+    );
 
     println!("whole units, just inside and just past 1e-6 of a unit");
     parse(&with_bias("iref_ua = 0.5", "iref_ua = 0.5000002"), "case").unwrap();
@@ -64,32 +79,71 @@ fn bias_section_faults_fail_with_one_clear_message() {
         &with_bias("iref_ua = 0.5", "iref_ua = 0.5000003"),
         "bias.iref_ua / bias.unit_ua = 2.000001: must be a whole number of units",
     );
-    rejects(&with_bias("unit_ua = 0.25", "unit_ua = 0.3"), "bias.iref_ua / bias.unit_ua = 1.666667");
-    rejects(&with_bias("unit_ua = 0.25", "unit_ua = 0.5"), "bias.ibp1_ua / bias.unit_ua = 4.500000");
-    rejects(&with_bias("iref_ua = 0.5", "iref_ua = 0.125"), "bias.iref_ua / bias.unit_ua = 0.500000");
+    rejects(
+        &with_bias("unit_ua = 0.25", "unit_ua = 0.3"),
+        "bias.iref_ua / bias.unit_ua = 1.666667",
+    );
+    rejects(
+        &with_bias("unit_ua = 0.25", "unit_ua = 0.5"),
+        "bias.ibp1_ua / bias.unit_ua = 4.500000",
+    );
+    rejects(
+        &with_bias("iref_ua = 0.5", "iref_ua = 0.125"),
+        "bias.iref_ua / bias.unit_ua = 0.500000",
+    );
 
     println!("ratio K at 2 and 1");
     parse(&with_bias("ratio = 4", "ratio = 2"), "case").unwrap();
-    rejects(&with_bias("ratio = 4", "ratio = 1"), "bias.ratio = 1: must be at least 2");
+    rejects(
+        &with_bias("ratio = 4", "ratio = 1"),
+        "bias.ratio = 1: must be at least 2",
+    );
 
     println!("lengths at and past the kit and the tables");
     let nmos = "nmos = { gm_id = 14.0, l_um = 5.0 }";
     parse(&with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 8.0 }"), "case").unwrap();
-    rejects(&with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 8.005 }"), "bias.nmos.l_um = 8.005: outside the kit");
+    rejects(
+        &with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 8.005 }"),
+        "bias.nmos.l_um = 8.005: outside the kit",
+    );
     parse(&with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 0.45 }"), "case").unwrap();
-    rejects(&with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 0.445 }"), "bias.nmos.l_um = 0.445");
-    rejects(&with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 5.002 }"), "bias.nmos.l_um = 5.002: not on the 5 nm grid");
-    rejects(&with_bias(nmos, "nmos = { gm_id = -1.0, l_um = 5.0 }"), "bias.nmos.gm_id = -1: must be positive");
+    rejects(
+        &with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 0.445 }"),
+        "bias.nmos.l_um = 0.445",
+    );
+    rejects(
+        &with_bias(nmos, "nmos = { gm_id = 14.0, l_um = 5.002 }"),
+        "bias.nmos.l_um = 5.002: not on the 5 nm grid",
+    );
+    rejects(
+        &with_bias(nmos, "nmos = { gm_id = -1.0, l_um = 5.0 }"),
+        "bias.nmos.gm_id = -1: must be positive",
+    );
 
     println!("resistor at and past Rppd.a and Rppd.e");
-    rejects(&with_bias("resistor_w_um = 0.5", "resistor_w_um = 0.495"), "below Rppd.a");
-    rejects(&with_bias("segment_l_um = 20.0", "segment_l_um = 0.495"), "below Rppd.a (0.5 um wide) or Rppd.e");
+    rejects(
+        &with_bias("resistor_w_um = 0.5", "resistor_w_um = 0.495"),
+        "below Rppd.a",
+    );
+    rejects(
+        &with_bias("segment_l_um = 20.0", "segment_l_um = 0.495"),
+        "below Rppd.a (0.5 um wide) or Rppd.e",
+    );
     parse(&with_bias("segment_l_um = 20.0", "segment_l_um = 0.5"), "case").unwrap();
 
     println!("missing, negative and garbled values");
-    rejects(&with_bias("ivr_ua = 0.25", "ivr_ua = -0.25"), "bias.ivr_ua = -0.25: must be positive");
-    rejects(&with_bias("ivx_ua = 0.25", "ivx_ua = nan"), "bias.ivx_ua = NaN: must be positive");
-    rejects(&with_bias("ivx_ua = 0.25", "colour = 1"), "unknown field `colour`");
+    rejects(
+        &with_bias("ivr_ua = 0.25", "ivr_ua = -0.25"),
+        "bias.ivr_ua = -0.25: must be positive",
+    );
+    rejects(
+        &with_bias("ivx_ua = 0.25", "ivx_ua = nan"),
+        "bias.ivx_ua = NaN: must be positive",
+    );
+    rejects(
+        &with_bias("ivx_ua = 0.25", "colour = 1"),
+        "unknown field `colour`",
+    );
     rejects(&with_bias("ratio = 4", "ratio = \"four\""), "case line");
 }
 
@@ -106,13 +160,21 @@ fn rppd_figures_come_from_the_kit() {
 
     println!("a missing section, a garbled number and a missing width each fail");
     let no_wcs = corners.replace(".LIB res_wcs\n", ".LIB res_other\n");
-    assert!(parse_rppd(&no_wcs, &model, "kit").unwrap_err().contains("no section res_wcs"));
+    assert!(parse_rppd(&no_wcs, &model, "kit")
+        .unwrap_err()
+        .contains("no section res_wcs"));
     let garbled = corners.replacen("rsh_rppd  = 260.0", "rsh_rppd  = 2x0", 1);
-    assert!(parse_rppd(&garbled, &model, "kit").unwrap_err().contains("'2x0' is not a number"));
+    assert!(parse_rppd(&garbled, &model, "kit")
+        .unwrap_err()
+        .contains("'2x0' is not a number"));
     let no_width = model.replace("weff=w+", "weff=w*");
-    assert!(parse_rppd(&corners, &no_width, "kit").unwrap_err().contains("no weff"));
+    assert!(parse_rppd(&corners, &no_width, "kit")
+        .unwrap_err()
+        .contains("no weff"));
     let negative = corners.replacen("rsh_rppd  = 234.0", "rsh_rppd  = -234.0", 1);
-    assert!(parse_rppd(&negative, &model, "kit").unwrap_err().contains("not a positive value"));
+    assert!(parse_rppd(&negative, &model, "kit")
+        .unwrap_err()
+        .contains("not a positive value"));
     assert!(rppd.segment_ohms("nokit", 0.5e-6, 20e-6, 27.0).is_err());
 }
 
@@ -120,7 +182,11 @@ fn rppd_figures_come_from_the_kit() {
 fn segment_resistance_matches_ngspice() {
     let rppd = read_rppd(&kit_folder(Process::Sg13g2Hv)).unwrap();
     let runner = Runner::new(&root().join("build/runs/tests/bias"), Some(2));
-    for (res, temp, w, l) in [("typ", 27.0, 0.5, 20.0), ("wcs", 85.0, 0.5, 18.91), ("bcs", -40.0, 1.0, 5.0)] {
+    for (res, temp, w, l) in [
+        ("typ", 27.0, 0.5, 20.0),
+        ("wcs", 85.0, 0.5, 18.91),
+        ("bcs", -40.0, 1.0, 5.0),
+    ] {
         let deck = format!(
             "rppd segment\n.lib cornerRES.lib res_{res}\n.temp {temp}\nV1 a 0 0.1\nXR a b 0 rppd w={w}u l={l}u b=0\n\
              Vm b 0 0\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nop\nlet r = 0.1/i(vm)\n\
@@ -150,7 +216,11 @@ fn sized() -> Sizing {
 fn sizing_is_the_one_in_the_sizing_file() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let file = sizing();
-    assert_eq!(file.spec_digest, spec.digest(), "build/sizing.json is stale: run make size");
+    assert_eq!(
+        file.spec_digest,
+        spec.digest(),
+        "build/sizing.json is stale: run make size"
+    );
     let fresh = sized();
     let devices = |s: &Sizing| serde_json::to_string(&s.devices).unwrap();
     assert_eq!(devices(&fresh), devices(&file.bias));
@@ -160,7 +230,10 @@ fn sizing_is_the_one_in_the_sizing_file() {
     );
     assert!((fresh.resistor.ohms / file.bias.resistor.ohms - 1.0).abs() < 1e-12);
     for (corner, reference) in &fresh.predicted {
-        assert!((reference.iref_ua / file.bias.predicted[corner].iref_ua - 1.0).abs() < 1e-12, "{corner}");
+        assert!(
+            (reference.iref_ua / file.bias.predicted[corner].iref_ua - 1.0).abs() < 1e-12,
+            "{corner}"
+        );
     }
 }
 
@@ -185,7 +258,10 @@ fn mirrors_are_whole_fingers_of_one_unit() {
     // IBP2 is 1.2 units: two fingers, each 0.6 of the unit finger
     let (finger, fingers) = unit("MIBP2");
     assert_eq!(fingers, 2);
-    assert!((finger - 0.6 * n_finger).abs() <= 0.011, "{finger} against {n_finger}");
+    assert!(
+        (finger - 0.6 * n_finger).abs() <= 0.011,
+        "{finger} against {n_finger}"
+    );
     assert!(sizing.devices.iter().all(|d| !d.reason.is_empty()));
     assert!((sizing.supply_ua - (2.0 * 0.5 + 0.25 + 2.0 + 0.6 + 0.25 + 0.25)).abs() < 1e-9);
 }
@@ -202,7 +278,11 @@ fn reference_current_meets_the_weak_inversion_equation() {
     let sizing = sized();
     let mn1 = sizing.device("MN1").unwrap();
     let finger = mn1.w_um / mn1.fingers as f64;
-    let point = |density: f64| tt.nmos.at_current(density, finger.clamp(1.0, 5.0), mn1.l_um, 0.0, 0.65).unwrap();
+    let point = |density: f64| {
+        tt.nmos
+            .at_current(density, finger.clamp(1.0, 5.0), mn1.l_um, 0.0, 0.65)
+            .unwrap()
+    };
     let unit = sizing.unit_ua * 1e-6 / finger;
     let (diode, degenerated) = (point(unit).gm_id, point(unit / sizing.ratio as f64).gm_id);
     let peak = tt.nmos.peak_gm_id(1.0, mn1.l_um, 0.0, 0.65).unwrap();
@@ -271,7 +351,11 @@ fn drawn_cell_has_its_ports_and_its_resistor() {
     for pair in resistors.windows(2) {
         assert_eq!(pair[0].minus, pair[1].plus);
     }
-    assert!(drawn.circuit.devices.iter().any(|d| d.name == "MC" && d.kind == MosKind::P));
+    assert!(drawn
+        .circuit
+        .devices
+        .iter()
+        .any(|d| d.name == "MC" && d.kind == MosKind::P));
     assert!(drawn.cell.off_grid(5).is_empty());
     let area = drawn.cell.bbox().unwrap().area() as f64 * 1e-6;
     println!("bias cell {area:.0} um2");
@@ -285,7 +369,10 @@ fn metal3_route_keeps_clear_of_other_metal3() {
     let wire_top = from.1 + LANDING / 2;
     let blocked = |gap: i64| {
         let mut cell = Cell::new("route");
-        cell.add(Layer::Metal3, Rect::new(0, wire_top + gap, 20_000, wire_top + gap + 200));
+        cell.add(
+            Layer::Metal3,
+            Rect::new(0, wire_top + gap, 20_000, wire_top + gap + 200),
+        );
         route_to_metal1(&mut cell, &rules, from, to)
     };
     println!("Metal3 at M3.b and 5 nm nearer");
@@ -296,9 +383,15 @@ fn metal3_route_keeps_clear_of_other_metal3() {
     let mut cell = Cell::new("route");
     route_to_metal1(&mut cell, &rules, from, to).unwrap();
     for layer in [Layer::Via1, Layer::Via2, Layer::Metal2, Layer::Metal1] {
-        assert!(cell.shapes.iter().any(|(l, r)| *l == layer && r.center() == to), "{layer:?}");
+        assert!(
+            cell.shapes.iter().any(|(l, r)| *l == layer && r.center() == to),
+            "{layer:?}"
+        );
     }
-    assert!(cell.shapes.iter().any(|(l, r)| *l == Layer::Via2 && r.center() == from));
+    assert!(cell
+        .shapes
+        .iter()
+        .any(|(l, r)| *l == Layer::Via2 && r.center() == from));
     let metal3 = cell.bbox_of(&[Layer::Metal3]).unwrap();
     assert!(metal3.x1 >= from.0 + LANDING / 2 && metal3.y0 <= to.1 - LANDING / 2);
 }
@@ -308,7 +401,10 @@ fn bench_values_hold_ota1s_mirrors_and_the_design_currents() {
     let spec = parse(DEFAULT, "specs/cdc.toml").unwrap();
     let file = sizing();
     let text = bias::bench_values(&spec, &file.otas, &file.bias).unwrap();
-    assert!(text.contains(".csparam alpha_design=7.5e-1 ratio_design=1.125e0\n"), "{text}");
+    assert!(
+        text.contains(".csparam alpha_design=7.5e-1 ratio_design=1.125e0\n"),
+        "{text}"
+    );
     assert!(text.contains(".csparam ibp1_design_ua=2.25e0\n"));
     let ota1 = std::fs::read_to_string(root().join("netlists/ota1.spice")).unwrap();
     for device in ["XMBN ", "XM0 ", "XMBP ", "XML3 "] {

@@ -7,9 +7,9 @@ use super::ring::{substrate_ring, RING_WIDTH};
 use super::rppd::folded;
 use super::Drawn;
 use crate::netlist::{self as netlist, Circuit, Mos, Resistor};
-use crate::spec::Spec;
 use crate::pdk::{Layer, Process, Rules};
 use crate::size::bias::{cascode_device, output_device, Sizing};
+use crate::spec::Spec;
 
 /// Ports of the cell, outputs first.
 pub const PORTS: [&str; 8] = ["IBN1", "IBP1", "IBN2", "IBP2", "IVR", "IVX", "VDD", "VSS"];
@@ -62,9 +62,8 @@ fn centred(diode: Mos, output: Mos) -> Vec<Stack> {
 /// gets a track that the resistor can be wired to.
 pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let d = |name: &str, nets: [&str; 4]| device(sizing, name, nets);
-    let out = |port: &str, gate: &str, rail: &str| {
-        device(sizing, &output_device(port), [port, gate, rail, rail])
-    };
+    let out =
+        |port: &str, gate: &str, rail: &str| device(sizing, &output_device(port), [port, gate, rail, rail]);
     let sink = |port: &str| {
         let inner = format!("K{port}");
         Ok::<_, String>((
@@ -114,16 +113,34 @@ fn via_stack(cell: &mut Cell, rules: &Rules, x: i64, y: i64) {
     cell.add(Layer::Metal2, Rect::centered(x, y, VIA_PAD, VIA_PAD));
     cell.add(Layer::Via2, Rect::centered(x, y, VIA, VIA));
     let side = (rules.mn_d_nm2 as f64).sqrt().ceil() as i64 / 10 * 10 + 10;
-    cell.add(Layer::Metal3, Rect::centered(x, y, side.max(LANDING), side.max(LANDING)));
+    cell.add(
+        Layer::Metal3,
+        Rect::centered(x, y, side.max(LANDING), side.max(LANDING)),
+    );
 }
 
 /// Join a net's Metal2 track at `from` (the track's own via landing) to a Metal1 pad at `to`
 /// with a Metal3 wire, first along x, then along y. The wire must come near no other Metal3.
-pub fn route_to_metal1(cell: &mut Cell, rules: &Rules, from: (i64, i64), to: (i64, i64)) -> Result<(), String> {
+pub fn route_to_metal1(
+    cell: &mut Cell,
+    rules: &Rules,
+    from: (i64, i64),
+    to: (i64, i64),
+) -> Result<(), String> {
     let half = TRACK / 2;
     let reach = LANDING / 2;
-    let across = Rect::new(from.0.min(to.0) - reach, from.1 - half, from.0.max(to.0) + reach, from.1 + half);
-    let along = Rect::new(to.0 - half, from.1.min(to.1) - reach, to.0 + half, from.1.max(to.1) + reach);
+    let across = Rect::new(
+        from.0.min(to.0) - reach,
+        from.1 - half,
+        from.0.max(to.0) + reach,
+        from.1 + half,
+    );
+    let along = Rect::new(
+        to.0 - half,
+        from.1.min(to.1) - reach,
+        to.0 + half,
+        from.1.max(to.1) + reach,
+    );
     for wire in [across, along] {
         let near = cell
             .shapes
@@ -180,7 +197,9 @@ pub fn draw(sizing: &Sizing, process: Process) -> Result<Drawn, String> {
     let plan = plan(sizing)?;
     place::check_sizes(&plan, process)?;
     let mut cell = place::draw(&plan, process)?;
-    let ring = cell.bbox_of(&[Layer::Metal1]).ok_or("bias: the transistors have no Metal1")?;
+    let ring = cell
+        .bbox_of(&[Layer::Metal1])
+        .ok_or("bias: the transistors have no Metal1")?;
 
     // find NR's track by its label, then drop the label, which is no port of the cell
     let index = cell
@@ -208,7 +227,10 @@ pub fn draw(sizing: &Sizing, process: Process) -> Result<Drawn, String> {
     let placed = block_ring.shift(dx, dy);
     let (y0, y1) = (placed.y0.max(ring.y0), placed.y1.min(ring.y1));
     for y in [y0, y1 - RING_WIDTH] {
-        cell.add(Layer::Metal1, Rect::new(placed.x1 - RING_WIDTH, y, ring.x0 + RING_WIDTH, y + RING_WIDTH));
+        cell.add(
+            Layer::Metal1,
+            Rect::new(placed.x1 - RING_WIDTH, y, ring.x0 + RING_WIDTH, y + RING_WIDTH),
+        );
     }
     normalise(&mut cell);
 
@@ -239,7 +261,11 @@ pub fn draw(sizing: &Sizing, process: Process) -> Result<Drawn, String> {
 
 /// What the bias benches read from the sizing: ota1's tail and I_L mirrors and the two start-up
 /// switches as subcircuits of their own, and the design value of every output.
-pub fn bench_values(spec: &Spec, otas: &[crate::size::ota::Sizing], sizing: &Sizing) -> Result<String, String> {
+pub fn bench_values(
+    spec: &Spec,
+    otas: &[crate::size::ota::Sizing],
+    sizing: &Sizing,
+) -> Result<String, String> {
     let ota1 = otas
         .iter()
         .find(|s| s.cell == "ota1")
@@ -258,12 +284,16 @@ pub fn bench_values(spec: &Spec, otas: &[crate::size::ota::Sizing], sizing: &Siz
         .collect::<Result<Vec<_>, _>>()?;
     let copies = Circuit {
         name: "ota1_mirrors".into(),
-        ports: ["IBN", "IBP", "TAIL", "N3", "VDD", "VSS"].map(String::from).to_vec(),
+        ports: ["IBN", "IBP", "TAIL", "N3", "VDD", "VSS"]
+            .map(String::from)
+            .to_vec(),
         devices: mirrors,
         ..Default::default()
     };
 
-    let mut text = String::from("* bias outputs as designed, ota1's mirrors and the start-up switches, written by skold build\n");
+    let mut text = String::from(
+        "* bias outputs as designed, ota1's mirrors and the start-up switches, written by skold build\n",
+    );
     let bias = &spec.bias;
     text.push_str(&format!(
         ".csparam alpha_design={:e} ratio_design={:e}\n",
@@ -271,7 +301,10 @@ pub fn bench_values(spec: &Spec, otas: &[crate::size::ota::Sizing], sizing: &Siz
         bias.ibp1_ua / bias.ibn1_ua
     ));
     for (port, current, _) in bias.outputs() {
-        text.push_str(&format!(".csparam {}_design_ua={current:e}\n", port.to_lowercase()));
+        text.push_str(&format!(
+            ".csparam {}_design_ua={current:e}\n",
+            port.to_lowercase()
+        ));
     }
     text.push_str(&netlist::spice(&copies, spec.process, "the ota1 sizing"));
     for name in ["MS1", "MS3"] {

@@ -46,7 +46,11 @@ impl Rppd {
             "typ" => self.rsh_typ,
             "bcs" => self.rsh_bcs,
             "wcs" => self.rsh_wcs,
-            other => return Err(format!("no rppd sheet resistance for the resistor case '{other}'")),
+            other => {
+                return Err(format!(
+                    "no rppd sheet resistance for the resistor case '{other}'"
+                ))
+            }
         };
         let rise = temp - RPPD_TNOM;
         let body = rsh * l / (w + self.widening_m) * (1.0 + self.tc1 * rise);
@@ -59,9 +63,13 @@ impl Rppd {
 fn parameter(text: &str, key: &str, origin: &str) -> Result<f64, String> {
     for line in text.lines() {
         let line = line.trim_start_matches(['+', ' ', '\t']).trim();
-        let Some(rest) = line.strip_prefix(key) else { continue };
+        let Some(rest) = line.strip_prefix(key) else {
+            continue;
+        };
         let rest = rest.trim_start();
-        let Some(value) = rest.strip_prefix('=') else { continue };
+        let Some(value) = rest.strip_prefix('=') else {
+            continue;
+        };
         let word = value.split_whitespace().next().unwrap_or("");
         return word
             .parse::<f64>()
@@ -82,7 +90,11 @@ pub fn parse_rppd(corners: &str, model: &str, origin: &str) -> Result<Rppd, Stri
             .skip(start + 1)
             .take_while(|l| !l.trim().to_ascii_lowercase().starts_with(".endl"))
             .collect();
-        parameter(&body.join("\n"), ".param rsh_rppd", &format!("{origin} section {name}"))
+        parameter(
+            &body.join("\n"),
+            ".param rsh_rppd",
+            &format!("{origin} section {name}"),
+        )
     };
 
     // the rppd subcircuit and its model only
@@ -128,7 +140,11 @@ pub fn read_rppd(kit: &Path) -> Result<Rppd, String> {
         let path = kit.join("ngspice/models").join(name);
         std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
     };
-    parse_rppd(&read("cornerRES.lib")?, &read("resistors_mod.lib")?, &kit.display().to_string())
+    parse_rppd(
+        &read("cornerRES.lib")?,
+        &read("resistors_mod.lib")?,
+        &kit.display().to_string(),
+    )
 }
 
 /// The folded rppd of the multiplier.
@@ -193,13 +209,24 @@ fn table(corner: &CornerTables, kind: MosKind) -> &Table {
 
 /// Finger width in um on the 10 nm grid that carries `current` at the role's gm/ID,
 /// settled over the width blend of the tables.
-fn unit_finger(tables: &CornerTables, kind: MosKind, gm_id: f64, l_um: f64, current: f64, vds: f64) -> Result<f64, String> {
+fn unit_finger(
+    tables: &CornerTables,
+    kind: MosKind,
+    gm_id: f64,
+    l_um: f64,
+    current: f64,
+    vds: f64,
+) -> Result<f64, String> {
     let mut finger: f64 = 2.0;
     for _ in 0..6 {
         let point = table(tables, kind).at(gm_id, finger.clamp(NARROWEST, WIDEST), l_um, 0.0, vds)?;
         let next = (current / point.id_per_um * 100.0).round() / 100.0;
         if !(next.is_finite() && next > 0.0) {
-            return Err(format!("{} at gm/ID {gm_id}: the table gives {:.3e} A/um", kind.name(), point.id_per_um));
+            return Err(format!(
+                "{} at gm/ID {gm_id}: the table gives {:.3e} A/um",
+                kind.name(),
+                point.id_per_um
+            ));
         }
         if (next - finger).abs() < 0.005 {
             return Ok(next);
@@ -210,7 +237,15 @@ fn unit_finger(tables: &CornerTables, kind: MosKind, gm_id: f64, l_um: f64, curr
 }
 
 /// VGS magnitude of a device of `finger` um fingers carrying `density` A/um.
-fn vgs(tables: &CornerTables, kind: MosKind, finger: f64, l_um: f64, density: f64, vsb: f64, vds: f64) -> Result<f64, String> {
+fn vgs(
+    tables: &CornerTables,
+    kind: MosKind,
+    finger: f64,
+    l_um: f64,
+    density: f64,
+    vsb: f64,
+    vds: f64,
+) -> Result<f64, String> {
     Ok(table(tables, kind)
         .at_current(density, finger.clamp(NARROWEST, WIDEST), l_um, vsb, vds.max(0.05))?
         .vgs)
@@ -218,7 +253,14 @@ fn vgs(tables: &CornerTables, kind: MosKind, finger: f64, l_um: f64, density: f6
 
 /// VGS of the diode and of the degenerated device at reference current `iref` (A) across
 /// `ohms`, each at its own VDS and the degenerated one at VSB = I R.
-fn branch_vgs(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, iref: f64, ohms: f64) -> Result<(f64, f64), String> {
+fn branch_vgs(
+    tables: &CornerTables,
+    bias: &Bias,
+    n_finger: f64,
+    p_finger: f64,
+    iref: f64,
+    ohms: f64,
+) -> Result<(f64, f64), String> {
     let unit = bias.unit_ua * 1e-6 * iref / (bias.iref_ua * 1e-6);
     let (nl, pl) = (bias.nmos.l_um, bias.pmos.l_um);
     let mut diode = 0.7;
@@ -256,7 +298,8 @@ fn resistor_cases() -> Result<BTreeMap<String, (String, f64)>, String> {
     struct Limits {
         corner: Vec<LockedCorner>,
     }
-    let limits: Limits = toml::from_str(crate::spec::LIMITS).map_err(|e| format!("the locked limits: {e}"))?;
+    let limits: Limits =
+        toml::from_str(crate::spec::LIMITS).map_err(|e| format!("the locked limits: {e}"))?;
     Ok(limits
         .corner
         .into_iter()
@@ -266,7 +309,13 @@ fn resistor_cases() -> Result<BTreeMap<String, (String, f64)>, String> {
 
 /// The reference current at a corner: the I at which VGS(diode) - VGS(degenerated) = I R,
 /// found by bisection about the design current.
-pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, ohms: f64) -> Result<Reference, String> {
+pub fn solve(
+    tables: &CornerTables,
+    bias: &Bias,
+    n_finger: f64,
+    p_finger: f64,
+    ohms: f64,
+) -> Result<Reference, String> {
     let iref = bias.iref_ua * 1e-6;
     let excess = |current: f64| -> Result<f64, String> {
         let (diode, degenerated) = branch_vgs(tables, bias, n_finger, p_finger, current, ohms)?;
@@ -322,7 +371,16 @@ pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, o
 }
 
 /// A device of `fingers` fingers of `finger` um.
-fn device(name: &str, kind: MosKind, finger: f64, fingers: u32, l_um: f64, current_ua: f64, gm_id: f64, reason: String) -> Device {
+fn device(
+    name: &str,
+    kind: MosKind,
+    finger: f64,
+    fingers: u32,
+    l_um: f64,
+    current_ua: f64,
+    gm_id: f64,
+    reason: String,
+) -> Device {
     Device {
         name: name.into(),
         kind,
@@ -339,10 +397,9 @@ fn device(name: &str, kind: MosKind, finger: f64, fingers: u32, l_um: f64, curre
 pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing, String> {
     let bias = &spec.bias;
     let fail = |e: String| format!("bias: {e}");
-    let tt = tables
-        .iter()
-        .find(|c| c.name == "tt")
-        .ok_or(fail("the widths are set at tt, and there are no tt tables".into()))?;
+    let tt = tables.iter().find(|c| c.name == "tt").ok_or(fail(
+        "the widths are set at tt, and there are no tt tables".into(),
+    ))?;
     let units = |value: f64, what: &str| {
         whole_units(value, bias.unit_ua).ok_or(fail(format!("{what} is not a whole number of units")))
     };
@@ -423,12 +480,25 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
                 )
             }
         };
-        devices.push(device(&output_device(port), kind, width, fingers, l, current, role.gm_id, reason));
+        devices.push(device(
+            &output_device(port),
+            kind,
+            width,
+            fingers,
+            l,
+            current,
+            role.gm_id,
+            reason,
+        ));
     }
 
     // cascodes on the sinking outputs, biased by two stacked diodes on one unit, so that each
     // output's lower device sits at the diode's VDS
-    let sinking: Vec<Device> = devices.iter().filter(|d| d.kind == n && d.name.starts_with("MI")).cloned().collect();
+    let sinking: Vec<Device> = devices
+        .iter()
+        .filter(|d| d.kind == n && d.name.starts_with("MI"))
+        .cloned()
+        .collect();
     for output in sinking {
         devices.push(Device {
             name: cascode_device(&output.name[1..]),
@@ -470,7 +540,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
         switch_l,
         0.0,
         0.0,
-        "start-up: pulls PB into NB while X is high; short, so that it starts the loop at the least supply".into(),
+        "start-up: pulls PB into NB while X is high; short, so that it starts the loop at the least supply"
+            .into(),
     ));
     devices.push(device(
         "MS3",
@@ -537,9 +608,10 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
     let cases = resistor_cases().map_err(fail)?;
     let mut predicted = BTreeMap::new();
     for corner in tables {
-        let (res, temp) = cases
-            .get(&corner.name)
-            .ok_or(fail(format!("corner {} is not in the locked limits", corner.name)))?;
+        let (res, temp) = cases.get(&corner.name).ok_or(fail(format!(
+            "corner {} is not in the locked limits",
+            corner.name
+        )))?;
         let at_corner = segments as f64 * rppd.segment_ohms(res, w, segment_l_um * 1e-6, *temp)?;
         predicted.insert(
             corner.name.clone(),
