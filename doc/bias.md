@@ -70,8 +70,9 @@ The cell is 210.4 by 22.2 µm (4666 µm²), and it is clean in DRC and LVS in `s
 
 ## Figures
 
-The figures below come from `signoff run signoff/cdc.toml` on the extracted cells, with the
-sizing of α = 0.75 (branch bias, the commit that adds this page).
+The figures below come from `signoff run signoff/cdc.toml` on the extracted cells at commit
+fc3136f, with the sizing of α = 0.75. That run ended SIGNOFF OPEN, with every failed item on
+signoff/pending.
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---:|---:|---:|---|

@@ -17,8 +17,8 @@ from the top of the repository. The script takes the extracted bias, ota1 and ot
 build/extracted/, writes a header for each condition with the kit's HV MOS and resistor
 corner libraries, and runs `benches/bias_out.sp`, `benches/bias_start.sp` and
 `benches/int1_loops.py --bias` under it, one ngspice thread a run and two runs at a time, in
-build/runs/bias_crossings/. It takes about 40 s. The table it prints is copied below, from the
-sizing of α = 0.75 on branch bias.
+build/runs/bias_crossings/. It takes about 40 s. The table it prints is copied below, from a run at
+commit eb71f34 with the sizing of α = 0.75.
 
 | Condition | Process | Temperature | VDD | rppd |
 |---|---|---:|---:|---|
