@@ -148,7 +148,7 @@ pub fn read_rppd(kit: &Path) -> Result<Rppd, String> {
 }
 
 /// The folded rppd of the multiplier.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Resistor {
     pub ohms: f64,
@@ -168,7 +168,7 @@ pub struct Reference {
     pub vgs_degenerated: f64,
 }
 
-#[derive(Serialize, Deserialize, Clone, Debug)]
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
     pub iref_ua: f64,
