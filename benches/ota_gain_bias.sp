@@ -1,8 +1,9 @@
 ota1 open-loop gain on the bias cell
 
-* feed ota1 from the bias cell, its other outputs held near their loads' levels
+* feed ota1 from the bias cell, on a supply of its own, its other outputs held near their loads' levels
 Vdd vdd 0 {vdd}
-Xbias ibn ibp ibn2 ibp2 ivr ivx vdd 0 bias
+Vbias vdd_bias 0 {vdd}
+Xbias ibn ibp ibn2 ibp2 ivr ivx vdd_bias 0 bias
 Vibn2 ibn2 0 0.8
 Vibp2 vdd ibp2 1
 Vivr ivr 0 1.5
@@ -27,7 +28,9 @@ set num_threads=1
 * check the quiescent output
 op
 let out_dc_v = v(out)
+let idd_ua = -i(vbias)*1e6
 echo "out_dc_v = $&out_dc_v"
+echo "idd_ua = $&idd_ua"
 
 * measure gain, unity-gain frequency and phase margin
 ac dec 50 0.1 1G
