@@ -101,13 +101,19 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    bias: &crate::size::bias::Sizing,
     logic: Vec<layout::Drawn>,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
-    drawn.extend(layout::arrays(spec, &arrays.arrays)?);
+    drawn.push(layout::bias::draw(bias, spec.process)?);
     drawn.extend(logic);
+    files.push((
+        out.join("benches").join("bias_loads.inc"),
+        layout::bias::bench_values(spec, sizings, bias)?.into_bytes(),
+    ));
+    drawn.extend(layout::arrays(spec, &arrays.arrays)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
         crate::size::units::bench_values(&arrays.arrays).into_bytes(),
@@ -168,6 +174,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let sizing_path = flags.path("--sizing", "build/sizing.json");
     let sizing = read_sizing_file(&sizing_path)?;
     let arrays = sizing.mim.clone();
+    let bias = sizing.bias.clone();
     arrays
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
@@ -176,7 +183,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let loads = crate::size::edrv::bench_values(&sizing.clkgen, &sizing.edrv);
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
     let out = flags.path("--out", "build");
-    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, logic, &out)?;
+    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &bias, logic, &out)?;
     files.push((out.join("benches").join("logic_loads.inc"), loads.into_bytes()));
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {

@@ -1,14 +1,15 @@
 // Sizing
 
 pub mod caps;
-pub mod clkgen;
-pub mod edrv;
 pub mod noise;
 pub mod check;
 pub mod ota;
 pub mod units;
 pub mod switch_check;
 pub mod switches;
+pub mod bias;
+pub mod clkgen;
+pub mod edrv;
 
 use crate::netlist;
 use crate::pdk::{MosKind, Process};
@@ -28,6 +29,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub bias: bias::Sizing,
     pub clkgen: clkgen::Clkgen,
     pub edrv: edrv::Edrv,
 }
@@ -104,6 +106,7 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     let clkgen = clkgen::size(spec, tables, &switches)?;
     let edrv = edrv::size(spec, tables, &switches, &clkgen)?;
     Ok(SizingFile {
@@ -112,6 +115,7 @@ pub fn size(
         caps,
         switches,
         mim,
+        bias,
         clkgen,
         edrv,
     })
