@@ -35,7 +35,10 @@ fn with(old: &str, new: &str) -> String {
 fn rejects(text: &str, expected: &str) {
     match parse(text, "case") {
         Ok(_) => panic!("accepted a spec that should fail with '{expected}'"),
-        Err(message) => assert!(message.contains(expected), "'{message}' does not say '{expected}'"),
+        Err(message) => assert!(
+            message.contains(expected),
+            "'{message}' does not say '{expected}'"
+        ),
     }
 }
 
@@ -45,29 +48,62 @@ fn as_written<T: serde::Serialize + serde::de::DeserializeOwned>(value: &T) -> T
 }
 
 fn device(w_um: f64, l_um: f64) -> Device {
-    Device { w_um, l_um, fingers: 1 }
+    Device {
+        w_um,
+        l_um,
+        fingers: 1,
+    }
 }
 
 #[test]
 fn logic_sections_are_checked() {
     println!("checking the clkgen and edrv sections");
-    parse(&with("[clkgen]\ndelay_ns = 30.0\nmin_phase_ns = 3500.0\n", "[clkgen]\ndelay_ns = 30.0\nmin_phase_ns = 3500.0\ncolour = 1\n"), "case")
-        .map(|_| panic!("an unknown key passed"))
-        .unwrap_err();
-    rejects(&with("margin = 1.5", "margin = 0.99"), "clkgen.margin = 0.99: must be at least 1");
+    parse(
+        &with(
+            "[clkgen]\ndelay_ns = 30.0\nmin_phase_ns = 3500.0\n",
+            "[clkgen]\ndelay_ns = 30.0\nmin_phase_ns = 3500.0\ncolour = 1\n",
+        ),
+        "case",
+    )
+    .map(|_| panic!("an unknown key passed"))
+    .unwrap_err();
+    rejects(
+        &with("margin = 1.5", "margin = 0.99"),
+        "clkgen.margin = 0.99: must be at least 1",
+    );
     parse(&with("margin = 1.5", "margin = 1.0"), "case").unwrap();
-    rejects(&with("margin = 2.0", "margin = 0.5"), "edrv.margin = 0.5: must be at least 1");
-    rejects(&with("delay_l_um = 8.0", "delay_l_um = 7.0"), "not a length of the gm/ID tables");
-    rejects(&with("delay_l_um = 8.0", "delay_l_um = 8.003"), "not on the 5 nm grid");
-    rejects(&with("wiring_ff = 50.0", "wiring_ff = -1.0"), "clkgen.wiring_ff = -1: must not be negative");
-    rejects(&with("electrode_pf = 1.5", "electrode_pf = 0.0"), "edrv.electrode_pf = 0: must be positive");
+    rejects(
+        &with("margin = 2.0", "margin = 0.5"),
+        "edrv.margin = 0.5: must be at least 1",
+    );
+    rejects(
+        &with("delay_l_um = 8.0", "delay_l_um = 7.0"),
+        "not a length of the gm/ID tables",
+    );
+    rejects(
+        &with("delay_l_um = 8.0", "delay_l_um = 8.003"),
+        "not on the 5 nm grid",
+    );
+    rejects(
+        &with("wiring_ff = 50.0", "wiring_ff = -1.0"),
+        "clkgen.wiring_ff = -1: must not be negative",
+    );
+    rejects(
+        &with("electrode_pf = 1.5", "electrode_pf = 0.0"),
+        "edrv.electrode_pf = 0: must be positive",
+    );
 
     // half a cycle is 3906.25 ns: 3856.25 + 30 + 20 fills it, 0.25 ns less fits
-    rejects(&with("min_phase_ns = 3500.0", "min_phase_ns = 3856.25"), "does not fit half a cycle");
+    rejects(
+        &with("min_phase_ns = 3500.0", "min_phase_ns = 3856.25"),
+        "does not fit half a cycle",
+    );
     parse(&with("min_phase_ns = 3500.0", "min_phase_ns = 3856.0"), "case").unwrap();
 
     // a spec without the sections takes the defaults, which are the default spec's values
-    let start = DEFAULT.find("\n# clock generator").expect("the default spec has its clkgen section");
+    let start = DEFAULT
+        .find("\n# clock generator")
+        .expect("the default spec has its clkgen section");
     let bare = parse(&DEFAULT[..start], "case").unwrap();
     assert_eq!(bare.clkgen, spec().clkgen);
     assert_eq!(bare.edrv, spec().edrv);
@@ -79,7 +115,12 @@ fn travel_matches_a_constant_current_by_hand() {
     let time = travel(3.0, 1.0, |_| Ok(100e-15), |_| Ok(10e-6)).unwrap();
     println!("travel {:.4} ns", time * 1e9);
     assert!((time - 20e-9).abs() < 1e-15);
-    let stalled = travel(3.0, 1.0, |_| Ok(100e-15), |v| Ok(if v < 2.0 { 0.0 } else { 1e-6 }));
+    let stalled = travel(
+        3.0,
+        1.0,
+        |_| Ok(100e-15),
+        |v| Ok(if v < 2.0 { 0.0 } else { 1e-6 }),
+    );
     assert!(stalled.unwrap_err().contains("no current"));
 }
 
@@ -102,8 +143,16 @@ fn currents_and_gates_follow_the_tables() {
     // the ff_cold rail lies past the sweeps' 3.3 V and is carried on; 0.35 V past is refused
     let rail = ff.nmos.current(&short, 3.6, 3.6).unwrap();
     assert!(rail > ff.nmos.current(&short, 3.3, 3.3).unwrap());
-    assert!(ff.nmos.current(&short, 3.66, 1.0).unwrap_err().contains("VGS 3.66"));
-    assert!(ff.nmos.current(&device(1.0, 9.0), 3.0, 1.0).unwrap_err().contains("L 9"));
+    assert!(ff
+        .nmos
+        .current(&short, 3.66, 1.0)
+        .unwrap_err()
+        .contains("VGS 3.66"));
+    assert!(ff
+        .nmos
+        .current(&device(1.0, 9.0), 3.0, 1.0)
+        .unwrap_err()
+        .contains("L 9"));
     assert_eq!(tt.nmos.current(&short, 0.0, 1.0).unwrap(), 0.0);
 
     // a gate of 1 by 8 um holds about 33 fF in strong inversion at tt
@@ -120,7 +169,11 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
     let corners: Vec<Corner> = tables.iter().map(Corner::of).collect();
     let file = sizing();
     let sized = clkgen::size(&spec, &tables, &file.switches).unwrap();
-    assert_eq!(as_written(&sized), file.clkgen, "build/sizing.json is not the sizing of the default spec");
+    assert_eq!(
+        as_written(&sized),
+        file.clkgen,
+        "build/sizing.json is not the sizing of the default spec"
+    );
     let c = &spec.clkgen;
     let logic = logic_pair();
     let l = (c.delay_l_um * 1000.0).round() as i64;
@@ -137,7 +190,11 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
             .iter()
             .map(|corner| {
                 let times = element_delay(corner, &element(load), &logic).unwrap();
-                if both { times.fall.min(times.rise) } else { times.fall }
+                if both {
+                    times.fall.min(times.rise)
+                } else {
+                    times.fall
+                }
             })
             .fold(f64::INFINITY, f64::min)
     };
@@ -165,11 +222,19 @@ fn clkgen_sizing_meets_its_targets_and_no_less() {
     // every output has a driver that meets the edge into its load
     for output in ["A", "AN", "AD", "ADN", "B", "BN", "BD", "BDN", "STB"] {
         let driver = sized.driver(output).unwrap();
-        println!("{output}: {:.1} fF, fall {:.2} ns, rise {:.2} ns", driver.load_ff, driver.fall_ns, driver.rise_ns);
+        println!(
+            "{output}: {:.1} fF, fall {:.2} ns, rise {:.2} ns",
+            driver.load_ff, driver.fall_ns, driver.rise_ns
+        );
         assert!(driver.fall_ns <= c.edge_ns / c.margin && driver.rise_ns <= c.edge_ns / c.margin);
         assert!(driver.load_ff >= c.wiring_ff);
         let pre = driver.predriver.unwrap();
-        let (_, fall, rise) = clkgen::size_driver(&corners, clkgen::input_cap(&corners, &driver.devices).unwrap() + c.pin_wiring_ff * 1e-15, c.edge_ns * 1e-9 / c.margin).unwrap();
+        let (_, fall, rise) = clkgen::size_driver(
+            &corners,
+            clkgen::input_cap(&corners, &driver.devices).unwrap() + c.pin_wiring_ff * 1e-15,
+            c.edge_ns * 1e-9 / c.margin,
+        )
+        .unwrap();
         assert!(fall <= c.edge_ns * 1e-9 / c.margin && rise <= c.edge_ns * 1e-9 / c.margin);
         assert!(pre.nmos.w_um >= 0.3);
     }
@@ -195,14 +260,24 @@ fn the_sizing_takes_the_worst_corner_in_either_order() {
 
     // without tt there is no corner to match the stage's devices at
     tables.retain(|t| t.name != "tt");
-    assert!(clkgen::size(&spec, &tables, &file.switches).unwrap_err().contains("lack tt"));
+    assert!(clkgen::size(&spec, &tables, &file.switches)
+        .unwrap_err()
+        .contains("lack tt"));
 }
 
 #[test]
 fn a_phase_too_short_for_its_target_is_refused() {
     let file = sizing();
-    let shortest = file.clkgen.timing.iter().map(|t| t.phase_ns).fold(f64::INFINITY, f64::min);
-    let text = with("min_phase_ns = 3500.0", &format!("min_phase_ns = {:.1}", shortest.ceil() + 0.5));
+    let shortest = file
+        .clkgen
+        .timing
+        .iter()
+        .map(|t| t.phase_ns)
+        .fold(f64::INFINITY, f64::min);
+    let text = with(
+        "min_phase_ns = 3500.0",
+        &format!("min_phase_ns = {:.1}", shortest.ceil() + 0.5),
+    );
     let spec = parse(&text, "case").unwrap();
     let error = clkgen::size(&spec, &tables(), &file.switches).unwrap_err();
     println!("{error}");
@@ -224,14 +299,44 @@ fn phase_loads_count_each_gate_on_its_phase() {
     let corners: Vec<Corner> = tables.iter().map(Corner::of).collect();
     let tt = corners.iter().find(|c| c.name == "tt").unwrap();
     let (n, p) = (device(0.6, 0.45), device(0.6, 0.4));
-    let half = |d: Device| Device { w_um: d.dummy_um(), ..d };
+    let half = |d: Device| Device {
+        w_um: d.dummy_um(),
+        ..d
+    };
     let gate_n = |d: Device| tt.nmos.gate_most(&d).unwrap();
     let gate_p = |d: Device| tt.pmos.gate_most(&d).unwrap();
     let mut switches = sizing().switches;
     switches.switches = vec![
-        switch("g", "tgate", "A", Devices { nmos: Some(n), pmos: Some(p), dummy: None }),
-        switch("t", "tswitch", "A_d", Devices { nmos: Some(n), pmos: Some(p), dummy: Some(half(n)) }),
-        switch("r", "tgate", "RST", Devices { nmos: Some(n), pmos: Some(p), dummy: None }),
+        switch(
+            "g",
+            "tgate",
+            "A",
+            Devices {
+                nmos: Some(n),
+                pmos: Some(p),
+                dummy: None,
+            },
+        ),
+        switch(
+            "t",
+            "tswitch",
+            "A_d",
+            Devices {
+                nmos: Some(n),
+                pmos: Some(p),
+                dummy: Some(half(n)),
+            },
+        ),
+        switch(
+            "r",
+            "tgate",
+            "RST",
+            Devices {
+                nmos: Some(n),
+                pmos: Some(p),
+                dummy: None,
+            },
+        ),
     ];
     let loads = clkgen::phase_loads(&switches, tt).unwrap();
     let load = |name: &str| loads.iter().find(|(output, _)| output == name).unwrap().1;
@@ -241,8 +346,12 @@ fn phase_loads_count_each_gate_on_its_phase() {
     assert!((load("ADN") - gate_n(half(n))).abs() < 1e-20);
     assert_eq!(load("B"), 0.0, "RST is not a phase of the clock");
 
-    switches.switches.push(switch("x", "resistor", "B", Devices::default()));
-    assert!(clkgen::phase_loads(&switches, tt).unwrap_err().contains("no gate load rule"));
+    switches
+        .switches
+        .push(switch("x", "resistor", "B", Devices::default()));
+    assert!(clkgen::phase_loads(&switches, tt)
+        .unwrap_err()
+        .contains("no gate load rule"));
 }
 
 #[test]
@@ -252,10 +361,17 @@ fn electrode_drivers_settle_in_their_window_and_match() {
     let corners: Vec<Corner> = tables.iter().map(Corner::of).collect();
     let file = sizing();
     let sized = edrv::size(&spec, &tables, &file.switches, &file.clkgen).unwrap();
-    assert_eq!(as_written(&sized), file.edrv, "build/sizing.json is not the sizing of the default spec");
+    assert_eq!(
+        as_written(&sized),
+        file.edrv,
+        "build/sizing.json is not the sizing of the default spec"
+    );
     let limit = sized.window_ns / spec.edrv.margin;
     for settling in &sized.settling {
-        println!("{}: N {:.1} ns, P {:.1} ns against {limit:.0} ns", settling.corner, settling.nmos_ns, settling.pmos_ns);
+        println!(
+            "{}: N {:.1} ns, P {:.1} ns against {limit:.0} ns",
+            settling.corner, settling.nmos_ns, settling.pmos_ns
+        );
         assert!(settling.nmos_ns <= limit && settling.pmos_ns <= limit);
     }
 
@@ -267,19 +383,36 @@ fn electrode_drivers_settle_in_their_window_and_match() {
     let resistor = 0.05 / tt.nmos.current(&nmos, 3.3, 0.05).unwrap();
     let by_hand = slewing + resistor * 2e-12 * (0.05f64 / 1e-6).ln();
     assert!((time - by_hand).abs() < 1e-12 * by_hand);
-    assert!(edrv::settle_time(tt, MosKind::N, &nmos, 2e-12, 0.1).unwrap_err().contains("settling level"));
-    assert!(edrv::settle_time(tt, MosKind::N, &nmos, 2e-12, 0.0).unwrap_err().contains("settling level"));
+    assert!(edrv::settle_time(tt, MosKind::N, &nmos, 2e-12, 0.1)
+        .unwrap_err()
+        .contains("settling level"));
+    assert!(edrv::settle_time(tt, MosKind::N, &nmos, 2e-12, 0.0)
+        .unwrap_err()
+        .contains("settling level"));
 
     // the PMOS is widened to the NMOS's current at tt, no further
     let strength = |kind: MosKind, d: &Device| tt.model(kind).current(d, 3.3, 1.65).unwrap();
-    let (sn, sp) = (strength(MosKind::N, &sized.electrode.nmos), strength(MosKind::P, &sized.electrode.pmos));
-    let narrower = Device { w_um: sized.electrode.pmos.w_um - 0.02, ..sized.electrode.pmos };
-    println!("N {:.1} uA, P {:.1} uA, P 20 nm narrower {:.1} uA", sn * 1e6, sp * 1e6, strength(MosKind::P, &narrower) * 1e6);
+    let (sn, sp) = (
+        strength(MosKind::N, &sized.electrode.nmos),
+        strength(MosKind::P, &sized.electrode.pmos),
+    );
+    let narrower = Device {
+        w_um: sized.electrode.pmos.w_um - 0.02,
+        ..sized.electrode.pmos
+    };
+    println!(
+        "N {:.1} uA, P {:.1} uA, P 20 nm narrower {:.1} uA",
+        sn * 1e6,
+        sp * 1e6,
+        strength(MosKind::P, &narrower) * 1e6
+    );
     assert!(sp >= sn && strength(MosKind::P, &narrower) < sn);
 
     // a window that no width on the search reaches is refused
     let hurried = parse(&with("margin = 2.0", "margin = 1000000.0"), "case").unwrap();
-    assert!(edrv::size(&hurried, &tables, &file.switches, &file.clkgen).unwrap_err().contains("settles"));
+    assert!(edrv::size(&hurried, &tables, &file.switches, &file.clkgen)
+        .unwrap_err()
+        .contains("settles"));
 }
 
 #[test]
@@ -322,7 +455,11 @@ fn logic_cells_label_every_port_and_match_their_sizing() {
     for cell in drawn() {
         println!("{}: {} devices", cell.circuit.name, cell.circuit.devices.len());
         for port in &cell.circuit.ports {
-            assert!(cell.cell.labels.iter().any(|l| &l.net == port), "{}: {port} is not labelled", cell.circuit.name);
+            assert!(
+                cell.cell.labels.iter().any(|l| &l.net == port),
+                "{}: {port} is not labelled",
+                cell.circuit.name
+            );
         }
         let fingers: i64 = cell.circuit.devices.iter().map(|m| m.fingers as i64).sum();
         assert!(fingers > 20);
@@ -332,10 +469,16 @@ fn logic_cells_label_every_port_and_match_their_sizing() {
     let load = clkgen.devices.iter().find(|m| m.name == "MCAD").unwrap();
     assert_eq!(load.w, (file.clkgen.delay_load.w_um * 1000.0).round() as i64);
     let driver = clkgen.devices.iter().find(|m| m.name == "MNDAD").unwrap();
-    assert_eq!(driver.w, (file.clkgen.driver("AD").unwrap().devices.nmos.w_um * 1000.0).round() as i64);
+    assert_eq!(
+        driver.w,
+        (file.clkgen.driver("AD").unwrap().devices.nmos.w_um * 1000.0).round() as i64
+    );
     let edrv = &circuits[1];
     let electrode = edrv.devices.iter().find(|m| m.name == "MPDP").unwrap();
-    assert_eq!(electrode.w, (file.edrv.electrode.pmos.w_um * 1000.0).round() as i64);
+    assert_eq!(
+        electrode.w,
+        (file.edrv.electrode.pmos.w_um * 1000.0).round() as i64
+    );
     assert_eq!(clkgen.ports, layout::clkgen::PORTS);
     assert_eq!(edrv.ports, layout::edrv::PORTS);
 }
@@ -345,18 +488,30 @@ fn local_trunks_and_shared_tracks_shrink_the_cell() {
     let file = sizing();
     let plan = layout::clkgen::plan(&file.clkgen).unwrap();
     let metal = |cell: &layout::geom::Cell, layer: Layer| -> i64 {
-        cell.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| r.width() * r.height()).sum()
+        cell.shapes
+            .iter()
+            .filter(|(l, _)| *l == layer)
+            .map(|(_, r)| r.width() * r.height())
+            .sum()
     };
     let right = place::draw(&plan, Process::Sg13g2Hv).unwrap();
     let local = place::draw_local(&plan, Process::Sg13g2Hv).unwrap();
     let (before, after) = (metal(&right, Layer::Metal2), metal(&local, Layer::Metal2));
-    println!("Metal2 {:.0} um2 with trunks at the right, {:.0} um2 beside their nets", before as f64 / 1e6, after as f64 / 1e6);
+    println!(
+        "Metal2 {:.0} um2 with trunks at the right, {:.0} um2 beside their nets",
+        before as f64 / 1e6,
+        after as f64 / 1e6
+    );
     assert!(after * 2 < before);
     assert!(local.bbox().unwrap().width() < right.bbox().unwrap().width());
 
     // nets whose tracks lie apart share a track, so the channels are shallower
     let (tall, short) = (right.bbox().unwrap().height(), local.bbox().unwrap().height());
-    println!("height {:.2} um with a track a net, {:.2} um with shared tracks", tall as f64 / 1000.0, short as f64 / 1000.0);
+    println!(
+        "height {:.2} um with a track a net, {:.2} um with shared tracks",
+        tall as f64 / 1000.0,
+        short as f64 / 1000.0
+    );
     assert!(short * 2 < tall);
 }
 
@@ -364,7 +519,20 @@ fn local_trunks_and_shared_tracks_shrink_the_cell() {
 fn bench_values_name_every_load() {
     let file = sizing();
     let text = edrv::bench_values(&file.clkgen, &file.edrv);
-    for name in ["c_a", "c_an", "c_ad", "c_adn", "c_b", "c_bn", "c_bd", "c_bdn", "c_stb", "c_upb", "c_down", "c_electrode"] {
+    for name in [
+        "c_a",
+        "c_an",
+        "c_ad",
+        "c_adn",
+        "c_b",
+        "c_bn",
+        "c_bd",
+        "c_bdn",
+        "c_stb",
+        "c_upb",
+        "c_down",
+        "c_electrode",
+    ] {
         assert!(text.contains(&format!(".param {name} = ")), "{name} is missing");
     }
     assert!(text.contains(".param c_electrode = 2.0000e-12"));

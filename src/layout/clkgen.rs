@@ -4,7 +4,9 @@ use super::logic::Gates;
 use super::place::Plan;
 use crate::size::clkgen::{Clkgen, Pair};
 
-pub const PORTS: [&str; 13] = ["CLK", "RST", "A", "AN", "B", "BN", "AD", "ADN", "BD", "BDN", "STB", "VDD", "VSS"];
+pub const PORTS: [&str; 13] = [
+    "CLK", "RST", "A", "AN", "B", "BN", "AD", "ADN", "BD", "BDN", "STB", "VDD", "VSS",
+];
 
 /// Each phase is a NOR of the clock and the other family's release, which falls a gap after
 /// that family's delayed phase has fallen. The delay and gap stages are long-channel inverters
@@ -13,11 +15,19 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
     let logic = &sized.logic;
     let mut g = Gates::new();
     let driver = |g: &mut Gates, input: &str, output: &str| -> Result<(), String> {
-        g.inverter(&format!("D{output}"), input, output, &sized.driver(output)?.devices);
+        g.inverter(
+            &format!("D{output}"),
+            input,
+            output,
+            &sized.driver(output)?.devices,
+        );
         Ok(())
     };
     let pre = |output: &str| -> Result<Pair, String> {
-        sized.driver(output)?.predriver.ok_or(format!("clkgen: the driver of {output} has no predriver"))
+        sized
+            .driver(output)?
+            .predriver
+            .ok_or(format!("clkgen: the driver of {output} has no predriver"))
     };
 
     // clock in
@@ -30,7 +40,12 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
         let net = |suffix: &str| format!("{family}_{suffix}");
         g.nor(&format!("N{upper}"), [clock, release], &net("0"), logic);
         g.inverter(&format!("{upper}1"), &net("0"), &net("n"), &pre(&upper)?);
-        g.inverter(&format!("{upper}2"), &net("n"), &net("p"), &pre(&format!("{upper}N"))?);
+        g.inverter(
+            &format!("{upper}2"),
+            &net("n"),
+            &net("p"),
+            &pre(&format!("{upper}N"))?,
+        );
         driver(&mut g, &net("n"), &upper)?;
         driver(&mut g, &net("p"), &format!("{upper}N"))?;
 
@@ -42,8 +57,18 @@ pub fn plan(sized: &Clkgen) -> Result<Plan, String> {
         g.load(&format!("{upper}D"), &net("ds"), &sized.delay_load);
         g.inverter(&format!("R{upper}D"), &net("ds"), &net("dr"), &sized.stage);
         g.inverter(&format!("{upper}D1"), &net("dr"), &net("dq"), &sized.sharpen);
-        g.inverter(&format!("{upper}D2"), &net("dq"), &net("dn"), &pre(&format!("{upper}D"))?);
-        g.inverter(&format!("{upper}D3"), &net("dn"), &net("dp"), &pre(&format!("{upper}DN"))?);
+        g.inverter(
+            &format!("{upper}D2"),
+            &net("dq"),
+            &net("dn"),
+            &pre(&format!("{upper}D"))?,
+        );
+        g.inverter(
+            &format!("{upper}D3"),
+            &net("dn"),
+            &net("dp"),
+            &pre(&format!("{upper}DN"))?,
+        );
         driver(&mut g, &net("dn"), &format!("{upper}D"))?;
         driver(&mut g, &net("dp"), &format!("{upper}DN"))?;
 

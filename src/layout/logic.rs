@@ -19,10 +19,18 @@ impl Gates {
     /// An inverter from `input` to `output`.
     pub fn inverter(&mut self, name: &str, input: &str, output: &str, pair: &Pair) {
         let (n, p) = (pair.nmos.size(), pair.pmos.size());
-        self.nmos
-            .push(Stack::series(vec![mos(&format!("MN{name}"), MosKind::N, &n, [output, input, "VSS", "VSS"])]));
-        self.pmos
-            .push(Stack::series(vec![mos(&format!("MP{name}"), MosKind::P, &p, [output, input, "VDD", "VDD"])]));
+        self.nmos.push(Stack::series(vec![mos(
+            &format!("MN{name}"),
+            MosKind::N,
+            &n,
+            [output, input, "VSS", "VSS"],
+        )]));
+        self.pmos.push(Stack::series(vec![mos(
+            &format!("MP{name}"),
+            MosKind::P,
+            &p,
+            [output, input, "VDD", "VDD"],
+        )]));
     }
 
     /// NOT(a AND b): the NMOS in series on one strip, the PMOS side by side on VDD.

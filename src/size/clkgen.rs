@@ -34,8 +34,16 @@ impl<'a> Corner<'a> {
         Corner {
             name: tables.name.clone(),
             vdd: tables.vdd,
-            nmos: Model { kind: MosKind::N, table: &tables.nmos, vdd: tables.vdd },
-            pmos: Model { kind: MosKind::P, table: &tables.pmos, vdd: tables.vdd },
+            nmos: Model {
+                kind: MosKind::N,
+                table: &tables.nmos,
+                vdd: tables.vdd,
+            },
+            pmos: Model {
+                kind: MosKind::P,
+                table: &tables.pmos,
+                vdd: tables.vdd,
+            },
         }
     }
 
@@ -55,9 +63,17 @@ fn bracket(grid: &[f64], x: f64, reach: f64, what: &str) -> Result<(usize, f64),
     }
     let last = grid.len() - 1;
     if !x.is_finite() || x < grid[0] - 1e-9 || x > grid[last] + reach + 1e-9 {
-        return Err(format!("{what} {x} lies outside {} to {}", grid[0], grid[last] + reach));
+        return Err(format!(
+            "{what} {x} lies outside {} to {}",
+            grid[0],
+            grid[last] + reach
+        ));
     }
-    let upper = grid.iter().position(|g| *g >= x - 1e-12).unwrap_or(last).clamp(1, last);
+    let upper = grid
+        .iter()
+        .position(|g| *g >= x - 1e-12)
+        .unwrap_or(last)
+        .clamp(1, last);
     let (low, high) = (grid[upper - 1], grid[upper]);
     Ok((upper - 1, (x - low) / (high - low)))
 }
@@ -69,7 +85,11 @@ impl Model<'_> {
         widths
             .iter()
             .copied()
-            .min_by(|a, b| (1.0 / a - 1.0 / finger_um).abs().total_cmp(&(1.0 / b - 1.0 / finger_um).abs()))
+            .min_by(|a, b| {
+                (1.0 / a - 1.0 / finger_um)
+                    .abs()
+                    .total_cmp(&(1.0 / b - 1.0 / finger_um).abs())
+            })
             .unwrap_or(1.0)
     }
 
@@ -77,7 +97,10 @@ impl Model<'_> {
         self.table
             .sweep(finger_um, l_um, 0.0, vds)
             .filter(|points| points.len() >= 2)
-            .ok_or(format!("no {} sweep at finger {finger_um} um, L {l_um} um, VDS {vds} V", self.kind.name()))
+            .ok_or(format!(
+                "no {} sweep at finger {finger_um} um, L {l_um} um, VDS {vds} V",
+                self.kind.name()
+            ))
     }
 
     /// Drain current per um at a grid length. Past the last VGS the square law runs on through
@@ -125,7 +148,12 @@ impl Model<'_> {
     }
 
     /// Between the two nearest grid lengths, linear in L.
-    fn between<T>(&self, l_um: f64, at: impl Fn(f64) -> Result<T, String>, mix: impl Fn(T, T, f64) -> T) -> Result<T, String> {
+    fn between<T>(
+        &self,
+        l_um: f64,
+        at: impl Fn(f64) -> Result<T, String>,
+        mix: impl Fn(T, T, f64) -> T,
+    ) -> Result<T, String> {
         let (_, lengths, _) = self.table.grid();
         let (index, weight) = bracket(lengths, l_um, 0.0, "L")?;
         if weight.abs() < 1e-9 {
@@ -202,7 +230,9 @@ pub fn edges(
 ) -> Result<(f64, f64), String> {
     let vdd = corner.vdd;
     let fall = travel(high * vdd, low * vdd, cap, |v| corner.nmos.current(nmos, vdd, v))?;
-    let rise = travel(low * vdd, high * vdd, cap, |v| corner.pmos.current(pmos, vdd, vdd - v))?;
+    let rise = travel(low * vdd, high * vdd, cap, |v| {
+        corner.pmos.current(pmos, vdd, vdd - v)
+    })?;
     Ok((fall, rise))
 }
 
@@ -349,7 +379,9 @@ pub struct Crossings {
 /// Capacitance of the slow node at `v`: the MOS load and the restoring inverter's gates.
 fn slow_node(corner: &Corner, element: &Element, v: f64) -> Result<f64, String> {
     let reader = &element.restore;
-    Ok(corner.nmos.gate(&element.load, v)? + corner.nmos.gate(&reader.nmos, v)? + corner.pmos.gate(&reader.pmos, corner.vdd - v)?)
+    Ok(corner.nmos.gate(&element.load, v)?
+        + corner.nmos.gate(&reader.nmos, v)?
+        + corner.pmos.gate(&reader.pmos, corner.vdd - v)?)
 }
 
 /// Time step and count of a delay element's transient: 4 us in 0.02 ns steps.
@@ -372,7 +404,11 @@ pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<
     };
     let run = |falling: bool| -> Result<f64, String> {
         // restoring and sharpening outputs
-        let (mut slow, mut outs) = if falling { (vdd, [0.0, vdd]) } else { (0.0, [vdd, 0.0]) };
+        let (mut slow, mut outs) = if falling {
+            (vdd, [0.0, vdd])
+        } else {
+            (0.0, [vdd, 0.0])
+        };
         for index in 1..=ELEMENT_STEPS {
             let pull = if falling {
                 -corner.nmos.current(&element.stage.nmos, vdd, slow)?
@@ -402,7 +438,13 @@ pub fn element_delay(corner: &Corner, element: &Element, next: &Pair) -> Result<
 
 /// The least MOS load of length `l` nm whose element reaches `target` s at every corner, on
 /// the fall alone or on both edges.
-fn size_load(corners: &[Corner], element: &Element, l: i64, target: f64, both: bool) -> Result<Device, String> {
+fn size_load(
+    corners: &[Corner],
+    element: &Element,
+    l: i64,
+    target: f64,
+    both: bool,
+) -> Result<Device, String> {
     let least = Process::Sg13g2Hv.device(MosKind::N).min_w;
     let logic = logic_pair();
     let short = |load: Device| -> Result<bool, String> {
@@ -495,7 +537,12 @@ pub fn phase_loads(switches: &Switches, corner: &Corner) -> Result<Vec<(String, 
             ),
             "nmos" => (gate(MosKind::N, devices.nmos)?, 0.0),
             "pmos" => (0.0, gate(MosKind::P, devices.pmos)?),
-            other => return Err(format!("switch {}: kind {other} has no gate load rule", switch.name)),
+            other => {
+                return Err(format!(
+                    "switch {}: kind {other} has no gate load rule",
+                    switch.name
+                ))
+            }
         };
         for (output, value) in [(outputs.0, on), (outputs.1, complement)] {
             let entry = loads.iter_mut().find(|(name, _)| name == output).unwrap();
@@ -539,7 +586,11 @@ pub fn size_driver(corners: &[Corner], load: f64, target: f64) -> Result<(Pair, 
             widths[1] = widen(widths[1]);
         }
     }
-    Err(format!("no driver reaches a {:.2} ns edge into {:.1} fF", target * 1e9, load * 1e15))
+    Err(format!(
+        "no driver reaches a {:.2} ns edge into {:.1} fF",
+        target * 1e9,
+        load * 1e15
+    ))
 }
 
 /// Largest gate capacitance of an inverter over the corners.
@@ -575,14 +626,34 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
 
     // loads for the delay (both edges) and the gap (the fall that releases the other family)
     let delay_load = size_load(&corners, &element, l, c.margin * c.delay_ns * 1e-9, true)?;
-    let gap_load = size_load(&corners, &element, l, c.margin * spec.switching.nonoverlap_ns * 1e-9, false)?;
+    let gap_load = size_load(
+        &corners,
+        &element,
+        l,
+        c.margin * spec.switching.nonoverlap_ns * 1e-9,
+        false,
+    )?;
 
     // a phase waits for the other family's delay and gap falls, and ends at the clock edge
     let half_ns = spec.modulator.period_s() / 2.0 * 1e9;
     let mut timing = Vec::new();
     for corner in &corners {
-        let delay = element_delay(corner, &Element { load: delay_load, ..element }, &logic)?;
-        let gap = element_delay(corner, &Element { load: gap_load, ..element }, &logic)?;
+        let delay = element_delay(
+            corner,
+            &Element {
+                load: delay_load,
+                ..element
+            },
+            &logic,
+        )?;
+        let gap = element_delay(
+            corner,
+            &Element {
+                load: gap_load,
+                ..element
+            },
+            &logic,
+        )?;
         let phase_ns = half_ns - (delay.fall + gap.fall) * 1e9;
         if phase_ns < c.min_phase_ns {
             return Err(format!(
@@ -617,7 +688,11 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches) -> Result
         let inside = c.pin_wiring_ff * 1e-15;
         let (devices, fall, rise) = size_driver(&corners, load + inside, target)?;
         let (predriver, _, _) = size_driver(&corners, input_cap(&corners, &devices)? + inside, target)?;
-        let what = if output == "STB" { "the comparator's strobe input" } else { "its switches' gates" };
+        let what = if output == "STB" {
+            "the comparator's strobe input"
+        } else {
+            "its switches' gates"
+        };
         drivers.push(Driver {
             reason: format!(
                 "{:.1} fF ({what} {:.1} fF and {} fF of wiring): the least inverter with both edges, 10 % to 90 %, into it, {} fF inside the cell and its own drain within {:.2} ns ({} ns over {}) at every corner, driven by the least inverter that meets the same edge into its gates and as much wiring",

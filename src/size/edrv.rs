@@ -33,13 +33,21 @@ pub struct Edrv {
 /// Time in s for a node of `cap` F to come within `settle` V of the rail it is pulled to, from
 /// the other rail, through `device` with its gate at the full rail. Below the tables' least
 /// VDS the device is taken as a resistor.
-pub fn settle_time(corner: &Corner, kind: MosKind, device: &Device, cap: f64, settle: f64) -> Result<f64, String> {
+pub fn settle_time(
+    corner: &Corner,
+    kind: MosKind,
+    device: &Device,
+    cap: f64,
+    settle: f64,
+) -> Result<f64, String> {
     let vdd = corner.vdd;
     let model = corner.model(kind);
     let (_, _, grid) = model.table.grid();
     let knee = grid[0];
     if !(settle > 0.0 && settle < knee) {
-        return Err(format!("a settling level of {settle} V must lie between 0 and {knee} V"));
+        return Err(format!(
+            "a settling level of {settle} V must lie between 0 and {knee} V"
+        ));
     }
     let slewing = travel(vdd, knee, |_| Ok(cap), |v| model.current(device, vdd, v))?;
     let conductance = model.current(device, vdd, knee)? / knee;
@@ -47,13 +55,26 @@ pub fn settle_time(corner: &Corner, kind: MosKind, device: &Device, cap: f64, se
 }
 
 /// Settling of `cap` and the device's own drain, taken as equal to its gate capacitance.
-fn settle_loaded(corner: &Corner, kind: MosKind, device: &Device, cap: f64, settle: f64) -> Result<f64, String> {
+fn settle_loaded(
+    corner: &Corner,
+    kind: MosKind,
+    device: &Device,
+    cap: f64,
+    settle: f64,
+) -> Result<f64, String> {
     let own = corner.model(kind).gate_most(device)?;
     settle_time(corner, kind, device, cap + own, settle)
 }
 
 /// The least width of one kind that settles `cap` to `settle` within `limit` s at every corner.
-fn least_width(corners: &[Corner], kind: MosKind, l: i64, cap: f64, settle: f64, limit: f64) -> Result<i64, String> {
+fn least_width(
+    corners: &[Corner],
+    kind: MosKind,
+    l: i64,
+    cap: f64,
+    settle: f64,
+    limit: f64,
+) -> Result<i64, String> {
     let mut width = device(kind, 0, l).size().w;
     for _ in 0..100 {
         let d = device(kind, width, l);
@@ -66,7 +87,12 @@ fn least_width(corners: &[Corner], kind: MosKind, l: i64, cap: f64, settle: f64,
         }
         width = (width as f64 * 1.1 / (2 * GRID) as f64).ceil() as i64 * 2 * GRID;
     }
-    Err(format!("no {} electrode driver settles {:.2} pF within {:.0} ns", kind.name(), cap * 1e12, limit * 1e9))
+    Err(format!(
+        "no {} electrode driver settles {:.2} pF within {:.0} ns",
+        kind.name(),
+        cap * 1e12,
+        limit * 1e9
+    ))
 }
 
 /// Gate load of the dac2 devices that a switch phase names, by the switch sizing.
@@ -79,7 +105,11 @@ fn dac2_gate(corners: &[Corner], switches: &Switches, on: &str, kind: MosKind) -
                 MosKind::N => switch.devices.nmos,
                 MosKind::P => switch.devices.pmos,
             }
-            .ok_or(format!("switch {} on {on} lacks its {} device", switch.name, kind.name()))?;
+            .ok_or(format!(
+                "switch {} on {on} lacks its {} device",
+                switch.name,
+                kind.name()
+            ))?;
             sum += corner.model(kind).gate_most(&device)?;
         }
         most = most.max(sum);
@@ -91,11 +121,25 @@ fn dac2_gate(corners: &[Corner], switches: &Switches, on: &str, kind: MosKind) -
 }
 
 /// A two-input gate as a driver: the series pair twice as wide as the inverter's device.
-fn gate_driver(output: &str, inverter: Pair, series: MosKind, load: f64, fall: f64, rise: f64, reason: String) -> Driver {
+fn gate_driver(
+    output: &str,
+    inverter: Pair,
+    series: MosKind,
+    load: f64,
+    fall: f64,
+    rise: f64,
+    reason: String,
+) -> Driver {
     let widen = |d: Device| device(series, 2 * d.size().w, d.size().l);
     let devices = match series {
-        MosKind::N => Pair { nmos: widen(inverter.nmos), pmos: inverter.pmos },
-        MosKind::P => Pair { nmos: inverter.nmos, pmos: widen(inverter.pmos) },
+        MosKind::N => Pair {
+            nmos: widen(inverter.nmos),
+            pmos: inverter.pmos,
+        },
+        MosKind::P => Pair {
+            nmos: inverter.nmos,
+            pmos: widen(inverter.pmos),
+        },
     };
     Driver {
         output: output.into(),
@@ -110,7 +154,12 @@ fn gate_driver(output: &str, inverter: Pair, series: MosKind, load: f64, fall: f
 
 /// Size the electrode drivers for settling and matched edges, and the dac2 gate signals for
 /// the clock's edge target.
-pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &Clkgen) -> Result<Edrv, String> {
+pub fn size(
+    spec: &Spec,
+    tables: &[CornerTables],
+    switches: &Switches,
+    clkgen: &Clkgen,
+) -> Result<Edrv, String> {
     let corners: Vec<Corner> = tables.iter().map(Corner::of).collect();
     let typical = corners
         .iter()
@@ -132,7 +181,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
 
     // widen the weaker device until the two match at tt, so that DP and DN move alike
     let vdd = typical.vdd;
-    let strength = |kind: MosKind, w: i64, l: i64| typical.model(kind).current(&device(kind, w, l), vdd, vdd / 2.0);
+    let strength =
+        |kind: MosKind, w: i64, l: i64| typical.model(kind).current(&device(kind, w, l), vdd, vdd / 2.0);
     let (sn, sp) = (strength(MosKind::N, wn, ln)?, strength(MosKind::P, wp, lp)?);
     if sp < sn {
         wp = (wp as f64 * sn / sp / (2 * GRID) as f64).ceil() as i64 * 2 * GRID;
@@ -151,7 +201,10 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
             pmos_ns: settle_loaded(corner, MosKind::P, &electrode.pmos, cap, settle)? * 1e9,
         });
     }
-    let slowest = settling.iter().map(|s| s.nmos_ns.max(s.pmos_ns)).fold(0.0, f64::max);
+    let slowest = settling
+        .iter()
+        .map(|s| s.nmos_ns.max(s.pmos_ns))
+        .fold(0.0, f64::max);
 
     // UPB from a NAND and DOWN from a NOR, each sized as an inverter with its series pair doubled
     let target = spec.clkgen.edge_ns * 1e-9 / spec.clkgen.margin;
@@ -168,7 +221,15 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
             spec.clkgen.wiring_ff,
             target * 1e9
         );
-        Ok(gate_driver(output, inverter, series, gates + wiring, fall, rise, reason))
+        Ok(gate_driver(
+            output,
+            inverter,
+            series,
+            gates + wiring,
+            fall,
+            rise,
+            reason,
+        ))
     };
     let upb = signal("UPB", "B_d&y", MosKind::P, MosKind::N)?;
     let down = signal("DOWN", "B_d&yb", MosKind::N, MosKind::P)?;
@@ -200,9 +261,14 @@ pub fn size(spec: &Spec, tables: &[CornerTables], switches: &Switches, clkgen: &
 
 /// The loads of the logic benches as SPICE parameters, in F.
 pub fn bench_values(clkgen: &Clkgen, edrv: &Edrv) -> String {
-    let mut text = String::from("* loads of the clkgen and edrv benches, written by skold build from the sizing\n");
+    let mut text =
+        String::from("* loads of the clkgen and edrv benches, written by skold build from the sizing\n");
     for driver in clkgen.drivers.iter().chain([&edrv.upb, &edrv.down]) {
-        text.push_str(&format!(".param c_{} = {:.4e}\n", driver.output.to_lowercase(), driver.load_ff * 1e-15));
+        text.push_str(&format!(
+            ".param c_{} = {:.4e}\n",
+            driver.output.to_lowercase(),
+            driver.load_ff * 1e-15
+        ));
     }
     text.push_str(&format!(".param c_electrode = {:.4e}\n", edrv.load_pf * 1e-12));
     text
