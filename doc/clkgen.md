@@ -116,7 +116,10 @@ at commit 5fd004d (build/signoff/cdc/spec/values.csv).
 | `idd_ua` | ≤ 1.0 | 1.69 | 1.46 | 1.95 |
 
 Every figure but `idd_ua` holds at every corner and at the four crossings, which
-`python3 studies/logic_crossings.py` runs on the extracted netlist (studies/logic-crossings.md).
+`python3 studies/logic_crossings.py` runs on the extracted netlist (studies/logic-crossings.md). The
+project's runner, `python3 studies/crossings.py clkgen edrv` (`make crossings`), gave the same
+figures at commit e4359de, and at ss_hot with bcs passives and ff_cold with wcs the figures of
+ss_hot and ff_cold, because the cell holds no rppd or MIM device.
 The least phase is 3618 ns at ss_hot, the least gap 47.5 ns at ff_cold and the least delay
 62.5 ns at ff_cold. AD's slowest fall is 1.33 ns at ss_hot. The tswitch's turn-off charge with
 AD and ADN replayed from this cell stays within ±0.0181 %FS at every corner and VCMR

@@ -86,7 +86,9 @@ at commit 5fd004d (build/signoff/cdc/spec/values.csv).
 | `logic` | 1 | 1 | 1 | 1 |
 | `idd_ua` | ≤ 1.2 | 0.90 | 0.82 | 0.99 |
 
-Every figure holds at every corner and at the four crossings (studies/logic-crossings.md). The
+Every figure holds at every corner and at the four crossings (studies/logic-crossings.md, and
+`python3 studies/crossings.py clkgen edrv` at commit e4359de, which adds the swapped passives
+with the figures of ss_hot and ff_cold). The
 skew bar of 5 ns keeps the two bits' steps within 0.15 % of the 3.5 µs phase of each other, well
 inside ota1's settling margin. Most of `idd_ua` is the charge of the stepping electrode,
 2 pF × VDD × fs, which is 0.85 µA at tt and belongs to the architecture's sensor charging. The
