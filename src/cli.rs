@@ -101,10 +101,12 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    cmp: &crate::size::cmp::Sizing,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
+    drawn.push(layout::cmp::drawn(cmp, spec.process)?);
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
@@ -170,8 +172,9 @@ fn build(args: &[String]) -> Result<(), String> {
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
+    let cmp = sizing.cmp.clone();
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
-    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &flags.path("--out", "build"))?;
+    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &cmp, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
@@ -334,6 +337,18 @@ fn size(args: &[String]) -> Result<(), String> {
             .capacitors
             .iter()
             .map(|c| format!("{} {:.3} pF", c.name, c.pf))
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
+    crate::say!(
+        "size: cmp offset bar {:.1} mV, sigma {:.1} mV predicted, decision {}",
+        sized.cmp.offset_bar_mv,
+        sized.cmp.sigma_mv,
+        sized
+            .cmp
+            .decision_ns
+            .iter()
+            .map(|(c, t)| format!("{c} {t:.2} ns"))
             .collect::<Vec<_>>()
             .join(", ")
     );

@@ -22,6 +22,8 @@ struct RawSpec {
     ota2: Ota,
     #[serde(default)]
     modulator: Modulator,
+    #[serde(default)]
+    cmp: Cmp,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -634,6 +636,7 @@ pub struct Spec {
     pub ota1: Ota,
     pub ota2: Ota,
     pub modulator: Modulator,
+    pub cmp: Cmp,
 }
 
 /// A corner of the locked limits.
@@ -750,6 +753,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ota1: raw.ota1,
         ota2: raw.ota2,
         modulator: raw.modulator,
+        cmp: raw.cmp,
     };
 
     // the modulator section
@@ -808,5 +812,64 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
     check_switching(&spec.switching, &spec.switches).map_err(fail)?;
+    check_cmp(&spec.cmp).map_err(fail)?;
     Ok(spec)
+}
+
+/// Targets of the comparator (skold architecture, section 3). Absent from a spec, it takes
+/// these values.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Cmp {
+    /// share of ota2's room beyond v2's swing that the comparator's offset, |mean| + 3 sigma,
+    /// may take, since the loop carries v2's mean to the comparator's threshold
+    pub headroom_share: f64,
+    /// share of the offset variance given to the input pair; the latch takes the rest
+    pub pair_share: f64,
+    /// longest time from STB rising to Y or YN at VDD/2, in ns
+    pub decision_ns: f64,
+    /// differential input at which the decision time holds, in mV
+    pub decision_mv: f64,
+    /// factor by which the predicted decision time at the slowest corner stays under the bar
+    pub decision_margin: f64,
+    /// wiring and junctions on each latch node, in fF
+    pub wiring_ff: f64,
+    /// load on Y and on YN, in fF
+    pub load_ff: f64,
+}
+
+impl Default for Cmp {
+    fn default() -> Cmp {
+        Cmp {
+            headroom_share: 0.25,
+            pair_share: 0.5,
+            decision_ns: 20.0,
+            decision_mv: 1.0,
+            decision_margin: 4.0,
+            wiring_ff: 5.0,
+            load_ff: 20.0,
+        }
+    }
+}
+
+fn check_cmp(cmp: &Cmp) -> Result<(), String> {
+    for (key, value) in [("headroom_share", cmp.headroom_share), ("pair_share", cmp.pair_share)] {
+        if !(value > 0.0 && value <= 1.0) {
+            return Err(format!("cmp.{key} = {value}: must lie above 0 and at most 1"));
+        }
+    }
+    for (key, value) in [("decision_ns", cmp.decision_ns), ("decision_mv", cmp.decision_mv)] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("cmp.{key} = {value}: must be positive"));
+        }
+    }
+    if !(cmp.decision_margin.is_finite() && cmp.decision_margin >= 1.0) {
+        return Err(format!("cmp.decision_margin = {}: must be at least 1", cmp.decision_margin));
+    }
+    for (key, value) in [("wiring_ff", cmp.wiring_ff), ("load_ff", cmp.load_ff)] {
+        if !(value.is_finite() && value >= 0.0) {
+            return Err(format!("cmp.{key} = {value}: must not be negative"));
+        }
+    }
+    Ok(())
 }

@@ -19,6 +19,7 @@ fn cells() -> Vec<layout::Drawn> {
     assert_eq!(sizing.mim.arrays.len(), 5, "five capacitor arrays are sized");
     let switch_cells = sizing.switch_cells(&spec, "build/sizing.json", "specs/cdc.toml").unwrap();
     let mut drawn = layout::cells(&spec, &sizing.otas, &switch_cells).unwrap();
+    drawn.push(layout::cmp::drawn(&sizing.cmp, spec.process).unwrap());
     drawn.extend(layout::arrays(&spec, &sizing.mim.arrays).unwrap());
     drawn
 }

@@ -1,5 +1,6 @@
 // Layout generators
 
+pub mod cmp;
 pub mod driver;
 pub mod geom;
 pub mod mim;

@@ -1,6 +1,7 @@
 // Sizing
 
 pub mod caps;
+pub mod cmp;
 pub mod noise;
 pub mod check;
 pub mod ota;
@@ -26,6 +27,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub cmp: cmp::Sizing,
 }
 
 /// Load the tables of the given corners.
@@ -100,12 +102,15 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let mismatch = cmp::read_mismatch(&units::kit_folder(spec.process))?;
+    let cmp = cmp::size(spec, &caps, tables, &mismatch)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
         caps,
         switches,
         mim,
+        cmp,
     })
 }
 
