@@ -16,8 +16,10 @@ fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
 }
 
 /// The comparator from its sizing: Kobayashi's current-controlled latch, precharged while STB
-/// is low, and a NAND SR latch that holds Y while both latch nodes sit high. LN falls when INP
-/// lies above INN and sets Y.
+/// is low, and a NOR SR latch that holds Y while both latch nodes sit high. LN falls when INP
+/// lies above INN and sets Y. The inverters keep the SR latch off the latch nodes, because a
+/// gate of the latch loads its input by a different channel charge in each state, which read
+/// as tens of mV of hysteresis when the latch nodes drove it directly.
 pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let d = |name: &str, nets: [&str; 4]| device(sizing, name, nets);
 
@@ -34,22 +36,24 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
         pair,
         Stack::series(vec![d("M3", ["LN", "LP", "NP", "VSS"])?]),
         Stack::series(vec![d("M4", ["LP", "LN", "NN", "VSS"])?]),
-        Stack::interleaved(
-            vec![
-                d("MNA", ["Y", "LN", "XY", "VSS"])?,
-                d("MNB", ["XY", "YN", "VSS", "VSS"])?,
-                d("MNC", ["YN", "LP", "XN", "VSS"])?,
-                d("MND", ["XN", "Y", "VSS", "VSS"])?,
-            ],
-            vec![0, 1, 3, 2],
-        ),
+        Stack::series(vec![d("MNI1", ["SN", "LN", "VSS", "VSS"])?, d("MNI2", ["SP", "LP", "VSS", "VSS"])?]),
+        Stack::series(vec![d("MNA", ["Y", "SP", "VSS", "VSS"])?, d("MNB", ["Y", "YN", "VSS", "VSS"])?]),
+        Stack::series(vec![d("MNC", ["YN", "SN", "VSS", "VSS"])?, d("MND", ["YN", "Y", "VSS", "VSS"])?]),
     ];
     let pmos = vec![
         Stack::series(vec![d("M5", ["LN", "LP", "VDD", "VDD"])?, d("M6", ["LP", "LN", "VDD", "VDD"])?]),
         Stack::series(vec![d("M7", ["LN", "STB", "VDD", "VDD"])?, d("M8", ["LP", "STB", "VDD", "VDD"])?]),
         Stack::series(vec![d("M9", ["NP", "STB", "VDD", "VDD"])?, d("M10", ["NN", "STB", "VDD", "VDD"])?]),
-        Stack::series(vec![d("MPA", ["Y", "LN", "VDD", "VDD"])?, d("MPB", ["Y", "YN", "VDD", "VDD"])?]),
-        Stack::series(vec![d("MPC", ["YN", "LP", "VDD", "VDD"])?, d("MPD", ["YN", "Y", "VDD", "VDD"])?]),
+        Stack::series(vec![d("MPI1", ["SN", "LN", "VDD", "VDD"])?, d("MPI2", ["SP", "LP", "VDD", "VDD"])?]),
+        Stack::interleaved(
+            vec![
+                d("MPA", ["XY", "SP", "VDD", "VDD"])?,
+                d("MPB", ["Y", "YN", "XY", "VDD"])?,
+                d("MPC", ["XN", "SN", "VDD", "VDD"])?,
+                d("MPD", ["YN", "Y", "XN", "VDD"])?,
+            ],
+            vec![1, 0, 2, 3],
+        ),
     ];
     Ok(Plan {
         name: "cmp".into(),

@@ -18,9 +18,9 @@ const WIDEST: f64 = 5.0;
 const LATCH_STEP: f64 = 0.5;
 
 /// Every device of the comparator, in the order of the sizing.
-pub const DEVICES: [&str; 19] = [
-    "M1", "M2", "MT", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MNA", "MNB", "MNC", "MND", "MPA", "MPB",
-    "MPC", "MPD",
+pub const DEVICES: [&str; 23] = [
+    "M1", "M2", "MT", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MNI1", "MNI2", "MPI1", "MPI2", "MNA", "MNB",
+    "MNC", "MND", "MPA", "MPB", "MPC", "MPD",
 ];
 
 /// One sized device with the reason for its size.
@@ -197,7 +197,7 @@ pub struct Decision {
     pub integrate: f64,
     /// the latch regenerates from the difference built so far to VDD/2
     pub regenerate: f64,
-    /// the SR latch's NAND lifts Y to VDD/2
+    /// the inverter and the SR latch's NOR gates carry the decision to Y at VDD/2
     pub latch: f64,
     /// gain from the input to the latch nodes' difference at the end of the integration
     pub gain: f64,
@@ -249,9 +249,13 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     let start = gain * vin;
     let regenerate = if start >= half { 0.0 } else { node / gm * (half / start).ln() };
 
-    // the NAND's pmos lifts Y, loaded by the other NAND and the load
-    let output = cmp.load_ff * 1e-15 + wiring + gate_n.cgg_per_um * widths.gate_n + gate_p.cgg_per_um * widths.gate_p;
-    let latch = output * half / (gate_p.id_per_um * widths.gate_p);
+    // the inverter lifts SN, the NOR pulls YN down, and Y rises through two pmos in series
+    let gates = gate_n.cgg_per_um * widths.gate_n + gate_p.cgg_per_um * widths.gate_p;
+    let pull_up = gate_p.id_per_um * widths.gate_p;
+    let pull_down = gate_n.id_per_um * widths.gate_n;
+    let inverter = (wiring + 2.0 * gates) * half / pull_up;
+    let output = cmp.load_ff * 1e-15 + wiring + 2.0 * gates;
+    let latch = inverter + output * half / pull_down + output * half / (pull_up / 2.0);
 
     let decision = Decision {
         integrate: integrate * 1e9,
@@ -352,7 +356,7 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     ))?;
     let latch_reason = format!(
         "least width that decides {} mV within {} ns / {} = {target:.2} ns at the slowest corner, {corner}: \
-         {:.2} ns to integrate |VTP| on {:.1} fF, {:.2} ns to regenerate from a gain of {:.2}, {:.2} ns for the NAND",
+         {:.2} ns to integrate |VTP| on {:.1} fF, {:.2} ns to regenerate from a gain of {:.2}, {:.2} ns through the inverter and the SR latch",
         cmp.decision_mv,
         cmp.decision_ns,
         cmp.decision_margin,
@@ -406,7 +410,8 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
         "the tables' least finger at the least L: recharges a latch node in about {recharge_ns:.2} ns at {corner}, \
          far inside the low half of STB"
     );
-    let gate_reason = "the tables' least finger at the least L: the NAND's part of the decision time is counted above";
+    let gate_reason = "the tables' least finger at the least L: the inverters' and the SR latch's part of the decision time \
+                       is counted above";
     let tail_reason = "two fingers of the pair's, so that the switch's drop leaves the pair its VGS";
     let mut devices = vec![
         device("M1", MosKind::N, pair_w, ln, 1, &pair_reason),
@@ -423,6 +428,12 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     }
     for name in ["M7", "M8", "M9", "M10"] {
         devices.push(device(name, MosKind::P, NARROWEST, lp, 1, &precharge_reason));
+    }
+    for name in ["MNI1", "MNI2"] {
+        devices.push(device(name, MosKind::N, NARROWEST, ln, 1, gate_reason));
+    }
+    for name in ["MPI1", "MPI2"] {
+        devices.push(device(name, MosKind::P, NARROWEST, lp, 1, gate_reason));
     }
     for name in ["MNA", "MNB", "MNC", "MND"] {
         devices.push(device(name, MosKind::N, NARROWEST, ln, 1, gate_reason));
