@@ -846,7 +846,7 @@ impl Default for Cmp {
             decision_ns: 20.0,
             decision_mv: 1.0,
             decision_margin: 4.0,
-            wiring_ff: 5.0,
+            wiring_ff: 20.0,
             load_ff: 20.0,
         }
     }

@@ -23,28 +23,24 @@ fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
 pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let d = |name: &str, nets: [&str; 4]| device(sizing, name, nets);
 
-    // input pair either side of the clocked tail, on one strip
-    let pair = Stack::interleaved(
-        vec![
-            d("M1", ["NP", "INP", "TAIL", "VSS"])?,
-            d("MT", ["TAIL", "STB", "VSS", "VSS"])?,
-            d("M2", ["NN", "INN", "TAIL", "VSS"])?,
-        ],
-        vec![0, 1, 1, 2],
-    );
+    // input pair on one strip, sharing the tail node
+    let pair = Stack::series(vec![d("M1", ["NP", "INP", "TAIL", "VSS"])?, d("M2", ["NN", "INN", "TAIL", "VSS"])?]);
+    // Each side's devices mirror the other's about the pair, so that LN and LP reach their
+    // tracks in turn, and the precharge gates sit to the right, so that the STB track runs
+    // beside the inputs and the outputs rather than beside LN or LP.
     let nmos = vec![
-        pair,
+        Stack::series(vec![d("MNI1", ["SN", "LN", "VSS", "VSS"])?]),
         Stack::series(vec![d("M3", ["LN", "LP", "NP", "VSS"])?]),
+        pair,
+        Stack::series(vec![d("MT", ["TAIL", "STB", "VSS", "VSS"])?]),
         Stack::series(vec![d("M4", ["LP", "LN", "NN", "VSS"])?]),
-        Stack::series(vec![d("MNI1", ["SN", "LN", "VSS", "VSS"])?, d("MNI2", ["SP", "LP", "VSS", "VSS"])?]),
+        Stack::series(vec![d("MNI2", ["SP", "LP", "VSS", "VSS"])?]),
         Stack::series(vec![d("MNA", ["Y", "SP", "VSS", "VSS"])?, d("MNB", ["Y", "YN", "VSS", "VSS"])?]),
         Stack::series(vec![d("MNC", ["YN", "SN", "VSS", "VSS"])?, d("MND", ["YN", "Y", "VSS", "VSS"])?]),
     ];
     let pmos = vec![
+        Stack::series(vec![d("MPI1", ["SN", "LN", "VDD", "VDD"])?]),
         Stack::series(vec![d("M5", ["LN", "LP", "VDD", "VDD"])?, d("M6", ["LP", "LN", "VDD", "VDD"])?]),
-        Stack::series(vec![d("M7", ["LN", "STB", "VDD", "VDD"])?, d("M8", ["LP", "STB", "VDD", "VDD"])?]),
-        Stack::series(vec![d("M9", ["NP", "STB", "VDD", "VDD"])?, d("M10", ["NN", "STB", "VDD", "VDD"])?]),
-        Stack::series(vec![d("MPI1", ["SN", "LN", "VDD", "VDD"])?, d("MPI2", ["SP", "LP", "VDD", "VDD"])?]),
         Stack::interleaved(
             vec![
                 d("MPA", ["XY", "SP", "VDD", "VDD"])?,
@@ -54,6 +50,9 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
             ],
             vec![1, 0, 2, 3],
         ),
+        Stack::series(vec![d("M7", ["LN", "STB", "VDD", "VDD"])?, d("M8", ["LP", "STB", "VDD", "VDD"])?]),
+        Stack::series(vec![d("M9", ["NP", "STB", "VDD", "VDD"])?, d("M10", ["NN", "STB", "VDD", "VDD"])?]),
+        Stack::series(vec![d("MPI2", ["SP", "LP", "VDD", "VDD"])?]),
     ];
     Ok(Plan {
         name: "cmp".into(),

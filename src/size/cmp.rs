@@ -14,9 +14,6 @@ use std::path::Path;
 const NARROWEST: f64 = 1.0;
 const WIDEST: f64 = 5.0;
 
-/// Step of the latch width search, in um.
-const LATCH_STEP: f64 = 0.5;
-
 /// Every device of the comparator, in the order of the sizing.
 pub const DEVICES: [&str; 23] = [
     "M1", "M2", "MT", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MNI1", "MNI2", "MPI1", "MPI2", "MNA", "MNB",
@@ -154,7 +151,8 @@ pub fn offset_bar(cmp: &Cmp, caps: &Caps) -> Result<(f64, String), String> {
 /// The bias at which a device sits at `vgs`, found by bisection over gm/ID.
 pub fn at_vgs(table: &Table, vgs: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
     let point = |gm_id: f64| table.at(gm_id, finger_um, l_um, vsb, vds);
-    let steps: Vec<f64> = (2..=800).map(|k| k as f64 * 0.05).collect();
+    // gm/ID on a geometric grid, since a device in triode at a high VGS sits near 0.2
+    let steps: Vec<f64> = (0..=260).map(|k| 0.02 * 1.03f64.powi(k)).collect();
     let mut bracket = None;
     let mut previous: Option<(f64, f64)> = None;
     for &gm_id in &steps {
@@ -179,16 +177,23 @@ pub fn at_vgs(table: &Table, vgs: f64, finger_um: f64, l_um: f64, vsb: f64, vds:
     point(0.5 * (low + high))
 }
 
-/// Widths in um of the device groups that the decision time depends on.
+/// Sizes in um of the device groups that the decision time depends on.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Widths {
     pub pair: f64,
     pub pair_l: f64,
+    pub tail: f64,
+    pub tail_l: f64,
     pub latch_n: f64,
     pub latch_p: f64,
     pub gate_n: f64,
     pub gate_p: f64,
 }
+
+/// Highest VGS at which the tail is read. Its gate sits at VDD, but the tables blend sweeps of
+/// neighbouring VDS whose least gm/ID differ, so a device in triode cannot be read much above
+/// 3 V. At tt and ff_cold the tail's current reads low, and their decision times high.
+const TOP_VGS: f64 = 3.0;
 
 /// The decision time of the hand model at one corner, in ns, by its three parts.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -201,6 +206,10 @@ pub struct Decision {
     pub latch: f64,
     /// gain from the input to the latch nodes' difference at the end of the integration
     pub gain: f64,
+    /// the pair's gm/ID and current per side in uA, and the tail node in V
+    pub gm_id: f64,
+    pub current_ua: f64,
+    pub tail_v: f64,
     /// capacitance of one latch node, in fF
     pub node_ff: f64,
 }
@@ -224,12 +233,37 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     );
     let at = |e: String| format!("cmp at {}: {e}", corner.name);
 
-    // the pair at VCMX with the tail switch fully on
-    let pair = at_vgs(&corner.nmos, vcm, finger(widths.pair), widths.pair_l, 0.0, half).map_err(at)?;
+    // the tail node, where the pair's current meets what the tail carries in triode
+    let pair_at = |node: f64| {
+        at_vgs(&corner.nmos, vcm - node, finger(widths.pair), widths.pair_l, node, half - node)
+    };
+    let tail_at = |node: f64| at_vgs(&corner.nmos, corner.vdd.min(TOP_VGS), finger(widths.tail), widths.tail_l, 0.0, node);
+    let excess = |node: f64| -> Result<f64, String> {
+        Ok(2.0 * pair_at(node)?.id_per_um * widths.pair - tail_at(node)?.id_per_um * widths.tail)
+    };
+    // the highest node at which the tables still hold the pair, short of its weak-inversion peak
+    let mut high = vcm - 0.3;
+    while pair_at(high).is_err() && high > 0.1 {
+        high -= 0.01;
+    }
+    let mut low = 0.05;
+    if !(excess(low).map_err(at)? > 0.0 && excess(high).map_err(at)? < 0.0) {
+        return Err(at(format!("no tail node between {low} and {high} V balances the pair and the tail")));
+    }
+    for _ in 0..40 {
+        let middle = 0.5 * (low + high);
+        if excess(middle).map_err(at)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let tail_v = 0.5 * (low + high);
+    let pair = pair_at(tail_v).map_err(at)?;
     let current = pair.id_per_um * widths.pair;
     let gm_id = pair.gm_id;
 
-    // the latch devices and the NAND inputs at mid-rail
+    // the latch devices and the inverters' inputs at mid-rail
     let latch_n = at_vgs(&corner.nmos, half, finger(widths.latch_n), ln, 0.0, half).map_err(at)?;
     let latch_p = at_vgs(&corner.pmos, half, finger(widths.latch_p), lp, 0.0, half).map_err(at)?;
     let gate_n = at_vgs(&corner.nmos, half, finger(widths.gate_n), ln, 0.0, half).map_err(at)?;
@@ -249,19 +283,26 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     let start = gain * vin;
     let regenerate = if start >= half { 0.0 } else { node / gm * (half / start).ln() };
 
-    // the inverter lifts SN, the NOR pulls YN down, and Y rises through two pmos in series
+    // the inverter lifts SN while LN passes mid-rail, then the NOR pulls YN down and Y rises
+    // through two pmos in series, each gate driven from rail to rail
+    let rail = corner.vdd.min(TOP_VGS);
+    let driven_n = at_vgs(&corner.nmos, rail, finger(widths.gate_n), ln, 0.0, half).map_err(at)?;
+    let driven_p = at_vgs(&corner.pmos, rail, finger(widths.gate_p), lp, 0.0, half).map_err(at)?;
     let gates = gate_n.cgg_per_um * widths.gate_n + gate_p.cgg_per_um * widths.gate_p;
-    let pull_up = gate_p.id_per_um * widths.gate_p;
-    let pull_down = gate_n.id_per_um * widths.gate_n;
-    let inverter = (wiring + 2.0 * gates) * half / pull_up;
+    let inverter = (wiring + 2.0 * gates) * half / (gate_p.id_per_um * widths.gate_p);
     let output = cmp.load_ff * 1e-15 + wiring + 2.0 * gates;
-    let latch = inverter + output * half / pull_down + output * half / (pull_up / 2.0);
+    let fall = output * half / (driven_n.id_per_um * widths.gate_n);
+    let rise = output * half / (driven_p.id_per_um * widths.gate_p / 2.0);
+    let latch = inverter + fall + rise;
 
     let decision = Decision {
         integrate: integrate * 1e9,
         regenerate: regenerate * 1e9,
         latch: latch * 1e9,
         gain,
+        gm_id,
+        current_ua: current * 1e6,
+        tail_v,
         node_ff: node * 1e15,
     };
     if !decision.total().is_finite() || decision.total() <= 0.0 {
@@ -314,73 +355,95 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
         }
     );
 
-    // least latch width that keeps the slowest corner's decision under the bar over the margin
+    // longest tail that keeps the slowest corner's decision under the bar over the margin
+    // The tail sits in triode with its gate at VDD and sets the pair's current. The less
+    // current, the higher the pair's gm/ID and its gain gm/ID |VTP| ahead of the latch, which
+    // divides the latch's mismatch and the imbalance of the drawn latch nodes alike.
     let target = cmp.decision_ns / cmp.decision_margin;
     let vin = cmp.decision_mv * 1e-3;
-    let predict = |widths: &Widths| -> Result<BTreeMap<String, (Decision, f64)>, String> {
+    let longest = process.table_lengths(MosKind::N).1 as f64 / 1000.0;
+    let sized = |tail_l: f64| Widths {
+        pair: pair_w,
+        pair_l: ln,
+        tail: NARROWEST,
+        tail_l,
+        latch_n: NARROWEST,
+        latch_p: NARROWEST,
+        gate_n: NARROWEST,
+        gate_p: NARROWEST,
+    };
+    let predict = |tail_l: f64| -> Result<(BTreeMap<String, Decision>, String, Decision), String> {
         let mut out = BTreeMap::new();
         for corner in tables {
-            let decided = decision(corner, cmp, vcm, widths, vin)?;
-            out.insert(corner.name.clone(), (decided, corner.vdd));
+            out.insert(corner.name.clone(), decision(corner, cmp, vcm, &sized(tail_l), vin)?);
         }
-        Ok(out)
-    };
-    let slowest = |predicted: &BTreeMap<String, (Decision, f64)>| {
-        predicted
+        let (name, worst) = out
             .iter()
-            .map(|(name, (d, _))| (name.clone(), *d))
             .max_by(|a, b| a.1.total().total_cmp(&b.1.total()))
+            .map(|(n, d)| (n.clone(), *d))
+            .ok_or("cmp: the spec has no corners")?;
+        Ok((out, name, worst))
     };
-    let mut chosen = None;
-    let mut latch_w = NARROWEST;
-    while latch_w <= WIDEST + 1e-9 {
-        let widths = Widths {
-            pair: pair_w,
-            pair_l: ln,
-            latch_n: latch_w,
-            latch_p: latch_w,
-            gate_n: NARROWEST,
-            gate_p: NARROWEST,
-        };
-        let predicted = predict(&widths)?;
-        let (name, worst) = slowest(&predicted).ok_or("cmp: the spec has no corners")?;
-        if worst.total() <= target {
-            chosen = Some((widths, predicted, name, worst));
-            break;
+    let meets = |tail_l: f64| -> Result<bool, String> { Ok(predict(tail_l)?.2.total() <= target) };
+    let tail_l = if meets(longest)? {
+        longest
+    } else if !meets(ln)? {
+        return Err(format!(
+            "cmp: even a tail of the least length decides {} mV in more than {target:.2} ns at some corner",
+            cmp.decision_mv
+        ));
+    } else {
+        let (mut short, mut long) = (on_grid(ln), on_grid(longest));
+        while long - short > crate::pdk::GRID {
+            let middle = (short + long) / 2 / crate::pdk::GRID * crate::pdk::GRID;
+            if meets(um(middle))? {
+                short = middle;
+            } else {
+                long = middle;
+            }
         }
-        latch_w += LATCH_STEP;
-    }
-    let (widths, predicted, corner, worst) = chosen.ok_or(format!(
-        "cmp: no latch up to {WIDEST} um decides {} mV within {target:.2} ns at every corner",
-        cmp.decision_mv
-    ))?;
-    let latch_reason = format!(
-        "least width that decides {} mV within {} ns / {} = {target:.2} ns at the slowest corner, {corner}: \
-         {:.2} ns to integrate |VTP| on {:.1} fF, {:.2} ns to regenerate from a gain of {:.2}, {:.2} ns through the inverter and the SR latch",
-        cmp.decision_mv,
-        cmp.decision_ns,
-        cmp.decision_margin,
+        um(short)
+    };
+    let widths = sized(tail_l);
+    let (predicted, corner, worst) = predict(tail_l)?;
+    let timing = format!(
+        "{:.2} ns to integrate |VTP| on {:.1} fF at {:.2} uA a side (gm/ID {:.1}), {:.2} ns to regenerate from a gain \
+         of {:.2}, {:.2} ns through the inverter and the SR latch",
         worst.integrate,
         worst.node_ff,
+        worst.current_ua,
+        worst.gm_id,
         worst.regenerate,
         worst.gain,
         worst.latch
     );
-    reasons.push(format!("decision: {latch_reason}"));
+    let tail_reason = format!(
+        "{} tail that decides {} mV within {} ns / {} = {target:.2} ns at the slowest corner, {corner}: {timing}",
+        if tail_l == longest { "the tables' longest" } else { "longest" },
+        cmp.decision_mv,
+        cmp.decision_ns,
+        cmp.decision_margin,
+    );
+    reasons.push(format!("decision: {tail_reason}"));
+    let latch_reason = format!(
+        "the tables' least finger at the least L: regeneration takes {:.2} ns of the decision at {corner}, and a \
+         wider latch loads LN and LP by as much as it adds gm",
+        worst.regenerate
+    );
 
     // predicted offset at tt
     let tt = tables
         .iter()
         .find(|c| c.name == "tt")
         .ok_or("cmp: the offset is predicted at tt, and there are no tt tables")?;
-    let pair_point = at_vgs(&tt.nmos, vcm, finger(widths.pair), widths.pair_l, 0.0, tt.vdd / 2.0)?;
-    let tt_gain = predicted["tt"].0.gain;
-    let sigma = offset_sigma(mismatch, &widths, (ln, lp), pair_point.gm_id, tt_gain);
+    let at_tt = predicted.get(&tt.name).ok_or("cmp: no prediction at tt")?;
+    let tt_gain = at_tt.gain;
+    let sigma = offset_sigma(mismatch, &widths, (ln, lp), at_tt.gm_id, tt_gain);
     reasons.push(format!(
         "offset: sigma {:.1} mV predicted at tt (pair gm/ID {:.2}, gain {:.2} ahead of the latch), 3 sigma {:.1} mV \
          against the bar's {:.1} mV",
         sigma * 1e3,
-        pair_point.gm_id,
+        at_tt.gm_id,
         tt_gain,
         3.0 * sigma * 1e3,
         bar * 1e3
@@ -412,11 +475,10 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     );
     let gate_reason = "the tables' least finger at the least L: the inverters' and the SR latch's part of the decision time \
                        is counted above";
-    let tail_reason = "two fingers of the pair's, so that the switch's drop leaves the pair its VGS";
     let mut devices = vec![
         device("M1", MosKind::N, pair_w, ln, 1, &pair_reason),
         device("M2", MosKind::N, pair_w, ln, 1, &pair_reason),
-        device("MT", MosKind::N, 2.0 * pair_w, ln, 2, tail_reason),
+        device("MT", MosKind::N, widths.tail, widths.tail_l, 1, &tail_reason),
     ];
     for (name, kind, w, l) in [
         ("M3", MosKind::N, widths.latch_n, ln),
@@ -444,7 +506,7 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     Ok(Sizing {
         offset_bar_mv: bar * 1e3,
         sigma_mv: sigma * 1e3,
-        decision_ns: predicted.iter().map(|(k, (d, _))| (k.clone(), d.total())).collect(),
+        decision_ns: predicted.iter().map(|(k, d)| (k.clone(), d.total())).collect(),
         reasons,
         devices,
     })
