@@ -277,8 +277,13 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     let gm = latch_n.gm_id * latch_n.id_per_um * widths.latch_n + latch_p.gm_id * latch_p.id_per_um * widths.latch_p;
 
     // integrate, then regenerate from the difference built so far
+    // The pair's drain node starts precharged to VDD and must fall by VTN before the latch
+    // nmos conducts, and then falls with the latch node, so the pair's current discharges
+    // both. Half the wiring allowance is taken for the drain node.
     let vtp = latch_p.vt.abs();
-    let integrate = node * vtp / current;
+    let vtn = latch_n.vt.abs();
+    let drain = latch_n.cgg_per_um * widths.latch_n + pair.cgg_per_um * widths.pair / 2.0 + wiring / 2.0;
+    let integrate = (drain * vtn + (node + drain) * vtp) / current;
     let gain = gm_id * vtp;
     let start = gain * vin;
     let regenerate = if start >= half { 0.0 } else { node / gm * (half / start).ln() };
