@@ -1,8 +1,8 @@
 cmp supply current with the clock stopped
 
 * STB held low (precharged), then held high after a decision with INP 300 mV above INN,
-* each state solved as an operating point. The nodesets pick the latched state, and the
-* precharged one has no other solution.
+* each state solved as an operating point. The nodesets pick the latched state. The SR latch
+* may hold either state while STB is low, which leaks alike.
 .param vcm = 1.5
 Vinn inn 0 {vcm}
 Vinp inp 0 {vcm + 0.3}
@@ -26,9 +26,9 @@ set num_threads=1
 * precharged, with the SR latch holding
 op
 let leak_low_pa = i(vmeas) * 1e12
-let low_y = v(y)
+let low_ok = (v(xdut.ln) gt half) * (v(xdut.lp) gt half) * (abs(v(y) - v(yn)) gt half)
 set leak_low = "$&leak_low_pa"
-set low_y = "$&low_y"
+set low_ok = "$&low_ok"
 
 * latched after the decision
 alter vstb dc = $&vdd_run
@@ -36,7 +36,7 @@ op
 let leak_high_pa = i(vmeas) * 1e12
 let high_ln = v(xdut.ln)
 let high_y = v(y)
-let held = ($low_y gt half) * (high_y gt half) * (high_ln lt half)
+let held = $low_ok * (high_y gt half) * (high_ln lt half)
 let leak_low_pa = $leak_low
 echo "held = $&held"
 if held eq 1
