@@ -87,7 +87,7 @@ peer: tool
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r checks/peer.py -rd skold=$(SKOLD) -rd out=build/doc/peer-pcells.md -rd pending=signoff/pending
 
 # each block's shortest bench at the six crossings of the locked corners, outside CI
-CROSSING_BENCHES := ota_gain tswitch_inj
+CROSSING_BENCHES := ota_gain tswitch_inj cmp_decide cmp_leak
 crossings: views $(VENV_STAMP)
 	$(PYTHON) studies/crossings.py $(CROSSING_BENCHES) --jobs 2
 
