@@ -38,7 +38,10 @@ fn with(old: &str, new: &str) -> String {
 fn rejects(text: &str, expected: &str) {
     match parse(text, "case") {
         Ok(_) => panic!("accepted a spec that should fail with '{expected}'"),
-        Err(message) => assert!(message.contains(expected), "'{message}' does not say '{expected}'"),
+        Err(message) => assert!(
+            message.contains(expected),
+            "'{message}' does not say '{expected}'"
+        ),
     }
 }
 
@@ -53,17 +56,38 @@ fn cmp_section_takes_its_limits() {
 
     println!("cmp limits just inside and just past");
     parse(&with("headroom_share = 0.25", "headroom_share = 1.0"), "case").unwrap();
-    rejects(&with("headroom_share = 0.25", "headroom_share = 1.01"), "cmp.headroom_share = 1.01");
-    rejects(&with("headroom_share = 0.25", "headroom_share = 0.0"), "cmp.headroom_share = 0");
-    rejects(&with("pair_share = 0.5", "pair_share = -0.1"), "cmp.pair_share = -0.1");
+    rejects(
+        &with("headroom_share = 0.25", "headroom_share = 1.01"),
+        "cmp.headroom_share = 1.01",
+    );
+    rejects(
+        &with("headroom_share = 0.25", "headroom_share = 0.0"),
+        "cmp.headroom_share = 0",
+    );
+    rejects(
+        &with("pair_share = 0.5", "pair_share = -0.1"),
+        "cmp.pair_share = -0.1",
+    );
     parse(&with("decision_margin = 4.0", "decision_margin = 1.0"), "case").unwrap();
-    rejects(&with("decision_margin = 4.0", "decision_margin = 0.99"), "cmp.decision_margin = 0.99");
-    rejects(&with("decision_ns = 20.0", "decision_ns = 0.0"), "cmp.decision_ns = 0");
-    rejects(&with("wiring_ff = 20.0", "wiring_ff = -0.01"), "cmp.wiring_ff = -0.01");
+    rejects(
+        &with("decision_margin = 4.0", "decision_margin = 0.99"),
+        "cmp.decision_margin = 0.99",
+    );
+    rejects(
+        &with("decision_ns = 20.0", "decision_ns = 0.0"),
+        "cmp.decision_ns = 0",
+    );
+    rejects(
+        &with("wiring_ff = 20.0", "wiring_ff = -0.01"),
+        "cmp.wiring_ff = -0.01",
+    );
     parse(&with("load_ff = 20.0", "load_ff = 0.0"), "case").unwrap();
 
     println!("cmp section with an unknown or garbled key");
-    rejects(&with("load_ff = 20.0", "load_ff = 20.0\nspeed = 3"), "unknown field `speed`");
+    rejects(
+        &with("load_ff = 20.0", "load_ff = 20.0\nspeed = 3"),
+        "unknown field `speed`",
+    );
     rejects(&with("decision_mv = 1.0", "decision_mv = \"one\""), "case line");
 }
 
@@ -85,16 +109,31 @@ fn mismatch_is_read_from_the_kit_and_refuses_bad_text() {
     assert_eq!((kit.vt(MosKind::N), kit.vt(MosKind::P)), (0.007, 0.0045));
 
     let cases = [
-        (MISMATCH.replace(".param sg13g2_hv_pmos_factuo_mm  = 0.004\n", ""), "no .param sg13g2_hv_pmos_factuo_mm"),
-        (MISMATCH.replace("= 0.0045", "= 0.0o45"), "sg13g2_hv_pmos_delvto_mm = 0.0o45 is not a number"),
-        (MISMATCH.replace("= 0.007", "= 0"), "sg13g2_hv_nmos_delvto_mm = 0 is not positive"),
-        (format!("{MISMATCH}.param sg13g2_hv_nmos_delvto_mm = 0.008\n"), "sg13g2_hv_nmos_delvto_mm is set twice"),
+        (
+            MISMATCH.replace(".param sg13g2_hv_pmos_factuo_mm  = 0.004\n", ""),
+            "no .param sg13g2_hv_pmos_factuo_mm",
+        ),
+        (
+            MISMATCH.replace("= 0.0045", "= 0.0o45"),
+            "sg13g2_hv_pmos_delvto_mm = 0.0o45 is not a number",
+        ),
+        (
+            MISMATCH.replace("= 0.007", "= 0"),
+            "sg13g2_hv_nmos_delvto_mm = 0 is not positive",
+        ),
+        (
+            format!("{MISMATCH}.param sg13g2_hv_nmos_delvto_mm = 0.008\n"),
+            "sg13g2_hv_nmos_delvto_mm is set twice",
+        ),
         (String::new(), "no .param sg13g2_hv_nmos_delvto_mm"),
     ];
     for (text, expected) in cases {
         println!("mismatch text that must fail with '{expected}'");
         let message = cmp::parse_mismatch(&text, "case").unwrap_err();
-        assert!(message.contains(expected), "'{message}' does not say '{expected}'");
+        assert!(
+            message.contains(expected),
+            "'{message}' does not say '{expected}'"
+        );
     }
     let missing = cmp::read_mismatch(&root().join("tests/cases")).unwrap_err();
     assert!(missing.contains("cannot read"), "{missing}");
@@ -134,7 +173,10 @@ fn offset_bar_takes_the_least_room_that_the_swing_leaves() {
     let tight = range("ota2", "ff_cold", 3.6, 0.3, 2.8);
     let ota1 = range("ota1", "ss_hot", 3.0, 1.4, 1.6);
     let cmp = spec().cmp;
-    for order in [vec![roomy.clone(), tight.clone(), ota1.clone()], vec![ota1.clone(), tight.clone(), roomy.clone()]] {
+    for order in [
+        vec![roomy.clone(), tight.clone(), ota1.clone()],
+        vec![ota1.clone(), tight.clone(), roomy.clone()],
+    ] {
         println!("offset bar over ota2 ranges in either order");
         let (bar, reason) = cmp::offset_bar(&cmp, &caps_with(order)).unwrap();
         // ff_cold: 1.2 V of room less 0.72 V is 0.48 V; tt: 1.3 V less 0.66 V is 0.64 V
@@ -196,7 +238,10 @@ fn vgs_lookup_lands_on_its_target_and_refuses_the_unreachable() {
         assert!((point.vgs - vgs).abs() < 1e-4, "{} against {vgs}", point.vgs);
     }
     let message = cmp::at_vgs(&tt.nmos, 4.0, 1.0, 0.45, 0.0, 1.65).unwrap_err();
-    assert!(message.contains("no bias of the tables sits at VGS 4.000"), "{message}");
+    assert!(
+        message.contains("no bias of the tables sits at VGS 4.000"),
+        "{message}"
+    );
 }
 
 // sizing
@@ -208,7 +253,10 @@ fn sizing_meets_its_own_targets_and_matches_make_size() {
     let tables = tables(&spec);
     println!("sizing the comparator from build/sizing.json's capacitors");
     let sized = cmp::size(&spec, &file.caps, &tables, &kit_mismatch()).unwrap();
-    assert_eq!(sized.devices, file.cmp.devices, "build/sizing.json holds another comparator: run make size");
+    assert_eq!(
+        sized.devices, file.cmp.devices,
+        "build/sizing.json holds another comparator: run make size"
+    );
     assert!((sized.offset_bar_mv - file.cmp.offset_bar_mv).abs() < 1e-9);
     assert!((sized.sigma_mv - file.cmp.sigma_mv).abs() < 1e-9);
 
@@ -216,7 +264,10 @@ fn sizing_meets_its_own_targets_and_matches_make_size() {
     assert_eq!(names, DEVICES);
     for device in &sized.devices {
         assert!(!device.reason.is_empty(), "{} has no reason", device.name);
-        let (limits, finger) = (spec.process.device(device.kind), device.w_um / device.fingers as f64);
+        let (limits, finger) = (
+            spec.process.device(device.kind),
+            device.w_um / device.fingers as f64,
+        );
         assert!(finger * 1000.0 >= limits.min_w as f64 - 1e-6, "{}", device.name);
     }
     let target = spec.cmp.decision_ns / spec.cmp.decision_margin;
@@ -277,15 +328,26 @@ fn plan_holds_every_sized_device_and_sets_y_from_inp() {
 
     // INP's device drains the latch node whose inverter resets YN, which lets Y rise
     println!("following INP to Y");
-    let device = |test: &dyn Fn(&skold::netlist::Mos) -> bool| circuit.devices.iter().find(|m| test(m)).unwrap();
+    let device =
+        |test: &dyn Fn(&skold::netlist::Mos) -> bool| circuit.devices.iter().find(|m| test(m)).unwrap();
     let input = device(&|m| m.gate == "INP");
     let latch = device(&|m| m.kind == MosKind::N && m.source == input.drain && m.drain != input.drain);
-    let inverter = device(&|m| m.kind == MosKind::N && m.gate == latch.drain && m.drain != "VSS" && m.source == "VSS"
-        || m.kind == MosKind::N && m.gate == latch.drain && m.source != "VSS" && m.drain == "VSS");
-    let output = if inverter.drain == "VSS" { &inverter.source } else { &inverter.drain };
+    let inverter = device(&|m| {
+        m.kind == MosKind::N && m.gate == latch.drain && m.drain != "VSS" && m.source == "VSS"
+            || m.kind == MosKind::N && m.gate == latch.drain && m.source != "VSS" && m.drain == "VSS"
+    });
+    let output = if inverter.drain == "VSS" {
+        &inverter.source
+    } else {
+        &inverter.drain
+    };
     let reset = device(&|m| m.kind == MosKind::N && &m.gate == output);
     assert_eq!(reset.drain, "YN");
-    let pull_up: Vec<_> = circuit.devices.iter().filter(|m| m.kind == MosKind::P && m.gate == "YN").collect();
+    let pull_up: Vec<_> = circuit
+        .devices
+        .iter()
+        .filter(|m| m.kind == MosKind::P && m.gate == "YN")
+        .collect();
     assert!(pull_up.iter().any(|m| m.drain == "Y"), "YN low does not lift Y");
 
     println!("drawing the plan");

@@ -23,11 +23,14 @@ fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
 pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
     let d = |name: &str, nets: [&str; 4]| device(sizing, name, nets);
 
-    // input pair on one strip, sharing the tail node
-    let pair = Stack::series(vec![d("M1", ["NP", "INP", "TAIL", "VSS"])?, d("M2", ["NN", "INN", "TAIL", "VSS"])?]);
-    // Each side's devices mirror the other's about the pair, so that LN and LP reach their
-    // tracks in turn, and the precharge gates sit to the right, so that the STB track runs
-    // beside the inputs and the outputs rather than beside LN or LP.
+    // draw the input pair on one strip, sharing the tail node
+    let pair = Stack::series(vec![
+        d("M1", ["NP", "INP", "TAIL", "VSS"])?,
+        d("M2", ["NN", "INN", "TAIL", "VSS"])?,
+    ]);
+    // Place each side's latch devices either side of the pair, and the precharge gates right of
+    // the SR latch's, so that the STB tracks run beside the inputs and the SR latch's nets
+    // rather than beside LN or LP.
     let nmos = vec![
         Stack::series(vec![d("MNI1", ["SN", "LN", "VSS", "VSS"])?]),
         Stack::series(vec![d("M3", ["LN", "LP", "NP", "VSS"])?]),
@@ -35,12 +38,21 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
         Stack::series(vec![d("MT", ["TAIL", "STB", "VSS", "VSS"])?]),
         Stack::series(vec![d("M4", ["LP", "LN", "NN", "VSS"])?]),
         Stack::series(vec![d("MNI2", ["SP", "LP", "VSS", "VSS"])?]),
-        Stack::series(vec![d("MNA", ["Y", "SP", "VSS", "VSS"])?, d("MNB", ["Y", "YN", "VSS", "VSS"])?]),
-        Stack::series(vec![d("MNC", ["YN", "SN", "VSS", "VSS"])?, d("MND", ["YN", "Y", "VSS", "VSS"])?]),
+        Stack::series(vec![
+            d("MNA", ["Y", "SP", "VSS", "VSS"])?,
+            d("MNB", ["Y", "YN", "VSS", "VSS"])?,
+        ]),
+        Stack::series(vec![
+            d("MNC", ["YN", "SN", "VSS", "VSS"])?,
+            d("MND", ["YN", "Y", "VSS", "VSS"])?,
+        ]),
     ];
     let pmos = vec![
         Stack::series(vec![d("MPI1", ["SN", "LN", "VDD", "VDD"])?]),
-        Stack::series(vec![d("M5", ["LN", "LP", "VDD", "VDD"])?, d("M6", ["LP", "LN", "VDD", "VDD"])?]),
+        Stack::series(vec![
+            d("M5", ["LN", "LP", "VDD", "VDD"])?,
+            d("M6", ["LP", "LN", "VDD", "VDD"])?,
+        ]),
         Stack::interleaved(
             vec![
                 d("MPA", ["XY", "SP", "VDD", "VDD"])?,
@@ -50,13 +62,21 @@ pub fn plan(sizing: &Sizing) -> Result<Plan, String> {
             ],
             vec![1, 0, 2, 3],
         ),
-        Stack::series(vec![d("M7", ["LN", "STB", "VDD", "VDD"])?, d("M8", ["LP", "STB", "VDD", "VDD"])?]),
-        Stack::series(vec![d("M9", ["NP", "STB", "VDD", "VDD"])?, d("M10", ["NN", "STB", "VDD", "VDD"])?]),
+        Stack::series(vec![
+            d("M7", ["LN", "STB", "VDD", "VDD"])?,
+            d("M8", ["LP", "STB", "VDD", "VDD"])?,
+        ]),
+        Stack::series(vec![
+            d("M9", ["NP", "STB", "VDD", "VDD"])?,
+            d("M10", ["NN", "STB", "VDD", "VDD"])?,
+        ]),
         Stack::series(vec![d("MPI2", ["SP", "LP", "VDD", "VDD"])?]),
     ];
     Ok(Plan {
         name: "cmp".into(),
-        ports: ["INP", "INN", "STB", "Y", "YN", "VDD", "VSS"].map(String::from).to_vec(),
+        ports: ["INP", "INN", "STB", "Y", "YN", "VDD", "VSS"]
+            .map(String::from)
+            .to_vec(),
         nmos,
         pmos,
         ring_net: "VSS".into(),

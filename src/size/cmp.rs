@@ -16,8 +16,8 @@ const WIDEST: f64 = 5.0;
 
 /// Every device of the comparator, in the order of the sizing.
 pub const DEVICES: [&str; 23] = [
-    "M1", "M2", "MT", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MNI1", "MNI2", "MPI1", "MPI2", "MNA", "MNB",
-    "MNC", "MND", "MPA", "MPB", "MPC", "MPD",
+    "M1", "M2", "MT", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MNI1", "MNI2", "MPI1", "MPI2", "MNA",
+    "MNB", "MNC", "MND", "MPA", "MPB", "MPC", "MPD",
 ];
 
 /// One sized device with the reason for its size.
@@ -149,7 +149,14 @@ pub fn offset_bar(cmp: &Cmp, caps: &Caps) -> Result<(f64, String), String> {
 }
 
 /// The bias at which a device sits at `vgs`, found by bisection over gm/ID.
-pub fn at_vgs(table: &Table, vgs: f64, finger_um: f64, l_um: f64, vsb: f64, vds: f64) -> Result<Point, String> {
+pub fn at_vgs(
+    table: &Table,
+    vgs: f64,
+    finger_um: f64,
+    l_um: f64,
+    vsb: f64,
+    vds: f64,
+) -> Result<Point, String> {
     let point = |gm_id: f64| table.at(gm_id, finger_um, l_um, vsb, vds);
     // gm/ID on a geometric grid, since a device in triode at a high VGS sits near 0.2
     let steps: Vec<f64> = (0..=260).map(|k| 0.02 * 1.03f64.powi(k)).collect();
@@ -165,7 +172,9 @@ pub fn at_vgs(table: &Table, vgs: f64, finger_um: f64, l_um: f64, vsb: f64, vds:
         }
         previous = Some((gm_id, found.vgs));
     }
-    let (mut low, mut high) = bracket.ok_or(format!("no bias of the tables sits at VGS {vgs:.3} V at L {l_um} um"))?;
+    let (mut low, mut high) = bracket.ok_or(format!(
+        "no bias of the tables sits at VGS {vgs:.3} V at L {l_um} um"
+    ))?;
     for _ in 0..40 {
         let middle = 0.5 * (low + high);
         if (point(low)?.vgs - vgs) * (point(middle)?.vgs - vgs) <= 0.0 {
@@ -225,7 +234,13 @@ fn finger(w: f64) -> f64 {
 }
 
 /// The hand model of the decision time at one corner for an input of `vin` V.
-pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin: f64) -> Result<Decision, String> {
+pub fn decision(
+    corner: &CornerTables,
+    cmp: &Cmp,
+    vcm: f64,
+    widths: &Widths,
+    vin: f64,
+) -> Result<Decision, String> {
     let half = corner.vdd / 2.0;
     let (ln, lp) = (
         Process::Sg13g2Hv.device(MosKind::N).min_l as f64 / 1000.0,
@@ -233,22 +248,41 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     );
     let at = |e: String| format!("cmp at {}: {e}", corner.name);
 
-    // the tail node, where the pair's current meets what the tail carries in triode
+    // find the tail node, where the pair's current meets what the tail carries in triode
     let pair_at = |node: f64| {
-        at_vgs(&corner.nmos, vcm - node, finger(widths.pair), widths.pair_l, node, half - node)
+        at_vgs(
+            &corner.nmos,
+            vcm - node,
+            finger(widths.pair),
+            widths.pair_l,
+            node,
+            half - node,
+        )
     };
-    let tail_at = |node: f64| at_vgs(&corner.nmos, corner.vdd.min(TOP_VGS), finger(widths.tail), widths.tail_l, 0.0, node);
+    let tail_at = |node: f64| {
+        at_vgs(
+            &corner.nmos,
+            corner.vdd.min(TOP_VGS),
+            finger(widths.tail),
+            widths.tail_l,
+            0.0,
+            node,
+        )
+    };
     let excess = |node: f64| -> Result<f64, String> {
         Ok(2.0 * pair_at(node)?.id_per_um * widths.pair - tail_at(node)?.id_per_um * widths.tail)
     };
-    // the highest node at which the tables still hold the pair, short of its weak-inversion peak
+    // start from the highest node at which the tables still hold the pair, short of its
+    // weak-inversion peak
     let mut high = vcm - 0.3;
     while pair_at(high).is_err() && high > 0.1 {
         high -= 0.01;
     }
     let mut low = 0.05;
     if !(excess(low).map_err(at)? > 0.0 && excess(high).map_err(at)? < 0.0) {
-        return Err(at(format!("no tail node between {low} and {high} V balances the pair and the tail")));
+        return Err(at(format!(
+            "no tail node between {low} and {high} V balances the pair and the tail"
+        )));
     }
     for _ in 0..40 {
         let middle = 0.5 * (low + high);
@@ -263,7 +297,7 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     let current = pair.id_per_um * widths.pair;
     let gm_id = pair.gm_id;
 
-    // the latch devices and the inverters' inputs at mid-rail
+    // read the latch devices and the inverters' inputs at mid-rail
     let latch_n = at_vgs(&corner.nmos, half, finger(widths.latch_n), ln, 0.0, half).map_err(at)?;
     let latch_p = at_vgs(&corner.pmos, half, finger(widths.latch_p), lp, 0.0, half).map_err(at)?;
     let gate_n = at_vgs(&corner.nmos, half, finger(widths.gate_n), ln, 0.0, half).map_err(at)?;
@@ -274,7 +308,8 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
         + gate_n.cgg_per_um * widths.gate_n
         + gate_p.cgg_per_um * widths.gate_p
         + wiring;
-    let gm = latch_n.gm_id * latch_n.id_per_um * widths.latch_n + latch_p.gm_id * latch_p.id_per_um * widths.latch_p;
+    let gm = latch_n.gm_id * latch_n.id_per_um * widths.latch_n
+        + latch_p.gm_id * latch_p.id_per_um * widths.latch_p;
 
     // integrate, then regenerate from the difference built so far
     // The pair's drain node starts precharged to VDD and must fall by VTN before the latch
@@ -286,10 +321,14 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
     let integrate = (drain * vtn + (node + drain) * vtp) / current;
     let gain = gm_id * vtp;
     let start = gain * vin;
-    let regenerate = if start >= half { 0.0 } else { node / gm * (half / start).ln() };
+    let regenerate = if start >= half {
+        0.0
+    } else {
+        node / gm * (half / start).ln()
+    };
 
-    // the inverter lifts SN while LN passes mid-rail, then the NOR pulls YN down and Y rises
-    // through two pmos in series, each gate driven from rail to rail
+    // carry the decision to Y: the inverter lifts SN while LN passes mid-rail, then the NOR
+    // pulls YN down and Y rises through two pmos in series, each gate driven rail to rail
     let rail = corner.vdd.min(TOP_VGS);
     let driven_n = at_vgs(&corner.nmos, rail, finger(widths.gate_n), ln, 0.0, half).map_err(at)?;
     let driven_p = at_vgs(&corner.pmos, rail, finger(widths.gate_p), lp, 0.0, half).map_err(at)?;
@@ -311,14 +350,23 @@ pub fn decision(corner: &CornerTables, cmp: &Cmp, vcm: f64, widths: &Widths, vin
         node_ff: node * 1e15,
     };
     if !decision.total().is_finite() || decision.total() <= 0.0 {
-        return Err(at(format!("the hand model gives a decision time of {} ns", decision.total())));
+        return Err(at(format!(
+            "the hand model gives a decision time of {} ns",
+            decision.total()
+        )));
     }
     Ok(decision)
 }
 
 /// One sigma of the input-referred offset in V: the pair's threshold and current factor, and
 /// the latch's thresholds divided by the gain that the pair builds before the latch regenerates.
-pub fn offset_sigma(mismatch: &Mismatch, widths: &Widths, latch_l: (f64, f64), pair_gm_id: f64, gain: f64) -> f64 {
+pub fn offset_sigma(
+    mismatch: &Mismatch,
+    widths: &Widths,
+    latch_l: (f64, f64),
+    pair_gm_id: f64,
+    gain: f64,
+) -> f64 {
     let pair_area = widths.pair * widths.pair_l;
     let pair_vt = 2.0 * mismatch.vt_n.powi(2) / pair_area;
     let pair_beta = 2.0 * (mismatch.beta_n / pair_gm_id).powi(2) / pair_area;
@@ -329,7 +377,12 @@ pub fn offset_sigma(mismatch: &Mismatch, widths: &Widths, latch_l: (f64, f64), p
 
 /// Size the comparator from its offset bar, the kit's mismatch and the decision time at the
 /// spec's corners.
-pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismatch) -> Result<Sizing, String> {
+pub fn size(
+    spec: &Spec,
+    caps: &Caps,
+    tables: &[CornerTables],
+    mismatch: &Mismatch,
+) -> Result<Sizing, String> {
     let cmp = &spec.cmp;
     let vcm = spec.ota2.vcm;
     let process = spec.process;
@@ -340,9 +393,12 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     let um = |nm: i64| nm as f64 / 1000.0;
     let mut reasons = Vec::new();
 
-    // offset bar and the pair's area
+    // take the offset bar and size the pair from it
     let (bar, bar_reason) = offset_bar(cmp, caps)?;
-    reasons.push(format!("offset bar {:.1} mV (|mean| + 3 sigma): {bar_reason}", bar * 1e3));
+    reasons.push(format!(
+        "offset bar {:.1} mV (|mean| + 3 sigma): {bar_reason}",
+        bar * 1e3
+    ));
     let sigma_pair = bar / 3.0 * cmp.pair_share.sqrt();
     let area = 2.0 * mismatch.vt_n.powi(2) / sigma_pair.powi(2);
     let wanted = area / ln;
@@ -360,7 +416,7 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
         }
     );
 
-    // longest tail that keeps the slowest corner's decision under the bar over the margin
+    // find the longest tail that keeps the slowest corner's decision under the bar over the margin
     // The tail sits in triode with its gate at VDD and sets the pair's current. The less
     // current, the higher the pair's gm/ID and its gain gm/ID |VTP| ahead of the latch, which
     // divides the latch's mismatch and the imbalance of the drawn latch nodes alike.
@@ -380,7 +436,10 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
     let predict = |tail_l: f64| -> Result<(BTreeMap<String, Decision>, String, Decision), String> {
         let mut out = BTreeMap::new();
         for corner in tables {
-            out.insert(corner.name.clone(), decision(corner, cmp, vcm, &sized(tail_l), vin)?);
+            out.insert(
+                corner.name.clone(),
+                decision(corner, cmp, vcm, &sized(tail_l), vin)?,
+            );
         }
         let (name, worst) = out
             .iter()
@@ -436,7 +495,7 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
         worst.regenerate
     );
 
-    // predicted offset at tt
+    // predict the offset at tt
     let tt = tables
         .iter()
         .find(|c| c.name == "tt")
@@ -461,8 +520,11 @@ pub fn size(spec: &Spec, caps: &Caps, tables: &[CornerTables], mismatch: &Mismat
         ));
     }
 
-    // precharge time at the slowest corner
-    let slow = tables.iter().find(|c| c.name == corner).ok_or("cmp: slowest corner lost")?;
+    // estimate the precharge time at the slowest corner
+    let slow = tables
+        .iter()
+        .find(|c| c.name == corner)
+        .ok_or("cmp: slowest corner lost")?;
     let precharge = at_vgs(&slow.pmos, slow.vdd, NARROWEST, lp, 0.0, slow.vdd / 2.0)?;
     let recharge_ns = worst.node_ff * 1e-15 * slow.vdd / (precharge.id_per_um * NARROWEST) * 1e9;
 
