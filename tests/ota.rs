@@ -193,7 +193,7 @@ fn bias_ratio_that_is_not_whole_fails_before_any_table() {
         (
             1.0,
             1.25,
-            "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 1.920000",
+            "ota1.alpha * ota1.tail_ua / 2 / ota1.ibp_ua = 1.800000",
         ),
     ] {
         println!("ibn_ua = {ibn}, ibp_ua = {ibp}");
@@ -559,6 +559,7 @@ fn sizing_file_names_every_ota_once() {
         caps: some_caps(),
         switches: Default::default(),
         mim: no_arrays(),
+        bias: Default::default(),
         cmp: Default::default(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
@@ -571,6 +572,7 @@ fn sizing_file_names_every_ota_once() {
         caps: some_caps(),
         switches: Default::default(),
         mim: no_arrays(),
+        bias: Default::default(),
         cmp: Default::default(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
@@ -599,6 +601,7 @@ fn sizing_predicts_at_the_spec_corners() {
         caps,
         otas,
         switches: Default::default(),
+        bias: Default::default(),
         cmp: Default::default(),
     };
     let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();

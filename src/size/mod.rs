@@ -8,6 +8,7 @@ pub mod ota;
 pub mod units;
 pub mod switch_check;
 pub mod switches;
+pub mod bias;
 
 use crate::netlist;
 use crate::pdk::{MosKind, Process};
@@ -27,6 +28,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub bias: bias::Sizing,
     pub cmp: cmp::Sizing,
 }
 
@@ -102,6 +104,7 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     let mismatch = cmp::read_mismatch(&units::kit_folder(spec.process))?;
     let cmp = cmp::size(spec, &caps, tables, &mismatch)?;
     Ok(SizingFile {
@@ -110,6 +113,7 @@ pub fn size(
         caps,
         switches,
         mim,
+        bias,
         cmp,
     })
 }
