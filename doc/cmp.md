@@ -17,7 +17,7 @@ RST is asserted, RST holds the bit.
 
 The inverters are there because a gate of the SR latch loads its input by a channel charge that
 depends on the latch's state. When the latch nodes drove NAND inputs directly, the schematic
-repeated its previous decision against 10 mV of input at ss_hot.
+decided for the state that the SR latch held, against 10 mV of input at ss_hot.
 
 ## Ports
 
@@ -88,7 +88,8 @@ The wiring also sets the speed and the charge. On the schematic at ss_hot the de
 ## Figures
 
 The figures below are from the `signoff run` named above, on the extracted cell, unless the
-table says otherwise.
+table says otherwise. The same run on the merge with main at commit e2912d8, which brings the
+bias cell, gave the same figures.
 
 | Figure | tt | ss_hot | ff_cold | Bar | Bench |
 |---|---|---|---|---|---|
