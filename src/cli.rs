@@ -103,12 +103,14 @@ fn generate(
     arrays: &crate::size::units::Arrays,
     bias: &crate::size::bias::Sizing,
     logic: Vec<layout::Drawn>,
+    cmp: &crate::size::cmp::Sizing,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
     drawn.push(layout::bias::draw(bias, spec.process)?);
     drawn.extend(logic);
+    drawn.push(layout::cmp::drawn(cmp, spec.process)?);
     files.push((
         out.join("benches").join("bias_loads.inc"),
         layout::bias::bench_values(spec, sizings, bias)?.into_bytes(),
@@ -175,6 +177,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let sizing = read_sizing_file(&sizing_path)?;
     let arrays = sizing.mim.clone();
     let bias = sizing.bias.clone();
+    let cmp = sizing.cmp.clone();
     arrays
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
@@ -183,7 +186,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let loads = crate::size::edrv::bench_values(&sizing.clkgen, &sizing.edrv);
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
     let out = flags.path("--out", "build");
-    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &bias, logic, &out)?;
+    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &bias, logic, &cmp, &out)?;
     files.push((out.join("benches").join("logic_loads.inc"), loads.into_bytes()));
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
@@ -347,6 +350,18 @@ fn size(args: &[String]) -> Result<(), String> {
             .capacitors
             .iter()
             .map(|c| format!("{} {:.3} pF", c.name, c.pf))
+            .collect::<Vec<_>>()
+            .join(", ")
+    );
+    crate::say!(
+        "size: cmp offset bar {:.1} mV, sigma {:.1} mV predicted, decision {}",
+        sized.cmp.offset_bar_mv,
+        sized.cmp.sigma_mv,
+        sized
+            .cmp
+            .decision_ns
+            .iter()
+            .map(|(c, t)| format!("{c} {t:.2} ns"))
             .collect::<Vec<_>>()
             .join(", ")
     );

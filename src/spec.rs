@@ -28,6 +28,8 @@ struct RawSpec {
     clkgen: Clkgen,
     #[serde(default)]
     edrv: Edrv,
+    #[serde(default)]
+    cmp: Cmp,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -403,7 +405,7 @@ impl Load {
 pub const COUNTING_NODES: [&str; 3] = ["DMID", "S", "P"];
 
 /// Cells that are not switches or capacitor arrays, whose names a switch cell may not take.
-pub const OTHER_CELLS: [&str; 6] = ["rbias", "ota1", "ota2", "bias", "clkgen", "edrv"];
+pub const OTHER_CELLS: [&str; 7] = ["rbias", "ota1", "ota2", "bias", "clkgen", "edrv", "cmp"];
 
 /// Whether a cell name belongs to a cell that is not a switch.
 fn taken(cell: &str) -> bool {
@@ -643,6 +645,7 @@ pub struct Spec {
     pub bias: Bias,
     pub clkgen: Clkgen,
     pub edrv: Edrv,
+    pub cmp: Cmp,
 }
 
 /// A corner of the locked limits.
@@ -762,6 +765,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         bias: raw.bias,
         clkgen: raw.clkgen,
         edrv: raw.edrv,
+        cmp: raw.cmp,
     };
 
     // the modulator section
@@ -822,6 +826,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     check_switching(&spec.switching, &spec.switches).map_err(fail)?;
     check_bias(&spec).map_err(fail)?;
     check_logic(&spec).map_err(fail)?;
+    check_cmp(&spec.cmp).map_err(fail)?;
     Ok(spec)
 }
 
@@ -1074,6 +1079,64 @@ fn check_logic(spec: &Spec) -> Result<(), String> {
             "clkgen.min_phase_ns {} with delay_ns {} and nonoverlap_ns {} does not fit half a cycle of {half_ns} ns",
             c.min_phase_ns, c.delay_ns, spec.switching.nonoverlap_ns
         ));
+    }
+    Ok(())
+}
+
+/// Targets of the comparator (skold architecture, section 3). Absent from a spec, it takes
+/// these values.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Cmp {
+    /// share of ota2's room beyond v2's swing that the comparator's offset, |mean| + 3 sigma,
+    /// may take, since the loop carries v2's mean to the comparator's threshold
+    pub headroom_share: f64,
+    /// share of the offset variance given to the input pair; the latch takes the rest
+    pub pair_share: f64,
+    /// longest time from STB rising to Y or YN at VDD/2, in ns
+    pub decision_ns: f64,
+    /// differential input at which the decision time holds, in mV
+    pub decision_mv: f64,
+    /// factor by which the predicted decision time at the slowest corner stays under the bar
+    pub decision_margin: f64,
+    /// wiring and junctions on each latch node, in fF
+    pub wiring_ff: f64,
+    /// load on Y and on YN, in fF
+    pub load_ff: f64,
+}
+
+impl Default for Cmp {
+    fn default() -> Cmp {
+        Cmp {
+            headroom_share: 0.25,
+            pair_share: 0.5,
+            decision_ns: 20.0,
+            decision_mv: 1.0,
+            decision_margin: 4.0,
+            wiring_ff: 20.0,
+            load_ff: 20.0,
+        }
+    }
+}
+
+fn check_cmp(cmp: &Cmp) -> Result<(), String> {
+    for (key, value) in [("headroom_share", cmp.headroom_share), ("pair_share", cmp.pair_share)] {
+        if !(value > 0.0 && value <= 1.0) {
+            return Err(format!("cmp.{key} = {value}: must lie above 0 and at most 1"));
+        }
+    }
+    for (key, value) in [("decision_ns", cmp.decision_ns), ("decision_mv", cmp.decision_mv)] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("cmp.{key} = {value}: must be positive"));
+        }
+    }
+    if !(cmp.decision_margin.is_finite() && cmp.decision_margin >= 1.0) {
+        return Err(format!("cmp.decision_margin = {}: must be at least 1", cmp.decision_margin));
+    }
+    for (key, value) in [("wiring_ff", cmp.wiring_ff), ("load_ff", cmp.load_ff)] {
+        if !(value.is_finite() && value >= 0.0) {
+            return Err(format!("cmp.{key} = {value}: must not be negative"));
+        }
     }
     Ok(())
 }

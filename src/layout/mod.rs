@@ -1,6 +1,7 @@
 // Layout generators
 
 pub mod clkgen;
+pub mod cmp;
 pub mod driver;
 pub mod edrv;
 pub mod geom;

@@ -1,6 +1,7 @@
 // Sizing
 
 pub mod caps;
+pub mod cmp;
 pub mod noise;
 pub mod check;
 pub mod ota;
@@ -32,6 +33,7 @@ pub struct SizingFile {
     pub bias: bias::Sizing,
     pub clkgen: clkgen::Clkgen,
     pub edrv: edrv::Edrv,
+    pub cmp: cmp::Sizing,
 }
 
 /// Load the tables of the given corners.
@@ -109,6 +111,8 @@ pub fn size(
     let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     let clkgen = clkgen::size(spec, tables, &switches)?;
     let edrv = edrv::size(spec, tables, &switches, &clkgen)?;
+    let mismatch = cmp::read_mismatch(&units::kit_folder(spec.process))?;
+    let cmp = cmp::size(spec, &caps, tables, &mismatch)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
@@ -118,6 +122,7 @@ pub fn size(
         bias,
         clkgen,
         edrv,
+        cmp,
     })
 }
 
