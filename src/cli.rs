@@ -101,11 +101,13 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    vcm: &crate::size::vcm::Vcm,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
+    drawn.extend(layout::vcm_cells(spec, vcm)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
         crate::size::units::bench_values(&arrays.arrays).into_bytes(),
@@ -170,8 +172,9 @@ fn build(args: &[String]) -> Result<(), String> {
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
+    let vcm = sizing.vcm.clone();
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
-    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &flags.path("--out", "build"))?;
+    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &vcm, &flags.path("--out", "build"))?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

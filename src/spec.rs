@@ -22,6 +22,8 @@ struct RawSpec {
     ota2: Ota,
     #[serde(default)]
     modulator: Modulator,
+    #[serde(default)]
+    vcm: Vcm,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -634,6 +636,7 @@ pub struct Spec {
     pub ota1: Ota,
     pub ota2: Ota,
     pub modulator: Modulator,
+    pub vcm: Vcm,
 }
 
 /// A corner of the locked limits.
@@ -750,6 +753,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         ota1: raw.ota1,
         ota2: raw.ota2,
         modulator: raw.modulator,
+        vcm: raw.vcm,
     };
 
     // the modulator section
@@ -808,5 +812,86 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         return Err(fail("rbias.segments = 0: must be at least 1".into()));
     }
     check_switching(&spec.switching, &spec.switches).map_err(fail)?;
+    check_vcm(&spec.vcm, spec.process).map_err(fail)?;
     Ok(spec)
+}
+
+/// The vcm cell: long diode-connected stacks on the bias currents IVR and IVX, and the levels
+/// that bound VCMR. Absent from a spec, it takes these values.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Vcm {
+    /// bias current into the VCMR stack, in uA
+    pub ivr_ua: f64,
+    /// bias current into the VCMX stack, in uA
+    pub ivx_ua: f64,
+    /// finger width and length of every series device of both stacks, in um
+    pub w_um: f64,
+    pub l_um: f64,
+    /// highest VCMR (V) at each temperature (C) up to which the tswitch resets DMID in half of
+    /// phase A at the least supply
+    pub reset_limit: [[f64; 2]; 2],
+    /// highest VCMR (V) at each temperature (C) up to which it still resets within phase A,
+    /// which the electrode's kick may reach
+    pub kick_limit: [[f64; 2]; 2],
+    /// share of DMID's reset noise that VCMX's sampled noise may add
+    pub vcmx_noise_share: f64,
+}
+
+impl Default for Vcm {
+    fn default() -> Vcm {
+        Vcm {
+            ivr_ua: 0.25,
+            ivx_ua: 0.25,
+            w_um: 1.0,
+            l_um: 8.0,
+            reset_limit: [[-40.0, 1.68], [85.0, 1.49]],
+            kick_limit: [[-40.0, 1.796], [85.0, 1.721]],
+            vcmx_noise_share: 0.25,
+        }
+    }
+}
+
+impl Vcm {
+    /// A limit table read at `temp`, straight between its two temperatures and held beyond them.
+    pub fn limit_at(table: &[[f64; 2]; 2], temp: f64) -> f64 {
+        let [[t0, v0], [t1, v1]] = *table;
+        let share = ((temp - t0) / (t1 - t0)).clamp(0.0, 1.0);
+        v0 + share * (v1 - v0)
+    }
+}
+
+fn check_vcm(vcm: &Vcm, process: Process) -> Result<(), String> {
+    for (key, value) in [("ivr_ua", vcm.ivr_ua), ("ivx_ua", vcm.ivx_ua)] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("vcm.{key} = {value}: must be positive"));
+        }
+    }
+    let w = length("vcm.w_um", vcm.w_um)?;
+    let l = length("vcm.l_um", vcm.l_um)?;
+    process.check_mos("vcm", MosKind::N, w, l)?;
+    for (key, table) in [("reset_limit", vcm.reset_limit), ("kick_limit", vcm.kick_limit)] {
+        let [[t0, v0], [t1, v1]] = table;
+        if !([t0, v0, t1, v1].iter().all(|x| x.is_finite()) && t0 < t1 && v0 > 0.0 && v1 > 0.0) {
+            return Err(format!(
+                "vcm.{key} = [[{t0}, {v0}], [{t1}, {v1}]]: needs two rising temperatures with positive levels"
+            ));
+        }
+    }
+    for index in 0..2 {
+        if vcm.kick_limit[index][0] != vcm.reset_limit[index][0]
+            || vcm.kick_limit[index][1] < vcm.reset_limit[index][1]
+        {
+            return Err(
+                "vcm.kick_limit must hold the temperatures of vcm.reset_limit at levels no lower than it".into(),
+            );
+        }
+    }
+    if !(vcm.vcmx_noise_share > 0.0 && vcm.vcmx_noise_share <= 1.0) {
+        return Err(format!(
+            "vcm.vcmx_noise_share = {}: must lie above 0 and at most 1",
+            vcm.vcmx_noise_share
+        ));
+    }
+    Ok(())
 }

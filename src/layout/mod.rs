@@ -12,6 +12,7 @@ pub mod ring;
 pub mod rppd;
 pub mod tgate;
 pub mod tswitch;
+pub mod vcm;
 
 use crate::netlist::Circuit;
 use crate::pdk::MosKind;
@@ -97,4 +98,18 @@ pub fn arrays(spec: &Spec, arrays: &[crate::size::units::Array]) -> Result<Vec<D
             })
         })
         .collect()
+}
+
+/// Schematic and layout of the vcm cell and of its two bypass arrays.
+pub fn vcm_cells(spec: &Spec, sizing: &crate::size::vcm::Vcm) -> Result<Vec<Drawn>, String> {
+    let plan = vcm::plan(sizing)?;
+    place::check_sizes(&plan, spec.process)?;
+    let mut drawn = vec![Drawn {
+        circuit: plan.circuit(),
+        cell: place::draw(&plan, spec.process)?,
+        power: None,
+        ground: Some(plan.ring_net.clone()),
+    }];
+    drawn.extend(arrays(spec, &sizing.arrays)?);
+    Ok(drawn)
 }

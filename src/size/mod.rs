@@ -7,6 +7,7 @@ pub mod ota;
 pub mod units;
 pub mod switch_check;
 pub mod switches;
+pub mod vcm;
 
 use crate::netlist;
 use crate::pdk::{MosKind, Process};
@@ -26,6 +27,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub vcm: vcm::Vcm,
 }
 
 /// Load the tables of the given corners.
@@ -100,12 +102,14 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let vcm = vcm::size(spec, tables, &caps, &spec.process.rules(), &model)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
         caps,
         switches,
         mim,
+        vcm,
     })
 }
 
