@@ -16,7 +16,7 @@ Xcx vcmx 0 0 cvcmx
 Ivr vddb vcmr {ivr}
 Ivx vddb vcmx {ivx}
 
-* ota1 as a follower, its input swept over the supply
+* ota1 as a follower, its input swept from 0.6 V to 0.1 V below the supply
 Xota vin out out ibn ibp vdda 0 ota1
 Iibn vdda ibn {ibn}
 Iibp ibp 0 {ibp}
@@ -39,7 +39,8 @@ echo "vcmx = $&vcmx"
 echo "idd_ua = $&idd_ua"
 wrdata vcm_dc_op.dat v(vcmx)
 
-dc vin 0.3 $&v_stop 5m
+* down from the top, because the follower converges poorly once its pair is cut off
+dc vin $&v_stop 0.6 -5m
 wrdata vcm_dc_sweep.dat v(out) i(vdda)
 .endc
 

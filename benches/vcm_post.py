@@ -142,7 +142,7 @@ def input_range(vin, out, supply, vcmx, gain_db=GAIN_DB, share=CURRENT_SHARE):
 
 def dc_figures(folder):
     vcmx = read_table(Path(folder) / "vcm_dc_op.dat", ["v(vcmx)"])[0][0]
-    rows = read_table(Path(folder) / "vcm_dc_sweep.dat", ["v-sweep", "v(out)", "i(vdda)"])
+    rows = sorted(read_table(Path(folder) / "vcm_dc_sweep.dat", ["v-sweep", "v(out)", "i(vdda)"]))
     low, high, margin = input_range([r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows], vcmx)
     return {"cm_low": low, "cm_high": high, "vcmx_margin_mv": margin}
 

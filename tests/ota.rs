@@ -559,6 +559,7 @@ fn sizing_file_names_every_ota_once() {
         caps: some_caps(),
         switches: Default::default(),
         mim: no_arrays(),
+        vcm: Default::default(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -570,6 +571,7 @@ fn sizing_file_names_every_ota_once() {
         caps: some_caps(),
         switches: Default::default(),
         mim: no_arrays(),
+        vcm: Default::default(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");
@@ -597,6 +599,7 @@ fn sizing_predicts_at_the_spec_corners() {
         caps,
         otas,
         switches: Default::default(),
+        vcm: Default::default(),
     };
     let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();
     let refused = size::size(&spec, &loaded, &switch_tables, &runner("two_corners")).unwrap_err();

@@ -30,7 +30,7 @@ impl Level {
 }
 
 /// One long diode: `devices` series fingers of w by l on one gate, from the port to VSS.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Stack {
     pub port: String,
@@ -52,7 +52,7 @@ pub struct Bypass {
 }
 
 /// What `skold size` writes for the vcm cell.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Vcm {
     pub vcmr: Stack,
