@@ -16,8 +16,9 @@ import crossings  # noqa: E402
 import issue10_tswitch  # noqa: E402
 import vcm_post  # noqa: E402
 
-# the tswitch's reset limits at ss and 3.0 V, in half of phase A, by temperature
+# the tswitch's reset limits at ss and 3.0 V by temperature, in half of phase A and in the whole
 RESET_LIMIT = {-40: 1.68, 85: 1.49}
+KICK_LIMIT = {-40: 1.796, 85: 1.721}
 LOWEST = 1.2
 # the tswitch study's conditions that match the crossings at 3.0 V
 RESET_CONDITIONS = {"ss_cold_3v0": "ss_m40_3v0", "ss_hot": "ss_hot"}
@@ -36,6 +37,12 @@ def window(crossing):
     """Lowest and highest VCMR that a crossing allows."""
     temp = {**crossings.CROSSINGS, **crossings.LOCKED}[crossing][1]
     return LOWEST, RESET_LIMIT.get(temp, min(RESET_LIMIT.values()))
+
+
+def kick_limit(crossing):
+    """Highest VCMR that a kick may reach at a crossing."""
+    temp = {**crossings.CROSSINGS, **crossings.LOCKED}[crossing][1]
+    return KICK_LIMIT.get(temp, min(KICK_LIMIT.values()))
 
 
 def run_bench(bench, names, out, jobs):
@@ -89,12 +96,15 @@ def main():
         ends = [kicks[(name, label)] for label in ("x_-0.5", "x_0.5")]
         end_low = min(figures["vcmr_end_low"] for figures in ends)
         end_high = max(figures["vcmr_end_high"] for figures in ends)
-        held = low <= end_low and end_high <= high and low <= vcmr <= high
+        peak = max(figures["vcmr_peak"] for figures in ends)
+        held = low <= end_low and end_high <= high and low <= vcmr <= high and peak <= kick_limit(name)
         failed |= not held
-        summary[name] = {"vcmr": vcmr, "end_low": end_low, "end_high": end_high, "low": low, "high": high,
-                         "vcmx": levels[(name, "")]["vcmx"], "vcmx_margin_mv": levels[(name, "")]["vcmx_margin_mv"]}
+        summary[name] = {"vcmr": vcmr, "end_low": end_low, "end_high": end_high, "peak": peak, "low": low,
+                         "high": high, "kick_limit": kick_limit(name), "vcmx": levels[(name, "")]["vcmx"],
+                         "vcmx_margin_mv": levels[(name, "")]["vcmx_margin_mv"]}
         print(f"  {name}: VCMR {vcmr:.4f} V, {end_low:.4f} to {end_high:.4f} V at the ends of phase A, "
-              f"window {low} to {high} V: {'held' if held else 'MISSED'}", flush=True)
+              f"window {low} to {high} V, peak {peak:.4f} V against {kick_limit(name)} V: "
+              f"{'held' if held else 'MISSED'}", flush=True)
 
     # the tswitch's reset at 3.0 V with the drawn VCMR
     spec = issue10_tswitch.load_capacitors(ROOT / "build" / "sizing.json", ROOT / "specs" / "cdc.toml")

@@ -24,6 +24,12 @@ def test_window_follows_the_crossing_temperature():
         vcm_crossings.window("nowhere")
 
 
+def test_kick_limit_follows_the_crossing_temperature():
+    assert vcm_crossings.kick_limit("ss_cold_3v0") == 1.796
+    assert vcm_crossings.kick_limit("ff_hot_3v6") == 1.721
+    assert vcm_crossings.kick_limit("tt") == 1.721
+
+
 def test_a_run_without_its_files_fails(tmp_path):
     for bench in ("vcm_dc", "vcm_kick"):
         with pytest.raises(KickError, match="missing"):
