@@ -29,11 +29,10 @@ Vadn adn 0 pulse({vdd} 0 {delay} {edge} {edge} {high} {period})
 * y over four cycles: +1, +1, +1, -1 at x = +0.5 and the reverse at x = -0.5. Each window k is
 * high from BD's rise in cycle k to the electrode's return in cycle k + 1.
 .param step_on = {period / 2 + delay}
-.param step_off = {period + delay + lag}
-Vw0 w0 0 pulse(0 1 {step_on} {edge} {edge} {step_off - step_on} {4 * period})
-Vw1 w1 0 pulse(0 1 {step_on + period} {edge} {edge} {step_off - step_on} {4 * period})
-Vw2 w2 0 pulse(0 1 {step_on + 2 * period} {edge} {edge} {step_off - step_on} {4 * period})
-Vw3 w3 0 pulse(0 1 {step_on + 3 * period} {edge} {edge} {step_off - step_on} {4 * period})
+Vw0 w0 0 pulse(0 1 {step_on} {edge} {edge} {period / 2 + lag} {4 * period})
+Vw1 w1 0 pulse(0 1 {step_on + period} {edge} {edge} {period / 2 + lag} {4 * period})
+Vw2 w2 0 pulse(0 1 {step_on + 2 * period} {edge} {edge} {period / 2 + lag} {4 * period})
+Vw3 w3 0 pulse(0 1 {step_on + 3 * period} {edge} {edge} {period / 2 + lag} {4 * period})
 Bdp dp 0 v = {vdd} * ({side} * v(w3) + (1 - {side}) * (v(w0) + v(w1) + v(w2)))
 Bdn dn 0 v = {vdd} * (1 - {side} * (v(w0) + v(w1) + v(w2)) - (1 - {side}) * v(w3))
 
