@@ -6,7 +6,7 @@ vcm reset level under the electrode kicks of x = +-0.5
 .param x = 0.5
 .param side = {x > 0 ? 1 : 0}
 
-* bias currents of the vcm cell, the [vcm] values of the spec
+* bias currents of the vcm cell, the [bias] values of the spec
 .param ivr = 0.25u
 .param ivx = 0.25u
 
@@ -47,8 +47,13 @@ Xsw dmid vcmr ad adn vdd 0 tswitch
 Xvcm vcmr vcmx 0 vcm
 Xcr vcmr 0 0 cvcmr
 Xcx vcmx 0 0 cvcmx
-Ivr vddb vcmr {ivr}
-Ivx vddb vcmx {ivx}
+
+* IVR and IVX at the [bias] values through ammeters. The bias cell itself would take a run from
+* about 4 s to 21 s, and vcm_dc holds the levels on it.
+Ivr vddb ivr {ivr}
+Ivx vddb ivx {ivx}
+Vivr ivr vcmr 0
+Vivx ivx vcmx 0
 
 .csparam t_stop = {cycles * period}
 .csparam t_step = {period / 400}
@@ -65,7 +70,7 @@ echo "vcmr_dc = $&vcmr_dc"
 wrdata vcm_kick_op.dat v(vcmr) v(vcmx)
 
 tran $&t_step $&t_stop 0 $&t_step
-wrdata vcm_kick.dat v(vcmr) v(dmid) i(vddb)
+wrdata vcm_kick.dat v(vcmr) v(dmid) i(vivr) i(vivx)
 .endc
 
 .end

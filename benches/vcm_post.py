@@ -82,11 +82,11 @@ def mean(times, values, start, stop):
 def figures(rows, dc, cycles=CYCLES, kept=KEPT):
     """The level's mean, its shift from the level before any kick, its range at the end of each
     phase A and over the kept cycles, DMID's distance from it as the tswitch opens, and the
-    supply of the bias currents."""
+    cell's current, IVR and IVX as they arrive from the bias cell."""
     times = [row[0] for row in rows]
     vcmr = [row[1] for row in rows]
     dmid = [row[2] for row in rows]
-    supply = [row[3] for row in rows]
+    supply = [row[3] + row[4] for row in rows]
     start, stop = (cycles - kept) * PERIOD, cycles * PERIOD
     if times[-1] < stop * (1 - 1e-6):
         raise KickError(f"the run ends at {times[-1]:.4g} s, before the last cycle ends at {stop:.4g} s")
@@ -104,7 +104,7 @@ def figures(rows, dc, cycles=CYCLES, kept=KEPT):
         "vcmr_peak": max(kept_values),
         "vcmr_trough": min(kept_values),
         "reset_err_uv": 1e6 * max(apart),
-        "idd_ua": -1e6 * mean(times, supply, start, stop),
+        "idd_ua": 1e6 * mean(times, supply, start, stop),
     }
 
 
@@ -149,7 +149,7 @@ def dc_figures(folder):
 
 def main(folder):
     dc = read_table(Path(folder) / "vcm_kick_op.dat", ["v(vcmr)"])[0][0]
-    rows = read_table(Path(folder) / "vcm_kick.dat", ["time", "v(vcmr)", "v(dmid)", "i(vddb)"])
+    rows = read_table(Path(folder) / "vcm_kick.dat", ["time", "v(vcmr)", "v(dmid)", "i(vivr)", "i(vivx)"])
     for name, value in figures(rows, dc).items():
         print(f"{name} = {value:.6g}")
 

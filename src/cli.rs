@@ -102,10 +102,16 @@ fn generate(
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
     vcm: &crate::size::vcm::Vcm,
+    bias: &crate::size::bias::Sizing,
     out: &Path,
 ) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     let mut drawn = layout::cells(spec, sizings, switch_cells)?;
+    drawn.push(layout::bias::draw(bias, spec.process)?);
+    files.push((
+        out.join("benches").join("bias_loads.inc"),
+        layout::bias::bench_values(spec, sizings, bias)?.into_bytes(),
+    ));
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
     drawn.extend(layout::vcm_cells(spec, vcm)?);
     files.push((
@@ -168,13 +174,23 @@ fn build(args: &[String]) -> Result<(), String> {
     let sizing_path = flags.path("--sizing", "build/sizing.json");
     let sizing = read_sizing_file(&sizing_path)?;
     let arrays = sizing.mim.clone();
+    let bias = sizing.bias.clone();
     arrays
         .check(&sizing.caps)
         .map_err(|e| format!("{}: {e}", sizing_path.display()))?;
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
     let vcm = sizing.vcm.clone();
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
-    let files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &vcm, &flags.path("--out", "build"))?;
+    let files = generate(
+        &spec,
+        &origin,
+        &sizings,
+        &switch_cells,
+        &arrays,
+        &vcm,
+        &bias,
+        &flags.path("--out", "build"),
+    )?;
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;

@@ -29,7 +29,7 @@ def post_figures(bench, folder):
     if bench == "vcm_dc":
         return vcm_post.dc_figures(folder)
     dc = vcm_post.read_table(folder / "vcm_kick_op.dat", ["v(vcmr)"])[0][0]
-    rows = vcm_post.read_table(folder / "vcm_kick.dat", ["time", "v(vcmr)", "v(dmid)", "i(vddb)"])
+    rows = vcm_post.read_table(folder / "vcm_kick.dat", ["time", "v(vcmr)", "v(dmid)", "i(vivr)", "i(vivx)"])
     return vcm_post.figures(rows, dc)
 
 

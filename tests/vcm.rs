@@ -35,8 +35,6 @@ fn level(corner: &str, v: f64, low: f64, high: f64) -> Level {
 fn spec_refuses_each_vcm_value_just_past_its_limit() {
     println!("vcm: values just past each limit of the [vcm] section");
     let cases = [
-        ("ivr_ua = 0.25", "ivr_ua = 0.0", "vcm.ivr_ua = 0: must be positive"),
-        ("ivx_ua = 0.25", "ivx_ua = -0.01", "vcm.ivx_ua = -0.01: must be positive"),
         ("w_um = 1.0\nl_um = 8.0", "w_um = 0.295\nl_um = 8.0", "outside the kit's"),
         ("w_um = 1.0\nl_um = 8.0", "w_um = 1.0\nl_um = 0.445", "outside the kit's"),
         ("w_um = 1.0\nl_um = 8.0", "w_um = 1.0\nl_um = 8.002", "not on the 5 nm grid"),
@@ -136,7 +134,7 @@ fn vcmr_stack_takes_the_count_of_greatest_least_margin() {
     for devices in [stack.devices - 1, stack.devices + 1] {
         let levels: Vec<f64> = tables
             .iter()
-            .map(|t| vcm::level(&t.nmos, spec.vcm.ivr_ua * 1e-6, 1.0, 8.0, devices).unwrap())
+            .map(|t| vcm::level(&t.nmos, spec.bias.ivr_ua * 1e-6, 1.0, 8.0, devices).unwrap())
             .collect();
         let theirs: Vec<Level> = stack
             .levels
@@ -173,7 +171,7 @@ fn vcmx_stack_lies_nearest_the_ota_common_mode_at_tt() {
     let table = &tables.iter().find(|t| t.name == "tt").unwrap().nmos;
     let error = (tt.v - spec.ota1.vcm).abs();
     for devices in [stack.devices - 1, stack.devices + 1] {
-        let other = vcm::level(table, spec.vcm.ivx_ua * 1e-6, 1.0, 8.0, devices).unwrap();
+        let other = vcm::level(table, spec.bias.ivx_ua * 1e-6, 1.0, 8.0, devices).unwrap();
         assert!((other - spec.ota1.vcm).abs() >= error);
     }
 }

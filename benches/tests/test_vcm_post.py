@@ -39,12 +39,11 @@ def test_decks_match_the_spec_and_the_post_script():
     assert vcm_post.HIGH == pytest.approx(vcm_post.PERIOD / 2 - 40e-9)
     assert int(kick["cycles"]) == vcm_post.CYCLES
     assert vcm_post.PERIOD == pytest.approx(1e-3 / spec["modulator"]["fs_ksps"])
-    dc = deck_params("vcm_dc.sp")
-    for params in (kick, dc):
-        assert seconds(params["ivr"]) == pytest.approx(spec["vcm"]["ivr_ua"] * 1e-6)
-        assert seconds(params["ivx"]) == pytest.approx(spec["vcm"]["ivx_ua"] * 1e-6)
-    assert seconds(dc["ibn"]) == pytest.approx(spec["ota1"]["ibn_ua"] * 1e-6)
-    assert seconds(dc["ibp"]) == pytest.approx(spec["ota1"]["ibp_ua"] * 1e-6)
+    assert seconds(kick["ivr"]) == pytest.approx(spec["bias"]["ivr_ua"] * 1e-6)
+    assert seconds(kick["ivx"]) == pytest.approx(spec["bias"]["ivx_ua"] * 1e-6)
+    # the levels come from the bias cell itself
+    dc = (BENCHES / "vcm_dc.sp").read_text()
+    assert "Xbias ibn1 ibp1 ibn2 ibp2 ivr ivx vddb 0 bias" in dc
     assert vcm_post.GAIN_DB == spec["modulator"]["ota1_linear_gain_db"]
 
 
@@ -69,15 +68,15 @@ def test_missing_garbled_or_short_files_fail(tmp_path):
         vcm_post.read_table(tmp_path / "d.dat", ["time", "v(vcmr)"])
 
 
-def waveform(level, ripple, dmid_offset=0.0, supply=-0.5e-6, cycles=vcm_post.CYCLES):
+def waveform(level, ripple, dmid_offset=0.0, supply=0.25e-6, cycles=vcm_post.CYCLES):
     """A level with a square ripple: +ripple in the first half of each cycle, -ripple after."""
     rows = []
     for cycle in range(cycles):
         start = cycle * vcm_post.PERIOD
         for share, sign in ((0.0, 1), (0.5 - 1e-9, 1), (0.5, -1), (1.0 - 1e-9, -1)):
             v = level + sign * ripple
-            rows.append([start + share * vcm_post.PERIOD, v, v - dmid_offset, supply])
-    rows.append([cycles * vcm_post.PERIOD, level + ripple, level + ripple - dmid_offset, supply])
+            rows.append([start + share * vcm_post.PERIOD, v, v - dmid_offset, supply, supply])
+    rows.append([cycles * vcm_post.PERIOD, level + ripple, level + ripple - dmid_offset, supply, supply])
     return rows
 
 

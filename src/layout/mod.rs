@@ -13,6 +13,7 @@ pub mod rppd;
 pub mod tgate;
 pub mod tswitch;
 pub mod vcm;
+pub mod bias;
 
 use crate::netlist::Circuit;
 use crate::pdk::MosKind;

@@ -8,6 +8,7 @@ pub mod units;
 pub mod switch_check;
 pub mod switches;
 pub mod vcm;
+pub mod bias;
 
 use crate::netlist;
 use crate::pdk::{MosKind, Process};
@@ -28,6 +29,7 @@ pub struct SizingFile {
     pub switches: switches::Switches,
     pub mim: units::Arrays,
     pub vcm: vcm::Vcm,
+    pub bias: bias::Sizing,
 }
 
 /// Load the tables of the given corners.
@@ -103,6 +105,7 @@ pub fn size(
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
     let vcm = vcm::size(spec, tables, &caps, &spec.process.rules(), &model)?;
+    let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     Ok(SizingFile {
         spec_digest: spec.digest(),
         otas,
@@ -110,6 +113,7 @@ pub fn size(
         switches,
         mim,
         vcm,
+        bias,
     })
 }
 

@@ -114,7 +114,7 @@ pub fn size_vcmr(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
     let corners = spec.run_corners();
     let [low, high] = spec.switching.vcmr;
     let window = |corner: &Corner| (low, high.min(VcmSpec::limit_at(&spec.vcm.reset_limit, corner.temp)));
-    let current = spec.vcm.ivr_ua * 1e-6;
+    let current = spec.bias.ivr_ua * 1e-6;
     let mut best: Option<(f64, u32, Vec<Level>)> = None;
     for devices in 1..=MOST_DEVICES {
         let Ok(found) = levels(tables, &corners, current, &spec.vcm, devices, &window) else {
@@ -129,13 +129,13 @@ pub fn size_vcmr(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
     if margin <= 0.0 {
         return Err(format!(
             "vcm: no VCMR stack of 1 to {MOST_DEVICES} fingers of {} by {} um on {} uA keeps the window at every corner (best {devices} fingers, {:.0} mV outside)",
-            spec.vcm.w_um, spec.vcm.l_um, spec.vcm.ivr_ua, -1000.0 * margin
+            spec.vcm.w_um, spec.vcm.l_um, spec.bias.ivr_ua, -1000.0 * margin
         ));
     }
     let (v_low, v_high) = spread(&found);
     Ok(Stack {
         port: "VCMR".into(),
-        current_ua: spec.vcm.ivr_ua,
+        current_ua: spec.bias.ivr_ua,
         w_um: spec.vcm.w_um,
         l_um: spec.vcm.l_um,
         devices,
@@ -146,7 +146,7 @@ pub fn size_vcmr(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
              highest level falls at ss_hot and its lowest at ff_cold, both corners of the tables",
             spec.vcm.w_um,
             spec.vcm.l_um,
-            spec.vcm.ivr_ua,
+            spec.bias.ivr_ua,
             1000.0 * margin
         ),
         levels: found,
@@ -158,7 +158,7 @@ pub fn size_vcmx(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
     let corners = spec.run_corners();
     let target = spec.ota1.vcm;
     let window = |_: &Corner| (target, target);
-    let current = spec.vcm.ivx_ua * 1e-6;
+    let current = spec.bias.ivx_ua * 1e-6;
     let mut best: Option<(f64, u32, Vec<Level>)> = None;
     for devices in 1..=MOST_DEVICES {
         let Ok(found) = levels(tables, &corners, current, &spec.vcm, devices, &window) else {
@@ -177,7 +177,7 @@ pub fn size_vcmx(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
     let (v_low, v_high) = spread(&found);
     Ok(Stack {
         port: "VCMX".into(),
-        current_ua: spec.vcm.ivx_ua,
+        current_ua: spec.bias.ivx_ua,
         w_um: spec.vcm.w_um,
         l_um: spec.vcm.l_um,
         devices,
@@ -186,7 +186,7 @@ pub fn size_vcmx(spec: &Spec, tables: &[CornerTables]) -> Result<Stack, String> 
              the nearest count, and at {v_low:.3} to {v_high:.3} V over the corners",
             spec.vcm.w_um,
             spec.vcm.l_um,
-            spec.vcm.ivx_ua,
+            spec.bias.ivx_ua,
             1000.0 * error
         ),
         levels: found,
