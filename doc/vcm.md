@@ -7,11 +7,11 @@ drawn as series fingers of 1 by 8 µm that share one gate, and each has a cap_cm
 own in the array cells `cvcmr` and `cvcmx`. The cell holds no PMOS and needs no VDD.
 
 A long diode runs in strong inversion at 0.25 µA, where its overdrive grows with temperature as
-fast as its threshold falls. VCMR moves 0.19 V over the three corners and the six crossings (vcm
-crossing study), where the two-diode stand-ins that the switches were sized with spanned 1.2 to
-1.75 V. A long diode rises slightly with temperature, so its highest level falls at ss_hot and its
-lowest at ff_cold. Both are corners of the gm/ID tables, and the crossings at −40 °C and 85 °C lie
-between them.
+fast as its threshold falls. On a fixed 0.25 µA VCMR moves 0.19 V, from 1.222 V at ff_cold to
+1.410 V at ss_hot (`vcm_kick` before the kicks), and it rises slightly with temperature, so its
+highest level falls at ss_hot and its lowest at ff_cold, both corners of the gm/ID tables. The
+price is that a level in strong inversion follows its current: the bias cell's IVR runs from
+0.188 to 0.334 µA over the crossings, and VCMR with it (see Crossings).
 
 ## Ports
 
@@ -58,8 +58,9 @@ nearest ota1's `vcm` (1.5 V).
 | VCMX | 19 | 1.505 V | 1.633 V | 1.387 V | |
 
 The kit's model gives series fingers a lower level than the gradual-channel picture, so the
-extracted diodes sit 11 to 21 mV below these predictions (`vcm_dc` in the table of figures:
-VCMR 12, 11 and 17 mV, VCMX 15, 14 and 21 mV at tt, ss_hot and ff_cold). A single 1 by 8 µm
+extracted diodes on 0.25 µA sit 11 to 21 mV below these predictions (VCMR 12, 11 and 17 mV at
+tt, ss_hot and ff_cold from `vcm_kick`'s level before the kicks, and VCMX 15, 14 and 21 mV from
+`vcm_dc` on ideal sources before the bias cell was merged). A single 1 by 8 µm
 finger on 3 µA gives 1.326 V at tt in ngspice, as the table does, while the 12 fingers on
 0.25 µA give 1.314 V. The error widens the margin at the top of the window and narrows it at
 the bottom.
@@ -107,13 +108,14 @@ The electrode kicks VCMR only for as long as the electrode's return lags the tsw
 
 | Bench | What it does | Time a corner |
 |---|---|---|
-| `vcm_dc` | the levels on ideal 0.25 µA sources, and ota1 as a follower swept from 0.6 V to VDD − 0.1 V; its input range is where its gain stays at 60 dB (`ota1_linear_gain_db`) and its supply current within 5 % of that at VCMX | under 2 s |
-| `vcm_kick` | 32 cycles of the kick pattern y = +1, +1, +1, −1 at x = 0.5 and the reverse at x = −0.5, with the sensor (C0·(1 ± x)), C_p,mid and C_cds on DMID, the drawn tswitch on AD and ADN, the vcm cell with both bypasses on ideal sources, and the electrode's return 1 µs after AD↑ (`lag`) | about 4 s for each x |
+| `vcm_dc` | the levels on the drawn `bias` cell, which also feeds ota1 and ota2, and ota1 as a follower swept from 0.6 V to VDD − 0.1 V; its input range is where its gain stays at 60 dB (`ota1_linear_gain_db`) and its supply current within 5 % of that at VCMX | under 2 s |
+| `vcm_kick` | 32 cycles of the kick pattern y = +1, +1, +1, −1 at x = 0.5 and the reverse at x = −0.5, with the sensor (C0·(1 ± x)), C_p,mid and C_cds on DMID, the drawn tswitch on AD and ADN, the vcm cell with both bypasses on ideal sources at the `[bias]` values, and the electrode's return 1 µs after AD↑ (`lag`) | about 4 s for each x; the bias cell in its place would take 21 s |
 
 The kick bench prints, over the last eight cycles, VCMR's mean and its shift from the level
 before any kick, its lowest and highest value at the end of each phase A (2 ns before AD falls),
 its peak and trough, DMID's distance from VCMR as the tswitch opens (`reset_err_uv`) and the
-cell's current. benches/vcm_post.py computes them from the run's waveforms.
+cell's current. benches/vcm_post.py computes them from the run's waveforms. `idd_ua` is the
+cell's whole supply current, IVR plus IVX as they arrive, measured through 0 V sources.
 
 ## Figures
 
@@ -122,11 +124,13 @@ Every figure below is on the extracted cells, from `signoff sim signoff/cdc.toml
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCMR | 1.3136 V | 1.4098 V | 1.2221 V |
-| VCMX | 1.4896 V | 1.6195 V | 1.3657 V |
-| ota1's input range in unity gain | 0.980 to 2.935 V | 1.010 to 2.665 V | 0.945 to 3.115 V |
-| VCMX's margin to it | 510 mV | 610 mV | 421 mV |
-| `idd_ua` | 0.5 µA | 0.5 µA | 0.5 µA |
+| IVR from the bias cell (`vcm_dc`) | 0.2511 µA | 0.2536 µA | 0.2490 µA |
+| VCMR (`vcm_dc`) | 1.3151 V | 1.4157 V | 1.2210 V |
+| VCMX (`vcm_dc`) | 1.4913 V | 1.6267 V | 1.3642 V |
+| ota1's input range in unity gain (`vcm_dc`) | 0.995 to 2.865 V | 1.030 to 2.625 V | 0.955 to 3.020 V |
+| VCMX's margin to it (`vcm_dc`) | 496 mV | 597 mV | 409 mV |
+| `idd_ua` (`vcm_dc`) | 0.502 µA | 0.507 µA | 0.498 µA |
+| VCMR on ideal 0.25 µA (`vcm_kick`, before the kicks) | 1.3136 V | 1.4098 V | 1.2221 V |
 | VCMR at the ends of phase A, x = ±0.5 | 1.3024 to 1.3196 V | 1.4023 to 1.4146 V | 1.2035 to 1.2296 V |
 | VCMR's peak, x = +0.5 | 1.6375 V | 1.6880 V | 1.5928 V |
 | VCMR's trough, x = −0.5 | 0.987 V | 1.125 V | 0.848 V |
