@@ -155,15 +155,29 @@ and both bypass formulas to hand values.
 ## Crossings
 
 `python3 studies/vcm_crossings.py` runs both benches at the six crossings and at ss_hot on the
-extracted cells, and the tswitch's reset at 3.0 V with the VCMR found there. The results are in
-the vcm crossing study. At ss, −40 °C and 3.0 V VCMR is 1.3505 V, and the drawn tswitch resets
-DMID from the 0.515 V kick to 1 µV in 0.763 µs, against the 1.75 µs of half of phase A.
+extracted cells, with the diodes on the bias cell, and the tswitch's reset at 3.0 V with the VCMR
+found there. The vcm crossing study gives every figure. At ss, −40 °C and 3.0 V the bias cell
+gives 0.1885 µA, VCMR is 1.2702 V, and the drawn tswitch resets DMID from the 0.515 V kick to
+1 µV in 0.683 µs, against the 1.75 µs of half of phase A.
+
+Two crossings miss, both with the passives swapped against the transistors. At ss, 85 °C, 3.0 V
+with the rppd at bcs, IVR is 0.3336 µA and VCMR 1.5360 V, 46 mV above the half-phase limit; the
+tswitch resets in 1.930 µs, within phase A but not within half of it. At ff, −40 °C, 3.6 V with
+the rppd at wcs, IVR is 0.1883 µA and VCMR 1.1466 V, 53 mV below the 1.2 V from which the switch
+leakage and injection were sized (67 mV at the ends of phase A under the kicks).
 
 ## Known limits
 
-- The `bias` cell is not drawn yet, so every bench feeds the diodes from ideal 0.25 µA sources.
+- VCMR follows the bias current. The sizing reads the tables at the spec's corners on the design
+  value of IVR and does not see the −25 % to +33 % that the bias cell's resistor corner adds.
+  No diode on this current fits both swapped crossings, so the fix lies in the current or in the
+  range: a current that does not follow the rppd, a diode with a resistor matched to the bias
+  resistor, or leakage and injection sized down to 1.14 V.
+- The kick bench feeds the diodes from ideal sources at the `[bias]` values, because the bias
+  cell would take each run from about 4 s to 21 s. `vcm_dc` holds the levels on the bias cell.
 - At ff_cold VCMR's lowest value at the end of phase A under the 1 µs lag is 1.2035 V, 3.5 mV
-  above the 1.2 V edge (1.2068 V at ff_cold with the capacitors at wcs).
+  above the 1.2 V edge. On the bias cell VCMR at ff_cold is 1.2210 V, 1.1 mV lower than on the
+  ideal source.
 - int2's switches s2_ref, s2_cm, d2_ref and d2_cm tie plates of C_s2 and C_dac2 to VCMX, so
-  VCMX is charged by switches after all. C_dac2 swings from VDD or VSS to VCMX at each AD↑, up
-  to 0.29 pC. No bench here applies that charge.
+  VCMX is charged by switches after all. C_dac2 (0.1465 pF) swings from VDD or VSS to VCMX at
+  each AD↑, up to 0.33 pC at ff_cold (3.6 V to 1.36 V). No bench here applies that charge.
