@@ -33,8 +33,9 @@ pub struct Rppd {
     pub rz_ohm_m: f64,
     /// width added to the drawn width, in m, by the subcircuit and by the model together
     pub widening_m: f64,
-    /// first-order temperature coefficient, 1/K
+    /// first-order temperature coefficients of the body and of the heads, 1/K
     pub tc1: f64,
+    pub tc1_heads: f64,
 }
 
 impl Rppd {
@@ -45,10 +46,16 @@ impl Rppd {
             "typ" => self.rsh_typ,
             "bcs" => self.rsh_bcs,
             "wcs" => self.rsh_wcs,
-            other => return Err(format!("no rppd sheet resistance for the resistor case '{other}'")),
+            other => {
+                return Err(format!(
+                    "no rppd sheet resistance for the resistor case '{other}'"
+                ))
+            }
         };
-        let body = rsh * l / (w + self.widening_m) + 2.0 * self.rz_ohm_m / w;
-        Ok(body * (1.0 + self.tc1 * (temp - RPPD_TNOM)))
+        let rise = temp - RPPD_TNOM;
+        let body = rsh * l / (w + self.widening_m) * (1.0 + self.tc1 * rise);
+        let heads = 2.0 * self.rz_ohm_m / w * (1.0 + self.tc1_heads * rise);
+        Ok(body + heads)
     }
 }
 
@@ -56,9 +63,13 @@ impl Rppd {
 fn parameter(text: &str, key: &str, origin: &str) -> Result<f64, String> {
     for line in text.lines() {
         let line = line.trim_start_matches(['+', ' ', '\t']).trim();
-        let Some(rest) = line.strip_prefix(key) else { continue };
+        let Some(rest) = line.strip_prefix(key) else {
+            continue;
+        };
         let rest = rest.trim_start();
-        let Some(value) = rest.strip_prefix('=') else { continue };
+        let Some(value) = rest.strip_prefix('=') else {
+            continue;
+        };
         let word = value.split_whitespace().next().unwrap_or("");
         return word
             .parse::<f64>()
@@ -79,7 +90,11 @@ pub fn parse_rppd(corners: &str, model: &str, origin: &str) -> Result<Rppd, Stri
             .skip(start + 1)
             .take_while(|l| !l.trim().to_ascii_lowercase().starts_with(".endl"))
             .collect();
-        parameter(&body.join("\n"), ".param rsh_rppd", &format!("{origin} section {name}"))
+        parameter(
+            &body.join("\n"),
+            ".param rsh_rppd",
+            &format!("{origin} section {name}"),
+        )
     };
 
     // the rppd subcircuit and its model only
@@ -104,6 +119,7 @@ pub fn parse_rppd(corners: &str, model: &str, origin: &str) -> Result<Rppd, Stri
         rz_ohm_m: parameter(rppd, "rzspec", origin)?,
         widening_m: widening + parameter(rppd, "xw", origin)? * 1e-6,
         tc1: parameter(rppd, "tc1", origin)?,
+        tc1_heads: parameter(rppd, "tc1rc", origin)?,
     };
     for (name, value) in [
         ("rsh_rppd typ", figures.rsh_typ),
@@ -124,11 +140,15 @@ pub fn read_rppd(kit: &Path) -> Result<Rppd, String> {
         let path = kit.join("ngspice/models").join(name);
         std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
     };
-    parse_rppd(&read("cornerRES.lib")?, &read("resistors_mod.lib")?, &kit.display().to_string())
+    parse_rppd(
+        &read("cornerRES.lib")?,
+        &read("resistors_mod.lib")?,
+        &kit.display().to_string(),
+    )
 }
 
 /// The folded rppd of the multiplier.
-#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[derive(Serialize, Deserialize, Clone, Debug, Default, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Resistor {
     pub ohms: f64,
@@ -148,7 +168,7 @@ pub struct Reference {
     pub vgs_degenerated: f64,
 }
 
-#[derive(Serialize, Deserialize, Clone, Debug)]
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
     pub iref_ua: f64,
@@ -189,13 +209,24 @@ fn table(corner: &CornerTables, kind: MosKind) -> &Table {
 
 /// Finger width in um on the 10 nm grid that carries `current` at the role's gm/ID,
 /// settled over the width blend of the tables.
-fn unit_finger(tables: &CornerTables, kind: MosKind, gm_id: f64, l_um: f64, current: f64, vds: f64) -> Result<f64, String> {
+fn unit_finger(
+    tables: &CornerTables,
+    kind: MosKind,
+    gm_id: f64,
+    l_um: f64,
+    current: f64,
+    vds: f64,
+) -> Result<f64, String> {
     let mut finger: f64 = 2.0;
     for _ in 0..6 {
         let point = table(tables, kind).at(gm_id, finger.clamp(NARROWEST, WIDEST), l_um, 0.0, vds)?;
         let next = (current / point.id_per_um * 100.0).round() / 100.0;
         if !(next.is_finite() && next > 0.0) {
-            return Err(format!("{} at gm/ID {gm_id}: the table gives {:.3e} A/um", kind.name(), point.id_per_um));
+            return Err(format!(
+                "{} at gm/ID {gm_id}: the table gives {:.3e} A/um",
+                kind.name(),
+                point.id_per_um
+            ));
         }
         if (next - finger).abs() < 0.005 {
             return Ok(next);
@@ -206,7 +237,15 @@ fn unit_finger(tables: &CornerTables, kind: MosKind, gm_id: f64, l_um: f64, curr
 }
 
 /// VGS magnitude of a device of `finger` um fingers carrying `density` A/um.
-fn vgs(tables: &CornerTables, kind: MosKind, finger: f64, l_um: f64, density: f64, vsb: f64, vds: f64) -> Result<f64, String> {
+fn vgs(
+    tables: &CornerTables,
+    kind: MosKind,
+    finger: f64,
+    l_um: f64,
+    density: f64,
+    vsb: f64,
+    vds: f64,
+) -> Result<f64, String> {
     Ok(table(tables, kind)
         .at_current(density, finger.clamp(NARROWEST, WIDEST), l_um, vsb, vds.max(0.05))?
         .vgs)
@@ -214,7 +253,14 @@ fn vgs(tables: &CornerTables, kind: MosKind, finger: f64, l_um: f64, density: f6
 
 /// VGS of the diode and of the degenerated device at reference current `iref` (A) across
 /// `ohms`, each at its own VDS and the degenerated one at VSB = I R.
-fn branch_vgs(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, iref: f64, ohms: f64) -> Result<(f64, f64), String> {
+fn branch_vgs(
+    tables: &CornerTables,
+    bias: &Bias,
+    n_finger: f64,
+    p_finger: f64,
+    iref: f64,
+    ohms: f64,
+) -> Result<(f64, f64), String> {
     let unit = bias.unit_ua * 1e-6 * iref / (bias.iref_ua * 1e-6);
     let (nl, pl) = (bias.nmos.l_um, bias.pmos.l_um);
     let mut diode = 0.7;
@@ -252,7 +298,8 @@ fn resistor_cases() -> Result<BTreeMap<String, (String, f64)>, String> {
     struct Limits {
         corner: Vec<LockedCorner>,
     }
-    let limits: Limits = toml::from_str(crate::spec::LIMITS).map_err(|e| format!("the locked limits: {e}"))?;
+    let limits: Limits =
+        toml::from_str(crate::spec::LIMITS).map_err(|e| format!("the locked limits: {e}"))?;
     Ok(limits
         .corner
         .into_iter()
@@ -262,7 +309,13 @@ fn resistor_cases() -> Result<BTreeMap<String, (String, f64)>, String> {
 
 /// The reference current at a corner: the I at which VGS(diode) - VGS(degenerated) = I R,
 /// found by bisection about the design current.
-pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, ohms: f64) -> Result<Reference, String> {
+pub fn solve(
+    tables: &CornerTables,
+    bias: &Bias,
+    n_finger: f64,
+    p_finger: f64,
+    ohms: f64,
+) -> Result<Reference, String> {
     let iref = bias.iref_ua * 1e-6;
     let excess = |current: f64| -> Result<f64, String> {
         let (diode, degenerated) = branch_vgs(tables, bias, n_finger, p_finger, current, ohms)?;
@@ -270,21 +323,29 @@ pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, o
     };
     // widen the bracket step by step, since the tables end in weak and in strong inversion
     let (mut low, mut high) = (0.5 * iref, 2.0 * iref);
+    let (mut at_low, mut at_high) = (excess(low), excess(high));
     for _ in 0..6 {
-        if excess(low)? > 0.0 {
+        if !matches!(at_low, Ok(value) if value <= 0.0) {
             break;
         }
         low *= 0.8;
+        at_low = excess(low);
     }
     for _ in 0..6 {
-        if excess(high)? < 0.0 {
+        if !matches!(at_high, Ok(value) if value >= 0.0) {
             break;
         }
         high *= 1.25;
+        at_high = excess(high);
     }
-    if !(excess(low)? > 0.0 && excess(high)? < 0.0) {
+    if !(matches!(at_low, Ok(value) if value > 0.0) && matches!(at_high, Ok(value) if value < 0.0)) {
+        let table = [at_low, at_high]
+            .into_iter()
+            .find_map(|result| result.err())
+            .map(|e| format!(" ({e})"))
+            .unwrap_or_default();
         return Err(format!(
-            "{}: the multiplier has no operating point between {:.3} and {:.3} uA across {:.0} ohm",
+            "{}: the multiplier has no operating point between {:.3} and {:.3} uA across {:.0} ohm{table}",
             tables.name,
             low * 1e6,
             high * 1e6,
@@ -310,7 +371,16 @@ pub fn solve(tables: &CornerTables, bias: &Bias, n_finger: f64, p_finger: f64, o
 }
 
 /// A device of `fingers` fingers of `finger` um.
-fn device(name: &str, kind: MosKind, finger: f64, fingers: u32, l_um: f64, current_ua: f64, gm_id: f64, reason: String) -> Device {
+fn device(
+    name: &str,
+    kind: MosKind,
+    finger: f64,
+    fingers: u32,
+    l_um: f64,
+    current_ua: f64,
+    gm_id: f64,
+    reason: String,
+) -> Device {
     Device {
         name: name.into(),
         kind,
@@ -327,10 +397,9 @@ fn device(name: &str, kind: MosKind, finger: f64, fingers: u32, l_um: f64, curre
 pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing, String> {
     let bias = &spec.bias;
     let fail = |e: String| format!("bias: {e}");
-    let tt = tables
-        .iter()
-        .find(|c| c.name == "tt")
-        .ok_or(fail("the widths are set at tt, and there are no tt tables".into()))?;
+    let tt = tables.iter().find(|c| c.name == "tt").ok_or(fail(
+        "the widths are set at tt, and there are no tt tables".into(),
+    ))?;
     let units = |value: f64, what: &str| {
         whole_units(value, bias.unit_ua).ok_or(fail(format!("{what} is not a whole number of units")))
     };
@@ -411,12 +480,25 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
                 )
             }
         };
-        devices.push(device(&output_device(port), kind, width, fingers, l, current, role.gm_id, reason));
+        devices.push(device(
+            &output_device(port),
+            kind,
+            width,
+            fingers,
+            l,
+            current,
+            role.gm_id,
+            reason,
+        ));
     }
 
     // cascodes on the sinking outputs, biased by two stacked diodes on one unit, so that each
     // output's lower device sits at the diode's VDS
-    let sinking: Vec<Device> = devices.iter().filter(|d| d.kind == n && d.name.starts_with("MI")).cloned().collect();
+    let sinking: Vec<Device> = devices
+        .iter()
+        .filter(|d| d.kind == n && d.name.starts_with("MI"))
+        .cloned()
+        .collect();
     for output in sinking {
         devices.push(Device {
             name: cascode_device(&output.name[1..]),
@@ -458,7 +540,8 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
         switch_l,
         0.0,
         0.0,
-        "start-up: pulls PB into NB while X is high; short, so that it starts the loop at the least supply".into(),
+        "start-up: pulls PB into NB while X is high; short, so that it starts the loop at the least supply"
+            .into(),
     ));
     devices.push(device(
         "MS3",
@@ -525,9 +608,10 @@ pub fn size(spec: &Spec, tables: &[CornerTables], rppd: &Rppd) -> Result<Sizing,
     let cases = resistor_cases().map_err(fail)?;
     let mut predicted = BTreeMap::new();
     for corner in tables {
-        let (res, temp) = cases
-            .get(&corner.name)
-            .ok_or(fail(format!("corner {} is not in the locked limits", corner.name)))?;
+        let (res, temp) = cases.get(&corner.name).ok_or(fail(format!(
+            "corner {} is not in the locked limits",
+            corner.name
+        )))?;
         let at_corner = segments as f64 * rppd.segment_ohms(res, w, segment_l_um * 1e-6, *temp)?;
         predicted.insert(
             corner.name.clone(),
