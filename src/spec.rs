@@ -23,8 +23,9 @@ struct RawSpec {
     #[serde(default)]
     modulator: Modulator,
     #[serde(default)]
-    vcm: Vcm,
     bias: Bias,
+    #[serde(default)]
+    vcm: Vcm,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
