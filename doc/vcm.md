@@ -108,8 +108,8 @@ The electrode kicks VCMR only for as long as the electrode's return lags the tsw
 
 | Bench | What it does | Time a corner |
 |---|---|---|
-| `vcm_dc` | the levels on the drawn `bias` cell, which also feeds ota1 and ota2, and ota1 as a follower swept from 0.6 V to VDD − 0.1 V; its input range is where its gain stays at 60 dB (`ota1_linear_gain_db`) and its supply current within 5 % of that at VCMX | under 2 s |
-| `vcm_kick` | 32 cycles of the kick pattern y = +1, +1, +1, −1 at x = 0.5 and the reverse at x = −0.5, with the sensor (C0·(1 ± x)), C_p,mid and C_cds on DMID, the drawn tswitch on AD and ADN, the vcm cell with both bypasses on ideal sources at the `[bias]` values, and the electrode's return 1 µs after AD↑ (`lag`) | about 4 s for each x; the bias cell in its place would take 21 s |
+| `vcm_dc` | the levels on the drawn `bias` cell, which also feeds ota1 and ota2, and ota1 as a follower swept from 0.6 V to VDD − 0.1 V; its input range is where its gain stays at 60 dB (`ota1_linear_gain_db`) and its supply current within 5 % of that at VCMX | under 2 s, with the bias cell |
+| `vcm_kick` | 32 cycles of the kick pattern y = +1, +1, +1, −1 at x = 0.5 and the reverse at x = −0.5, with the sensor (C0·(1 ± x)), C_p,mid and C_cds on DMID, the drawn tswitch on AD and ADN, the vcm cell with both bypasses on ideal sources at the `[bias]` values, and the electrode's return 1 µs after AD↑ (`lag`) | 4 to 6 s for each x, so about 12 s a corner; the bias cell in its place would take 21 s a run |
 
 The kick bench prints, over the last eight cycles, VCMR's mean and its shift from the level
 before any kick, its lowest and highest value at the end of each phase A (2 ns before AD falls),
