@@ -101,6 +101,7 @@ fn generate(
     sizings: &[crate::size::ota::Sizing],
     switch_cells: &[crate::size::switches::Cell],
     arrays: &crate::size::units::Arrays,
+    vcm: &crate::size::vcm::Vcm,
     bias: &crate::size::bias::Sizing,
     logic: Vec<layout::Drawn>,
     cmp: &crate::size::cmp::Sizing,
@@ -116,6 +117,7 @@ fn generate(
         layout::bias::bench_values(spec, sizings, bias)?.into_bytes(),
     ));
     drawn.extend(layout::arrays(spec, &arrays.arrays)?);
+    drawn.extend(layout::vcm_cells(spec, vcm)?);
     files.push((
         out.join("benches").join("mim_arrays.inc"),
         crate::size::units::bench_values(&arrays.arrays).into_bytes(),
@@ -184,9 +186,21 @@ fn build(args: &[String]) -> Result<(), String> {
     let switch_cells = sizing.switch_cells(&spec, &sizing_path.display().to_string(), &origin)?;
     let logic = layout::logic_cells(&spec, &sizing)?;
     let loads = crate::size::edrv::bench_values(&sizing.clkgen, &sizing.edrv);
+    let vcm = sizing.vcm.clone();
     let sizings = sizing.for_spec(&spec, &sizing_path.display().to_string(), &origin)?;
     let out = flags.path("--out", "build");
-    let mut files = generate(&spec, &origin, &sizings, &switch_cells, &arrays, &bias, logic, &cmp, &out)?;
+    let mut files = generate(
+        &spec,
+        &origin,
+        &sizings,
+        &switch_cells,
+        &arrays,
+        &vcm,
+        &bias,
+        logic,
+        &cmp,
+        &out,
+    )?;
     files.push((out.join("benches").join("logic_loads.inc"), loads.into_bytes()));
     for (path, bytes) in files {
         if let Some(folder) = path.parent() {

@@ -30,6 +30,8 @@ struct RawSpec {
     edrv: Edrv,
     #[serde(default)]
     cmp: Cmp,
+    #[serde(default)]
+    vcm: Vcm,
 }
 
 /// The loop, the sensor and the budgets that the capacitors and switches are sized for
@@ -405,7 +407,7 @@ impl Load {
 pub const COUNTING_NODES: [&str; 3] = ["DMID", "S", "P"];
 
 /// Cells that are not switches or capacitor arrays, whose names a switch cell may not take.
-pub const OTHER_CELLS: [&str; 7] = ["rbias", "ota1", "ota2", "bias", "clkgen", "edrv", "cmp"];
+pub const OTHER_CELLS: [&str; 10] = ["rbias", "ota1", "ota2", "bias", "clkgen", "edrv", "cmp", "vcm", "cvcmr", "cvcmx"];
 
 /// Whether a cell name belongs to a cell that is not a switch.
 fn taken(cell: &str) -> bool {
@@ -646,6 +648,7 @@ pub struct Spec {
     pub clkgen: Clkgen,
     pub edrv: Edrv,
     pub cmp: Cmp,
+    pub vcm: Vcm,
 }
 
 /// A corner of the locked limits.
@@ -766,6 +769,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
         clkgen: raw.clkgen,
         edrv: raw.edrv,
         cmp: raw.cmp,
+        vcm: raw.vcm,
     };
 
     // the modulator section
@@ -827,6 +831,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     check_bias(&spec).map_err(fail)?;
     check_logic(&spec).map_err(fail)?;
     check_cmp(&spec.cmp).map_err(fail)?;
+    check_vcm(&spec.vcm, spec.process).map_err(fail)?;
     Ok(spec)
 }
 
@@ -1137,6 +1142,75 @@ fn check_cmp(cmp: &Cmp) -> Result<(), String> {
         if !(value.is_finite() && value >= 0.0) {
             return Err(format!("cmp.{key} = {value}: must not be negative"));
         }
+    }
+    Ok(())
+}
+
+/// The vcm cell: long diode-connected stacks on the bias currents IVR and IVX of [bias], and
+/// the levels that bound VCMR. Absent from a spec, it takes these values.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Vcm {
+    /// finger width and length of every series device of both stacks, in um
+    pub w_um: f64,
+    pub l_um: f64,
+    /// highest VCMR (V) at each temperature (C) up to which the tswitch resets DMID in half of
+    /// phase A at the least supply
+    pub reset_limit: [[f64; 2]; 2],
+    /// highest VCMR (V) at each temperature (C) up to which it still resets within phase A,
+    /// which the electrode's kick may reach
+    pub kick_limit: [[f64; 2]; 2],
+    /// share of DMID's reset noise that VCMX's sampled noise may add
+    pub vcmx_noise_share: f64,
+}
+
+impl Default for Vcm {
+    fn default() -> Vcm {
+        Vcm {
+            w_um: 1.0,
+            l_um: 8.0,
+            reset_limit: [[-40.0, 1.68], [85.0, 1.49]],
+            kick_limit: [[-40.0, 1.796], [85.0, 1.721]],
+            vcmx_noise_share: 0.25,
+        }
+    }
+}
+
+impl Vcm {
+    /// A limit table read at `temp`, straight between its two temperatures and held beyond them.
+    pub fn limit_at(table: &[[f64; 2]; 2], temp: f64) -> f64 {
+        let [[t0, v0], [t1, v1]] = *table;
+        let share = ((temp - t0) / (t1 - t0)).clamp(0.0, 1.0);
+        v0 + share * (v1 - v0)
+    }
+}
+
+fn check_vcm(vcm: &Vcm, process: Process) -> Result<(), String> {
+    let w = length("vcm.w_um", vcm.w_um)?;
+    let l = length("vcm.l_um", vcm.l_um)?;
+    process.check_mos("vcm", MosKind::N, w, l)?;
+    for (key, table) in [("reset_limit", vcm.reset_limit), ("kick_limit", vcm.kick_limit)] {
+        let [[t0, v0], [t1, v1]] = table;
+        if !([t0, v0, t1, v1].iter().all(|x| x.is_finite()) && t0 < t1 && v0 > 0.0 && v1 > 0.0) {
+            return Err(format!(
+                "vcm.{key} = [[{t0}, {v0}], [{t1}, {v1}]]: needs two rising temperatures with positive levels"
+            ));
+        }
+    }
+    for index in 0..2 {
+        if vcm.kick_limit[index][0] != vcm.reset_limit[index][0]
+            || vcm.kick_limit[index][1] < vcm.reset_limit[index][1]
+        {
+            return Err(
+                "vcm.kick_limit must hold the temperatures of vcm.reset_limit at levels no lower than it".into(),
+            );
+        }
+    }
+    if !(vcm.vcmx_noise_share > 0.0 && vcm.vcmx_noise_share <= 1.0) {
+        return Err(format!(
+            "vcm.vcmx_noise_share = {}: must lie above 0 and at most 1",
+            vcm.vcmx_noise_share
+        ));
     }
     Ok(())
 }

@@ -563,6 +563,7 @@ fn sizing_file_names_every_ota_once() {
         clkgen: Default::default(),
         edrv: Default::default(),
         cmp: Default::default(),
+        vcm: Default::default(),
     };
     let message = twice.for_spec(&spec, "twice.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota1 is sized twice"), "{message}");
@@ -578,6 +579,7 @@ fn sizing_file_names_every_ota_once() {
         clkgen: Default::default(),
         edrv: Default::default(),
         cmp: Default::default(),
+        vcm: Default::default(),
     };
     let message = stray.for_spec(&spec, "stray.json", "specs/cdc.toml").unwrap_err();
     assert!(message.contains("ota3 is not an OTA of the spec"), "{message}");
@@ -609,6 +611,7 @@ fn sizing_predicts_at_the_spec_corners() {
         clkgen: Default::default(),
         edrv: Default::default(),
         cmp: Default::default(),
+        vcm: Default::default(),
     };
     let switch_tables = size::switches::Tables::load(&root().join("build/tables")).unwrap();
     let refused = size::size(&spec, &loaded, &switch_tables, &runner("two_corners")).unwrap_err();

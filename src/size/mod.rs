@@ -8,6 +8,7 @@ pub mod ota;
 pub mod units;
 pub mod switch_check;
 pub mod switches;
+pub mod vcm;
 pub mod bias;
 pub mod clkgen;
 pub mod edrv;
@@ -30,6 +31,7 @@ pub struct SizingFile {
     pub caps: caps::Caps,
     pub switches: switches::Switches,
     pub mim: units::Arrays,
+    pub vcm: vcm::Vcm,
     pub bias: bias::Sizing,
     pub clkgen: clkgen::Clkgen,
     pub edrv: edrv::Edrv,
@@ -108,6 +110,7 @@ pub fn size(
     let model = units::read_model(&units::kit_folder(spec.process))?;
     let mim = units::size(&spec.process.rules(), &model, &caps)?;
     let switches = switches::size(spec, &caps, &otas, switch_tables)?;
+    let vcm = vcm::size(spec, tables, &caps, &spec.process.rules(), &model)?;
     let bias = bias::size(spec, tables, &bias::read_rppd(&units::kit_folder(spec.process))?)?;
     let clkgen = clkgen::size(spec, tables, &switches)?;
     let edrv = edrv::size(spec, tables, &switches, &clkgen)?;
@@ -119,6 +122,7 @@ pub fn size(
         caps,
         switches,
         mim,
+        vcm,
         bias,
         clkgen,
         edrv,
