@@ -1,13 +1,15 @@
 ota1 open-loop gain on the bias cell
 
-* feed ota1 from the bias cell, on a supply of its own, its other outputs held near their loads' levels
+* feed ota1 and ota2 from the bias cell, each on a supply of its own, the vcm outputs held at their levels
 Vdd vdd 0 {vdd}
+Vdd2 vdd2 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Xbias ibn ibp ibn2 ibp2 ivr ivx vdd_bias 0 bias
-Vibn2 ibn2 0 0.8
-Vibp2 vdd ibp2 1
 Vivr ivr 0 1.5
 Vivx ivx 0 1.5
+
+* hold ota2 as a follower at VCMX, for its supply current
+Xota2 inp out2 out2 ibn2 ibp2 vdd2 0 ota2
 
 * drive the input at VCMX
 Vinp inp 0 dc 1.5 ac 1
@@ -29,8 +31,12 @@ set num_threads=1
 op
 let out_dc_v = v(out)
 let idd_ua = -i(vbias)*1e6
+let ota1_idd_ua = -i(vdd)*1e6
+let ota2_idd_ua = -i(vdd2)*1e6
 echo "out_dc_v = $&out_dc_v"
 echo "idd_ua = $&idd_ua"
+echo "ota1_idd_ua = $&ota1_idd_ua"
+echo "ota2_idd_ua = $&ota2_idd_ua"
 
 * measure gain, unity-gain frequency and phase margin
 ac dec 50 0.1 1G
