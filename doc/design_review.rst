@@ -219,22 +219,32 @@ figures in them come from that issue's runs of ``make test``.
      - High, because int1 could ring or oscillate in phase A.
      - The margin is measured in the real phase-A and phase-B networks with the sized switches
        (``int1_loops``, Middlebrook's double injection at the summing node). The resized ota1 of
-       row 9 keeps at least 85.7° in phase A and 65.2° in phase B. On a bare load it still needs
-       about 2 pF for 60° (28.1° at 0.5 pF at ss_hot, in the ota1 study of issue 10), which int1
-       always gives it.
-     - ``int1_loops`` at every corner on the extracted ota1, held to at least 60° by the goals
-       ``int1_margin_a`` and ``int1_margin_b``: 89.8, 87.0 and 85.7° in phase A and 65.7, 66.3
-       and 65.2° in phase B at tt, ss_hot and ff_cold (signoff run at commit f13c647).
+       row 9 keeps at least 87.3° in phase A and 66.9° in phase B, fed by ideal sources or by the
+       ``bias`` cell. On a bare load it still needs about 2 pF for 60° (28.1° at 0.5 pF at
+       ss_hot, in the ota1 study of issue 10), which int1 always gives it.
+     - ``int1_loops`` and ``int1_loops_bias`` at every corner on the extracted ota1, held to at
+       least 60° by the goals ``int1_margin_a``, ``int1_margin_b`` and their ``_bias`` rows:
+       91.5, 88.5 and 87.4° in phase A and 67.5, 68.1 and 66.9° in phase B at tt, ss_hot and
+       ff_cold with ideal sources, and within 0.3° of those on the bias cell (``make test`` at
+       commit 39ebe73). Over 50 Monte Carlo samples of the bias cell and ota1, phase B keeps
+       62.9° at mean − 3σ (``int1_margin_b_bias_mc``).
    * - 11
      - The tail and the I_L sources of ota1 come from two separate bias legs, and α = 0.8 leaves
        the diodes 20 % of the pair current. By reasoning, +10 % of I_L against the tail cuts the
        diode current from 0.6 to 0.36 µA and the mirror pole by about 40 %, and +25 % stops the
        OTA.
      - High, because a bias error of a few tens of percent disables the first integrator.
-     - Not built yet. The tail and the I_L sources come from one reference with their ratio
-       set by construction, or α is chosen again.
-     - Planned, build step 6: ``ota_gain`` and the margin bench with the ``bias`` cell at every
-       corner, and the ratio's spread over the corners and 50 Monte Carlo samples.
+     - The tail and the I_L sources come from the bias cell's one reference through whole
+       0.25 µA unit fingers (IBN1 8 units, IBP1 9), with cascoded sinks, so their ratio is set by
+       construction and holds within 0.04 % over the corners. Mismatch still gives α a σ of about
+       4 %, most of it from ota1's own mirrors: at α = 0.8 the diode current fell to 47.9 % of
+       design and phase B's margin to 59.6° at mean − 3σ of 50 samples. α is therefore 0.75,
+       with each I_L source one MBP unit at 2.25 µA, which gives 63.1 % and 62.9° at a cost of
+       1.35 µA in ota1.
+     - ``bias_ratio``, ``bias_ratio_mc`` (93.0 to 106.9 % at mean ∓ 3σ), ``bias_diode``,
+       ``bias_diode_mc`` (63.1 to 136.0 %), ``ota_gain_bias`` (65.75, 65.61 and 65.72 dB),
+       ``int1_margin_a_bias``, ``int1_margin_b_bias`` and their ``_mc`` rows, all held by goals
+       (``make test`` at commit 39ebe73), tests/bias.rs and benches/tests/test_bias_benches.py.
    * - 12
      - The 5 µm MIM unit about doubles the capacitor area. The mimarray is 28.4 µm square for
        16 units, about 50 µm² for a 37.5 fF unit, so about 20 pF takes about 27 000 µm² against
@@ -504,8 +514,8 @@ Found while building
      - ``dmid_keeps_its_distance_from_t`` and ``dmid_metal_just_inside_the_clearance_is_found``
        (tests/tswitch.rs), ``tswitch_inj``, and the tswitch dummy study of issue 10.
    * - B20
-     - The largest swing of the loop moves with x near |x| = 0.49, so 21 DC inputs read |u1|
-       6 % and |u2| 16 % low, and the loop scaled by a1 and c2 differs from the unit loop by
+     - The largest swing of the loop moves with x near ``|x|`` = 0.49, so 21 DC inputs read ``|u1|``
+       6 % and ``|u2|`` 16 % low, and the loop scaled by a1 and c2 differs from the unit loop by
        0.4 % where rounding moves a comparator decision at u2 = 0.
      - Medium, because C_int1 and C_int2 follow from the swing.
      - The swing takes 1001 DC inputs, full-scale sines at the band edge and a quarter of it,
@@ -518,6 +528,122 @@ Found while building
      - ota1's linear output range lies off centre about VCMX = 1.5 V (0.39 to 3.05 V at tt),
        so the low side sets a1 and the high side's extra 0.4 V goes unused.
      - Low, because it costs C_int1 area and not a row.
-     - None in this issue. The ``vcm`` cell of build step 6 may set VCMX nearer the middle.
+     - None yet. The ``vcm`` cell of build step 6 keeps VCMX at the OTAs' ``vcm`` (1.49 V at tt
+       on the extracted cell); moving it to the middle of ota1's range is a change of the spec
+       that stays open.
      - ``range_edges_hold_the_bar_in_an_ac_run`` (tests/caps.rs), which holds the range's edges
        to the 60 dB bar in an AC run.
+   * - B22
+     - clkgen draws 1.69, 1.46 and 1.95 µA at tt, ss_hot and ff_cold (2.05 µA at ff, 85 °C,
+       3.6 V), about twice the 1 µA that the architecture gives clock, logic and drivers. The
+       MOS loads of the delay and gap elements (1.26 pF) take about 0.53 µA, the output loads
+       0.23 µA, the wiring about 0.3 µA and the inverters on the slow nodes the rest.
+     - Medium, because the supply row keeps 6 µA of room in the projection of the supply
+       current page.
+     - None yet. Stacked delay stages would save about 0.27 µA. The miss stands in
+       signoff/pending as ``cdc:goals:spec.clkgen_idd``.
+     - ``clkgen_idd`` and its goal at every corner, and the logic crossing study.
+   * - B23
+     - A release taken from a skewed-threshold reader of the delay node follows the NMOS
+       threshold, so the non-overlap was 28.9 ns at ff_cold but 15.4 ns at ss, −40 °C, 3.0 V.
+     - High, because the non-overlap must hold 20 ns everywhere.
+     - The gap comes from an element of its own again, and holds at least 47.5 ns at every
+       corner and crossing.
+     - ``clkgen_nonoverlap`` and its goal, and the logic crossing study.
+   * - B24
+     - The placer's one track per net with trunks at the right edge (row B16) made clkgen
+       13 457 µm² with 0.83 pF of wiring, and left AD's fall 8 % inside its 2 ns bar (1.84 ns).
+     - Medium, because the wiring costs edge time and supply current.
+     - ``place::draw_local`` puts each net's trunk beside its tracks and lets nets that lie
+       apart share a channel track. clkgen is 4939 µm² with 0.70 pF of wiring, and AD falls in
+       1.33 ns at ss_hot. The other cells keep the first placer, whose GDS is unchanged byte
+       for byte.
+     - ``local_trunks_and_shared_tracks_shrink_the_cell`` (tests/logic.rs), ``clkgen_ad_fall``,
+       and signoff drc and lvs.
+   * - B25
+     - The first clkgen sizing left out the restoring inverter, the predrivers and the cell's
+       own wiring, so it predicted a phase of 3712 ns at ss_hot against 3524 ns on the bench, and
+       AD fell in 19 ns.
+     - Medium, because the phase and edge bars were met only by chance or not at all.
+     - The element model steps the slow node and the restoring and sharpening outputs
+       together, and every driver and predriver carries its drain and pin wiring.
+     - ``clkgen_sizing_meets_its_targets_and_no_less`` (tests/logic.rs) and the clkgen bench.
+   * - B26
+     - VCMR is a long diode in strong inversion on the bias cell's IVR, and IVR follows
+       temperature over resistance (−25 % to +33 % over the crossings). At the two crossings
+       with the passives swapped, VCMR is 1.536 V at ss, 85 °C with bcs (46 mV over the
+       half-phase limit of 1.49 V, and the tswitch resets in 1.93 µs) and 1.147 V at ff,
+       −40 °C with wcs (53 mV under the 1.2 V that the switches were sized from).
+     - Medium, because the locked corners and the crossing ss, −40 °C, 3.0 V hold, and the
+       tswitch still resets within phase A at the upper miss.
+     - None yet. An IVR that does not follow the rppd, a diode with a resistor matched to the
+       bias resistor, or switch sizing down to about 1.14 V would each answer it. The misses
+       stand in signoff/pending.
+     - The vcm crossing study, and ``vcmr_low``, ``vcmr_high`` and the ``vcm_kick`` rows at the
+       locked corners.
+   * - B27
+     - The electrode that returns at AD↑ takes back its own phase-B step, so its net charge
+       into VCMR each cycle is zero and the bypass only absorbs the transient while the return
+       lags the tswitch's turn-on. With no lag VCMR moves at most 36 mV; the bench's 1 µs lag
+       moves it 330 mV or more.
+     - Low, on the safe side.
+     - The 1 µs lag is kept as the signoff stress of ``vcm_kick``.
+     - ``vcm_kick``, and the same bench with ``--at lag=0``.
+   * - B28
+     - int2's switches s2_ref, s2_cm, d2_ref and d2_cm tie plates of C_s2 and C_dac2 to VCMX,
+       so a switch does charge ota1's reference, up to 0.33 pC a cycle at ff_cold.
+     - Medium, because VCMX is ota1's input.
+     - None yet. A bench of int2 on the vcm cell is needed, and the ``skold:cell:int2`` row
+       names it.
+     - Planned, build step 7.
+   * - B29
+     - A NAND SR latch driven straight from the comparator's latch nodes decided for the state
+       it held, against a 10 mV input at ss_hot, because the NAND's gate charge depends on its
+       state.
+     - High, because y would follow its own history.
+     - Two inverters buffer the latch nodes into a NOR SR latch.
+     - ``cmp_decide``, whose ``states_right`` must be 4 at every corner and crossing.
+   * - B30
+     - The placer routes every net of the comparator to trunks on the right, so the latch
+       nodes LN and LP carry 26.0 and 28.2 fF. That gives 34 to 39 mV of offset without
+       mismatch, against −0.07 mV on the schematic, and the 110 fF of wiring raises the clocked
+       current to 0.115 µA at ff_cold against 0.1 µA.
+     - Low for the offset, which stays within its 136 mV bar (mean + 3σ of 84.1 mV), and low
+       for the current.
+     - None yet. A mirror layout of the latch is not drawn. Both stand in signoff/pending.
+     - ``cmp_offset_corners``, ``cmp_offset`` and ``cmp_idd``.
+   * - B31
+     - Without the precharge devices of the pair's drain nodes the comparator showed more than
+       1 mV of hysteresis at tt and took 25 ns at ss_hot.
+     - Medium.
+     - The drain-node precharge stays.
+     - ``cmp_decide``.
+   * - B32
+     - The hand model of the decision time read the first extracted comparators 2.2 to 3.2
+       times too fast.
+     - Medium, because the tail was sized from it.
+     - The model counts the pair's drain node and 20 fF of wiring, and the sizing aims at a
+       quarter of the 20 ns bar. It now reads 1.4 times fast (5.00 against 7.02 ns at ss_hot).
+     - ``cmp_decision`` and tests/cmp.rs.
+   * - B33
+     - Channel-length modulation of the bias cell's NMOS outputs put IBP1 4 % high against
+       IBN1.
+     - Medium, because that ratio sets ota1's diode current (row 11).
+     - The sinking outputs are cascoded from stacked diodes, which brings IBP1 within 0.5 %.
+     - ``bias_ratio``.
+   * - B34
+     - The bias reference follows temperature over resistance, so over the crossings every
+       output moves by −25 % to +34 %, past the ±10 % goals of ``bias_out``, and the cell's own
+       current reaches 1.67 µA. The ratio of IBP1 to IBN1 holds within 0.1 %, and ota1 keeps
+       66.9° in phase B.
+     - Medium, because the vcm levels follow it (row B26).
+     - None yet. It stands in signoff/pending as ``skold:crossing:bias_reference``.
+     - The bias crossing study.
+   * - B35
+     - The bias cell's current noise adds 2.0, 2.7 and 1.4 % of the noise budget at tt, ss_hot
+       and ff_cold to int1's sampled node, and the budget does not count it, so ota1 and bias
+       together pass the 40 % share at ss_hot (39.1 % for ota1 alone). Capacitors of 1 to
+       16 pF on the bias lines and mirrors at gm/ID 8 each removed less than a tenth of it.
+     - Medium, because ``noise_ota_share`` reads 0.399 against its 0.40 goal at ss_hot.
+     - None yet. It stands in signoff/pending as ``skold:miss:bias_noise``.
+     - ``int1_loops_bias`` against ``int1_loops``.

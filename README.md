@@ -31,7 +31,7 @@ Other targets:
 | `make gds` | the views again, for the layout faults |
 | `make tables` | sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of the spec, their off-state leakage at ff and 85 °C and their on-conductance at ss_hot, into build/tables/ (about 75 s on two cores, 430 MB) |
 | `make check-op` | predicts gm, gds and Cgg of the bias points in tests/cases/op_points.toml from the tables and compares them with ngspice .op at every corner, in build/doc/gmid-tables.md |
-| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, then the capacitors of int1 and int2 from the OTAs' output ranges and the loop's swing, each capacitor's MIM array (unit, count and grid) from the kit's cap_cmim figures, and every switch from the leakage and on tables, into build/sizing.json with the digest of the spec they came from, every value with its reason |
+| `make size` | sizes ota1 and ota2 at tt from the tables and predicts them at the spec's corners, then the capacitors of int1 and int2 from the OTAs' output ranges and the loop's swing, each capacitor's MIM array (unit, count and grid) from the kit's cap_cmim figures, every switch from the leakage and on tables, the bias cell from the tables and the kit's rppd figures, the vcm diodes and bypasses, clkgen's delay loads and drivers, edrv's electrode drivers, and the comparator from its offset bar, the kit's mismatch and its decision time at the slowest corner, into build/sizing.json with the digest of the spec they came from, every value with its reason |
 | `make check-ota` | holds every OTA of the spec at its quiescent point at the spec's corners and compares every device's gm, gds and Cgg with the sizing, in build/doc/ota-op.md. It fails when an OTA, a device or a corner is missing, on an unlisted miss, and on a pending row that names a device or a cell outside the run. |
 | `make noise` | the noise budget of the spec at its corners from build/sizing.json and the gm/ID tables, into build/noise.json, its page build/doc/noise.md and the parameters of the noise benches build/noise/network.spice |
 | `make check-switches` | every switch's on-resistance at ss_hot and every counting switch's leakage at ff, 85 °C in ngspice against its limits and the sizing, written to build/doc/switches.md |
@@ -39,6 +39,7 @@ Other targets:
 | `make peer` | draws five sizes of each device with skold and with the kit's KLayout PCells and compares their layer areas in build/doc/peer-pcells.md. It fails on a rule that skold's drawing breaks, a vertex off the grid, a differing layer without its `skold:miss:peer_KIND_LAYER` row in signoff/pending, or a row with nothing under it. |
 | `make netlists` | copies build/netlists/ over the committed netlists/ after you change the spec or a generator |
 | `make reports` | runs check-op, check-ota, peer, noise and check-switches and copies their pages from build/doc/ over the committed ones in doc/ |
+| `make crossings` | runs each block's shortest signoff bench (ota_gain, tswitch_inj, bias_out, clkgen, edrv, cmp_decide, cmp_leak) on the extracted cells at the six crossings of the locked corners, outside CI, with studies/crossings.py |
 | `make clean` | removes build/ and target/ |
 
 ## Tools it needs
@@ -71,7 +72,12 @@ not a whole number of at least 1, or whose `min_gain_db` lies above what the tab
 | `switching` | the VCMR range `vcmr`, the non-overlap `nonoverlap_ns`, the settling target `settle_uv`, the `leakage_share` of the offset row and `loop_pole_ratio`, how far above ota1's unity-gain frequency a switch inside its loop keeps its pole |
 | `switch` | one entry a switch: `name`, `kind` (tgate, tswitch, nmos or pmos), `cell`, `nodes` (the second carries the dummies), `on` (A, A_d, B, B_d, RST, B_d&y or B_d&yb), `leak` (DMID, S or P), the `off` and `step` levels, `load`, optional `series` and `in_loop`, and for a tswitch its `dummy_ratio` |
 | `modulator` | sampling rate, OSR, full scale, the sensor of the benches (C0, C_p,mid, the outer parasitics), `swing_fraction`, `dr_target_db` and the gain that bounds each OTA's linear output range |
-| `rbias` | `w_um`, `l_um` and `segments` of the folded rppd bias resistor (Rppd.a and Rppd.e set the least 0.5 um) |
+| `rbias` | `w_um`, `l_um` and `segments` of the folded rppd resistor of the `rbias` cell (Rppd.a and Rppd.e set the least 0.5 um) |
+| `bias` | the six output currents in uA, `iref_ua`, `unit_ua`, the ratio K, gm/ID and length of the nmos and pmos mirrors, `resistor_w_um` and the longest `segment_l_um`. The four OTA currents must equal the OTAs' `ibn_ua` and `ibp_ua`, and `iref_ua`, `ibn1_ua` and `ibp1_ua` must be whole numbers of `unit_ua`. |
+| `vcm` | finger `w_um` and `l_um` of both diodes, the tswitch's `reset_limit` and `kick_limit` by temperature, and `vcmx_noise_share`; the currents are `[bias]`'s `ivr_ua` and `ivx_ua` |
+| `clkgen` | least delay, phase and edge, the wiring and strobe loads, the delay stages' length and the margin of the clock generator |
+| `edrv` | electrode and line capacitance and the settling margin of the electrode drivers |
+| `cmp` | the share of ota2's room beyond v2's swing that the comparator's offset may take (`headroom_share`), `pair_share`, the decision bar `decision_ns` at `decision_mv`, `decision_margin` over the hand model, `wiring_ff` on each latch node and `load_ff` on Y and YN |
 | `ota1`, `ota2` | tail current, α, mirror ratio, the two bias currents, common-mode level, least gain, and gm/ID with length for each role (input, mirror, source, sink, tail). `min_gain_db` may not exceed gm/ID(input) / ((1 − α)(gds/ID of sg13_hv_pmos at the mirror length + gds/ID of sg13_hv_nmos at the sink length)), with the least gds/ID of the tables at each length, which skold keeps in its pdk module. |
 
 A size is `{ w_um, l_um, fingers }`, with W the total over all fingers (fingers default to 1).
@@ -203,6 +209,14 @@ via landings belong to the cell's routing, drawn beside each device by the place
 | `ccds`, `cint1`, `cs2`, `cdac2`, `cint2` | TOP, BOT, DUM | one capacitor of int1 or int2: square cap_cmim units under one TopMetal1 plate (TOP) on one Metal5 plate (BOT), in common centroid, inside a ring of shorted dummy strips (DUM), with unit and count from build/sizing.json (see the capacitor arrays document) |
 | `rbias` | PLUS, MINUS, VSS | rppd segments in series, folded side by side and joined in Metal1, in a substrate ring |
 | `ota1`, `ota2` | INP, INN, OUT, IBN, IBP, VDD, VSS | current-mirror OTA with I_L sources at the mirror inputs, sized by gm/ID (see the ota1 document) |
+| `bias` | IBN1, IBP1, IBN2, IBP2, IVR, IVX, VDD, VSS | beta multiplier (MN1, MN2 at K = 4 on a folded rppd drawn in the cell, MP1, MP2), a start-up that only leaks once the loop is up (MS1, MS3, MC), and mirrors of whole unit fingers to ota1, ota2 and vcm, the sinking ones cascoded (see the bias page) |
+| `vcm` | VCMR, VCMX, VSS | two long diodes of series 1 by 8 um sg13_hv_nmos fingers on one gate, on IVR and IVX from bias (see the vcm page) |
+| `cvcmr`, `cvcmx` | TOP, BOT, DUM | the bypasses of VCMR and VCMX, drawn like the capacitor arrays (TOP to the level, BOT and DUM to VSS) |
+| `clkgen` | CLK, RST, A, AN, B, BN, AD, ADN, BD, BDN, STB, VDD, VSS | non-overlapping phases with delayed copies and the strobe: long-channel delay and gap elements into MOS loads, and an output inverter a phase sized for its switches' gates (see the clkgen page) |
+| `edrv` | Y, AD, BD, DP, DN, UPB, DOWN, VDD, VSS | electrode drivers, a latch that steps the electrode chosen by Y at BD and returns it at AD, and dac2's gate signals (see the edrv page) |
+| `cmp` | INP, INN, STB, Y, YN, VDD, VSS | Kobayashi's current-controlled sense amplifier with a triode tail, two inverters and a NOR SR latch that holds Y (see the cmp page) |
+
+The supply current of every cell at tt is tabled in the supply current page.
 
 
 ## Repository
@@ -215,8 +229,8 @@ via landings belong to the cell's routing, drawn beside each device by the place
 | signoff/ | cdc.toml, the locked cdc.limits.toml and pending |
 | checks/ | the project's own layout checks in KLayout Python, with their pytest cases |
 | tests/ | cargo tests, tests/cases/ (specs that the tests feed to skold) and tests/faults/ (planted test bugs that signoff applies to a copy) |
-| doc/ | the project's design review, the ota1 and capacitor array documents, and the pages of the peer comparison, the gm/ID check, the OTA check, the noise budget and the switches, which `make reports` copies from build/doc/ |
-| benches/ | signoff benches (ota_gain, noise_ktc, int1_noise, int1_loops, tswitch_inj, mim_cap), their scripts and their pytest cases |
+| doc/ | the project's design review, the ota1 and capacitor array documents, a page for each of bias, vcm, clkgen, edrv and cmp, the supply current page, and the pages of the peer comparison, the gm/ID check, the OTA check, the noise budget and the switches, which `make reports` copies from build/doc/ |
+| benches/ | signoff benches (ota_gain, noise_ktc, int1_noise, int1_loops, tswitch_inj, mim_cap, bias_out, bias_start, bias_start_slow, ota_gain_bias, vcm_dc, vcm_kick, clkgen, edrv, cmp_decide, cmp_offset, cmp_leak), their scripts and their pytest cases |
 | post/ | skold_post: `dsm` (the behavioural loop), `spectrum` (Hann-window DR and SNDR of a bitstream), `reference` (the ideal loop against pydsm and the textbook) and `noise` (ngspice .noise output), with pytest cases in post/tests/ |
-| studies/ | decks and scripts of studies outside CI, each with its report, and pytest cases of their scripts |
+| studies/ | decks and scripts of studies outside CI, each with its report, and pytest cases of their scripts. crossings.py reruns any deck bench of signoff/cdc.toml at the crossings; the bias, vcm and logic crossing studies and the study of the tswitch's charge with the drawn AD run their own. |
 | runs/ | CI time record |

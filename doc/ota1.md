@@ -23,8 +23,8 @@ each role come from the spec, the width from the table at the role's current. Th
 I_L sources are whole numbers of bias units, so their currents follow ibn_ua and ibp_ua exactly.
 build/sizing.json holds every value with the reason that chose it. The figures below come from
 that run with the default spec (tail 6 µA, α = 0.75, B = 1, ibn 2.0 µA, ibp 2.25 µA, common mode
-1.5 V). α was 0.8 with ibp 1.2 µA until the bias cell's mismatch study (see the bias page), and
-the figures of the later sections that name no run of their own come from that sizing.
+1.5 V). α was 0.8 with ibp 1.2 µA until the bias cell's mismatch study (see the bias page). The
+wiring figures of the layout and the section on ota1 in int1 come from that earlier sizing.
 
 | Device | Type | W (µm) | L (µm) | Fingers | Current (µA) | gm/ID (1/V) |
 |---|---|---:|---:|---:|---:|---:|
@@ -51,14 +51,14 @@ of the cell. In the extracted cell the tracks add 44, 51 and 37 fF to the mirror
 N5, against 34, 34 and 58 fF of gate capacitance of the mirror pairs on them at tt. A longer
 cell lowers the mirror poles and with them the loop margin in int1.
 
-The supply current is 10.4 µA with both bias legs. The predicted gain,
+The supply current is 11.75 µA with both bias legs. The predicted gain,
 A = gm1·gm6 / (gm3 + gds1 + gds3 + gdsL) / (gds6 + gds8) with each device looked up at its own
-bias, is 67.2 dB at tt, 67.0 dB at ss_hot and 67.1 dB at ff_cold, against the 63 dB that the
+bias, is 65.6 dB at tt, 65.4 dB at ss_hot and 65.6 dB at ff_cold, against the 63 dB that the
 spec asks of the sizing.
 
 `make check-ota` holds the sized OTA in unity feedback at each corner and compares gm, gds and
 Cgg of every device with the prediction. Every figure of ota1 and ota2 agrees within 10 %, and
-ota1 draws 10.33 µA at tt. The page written by that check lists every figure.
+ota1 draws 11.68 µA at tt. The page written by that check lists every figure.
 
 ## Layout
 
@@ -76,19 +76,20 @@ past its end cap to one contact, and a Metal1 reach joins that contact to the ga
 
 The `ota_gain` bench holds ota1 open loop with a DC feedback path (1 GH from OUT to INN, INN on
 1 F to ground), INP at 1.5 V and a 4 pF load. These figures come from `signoff sim
-signoff/cdc.toml ota_gain --corner CORNER`, with `--schematic` for the schematic rows.
+signoff/cdc.toml ota_gain --corner CORNER` at commit 39ebe73, with `--schematic` for the
+schematic rows.
 
 | Corner | Netlist | DC gain (dB) | UGBW (MHz) | Phase margin (°) |
 |---|---|---:|---:|---:|
-| tt | schematic | 67.37 | 2.26 | 80.9 |
-| ss_hot | schematic | 67.26 | 1.93 | 81.3 |
-| ff_cold | schematic | 67.28 | 2.71 | 80.4 |
-| tt | extracted | 67.37 | 2.18 | 71.6 |
-| ss_hot | extracted | 67.26 | 1.86 | 72.0 |
-| ff_cold | extracted | 67.28 | 2.61 | 71.1 |
+| tt | schematic | 65.75 | 2.29 | 81.0 |
+| ss_hot | schematic | 65.62 | 1.95 | 81.4 |
+| ff_cold | schematic | 65.71 | 2.74 | 80.5 |
+| tt | extracted | 65.75 | 2.22 | 73.2 |
+| ss_hot | extracted | 65.62 | 1.90 | 73.6 |
+| ff_cold | extracted | 65.71 | 2.66 | 72.7 |
 
 The locked row ota_gain (at least 60 dB at every corner) is met on the extracted netlist. The
-gain from the tables is within 0.3 dB of the bench at every corner. Extraction takes about 9° of
+gain from the tables is within 0.3 dB of the bench at every corner. Extraction takes about 8° of
 phase margin at this load, through the wiring on the mirror nodes.
 
 ## ota1 in int1
@@ -151,8 +152,9 @@ edge at every corner, well inside the 3.89 µs of the phase.
 ## Planted fault
 
 The `ota_input_min_l` fault draws ota1's input pair at the kit's least length of 0.45 µm with
-W/L kept. In `signoff run signoff/cdc.toml`, the extracted OTA then gains 66.90, 66.63 and
-67.31 dB at tt, ss_hot and ff_cold against 67.37, 67.26 and 67.28 dB as sized, so the gain row
+W/L kept. In `signoff run signoff/cdc.toml` of `make test` at commit 39ebe73, the extracted OTA
+then gains 65.62, 65.31 and 66.11 dB at tt, ss_hot and ff_cold against 65.75, 65.62 and 65.71 dB
+as sized, so the gain row
 does not catch it. The input pair drains into the low-impedance diode nodes, and the
 gain is set by the output branch, as the design review of the plan foresaw in finding 7. The
 fault stays in and stands on the pending list as a listed miss. α was chosen for gain, power and
