@@ -89,8 +89,12 @@ def assemble(bench, root):
     folders = {}
     if runs.is_dir():
         for folder in sorted(runs.iterdir()):
+            # leave out the Monte Carlo samples, whose mismatch the crossings do not carry
+            label = folder.name[3:]
+            if label.startswith("sample_") or "_sample_" in label:
+                continue
             if (folder / "run.sp").is_file() and (folder.name == "tt" or folder.name.startswith("tt_")):
-                folders[folder.name[3:]] = folder
+                folders[label] = folder
     if result.returncode != 0 or not folders:
         raise RuntimeError(f"signoff sim {bench} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return folders

@@ -87,3 +87,29 @@ def test_retargeted_deck_matches_signoff_at_a_locked_corner(tmp_path):
     theirs = crossings.figures((root / "build/signoff/cdc.sim.ota_gain/spec/ota_gain/ss_hot/run.log").read_text())
     assert ours["gain_db"] == pytest.approx(theirs["gain_db"], abs=1e-3)
     assert ours["ugbw_hz"] == pytest.approx(theirs["ugbw_hz"], rel=1e-4)
+
+
+# run folders
+def test_samples_are_left_out_and_at_parameters_kept(tmp_path, monkeypatch):
+    runs = tmp_path / "build" / "signoff" / "cdc.sim.bench" / "spec" / "bench"
+    for name in ("tt", "tt_sample_1", "tt_sample_50", "tt_vcmr_1.5", "ss_hot"):
+        (runs / name).mkdir(parents=True)
+        (runs / name / "run.sp").write_text("* deck\n")
+
+    class Done:
+        returncode = 0
+        stdout = stderr = ""
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done())
+    folders = crossings.assemble("bench", tmp_path)
+    assert sorted(folders) == ["", "vcmr_1.5"]
+
+
+def test_a_bench_that_signoff_did_not_assemble_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = stderr = ""
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(RuntimeError):
+        crossings.assemble("bench", tmp_path)
