@@ -28,18 +28,7 @@ const VIA_PAD: i64 = 380;
 
 fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
     let sized = sizing.device(name)?;
-    let finger_nm = (sized.w_um / sized.fingers as f64 * 100.0).round() as i64 * 10;
-    Ok(Mos {
-        name: name.into(),
-        kind: sized.kind,
-        w: finger_nm * sized.fingers as i64,
-        l: (sized.l_um * 1000.0 / 5.0).round() as i64 * 5,
-        fingers: sized.fingers,
-        drain: nets[0].into(),
-        gate: nets[1].into(),
-        source: nets[2].into(),
-        bulk: nets[3].into(),
-    })
+    Ok(place::sized(name, sized.kind, sized.w_um, sized.l_um, sized.fingers, nets))
 }
 
 /// A diode and its output in one strip, the output's fingers split on both sides of the

@@ -3,16 +3,10 @@
 use super::place::{Plan, Stack};
 use crate::netlist::Mos;
 use crate::size::cmp::Sizing;
-use crate::spec::Size;
 
 fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
     let sized = sizing.device(name)?;
-    let size = Size {
-        w: (sized.w_um * 1000.0 / 5.0).round() as i64 * 5,
-        l: (sized.l_um * 1000.0 / 5.0).round() as i64 * 5,
-        fingers: sized.fingers,
-    };
-    Ok(super::place::mos(name, sized.kind, &size, nets))
+    Ok(super::place::sized(name, sized.kind, sized.w_um, sized.l_um, sized.fingers, nets))
 }
 
 /// The comparator from its sizing: Kobayashi's current-controlled latch, precharged while STB

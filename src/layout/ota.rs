@@ -1,6 +1,6 @@
 // Current-mirror OTA
 
-use super::place::{unfold, Plan, Stack};
+use super::place::{self, unfold, Plan, Stack};
 use crate::netlist::Mos;
 use crate::size::ota::{Device, Sizing};
 
@@ -10,18 +10,7 @@ fn device(sizing: &Sizing, name: &str, nets: [&str; 4]) -> Result<Mos, String> {
         .iter()
         .find(|d| d.name == name)
         .ok_or(format!("{}: no size for {name}", sizing.cell))?;
-    let finger_nm = (sized.w_um / sized.fingers as f64 * 1000.0 / 10.0).round() as i64 * 10;
-    Ok(Mos {
-        name: name.into(),
-        kind: sized.kind,
-        w: finger_nm * sized.fingers as i64,
-        l: (sized.l_um * 1000.0 / 5.0).round() as i64 * 5,
-        fingers: sized.fingers,
-        drain: nets[0].into(),
-        gate: nets[1].into(),
-        source: nets[2].into(),
-        bulk: nets[3].into(),
-    })
+    Ok(place::sized(name, sized.kind, sized.w_um, sized.l_um, sized.fingers, nets))
 }
 
 /// Two devices of one size in common centroid where their diffusions allow it,

@@ -83,6 +83,17 @@ pub fn mos(name: &str, kind: MosKind, size: &Size, nets: [&str; 4]) -> Mos {
     }
 }
 
+/// A device from sizes in um: each finger on the 10 nm grid, the length on the 5 nm grid.
+pub fn sized(name: &str, kind: MosKind, w_um: f64, l_um: f64, fingers: u32, nets: [&str; 4]) -> Mos {
+    let finger = (w_um / fingers as f64 * 100.0).round() as i64 * 10;
+    let size = Size {
+        w: finger * fingers as i64,
+        l: (l_um * 200.0).round() as i64 * 5,
+        fingers,
+    };
+    mos(name, kind, &size, nets)
+}
+
 /// Half-size dummy: same length and fingers, half the finger width, drain and source on one net.
 pub fn dummy(name: &str, kind: MosKind, size: &Size, net: &str, gate: &str, bulk: &str) -> Mos {
     let half = size.half();
