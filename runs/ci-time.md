@@ -43,5 +43,5 @@ commit b2d78d0.
 In the seventh row (commit 98372ef) pytest ran 486 cases in 89 s. signoff's specification table
 ran 18 benches at three corners, with three rows of 50 Monte Carlo samples each (bias_out,
 int1_loops_bias and cmp_offset), in 247 s, and its four faults took 198 s. drc, lvs and pex of the
-21 cells took 18, about 20 and about 20 s. An earlier run of the same issue took 71 s and 1110 s
+21 cells took 18, 20 and 20 s. An earlier run of the same issue took 71 s and 1110 s
 at commit 6e03c74.
