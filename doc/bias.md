@@ -144,7 +144,7 @@ The bias cell's output noise reaches int1's sampled node through ota1. Comparing
 and `all_b_uv` figures of `int1_loops_bias` with those of `int1_loops` (ideal sources) in the run
 above, it adds 2.0 %, 2.7 % and 1.4 % of the 90 dB noise budget in band at tt, ss_hot and
 ff_cold, which the noise budget does not count yet. Its source is not found. In runs of
-`benches/int1_loops.py --bias` at ss_hot by hand (header written for ss, 85 °C, 3.0 V, wcs), phase
+`benches/int1_loops.py --bias` at ss_hot outside signoff (with a header for ss, 85 °C, 3.0 V, wcs), phase
 B's noise rose from 74.0 to 76.6 µV rms on the extracted cells and from 71.6 to 72.6 µV rms on
 the schematics. Capacitors of 1, 4 and 16 pF from NB to VSS and from PB to VDD took it only to
 76.3 µV, and the bias mirrors at gm/ID 8 instead of 14 and 12 took the schematic figure only to
