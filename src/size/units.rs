@@ -421,6 +421,36 @@ pub fn sides(rules: &Rules) -> Vec<i64> {
         .collect()
 }
 
+/// The array of one capacitor drawn as `fit` units of `side`, with its reason left to the caller.
+pub fn drawn(rules: &Rules, model: &MimModel, side: i64, fit: &Fit, cell: &str, capacitor: &str, group: &str, pf: f64) -> Array {
+    let unit_ff = model.unit_ff(side, side);
+    let drawn_pf = fit.count as f64 * unit_ff / 1000.0;
+    let wiring_pf = model.wiring_pf(fit);
+    let (width, height) = mimarray::footprint(rules, side, side, fit.rows, fit.columns);
+    let side_um = side as f64 / 1000.0;
+    let mim_um2 = fit.count as f64 * side_um * side_um;
+    Array {
+        cell: cell.into(),
+        capacitor: capacitor.into(),
+        group: group.into(),
+        unit_w_nm: side,
+        unit_l_nm: side,
+        rows: fit.rows,
+        columns: fit.columns,
+        count: fit.count,
+        unit_ff,
+        sized_pf: pf,
+        drawn_pf,
+        wiring_pf,
+        error_pct: 100.0 * ((drawn_pf + wiring_pf) / pf - 1.0),
+        width_um: width as f64 / 1000.0,
+        height_um: height as f64 / 1000.0,
+        area_um2: (width * height) as f64 / 1e6,
+        mismatch_pct: model.mismatch_pct(mim_um2),
+        reason: String::new(),
+    }
+}
+
 /// Draw each capacitor of `caps` as an array, one unit for each group.
 pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, String> {
     for capacitor in &caps.capacitors {
@@ -440,50 +470,30 @@ pub fn size(rules: &Rules, model: &MimModel, caps: &Caps) -> Result<Arrays, Stri
             .collect::<Result<_, _>>()?;
         let choice = choose(rules, model, &values, &candidates, COUNT_TOLERANCE)
             .map_err(|e| format!("group {group}: {e}"))?;
-        let unit_ff = model.unit_ff(choice.side, choice.side);
         let side_um = choice.side as f64 / 1000.0;
         for ((name, pf), fit) in names.iter().zip(&values).zip(&choice.fits) {
-            let drawn_pf = fit.count as f64 * unit_ff / 1000.0;
-            let wiring_pf = model.wiring_pf(fit);
-            let (width, height) = mimarray::footprint(rules, choice.side, choice.side, fit.rows, fit.columns);
+            let mut array = drawn(rules, model, choice.side, fit, &cell_name(name), name, group, *pf);
             let mim_um2 = fit.count as f64 * side_um * side_um;
             let holes = fit.rows * fit.columns - fit.count;
-            arrays.push(Array {
-                cell: cell_name(name),
-                capacitor: name.to_string(),
-                group: group.to_string(),
-                unit_w_nm: choice.side,
-                unit_l_nm: choice.side,
-                rows: fit.rows,
-                columns: fit.columns,
-                count: fit.count,
-                unit_ff,
-                sized_pf: *pf,
-                drawn_pf,
-                wiring_pf,
-                error_pct: 100.0 * ((drawn_pf + wiring_pf) / pf - 1.0),
-                width_um: width as f64 / 1000.0,
-                height_um: height as f64 / 1000.0,
-                area_um2: (width * height) as f64 / 1e6,
-                mismatch_pct: model.mismatch_pct(mim_um2),
-                reason: format!(
-                    "{} units of {side_um} um ({unit_ff:.2} fF) on a {} by {} grid{} in a ring of dummy strips, \
-                     with {:.2} fF of plate over plate outside the MIM, within {:.1} % of {pf:.4} pF; random \
-                     mismatch {:.3} % (1 sigma) from its {mim_um2:.0} um2 of MIM",
-                    fit.count,
-                    fit.rows,
-                    fit.columns,
-                    match (holes - holes % 2, holes % 2) {
-                        (0, 0) => String::new(),
-                        (0, _) => ", its centre left free".to_string(),
-                        (corners, 0) => format!(", {corners} corners left free"),
-                        (corners, _) => format!(", {corners} corners and the centre left free"),
-                    },
-                    1000.0 * wiring_pf,
-                    100.0 * COUNT_TOLERANCE,
-                    model.mismatch_pct(mim_um2)
-                ),
-            });
+            array.reason = format!(
+                "{} units of {side_um} um ({:.2} fF) on a {} by {} grid{} in a ring of dummy strips, \
+                 with {:.2} fF of plate over plate outside the MIM, within {:.1} % of {pf:.4} pF; random \
+                 mismatch {:.3} % (1 sigma) from its {mim_um2:.0} um2 of MIM",
+                fit.count,
+                array.unit_ff,
+                fit.rows,
+                fit.columns,
+                match (holes - holes % 2, holes % 2) {
+                    (0, 0) => String::new(),
+                    (0, _) => ", its centre left free".to_string(),
+                    (corners, 0) => format!(", {corners} corners left free"),
+                    (corners, _) => format!(", {corners} corners and the centre left free"),
+                },
+                1000.0 * array.wiring_pf,
+                100.0 * COUNT_TOLERANCE,
+                array.mismatch_pct
+            );
+            arrays.push(array);
         }
     }
 

@@ -3,7 +3,6 @@
 use super::caps::Caps;
 use super::ota::CornerTables;
 use super::units::{self, Array, MimModel};
-use crate::layout::mimarray;
 use crate::pdk::Rules;
 use crate::spec::{Corner, Spec, Vcm as VcmSpec};
 use crate::tables::lookup::Table;
@@ -236,38 +235,17 @@ pub fn array(rules: &Rules, model: &MimModel, cell: &str, port: &str, pf: f64) -
     let choice = units::choose(rules, model, &[pf], &units::sides(rules), units::COUNT_TOLERANCE)
         .map_err(|e| format!("{cell}: {e}"))?;
     let fit = choice.fits[0];
-    let unit_ff = model.unit_ff(choice.side, choice.side);
-    let drawn_pf = fit.count as f64 * unit_ff / 1000.0;
-    let wiring_pf = model.wiring_pf(&fit);
-    let (width, height) = mimarray::footprint(rules, choice.side, choice.side, fit.rows, fit.columns);
-    let side_um = choice.side as f64 / 1000.0;
-    let mim_um2 = fit.count as f64 * side_um * side_um;
-    Ok(Array {
-        cell: cell.into(),
-        capacitor: cell.into(),
-        group: "vcm".into(),
-        unit_w_nm: choice.side,
-        unit_l_nm: choice.side,
-        rows: fit.rows,
-        columns: fit.columns,
-        count: fit.count,
-        unit_ff,
-        sized_pf: pf,
-        drawn_pf,
-        wiring_pf,
-        error_pct: 100.0 * ((drawn_pf + wiring_pf) / pf - 1.0),
-        width_um: width as f64 / 1000.0,
-        height_um: height as f64 / 1000.0,
-        area_um2: (width * height) as f64 / 1e6,
-        mismatch_pct: model.mismatch_pct(mim_um2),
-        reason: format!(
-            "the bypass of {port}: {} units of {side_um} um ({unit_ff:.2} fF) on a {} by {} grid, the least area within {:.1} % of {pf:.3} pF",
-            fit.count,
-            fit.rows,
-            fit.columns,
-            100.0 * units::COUNT_TOLERANCE
-        ),
-    })
+    let mut array = units::drawn(rules, model, choice.side, &fit, cell, cell, "vcm", pf);
+    array.reason = format!(
+        "the bypass of {port}: {} units of {} um ({:.2} fF) on a {} by {} grid, the least area within {:.1} % of {pf:.3} pF",
+        fit.count,
+        choice.side as f64 / 1000.0,
+        array.unit_ff,
+        fit.rows,
+        fit.columns,
+        100.0 * units::COUNT_TOLERANCE
+    );
+    Ok(array)
 }
 
 /// Size both stacks and both bypasses.
