@@ -12,6 +12,9 @@ use skold::size::SizingFile;
 use skold::spec::{parse, Bias, DEFAULT};
 use std::path::PathBuf;
 
+mod common;
+use common::{rejects};
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -31,16 +34,6 @@ fn with_bias(old: &str, new: &str) -> String {
     let (first, rest) = DEFAULT.split_once("[bias]").unwrap();
     assert!(rest.contains(old), "[bias] has no {old}");
     format!("{first}[bias]{}", rest.replacen(old, new, 1))
-}
-
-fn rejects(text: &str, expected: &str) {
-    match parse(text, "case") {
-        Ok(_) => panic!("accepted a bias section that should fail with '{expected}'"),
-        Err(message) => assert!(
-            message.contains(expected),
-            "'{message}' does not say '{expected}'"
-        ),
-    }
 }
 
 #[test]

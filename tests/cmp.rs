@@ -8,6 +8,9 @@ use skold::size::{self, ota::CornerTables, SizingFile};
 use skold::spec::{parse, Spec, DEFAULT};
 use std::path::PathBuf;
 
+mod common;
+use common::{rejects, with};
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -28,21 +31,6 @@ fn tables(spec: &Spec) -> Vec<CornerTables> {
 
 fn kit_mismatch() -> Mismatch {
     cmp::read_mismatch(&size::units::kit_folder(Process::Sg13g2Hv)).unwrap()
-}
-
-fn with(old: &str, new: &str) -> String {
-    assert!(DEFAULT.contains(old), "the default spec has no {old}");
-    DEFAULT.replace(old, new)
-}
-
-fn rejects(text: &str, expected: &str) {
-    match parse(text, "case") {
-        Ok(_) => panic!("accepted a spec that should fail with '{expected}'"),
-        Err(message) => assert!(
-            message.contains(expected),
-            "'{message}' does not say '{expected}'"
-        ),
-    }
 }
 
 // spec section

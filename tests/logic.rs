@@ -9,6 +9,9 @@ use skold::size::{self, SizingFile};
 use skold::spec::{parse, Spec, DEFAULT};
 use std::path::PathBuf;
 
+mod common;
+use common::{rejects, with};
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -25,21 +28,6 @@ fn tables() -> Vec<size::ota::CornerTables> {
 fn sizing() -> SizingFile {
     skold::cli::read_sizing_file(&root().join("build/sizing.json"))
         .expect("build/sizing.json is missing: run make size first")
-}
-
-fn with(old: &str, new: &str) -> String {
-    assert!(DEFAULT.contains(old), "the default spec has no {old}");
-    DEFAULT.replace(old, new)
-}
-
-fn rejects(text: &str, expected: &str) {
-    match parse(text, "case") {
-        Ok(_) => panic!("accepted a spec that should fail with '{expected}'"),
-        Err(message) => assert!(
-            message.contains(expected),
-            "'{message}' does not say '{expected}'"
-        ),
-    }
 }
 
 /// A sizing as it reads back from build/sizing.json, whose float parsing is not exact.

@@ -5,26 +5,14 @@ use skold::spec::{gain_bound_db, parse, DEFAULT};
 use std::path::PathBuf;
 use std::process::Command;
 
+mod common;
+use common::{rejects, with};
+
 fn case(name: &str) -> String {
     let path = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases")
         .join(name);
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
-}
-
-fn with(old: &str, new: &str) -> String {
-    assert!(DEFAULT.contains(old), "the default spec has no {old}");
-    DEFAULT.replace(old, new)
-}
-
-fn rejects(text: &str, expected: &str) {
-    match parse(text, "case") {
-        Ok(_) => panic!("accepted a spec that should fail with '{expected}'"),
-        Err(message) => assert!(
-            message.contains(expected),
-            "'{message}' does not say '{expected}'"
-        ),
-    }
 }
 
 #[test]
