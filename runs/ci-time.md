@@ -11,7 +11,7 @@ cores (`taskset -c 0,1`). The budget is 60 minutes on a 2-core machine.
 | 2026-12-21 | ota1 and ota2 sized and drawn, ota_gain bench, two faults | 61 s | 186 s | 13 s | 247 s |
 | 2026-12-21 | issue 9: PCell geometry, lookup in sqrt(p + VSB), spec digest, run limits, reports held by rebuilt | 47 s | 212 s | 11 s | 259 s |
 | 2026-12-22 | issue 10: capacitors, switches, noise budget, behavioural loop, ota1 resized, 14 cells | 76 s | 527 s | 13 s | 603 s |
-| 2026-12-22 | issue 11: bias, vcm, cmp, clkgen and edrv drawn and characterised, 21 cells | 80 s | 1018 s | 18 s | 1098 s |
+| 2026-12-22 | issue 11: bias, vcm, cmp, clkgen and edrv drawn and characterised, 21 cells | 81 s | 985 s | 19 s | 1066 s |
 
 The set-up includes downloading the crates into build/cargo. `make test` holds the cargo tests,
 the virtual environment and pytest, `skold build`, the guard-ring check and `signoff run
@@ -40,8 +40,8 @@ table ran six benches at three corners in 24 s and its four faults took 141 s. E
 the same issue took 70 s and 495 s at commit 879f324, with one fault fewer, and 91 s and 616 s at
 commit b2d78d0.
 
-In the seventh row (commit 98372ef) pytest ran 486 cases in 89 s. signoff's specification table
+In the seventh row (commit 34aa96d) pytest ran 486 cases in 80 s. signoff's specification table
 ran 18 benches at three corners, with three rows of 50 Monte Carlo samples each (bias_out,
-int1_loops_bias and cmp_offset), in 247 s, and its four faults took 198 s. drc, lvs and pex of the
-21 cells took 18, 20 and 20 s. An earlier run of the same issue took 71 s and 1110 s
-at commit 6e03c74.
+int1_loops_bias and cmp_offset), in 234 s, and its four faults took 185 s. drc, lvs and pex of the
+21 cells took 19, 17 and 17 s. Earlier runs of the same issue took 71 s and 1110 s at commit
+6e03c74, and 80 s and 1018 s at commit 98372ef.
