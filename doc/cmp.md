@@ -1,19 +1,24 @@
 # Comparator
 
-`cmp` quantises v2, ota2's output, against VCMX once a cycle. It is a dynamic latch after
-Kobayashi (the current-controlled latch sense amplifier) followed by an SR latch, and it draws no
-static current. While STB is low, M7 and M8 precharge the latch nodes LN and LP to VDD, and M9
-and M10 precharge the pair's drain nodes NP and NN, so no decision leaves a trace in the next.
-STB rises at the start of phase B. The tail MT then lets the input pair M1 and M2 discharge NP
-and NN, and through the latch NMOS M3 and M4 the nodes LN and LP. The side with the larger gate
-voltage falls faster, the PMOS M5 and M6 turn on once both nodes have fallen by |VTP|, and the
-cross-coupled pair regenerates until one node is at VSS and the other back at VDD. Neither state
-has a path from VDD to VSS.
+`cmp` quantises v2, ota2's output, against the reference VCMX once a cycle. The reference goes to
+INP and v2 to INN, so Y is high (y = +1) when v2 lies below the reference. It is a dynamic latch
+after Kobayashi (the current-controlled latch sense amplifier) followed by an SR latch, and it
+draws no static current. While STB is low, M7 and M8 precharge the latch nodes LN and LP to VDD,
+and M9 and M10 precharge the pair's drain nodes NP and NN, so no decision leaves a trace in the
+next. STB rises at the start of phase B. The tail MT then lets the input pair M1 and M2 discharge
+NP and NN, and through the latch NMOS M3 and M4 the nodes LN and LP. The side with the larger
+gate voltage falls faster, the PMOS M5 and M6 turn on once both nodes have fallen by |VTP|, and
+the cross-coupled pair regenerates until one node is at VSS and the other back at VDD. Neither
+state has a path from VDD to VSS.
 
 Two inverters carry LN and LP to SN and SP, and a NOR SR latch holds Y until the next strobe. LN
 falls when INP lies above INN, so SN rises, YN falls and Y rises. While STB is low, both latch
 nodes sit at VDD, SN and SP are low and the SR latch holds Y. Because clkgen keeps STB low while
 RST is asserted, RST holds the bit.
+
+The inputs must not be exchanged. With y = +1, edrv steps DN down, which raises v1 through the
+inverting first integrator and v2 with it, and d2_hi ties C_dac2 to VDD, which raises v2 as
+well. Only with v2 on INN do both paths feed back negatively.
 
 The inverters are there because a gate of the SR latch loads its input by a channel charge that
 depends on the latch's state. When the latch nodes drove NAND inputs directly, the schematic
@@ -23,10 +28,10 @@ decided for the state that the SR latch held, against 10 mV of input at ss_hot.
 
 | Port | Direction | Function |
 |---|---|---|
-| INP | input | v2, ota2's output |
-| INN | input | VCMX, 1.5 V nominal |
+| INP | input | the reference, VCMX (1.5 V nominal) |
+| INN | input | v2, ota2's output |
 | STB | input | strobe: precharge while low, decide at its rising edge |
-| Y | output | high when INP was above INN at the last strobe |
+| Y | output | high when INP was above INN at the last strobe, so v2 below the reference (y = +1) |
 | YN | output | the complement of Y |
 | VDD | supply | 3.3 V |
 | VSS | supply | ground, and the substrate ring |
