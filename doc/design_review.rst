@@ -647,3 +647,9 @@ Found while building
      - Medium, because ``noise_ota_share`` reads 0.399 against its 0.40 goal at ss_hot.
      - None yet. It stands in signoff/pending as ``skold:miss:bias_noise``.
      - ``int1_loops_bias`` against ``int1_loops``.
+   * - B36
+     - ota2 has no phase margin in int2's phase B, with only C_int2 and the comparator on OUT2,
+       so it oscillates there.
+     - High, because int2 cannot hold v2.
+     - int2 must add load or compensation on OUT2.
+     - None yet: ``skold:miss:ota2_phase_b``.

@@ -6,7 +6,10 @@ so the diode-connected mirror devices carry only (1 − α) of it. Their transco
 with their current, and the first stage gains gm1/gm3 instead of about 1 (after Yao, Steyaert
 and Sansen, as the Kämäräinen paper uses in the section on its operational amplifiers). The
 mirror ratio B sets the output current. ota2 comes from the same generator with its own targets
-in the [ota2] section of specs/cdc.toml.
+in the [ota2] section of specs/cdc.toml. In int2's phase B, where OUT2 carries only C_int2 and
+the comparator, ota2 as drawn has no phase margin and oscillates. A loop-gain run outside the
+project's benches found this, and no bench of the project's measures ota2 in that network yet.
+int2 must add load or compensation on OUT2.
 
 | Port | Function |
 |---|---|
