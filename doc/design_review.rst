@@ -252,11 +252,11 @@ figures in them come from that issue's runs of ``make test``.
      - Medium, because it eats the area margin of the 80 000 µm² row.
      - Each capacitor is an array of its own, with one unit for each group whose ratio matters,
        chosen for least area because random mismatch follows the whole MIM area and not the unit:
-       14.475 µm for C_cds and C_int1, 2.815 µm for int2. The five arrays take 12 777 µm² for
-       12.84 pF (about 995 µm² a picofarad against 1 350).
+       13.98 µm for C_cds and C_int1, 3.06 µm for int2. The five arrays take 13 108 µm² for
+       13.46 pF (about 974 µm² a picofarad against 1 350).
      - ``unit_choice_takes_the_least_area_in_either_order`` and the other cases of tests/mim.rs,
        and the rows ``mim_ccds`` to ``mim_cint2`` with their goals: every extracted array within
-       −0.42 to +0.77 % of its sizing (signoff run at commit f13c647). Build step 8:
+       +0.07 to +0.50 % of its sizing (``.ci/run`` at commit 87daafa). Build step 8:
        ``core_area`` after the ``cdc`` layout.
    * - 13
      - Leakage taken at VGS = 0 overstates a mid-rail switch's leakage many times over. The

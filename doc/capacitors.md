@@ -52,7 +52,8 @@ outside the MIM, comes within 0.5 % of every capacitor of the group. Each count 
 least footprint that holds it. skold keeps the counts and grids of the usable side with the least
 total area, and of the sides that give those same counts and grids it takes the one with the
 least largest error. The fringe along the top plate's outer edge is not counted. It adds about
-17 aF per µm of that edge to `cint1` in the run below (5.1 fF along about 300 µm), which is what the rest of the 2 % band is left for.
+19 aF per µm of that edge to `cint1` in the run below (5.6 fF along about 290 µm), which is what
+the rest of the 2 % band is left for.
 
 ## Drawing an array
 
@@ -71,24 +72,26 @@ and taller than its units and the gaps between them.
 
 ## Arrays of the sized capacitors
 
-The sized values are those of the swing-histogram sizing with the resized ota1. The unit, count,
-area, drawn value and overlap come from `make size`, and the extracted value from the `mim_cap`
-bench in the `signoff run signoff/cdc.toml` of `make test`, both on main at commit f13c647
-(issue 10), at tt. Drawn is the count times the unit's value from the kit's figures, and overlap is the
-predicted capacitance of the plates' overlap outside the MIM. Error is the extracted value
-against the sized one.
+The sized values are those of the swing-histogram sizing with ota1 at α = 0.75. The unit,
+count, area, drawn value and overlap come from `make size`, and the extracted value from the
+`mim_cap` bench at tt, both in the `make test` of `.ci/run` on main at commit 87daafa. Drawn is
+the count times the unit's value from the kit's figures, and overlap is the predicted
+capacitance of the plates' overlap outside the MIM. Error is the extracted value against the
+sized one.
 
 | Cell | Unit (µm) | Units | Grid | Area (µm²) | Sized (pF) | Drawn (pF) | Overlap (fF) | Extracted (pF) | Error | Mismatch (1σ) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ccds` | 14.475 | 15 | 3 × 5 | 4 367 | 4.7365 | 4.7491 | 8.19 | 4.7613 | +0.52 % | 0.018 % |
-| `cint1` | 14.475 | 21 | 3 × 7 | 5 956 | 6.6936 | 6.6487 | 11.93 | 6.6657 | −0.42 % | 0.015 % |
-| `cs2` | 2.815 | 40 | 5 × 8 | 855 | 0.5000 | 0.4935 | 5.18 | 0.5003 | +0.06 % | 0.056 % |
-| `cdac2` | 2.815 | 13 | 3 × 5, 2 places free | 435 | 0.1620 | 0.1604 | 1.35 | 0.1628 | +0.49 % | 0.099 % |
-| `cint2` | 2.815 | 60 | 6 × 10 | 1 164 | 0.7446 | 0.7402 | 8.09 | 0.7503 | +0.77 % | 0.046 % |
+| `ccds` | 13.98 | 16 | 4 × 4 | 4 330 | 4.7365 | 4.7264 | 8.72 | 4.7396 | +0.07 % | 0.018 % |
+| `cint1` | 13.98 | 25 | 5 × 5 | 6 461 | 7.3997 | 7.3849 | 14.55 | 7.4051 | +0.07 % | 0.014 % |
+| `cs2` | 3.06 | 34 | 5 × 7, centre free | 853 | 0.5000 | 0.4942 | 4.35 | 0.5006 | +0.13 % | 0.056 % |
+| `cdac2` | 3.06 | 10 | 2 × 5 | 382 | 0.1465 | 0.1454 | 1.01 | 0.1472 | +0.47 % | 0.103 % |
+| `cint2` | 3.06 | 46 | 6 × 8, 2 places free | 1 082 | 0.6736 | 0.6686 | 6.46 | 0.6770 | +0.50 % | 0.048 % |
 
-The five arrays take 12 777 µm² for 12.84 pF, about 995 µm² a picofarad. The 5 µm unit of the
+The five arrays take 13 108 µm² for 13.46 pF, about 974 µm² a picofarad. The 5 µm unit of the
 retired `mimarray` cell needed about 1 350 µm² a picofarad (27 000 µm² for 20 pF, design review,
-row 12). From the extracted values c2 comes out 0.70 % below and d2 0.28 % below the sizing.
+row 12). The sized ratios are 0.640 for C_cds/C_int1, 0.742 for c2 = C_s2/C_int2 and 0.218 for
+d2 = C_dac2/C_int2. From the extracted values C_cds/C_int1 comes out 0.01 %, c2 0.38 % and d2
+0.03 % below the sizing.
 
 ## Checking the extracted arrays
 
@@ -103,17 +106,17 @@ same ±10 %, which no ratio of the loop sees.
 
 | Cell | Between the plates beyond the units (fF) | TOP to ground (fF) | BOT to ground (fF) |
 |---|---|---|---|
-| `ccds` | 12.3 | 17.7 | 48.2 |
-| `cint1` | 17.0 | 22.3 | 63.8 |
-| `cs2` | 6.8 | 6.8 | 12.3 |
-| `cdac2` | 2.4 | 3.5 | 5.8 |
-| `cint2` | 10.1 | 8.5 | 16.0 |
+| `ccds` | 13.2 | 19.2 | 47.4 |
+| `cint1` | 20.2 | 24.1 | 66.7 |
+| `cs2` | 6.4 | 6.5 | 12.3 |
+| `cdac2` | 1.9 | 3.6 | 6.3 |
+| `cint2` | 8.4 | 6.9 | 13.7 |
 
-The first column is the extracted value less the drawn one, from the same run. The bottom plate
-of `ccds` adds its 48 fF to the parasitic capacitance of DMID.
+The first column is the extracted value less the drawn one, from the run named above. The bottom
+plate of `ccds` adds its 47 fF to the parasitic capacitance of DMID.
 
-As a hand check of `cint1`, 21 units of 14.475 µm hold 21 × (1.5 × 14.475² + 0.04 × 4 × 14.475) fF,
-which is 6.6487 pF. The sizing predicts 11.93 fF for the top plate over the bottom plate outside
+As a hand check of `cint1`, 25 units of 13.98 µm hold 25 × (1.5 × 13.98² + 0.04 × 4 × 13.98) fF,
+which is 7.3849 pF. The sizing predicts 14.55 fF for the top plate over the bottom plate outside
 the MIM, at 42.7 aF/µm² (the KLayout measurement of that overlap was made on the earlier 17.73 µm
-arrays, where it agreed with the prediction, and was not repeated). The bench measured 6.6657 pF,
-so the fringe along the top plate's outer edge adds the remaining 5.1 fF.
+arrays, where it agreed with the prediction, and was not repeated). The bench measured 7.4051 pF,
+so the fringe along the top plate's outer edge adds the remaining 5.6 fF.

@@ -27,7 +27,8 @@ I_L sources are whole numbers of bias units, so their currents follow ibn_ua and
 build/sizing.json holds every value with the reason that chose it. The figures below come from
 that run with the default spec (tail 6 µA, α = 0.75, B = 1, ibn 2.0 µA, ibp 2.25 µA, common mode
 1.5 V). α was 0.8 with ibp 1.2 µA until the bias cell's mismatch study (see the bias page). The
-wiring figures of the layout and the section on ota1 in int1 come from that earlier sizing.
+wiring figures of the layout and most figures of the section on ota1 in int1 come from that
+earlier sizing, as that section says.
 
 | Device | Type | W (µm) | L (µm) | Fingers | Current (µA) | gm/ID (1/V) |
 |---|---|---:|---:|---:|---:|---:|
@@ -120,11 +121,17 @@ input-referred noise density at 1 MHz, taken from ota1 alone in unity gain.
 
 Three stretch rows of signoff/cdc.toml print the margins and the share, and goals hold both
 margins to at least 60° at their worst corner. The goal on the share (at most 40 %) sits on the
-row noise_ota_share of the int1_noise bench, which the noise page describes. In `signoff run
-signoff/cdc.toml` that bench finds 25.8, 36.8 and 17.1 % at tt, ss_hot and ff_cold, against
-25.5, 36.2 and 17.0 % from this one. The figures below come from `signoff sim
-signoff/cdc.toml int1_loops --corner CORNER` (with `--schematic` for the schematic rows), with
-C_cds 4.74 pF, C_int1 6.69 pF and C_s2 0.50 pF from the sizing file.
+row noise_ota_share of the int1_noise bench, which the noise page describes.
+
+On the current sizing (α = 0.75, C_cds 4.74 pF, C_int1 7.40 pF and C_s2 0.50 pF), the `signoff
+run signoff/cdc.toml` of `.ci/run` at commit 87daafa gives the extracted ota1 margins of 91.5,
+88.5 and 87.4° in phase A and 67.5, 68.1 and 66.9° in phase B at tt, ss_hot and ff_cold. Its
+share of P_n is 27.6, 39.1 and 18.3 % from this bench, against 27.9, 39.9 and 18.5 % from
+int1_noise, so every goal is met.
+
+The table and the paragraph below it are from the earlier sizing at α = 0.8, with C_cds 4.74 pF,
+C_int1 6.69 pF and C_s2 0.50 pF. They come from `signoff sim signoff/cdc.toml int1_loops
+--corner CORNER` at commit 4a743ff (with `--schematic` for the schematic rows).
 
 | Corner | Netlist | v_n at 1 MHz (nV/√Hz) | Margin A (°) | f_u A (MHz) | Margin B (°) | f_u B (MHz) | ota1 in A (µV rms) | ota1 in B (µV rms) | Share of P_n |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|

@@ -23,8 +23,8 @@ and the printed tables are kept in build/runs/ota1_int1/summary.txt.
 | bare load | ota1 in unity gain, INP at 1.5 V, a capacitor from OUT to ground, the loop broken at INN with the probe of the `int1_loops` bench |
 | phase B | the phase-B network of the `int1_loops` bench, with the sensor split into its two electrodes. The electrode of 1.5·C0 (x = ±0.5) steps by VDD in 1 ns, 10 ns into the run: DP rising, or DN falling. The run goes on to 8 µs, and its last value is taken as settled. |
 
-The figures below come from the extracted ota1 of this change, with C_cds 4.74 pF, C_int1
-6.69 pF and C_s2 0.50 pF.
+The figures below come from the extracted ota1 at commit 4a743ff, on the earlier sizing at
+α = 0.8 with C_cds 4.74 pF, C_int1 6.69 pF and C_s2 0.50 pF.
 
 ## Bare load
 
