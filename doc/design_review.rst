@@ -650,6 +650,6 @@ Found while building
    * - B36
      - ota2 has no phase margin in int2's phase B, with only C_int2 and the comparator on OUT2,
        so it oscillates there.
-     - High, because int2 cannot hold v2.
+     - High, because v2 is not steady in phase B.
      - int2 must add load or compensation on OUT2.
      - None yet: ``skold:miss:ota2_phase_b``.
